@@ -1,0 +1,44 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/klarit.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: all setup rtl lane test pytest signoff plots standin clean
+
+all: rtl
+
+# TOOLS
+setup:
+	@command -v ngspice >/dev/null || (apt-get update -qq && apt-get install -y -qq ngspice)
+	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
+	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; it is the project's sign-off command" && false)
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib pytest
+
+# GENERATED STIMULUS
+rtl: setup
+	@mkdir -p build
+
+# LANE AT TYPICAL
+lane: rtl
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt -j 1 --out build/lane_tt
+
+standin: rtl
+	LANE_PROCESS=tt $(PYTHON) tools/lane.py --standin all
+
+# TESTS AND SIGN-OFF
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+test: pytest signoff
+
+plots: rtl
+	$(PYTHON) tools/plot_channel.py
+	$(PYTHON) tools/plot_frontend.py
+	$(PYTHON) tools/plot_la_eye.py
+	$(PYTHON) tools/plot_lane.py
+
+clean:
+	rm -rf build
