@@ -136,7 +136,7 @@ xchannel iph pad channel
 {driven({"cal": 0, "fast": 0, "hold": 0})}
 {FRONT_END}
 {SAMPLER_LOADS}
-.tran 2p {LEAD + len(bits) * UI}
+.tran 10p {LEAD + len(bits) * UI}
 .control
 set num_threads=1
 run
@@ -190,7 +190,7 @@ xpid ckip ckin ckqp ckqn {THERMOMETER} si sq pidp pidn vbn_pi vdd 0 pi
 xckd pidp pidn ck_i ck_ib vbn_ck vdd 0 clkbuf
 cw_ck_load ck_i 0 150f
 cw_ckb_load ck_ib 0 150f
-.tran 2p 6n
+.tran 5p 6n
 .control
 set num_threads=1
 let code = 0
@@ -253,7 +253,7 @@ cw_clk_div clk_div 0 20f
 cw_clk_word clk_word 0 20f
 {chr(10).join(f"cw_rxd{n} rxd{n} 0 5f{chr(10)}cw_rxe{n} rxe{n} 0 5f" for n in range(8))}
 
-.tran 2p {stop}
+.tran 10p {stop}
 .control
 set num_threads=1
 run
