@@ -55,9 +55,12 @@ cw_ctlp ctlp 0 5f  $ 50 um met2
 cw_ctln ctln 0 5f  $ 50 um met2
 cw_vcm vcm 0 10f  $ 100 um met2 to four samplers
 
+.options klu
+
 .control
 set num_threads=1
-tran 2p 92n
+save v(laoutp) v(laoutn) v(ctlp)
+tran 5p 92n
 let eye = v(laoutp)-v(laoutn)
 let common = (v(laoutp)+v(laoutn))/2
 meas tran la_cm_v avg common from=20n to=92n

@@ -118,7 +118,8 @@ let drive_sq = pwl_sq * level
 alter @vsq[pwl] = drive_sq
 
 * The run ends just after the last step of pi_table's default timing (20.37 ns + 64 x 3 ns).
-tran 2p 212.4n 0 2p
+save v(ck) v(ckb) v(ip) v(in) v(pio) v(pin) i(vpi) i(vck)
+tran 5p 212.4n 0 5p
 
 * SUPPLY CURRENTS
 meas tran ipi avg i(vpi) from=20n to=212n

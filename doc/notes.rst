@@ -22,3 +22,78 @@ Channel and pad
 - **Pad capacitance moves with the corner.** pad_esd is 200 fF at tt (channel bench, ``pad_ff``), 229 fF at
   slow and 172 fF at fast, outside 200 fF +-10 %. The MIM moves +-11.5 % and the junctions +-21 %, in the same
   direction, and no kit capacitor is steadier. The spread is kept and recorded.
+
+TIA
+---
+
+- **Noise of 1.31 uA at 85 C on the first cut.** RD was 500 ohm, M1 ran at 1 mA and the booster at 0.8 mA with
+  RB of 440 ohm. The booster's channel noise times the input capacitance gave 0.59 uA per side and the input
+  sink about 0.4 uA per side. M1 was brought down to about 0.7 mA with RD of 750 ohm, the booster up to
+  1.25 mA, the sink degenerated, and drains were shared on M1 and MB. Shrinking the sink legs, which loads the
+  input less, brought the noise to 0.92 to 0.97 uA. Sink legs of larger area made it worse (1.18 uA).
+- **The booster loop gain of the first budget was 1.5.** At 0.8 mA, 12 mS and 125 ohm, gmB*RB falls short of
+  3. The RB drop is the headroom left after the two gate-source drops, so RB went to 300 ohm and MB was widened.
+  The loop gain at ss, 1.71 V, -40 C is 4.1 (frontend bench, schematic).
+- **The TIA output pole limits its bandwidth.** With RD of 750 ohm, M1's drain and the first LA stage set the
+  TIA-alone bandwidth. Two-finger devices with shared drains took it from 2.16 to 2.30 GHz at slow, 85 C.
+- **A helper subcircuit inside a listed cell was defined twice.** signoff replaces only the listed cell, so a
+  deck that includes the file defines the helper again. tia.sp is flat. pi.sp, clkbuf.sp and sampler.sp keep
+  their helpers, and ngspice keeps the first definition, which is signoff's copy.
+- **The noise design target of 0.9 uA at 85 C is missed.** The best figures are 0.917 uA (slow), 0.940 uA (tt)
+  and 0.965 uA (fast) on the frontend bench. About half of the noise power is the two boosters, and more
+  booster current breaks the TIA's 4 mA budget. The specification's 1.2 uA is met with margin.
+
+Limiting amplifier, offset loop and bias
+----------------------------------------
+
+- **A 48 mV static error at 322 uA.** Long pfet_01v8 mirror loads in the loop amplifier have a threshold near
+  1 V, which put their drains below the input pair's source. pfet_01v8_lvt loads leave the pair 0.15 to 0.4 V,
+  and the error is now 2 mV.
+- **Closed-loop peaking of the offset loop.** With 20 kohm sense resistors and a 3 kohm, 20 pF zero the loop
+  gain stayed flat above the zero and met the mirror poles near 5 to 8 MHz, giving 2.6 dB of peaking in normal
+  mode and 12 dB in fast mode at fast, -40 C. The sense resistors are now 10 kohm, the zero 500 ohm at 8 MHz,
+  and currents and capacitance doubled (40 pF). Peaking is 1.4 dB normal and 2.4 dB fast.
+- **Loop corner of 1.98 MHz at fast, -40 C.** The LA gain rises to 36 dB there. A lower gm/C moved the corner to
+  1.01 MHz.
+- **The last LA stage at 16 um x 2 gave 1.2 dB and slowed the stage before it to 4.5 GHz.** At 10 um x 2 that
+  stage is back at 6.6 GHz. The last stage limits at 0 dB small-signal gain, because 4 dB at 400 mVpp needs
+  gm/Id near 16, which would make it too slow.
+- **The loop amplifier's offset misses its target.** Twenty mismatch seeds at tt give 7.2 mV sigma against the
+  0.5 mV target. The input pair alone gives 0.28 mV, and the rest sits in the lvt PMOS mirror, whose mismatch
+  does not average over m copies in the kit's models. A resistive-load first stage or a level-shifted input with
+  regular PMOS loads is the next step.
+- **la_eye at slow, 85 C ran past 30 minutes.** The bench stepped at 2 ps and saved every node, and at that
+  corner the front end took eight Newton iterations a point. The bench now steps at up to 5 ps with KLU and saves
+  only the LA output and the loop control.
+
+Interpolator and clock buffer
+-----------------------------
+
+- **The first clock buffer took 325 ps from PI output to ck.** The first self-biased inverter integrates an
+  input of about 4 mV/ps and took about 100 ps alone. A CML stage at 400 uA and inverters of 4, 8 and 20 um at a
+  P:N of 2.6 brought it to 228 ps at tt. At slow it is 283 ps against the 150 ps budget, which needs another CML
+  gain stage or another CML-to-CMOS converter.
+- **Duty cycle drifted in the first code steps.** The coupling node was still settling (50 kohm and 150 fF). The
+  self-bias is now 25 kohm and the bench settles for 20 ns before the first step.
+- **A variant with 1.0 Vpp inputs and 400 fF shaping improved INL at tt to 15 ps but failed at slow, -40 C.**
+  The PI output fell to 0.4 to 0.6 Vpp, the clock buffer's delay moved with the code from 415 to 478 ps, and
+  the bench showed 5 backward steps and 46 ps of INL. The design went back to 0.6 Vpp and 50 fF.
+- **Generated code steps could not be sourced.** Sourcing a file that holds only a control section replaces
+  the circuit in ngspice. The bench loads an ASCII raw file and sets each PWL source with ``alter``.
+- **Clock buffer power is over its share.** clkbuf draws 2.0 mA at tt (7.2 mW for two) against 5 mW for the
+  clocks. The PI draws 0.75 mA each.
+
+Deserialiser
+------------
+
+- **Flip-flop clock to q of 204 ps at slow.** The slave switch, its driver and the clock inverters were minimum
+  size. Wider clock inverters, master inverter and slave switch brought it to 167 ps at slow (deser bench).
+- **Divider clock to q of 253 ps at slow.** q passed through a NAND and an inverter. q now comes off a NOR in the
+  slave, with a NAND in the master for reset, at 171 ps.
+- **Unequal clock loads.** With one dummy per missing flop and wire ignored, ck_i, ck_ib, ck_q and ck_qb loaded
+  76, 61, 60 and 60 fF. Retuned gate dummies bring all four within 1.5 fF at every corner.
+- **The word was centred on the wrong edge.** It was first centred on clk_div's rising edge, where the lane
+  samples 2 ns later. clk_div now goes through six inverters, so the word changes just after clk_div rises and
+  is read 2 ns later with at least 1.86 ns of setup and 2.06 ns of hold.
+- **A reset synchroniser on ck_i would release the dividers 0.1 ns before a ck_q edge.** Found by analysis,
+  not simulated. The synchroniser runs on ck_ib.

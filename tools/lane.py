@@ -16,8 +16,8 @@ import stimulus  # noqa: E402
 UI = 500e-12
 PERIOD = 1e-9
 LEAD = 4e-9
-BITS_SENT = 330
-COMPARE_START = 28e-9
+BITS_SENT = 300
+COMPARE_START = 16e-9
 LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf", "dff", "div2", "bias"]
 PARENTS = ["spice/la.sp", "spice/deser.sp", "spice/rx_slice.sp"]
 BENCH_MODELS = ["spice/channel.sp", "benches/lib/quad_clock.sp"]
@@ -93,15 +93,6 @@ def read_columns(path, names):
 
 
 # BENCH SOURCES
-def code_sources(code, vdd):
-    quadrant, step = code >> 4, code & 15
-    weight = 16 - step if quadrant in (0, 2) else step
-    levels = {f"th{j}": vdd * (j < weight) for j in range(16)}
-    levels["si"] = vdd * (quadrant in (0, 3))
-    levels["sq"] = vdd * (quadrant in (0, 1))
-    return levels
-
-
 def driven(levels):
     lines = []
     for node, value in levels.items():
@@ -136,6 +127,8 @@ xchannel iph pad channel
 {driven({"cal": 0, "fast": 0, "hold": 0})}
 {FRONT_END}
 {SAMPLER_LOADS}
+.options klu
+.save v(laoutp) v(laoutn)
 .tran 10p {LEAD + len(bits) * UI}
 .control
 set num_threads=1
@@ -176,7 +169,9 @@ THERMOMETER = " ".join(f"th{j}" for j in range(15, -1, -1))
 
 
 # INTERPOLATOR PHASE TABLE
-def phase_table(folder, header, netlist, vdd):
+def clock_edges(folder, header, netlist, vdd, codes, name):
+    """ck_i's rising edge, modulo the clock period, for each code held static."""
+    listing = " ".join(str(code) for code in codes)
     deck = f"""* lane interpolator phase table
 .include {header}
 {netlist}
@@ -188,40 +183,56 @@ xclock ckip ckin ckqp ckqn quad_clock
 {CODE_DRIVERS}
 xpid ckip ckin ckqp ckqn {THERMOMETER} si sq pidp pidn vbn_pi vdd 0 pi
 xckd pidp pidn ck_i ck_ib vbn_ck vdd 0 clkbuf
-cw_ck_load ck_i 0 150f
-cw_ckb_load ck_ib 0 150f
+xsampler_load laoutp laoutn ck_i cal vcm {' '.join(['trim_off'] * 6)} q qb vdd 0 sampler
+v_cal cal 0 0
+v_lap laoutp 0 {{vdd-0.1}}
+v_lan laoutn 0 {{vdd-0.1}}
+v_vcm vcm_drive 0 {{vdd-0.1}}
+r_vcm vcm_drive vcm 1k
+v_trim_off trim_off 0 0
+cw_ck_load ck_i 0 90f
+cw_ckb_load ck_ib 0 105f
+.options klu
+.save v(ck_i)
 .tran 5p 6n
 .control
 set num_threads=1
-let code = 0
-while code < 64
-  alterparam code = $&code
+foreach code {listing}
+  alterparam code = $code
   reset
   run
-  wrdata phase_$&code v(ck_i) v(ckip)-v(ckin)
+  wrdata phase_$code v(ck_i)
   destroy all
-  let code = code + 1
 end
 quit
 .endc
 .end
 """
-    run_ngspice(folder, "phase_table", deck)
-    absolute = []
-    for code in range(64):
-        table = read_columns(folder / f"phase_{code}", ["ck", "ref"])
+    run_ngspice(folder, name, deck)
+    edges = {}
+    for code in codes:
+        table = read_columns(folder / f"phase_{code}", ["ck"])
         clock = measure.crossings(table["time"], table["ck"], vdd / 2, +1)
         clock = clock[clock > 3e-9]
         if not len(clock):
             raise SystemExit(f"lane: no clock edge at code {code}")
-        absolute.append(float(clock[0] % PERIOD))
-    return absolute
+        edges[code] = float(clock[0] % PERIOD)
+    return edges
+
+
+def centre_code(folder, header, netlist, vdd, delay):
+    """A coarse pass over every fourth code, then the codes around the best one."""
+    coarse = clock_edges(folder, header, netlist, vdd, range(0, 64, 4), "phase_coarse")
+    best, _ = choose_code(coarse, delay)
+    fine = clock_edges(folder, header, netlist, vdd, [(best + step) % 64 for step in (-3, -2, -1, 1, 2, 3)], "phase_fine")
+    return choose_code(coarse | fine, delay)
 
 
 def choose_code(edges, delay):
     centre = (LEAD + delay + UI / 2) % UI
-    distance = [abs(((edge - centre + UI / 2) % UI) - UI / 2) for edge in edges]
-    return int(np.argmin(distance)), float(min(distance))
+    distance = {code: abs(((edge - centre + UI / 2) % UI) - UI / 2) for code, edge in edges.items()}
+    code = min(distance, key=distance.get)
+    return code, distance[code]
 
 
 # LANE
@@ -253,7 +264,9 @@ cw_clk_div clk_div 0 20f
 cw_clk_word clk_word 0 20f
 {chr(10).join(f"cw_rxd{n} rxd{n} 0 5f{chr(10)}cw_rxe{n} rxe{n} 0 5f" for n in range(8))}
 
-.tran 10p {stop}
+.options klu
+.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) i(vip)
+.tran 20p {stop}
 .control
 set num_threads=1
 run
@@ -301,8 +314,7 @@ def main():
     delay = frontend_delay(folder, header, netlist, ipp)
     print(f"fe_delay_ps = {delay * 1e12:.1f}")
     if args.code is None:
-        edges = phase_table(folder, header, netlist, vdd)
-        code, distance = choose_code(edges, delay)
+        code, distance = centre_code(folder, header, netlist, vdd, delay)
         print(f"centring_error_ps = {distance * 1e12:.1f}")
     else:
         code = args.code
