@@ -97,3 +97,26 @@ Deserialiser
   is read 2 ns later with at least 1.86 ns of setup and 2.06 ns of hold.
 - **A reset synchroniser on ck_i would release the dividers 0.1 ns before a ck_q edge.** Found by analysis,
   not simulated. The synchroniser runs on ck_ib.
+
+Sampler
+-------
+
+- **Hysteresis from the SR latch.** Driving the NAND latch straight from the StrongARM's latch nodes made the
+  load on those nodes depend on the last decision. The first version held q even at 20 mV of input, and 4 mV of
+  hysteresis remained after moving the latch node to the NAND's bottom device. A dummy NAND on each latch node,
+  always in the opposite state, brings it under 1 mV.
+- **Latch-node memory.** The losing side overshot above vdd and was still high at the next edge. PMOS equalisers
+  across the latch nodes and across the integrating nodes clear it.
+- **Decision too slow at ss.** A minimum-size NAND latch took 290 to 330 ps at the slow corner. Larger core
+  devices and a skewed NAND bring it to 209 ps at 20 mV (sampler bench, slow).
+- **Weak calibration tie.** With a 1 um tie and a 2 kohm vcm source the gates kicked by 0.5 V during
+  calibration, so the search ended at code 19 with 29 mV left. The ties are now as large as the series
+  switches (4 um), and vcm has 100 fF of MOS capacitance in each sampler.
+- **Current trim failed.** Long-channel current units kicked their bit lines between 1.2 and 2.3 V every cycle,
+  and with their gates on vdd added about 450 fF to each integrating node. The trim is binary-weighted MOS
+  capacitance on the integrating nodes, decoded to sign and magnitude.
+- **The trim step is coarser than 1.6 mV.** It averages 1.65 mV at slow, 2.1 mV at tt and 2.5 mV at fast, and
+  reaches 3.1 mV next to code 0 at fast, with the smallest kit device as the unit. The residual after trim
+  stays under 4.3 mV on the sampler bench.
+- **Bench: loop variables lost between runs.** Each transient opens a new plot, so vectors made with ``let``
+  disappear. The search state is kept in control variables.
