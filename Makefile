@@ -14,9 +14,12 @@ setup:
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; it is the project's sign-off command" && false)
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib pytest
 
-# GENERATED STIMULUS
-rtl: setup
+# RTL
+rtl: setup build/pi_decode.vvp
+
+build/pi_decode.vvp: rtl/pi_decode.sv
 	@mkdir -p build
+	iverilog -g2012 -o $@ $<
 
 # LANE AT TYPICAL
 lane: rtl
@@ -34,11 +37,13 @@ signoff: rtl
 
 test: pytest signoff
 
+# PLOTS FROM THE LAST SIGN-OFF RUN
+RUNS = build/signoff/klarit/spec
 plots: rtl
 	$(PYTHON) tools/plot_channel.py
-	$(PYTHON) tools/plot_frontend.py
-	$(PYTHON) tools/plot_la_eye.py
-	$(PYTHON) tools/plot_lane.py
+	$(PYTHON) tools/plot_frontend.py $(wildcard $(RUNS)/frontend/*)
+	$(PYTHON) tools/plot_la_eye.py $(RUNS)/la_eye/tt_temp_-40 $(RUNS)/la_eye/tt_temp_85
+	$(PYTHON) tools/plot_lane.py $(RUNS)/lane/tt
 
 clean:
 	rm -rf build

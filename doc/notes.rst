@@ -120,3 +120,20 @@ Sampler
   stays under 4.3 mV on the sampler bench.
 - **Bench: loop variables lost between runs.** Each transient opens a new plot, so vectors made with ``let``
   disappear. The search state is kept in control variables.
+
+Lane
+----
+
+The lane was first closed on the behavioural stand-ins in ``benches/standin/blocks.sp``
+(``tools/lane.py --standin all``: 0 errors in 280 bits), then run with the transistor deserialiser and the other
+blocks still stood in (0 errors, 0 edge errors in 280 bits), then whole on transistors.
+
+- **A lane of 19 minutes for 169 ns.** The lane stepped at no more than 10 ps (an earlier cut at 2 ps was
+  slower still), saved every node of several thousand devices, and used the default sparse solver. KLU, a save
+  list of the nets the comparison reads, and a 20 ps step ceiling cut a 14 ns trial from 372 s to 206 s, of
+  which the operating point alone takes about 130 s with dynamic gmin stepping. The lane now sends 300 bits
+  and compares from 16 ns, and picks its code from every fourth interpolator code and then the six codes around
+  the best one, not from all 64.
+- **A stand-in quadrature source with Q leading I.** The first stand-in clock put Q 90 degrees ahead of I, so
+  pi_e ran at code - 16 and the edge samples came one bit late against the data. The bench's quadrature source
+  has Q lagging I by 250 ps, which makes pi_e exactly code + 16.

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import numpy as np
@@ -7,8 +6,6 @@ import pytest
 import pi_post
 import pi_table
 from pi_table import RTL
-
-pytestmark = pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus Verilog is not installed")
 
 BENCH = """
 module pi_decode_check;
