@@ -15,7 +15,7 @@ UI = 500e-12
 
 def main():
     parser = argparse.ArgumentParser(description="lane eye at the sampler input, folded on the data clock")
-    parser.add_argument("run", nargs="?", default="build/lane_tt/spec/lane/tt", help="folder of a lane run")
+    parser.add_argument("run", nargs="?", default="build/signoff/klarit/spec/lane/tt", help="folder of a lane run")
     parser.add_argument("--out", default=str(ROOT / "doc/img/lane_eye.png"))
     args = parser.parse_args()
     folder = ROOT / args.run
