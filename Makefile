@@ -23,7 +23,7 @@ build/pi_decode.vvp: rtl/pi_decode.sv
 
 # LANE AT TYPICAL
 lane: rtl
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt -j 1 --out build/lane_tt
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt -j 2 --out build/lane_tt
 
 standin: rtl
 	LANE_PROCESS=tt $(PYTHON) tools/lane.py --standin all
