@@ -137,3 +137,7 @@ blocks still stood in (0 errors, 0 edge errors in 280 bits), then whole on trans
 - **A stand-in quadrature source with Q leading I.** The first stand-in clock put Q 90 degrees ahead of I, so
   pi_e ran at code - 16 and the edge samples came one bit late against the data. The bench's quadrature source
   has Q lagging I by 250 ps, which makes pi_e exactly code + 16.
+- **No zero crossing at slow with 10 uApp.** ``signoff sim`` of the lane at the slow corner also ran the 10 uApp
+  point, which the stretch row holds at tt alone. There the LA output crossed zero fewer than four times in the
+  front-end delay run, so the lane stopped. At 20 uApp the slow lane has no error in 272 bits. The 10 uApp eye
+  at slow is left for the corner work.
