@@ -21,7 +21,40 @@ kit's devices under `spice/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run, `make test` (`signoff run signoff/klarit.toml`, report in
+`build/signoff/klarit/`), on the schematic netlists with junction areas and estimated wire loads. No figure comes
+from a layout yet, and the real-number model is not built yet. The lane is a transient of the whole transistor
+slice from the photodiode to the deserialiser, so its bit counts prove no low error rate, and ngspice's devices
+are silent in transient.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | schematic lane |
+| PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272 bits at each | tt, slow, fast | schematic lane (TIA not yet extracted) |
+| Bits compared (prbs_bits) | at least 254 | 272 | every corner | schematic lane |
+| Energy per bit (energy) | at most 40 pJ/bit | 13.37 pJ/bit (11.50 slow, 15.59 fast) | tt | schematic lane |
+| PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | schematic lane |
+| Eye height at the sampler input | none | 245 mV (130 mV at 10 uApp) | tt | schematic lane |
+| Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
+| Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.1 dBOhm worst, up to 90.8 | fast, 85 C | schematic frontend |
+| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.62 GHz worst, up to 2.89 | slow, 85 C | schematic frontend |
+| Input-referred noise (noise) | at most 1.2 uA | 0.965 uA worst | fast, 85 C | schematic frontend |
+| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.975 UI worst | slow, -40 C | schematic la_eye |
+| Sampler offset after trim (sampler_offset) | at most 12 mV | 7.29 mV worst of 90 samples | fast | schematic, mismatch |
+| Sampler offset before trim, stretch (sampler_offset_raw) | none | 14.0 mV worst of 90 samples | every corner | schematic, mismatch |
+| Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
+| Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
+| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 23.9 ps worst | fast, -40 C | schematic pi |
+| Model errors, bits, lock time, eye agreement | see the specification | not built yet | | pending |
+| Logic bench, reset test, flow violations and slack | see the specification | not built yet | | pending |
+
+The project adds four rows of its own. Edge samples between equal data bits differ from them in 0 of 135 at
+every corner (edge_samples, lane), which shows the retimed edge stream. The deserialiser bench passes its
+streams with 0 errors at every corner (deser_words), with a flip-flop clock to q of 166.9 ps and a divider
+clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q, div2_clock_to_q).
+
+Plots in `doc/img/` are made by the scripts in `tools/` from the same run: `channel_loss.png`,
+`frontend.png`, `la_eye.png` and `lane_eye.png`.
 
 ## Use
 
