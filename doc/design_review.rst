@@ -47,7 +47,8 @@ row names the pending item that holds it open.
      - A code jump of 32 inverts ck_i and can leave a runt that upsets the divider making clk_word.
      - Serious
      - pi_decode slews the applied code one step per clk_word toward its target, with an assertion.
-     - pi bench (min_pulse_ps across every quadrant boundary and the wrap), tests/test_pi_decode.py
+     - pi bench (min_pulse_ps across every quadrant boundary and the wrap, 488 ps at its shortest),
+       tests/test_pi_decode.py
    * - DR7
      - A short across the sampler inputs leaves part of the data on them, so the trim search ends off target.
      - Serious
@@ -87,7 +88,9 @@ row names the pending item that holds it open.
      - The offset loop amplifier's own offset is never calibrated.
      - Minor
      - Input pair of 100 um2 or more.
-     - offset_loop sizing; a model run with a drawn loop offset waits for the model (pending item model)
+     - offset_loop input pair of 100 um2. Its mirror still gives 7.2 mV sigma in a scratch mismatch run, so
+       the target stays open (pending item loop_offset), and the model run with a drawn loop offset waits for
+       the model (pending item model)
    * - DR15
      - RGC headroom at ss, 1.71 V, -40 C leaves the booster loop gain near 2.
      - Minor
