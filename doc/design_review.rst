@@ -47,7 +47,7 @@ row names the pending item that holds it open.
      - A code jump of 32 inverts ck_i and can leave a runt that upsets the divider making clk_word.
      - Serious
      - pi_decode slews the applied code one step per clk_word toward its target, with an assertion.
-     - pi bench (min_pulse_ps across every quadrant boundary and the wrap, 488 ps at its shortest),
+     - pi bench (min_pulse_ps across every quadrant boundary and the wrap, 487.5 ps at its shortest in the sign-off run),
        tests/test_pi_decode.py
    * - DR7
      - A short across the sampler inputs leaves part of the data on them, so the trim search ends off target.
