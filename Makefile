@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/klarit.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup rtl lane test pytest signoff plots standin clean
+.PHONY: all setup rtl lane test pytest pending signoff plots standin clean
 
 all: rtl
 
@@ -32,10 +32,14 @@ standin: rtl
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-test: pytest signoff
+test: pytest pending signoff
 
 # PLOTS FROM THE LAST SIGN-OFF RUN
 RUNS = build/signoff/klarit/spec

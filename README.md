@@ -66,7 +66,8 @@ from Debian.
     make test     # everything CI runs: unit tests, then signoff run on signoff/klarit.toml
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification are still open, the
-run ends in `SIGNOFF OPEN` and lists them from `signoff/pending`.
+run ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, the list of open rows and parts not built yet,
+before the sign-off run.
 
 ## Layout of the repository
 
