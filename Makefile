@@ -3,43 +3,84 @@ SIGNOFF ?= signoff
 CONFIG = signoff/klarit.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup rtl lane test pytest pending signoff plots standin clean
+MODEL_SOURCES = $(wildcard model/*.sv model/*.svh rtl/*.sv fw/*.c fw/*.h)
 
-all: rtl
+.PHONY: all setup rtl lint model params lane test pytest pending signoff logic reset crossed plots standin clean
+
+all: rtl model
 
 # TOOLS
 setup:
 	@command -v ngspice >/dev/null || (apt-get update -qq && apt-get install -y -qq ngspice)
 	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
+	@command -v verilator >/dev/null || (apt-get update -qq && apt-get install -y -qq verilator)
+	@command -v gcc >/dev/null || (apt-get update -qq && apt-get install -y -qq gcc)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; it is the project's sign-off command" && false)
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib pytest
 
 # RTL
-rtl: setup build/pi_decode.vvp
+rtl: setup build/pi_decode.vvp build/rx_logic.vvp
 
 build/pi_decode.vvp: rtl/pi_decode.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+build/rx_logic.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p build
+	iverilog -g2012 -s rx_logic -o $@ $^
+
+lint: setup
+	verilator --lint-only -Wall --top-module rx_logic rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top rx_logic"
+
+# MODEL AND TRAINING CODE
+model: setup build/model_sim/Vmodel_tb build/model_sim/Veye_tb
+
+build/model_sim/Vmodel_tb: tools/model_build.sh $(MODEL_SOURCES)
+	tools/model_build.sh
+
+build/model_sim/Veye_tb: tools/model_build.sh $(MODEL_SOURCES)
+	tools/model_build.sh build/model_sim eye_tb
+
+# The logic bench's parameter file at the typical corner, made from the block benches.
+params: setup
+	$(PYTHON) tools/block_params.py --out tests/cases/model_tt.params
+
 # LANE AT TYPICAL
-lane: rtl
+lane: rtl model
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt -j 2 --out build/lane_tt
 
 standin: rtl
-	LANE_PROCESS=tt $(PYTHON) tools/lane.py --standin all
+	LANE_PROCESS=tt $(PYTHON) tools/lane.py --standin all --code 11
+
+# LOGIC BENCHES
+logic: rtl model
+	$(PYTHON) tools/logic_bench.py -j 2
+
+reset: rtl
+	$(PYTHON) tools/reset_test.py
+
+# Each block's shortest bench at the crossed corners, outside CI.
+crossed: rtl
+	$(PYTHON) tools/crossed.py -j 2
 
 # TESTS AND SIGN-OFF
-pytest: rtl
+pytest: rtl model
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-signoff: rtl
+signoff: rtl model
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-test: pytest pending signoff
+# The shell's times line holds the CPU time of everything that make test ran.
+test:
+	@bash -c '$(MAKE) --no-print-directory pytest pending signoff; status=$$?; \
+	  times | tail -n 1 | awk '"'"'{ split($$1, u, /[ms]/); split($$2, s, /[ms]/); \
+	  printf "make test CPU time: %.1f CPU-minutes (user and system, every process)\n", u[1] + u[2] / 60 + s[1] + s[2] / 60 }'"'"'; \
+	  exit $$status'
 
 # PLOTS FROM THE LAST SIGN-OFF RUN
 RUNS = build/signoff/klarit/spec
@@ -48,6 +89,7 @@ plots: rtl
 	$(PYTHON) tools/plot_frontend.py $(wildcard $(RUNS)/frontend/*)
 	$(PYTHON) tools/plot_la_eye.py $(RUNS)/la_eye/tt_temp_-40 $(RUNS)/la_eye/tt_temp_85
 	$(PYTHON) tools/plot_lane.py $(RUNS)/lane/tt
+	$(PYTHON) tools/plot_training.py $(RUNS)/model/tt/trace_plus.txt
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias
 
 * PHOTOCURRENT
 * The pattern starts with 2 ns at the mean current, so the operating point has the offset loop settled.
+* The eye is taken from 10 ns on, over 144 bits, which is more than one PRBS7 period.
 ipd 0 iph pwl
 .include tests/cases/la_eye_500u.pwl
 
@@ -60,13 +61,13 @@ cw_vcm vcm 0 10f  $ 100 um met2 to four samplers
 .control
 set num_threads=1
 save v(laoutp) v(laoutn) v(ctlp)
-tran 5p 92n
+tran 5p 82n 0 20p
 let eye = v(laoutp)-v(laoutn)
 let common = (v(laoutp)+v(laoutn))/2
-meas tran la_cm_v avg common from=20n to=92n
-meas tran eye_max max eye from=20n to=92n
-meas tran eye_min min eye from=20n to=92n
-meas tran ctlp_v avg v(ctlp) from=20n to=92n
+meas tran la_cm_v avg common from=10n to=82n
+meas tran eye_max max eye from=10n to=82n
+meas tran eye_min min eye from=10n to=82n
+meas tran ctlp_v avg v(ctlp) from=10n to=82n
 let la_swing_mvpp = (eye_max-eye_min)*1000
 print la_swing_mvpp
 linearize eye

@@ -4,6 +4,7 @@ pi bench
 .include spice/pi.sp
 .include spice/clkbuf.sp
 .include benches/lib/quad_clock.sp
+.options klu
 
 * SUPPLIES
 vpi vddpi 0 {vdd}
@@ -117,13 +118,13 @@ alter @vsi[pwl] = drive_si
 let drive_sq = pwl_sq * level
 alter @vsq[pwl] = drive_sq
 
-* The run ends just after the last step of pi_table's default timing (20.37 ns + 64 x 3 ns).
+* The run ends just after the last step of pi_table's default timing (10.37 ns + 64 x 3 ns).
 save v(ck) v(ckb) v(ip) v(in) v(pio) v(pin) i(vpi) i(vck)
-tran 5p 212.4n 0 5p
+tran 5p 202.4n 0 10p
 
 * SUPPLY CURRENTS
-meas tran ipi avg i(vpi) from=20n to=212n
-meas tran ick avg i(vck) from=20n to=212n
+meas tran ipi avg i(vpi) from=10n to=202n
+meas tran ick avg i(vck) from=10n to=202n
 let i_pi_ma = -1000 * ipi
 let i_clkbuf_ma = -1000 * ick
 print i_pi_ma i_clkbuf_ma

@@ -36,13 +36,15 @@ row names the pending item that holds it open.
        error in the limited eye.
      - Serious
      - Integrating gm-C loop with fast-acquire and hold inputs, a settle state in the sequencer.
-     - la_eye bench (row la_eye); the settle case from reset waits for the logic bench (pending item logic)
+     - la_eye bench (row la_eye); logic bench cases ``bringup_500u_p300`` and ``bringup_500u_m300`` from reset
+       with the loop unsettled; the 2 us settle is missed (pending budget settle_time)
    * - DR5
      - An eye scan with the CDR frozen walks out of the eye in 0.4 us at 300 ppm.
      - Serious
      - Hold only the proportional path, keep the integrator tracking, add the scan offset after the accumulator,
        count scan errors in their own window.
-     - pending items model and training_code
+     - cdr (scan offset after the accumulator, ``freeze`` holds both vote inputs while the integrator's value is
+       still added, SCAN_ERRORS window); the scan itself is the pending item eye_scan
    * - DR6
      - A code jump of 32 inverts ck_i and can leave a runt that upsets the divider making clk_word.
      - Serious
@@ -58,7 +60,8 @@ row names the pending item that holds it open.
      - Trims that cancel the model's random offsets offset the nominal lane.
      - Minor
      - The run that hands codes to the lane uses the nominal samplers' offsets at that corner.
-     - lane bench (trims of the nominal samplers); pending item model for the hand-over
+     - lane bench: the hand-off run uses the nominal samplers' offsets measured at the corner (rows prbs_tt and
+       prbs)
    * - DR9
      - la_eye without the loop or the sampler load cuts M1 off at 500 uApp.
      - Minor
@@ -68,7 +71,7 @@ row names the pending item that holds it open.
      - Eye agreement would compare a noisy model with a silent lane.
      - Minor
      - Compare on the lane's own pattern and phase with the model's noise and jitter off.
-     - pending row model_agreement
+     - lane bench figure eye_error_pct (row model_agreement), from the eye bench with noise and jitter off
    * - DR11
      - A bare StrongARM output is valid only while its clock is high and cannot be retimed.
      - Minor
@@ -89,8 +92,8 @@ row names the pending item that holds it open.
      - Minor
      - Input pair of 100 um2 or more.
      - offset_loop input pair of 100 um2. Its mirror still gives 7.2 mV sigma in a scratch mismatch run, so
-       the target stays open (pending item loop_offset), and the model run with a drawn loop offset waits for
-       the model (pending item model)
+       the target stays open (pending item loop_offset). The model bench draws the loop offset at that
+       sigma in its runs (row model_errors)
    * - DR15
      - RGC headroom at ss, 1.71 V, -40 C leaves the booster loop gain near 2.
      - Minor
@@ -106,10 +109,73 @@ row names the pending item that holds it open.
      - Serious
      - During a scan point the integrator's vote input is frozen while its value keeps being added, windows are
        bounded, and the loop relocks at zero offset between points.
-     - pending items model and training_code
+     - cdr (``freeze``, ``load_mean``, MEAN register); the scan itself is the pending item eye_scan
    * - R2.3
      - Gain, bandwidth and noise rows can pass on the schematic TIA, and nothing gates its DRC or LVS.
      - Serious
      - A configuration of kind analog for the TIA with its dummy side, and frontend and lane decks that include
        the netlist extracted in that run and fail without it.
      - pending items tia_layout and tia_extracted
+   * - L1
+     - The kit's ESD diodes hold an internal series resistance under 1 nohm, so the pad-to-vdd diode's current
+       was left to round-off. The TIA output stepped by 2.4 mV at t = 0 with no change of light, and the LA
+       output sat 40 mV off zero over the lead.
+     - Serious
+     - rs_int=0 on both diode instances of pad_esd, as the kit's own ESD variants instantiate them.
+     - lane figure lead_offset_mv, project row lead_offset at every corner (at most 5 mV)
+   * - L2
+     - The sign-off took 161 CPU-minutes before the model was added, and a 2-core machine must finish CI
+       within 120 minutes.
+     - Serious
+     - Faster benches (shorter transients, coarser bisections where the resolution was wasted, node sets for
+       the lane's operating point), never fewer samples, corners, temperatures or bits.
+     - ``make test`` prints its CPU time at the end
+   * - L3
+     - Crossed corners at 20 uApp on the first lane's netlists.
+     - None
+     - No fault found at 20 uApp.
+     - crossed-corner sweep (``make crossed``), recorded in the design notes
+   * - L4
+     - Every stepping method of the whole lane's operating point failed at ss, 1.71 V, -40 C, high R and C,
+       10 uApp, and ngspice started the transient from an unconverged state without an error.
+     - Serious
+     - Every command bench fails when the last stepping method of an operating point gave up, and the lane's
+       operating point starts from node sets taken from the front end's own operating point at that corner.
+     - tools/lane.py (``operating_point_converged``, tests/test_lane.py); the recorded run of that case in
+       the design notes
+   * - M1
+     - The eye scan cancels its own offset, because pi_e shares the code and every vote then has one sign.
+     - Serious
+     - Bursts: the integrator is loaded with its mean, both paths' vote inputs are frozen while the
+       integrator's value keeps being added, and the lock detector is masked.
+     - cdr (``freeze``, ``load_mean``, MEAN register); the scan itself is the pending item eye_scan
+   * - M2
+     - A lane code taken from a 300 ppm run lands anywhere on the eye.
+     - Serious
+     - A separate hand-off run at the lane's own conditions hands the rounded mean code and the trims.
+     - lane bench (model hand-off, rows prbs_tt and prbs at every corner), row model_agreement
+   * - M3
+     - The gearbox would capture rxd where the deserialiser changes it.
+     - Serious
+     - The gearbox captures on the falling edge of clk_div.
+     - logic bench; the flow's input delays are the pending item flow
+   * - M4
+     - A model that hands each word's samples to the CDR within the word has too short a loop delay.
+     - Minor
+     - The model delivers each 8-bit load at the clk_div edge through the real RTL gearbox.
+     - logic bench case ``vote_delay``
+   * - M5
+     - A clip after gain and poles overstates the eye by 17 %.
+     - Minor
+     - The LA output is a tanh with the swing fitted from a block measurement at each corner.
+     - row model_agreement
+   * - M6
+     - A self-synchronising PRBS7 checker counts one bit error three times.
+     - Minor
+     - After synchronising, the checker compares against a free-running reference.
+     - logic bench case ``single_error``, tests/test_rtl.py
+   * - M7
+     - pi_decode's reset jumps the code, and a sequencer retry or soft reset would reopen DR6.
+     - Minor
+     - Partial resets clear only the CDR's accumulator and target, and pi_decode takes the pin reset only.
+     - logic bench case ``retry_from_40``

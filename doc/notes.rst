@@ -19,6 +19,12 @@ Channel and pad
 - **2 dB at 1 GHz in 25 ps is not a low-loss line.** A 25 ps, 50 ohm line has only 7.9 ohm of reactance at
   1 GHz, so about 25 ohm of series resistance is needed. The trace reads about 107 ohm and 48 ps at 1 GHz, and
   50 ohm and 25 ps are its high-frequency values. This follows from the channel's figures and is kept.
+- **ESD diode current was round-off.** The kit's diodes carry an internal series resistance below 1 nohm, and
+  the current of pad_esd's diode_pd2nw_05v5 across it was left to round-off. A deck of the channel, pad_esd and
+  30 ohm to 0.653 V, fed 12.88 uA, delivered 14.76 uA in the operating point at tt and 11.6 to 15.3 uA in the
+  transient that followed (5.8 to 16.0 uA at slow). With rs_int=0 on both diodes, as the kit's own ESD variants
+  instantiate them, the same deck delivers 12.88 uA in both analyses at tt, slow and fast, and pad_ff is
+  unchanged (200.2, 229.0 and 172.1 fF). The lane's lead offset is now a project row.
 - **Pad capacitance moves with the corner.** pad_esd is 200 fF at tt (channel bench, ``pad_ff``), 229 fF at
   slow and 172 fF at fast, outside 200 fF +-10 %. The MIM moves +-11.5 % and the junctions +-21 %, in the same
   direction, and no kit capacitor is steadier. The spread is kept and recorded.
@@ -34,6 +40,10 @@ TIA
 - **The booster loop gain of the first budget was 1.5.** At 0.8 mA, 12 mS and 125 ohm, gmB*RB falls short of
   3. The RB drop is the headroom left after the two gate-source drops, so RB went to 300 ohm and MB was widened.
   The loop gain at ss, 1.71 V, -40 C is 4.1 (frontend bench, schematic).
+- **The input sink's range is far larger than its comment said.** The block measurement that holds the loop
+  control at its limit finds 12.5 mA at tt, 9.0 mA at slow and 18.1 mA at fast, against the 400 uA the
+  comment gave for full control. The comment now gives 400 uA with ctlp at the unit bias voltage, which is what the eight unit devices carry
+  there, and the measured range with ctlp at vdd.
 - **The TIA output pole limits its bandwidth.** With RD of 750 ohm, M1's drain and the first LA stage set the
   TIA-alone bandwidth. Two-finger devices with shared drains took it from 2.16 to 2.30 GHz at slow, 85 C.
 - **A helper subcircuit inside a listed cell was defined twice.** signoff replaces only the listed cell, so a
@@ -74,7 +84,8 @@ Interpolator and clock buffer
   P:N of 2.6 brought it to 228 ps at tt. At slow it is 283 ps against the 150 ps budget, which needs another CML
   gain stage or another CML-to-CMOS converter.
 - **Duty cycle drifted in the first code steps.** The coupling node was still settling (50 kohm and 150 fF). The
-  self-bias is now 25 kohm and the bench settles for 20 ns before the first step.
+  self-bias is now 25 kohm. The bench first settled for 20 ns before the first step. 10.37 ns is enough,
+  because the code-0 phase has settled to 0.05 ps by the time code 1 is measured.
 - **A variant with 1.0 Vpp inputs and 400 fF shaping improved INL at tt to 15 ps but failed at slow, -40 C.**
   The PI output fell to 0.4 to 0.6 Vpp, the clock buffer's delay moved with the code from 415 to 478 ps, and
   the bench showed 5 backward steps and 46 ps of INL. The design went back to 0.6 Vpp and 50 fF.
@@ -141,3 +152,96 @@ blocks still stood in (0 errors, 0 edge errors in 280 bits), then whole on trans
   point, which the stretch row holds at tt alone. There the LA output crossed zero fewer than four times in the
   front-end delay run, so the lane stopped. At 20 uApp the slow lane has no error in 272 bits. The 10 uApp eye
   at slow is left for the corner work.
+- **The whole lane's operating point failed every stepping method (L4).** At ss, 1.71 V, -40 C with high R and
+  C and 10 uApp, dynamic gmin, true gmin and source stepping all failed, and ngspice went on into the transient
+  from an unconverged state with no error (TIA output +16 mV, ctlp 0.37 V, 131 errors in 272 bits). Every
+  ngspice run of the lane and the block measurements now fails when the last stepping method that the log
+  reports gave up. The lane's operating point starts from node sets taken from an operating point of the front
+  end alone at the same corner and photocurrent, which converges by dynamic gmin stepping in about a second.
+  The recorded run of that case is below, under Crossed corners.
+- **The lane's code came from its own phase table.** The code is now handed over by the model. The model
+  bench's block measurements run at the lane's corner and photocurrent, the logic and the training code lock on
+  the model at 0 ppm with the lane's pattern and start phase, and the rounded circular mean of the applied code
+  over the last 512 words goes to the transistor lane with the four trims. At tt this gave code 11 and trims 0,
+  and the lane's eye height of 277.9 mV against the model's 274.3 mV (1.3 %) in the lane bench run of
+  ``signoff sim signoff/klarit.toml lane --corner tt`` (schematic lane, model).
+
+Logic
+-----
+
+- **SETTLE could not end on real data, and one bad sampler blocked it.** The first rule counted the ones of
+  all data bits. At 500 uApp the sampler pair that sits on the data crossing reads up to 70 % ones with the loop
+  settled, and a sampler with a 100 mV offset held SETTLE until it failed. Each sampler's ones are now counted
+  apart over the window, and a window is balanced when any one sampler is.
+- **SETTLE ends before the loop has settled at 500 uApp.** From dark the density test passed after 1.5 us with
+  the sink at 177 uA of the 322 uA mean, because the limited output toggles at any offset below the signal. The
+  loop then slews at the normal rate through calibration and acquisition with no bit error, and the model's
+  bring-up cases lock. The settle test is kept, and the slow fast-acquire is a listed budget.
+- **Power-up unknowns fired pi_decode's step assertion.** The reset bench now asserts rst_n before the second
+  word clock.
+- **Calibration-failure case inside the trim reach.** The case with an 80 mV offset was written before the trim
+  step was measured. With 2.53 mV steps at tt the trim reaches about 81 mV, so calibration succeeds. The case
+  stays in the logic bench as a listed miss, and a second case sits 20 mV beyond the reach that the parameter
+  file's own step gives, where the sequencer ends in FAIL_CAL with the sampler flagged.
+- **A retry from code 40 walks up through the wrap.** pi_decode takes the shorter way to 0, which from 40 is
+  upward. The step assertion stays silent.
+
+Model and training code
+-----------------------
+
+- **Lock dropped at 300 ppm with small loop gains.** With kp = 64 and ki = 2 the proportional step (0.0625 code)
+  is smaller than the phase that 300 ppm moves per word (0.154 code), so the votes ran one way for a whole lock
+  window, and lock dropped 80 to 90 times in 10^6 bits with no bit error. The training code now picks the
+  tracking gains from the integrator's mean, which gives kp = 192 and ki = 4 at 300 ppm with no drop.
+- **Reset never reached the logic in Verilator.** A two-state simulator sees no edge in an rst_n that starts
+  low, so pi_decode sat at code 48 until the first clock and the model reported a jump. The bench drives rst_n
+  high at time 0 and low at 1 ps.
+- **Time-zero race between the model and the bench.** The model read the code before the bench had set th, and
+  Icarus and Verilator disagreed. The model reads the code at 1 ps, and the two simulators now give identical
+  errors and bit counts. Patterns that decode to no code keep the last valid code.
+- **Eye bits attributed by the pulse peak.** Assigning each sample to the bit whose pulse peaks nearest put the
+  boundary about 140 ps off, because the pulse peaks late in its bit. The eye bench assigns samples by the step
+  response's half-level crossing at the chosen code.
+- **A stale training image.** Verilator's make does not track the training code's objects, so a changed
+  train.c was not relinked. The build script removes the image first.
+- **Simulator limits.** Icarus 13 has no unpacked array parameters, no case on strings and no output arguments
+  in functions, so the parameter reader uses if-chains and word storage. Verilator's $sscanf returns -1 at the
+  end of a line, so lines are split by a small tokeniser.
+
+Block measurements for the model
+--------------------------------
+
+- **Every operating point of the front end needs gmin stepping.** Each takes 0.5 to 0.75 s, so a DC sweep of the
+  LA took 105 s and a closed-loop sink sweep more than 5 minutes. The LA transfer is taken from a slow
+  +-40 mV triangle in a transient (4.6 s), and the sink range from a bisection with the loop control held.
+- **Offset-loop peaking spoiled the pulse area.** The loop peaks between 10 and 100 MHz, and at fast, -40 C
+  H(10 MHz) is 16 % above H(100 MHz), which put the 6 ns pulse's area 6 % high. Bins below 100 MHz take the
+  100 MHz magnitude with the phase of a pure delay, and the model runs its own first-order loop. That loop
+  does not reproduce the 0.7 to 1.4 dB of peaking.
+- **The fast-acquire ratio is 4.3 to 4.9.** The plan assumed about 11 from the tail currents. The loop gain in
+  fast mode is set by more than the tail, and the 2 us settle at 500 uApp is missed (listed budget).
+- **clk_div follows the word register by about 0.09 ns,** not 0.35 ns as first estimated (tt: ck_q 8.267 ns,
+  word register 8.72 ns, clk_div 8.812 ns). The model takes the measured delay.
+- **.noise after other analyses.** ``$&onoise_total`` and ``setplot noise2`` failed after an operating point
+  and an .ac in the same run. The total is copied with ``let`` right after ``noise``.
+
+Bench run time
+--------------
+
+The sign-off of the first lane took 161 CPU-minutes (sampler 47, lane 56, la_eye 23, pi 20, deser 16). Each
+change below was checked against the figures it could move at tt and slow.
+
+- **Sampler.** ``reset`` after ``alterparam`` reloaded the kit's models for every trial (31 per sample, about
+  23 % of the CPU), so sources are now set with ``alter``. The bisection resolves 0.31 mV, where it resolved
+  0.04 mV inside a band of about 0.5 mV in which decisions already alternate. The raw search starts at +-20 mV
+  and the trimmed one at +-10 mV, and a search that ends at the edge of its window is run again over +-80 mV. The
+  decision-time run steps at up to 3 ps. The CPU per sample fell to 52 %, and every figure moved by less than
+  its resolution.
+- **la_eye.** The eye is taken from 10 to 82 ns instead of 20 to 92 ns, still 144 bits, with a 20 ps step
+  ceiling. Width and height moved by at most 0.0007 UI and 0.03 mV. CPU fell to 35 %.
+- **pi.** KLU, a 10 ps step ceiling and a first step at 10.37 ns. A 2.5 ns dwell gave code-parity phase errors
+  of up to 2 ps, so the dwell stays at 3 ns. INL moved by at most 0.06 ps. CPU fell to 47 %.
+- **deser.** A 40 ps step ceiling saved only 10 % and moved the clock-to-q figures by 2.7 to 4.4 ps, and source
+  stepping lands in another state of the un-reset nodes, so the bench is unchanged.
+- **Lane.** The lane no longer runs its front-end delay transient or its phase-table runs, and its operating
+  point starts from node sets.

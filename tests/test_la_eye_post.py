@@ -6,10 +6,13 @@ sys.path.insert(0, str(ROOT / "tools"))
 import numpy as np
 import pytest
 
-from la_eye_post import eye_figures, main
+from la_eye_post import START, eye_figures, main
 from stimulus import prbs7
 
 UI = 500e-12
+BENCH = ROOT / "benches" / "la_eye.sp"
+CASE = ROOT / "tests" / "cases" / "la_eye_500u.pwl"
+PERIOD = 127
 
 
 def nrz(bits, amplitude, shift=None, offset=0.0, step=2e-12):
@@ -71,3 +74,13 @@ def test_written_waveform_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "width_ui = 1.0000" in out or "width_ui = 0.99" in out
     assert "eye_height_mv = 400.00" in out
+
+
+def test_stimulus_covers_the_run_and_a_pattern_period():
+    scale = {"p": 1e-12, "n": 1e-9}
+    runs = [line.split() for line in BENCH.read_text().splitlines() if line.startswith("tran ")]
+    assert len(runs) == 1
+    stop = float(runs[0][2][:-1]) * scale[runs[0][2][-1]]
+    knots = [float(line.split()[1]) for line in CASE.read_text().splitlines() if line.startswith("+")]
+    assert knots[-1] >= stop
+    assert (stop - START) / UI >= PERIOD

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 
 UI = 500e-12
-START = 20e-9
+START = 10e-9
 
 
 def eye_figures(t, v, ui=UI, start=START):

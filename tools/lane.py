@@ -28,7 +28,7 @@ STANDIN = ROOT / "benches/standin/blocks.sp"
 def corner_setup(standin):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
     ipp = float(os.environ.get("SIGNOFF_IPP", 20e-6))
@@ -79,7 +79,24 @@ def run_ngspice(folder, name, deck):
     fatal = re.search(r"(?im)^.*(error|simulation\(s\) aborted|timestep too small|unable to open|doAnalyses).*$", text)
     if done.returncode != 0 or fatal and not re.search(r"(?i)no error", fatal[0]):
         raise SystemExit(f"lane: ngspice run {name} failed: {fatal[0].strip() if fatal else 'exit ' + str(done.returncode)}; see {log}")
+    if not operating_point_converged(text):
+        raise SystemExit(f"lane: ngspice run {name} started from an operating point that did not converge; see {log}")
     return text
+
+
+def operating_point_converged(text):
+    """False when the last stepping method that ngspice tried for an operating point gave up.
+
+    ngspice goes on into the transient after dynamic gmin, true gmin and source stepping have all failed,
+    with no error, so the log's own notes are the only sign of it.
+    """
+    last = None
+    for line in text.splitlines():
+        if re.search(r"(?i)stepping failed", line):
+            last = "failed"
+        elif re.search(r"(?i)stepping completed|op finished successfully", line):
+            last = "completed"
+    return last != "failed"
 
 
 def read_columns(path, names):
@@ -114,40 +131,6 @@ def photocurrent(bits, ipp):
     return "ipd 0 iph pwl(" + " ".join(f"{time:.5e} {value:.5e}" for time, value in points) + ")"
 
 
-# FRONT-END DELAY
-def frontend_delay(folder, header, netlist, ipp):
-    bits = stimulus.prbs7(40)
-    deck = f"""* lane front-end delay
-.include {header}
-{netlist}
-vip vdd 0 {{vdd}}
-iref vdd iref_pin 50u
-{photocurrent(bits, ipp)}
-xchannel iph pad channel
-{driven({"cal": 0, "fast": 0, "hold": 0})}
-{FRONT_END}
-{SAMPLER_LOADS}
-.options klu
-.save v(laoutp) v(laoutn)
-.tran 10p {LEAD + len(bits) * UI}
-.control
-set num_threads=1
-run
-wrdata frontend.txt v(laoutp)-v(laoutn)
-quit
-.endc
-.end
-"""
-    run_ngspice(folder, "frontend_delay", deck)
-    table = read_columns(folder / "frontend.txt", ["diff"])
-    times = measure.crossings(table["time"], table["diff"])
-    times = times[times > LEAD + 6 * UI]
-    if len(times) < 4:
-        raise SystemExit("lane: the front end's output crossed zero fewer than 4 times")
-    angles = 2 * np.pi * ((times - LEAD) % UI) / UI
-    return float((np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) * UI / (2 * np.pi))
-
-
 FRONT_END = """xpad pad core vdd 0 pad_esd
 xtia core tiap tian ctlp ctln vbn_tia vdd 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
@@ -168,80 +151,98 @@ CODE_DRIVERS = "\n".join(f"v_th{j} th{j}_drive 0 {{vdd*(weight > {j} ? 1 : 0)}}\
 THERMOMETER = " ".join(f"th{j}" for j in range(15, -1, -1))
 
 
-# INTERPOLATOR PHASE TABLE
-def clock_edges(folder, header, netlist, vdd, codes, name):
-    """ck_i's rising edge, modulo the clock period, for each code held static."""
-    listing = " ".join(str(code) for code in codes)
-    deck = f"""* lane interpolator phase table
+# FRONT-END OPERATING POINT
+# Nets of the front end that rx_slice holds inside, and the instances it shares with the deck below.
+SLICE_NETS = {"core", "tiap", "tian", "laoutp", "laoutn", "ctlp", "ctln", "vbn_tia", "vbn_la", "vbn_loop",
+              "vbn_pi", "vbn_ck", "vcm"}
+SLICE_INSTANCES = ("xpad.", "xtia.", "xla.", "xloop.", "xbias.")
+
+
+def frontend_operating_point(folder, header, netlist, ipp):
+    """Node voltages of the front end alone at the mean photocurrent, for the lane's node sets.
+
+    The whole lane's operating point can fail every stepping method at a cold slow corner, while the front
+    end alone converges, so its solution leads the lane's Newton iterations.
+    """
+    _, _, mean = stimulus.photocurrent_levels(ipp)
+    deck = f"""* lane front-end operating point
 .include {header}
 {netlist}
-{CODE_PARAMS}
 vip vdd 0 {{vdd}}
 iref vdd iref_pin 50u
-xbias iref_pin vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias
-xclock ckip ckin ckqp ckqn quad_clock
-{CODE_DRIVERS}
-xpid ckip ckin ckqp ckqn {THERMOMETER} si sq pidp pidn vbn_pi vdd 0 pi
-xckd pidp pidn ck_i ck_ib vbn_ck vdd 0 clkbuf
-xsampler_load laoutp laoutn ck_i cal vcm {' '.join(['trim_off'] * 6)} q qb vdd 0 sampler
-v_cal cal 0 0
-v_lap laoutp 0 {{vdd-0.1}}
-v_lan laoutn 0 {{vdd-0.1}}
-v_vcm vcm_drive 0 {{vdd-0.1}}
-r_vcm vcm_drive vcm 1k
-v_trim_off trim_off 0 0
-cw_ck_load ck_i 0 90f
-cw_ckb_load ck_ib 0 105f
+ipd 0 iph dc {mean:.6e}
+xchannel iph pad channel
+{driven({"cal": 0, "fast": 0, "hold": 0})}
+{FRONT_END}
+{SAMPLER_LOADS}
 .options klu
-.save v(ck_i)
-.tran 5p 6n
 .control
 set num_threads=1
-foreach code {listing}
-  alterparam code = $code
-  reset
-  run
-  wrdata phase_$code v(ck_i)
-  destroy all
-end
+op
+set filetype=ascii
+write frontend_op.raw all
 quit
 .endc
 .end
 """
-    run_ngspice(folder, name, deck)
-    edges = {}
-    for code in codes:
-        table = read_columns(folder / f"phase_{code}", ["ck"])
-        clock = measure.crossings(table["time"], table["ck"], vdd / 2, +1)
-        clock = clock[clock > 3e-9]
-        if not len(clock):
-            raise SystemExit(f"lane: no clock edge at code {code}")
-        edges[code] = float(clock[0] % PERIOD)
-    return edges
+    run_ngspice(folder, "frontend_op", deck)
+    return read_operating_point(folder / "frontend_op.raw")
 
 
-def centre_code(folder, header, netlist, vdd, delay):
-    """A coarse pass over every fourth code, then the codes around the best one."""
-    coarse = clock_edges(folder, header, netlist, vdd, range(0, 64, 4), "phase_coarse")
-    best, _ = choose_code(coarse, delay)
-    fine = clock_edges(folder, header, netlist, vdd, [(best + step) % 64 for step in (-3, -2, -1, 1, 2, 3)], "phase_fine")
-    return choose_code(coarse | fine, delay)
+def read_operating_point(path):
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SystemExit(f"lane: {path} is not an ngspice ASCII raw file")
+    names = [line.split()[1] for line in lines[names_at:names_at + count]]
+    values = [float(line.split()[-1]) for line in lines[values_at:values_at + count]]
+    if len(values) != count or not all(np.isfinite(values)):
+        raise SystemExit(f"lane: {path} holds {len(values)} values for {count} variables")
+    return dict(zip(names, values))
 
 
-def choose_code(edges, delay):
-    centre = (LEAD + delay + UI / 2) % UI
-    distance = {code: abs(((edge - centre + UI / 2) % UI) - UI / 2) for code, edge in edges.items()}
-    code = min(distance, key=distance.get)
-    return code, distance[code]
+def nodesets(voltages):
+    lines = []
+    for name, value in sorted(voltages.items()):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if not match:
+            continue
+        node = match[1]
+        if node in SLICE_NETS or node.startswith(SLICE_INSTANCES):
+            lines.append(f".nodeset v(xrx.{node})={value:.6f}")
+        elif node in ("pad", "iph") or node.startswith("xchannel."):
+            lines.append(f".nodeset v({node})={value:.6f}")
+    if not any("xrx.ctlp" in line for line in lines):
+        raise SystemExit("lane: the front end's operating point has no ctlp")
+    return "\n".join(lines)
 
 
 # LANE
-def lane_deck(header, netlist, code, bits, ipp, stop):
-    trims = {f"trim_{sampler}_{bit}": 0.0 for sampler in ("d0", "d1", "e0", "e1") for bit in range(6)}
-    controls = {"cal": 0.0, "fast": 0.0, "hold": 0.0} | trims
-    trim_ports = " ".join(f"trim_{sampler}_{bit}" for sampler in ("d0", "d1", "e0", "e1") for bit in range(5, -1, -1))
+SAMPLERS = ("d0", "d1", "e0", "e1")
+
+
+def trim_levels(trims):
+    """Two's complement trim bits of each sampler as drive levels, trim[5] the sign."""
+    levels = {}
+    for sampler in SAMPLERS:
+        value = trims[sampler]
+        if not -32 <= value <= 31:
+            raise SystemExit(f"lane: trim {value} of sampler {sampler} is outside -32..31")
+        for bit in range(6):
+            levels[f"trim_{sampler}_{bit}"] = float((value & 0x3F) >> bit & 1)
+    return levels
+
+
+def lane_deck(header, netlist, code, trims, bits, ipp, stop, starts, analysis=None):
+    controls = {"cal": 0.0, "fast": 0.0, "hold": 0.0}
+    trim_ports = " ".join(f"trim_{sampler}_{bit}" for sampler in SAMPLERS for bit in range(5, -1, -1))
     words = " ".join(f"rxd{n}" for n in range(7, -1, -1)) + " " + " ".join(f"rxe{n}" for n in range(7, -1, -1))
     saved = " ".join(f"v(rxd{n})" for n in range(8)) + " " + " ".join(f"v(rxe{n})" for n in range(8))
+    trim_drive = "\n".join(f"v_{node} {node}_drive 0 {{vdd*{level:.0f}}}\nr_{node} {node}_drive {node} 1k"
+                           for node, level in trim_levels(trims).items())
     return f"""* klarit lane
 .include {header}
 {netlist}
@@ -255,6 +256,7 @@ xchannel iph pad channel
 xclock ckip ckin ckqp ckqn quad_clock
 {CODE_DRIVERS}
 {driven(controls)}
+{trim_drive}
 v_rstb rstb_drive 0 pwl(0 0 3n 0 3.05n {{vdd}})
 r_rstb rstb_drive rstb 1k
 
@@ -264,8 +266,16 @@ cw_clk_div clk_div 0 20f
 cw_clk_word clk_word 0 20f
 {chr(10).join(f"cw_rxd{n} rxd{n} 0 5f{chr(10)}cw_rxe{n} rxe{n} 0 5f" for n in range(8))}
 
+* START
+{starts}
+
 .options klu
-.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) i(vip)
+{analysis if analysis else TRANSIENT.format(saved=saved, stop=stop)}
+.end
+"""
+
+
+TRANSIENT = """.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) i(vip)
 .tran 20p {stop}
 .control
 set num_threads=1
@@ -273,9 +283,24 @@ run
 wrdata words.txt v(clk_div) {saved}
 wrdata analog.txt v(xrx.laoutp)-v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) i(vip)
 quit
-.endc
-.end
-"""
+.endc"""
+
+OPERATING_POINT = """.control
+set num_threads=1
+op
+set filetype=ascii
+write lane_op.raw all
+quit
+.endc"""
+
+
+def all_nodesets(voltages):
+    """Node sets for every node of a converged operating point of the same deck."""
+    lines = [f".nodeset {name}={value:.6f}" for name, value in sorted(voltages.items())
+             if re.fullmatch(r"v\([^()#]+\)", name)]
+    if len(lines) < 100:
+        raise SystemExit(f"lane: the lane's operating point holds only {len(lines)} node voltages")
+    return "\n".join(lines)
 
 
 def decode_words(table, vdd):
@@ -303,26 +328,134 @@ def edge_check(data, edge):
     return errors, checked
 
 
+# MODEL
+MODEL_SIM = ROOT / "build/model_sim"
+BITS_PER_MODEL_RUN = 1000000
+
+
+def model_binary(name):
+    path = MODEL_SIM / name
+    if not path.is_file():
+        raise SystemExit(f"lane: {path} is missing; make model builds it")
+    return path
+
+
+def run_model(folder, name, binary, plusargs):
+    """Run a model bench and return the figures it printed as name = value."""
+    log = folder / f"{name}.log"
+    command = [str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    with open(log, "w") as output:
+        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SystemExit(f"lane: model run {name} failed with exit {done.returncode}; see {log}")
+    figures = {}
+    for match in re.finditer(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", text):
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise SystemExit(f"lane: model run {name} printed {match[0].strip()!r}; see {log}")
+    return figures
+
+
+def need(figures, name, run):
+    if name not in figures:
+        raise SystemExit(f"lane: model run {run} printed no {name}")
+    return figures[name]
+
+
+def measure_blocks(folder, header, netlist, vdd, temp, ipp):
+    import block_params
+    blocks = folder / "blocks"
+    blocks.mkdir(exist_ok=True)
+    try:
+        values = block_params.measure_all(blocks, header, netlist, vdd, temp, ipp)
+    except block_params.MeasurementError as error:
+        raise SystemExit(f"lane: block measurement failed: {error}")
+    path = folder / "model.params"
+    block_params.write_params(path, values)
+    return path
+
+
+def supply_steps(vdd):
+    """Supply steps of 5 % that stay inside 1.71 to 1.89 V, one for each sign of the frequency offset."""
+    step = 0.05 * 1.8
+    if vdd < 1.75:
+        return step, step
+    if vdd > 1.85:
+        return -step, -step
+    return -step, step
+
+
+def model_bench(folder, params, vdd, ipp):
+    binary = model_binary("Vmodel_tb")
+    errors = bits = 0
+    lock = []
+    for (name, ppm, temps), step in zip((("plus", 300, (-40, 85)), ("minus", -300, (85, -40))), supply_steps(vdd)):
+        figures = run_model(folder, f"model_{name}", binary, {
+            "mode": "run", "params": params, "ipp": ipp, "ppm": ppm, "bits": BITS_PER_MODEL_RUN,
+            "settled": 0, "offsets": "drawn", "seed": 1 if ppm > 0 else 2,
+            "step_at_us": 150, "step_v": step, "temp_from": temps[0], "temp_to": temps[1],
+            "trace": folder / f"trace_{name}.txt"})
+        errors += need(figures, "errors", name)
+        bits += need(figures, "bits", name)
+        lock.append(need(figures, "lock_us", name))
+        print(f"{name}_errors = {need(figures, 'errors', name):.0f}")
+        print(f"{name}_lock_us = {lock[-1]:.3f}")
+    print(f"errors = {errors:.0f}")
+    print(f"bits = {bits:.0f}")
+    print(f"lock_us = {max(lock):.3f}")
+
+
+def handoff(folder, params, ipp):
+    """Code and trims that the logic and training code find on the model at the lane's own conditions."""
+    figures = run_model(folder, "model_handoff", model_binary("Vmodel_tb"), {
+        "mode": "handoff", "params": params, "ipp": ipp, "ppm": 0, "lane_phase": 1, "offsets": "nominal",
+        "settled": 1})
+    code = int(round(need(figures, "code", "handoff")))
+    trims = {sampler: int(round(need(figures, f"trim_{sampler}", "handoff"))) for sampler in SAMPLERS}
+    if not 0 <= code <= 63:
+        raise SystemExit(f"lane: the model handed over code {code}")
+    eye = run_model(folder, "model_eye", model_binary("Veye_tb"), {
+        "params": params, "ipp": ipp, "code": code, "lane_phase": 1, "noise": 0, "jitter": 0,
+        **{f"trim_{sampler}": trims[sampler] for sampler in SAMPLERS}})
+    return code, trims, eye
+
+
 def main():
-    parser = argparse.ArgumentParser(description="whole transistor lane at one corner")
+    parser = argparse.ArgumentParser(description="model runs and the whole transistor lane at one corner")
+    parser.add_argument("--model", action="store_true", help="the model bench: block measurements and the model runs only")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins, or 'all'")
-    parser.add_argument("--code", type=int, help="interpolator code, instead of the one chosen from the eye")
+    parser.add_argument("--code", type=int, help="interpolator code, instead of the model's hand-off (trims then zero)")
     args = parser.parse_args()
     standin = [name for name in args.standin.split(",") if name]
     folder, header, netlist, vdd, ipp = corner_setup(standin)
+    temp = float(os.environ.get("SIGNOFF_TEMP", 27))
 
-    delay = frontend_delay(folder, header, netlist, ipp)
-    print(f"fe_delay_ps = {delay * 1e12:.1f}")
     if args.code is None:
-        code, distance = centre_code(folder, header, netlist, vdd, delay)
-        print(f"centring_error_ps = {distance * 1e12:.1f}")
+        params = measure_blocks(folder, header, netlist, vdd, temp, ipp)
+        if args.model:
+            model_bench(folder, params, vdd, ipp)
+            return
+        code, trims, eye = handoff(folder, params, ipp)
+        model_height = need(eye, "eye_height_mv", "eye")
+        print(f"model_eye_height_mv = {model_height:.2f}")
+        print(f"model_margin_codes = {need(eye, 'margin_codes', 'eye'):.0f}")
     else:
-        code = args.code
+        code, trims, model_height = args.code, dict.fromkeys(SAMPLERS, 0), None
     print(f"code = {code}")
+    for sampler in SAMPLERS:
+        print(f"trim_{sampler} = {trims[sampler]}")
 
+    # The whole lane's operating point is solved on its own first, from node sets of the front end's, and the
+    # transient then starts from node sets of every node of it. Within a transient run, the same operating
+    # point has failed every stepping method at ss, -40 C, where an op analysis of the same deck converged.
     bits = stimulus.prbs7(BITS_SENT)
     stop = LEAD + BITS_SENT * UI
-    run_ngspice(folder, "lane", lane_deck(header, netlist, code, bits, ipp, stop))
+    starts = nodesets(frontend_operating_point(folder, header, netlist, ipp))
+    run_ngspice(folder, "lane_op", lane_deck(header, netlist, code, trims, bits, ipp, stop, starts, OPERATING_POINT))
+    starts = all_nodesets(read_operating_point(folder / "lane_op.raw"))
+    run_ngspice(folder, "lane", lane_deck(header, netlist, code, trims, bits, ipp, stop, starts))
 
     names = ["clk_div"] + [f"rxd{n}" for n in range(8)] + [f"rxe{n}" for n in range(8)]
     words = read_columns(folder / "words.txt", names)
@@ -336,7 +469,10 @@ def main():
     instants = np.sort(np.concatenate([measure.crossings(analog["time"], analog[name], vdd / 2, +1) for name in ("ck_i", "ck_ib")]))
     instants = instants[instants > COMPARE_START]
     samples = np.interp(instants, analog["time"], analog["eye"])
-    height = samples[samples > 0].min() - samples[samples < 0].max() if (samples > 0).any() and (samples < 0).any() else 0.0
+    if not ((samples > 0).any() and (samples < 0).any()):
+        raise SystemExit("lane: the samples at the data clock edges all have one sign")
+    height = samples[samples > 0].min() - samples[samples < 0].max()
+    lead = lead_offset(analog["time"], analog["eye"])
 
     print(f"errors = {errors}")
     print(f"bits = {count}")
@@ -344,6 +480,19 @@ def main():
     print(f"edge_bits = {edge_count}")
     print(f"energy_pj = {energy:.3f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"lead_offset_mv = {abs(lead) * 1e3:.3f}")
+    if model_height is not None:
+        print(f"eye_error_pct = {abs(model_height - height * 1e3) / (height * 1e3) * 100:.2f}")
+
+
+def lead_offset(time, eye):
+    """Mean LA output over the lead, where the photocurrent holds its mean and the clocks run."""
+    inside = (time >= 0.0) & (time <= LEAD)
+    if inside.sum() < 10:
+        raise SystemExit("lane: too few samples over the lead")
+    span = time[inside]
+    values = eye[inside]
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / (span[-1] - span[0]))
 
 
 if __name__ == "__main__":

@@ -110,7 +110,7 @@ def write_raw(path, points):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="th, si and sq waveforms for the pi bench, from an Icarus run of pi_decode")
     parser.add_argument("stem", help="output files STEM.raw (PWL vectors) and STEM.txt (step times)")
-    parser.add_argument("--settle", type=float, default=20.37e-9, help="time of the first step, s")
+    parser.add_argument("--settle", type=float, default=10.37e-9, help="time of the first step, s")
     parser.add_argument("--dwell", type=float, default=3e-9, help="time between steps, s")
     parser.add_argument("--edge", type=float, default=50e-12, help="edge of each line, s")
     options = parser.parse_args(argv)

@@ -1,0 +1,243 @@
+`timescale 1ps/1fs
+
+`ifndef MODEL_TB_INTEGRATOR
+`define MODEL_TB_INTEGRATOR u_logic.integrator
+`endif
+
+module model_tb;
+
+  import "DPI-C" function void fw_start(input int mode, input int bits);
+  import "DPI-C" function int fw_step(input int read_data, output int address,
+                                      output int write_data);
+
+  localparam int OP_NONE  = 0;
+  localparam int OP_READ  = 1;
+  localparam int OP_WRITE = 2;
+  localparam int OP_DONE  = 3;
+
+  localparam int MODE_RUN     = 0;
+  localparam int MODE_HANDOFF = 1;
+
+  localparam int STATE_TRACK = 4;
+  localparam int MEAN_WORDS  = 512;
+  localparam int TRACE_WORDS = 16;
+
+  // DUT SIGNALS
+  logic        rst_n;
+  logic        clk_div, clk_word;
+  logic [7:0]  rxd, rxe;
+  logic        psel, penable, pwrite;
+  logic [7:0]  paddr;
+  logic [31:0] pwdata, prdata;
+  logic        pready;
+  logic [15:0] th;
+  logic        si, sq;
+  logic [5:0]  trim_d0, trim_d1, trim_e0, trim_e1;
+  logic        cal, hold, fast;
+  logic        lock;
+  logic [5:0]  code;
+  logic [3:0]  state;
+
+  rx_model u_model (.*);
+  rx_logic u_logic (.*);
+
+  // SCENARIO
+  string mode_name;
+  string trace_path;
+  int    mode;
+  int    bits_target;
+  int    max_words;
+  int    trace_file;
+
+  function automatic void require_lane_conditions();
+    string text;
+    real   value;
+    int    phase;
+
+    if (!$value$plusargs("lane_phase=%d", phase) || phase != 1)
+      $fatal(1, "handoff needs +lane_phase=1");
+    if ($value$plusargs("ppm=%f", value) && value != 0.0)
+      $fatal(1, "handoff runs at 0 ppm");
+    if ($test$plusargs("step_at_us") || $test$plusargs("step_v") ||
+        $test$plusargs("temp_from") || $test$plusargs("temp_to"))
+      $fatal(1, "handoff runs with no supply step or temperature ramp");
+    if ($value$plusargs("offsets=%s", text) && text != "nominal")
+      $fatal(1, "handoff needs +offsets=nominal");
+    if ($value$plusargs("settled=%f", value) && value != 1.0)
+      $fatal(1, "handoff needs +settled=1");
+    if ($test$plusargs("offset_d0_mv") || $test$plusargs("offset_d1_mv") ||
+        $test$plusargs("offset_e0_mv") || $test$plusargs("offset_e1_mv"))
+      $fatal(1, "handoff takes the nominal sampler offsets");
+  endfunction
+
+  initial begin
+    if (!$value$plusargs("mode=%s", mode_name))
+      mode_name = "run";
+    if (mode_name == "run")
+      mode = MODE_RUN;
+    else if (mode_name == "handoff")
+      mode = MODE_HANDOFF;
+    else
+      $fatal(1, "unknown +mode=%s", mode_name);
+
+    if (!$value$plusargs("bits=%d", bits_target))
+      bits_target = 1000000;
+    if (bits_target <= 0)
+      $fatal(1, "+bits must be positive");
+    if (mode == MODE_HANDOFF)
+      require_lane_conditions();
+
+    // Training ends within about 24000 words at the firmware's time-outs with one calibration retry.
+    if (!$value$plusargs("max_words=%d", max_words))
+      max_words = 40000 + (mode == MODE_RUN ? 2 * (bits_target / 16) : 4096);
+
+    trace_file = 0;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0)
+        $fatal(1, "cannot write %s", trace_path);
+      $fdisplay(trace_file, "# time_us state code integrator lock");
+    end
+
+    fw_start(mode, bits_target);
+  end
+
+  // RESET
+  realtime release_time;
+
+  // Reset falls just after time 0, because a two-state simulator sees no edge in a low initial value
+  // and the asynchronous reset would then wait for the first clock.
+  initial begin
+    rst_n   = 1'b1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = '0;
+    pwdata  = '0;
+    #1 rst_n = 1'b0;
+    repeat (4) @(posedge clk_word);
+    #1000 rst_n = 1'b1;
+    release_time = $realtime;
+  end
+
+  // BUS
+  typedef enum logic [1:0] {BUS_IDLE, BUS_SETUP, BUS_ACCESS} bus_phase_t;
+
+  bus_phase_t bus_phase = BUS_IDLE;
+  int         read_data = 0;
+  int         words = 0;
+
+  // Read data is taken mid-word, away from the clk_word edge where registers move.
+  always @(negedge clk_word) begin
+    if (bus_phase == BUS_ACCESS) begin
+      if (pready !== 1'b1)
+        $fatal(1, "pready low in the access phase of 0x%02h", paddr);
+      if (!pwrite)
+        read_data = prdata;
+    end
+  end
+
+  always @(posedge clk_word) begin
+    int op;
+    int address;
+    int write_data;
+
+    if (rst_n) begin
+      words++;
+      if (words > max_words)
+        $fatal(1, "no result after %0d words", max_words);
+
+      if (bus_phase == BUS_SETUP) begin
+        penable   <= 1'b1;
+        bus_phase = BUS_ACCESS;
+      end else begin
+        psel      <= 1'b0;
+        penable   <= 1'b0;
+        bus_phase = BUS_IDLE;
+      end
+
+      op = fw_step(read_data, address, write_data);
+      if (op != OP_NONE && bus_phase == BUS_ACCESS)
+        $fatal(1, "training code issued a request during an access");
+      case (op)
+        OP_READ, OP_WRITE: begin
+          psel      <= 1'b1;
+          penable   <= 1'b0;
+          pwrite    <= (op == OP_WRITE);
+          paddr     <= address[7:0];
+          pwdata    <= write_data;
+          bus_phase = BUS_SETUP;
+        end
+        OP_DONE: finish_run(write_data);
+        default: ;
+      endcase
+    end
+  end
+
+  // OBSERVATION
+  real    lock_us = -1.0;
+  int     recent_code[MEAN_WORDS];
+  int     code_count = 0;
+
+  always @(posedge clk_word) begin
+    if (rst_n) begin
+      if (lock_us < 0.0 && state == 4'(STATE_TRACK) && lock)
+        lock_us = ($realtime - release_time) * 1e-6;
+      recent_code[code_count % MEAN_WORDS] = int'(code);
+      code_count++;
+      if (trace_file != 0 && words % TRACE_WORDS == 0)
+        $fdisplay(trace_file, "%.4f %0d %0d %0d %0d", $realtime * 1e-6, state, code,
+                  $signed(`MODEL_TB_INTEGRATOR), lock);
+    end
+  end
+
+  // Codes wrap at 64, so the mean is taken on the circle.
+  function automatic int circular_mean_code();
+    real step;
+    real x;
+    real y;
+    real angle;
+    int  mean;
+
+    step = 2.0 * 3.14159265358979 / 64.0;
+    x = 0.0;
+    y = 0.0;
+    for (int i = 0; i < MEAN_WORDS; i++) begin
+      x += $cos(recent_code[i] * step);
+      y += $sin(recent_code[i] * step);
+    end
+    angle = $atan2(y, x);
+    mean = int'(angle / step);
+    return (mean % 64 + 64) % 64;
+  endfunction
+
+  // RESULTS
+  task automatic finish_run(input int result);
+    int asserts;
+
+    asserts = u_model.model_assert_count;
+    if (trace_file != 0)
+      $fclose(trace_file);
+
+    if (result != 0) begin
+      $display("train_error = %0d", result);
+      $display("model_asserts = %0d", asserts);
+      $fatal(1, "training failed with code %0d", result);
+    end
+
+    if (lock_us < 0.0)
+      $fatal(1, "training ended without TRACK and lock seen on the ports");
+    $display("lock_us = %.3f", lock_us);
+    $display("final_code = %0d", code);
+    if (mode == MODE_HANDOFF) begin
+      if (code_count < MEAN_WORDS)
+        $fatal(1, "fewer than %0d words for the code mean", MEAN_WORDS);
+      $display("code = %0d", circular_mean_code());
+    end
+    $display("model_asserts = %0d", asserts);
+    if (asserts != 0)
+      $fatal(1, "%0d model assertions", asserts);
+    $finish;
+  endtask
+
+endmodule

@@ -1,0 +1,170 @@
+// Bring-up sequencer with a time-out and a failure state for each step, and bounded retries.
+module seq (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        soft_reset,
+  input  logic        retry_en,
+  input  logic        manual_trim,
+  input  logic [15:0] sampler_ones,   // {e1, e0, d1, d0}, each sampler's ones in the word
+  input  logic [11:0] density_words,
+  input  logic [11:0] density_distance,
+  input  logic [15:0] settle_timeout,
+  input  logic [15:0] cal_timeout,
+  input  logic [15:0] acquire_timeout,
+  input  logic        cal_finished,
+  input  logic [3:0]  out_of_range,
+  input  logic        lock,
+  output logic [3:0]  state,
+  output logic        fast,
+  output logic        cal,
+  output logic        hold,
+  output logic        cdr_enable,
+  output logic        cdr_clear,
+  output logic        cal_done,
+  output logic        cal_fail,
+  output logic [3:0]  cal_fail_mask,
+  output logic [2:0]  retries
+);
+
+  localparam logic [3:0] IDLE         = 4'd0;
+  localparam logic [3:0] SETTLE       = 4'd1;
+  localparam logic [3:0] CALIBRATE    = 4'd2;
+  localparam logic [3:0] ACQUIRE      = 4'd3;
+  localparam logic [3:0] TRACK        = 4'd4;
+  localparam logic [3:0] FAIL_SETTLE  = 4'd9;
+  localparam logic [3:0] FAIL_CAL     = 4'd10;
+  localparam logic [3:0] FAIL_ACQUIRE = 4'd11;
+
+  // DENSITY OF ONES
+  // Each sampler's ones are counted on its own, and a window is balanced when any one of them is within the
+  // distance of half. The pair that sits on the data crossing reads up to 70% ones at 500 uApp with the loop
+  // settled, and one sampler far out of trim must still let SETTLE end so that calibration can flag it.
+  logic [3:0]  word_ones [4];
+  logic [14:0] ones [4];
+  logic [14:0] ones_next [4];
+  logic [14:0] distance [4];
+  logic [3:0]  balanced;
+  logic [14:0] half;
+  logic [11:0] density_count;
+  logic        window_end;
+  logic        density_good;
+  logic        window_passed;  // previous window was balanced
+
+  assign half       = {1'b0, density_words, 2'b00};
+  assign window_end = density_count == density_words - 12'd1;
+
+  always_comb begin
+    for (int s = 0; s < 4; s++) begin
+      word_ones[s]   = sampler_ones[4*s +: 4];
+      ones_next[s]   = ones[s] + {11'd0, word_ones[s]};
+      distance[s]    = ones_next[s] > half ? ones_next[s] - half : half - ones_next[s];
+      balanced[s]    = distance[s] <= {3'd0, density_distance};
+    end
+  end
+
+  assign density_good = balanced != 4'd0;
+
+  // STATE
+  logic [15:0] timer;
+  logic [3:0]  next_state;
+  logic        retry;
+
+  assign retry = state[3] && retry_en && retries < 3'd3;
+
+  always_comb begin
+    next_state = state;
+    case (state)
+      IDLE:
+        if (start) next_state = SETTLE;
+      SETTLE:
+        if (window_end && density_good && window_passed) next_state = CALIBRATE;
+        else if (timer >= settle_timeout) next_state = FAIL_SETTLE;
+      CALIBRATE:
+        if (manual_trim) next_state = ACQUIRE;
+        else if (cal_finished && out_of_range != 4'd0) next_state = FAIL_CAL;
+        else if (cal_finished) next_state = ACQUIRE;
+        else if (timer >= cal_timeout) next_state = FAIL_CAL;
+      ACQUIRE:
+        if (lock) next_state = TRACK;
+        else if (timer >= acquire_timeout) next_state = FAIL_ACQUIRE;
+      TRACK:
+        next_state = TRACK;
+      FAIL_SETTLE, FAIL_CAL, FAIL_ACQUIRE:
+        if (retry) next_state = SETTLE;
+      default:
+        next_state = IDLE;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      timer         <= 16'd0;
+      density_count <= 12'd0;
+      for (int s = 0; s < 4; s++)
+        ones[s] <= 15'd0;
+      window_passed <= 1'b0;
+      cal_done      <= 1'b0;
+      cal_fail      <= 1'b0;
+      cal_fail_mask <= 4'd0;
+      retries       <= 3'd0;
+    end else if (soft_reset) begin
+      state         <= IDLE;
+      timer         <= 16'd0;
+      density_count <= 12'd0;
+      for (int s = 0; s < 4; s++)
+        ones[s] <= 15'd0;
+      window_passed <= 1'b0;
+      cal_done      <= 1'b0;
+      cal_fail      <= 1'b0;
+      cal_fail_mask <= 4'd0;
+      retries       <= 3'd0;
+    end else begin
+      state <= next_state;
+      timer <= next_state == state ? timer + {15'd0, timer != 16'hffff} : 16'd0;
+
+      if (state != SETTLE || window_end) begin
+        density_count <= 12'd0;
+        for (int s = 0; s < 4; s++)
+        ones[s] <= 15'd0;
+        window_passed <= state == SETTLE && density_good;
+      end else begin
+        density_count <= density_count + 12'd1;
+        for (int s = 0; s < 4; s++)
+          ones[s] <= ones_next[s];
+      end
+
+      if (state == CALIBRATE && next_state != CALIBRATE && !manual_trim) begin
+        cal_done      <= cal_finished;
+        cal_fail      <= next_state == FAIL_CAL;
+        cal_fail_mask <= cal_finished ? out_of_range : 4'd0;
+      end
+
+      if (state == IDLE)
+        retries <= 3'd0;
+      else if (retry)
+        retries <= retries + 3'd1;
+    end
+  end
+
+  // OUTPUTS
+  // fast, cal and hold reach the analog side, so they come straight from flops.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fast <= 1'b0;
+      cal  <= 1'b0;
+    end else if (soft_reset) begin
+      fast <= 1'b0;
+      cal  <= 1'b0;
+    end else begin
+      fast <= next_state == SETTLE;
+      cal  <= next_state == CALIBRATE && !manual_trim;
+    end
+  end
+
+  assign hold       = cal;
+  assign cdr_enable = state == ACQUIRE || state == TRACK;
+  assign cdr_clear  = soft_reset || retry;
+
+endmodule

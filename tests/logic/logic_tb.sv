@@ -1,0 +1,548 @@
+`timescale 1ps/1fs
+
+module logic_tb;
+
+  // REGISTER MAP
+  localparam logic [7:0] ID          = 8'h00;
+  localparam logic [7:0] CTRL        = 8'h04;
+  localparam logic [7:0] STATUS      = 8'h08;
+  localparam logic [7:0] GAINS       = 8'h0C;
+  localparam logic [7:0] OVERRIDE    = 8'h10;
+  localparam logic [7:0] SCAN        = 8'h14;
+  localparam logic [7:0] TRIM        = 8'h18;
+  localparam logic [7:0] T_SETTLE    = 8'h1C;
+  localparam logic [7:0] T_CAL       = 8'h20;
+  localparam logic [7:0] T_ACQ       = 8'h24;
+  localparam logic [7:0] ERRORS      = 8'h28;
+  localparam logic [7:0] BITS        = 8'h2C;
+  localparam logic [7:0] CODE        = 8'h30;
+  localparam logic [7:0] INTEG       = 8'h34;
+  localparam logic [7:0] LOCK_CFG    = 8'h38;
+  localparam logic [7:0] CAL_CFG     = 8'h3C;
+  localparam logic [7:0] SETTLE_CFG  = 8'h40;
+  localparam logic [7:0] SCAN_ERRORS = 8'h44;
+  localparam logic [7:0] MEAN        = 8'h48;
+
+  localparam logic [31:0] START       = 32'h01;
+  localparam logic [31:0] SOFT_RESET  = 32'h02;
+  localparam logic [31:0] RETRY_EN    = 32'h04;
+  localparam logic [31:0] OVERRIDE_EN = 32'h08;
+  localparam logic [31:0] FREEZE      = 32'h10;
+  localparam logic [31:0] COUNT_CLEAR = 32'h40;
+
+  localparam logic [3:0] IDLE         = 4'd0;
+  localparam logic [3:0] SETTLE       = 4'd1;
+  localparam logic [3:0] CALIBRATE    = 4'd2;
+  localparam logic [3:0] ACQUIRE      = 4'd3;
+  localparam logic [3:0] TRACK        = 4'd4;
+  localparam logic [3:0] FAIL_SETTLE  = 4'd9;
+  localparam logic [3:0] FAIL_CAL     = 4'd10;
+  localparam logic [3:0] FAIL_ACQUIRE = 4'd11;
+
+  // LANE AND LOGIC
+  logic        rst_n = 1'b0;
+  logic        clk_div, clk_word;
+  logic [7:0]  lane_rxd, rxd, rxe;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = 8'h00;
+  logic [31:0] pwdata = 32'd0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic [15:0] th;
+  logic        si, sq;
+  logic [5:0]  trim_d0, trim_d1, trim_e0, trim_e1;
+  logic        cal, hold, fast, lock;
+  logic [5:0]  code;
+  logic [3:0]  state;
+  logic [7:0]  flip = 8'h00;   // injected bit errors
+  logic        blank = 1'b0;   // data held at zero
+
+  rx_model model (.th, .si, .sq, .trim_d0, .trim_d1, .trim_e0, .trim_e1, .cal, .hold, .fast, .lock,
+                  .clk_div, .clk_word, .rxd(lane_rxd), .rxe);
+
+  assign rxd = blank ? 8'h00 : lane_rxd ^ flip;
+
+  rx_logic dut (.*);
+
+  // BOOKKEEPING
+  string case_name = "";
+  int    checks = 0;
+  int    failures = 0;
+  int    words = 0;       // word clocks since reset release
+  int    bad_steps = 0;
+  int    retry_count = 0;
+  int    last_code = -1;
+  logic [3:0] last_state = IDLE;
+
+  task automatic check(input bit good, input string reason);
+    checks++;
+    if (!good) begin
+      failures++;
+      $display("miss: %s %s", case_name, reason);
+    end
+  endtask
+
+  always @(posedge clk_word) begin
+    if (rst_n) begin
+      words++;
+      #500;
+      if (last_code >= 0 && code != last_code && code != 6'(last_code + 1) && code != 6'(last_code - 1))
+        bad_steps++;
+      last_code = code;
+      if (last_state[3] && state == SETTLE)
+        retry_count++;
+      last_state = state;
+    end
+  end
+
+  // TRACE
+  // +trace=N prints the loop every N words.
+  int trace_words = 0;
+
+  initial void'($value$plusargs("trace=%d", trace_words));
+
+  always @(posedge clk_word)
+    if (rst_n && trace_words > 0 && (words + 1) % trace_words == 0)
+      #700 $display("trace: word %0d state %0d code %0d target %0d integrator %0d lock %b early %0d late %0d",
+                    words, state, code, dut.target, dut.integrator, lock, dut.recovery.early_count,
+                    dut.recovery.late_count);
+
+  // APB
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(posedge clk_word);
+    #1000;
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = address;
+    pwdata = data;
+    @(posedge clk_word);
+    #1000;
+    penable = 1'b1;
+    @(posedge clk_word);
+    #1000;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(posedge clk_word);
+    #1000;
+    psel   = 1'b1;
+    pwrite = 1'b0;
+    paddr  = address;
+    @(posedge clk_word);
+    #1000;
+    penable = 1'b1;
+    #1000;
+    data = prdata;
+    @(posedge clk_word);
+    #1000;
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  // WAITS
+  task automatic wait_words(input int count);
+    repeat (count) @(posedge clk_word);
+  endtask
+
+  function automatic logic [15:0] states(input logic [3:0] a, input logic [3:0] b, input logic [3:0] c,
+                                         input logic [3:0] d);
+    return (16'd1 << a) | (16'd1 << b) | (16'd1 << c) | (16'd1 << d);
+  endfunction
+
+  // Waits until the sequencer is in one of the wanted states (a bit per state), or gives up after limit words.
+  task automatic wait_state(input logic [15:0] wanted, input int limit, output bit reached);
+    int start;
+    start = words;
+    reached = 1'b0;
+    while (!reached && words - start < limit) begin
+      @(posedge clk_word);
+      #600;
+      reached = wanted[state];
+    end
+  endtask
+
+  task automatic wait_code(input logic [5:0] wanted, input int limit, output bit reached);
+    int start;
+    start = words;
+    while (code != wanted && words - start < limit)
+      @(posedge clk_word);
+    #600;
+    reached = code == wanted;
+  endtask
+
+  task automatic wait_sync(input int limit, output bit reached);
+    logic [31:0] status;
+    int          start;
+    start = words;
+    reached = 1'b0;
+    while (!reached && words - start < limit) begin
+      apb_read(STATUS, status);
+      reached = status[12];
+    end
+  endtask
+
+  // BIT ERROR INJECTION
+  // One rxd bit is inverted for exactly one deserialiser load.
+  task automatic inject(input int position);
+    @(posedge clk_div);
+    #1000 flip = 8'h01 << position;
+    @(posedge clk_div);
+    #1000 flip = 8'h00;
+  endtask
+
+  // CASES
+  task automatic bring_up(input int limit, output bit locked);
+    logic [31:0] status;
+    bit          reached;
+    apb_write(CTRL, START);
+    wait_state(states(TRACK, FAIL_SETTLE, FAIL_CAL, FAIL_ACQUIRE), limit, reached);
+    check(reached, $sformatf("no terminal state within %0d words (state %0d)", limit, state));
+    check(state == TRACK, $sformatf("ends in state %0d, not TRACK", state));
+    check(lock, "lock is low in TRACK");
+    apb_read(STATUS, status);
+    check(status[3:0] == state && status[4] == lock, "STATUS differs from the state and lock ports");
+    check(status[5] && !status[6] && status[11:8] == 4'd0, $sformatf("calibration status %b", status[11:5]));
+    locked = reached && state == TRACK && lock;
+  endtask
+
+  task automatic case_bringup();
+    logic [31:0] errors, bits;
+    bit          locked, synced;
+    int          lock_words;
+    bring_up(12000, locked);
+    lock_words = words;
+    $display("info: %s lock after %0d words (%0.2f us)", case_name, lock_words, lock_words * 0.008);
+    if (!locked)
+      return;
+    wait_sync(400, synced);
+    check(synced, "PRBS checker never syncs after lock");
+    apb_write(CTRL, START | COUNT_CLEAR);
+    wait_words(1250);
+    apb_read(BITS, bits);
+    apb_read(ERRORS, errors);
+    check(bits >= 20000, $sformatf("only %0d bits compared", bits));
+    check(errors == 0, $sformatf("%0d errors in %0d bits", errors, bits));
+    check(state == TRACK && lock, $sformatf("leaves TRACK or lock while counting (state %0d lock %b)", state,
+                                            lock));
+    $display("info: %s %0d errors in %0d bits, final code %0d", case_name, errors, bits, code);
+  endtask
+
+  task automatic case_cal_fail();
+    logic [31:0] status;
+    bit          reached;
+    apb_write(CTRL, START);
+    wait_state(states(FAIL_CAL, TRACK, FAIL_SETTLE, FAIL_ACQUIRE), 8000, reached);
+    check(reached, "sequencer hangs");
+    check(state == FAIL_CAL, $sformatf("ends in state %0d, not FAIL_CAL", state));
+    wait_words(50);
+    check(state == FAIL_CAL, "leaves FAIL_CAL without retry_en");
+    apb_read(STATUS, status);
+    check(status[6], "cal_fail is not set");
+    check(status[11:8] == 4'b0001, $sformatf("cal_fail_mask %b, expected 0001", status[11:8]));
+    check(trim_d0 == 6'b100000, $sformatf("d0 trim %0d, expected the bottom of the range", $signed(trim_d0)));
+    $display("info: %s trims %0d %0d %0d %0d", case_name, $signed(trim_d0), $signed(trim_d1),
+             $signed(trim_e0), $signed(trim_e1));
+  endtask
+
+  // A short time-out ends in its failure state, and with retry_en after three retries.
+  task automatic case_timeout(input logic [7:0] register, input logic [3:0] failure);
+    logic [31:0] status;
+    bit          reached;
+    int          retries_at_start;
+    apb_write(register, 32'd50);
+    apb_write(CTRL, START);
+    wait_state(states(failure, TRACK, TRACK, TRACK), 6000, reached);
+    check(reached && state == failure, $sformatf("state %0d, expected %0d", state, failure));
+    wait_words(20);
+    check(state == failure, "leaves the failure state without retry_en");
+    apb_read(STATUS, status);
+    check(status[15:13] == 3'd0, "retries counted without retry_en");
+
+    apb_write(CTRL, SOFT_RESET);
+    wait_words(2);
+    check(state == IDLE, "soft reset does not return to IDLE");
+    retries_at_start = retry_count;
+    apb_write(CTRL, START | RETRY_EN);
+    begin
+      int start;
+      start = words;
+      while (!(retry_count - retries_at_start >= 3 && state == failure) && state != TRACK && words - start < 12000)
+        @(posedge clk_word);
+    end
+    wait_words(100);
+    check(state == failure, $sformatf("state %0d after retries, expected %0d", state, failure));
+    check(retry_count - retries_at_start == 3, $sformatf("%0d retries, expected 3", retry_count - retries_at_start));
+    apb_read(STATUS, status);
+    check(status[15:13] == 3'd3, $sformatf("STATUS retries %0d", status[15:13]));
+  endtask
+
+  task automatic case_timeouts();
+    case_name = "timeout_settle";
+    case_timeout(T_SETTLE, FAIL_SETTLE);
+    apb_write(CTRL, SOFT_RESET);
+    apb_write(T_SETTLE, 32'd2000);
+    case_name = "timeout_cal";
+    case_timeout(T_CAL, FAIL_CAL);
+    apb_write(CTRL, SOFT_RESET);
+    apb_write(T_CAL, 32'd4000);
+    case_name = "timeout_acquire";
+    case_timeout(T_ACQ, FAIL_ACQUIRE);
+  endtask
+
+  logic [7:0]  writable [10] = '{GAINS, OVERRIDE, SCAN, TRIM, T_SETTLE, T_CAL, T_ACQ, LOCK_CFG, CAL_CFG,
+                                 SETTLE_CFG};
+  logic [31:0] masks [10] = '{32'hffff, 32'h3f, 32'h3f, 32'h3f3f3f3f, 32'hffff, 32'hffff, 32'hffff, 32'hfff,
+                              32'hfffff, 32'hffffff};
+  logic [31:0] resets [10] = '{32'h0480, 32'h0, 32'h0, 32'h0, 32'd2000, 32'd4000, 32'd4000, 32'h610, 32'h08020,
+                               32'h030040};
+  logic [7:0]  read_only [8] = '{ID, STATUS, ERRORS, BITS, CODE, INTEG, SCAN_ERRORS, MEAN};
+  logic [31:0] patterns [2] = '{32'h5a5a5a5a, 32'ha5a5a5a5};
+
+  task automatic case_registers();
+    logic [31:0] value, first_read, second_read;
+
+    // The checker must not sync while the counters are written, so the data is held at zero.
+    blank = 1'b1;
+    wait_words(8);
+    apb_read(ID, value);
+    check(value == 32'h4b4c0001, $sformatf("ID reads %h", value));
+    foreach (writable[n]) begin
+      apb_read(writable[n], value);
+      check(value == resets[n], $sformatf("register %h resets to %h, expected %h", writable[n], value,
+                                          resets[n]));
+      foreach (patterns[p]) begin
+        apb_write(writable[n], patterns[p]);
+        apb_read(writable[n], value);
+        check(value == (patterns[p] & masks[n]), $sformatf("register %h reads %h after writing %h",
+                                                           writable[n], value, patterns[p]));
+      end
+    end
+    foreach (read_only[n]) begin
+      apb_read(read_only[n], first_read);
+      foreach (patterns[p])
+        apb_write(read_only[n], patterns[p]);
+      apb_read(read_only[n], second_read);
+      check(first_read == second_read, $sformatf("read-only %h moves from %h to %h on writes", read_only[n],
+                                       first_read, second_read));
+    end
+
+    // Self-clearing control bits read back as zero.
+    apb_write(CTRL, 32'h9d);
+    apb_read(CTRL, value);
+    check(value == 32'h9d, $sformatf("CTRL reads %h after writing 9d", value));
+    apb_write(CTRL, 32'hff);
+    apb_read(CTRL, value);
+    check(value == 32'h9d, $sformatf("CTRL reads %h after writing ff", value));
+    apb_write(CTRL, 32'h0);
+    apb_write(CTRL, SOFT_RESET);
+    blank = 1'b0;
+  endtask
+
+  task automatic case_prbs_errors();
+    logic [31:0] errors, bits;
+    bit          locked, synced;
+    bring_up(12000, locked);
+    if (!locked)
+      return;
+    wait_sync(400, synced);
+    check(synced, "PRBS checker never syncs after lock");
+
+    apb_write(CTRL, START | COUNT_CLEAR);
+    wait_words(625);
+    apb_read(BITS, bits);
+    apb_read(ERRORS, errors);
+    check(bits >= 10000, $sformatf("clean run compares only %0d bits", bits));
+    check(errors == 0, $sformatf("clean run counts %0d errors in %0d bits", errors, bits));
+
+    apb_write(CTRL, START | COUNT_CLEAR);
+    wait_words(300);
+    inject(3);
+    wait_words(325);
+    apb_read(BITS, bits);
+    apb_read(ERRORS, errors);
+    check(bits >= 10000, $sformatf("injected run compares only %0d bits", bits));
+    check(errors == 1, $sformatf("one injected error counts %0d", errors));
+  endtask
+
+  // Each target is reached one step per word, the shorter way round.
+  task automatic slew_to(input logic [7:0] register, input logic [31:0] control, input logic [5:0] wanted);
+    logic [31:0] value;
+    int          distance;
+    bit          reached;
+    distance = (wanted - code + 64) % 64;
+    apb_write(register, {26'd0, wanted});
+    apb_write(CTRL, control);
+    wait_code(wanted, (distance <= 32 ? distance : 64 - distance) + 8, reached);
+    check(reached, $sformatf("code %0d never reaches %0d", code, wanted));
+    apb_read(CODE, value);
+    check(value[13:8] == wanted && value[5:0] == wanted, $sformatf("CODE reads %h", value));
+  endtask
+
+  task automatic case_override_scan();
+    int start_steps, ups, downs, recorded;
+    int path [256];
+    start_steps = bad_steps;
+    recorded = 0;
+    fork
+      begin
+        slew_to(OVERRIDE, OVERRIDE_EN, 6'd20);
+        slew_to(OVERRIDE, OVERRIDE_EN, 6'd60);
+        slew_to(SCAN, 32'd0, 6'd10);
+      end
+      begin
+        forever begin
+          @(posedge clk_word);
+          #700 if (recorded < 256) begin
+            path[recorded] = code;
+            recorded++;
+          end
+        end
+      end
+    join_any
+    disable fork;
+    check(bad_steps == start_steps, $sformatf("%0d code moves of more than one step",
+                                              bad_steps - start_steps));
+    // Direction of travel: up to 20, down through the wrap to 60, up through the wrap to 10.
+    ups = 0;
+    downs = 0;
+    for (int n = 1; n < recorded; n++) begin
+      if ((path[n] - path[n-1] + 64) % 64 == 1) ups++;
+      if ((path[n] - path[n-1] + 64) % 64 == 63) downs++;
+    end
+    check(ups == 20 + 14 && downs == 24, $sformatf("%0d steps up and %0d down, expected 34 and 24", ups, downs));
+  endtask
+
+  // Votes of the word latched at each word clock, indexed by that clock.
+  logic [31:0] votes [1024];
+  logic [5:0]  targets [1024];
+
+  always @(posedge clk_word) begin
+    int index;
+    index = words % 1024;
+    #500 votes[index] = {dut.recovery.early, dut.recovery.late};
+    targets[index] = dut.recovery.target;
+  end
+
+  // With noise, jitter and the frequency offset off, a PRBS7 period is exactly 127 words, so a word's
+  // votes repeat 127 words after until the code moves.
+  task automatic case_vote_delay();
+    logic [31:0] value;
+    bit          locked;
+    int          step_edge, first_change, first_target, changed, centre;
+    bring_up(12000, locked);
+    if (!locked)
+      return;
+    wait_words(300);
+    centre = code;
+    apb_write(OVERRIDE, {26'd0, 6'(centre)});
+    apb_write(CTRL, START | OVERRIDE_EN | FREEZE);
+    wait_words(4 * 127);
+    check(code == centre, "code moves under the override");
+
+    @(posedge clk_word);
+    #1000;
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = OVERRIDE;
+    pwdata = {26'd0, 6'(centre + 1)};
+    @(posedge clk_word);
+    #1000;
+    penable = 1'b1;
+    @(posedge clk_word);
+    step_edge = words;
+    #1000;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+
+    wait_words(140);
+    first_target = -1;
+    for (int n = step_edge - 2; n < step_edge + 16; n++)
+      if (first_target < 0 && targets[n % 1024] != 6'(centre))
+        first_target = n - step_edge;
+    first_change = -1;
+    changed = 0;
+    for (int n = step_edge - 2; n < step_edge + 127; n++)
+      if (votes[n % 1024] != votes[(n - 127) % 1024]) begin
+        changed++;
+        if (first_change < 0)
+          first_change = n - step_edge;
+      end
+    $display("info: %s step at code %0d, first word with other votes %0d words after the step, %0d words changed",
+             case_name, centre, first_change, changed);
+    check(changed > 0, "the step changes no vote");
+    check(first_change >= 3 && first_change <= 4, $sformatf("votes change %0d words after the step",
+                                                            first_change));
+    $display("info: %s target moves %0d words after the step", case_name, first_target);
+    check(first_target >= 0 && first_change - first_target == 2,
+          $sformatf("votes change %0d words after the target", first_change - first_target));
+  endtask
+
+  // A retry while the code sits at 40 must slew it, never jump it.
+  task automatic case_retry_slew();
+    bit reached;
+    int start_steps, code_at_retry;
+    start_steps = bad_steps;
+    apb_write(OVERRIDE, 32'd40);
+    apb_write(CTRL, OVERRIDE_EN);
+    wait_code(6'd40, 80, reached);
+    check(reached, "override never reaches 40");
+    apb_write(T_SETTLE, 32'd4);
+    apb_write(CTRL, START | RETRY_EN | OVERRIDE_EN);
+    wait_state(states(FAIL_SETTLE, FAIL_SETTLE, FAIL_SETTLE, FAIL_SETTLE), 100, reached);
+    check(reached, "SETTLE does not time out");
+    apb_write(CTRL, START | RETRY_EN);
+    wait_state(states(SETTLE, SETTLE, SETTLE, SETTLE), 100, reached);
+    code_at_retry = code;
+    check(code_at_retry >= 37 && code_at_retry <= 43, $sformatf("code %0d just after a retry from 40", code_at_retry));
+    wait_words(200);
+    check(state == FAIL_SETTLE && retry_count == 3, $sformatf("state %0d after %0d retries", state,
+                                                              retry_count));
+    check(code == 6'd0, $sformatf("code %0d, expected 0 after the retries", code));
+    check(bad_steps == start_steps, $sformatf("%0d code moves of more than one step", bad_steps - start_steps));
+  endtask
+
+  // RUN
+  initial begin
+    string label;
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "logic_tb: give +case=NAME");
+    label = case_name;
+    void'($value$plusargs("label=%s", label));
+    repeat (3) @(posedge clk_word);
+    #1000 rst_n = 1'b1;
+    wait_words(4);
+
+    begin
+      string chosen;
+      chosen = case_name;
+      case_name = label;
+      if (chosen == "bringup")
+        case_bringup();
+      else if (chosen == "cal_fail")
+        case_cal_fail();
+      else if (chosen == "timeouts")
+        case_timeouts();
+      else if (chosen == "registers")
+        case_registers();
+      else if (chosen == "prbs_errors")
+        case_prbs_errors();
+      else if (chosen == "override_scan")
+        case_override_scan();
+      else if (chosen == "vote_delay")
+        case_vote_delay();
+      else if (chosen == "retry_slew")
+        case_retry_slew();
+      else
+        $fatal(1, "logic_tb: unknown case %s", chosen);
+    end
+
+    check(model.model_assert_count == 0, $sformatf("%0d model assertions", model.model_assert_count));
+    $display("summary: checks = %0d failures = %0d words = %0d", checks, failures, words);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,279 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+FW = Path(__file__).resolve().parents[1] / "fw"
+
+TRAIN_ERR_CAL = 3
+
+# A training routine that records the word count around each call.
+PROBE = r"""
+#include <stdio.h>
+#include "hal.h"
+
+int train_main(const struct fw_config *config)
+{
+  uint64_t before, after;
+  uint32_t value;
+  static const uint32_t waits[] = {1, 2, 5, 37, 0, 1000};
+  unsigned i;
+
+  printf("config %d %u\n", config->mode, config->bits);
+  for (i = 0; i < 3; i++) {
+    before = fw_words();
+    value = reg_read(0x08 + 4 * i);
+    after = fw_words();
+    printf("read 0x%02x 0x%08x %llu\n", 0x08 + 4 * i, value, (unsigned long long)(after - before));
+  }
+  before = fw_words();
+  reg_write(0x10, 0x1234);
+  printf("write %llu\n", (unsigned long long)(fw_words() - before));
+  for (i = 0; i < sizeof waits / sizeof waits[0]; i++) {
+    before = fw_words();
+    wait_words(waits[i]);
+    printf("wait %u %llu\n", waits[i], (unsigned long long)(fw_words() - before));
+  }
+  return 42;
+}
+"""
+
+# Bus side of the probe. Read data is supplied only on the call after the access
+# phase, with a poisoned value on every other call.
+PROBE_BENCH = r"""
+#include <stdio.h>
+#include "hal.h"
+
+#define POISON 0x0BADF00D
+
+int main(void)
+{
+  long long tick, due = -1;
+  int address, data, op, supply = POISON, value = 0;
+
+  fw_start(FW_MODE_HANDOFF, 777);
+  for (tick = 0; tick < 100000; tick++) {
+    supply = tick == due ? value : POISON;
+    op = fw_step(supply, &address, &data);
+    if (op == FW_OP_READ) {
+      value = 0x5A000000 | (int)(tick << 8) | address;
+      due = tick + 2;
+      printf("bus read 0x%02x supplies 0x%08x\n", address, value);
+    } else if (op == FW_OP_WRITE) {
+      printf("bus write 0x%02x 0x%x\n", address, data);
+    } else if (op == FW_OP_DONE) {
+      printf("done %d\n", data);
+      return 0;
+    }
+  }
+  printf("no end\n");
+  return 1;
+}
+"""
+
+# Register block and sequencer stand-in for train.c, run like the Verilator bench.
+SEQUENCER_STUB = r"""
+#include <stdio.h>
+#include <stdlib.h>
+#include <string.h>
+#include "hal.h"
+#include "regs.h"
+
+static uint32_t regs[0x50 / 4];
+static uint32_t state, timer, fail_mask, starts, bits;
+static int cal_fails;
+static int32_t mean = -3;
+
+static void write_reg(uint32_t address, uint32_t value)
+{
+  if (address == REG_CTRL) {
+    if (value & CTRL_SOFT_RESET) {
+      state = STATE_IDLE;
+      fail_mask = 0;
+    }
+    if (value & CTRL_COUNT_CLEAR)
+      bits = 0;
+    value &= ~(CTRL_SOFT_RESET | CTRL_LOAD_MEAN | CTRL_COUNT_CLEAR);
+  }
+  if (address == REG_GAINS)
+    printf("gains %u %u\n", GAINS_KP(value), GAINS_KI(value));
+  regs[address / 4] = value;
+}
+
+static uint32_t read_reg(uint32_t address)
+{
+  switch (address) {
+  case REG_ID: return ID_VALUE;
+  case REG_STATUS:
+    return state | (state == STATE_TRACK ? STATUS_LOCK | STATUS_PRBS_SYNC : 0)
+           | (fail_mask ? STATUS_CAL_FAIL : 0) | (fail_mask << 8);
+  case REG_BITS: return bits;
+  case REG_ERRORS: return 0;
+  case REG_MEAN: return (uint32_t)mean;
+  case REG_INTEG: return 5;
+  case REG_LOCK_CFG: return LOCK_CFG_RESET;
+  default: return regs[address / 4];
+  }
+}
+
+static void sequencer(void)
+{
+  uint32_t cal = regs[REG_CAL_CFG / 4];
+
+  timer++;
+  switch (state) {
+  case STATE_IDLE:
+    if (regs[REG_CTRL / 4] & CTRL_START) {
+      starts++;
+      printf("start %u count %u settle %u\n", starts, CAL_CFG_COUNT(cal), CAL_CFG_SETTLE(cal));
+      state = STATE_SETTLE;
+      timer = 0;
+    }
+    break;
+  case STATE_SETTLE:
+    if (timer > 100) { state = STATE_CALIBRATE; timer = 0; }
+    break;
+  case STATE_CALIBRATE:
+    if (timer > 7 * (CAL_CFG_COUNT(cal) + CAL_CFG_SETTLE(cal))) {
+      timer = 0;
+      if (cal_fails) { state = STATE_FAIL_CAL; fail_mask = 0x1; }
+      else state = STATE_ACQUIRE;
+    }
+    break;
+  case STATE_ACQUIRE:
+    if (timer > 300) state = STATE_TRACK;
+    break;
+  case STATE_TRACK:
+    bits += 16;
+    break;
+  }
+}
+
+int main(int argc, char **argv)
+{
+  long long tick;
+  int address, data, op, supply = 0, value = 0;
+  long long due = -1, pending_write = -1;
+  uint32_t write_address = 0, write_value = 0;
+
+  cal_fails = argc > 1 && strcmp(argv[1], "calfail") == 0;
+  if (argc > 2)
+    mean = atoi(argv[2]);
+  fw_start(FW_MODE_RUN, 100000);
+  for (tick = 0; tick < 2000000; tick++) {
+    if (tick == pending_write)
+      write_reg(write_address, write_value);
+    sequencer();
+    if (tick == due)
+      supply = value;
+    op = fw_step(supply, &address, &data);
+    if (op == FW_OP_READ) {
+      value = (int)read_reg((uint32_t)address);
+      due = tick + 2;
+    } else if (op == FW_OP_WRITE) {
+      write_address = (uint32_t)address;
+      write_value = (uint32_t)data;
+      pending_write = tick + 2;
+    } else if (op == FW_OP_DONE) {
+      printf("done %d starts %u ticks %lld\n", data, starts, tick);
+      return 0;
+    }
+  }
+  printf("no end\n");
+  return 1;
+}
+"""
+
+
+def build(tmp_path, name, sources):
+    gcc = shutil.which("gcc")
+    if gcc is None:
+        pytest.fail("gcc is not installed")
+    files = []
+    for file_name, text in sources.items():
+        path = tmp_path / file_name
+        path.write_text(text)
+        files.append(str(path))
+    image = tmp_path / name
+    subprocess.run([gcc, "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror", "-I", str(FW),
+                    "-o", str(image), str(FW / "hal.c"), *files], check=True)
+    return image
+
+
+def run(image, *args):
+    done = subprocess.run([str(image), *args], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def probe_output(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("probe")
+    image = build(tmp_path, "probe", {"probe.c": PROBE, "probe_bench.c": PROBE_BENCH})
+    return run(image)
+
+
+@pytest.fixture(scope="module")
+def stub_image(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("train")
+    return build(tmp_path, "train_stub", {"train_copy.c": (FW / "train.c").read_text(),
+                                          "sequencer_stub.c": SEQUENCER_STUB})
+
+
+def test_read_returns_supplied_data(probe_output):
+    supplied = re.findall(r"^bus read 0x(\w+) supplies (0x\w+)$", probe_output, re.M)
+    returned = re.findall(r"^read 0x(\w+) (0x\w+) (\d+)$", probe_output, re.M)
+    assert len(supplied) == 3 and len(returned) == 3
+    for (bus_address, value), (address, data, words) in zip(supplied, returned):
+        assert int(bus_address, 16) == int(address, 16)
+        assert int(data, 16) == int(value, 16)
+        assert int(words) == 2
+
+
+def test_write_and_config_pass_through(probe_output):
+    assert re.search(r"^config 1 777$", probe_output, re.M)
+    assert re.search(r"^bus write 0x10 0x1234$", probe_output, re.M)
+    assert re.search(r"^write 2$", probe_output, re.M)
+
+
+def test_wait_costs_exactly_its_words(probe_output):
+    waits = re.findall(r"^wait (\d+) (\d+)$", probe_output, re.M)
+    assert len(waits) == 6
+    for requested, cost in waits:
+        assert int(cost) == int(requested)
+
+
+def test_done_carries_return_value(probe_output):
+    assert re.search(r"^done 42$", probe_output, re.M)
+
+
+def test_calibration_failure_twice_gives_up(stub_image):
+    output = run(stub_image, "calfail")
+    starts = re.findall(r"^start (\d+) count (\d+) settle (\d+)$", output, re.M)
+    assert len(starts) == 2
+    assert int(starts[1][1]) > int(starts[0][1])
+    assert "sampler d0 out of trim range" in output
+    assert not re.search(r"sampler (d1|e0|e1)", output)
+    done = re.search(r"^done (-?\d+) starts (\d+)", output, re.M)
+    assert done and int(done.group(1)) == TRAIN_ERR_CAL
+
+
+def test_training_counts_bits(stub_image):
+    output = run(stub_image)
+    done = re.search(r"^done (-?\d+) starts (\d+)", output, re.M)
+    assert done and int(done.group(1)) == 0 and int(done.group(2)) == 1
+    bits = re.search(r"^bits = (\d+)$", output, re.M)
+    errors = re.search(r"^errors = (\d+)$", output, re.M)
+    assert bits and errors
+    assert int(bits.group(1)) >= 100000
+    assert int(errors.group(1)) == 0
+
+
+@pytest.mark.parametrize("mean, kp, ki", [(-3, 64, 2), (40, 128, 2), (-155, 192, 4)])
+def test_tracking_gains_follow_the_mean(stub_image, mean, kp, ki):
+    output = run(stub_image, "lock", str(mean))
+    gains = re.findall(r"^gains (\d+) (\d+)$", output, re.M)
+    assert gains[0] == ("128", "4")
+    assert gains[-1] == (str(kp), str(ki))

@@ -1,0 +1,222 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MODEL = Path(__file__).resolve().parents[1] / "model"
+BLOCKS = ["rx_model.sv", "channel.sv", "front_end.sv", "sampler.sv", "interpolator.sv", "deserialiser.sv"]
+SWING_V = 0.2
+CENTRED_CODE = 20
+CROSSING_CODE = 35
+
+PROBE = """
+`timescale 1ps/1fs
+module probe;
+  logic [5:0] trim = 6'd0;
+  logic clk_div, clk_word;
+  logic [7:0] rxd, rxe;
+
+  rx_model model (.th(16'hffff), .si(1'b1), .sq(1'b1), .trim_d0(trim), .trim_d1(trim), .trim_e0(trim),
+                  .trim_e1(trim), .cal(1'b0), .hold(1'b1), .fast(1'b0),
+                  .clk_div(clk_div), .clk_word(clk_word), .rxd(rxd), .rxe(rxe));
+
+  initial begin
+    #2;
+    $display("limited %.9f %.9f %.9f", model.front.quiet_v(0.1), model.front.quiet_v(0.2), model.front.quiet_v(-1.0));
+    $finish;
+  end
+endmodule
+"""
+
+RANDOM = """
+module draws;
+  `include "assumptions.svh"
+  initial begin
+    real gauss, sum, squares, uniform;
+    random_start(1, 0);
+    sum = 0.0;
+    squares = 0.0;
+    uniform = 0.0;
+    for (int i = 0; i < 10000; i++) begin
+      gauss = random_gauss();
+      sum += gauss;
+      squares += gauss * gauss;
+      if (i < 5)
+        $display("draw %.17g", gauss);
+    end
+    for (int i = 0; i < 10000; i++)
+      uniform += random_uniform();
+    $display("mean %.9f", sum / 10000.0);
+    $display("sigma %.9f", $sqrt(squares / 10000.0 - (sum / 10000.0) ** 2));
+    $display("uniform %.9f", uniform / 10000.0);
+  end
+endmodule
+"""
+
+
+def write_params(path, drop=None, extra=""):
+    """Typical-corner parameters with a three-pole front end, as plain model parameter lines."""
+    step, length, bandwidth, zt = 5.0, 6000.0, 1.8e9, 10 ** (82 / 20)
+    tau = 1e12 / (2 * math.pi * bandwidth / math.sqrt(2 ** (1 / 3) - 1))
+    fine = np.arange(0, length + 1000, 1.0)
+    signal = list(np.clip(fine / 75, 0, 1) - np.clip((fine - 500) / 75, 0, 1))
+    decay = math.exp(-1.0 / tau)
+    for _ in range(3):
+        state, filtered = 0.0, []
+        for value in signal:
+            state = decay * state + (1 - decay) * value
+            filtered.append(state)
+        signal = filtered
+    pulse = np.interp(np.arange(int(length / step) + 1) * step - 250, fine, np.array(signal) * zt, left=0.0)
+    codes = np.arange(64)
+    phase = codes * 1000 / 64 + 20 * np.sin(2 * np.pi * codes / 16)
+    lines = [f"{name} 0 {value}" for name, value in {
+        "corner": 0, "vdd_v": 1.8, "temp_c": 27, "pulse_step_ps": step, "zt_ohm": zt, "swing_v": SWING_V,
+        "noise_v": 0.012, "loop_corner_hz": 1e6, "loop_fast_ratio": 11, "sink_max_a": 400e-6,
+        "sampler_offset_mv": 1.0, "trim_step_mv": 2.0, "decide_ps": 150, "clock_delay_vdd_ps_per_v": -300,
+        "clk_div_delay_ps": 850, "ipp_a": 20e-6}.items()]
+    lines += [f"pulse_v {n} {value:.9g}" for n, value in enumerate(pulse)]
+    lines += [f"ck_i_ps {n} {value:.6f}" for n, value in enumerate((300 + phase) % 1000)]
+    lines += [f"ck_ib_ps {n} {value:.6f}" for n, value in enumerate((803 + phase) % 1000)]
+    lines += [f"clock_delay_temp_ps {n} {value}" for n, value in enumerate((-22, 0, 24))]
+    if drop:
+        lines = [line for line in lines if not re.match(drop, line)]
+    path.write_text("# test parameters\n" + "\n".join(lines) + "\n" + extra)
+    return path
+
+
+def compile_bench(folder, bench, top):
+    source = folder / f"{top}.sv"
+    source.write_text(bench)
+    image = folder / f"{top}.vvp"
+    files = [str(MODEL / name) for name in BLOCKS]
+    subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-s", top, "-o", str(image), *files, str(source)],
+                   check=True)
+    return image
+
+
+def run(image, *plusargs, check=True):
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=120)
+    if check and done.returncode != 0:
+        raise AssertionError(f"vvp failed:\n{done.stdout}\n{done.stderr}")
+    return done
+
+
+def figures(text):
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("model")
+
+
+@pytest.fixture(scope="module")
+def params(folder):
+    return write_params(folder / "test.params")
+
+
+@pytest.fixture(scope="module")
+def eye(folder):
+    image = folder / "eye.vvp"
+    files = [str(MODEL / name) for name in BLOCKS + ["eye_tb.sv"]]
+    subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-s", "eye_tb", "-o", str(image), *files], check=True)
+    return image
+
+
+# FRONT END
+def test_tanh_compression(folder, params):
+    image = compile_bench(folder, PROBE, "probe")
+    done = run(image, f"+params={params}", "+settled=1", "+noise=0")
+    values = [float(word) for word in re.search(r"limited (\S+) (\S+) (\S+)", done.stdout).groups()]
+    expected = [SWING_V * math.tanh(linear / SWING_V) for linear in (0.1, 0.2, -1.0)]
+    assert values == pytest.approx(expected, abs=1e-9)
+    # 0.2 V in gives 152 mV out, 24 % compression
+    assert values[1] == pytest.approx(0.15232, abs=1e-5)
+
+
+# RANDOM NUMBERS
+def draw(folder, simulator):
+    source = folder / "draws.sv"
+    source.write_text(RANDOM)
+    if simulator == "icarus":
+        image = folder / "draws.vvp"
+        subprocess.run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(image), str(source)], check=True)
+        return run(image).stdout
+    build = folder / "draws_verilator"
+    subprocess.run(["verilator", "--binary", "-I" + str(MODEL), "--Mdir", str(build), "-o", "draws", str(source)],
+                   check=True, capture_output=True)
+    return subprocess.run([str(build / "draws")], check=True, capture_output=True, text=True).stdout
+
+
+def test_gaussian_mean_and_sigma(folder):
+    text = draw(folder, "icarus")
+    mean = float(re.search(r"mean (\S+)", text)[1])
+    sigma = float(re.search(r"sigma (\S+)", text)[1])
+    uniform = float(re.search(r"uniform (\S+)", text)[1])
+    # three standard errors over 10^4 draws
+    assert abs(mean) < 0.03
+    assert abs(sigma - 1.0) < 0.03
+    assert abs(uniform - 0.5) < 0.009
+
+
+def test_same_numbers_in_both_simulators(folder):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    icarus = [line for line in draw(folder, "icarus").splitlines() if line.startswith(("draw", "mean", "sigma"))]
+    verilator = [line for line in draw(folder, "verilator").splitlines() if line.startswith(("draw", "mean", "sigma"))]
+    assert len(icarus) == 7
+    assert icarus == verilator
+
+
+# PARAMETER FILE
+GARBLED = {
+    "unknown name": dict(extra="gain_db 0 12\n", message="unknown name 'gain_db'"),
+    "missing name": dict(drop=r"swing_v ", message="has no swing_v"),
+    "missing entry": dict(drop=r"ck_ib_ps 17 ", message="entries of ck_ib_ps"),
+    "index out of range": dict(extra="ck_i_ps 64 3.0\n", message="ck_i_ps index 64 is out of range"),
+    "repeated entry": dict(extra="zt_ohm 0 1000\n", message="entries of zt_ohm"),
+    "bad value": dict(extra="decide_ps 0 1.5.2\n", message="bad value '1.5.2'"),
+    "bad index": dict(extra="decide_ps x 150\n", message="bad index 'x'"),
+    "extra word": dict(extra="decide_ps 0 150 ps\n", message="is not `name index value`"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_reader_rejects_a_garbled_file(folder, eye, case):
+    garbled = GARBLED[case]
+    path = write_params(folder / f"garbled_{case.replace(' ', '_')}.params", garbled.get("drop"),
+                        garbled.get("extra", ""))
+    done = run(eye, f"+params={path}", f"+code={CENTRED_CODE}", "+noise=0", "+jitter=0", check=False)
+    assert done.returncode != 0
+    assert garbled["message"] in done.stdout + done.stderr
+    assert "eye_height_mv" not in done.stdout
+
+
+def test_reader_needs_a_file(eye, folder):
+    done = run(eye, f"+params={folder / 'absent.params'}", "+code=20", "+noise=0", "+jitter=0", check=False)
+    assert done.returncode != 0
+    assert "cannot open parameter file" in done.stdout + done.stderr
+
+
+# EYE MODE
+def test_centred_code_has_the_larger_eye(eye, params):
+    results = {}
+    for code in (CENTRED_CODE, CROSSING_CODE):
+        done = run(eye, f"+params={params}", f"+code={code}", "+noise=0", "+jitter=0", "+lane_phase=1")
+        results[code] = figures(done.stdout)
+    centred, crossing = results[CENTRED_CODE], results[CROSSING_CODE]
+    assert centred["eye_height_mv"] > 2 * crossing["eye_height_mv"]
+    assert centred["margin_codes"] > crossing["margin_codes"]
+    assert centred["model_asserts"] == 0
+    assert 0 < centred["fe_delay_ps"] < 2000
+
+
+def test_eye_needs_noise_and_jitter_off(eye, params):
+    done = run(eye, f"+params={params}", f"+code={CENTRED_CODE}", check=False)
+    assert done.returncode != 0
+    assert "eye_height_mv" not in done.stdout

@@ -1,73 +1,116 @@
 # klarit
 
-klarit is a 2 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V. It takes a photodiode at its pad to
-deserialised data and edge words at 250 MHz. The front end is a regulated common-gate TIA whose input device is
-held by a local booster loop (gmB·RB), so the input resistance is divided by 1 + gmB·RB and the photodiode,
-package and pad capacitance no longer set the bandwidth. A matched dummy side makes it pseudo-differential. Six
-resistively loaded CML stages with an integrating DC-offset loop follow, then four StrongARM samplers with SR
-latches on half-rate I and Q clocks from two current-mode phase interpolators, and transistor flops that
-deserialise to 8 data and 8 edge bits. Every block of the data path is a hand-written SPICE subcircuit on the
-kit's devices under `spice/`.
+klarit is a 2 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V. It takes a photodiode at its pad to a 16-bit
+word at 125 MHz. The front end is a regulated common-gate TIA whose input device is held by a local booster
+loop (gmB·RB), so the input resistance is divided by 1 + gmB·RB and the photodiode, package and pad capacitance
+no longer set the bandwidth. A matched dummy side makes it pseudo-differential. Six resistively loaded CML
+stages with an integrating DC-offset loop follow, then four StrongARM samplers with SR latches on half-rate I
+and Q clocks from two current-mode phase interpolators, and transistor flops that deserialise to 8 data and 8
+edge bits at 250 MHz. Every block of the data path is a hand-written SPICE subcircuit on the kit's devices
+under `spice/`. Synthesisable logic gears the words up to 16 bits and holds the bang-bang CDR, sampler offset
+calibration, the bring-up sequencer, a PRBS7 checker and an APB register block. C training code drives the
+registers against a real-number SystemVerilog model whose parameters come from block benches at each corner.
 
 ```
  photodiode  bond   package   ESD pad                        offset_loop (gm-C, res_high_po + cap_mim_m3_1)
  0.7 A/W    wire    trace     200 fF    +------------------------------------------------+
- 0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> rxd[7:0]
-                                          dummy cap --> tia (dummy side)       ^d0 ^d1 ^e0 ^e1        rxe[7:0]
- bench I,Q 1 GHz ==> pi_d (code)    ==> clkbuf ==> ck_i, ck_ib -----------------+----+   |   |        clk_div
-                 ==> pi_e (code+16) ==> clkbuf ==> ck_q, ck_qb ---------------------------+---+        clk_word
- bench iref ----> bias (constant-gm core on res_high_po for TIA and LA, mirrors for the rest)
+ 0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> rxd, rxe
+                                          dummy cap --> tia (dummy side)       ^d0 ^d1 ^e0 ^e1        clk_div, clk_word
+ bench I,Q 1 GHz ==> pi_d (code)    ==> clkbuf ==> ck_i, ck_ib -----------------+----+   |   |              |
+                 ==> pi_e (code+16) ==> clkbuf ==> ck_q, ck_qb ---------------------------+---+              v
+ bench iref ----> bias (constant-gm core on res_high_po for TIA and LA, mirrors for the rest)    rx_logic: gearbox, cdr,
+                                                                                                  pi_decode, offset_cal,
+   th[15:0], si, sq, trims, cal, hold, fast  <------------------------------------------------   seq, prbs7_check, regs
+                                                                                                        ^ APB
+                                                                                                  fw (C training code)
 ```
 
 ## Results
 
 Every figure below comes from one sign-off run, `make test` (`signoff run signoff/klarit.toml`, report in
-`build/signoff/klarit/`), on the schematic netlists with junction areas and estimated wire loads. No figure comes
-from a layout yet, and the real-number model is not built yet. The lane is a transient of the whole transistor
-slice from the photodiode to the deserialiser, so its bit counts prove no low error rate, and ngspice's devices
-are silent in transient.
+`build/signoff/klarit/`), on the schematic netlists with junction areas and estimated wire loads, or on the
+real-number model where the row says so. No figure comes from a layout yet. The lane is a transient of the
+whole transistor slice from the photodiode to the deserialiser, so its bit counts prove no low error rate, and
+ngspice's devices are silent in transient. Its interpolator code and trims are handed over by the logic and the
+training code running on the model at the same corner.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | schematic lane |
-| PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272 bits at each | tt, slow, fast | schematic lane (TIA not yet extracted) |
-| Bits compared (prbs_bits) | at least 254 | 272 | every corner | schematic lane |
-| Energy per bit (energy) | at most 40 pJ/bit | 13.37 pJ/bit (11.50 slow, 15.59 fast) | tt | schematic lane |
-| PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | schematic lane |
-| Eye height at the sampler input | none | 245 mV (130 mV at 10 uApp) | tt | schematic lane |
-| Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
-| Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.1 dBOhm worst, up to 90.8 | fast, 85 C | schematic frontend |
-| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.62 GHz worst, up to 2.89 | slow, 85 C | schematic frontend |
-| Input-referred noise (noise) | at most 1.2 uA | 0.965 uA worst | fast, 85 C | schematic frontend |
-| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.975 UI worst | slow, -40 C | schematic la_eye |
-| Sampler offset after trim (sampler_offset) | at most 12 mV | 7.29 mV worst of 90 samples | fast | schematic, mismatch |
-| Sampler offset before trim, stretch (sampler_offset_raw) | none | 14.0 mV worst of 90 samples | every corner | schematic, mismatch |
-| Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
-| Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
-| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 23.9 ps worst | fast, -40 C | schematic pi |
-| Model errors, bits, lock time, eye agreement | see the specification | not built yet | | pending |
-| Logic bench, reset test, flow violations and slack | see the specification | not built yet | | pending |
-
-The project adds four rows of its own. Edge samples between equal data bits differ from them in 0 of 135 at
-every corner (edge_samples, lane), which shows the retimed edge stream. The deserialiser bench passes its
-streams with 0 errors at every corner (deser_words), with a flip-flop clock to q of 166.9 ps and a divider
-clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q, div2_clock_to_q).
-
-Plots in `doc/img/` are made by the scripts in `tools/` from the same run: `channel_loss.png`,
-`frontend.png`, `la_eye.png` and `lane_eye.png`.
+RESULTS_TABLE
 
 ## Use
 
-The project needs the sign-off command `signoff` on the PATH, next to ngspice, Icarus Verilog and Python 3 with
-NumPy, Matplotlib and pytest. The Makefile installs the Python packages and, where missing, ngspice and Icarus
-from Debian.
+The project needs the sign-off command `signoff` on the PATH, next to ngspice, Icarus Verilog, Verilator, gcc
+and Python 3 with NumPy, Matplotlib and pytest. The Makefile installs the Python packages and, where missing,
+ngspice, Icarus, Verilator and gcc from Debian.
 
-    make lane     # the whole transistor lane at the typical corner, printing errors, bits and energy
+    make lane     # block measurements, the model's hand-off, then the whole transistor lane at the typical corner
     make test     # everything CI runs: unit tests, then signoff run on signoff/klarit.toml
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification are still open, the
 run ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, the list of open rows and parts not built yet,
-before the sign-off run.
+before the sign-off run, and its own CPU time at the end. Longer sweeps are make targets outside CI:
+`make crossed` runs each block's shortest bench at the crossed corners, `make logic` the logic bench alone.
+
+## Logic
+
+The logic under `rtl/` runs on clk_word (125 MHz) except the gearbox, which captures the deserialiser's words
+on the falling edge of clk_div, because they change just after its rising edge. The sequencer goes through
+SETTLE (offset loop in fast-acquire), CALIBRATE (samplers isolated and tied to the common-mode replica, loop
+held, a successive search of each trim on the density of ones), ACQUIRE and TRACK, with a time-out and a
+failure state for each and up to three retries. A retry or a soft reset clears only the CDR's accumulator,
+integrator and target, so the applied code slews back one step per word. The CDR takes Alexander votes over 16
+data and 16 edge bits a word into a proportional path and an integrator, and a phase accumulator of 6 code
+bits and 10 fraction bits. The PRBS7 checker synchronises on the data and then compares against a free-running
+reference, so one bit error counts once.
+
+| Address | Register | Access | Fields |
+|---|---|---|---|
+| 0x00 | ID | RO | 0x4B4C0001 |
+| 0x04 | CTRL | RW | [0] start, [1] soft_reset (self-clearing), [2] retry_en, [3] override_en, [4] freeze, [5] load_mean (self-clearing), [6] count_clear (self-clearing), [7] manual_trim |
+| 0x08 | STATUS | RO | [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [11:8] cal_fail_mask {e1, e0, d1, d0}, [12] prbs_sync, [15:13] retries |
+| 0x0C | GAINS | RW | [7:0] kp, [15:8] ki, in 2^-10 code; reset 128 and 4 |
+| 0x10 | OVERRIDE | RW | [5:0] code target while override_en |
+| 0x14 | SCAN | RW | [5:0] signed scan offset added after the accumulator |
+| 0x18 | TRIM | RW | [5:0] d0, [13:8] d1, [21:16] e0, [29:24] e1, two's complement; reads the applied trims, a write loads them |
+| 0x1C | T_SETTLE | RW | [15:0] settle time-out in words, reset 2000 |
+| 0x20 | T_CAL | RW | [15:0] calibration time-out in words, reset 4000 |
+| 0x24 | T_ACQ | RW | [15:0] acquisition time-out in words, reset 4000 |
+| 0x28 | ERRORS | RO | PRBS7 bit errors since sync or count_clear, saturating |
+| 0x2C | BITS | RO | bits compared since sync or count_clear, saturating |
+| 0x30 | CODE | RO | [5:0] applied code, [13:8] target |
+| 0x34 | INTEG | RO | integrator, 14 bits signed, sign-extended |
+| 0x38 | LOCK_CFG | RW | [7:0] threshold, [11:8] log2 of the window in words; reset 16 and 6 |
+| 0x3C | CAL_CFG | RW | [11:0] words counted per trial, [19:12] words waited after a trim change; reset 32 and 8 |
+| 0x40 | SETTLE_CFG | RW | [11:0] density window in words, [23:12] allowed distance of each sampler's ones from half; reset 64 and 48 |
+| 0x44 | SCAN_ERRORS | RO | [15:0] errors counted while freeze is set |
+| 0x48 | MEAN | RO | integrator mean over the last whole 256-word block, 14 bits signed |
+
+Sequencer states are 0 IDLE, 1 SETTLE, 2 CALIBRATE, 3 ACQUIRE, 4 TRACK, 9 FAIL_SETTLE, 10 FAIL_CAL and
+11 FAIL_ACQUIRE.
+
+## Model and training code
+
+The real-number model under `model/` has one module per block and the channel. It steps one word at a time and
+computes the LA output at the exact sampling instants from the front end's measured pulse response, a tanh
+with the LA's fitted swing, the offset loop's corner and fast-acquire gain, each sampler's offset, trim step
+and decision time, the 64-code phase table measured after clkbuf, the bench clock's frequency offset and
+jitter, and the clock-path delay against supply and temperature. It delivers each 8-bit load at the clk_div
+edge with the samples that the transistor deserialiser holds then, through the real RTL gearbox. Its parameters
+are measured by `tools/block_params.py` at the corner of each run. It assumes the following, stated once in
+`model/assumptions.svh`:
+
+| Source | Assumed |
+|---|---|
+| Bench clock random jitter | 1 ps rms per edge |
+| Photocurrent edge random jitter | 2 ps rms |
+| Sampler input noise | 0.5 mV rms |
+| Front-end noise | the LA output noise of the corner's .noise, integrated to 2 GHz |
+| Raw sampler offset (drawn runs) | 5.6 mV sigma |
+| Offset-loop amplifier offset (drawn runs) | 7.2 mV sigma |
+
+The C training code under `fw/` runs on its own stack and is resumed by a DPI call at every word clock under
+Verilator, so register accesses read as plain calls. It sets the time-outs and gains, starts the sequencer,
+retries a failed calibration once with a longer count before giving up, and after lock picks the tracking
+gains from the integrator's mean. The eye scan and drift tracking are hooks that do nothing yet.
 
 ## Layout of the repository
 
@@ -75,8 +118,10 @@ before the sign-off run.
 |---|---|
 | spice/ | one block a file; `rx_slice.sp`, `la.sp` and `deser.sp` are the parents, `channel.sp` the bench's channel model |
 | benches/ | ngspice decks of the block benches; `standin/` holds the behavioural stand-ins the lane was first closed on |
-| rtl/ | synthesisable SystemVerilog (`pi_decode`) |
-| tools/ | the lane command, measurement code, stimulus and plot scripts |
-| tests/ | pytest tests of the measurement code, the channel and the decoder; `cases/` holds generated inputs |
+| rtl/ | synthesisable SystemVerilog of the logic, top `rx_logic` |
+| model/ | the real-number model, its Verilator bench with the training code (`model_tb.sv`) and the eye bench |
+| fw/ | the C training code and its DPI binding |
+| tools/ | the model and lane command, block measurements, logic and reset benches, measurement, stimulus and plot scripts |
+| tests/ | pytest tests; `cases/` holds generated inputs, `logic/` and `reset/` the Icarus benches, `faults/` the planted bugs |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes, the design review table and plots |
