@@ -17,6 +17,10 @@ def test_every_stepping_failed():
     assert not lane.operating_point_converged(FAILED_LOG)
 
 
+def test_transient_op_after_every_failure_fails():
+    assert not lane.operating_point_converged(FAILED_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
 def test_a_later_method_completed():
     log = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
     assert lane.operating_point_converged(log)

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -87,14 +88,15 @@ def run_ngspice(folder, name, deck):
 def operating_point_converged(text):
     """False when the last stepping method that ngspice tried for an operating point gave up.
 
-    ngspice goes on into the transient after dynamic gmin, true gmin and source stepping have all failed,
-    with no error, so the log's own notes are the only sign of it.
+    After dynamic gmin, true gmin and source stepping have all failed, ngspice takes the end of a short
+    transient from zero as the operating point and goes on with no error. That state is not settled (the
+    offset loop's integrator is far from its operating point), so it counts as a failure here.
     """
     last = None
     for line in text.splitlines():
         if re.search(r"(?i)stepping failed", line):
             last = "failed"
-        elif re.search(r"(?i)stepping completed|op finished successfully", line):
+        elif re.search(r"(?i)stepping completed", line):
             last = "completed"
     return last != "failed"
 
@@ -294,6 +296,33 @@ quit
 .endc"""
 
 
+def lane_operating_point(folder, deck, frontend):
+    """The whole lane's operating point at the corner, reached through temperature if it must be.
+
+    At ss, 1.71 V and -40 C every stepping method fails on the whole lane, while the same deck converges at
+    27 C. The fallback solves it at 27 C and walks the temperature to the corner's in steps, each starting from
+    node sets of the last, so the result is still a converged operating point at the corner.
+    """
+    corner_temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+    try:
+        run_ngspice(folder, "lane_op", deck(nodesets(frontend), OPERATING_POINT))
+        return read_operating_point(folder / "lane_op.raw")
+    except SystemExit as failure:
+        if "did not converge" not in str(failure):
+            raise
+        print(f"note: the lane's operating point did not converge directly at {corner_temp:g} C; stepping the temperature from 27 C")
+    steps = max(1, int(np.ceil(abs(corner_temp - 27.0) / TEMPERATURE_STEP)))
+    starts = nodesets(frontend)
+    for index, temp in enumerate(np.linspace(27.0, corner_temp, steps + 1)):
+        run_ngspice(folder, f"lane_op_{index}", deck(starts, OPERATING_POINT.replace("op\n", f"option temp={temp:.2f}\nop\n", 1)))
+        voltages = read_operating_point(folder / "lane_op.raw")
+        starts = all_nodesets(voltages)
+    return voltages
+
+
+TEMPERATURE_STEP = 10.0
+
+
 def all_nodesets(voltages):
     """Node sets for every node of a converged operating point of the same deck."""
     lines = [f".nodeset {name}={value:.6f}" for name, value in sorted(voltages.items())
@@ -452,10 +481,9 @@ def main():
     # point has failed every stepping method at ss, -40 C, where an op analysis of the same deck converged.
     bits = stimulus.prbs7(BITS_SENT)
     stop = LEAD + BITS_SENT * UI
-    starts = nodesets(frontend_operating_point(folder, header, netlist, ipp))
-    run_ngspice(folder, "lane_op", lane_deck(header, netlist, code, trims, bits, ipp, stop, starts, OPERATING_POINT))
-    starts = all_nodesets(read_operating_point(folder / "lane_op.raw"))
-    run_ngspice(folder, "lane", lane_deck(header, netlist, code, trims, bits, ipp, stop, starts))
+    deck = partial(lane_deck, header, netlist, code, trims, bits, ipp, stop)
+    starts = all_nodesets(lane_operating_point(folder, deck, frontend_operating_point(folder, header, netlist, ipp)))
+    run_ngspice(folder, "lane", deck(starts))
 
     names = ["clk_div"] + [f"rxd{n}" for n in range(8)] + [f"rxe{n}" for n in range(8)]
     words = read_columns(folder / "words.txt", names)
