@@ -157,8 +157,12 @@ blocks still stood in (0 errors, 0 edge errors in 280 bits), then whole on trans
   from an unconverged state with no error (TIA output +16 mV, ctlp 0.37 V, 131 errors in 272 bits). Every
   ngspice run of the lane and the block measurements now fails when the last stepping method that the log
   reports gave up. The lane's operating point starts from node sets taken from an operating point of the front
-  end alone at the same corner and photocurrent, which converges by dynamic gmin stepping in about a second.
-  The recorded run of that case is below, under Crossed corners.
+  end alone at the same corner and photocurrent. That was not enough: the whole lane's operating point still
+  failed every method at that corner, and ngspice then takes the end of a short transient from zero, which is
+  also counted as a failure now. An op analysis of the same deck converges at 27 C, so the lane solves its
+  operating point on its own first and, where that fails, walks the temperature from 27 C to the corner in
+  steps of under 10 C, each from node sets of the last. The transient then starts from node sets of every
+  node of that operating point. The recorded run of that case is below, under Crossed corners.
 - **The lane's code came from its own phase table.** The code is now handed over by the model. The model
   bench's block measurements run at the lane's corner and photocurrent, the logic and the training code lock on
   the model at 0 ppm with the lane's pattern and start phase, and the rounded circular mean of the applied code
@@ -193,6 +197,14 @@ Model and training code
   is smaller than the phase that 300 ppm moves per word (0.154 code), so the votes ran one way for a whole lock
   window, and lock dropped 80 to 90 times in 10^6 bits with no bit error. The training code now picks the
   tracking gains from the integrator's mean, which gives kp = 192 and ki = 4 at 300 ppm with no drop.
+- **Lock dropped once at fast, +300 ppm, in the first sign-off run.** The training code acquired with kp = 128,
+  below the 157 (2^-10 code a word) that 300 ppm moves, and switched to its tracking gains only 512 words after
+  lock. At fast the votes ran one way long enough to drop lock 0.4 us after it was declared, and the model's
+  assertion failed the run (0 bit errors). Acquisition now uses kp = 192. Scratch runs at 500 uApp from dark
+  then still dropped lock at -300 ppm in 12 of 16 seeds at tt, because the offset loop is still slewing when
+  lock is first seen (listed budget settle_time). The training code now judges lock over 128-word windows with
+  a threshold of 32, the same ratios as the reset value, and 96 scratch runs (20 and 500 uApp, both signs,
+  three corners, with supply step and temperature ramp) then held lock.
 - **Reset never reached the logic in Verilator.** A two-state simulator sees no edge in an rst_n that starts
   low, so pi_decode sat at code 48 until the first clock and the model reported a jump. The bench drives rst_n
   high at time 0 and low at 1 ps.
@@ -245,3 +257,67 @@ change below was checked against the figures it could move at tt and slow.
   stepping lands in another state of the un-reset nodes, so the bench is unchanged.
 - **Lane.** The lane no longer runs its front-end delay transient or its phase-table runs, and its operating
   point starts from node sets.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at four corners that the specification's ranges allow
+beyond the three locked ones, with ``make crossed`` (``tools/crossed.py``, which adds the corners to a copy of
+the project's configuration and runs ``signoff sim`` on the channel, frontend, la_eye, sampler, pi and deser
+benches at each, the sampler without mismatch). All figures are from the schematic. No row was missed and no
+run failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - channel
+     - frontend
+     - la_eye
+     - sampler (nominal)
+     - pi
+     - deser
+   * - ss, 1.71 V, -40 C, high R and C
+     - 2.00 dB, pad 224.7 fF
+     - 85.7 dBOhm, 1.83 GHz, 0.735 uA
+     - 0.970 UI, 280 mV
+     - 0.06 mV raw, 0.06 mV trimmed (code 0), 189 ps
+     - 64 codes, 0 backward, INL 19.5 ps, shortest pulse 491 ps, delay 329 ps
+     - 0 errors, dff 162.9 ps, div2 168.4 ps
+   * - ff, 1.71 V, 85 C, low R and C
+     - 2.00 dB, pad 176.6 fF
+     - 80.8 dBOhm, 2.32 GHz, 0.988 uA
+     - 0.995 UI, 450 mV
+     - 0.16 mV raw, 2.66 mV trimmed (code -1), 167 ps
+     - 64 codes, 0 backward, INL 19.0 ps, shortest pulse 489 ps, delay 198 ps
+     - 0 errors, dff 122.9 ps, div2 127.5 ps
+   * - ss, 1.71 V, 85 C, low R and C
+     - 2.00 dB, pad 192.1 fF
+     - 82.9 dBOhm, 2.01 GHz, 0.997 uA
+     - 0.996 UI, 454 mV
+     - 0.16 mV raw, 2.03 mV trimmed (code -1), 207 ps
+     - 64 codes, 0 backward, INL 16.5 ps, shortest pulse 491 ps, delay 292 ps
+     - 0 errors, dff 166.9 ps, div2 171.1 ps
+   * - ff, 1.89 V, -40 C, high R and C
+     - 2.00 dB, pad 209.0 fF
+     - 94.0 dBOhm, 2.17 GHz, 0.679 uA
+     - 0.982 UI, 303 mV
+     - 0.16 mV raw, 0.16 mV trimmed (code 0), 122 ps
+     - 64 codes, 0 backward, INL 22.1 ps, shortest pulse 486 ps, delay 174 ps
+     - 0 errors, dff 107.9 ps, div2 104.4 ps
+
+- **The trim search ends one step off at two crossings.** At ff, 85 C and at ss with low R and C, the nominal
+  sampler's search through the calibration switches ends at code -1 while its offset in operation is 0.16 mV,
+  so the trimmed offset is 2.0 to 2.7 mV. The gates see the replica through the tie in calibration and the LA
+  output through the series switch in operation, and the two differ by about one step there. The 12 mV limit
+  is met with margin, so the case is recorded and not mended.
+- **The clock buffer is slowest at ss, -40 C.** Its delay from the PI output reaches 329 ps there, against the
+  150 ps budget (listed budget clkbuf_delay). The interpolator's rows hold.
+- **The whole lane at ss, 1.71 V, -40 C, high R and C, 10 uApp** (``signoff sim build/crossed/crossed.toml lane
+  --corner ss_cold --at ipp=10e-6`` after ``make crossed`` has written that configuration): the direct
+  operating point failed, the temperature walk converged at each of its eight steps without stepping, and
+  the transient started from it with no stepping. 0 errors in 272 bits, eye height 167.1 mV against the
+  model's 167.3 mV, code 6 and trims 0 from the model's hand-off, lead offset 0.12 mV (schematic lane).
+- **The 10 uApp lane at slow** (``signoff sim signoff/klarit.toml lane --corner slow --at ipp=10e-6``) gave 0
+  errors in 272 bits with an eye height of 229.8 mV against the model's 227.2 mV, code 10 and trims 0, -1, -1
+  and -1 from the model's hand-off, and a lead offset of 0.26 mV (schematic lane).

@@ -17,8 +17,13 @@
 #define CAL_COUNT_RETRY      128u   /* second attempt averages 4 times longer */
 #define CAL_SETTLE_RETRY     16u
 
-#define ACQUIRE_KP           128u
+#define ACQUIRE_KP           192u   /* above the 157 that 300 ppm moves per word */
 #define ACQUIRE_KI           4u
+
+/* Lock over 128-word windows. At 500 uApp the offset loop is still slewing when lock is first seen on
+   64-word windows, and lock then dropped at -300 ppm. The ratios of the reset value are kept. */
+#define LOCK_THRESHOLD       32u
+#define LOCK_LOG2_WINDOW     7u
 #define MEAN_WAIT_WORDS      512u   /* MEAN is latched every 256 words, so one whole window follows lock */
 #define RELOCK_WINDOWS       16u
 
@@ -102,6 +107,7 @@ static void configure(void)
   reg_write(REG_T_ACQ, T_ACQ_WORDS);
   reg_write(REG_GAINS, GAINS(ACQUIRE_KP, ACQUIRE_KI));
   reg_write(REG_CAL_CFG, CAL_CFG(CAL_COUNT, CAL_SETTLE));
+  reg_write(REG_LOCK_CFG, LOCK_CFG(LOCK_THRESHOLD, LOCK_LOG2_WINDOW));
 }
 
 /* Runs from IDLE until TRACK with lock or a failure state, and returns the last STATUS. */

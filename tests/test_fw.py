@@ -275,5 +275,5 @@ def test_training_counts_bits(stub_image):
 def test_tracking_gains_follow_the_mean(stub_image, mean, kp, ki):
     output = run(stub_image, "lock", str(mean))
     gains = re.findall(r"^gains (\d+) (\d+)$", output, re.M)
-    assert gains[0] == ("128", "4")
+    assert gains[0] == ("192", "4")
     assert gains[-1] == (str(kp), str(ki))
