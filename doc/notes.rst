@@ -201,10 +201,10 @@ Model and training code
   below the 157 (2^-10 code a word) that 300 ppm moves, and switched to its tracking gains only 512 words after
   lock. At fast the votes ran one way long enough to drop lock 0.4 us after it was declared, and the model's
   assertion failed the run (0 bit errors). Acquisition now uses kp = 192. Scratch runs at 500 uApp from dark
-  then still dropped lock at -300 ppm in 12 of 16 seeds at tt, because the offset loop is still slewing when
-  lock is first seen (listed budget settle_time). The training code now judges lock over 128-word windows with
-  a threshold of 32, the same ratios as the reset value, and 96 scratch runs (20 and 500 uApp, both signs,
-  three corners, with supply step and temperature ramp) then held lock.
+  then dropped lock in 10 of 16 runs at tt (7 of 16, all at -300 ppm, with kp = 128), because the offset loop
+  is still slewing when lock is first seen (listed budget settle_time). The training code now judges lock over
+  128-word windows with a threshold of 32, the same ratios as the reset value, and 102 scratch runs (20 and
+  500 uApp, both signs, three corners, most with the supply step and temperature ramp) then held lock.
 - **Reset never reached the logic in Verilator.** A two-state simulator sees no edge in an rst_n that starts
   low, so pi_decode sat at code 48 until the first clock and the model reported a jump. The bench drives rst_n
   high at time 0 and low at 1 ps.
@@ -255,8 +255,11 @@ change below was checked against the figures it could move at tt and slow.
   of up to 2 ps, so the dwell stays at 3 ns. INL moved by at most 0.06 ps. CPU fell to 47 %.
 - **deser.** A 40 ps step ceiling saved only 10 % and moved the clock-to-q figures by 2.7 to 4.4 ps, and source
   stepping lands in another state of the un-reset nodes, so the bench is unchanged.
-- **Lane.** The lane no longer runs its front-end delay transient or its phase-table runs, and its operating
-  point starts from node sets.
+- **Lane.** The lane no longer runs its front-end delay transient or its phase-table runs, and its transient
+  starts from node sets of its own operating point.
+
+With the model, the logic bench and the block measurements added, ``make test`` on a clean clone took 70.9
+CPU-minutes (user and system of every process, as it prints at its end) and about 13 minutes on 8 cores.
 
 Crossed corners
 ---------------

@@ -304,15 +304,16 @@ def lane_operating_point(folder, deck, frontend):
     node sets of the last, so the result is still a converged operating point at the corner.
     """
     corner_temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+    first = nodesets(frontend)
     try:
-        run_ngspice(folder, "lane_op", deck(nodesets(frontend), OPERATING_POINT))
+        run_ngspice(folder, "lane_op", deck(first, OPERATING_POINT))
         return read_operating_point(folder / "lane_op.raw")
     except SystemExit as failure:
         if "did not converge" not in str(failure):
             raise
         print(f"note: the lane's operating point did not converge directly at {corner_temp:g} C; stepping the temperature from 27 C")
     steps = max(1, int(np.ceil(abs(corner_temp - 27.0) / TEMPERATURE_STEP)))
-    starts = nodesets(frontend)
+    starts = first
     for index, temp in enumerate(np.linspace(27.0, corner_temp, steps + 1)):
         run_ngspice(folder, f"lane_op_{index}", deck(starts, OPERATING_POINT.replace("op\n", f"option temp={temp:.2f}\nop\n", 1)))
         voltages = read_operating_point(folder / "lane_op.raw")
@@ -482,7 +483,13 @@ def main():
     bits = stimulus.prbs7(BITS_SENT)
     stop = LEAD + BITS_SENT * UI
     deck = partial(lane_deck, header, netlist, code, trims, bits, ipp, stop)
-    starts = all_nodesets(lane_operating_point(folder, deck, frontend_operating_point(folder, header, netlist, ipp)))
+    # Stand-in blocks have other inner nodes, and nodes that only XSPICE devices read, which KLU can't take
+    # node sets on. Their lane converges directly.
+    if standin:
+        starts = ""
+    else:
+        frontend = frontend_operating_point(folder, header, netlist, ipp)
+        starts = all_nodesets(lane_operating_point(folder, deck, frontend))
     run_ngspice(folder, "lane", deck(starts))
 
     names = ["clk_div"] + [f"rxd{n}" for n in range(8)] + [f"rxe{n}" for n in range(8)]

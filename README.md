@@ -34,7 +34,47 @@ whole transistor slice from the photodiode to the deserialiser, so its bit count
 ngspice's devices are silent in transient. Its interpolator code and trims are handed over by the logic and the
 training code running on the model at the same corner.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | schematic lane, code and trims from the model |
+| PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | schematic lane (TIA not yet extracted) |
+| Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | schematic lane |
+| Energy per bit (energy) | at most 40 pJ/bit | 13.37 pJ/bit (11.51 slow, 15.62 fast) | tt | schematic lane |
+| PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | schematic lane |
+| Model eye height against the lane (model_agreement) | at most 20 % | 4.14 % worst (1.28 tt, 1.59 slow, 0.13 at 10 uApp) | fast | model eye bench against schematic lane |
+| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.111 mV worst | slow | schematic lane |
+| Eye height at the sampler input | none | 277.9 mV (357.3 slow, 318.6 fast, 161.0 at 10 uApp) | tt | schematic lane; model 274.3, 351.6, 331.8 and 160.8 mV |
+| Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,192 bits | every corner | model estimate, assumed jitter and noise below |
+| Bits checked in the model run (model_bits) | at least 10^6 | 2,000,192 | every corner | model |
+| Reset to lock, stretch (lock_time) | at most 20 us | 6.59 us | every corner | model with the training code |
+| Logic bench failures (logic_bench) | 0 | 0 in 155 checks, 1 listed miss | RTL | Icarus, logic around the model at tt |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
+| Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
+| Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.1 dBOhm worst, up to 90.8 | fast, 85 C | schematic frontend |
+| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.62 GHz worst, up to 2.89 | slow, 85 C | schematic frontend |
+| Input-referred noise (noise) | at most 1.2 uA | 0.966 uA worst | fast, 85 C | schematic frontend |
+| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.970 UI worst | slow, -40 C | schematic la_eye |
+| Sampler offset after trim (sampler_offset) | at most 12 mV | 7.34 mV worst of 90 samples | fast | schematic, mismatch |
+| Sampler offset before trim, stretch (sampler_offset_raw) | none | 13.9 mV worst of 90 samples | every corner | schematic, mismatch |
+| Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
+| Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
+| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 23.9 ps worst | fast, -40 C | schematic pi |
+| Flow violations and slack | see the specification | not built yet | | pending |
+
+The project adds four more rows of its own. Edge samples between equal data bits differ from them in 0 of 135
+to 141 at every corner (edge_samples, lane), which shows the retimed edge stream. The deserialiser bench passes
+its streams with 0 errors at every corner (deser_words), with a flip-flop clock to q of 166.9 ps and a divider
+clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q, div2_clock_to_q). The model handed codes 11, 10
+and 13 to the lane at tt, slow and fast, with trims of 0 or -1, and predicted 15 codes of margin on the
+smaller side at each. The logic bench's listed miss is a calibration-failure case at 80 mV, which lies inside
+the trim reach of about 81 mV at tt, so calibration succeeds there; a second case 20 mV beyond the reach ends in
+FAIL_CAL as it must.
+
+`make test` on a clean clone took 70.9 CPU-minutes (user and system of every process, printed at its end) and
+about 13 minutes on 8 cores. The rows that need the TIA's layout and extraction, the logic's flow, the eye scan
+and drift tracking, the datasheet, the circuit and layout faults and the plan's unmet budgets are open in
+`signoff/pending`. The plots in `doc/img/` are made by `make plots` from the same run: `channel_loss.png`,
+`frontend.png`, `la_eye.png`, `lane_eye.png` and `training.png`, the model's bring-up at tt and +300 ppm.
 
 ## Use
 
