@@ -127,7 +127,7 @@ module seq (
       if (state != SETTLE || window_end) begin
         density_count <= 12'd0;
         for (int s = 0; s < 4; s++)
-        ones[s] <= 15'd0;
+          ones[s] <= 15'd0;
         window_passed <= state == SETTLE && density_good;
       end else begin
         density_count <= density_count + 12'd1;
