@@ -18,9 +18,6 @@ import stimulus  # noqa: E402
 UI = 500e-12
 PERIOD = 1e-9
 RAMP = 75e-12
-LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf", "dff", "div2", "bias"]
-PARENTS = ["spice/la.sp", "spice/deser.sp", "spice/rx_slice.sp"]
-BENCH_MODELS = ["spice/channel.sp", "benches/lib/quad_clock.sp"]
 CORNERS = {"tt": 0, "ss": 1, "ff": 2}
 
 # PULSE GRID
@@ -61,29 +58,15 @@ class MeasurementError(RuntimeError):
 # SETUP
 def corner_setup():
     """Header, netlist text, supply, temperature and photocurrent at the signoff corner, or at tt by default."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/params"))
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
-    temp = float(os.environ.get("SIGNOFF_TEMP", 27))
-    ipp = float(os.environ.get("SIGNOFF_IPP", 20e-6))
-    if not header:
-        corner = os.environ.get("LANE_PROCESS", "tt")
-        header_file = folder / "header.spice"
-        header_file.write_text(
-            f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n"
-            f".temp {temp}\n.param vdd={vdd}\n")
-        header = str(header_file)
+    import lane
+    if "SIGNOFF_DIR" not in os.environ:
+        os.environ["SIGNOFF_DIR"] = str(ROOT / "build/params")
+    standalone = "SIGNOFF_HEADER" not in os.environ
+    folder, header, netlist, vdd, ipp = lane.corner_setup([])
+    if standalone:
         # ngspice reads this from its working folder, as signoff's own start-up file does for its runs.
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    if netlist:
-        cells = Path(netlist).read_text()
-    else:
-        cells = "\n".join((ROOT / f"spice/{cell}.sp").read_text() for cell in LEAVES)
-    parents = "\n".join((ROOT / path).read_text() for path in PARENTS)
-    models = "\n".join((ROOT / path).read_text() for path in BENCH_MODELS)
-    return folder, header, cells + "\n" + parents + "\n" + models, vdd, temp, ipp
+    return folder, header, netlist, vdd, float(os.environ.get("SIGNOFF_TEMP", 27)), ipp
 
 
 def corner_index(header):
