@@ -129,7 +129,7 @@ row names the pending item that holds it open.
      - Serious
      - Faster benches (shorter transients, coarser bisections where the resolution was wasted, node sets for
        the lane's operating point), never fewer samples, corners, temperatures or bits.
-     - ``make test`` prints its CPU time at the end (70.9 CPU-minutes on a clean clone)
+     - ``make test`` prints its CPU time at the end (70.9 and 74.0 CPU-minutes in two runs on a clean clone)
    * - L3
      - Crossed corners at 20 uApp on the first lane's netlists.
      - None

@@ -259,7 +259,8 @@ change below was checked against the figures it could move at tt and slow.
   starts from node sets of its own operating point.
 
 With the model, the logic bench and the block measurements added, ``make test`` on a clean clone took 70.9
-CPU-minutes (user and system of every process, as it prints at its end) and about 13 minutes on 8 cores.
+and 74.0 CPU-minutes in two runs (user and system of every process, as it prints at its end) and about 13
+minutes on 8 cores.
 
 Crossed corners
 ---------------

@@ -70,8 +70,8 @@ smaller side at each. The logic bench's listed miss is a calibration-failure cas
 the trim reach of about 81 mV at tt, so calibration succeeds there; a second case 20 mV beyond the reach ends in
 FAIL_CAL as it must.
 
-`make test` on a clean clone took 70.9 CPU-minutes (user and system of every process, printed at its end) and
-about 13 minutes on 8 cores. The rows that need the TIA's layout and extraction, the logic's flow, the eye scan
+`make test` on a clean clone took 74.0 CPU-minutes (user and system of every process, printed at its end; 70.9
+in an earlier run with the same figures) and about 13 minutes on 8 cores. The rows that need the TIA's layout and extraction, the logic's flow, the eye scan
 and drift tracking, the datasheet, the circuit and layout faults and the plan's unmet budgets are open in
 `signoff/pending`. The plots in `doc/img/` are made by `make plots` from the same run: `channel_loss.png`,
 `frontend.png`, `la_eye.png`, `lane_eye.png` and `training.png`, the model's bring-up at tt and +300 ppm.
