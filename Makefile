@@ -1,13 +1,15 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG = signoff/klarit.toml
+CONFIGS = signoff/tia.toml signoff/klarit.toml
 JOBS ?= $(shell nproc)
 
 MODEL_SOURCES = $(wildcard model/*.sv model/*.svh rtl/*.sv fw/*.c fw/*.h)
 
-.PHONY: all setup rtl lint model params lane test pytest pending signoff logic reset crossed plots standin clean
+.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset crossed plots standin clean
 
-all: rtl model
+all: rtl model layout
 
 # TOOLS
 setup:
@@ -17,6 +19,8 @@ setup:
 	@command -v gcc >/dev/null || (apt-get update -qq && apt-get install -y -qq gcc)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; it is the project's sign-off command" && false)
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib pytest
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install --quiet klayout
+	@command -v klayout >/dev/null || (apt-get update -qq && apt-get install -y -qq klayout)
 
 # RTL
 rtl: setup build/pi_decode.vvp build/rx_logic.vvp
@@ -33,6 +37,17 @@ lint: setup
 	verilator --lint-only -Wall --top-module rx_logic rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top rx_logic"
 
+# LAYOUT
+# The GDS is built here and never committed.
+layout: setup build/layout/tia.gds
+
+build/layout/tia.gds: layout/tia.py
+	$(KLAYOUT_PYTHON) layout/tia.py $@
+
+# The extracted TIA for runs outside signoff (make params, make standin).
+extract: layout
+	$(SIGNOFF) extract signoff/tia.toml tia
+
 # MODEL AND TRAINING CODE
 model: setup build/model_sim/Vmodel_tb build/model_sim/Veye_tb
 
@@ -43,14 +58,14 @@ build/model_sim/Veye_tb: tools/model_build.sh $(MODEL_SOURCES)
 	tools/model_build.sh build/model_sim eye_tb
 
 # The logic bench's parameter file at the typical corner, made from the block benches.
-params: setup
+params: setup extract
 	$(PYTHON) tools/block_params.py --out tests/cases/model_tt.params
 
 # LANE AT TYPICAL
-lane: rtl model
+lane: rtl model layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt -j 2 --out build/lane_tt
 
-standin: rtl
+standin: rtl extract
 	LANE_PROCESS=tt $(PYTHON) tools/lane.py --standin all --code 11
 
 # LOGIC BENCHES
@@ -72,8 +87,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-signoff: rtl model
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# Every configuration is run whole, and a failure of one does not stop the next.
+signoff: rtl model layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
 # The shell's times line holds the CPU time of everything that make test ran. times runs in the shell itself,
 # because in a pipe it would count only its own subshell.
@@ -85,12 +101,13 @@ test:
 
 # PLOTS FROM THE LAST SIGN-OFF RUN
 RUNS = build/signoff/klarit/spec
-plots: rtl
+plots: rtl layout
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_frontend.py $(wildcard $(RUNS)/frontend/*)
 	$(PYTHON) tools/plot_la_eye.py $(RUNS)/la_eye/tt_temp_-40 $(RUNS)/la_eye/tt_temp_85
 	$(PYTHON) tools/plot_lane.py $(RUNS)/lane/tt
 	$(PYTHON) tools/plot_training.py $(RUNS)/model/tt/trace_plus.txt
+	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/tia.gds -rd png=doc/img/tia_layout.png
 
 clean:
 	rm -rf build

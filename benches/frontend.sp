@@ -46,13 +46,15 @@ xse0 laoutp laoutn clock cal vcm trim trim trim trim trim trim e0 e0b vdd 0 samp
 xse1 laoutp laoutn clock cal vcm trim trim trim trim trim trim e1 e1b vdd 0 sampler
 
 * WIRE LOADS
-cw_core core 0 5f  $ 50 um met3, pad to TIA
-cw_tiap tiap 0 3f  $ 30 um met2
-cw_tian tian 0 3f  $ 30 um met2
+* The TIA is simulated from its extracted layout, so its nets carry only the routes from its edge to the
+* pad, the LA and the loop. The other estimates stay until those blocks are drawn.
+cw_core core 0 2f  $ 20 um met3, pad to the TIA edge
+cw_tiap tiap 0 2f  $ 20 um met2, TIA edge to the LA
+cw_tian tian 0 2f  $ 20 um met2, TIA edge to the LA
 cw_laoutp laoutp 0 20f  $ 200 um met2 to four samplers and the loop
 cw_laoutn laoutn 0 20f  $ 200 um met2 to four samplers and the loop
-cw_ctlp ctlp 0 5f  $ 50 um met2
-cw_ctln ctln 0 5f  $ 50 um met2
+cw_ctlp ctlp 0 4f  $ 40 um met2, loop to the TIA edge
+cw_ctln ctln 0 4f  $ 40 um met2, loop to the TIA edge
 cw_vcm vcm 0 10f  $ 100 um met2 to four samplers
 cw_vbn_tia vbn_tia 0 10f  $ 100 um met2
 cw_vbn_la vbn_la 0 10f  $ 100 um met2

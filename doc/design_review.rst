@@ -115,7 +115,9 @@ row names the pending item that holds it open.
      - Serious
      - A configuration of kind analog for the TIA with its dummy side, and frontend and lane decks that include
        the netlist extracted in that run and fail without it.
-     - pending items tia_layout and tia_extracted
+     - signoff/tia.toml (DRC in KLayout's deck and Magic's full rules, LVS, row tia_bandwidth on the extracted
+       netlist at every corner and at -40 and 85 C, layout fault tia_leg_via caught by LVS), and the tia cell's
+       layout key in signoff/klarit.toml for the frontend, la_eye, model and lane benches
    * - L1
      - The kit's ESD diodes hold an internal series resistance under 1 nohm, so the pad-to-vdd diode's current
        was left to round-off. The TIA output stepped by 2.4 mV at t = 0 with no change of light, and the LA

@@ -53,6 +53,49 @@ TIA
   and 0.965 uA (fast) on the frontend bench. About half of the noise power is the two boosters, and more
   booster current breaks the TIA's 4 mA budget. The specification's 1.2 uA is met with margin.
 
+TIA layout
+----------
+
+The TIA is drawn by ``layout/tia.py`` straight from the kit's layers, because the kit's KLayout PCells are
+missing here. Its rows, from the bottom, are the vss strap with the reference hold capacitor CR, the reference
+PMOS pair, the control sinks with MR1 in the middle, the sink legs in two rows with the reference leg RR in the
+middle of the upper row, the sink transistors with MR4 in the middle, the boosters MB, the common-gate devices
+M1, and the loads RB and RD under the vdd strap. The signal side lies left of the axis and the dummy side is
+its mirror image. M1 and MB alternate unit by unit between the sides (six and fourteen two-finger units), MB
+on one diffusion with shared vss sources, and RD and RB of both sides sit side by side about the axis in one
+implant and rpm region. Each input is a met4 spine over field oxide, 1.5 um outside the last diffusion, and
+the dummy MIM is reached from its spine by the same met4 stub that takes the signal spine to the in port.
+Buses run on met2 along the rows, and met3 joins the rows.
+
+- **rpm spacing between the two rows of sink legs.** The rows were 0.8 um apart, and rpm needs 0.84 um of
+  space (22 DRC errors). One rpm region now covers both rows.
+- **nsdm spacing between separate diffusions.** M1's six units, MR4 beside the sink transistors and MR1 beside
+  the control sinks left 0.35 um of nsdm space against 0.38 um. Each row has one nsdm region.
+- **li enclosure of gate and tap contacts (li.5, li.6).** A gate bar's li stopped 0.04 um past its contacts,
+  and MR4's single bar gave 0.042 um2 of li. The li now covers the whole bar, 0.33 um tall, and the whole tap.
+- **MIM clearances (capm.2b, capm.11).** The sink line came within 0.6 um of CR on met3, and Magic counts the
+  via3 of the vss straps as unrelated met3 within 1.34 um of the capm. The sink line now lands on CR's top
+  plate on met4, the straps merge with CR's bottom plate, and their via3 keep 1.34 um from its capm.
+- **A lone via stack was under the met3 minimum area.** Stacks through met3 are grown to 0.25 um2.
+- **LVS found the dummy side's M1 sources open.** The dummy spine ended below the M1 row's dummy bus. Both
+  spines now reach the top bus, and LVS matches.
+- **The first TIA bench read 1.39 GHz at slow, 85 C.** It held ctlp and ctln at vbn_tia, which runs 400 uA a
+  side through the control sinks, M1 and RD and leaves M1 near triode at 85 C. In the lane the offset loop
+  sets the control sinks near their 10 uA standing current, so the bench closes the loop around the whole LA,
+  and the schematic gives 2.44 GHz there.
+
+The extracted netlist (``signoff extract``, capacitance only) holds 77 fF on the input, 121 fF on the dummy
+input, 43 fF on each booster output, 40 fF on the sink gate and 19 fF on each output. The dummy input's extra
+44 fF is the met4-to-met3 overlap under its MIM's top plate, which Magic extracts beside the MIM device, and
+is 4.6 % of the 0.95 pF that the dummy stands for. The TIA bench's bandwidth falls from 2.44 to 2.13 GHz at
+slow, 85 C on the extracted netlist (signoff run of signoff/tia.toml), and the frontend bench's from 1.62 to
+1.54 GHz.
+
+The supply straps are sized for the TIA's current at 1 mV of drop. The vdd strap is met3, 3.5 um tall, with
+its port at the axis, so RD and RB are at most two squares away (0.1 ohm). The boosters' 2.4 mA comes down
+about 80 um of vss strap on each side, met3 and met4 in parallel 3.6 um wide at 0.047 ohm per square each,
+which is 0.26 ohm for both sides together and about 0.7 mV. The legs and control sinks join lower down.
+
 Limiting amplifier, offset loop and bias
 ----------------------------------------
 

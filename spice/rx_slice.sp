@@ -23,13 +23,15 @@ xse1 laoutp laoutn ck_qb cal vcm trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1
 xdes d0 d1 e0 e1 ck_i ck_ib ck_q ck_qb rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd vss deser
 
 * WIRE LOADS
-cw_core core vss 5f  $ 50 um met3, pad to TIA
-cw_tiap tiap vss 3f  $ 30 um met2
-cw_tian tian vss 3f  $ 30 um met2
+* The TIA is simulated from its extracted layout, so its nets carry only the routes from its edge to the
+* pad, the LA and the loop. The other estimates stay until those blocks are drawn.
+cw_core core vss 2f  $ 20 um met3, pad to the TIA edge
+cw_tiap tiap vss 2f  $ 20 um met2, TIA edge to the LA
+cw_tian tian vss 2f  $ 20 um met2, TIA edge to the LA
 cw_laoutp laoutp vss 20f  $ 200 um met2 to four samplers and the loop
 cw_laoutn laoutn vss 20f  $ 200 um met2 to four samplers and the loop
-cw_ctlp ctlp vss 5f  $ 50 um met2
-cw_ctln ctln vss 5f  $ 50 um met2
+cw_ctlp ctlp vss 4f  $ 40 um met2, loop to the TIA edge
+cw_ctln ctln vss 4f  $ 40 um met2, loop to the TIA edge
 cw_vcm vcm vss 10f  $ 100 um met2 to four samplers
 cw_pidp pidp vss 3f  $ 30 um met2
 cw_pidn pidn vss 3f  $ 30 um met2

@@ -291,11 +291,11 @@ xtia core tiap tian ctlp ctln vbn_tia vdd 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
 xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd 0 offset_loop
 {driven({"fast": 0, "hold": 0})}
-cw_core core 0 5f  $ 50 um met3, pad to TIA
-cw_tiap tiap 0 3f  $ 30 um met2
-cw_tian tian 0 3f  $ 30 um met2
-cw_ctlp ctlp 0 5f  $ 50 um met2
-cw_ctln ctln 0 5f  $ 50 um met2
+cw_core core 0 2f  $ 20 um met3, pad to the TIA edge
+cw_tiap tiap 0 2f  $ 20 um met2, TIA edge to the LA
+cw_tian tian 0 2f  $ 20 um met2, TIA edge to the LA
+cw_ctlp ctlp 0 4f  $ 40 um met2, loop to the TIA edge
+cw_ctln ctln 0 4f  $ 40 um met2, loop to the TIA edge
 v_force ctlp_force 0 0
 r_force ctlp_force ctlp 1T  $ open until the sink range is measured
 

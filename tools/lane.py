@@ -23,6 +23,7 @@ LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf"
 PARENTS = ["spice/la.sp", "spice/deser.sp", "spice/rx_slice.sp"]
 BENCH_MODELS = ["spice/channel.sp", "benches/lib/quad_clock.sp"]
 STANDIN = ROOT / "benches/standin/blocks.sp"
+DRAWN = {"tia": "build/extracted/tia.spice"}
 
 
 # SETUP
@@ -47,12 +48,22 @@ def corner_setup(standin):
     if netlist:
         cells = Path(netlist).read_text()
     else:
-        cells = "\n".join((ROOT / f"spice/{cell}.sp").read_text() for cell in LEAVES if cell not in chosen)
+        cells = "\n".join(leaf_netlist(cell) for cell in LEAVES if cell not in chosen)
     parents = [(ROOT / path).read_text() for path in PARENTS if Path(path).stem not in chosen]
     cells = drop_subcircuits(cells, chosen) + "\n" + "\n".join(blocks[name] for name in sorted(chosen))
     parents = [drop_subcircuits(text, chosen) for text in parents]
     models = "\n".join((ROOT / path).read_text() for path in BENCH_MODELS)
     return folder, header, cells + "\n" + "\n".join(parents) + "\n" + models, vdd, ipp
+
+
+def leaf_netlist(cell):
+    """A leaf's netlist outside signoff: the extracted layout where the block is drawn."""
+    if cell in DRAWN:
+        path = ROOT / DRAWN[cell]
+        if not path.is_file():
+            raise SystemExit(f"lane: {path} is missing; make extract writes it from the layout")
+        return path.read_text()
+    return (ROOT / f"spice/{cell}.sp").read_text()
 
 
 def subcircuits(text):
