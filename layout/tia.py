@@ -166,7 +166,10 @@ def mos(d, x0, y0, w, l, sd, gates, kind="n", lvt=False, bar_below=False):
             d.rect("npc", xa, ybar, xb, ybar + BAR)
             d.rect("li", xa, ybar + 0.02, xb, ybar + 0.35)
             d.cuts("mcon", Box(d.x(xa + 0.06), ybar + 0.1, d.x(xb - 0.06), ybar + 0.27), 0.17, 0.19)
-            bars.append(d.rect("met1", xa + 0.03, ybar + 0.07, xb - 0.03, ybar + 0.30, gates[i]))
+            # A narrow bar's met1 grows away from the diffusion to the minimum area.
+            tall = max(0.23, 0.085 / (xb - xa - 0.06))
+            y1, y2 = (ybar + 0.30 - tall, ybar + 0.30) if bar_below else (ybar + 0.07, ybar + 0.07 + tall)
+            bars.append(d.rect("met1", xa + 0.03, y1, xb - 0.03, y2, gates[i]))
             first = i + 1
     return strips, bars
 
@@ -228,6 +231,18 @@ def drop(d, strips, bus, lower="met1", upper="met2"):
 def stub(d, bar, y, width=0.29):
     """A met1 stub from a gate bar straight up or down to y, in drawn coordinates."""
     return d.put("met1", Box(bar.cx - width / 2, min(bar.y1, y), bar.cx + width / 2, max(bar.y2, y), bar.net))
+
+
+def short_li(d, x1, x2, y1, y2):
+    """li over a dummy device's strips and gate bar, which shorts them together."""
+    return d.rect("li", x1, y1, x2, y2)
+
+
+def dummy_res(d, x0, y0, w, l):
+    """A res_high_po shorted on met1 from head to head, for the end of a matched row."""
+    top, bottom = res_hpo(d, x0, y0, w, l, "dummy_res", "dummy_res")
+    d.put("met1", Box(bottom.x1, bottom.y1, bottom.x2, top.y2))
+    return top, bottom
 
 
 def pattern(units, a, b):
@@ -313,14 +328,17 @@ def build(layout):
         strap_tap(d, 37.2, 37.65, "met1")
 
     # SINK LEGS
-    # Fifteen legs a side in two rows, with the reference leg RR in the middle of the upper row.
+    # Fifteen legs a side in two rows, with the reference leg RR in the middle of the upper row and shorted
+    # dummies filling the lower row to the same seventeen places.
     pitch = 1.17
     y_low = 38.5
     y_up = y_low + 15.77 + 0.8
     vss_r = both.rect("met2", -9.75, y_low + 13.8, 9.75, y_up + 2.0, "vss")
     both.rect("rpm", -9.995, y_low + 15.0, 9.995, y_up + 1.0)
     rr_top, rr_bottom = res_hpo(both, -0.345, y_up, 0.69, 11.61, "legref", "vss")
-    both.via("met1", "met2", Box(rr_bottom.x1, vss_r.y1 + 1.0, rr_bottom.x2, rr_bottom.y2 - 0.1))
+    middle_top, _ = dummy_res(both, -0.345, y_low, 0.69, 11.61)
+    both.via("met1", "met2", Box(middle_top.x1, vss_r.y1, middle_top.x2, middle_top.y2 - 0.1))
+    both.via("met1", "met2", Box(rr_bottom.x1, rr_bottom.y1 + 0.1, rr_bottom.x2, vss_r.y2))
 
     def legs(d, net, s):
         leg = "leg" + s
@@ -330,6 +348,8 @@ def build(layout):
             top, bottom = res_hpo(d, x, y_low, 0.69, 11.61, "vss", leg)
             drop(d, [bottom], low_bus)
             d.via("met1", "met2", Box(d.x(x + 0.03), vss_r.y1, d.x(x + 0.66), top.y2 - 0.1))
+        end_top, _ = dummy_res(d, 0.825 + 7 * pitch, y_low, 0.69, 11.61)
+        d.via("met1", "met2", Box(end_top.x1, vss_r.y1, end_top.x2, end_top.y2 - 0.1))
         up_bus = d.rect("met2", 0.5, y_up + 13.8, LEG_RISER[1], y_up + 16.4, leg)
         for k in range(8):
             x = 0.825 + k * pitch
@@ -384,18 +404,23 @@ def build(layout):
         strap_tap(d, y_t, y_t + 0.45, "met1")
 
     # BOOSTERS MB
-    # Fourteen two-finger units alternate between the sides on one diffusion with shared vss sources.
+    # Fourteen two-finger units alternate between the sides on one diffusion with shared vss sources,
+    # and a shorted dummy finger at each end gives the outer units the same neighbours as the inner ones.
     y_b = y_t + 1.0
     units = pattern(14, "in", "dummy")
-    sd, gates = ["vss"], []
+    sd, gates = ["vss", "vss"], ["vss"]
     for unit in units:
         drain = "gatep" if unit == "in" else "gaten"
         sd += [drain, "vss"]
         gates += [unit, unit]
-    width = 29 * SD + 28 * 0.35
+    sd += ["vss"]
+    gates += ["vss"]
+    width = 31 * SD + 30 * 0.35
     mb_strips, mb_bars = mos(both, -width / 2, y_b, 10.0, 0.35, sd, gates, lvt=True)
+    for d in sides:
+        short_li(d, width / 2 - SD - 0.35 + 0.11, width / 2 - 0.06, y_b + 9.5, y_b + 10.0 + GATE_GAP + BAR - 0.02)
     mb_buses = {
-        "vss": both.rect("met2", -STRAP[1], y_b + 0.4, STRAP[1], y_b + 3.4, "vss"),
+        "vss": both.rect("met2", -width / 2, y_b + 0.4, width / 2, y_b + 3.4, "vss"),
         "gatep": both.rect("met2", -GATE_RISER[1], y_b + 5.0, width / 2, y_b + 6.0, "gatep"),
         "gaten": both.rect("met2", -width / 2, y_b + 7.0, GATE_RISER[1], y_b + 8.0, "gaten"),
         "in": both.rect("met2", -SPINE - 0.5, y_b + 10.9, width / 2, y_b + 11.5, "in"),
@@ -404,6 +429,8 @@ def build(layout):
     for net in ("vss", "gatep", "gaten"):
         drop(both, mb_strips, mb_buses[net])
     for bar in mb_bars:
+        if bar.net == "vss":
+            continue
         bus = mb_buses[bar.net]
         stub(both, bar, bus.y2)
         both.via("met1", "met2", Box(bar.cx - 0.145, bus.y1, bar.cx + 0.145, bus.y2))
@@ -412,7 +439,8 @@ def build(layout):
         strap_tap(d, mb_buses["vss"].y1, mb_buses["vss"].y2)
 
     # COMMON-GATE M1
-    # Six separate two-finger units alternate between the sides.
+    # Six separate two-finger units alternate between the sides, with a shorted dummy unit at each end
+    # tied to the substrate tap beside it.
     y_m = y_b + 13.0
     m1_buses = {
         "in": both.rect("met2", -SPINE - 0.5, y_m + 0.4, 6.21, y_m + 1.6, "in"),
@@ -422,7 +450,11 @@ def build(layout):
         "gatep": both.rect("met2", -GATE_RISER[1], y_m + 10.9, 6.21, y_m + 11.5, "gatep"),
         "gaten": both.rect("met2", -6.21, y_m + 11.9, GATE_RISER[1], y_m + 12.5, "gaten"),
     }
-    both.rect("nsdm", -6.335, y_m - 0.125, 6.335, y_m + 10.125)
+    both.rect("nsdm", -8.505, y_m - 0.125, 8.505, y_m + 10.125)
+    for d in sides:
+        mos(d, 6.81, y_m, 10.0, 0.35, ["vss"] * 3, ["vss"] * 2, lvt=True)
+        short_li(d, 6.87, 8.32, y_m + 9.5, y_m + 10.0 + GATE_GAP + BAR - 0.02)
+        short_li(d, 8.2, 8.8, y_m + 4.0, y_m + 6.0)
     for k, unit in enumerate(pattern(6, "in", "dummy")):
         out, gate = ("outp", "gatep") if unit == "in" else ("outn", "gaten")
         strips, bars = mos(both, -6.21 + k * 2.17, y_m, 10.0, 0.35, [unit, out, unit], [gate, gate], lvt=True)
@@ -437,9 +469,8 @@ def build(layout):
         d.rect("met3", GATE_RISER[0], mb_buses[gate].y1, GATE_RISER[1], m1_buses[gate].y2)
         d.via("met2", "met3", Box(d.x(GATE_RISER[0]), mb_buses[gate].y1, d.x(GATE_RISER[1]), mb_buses[gate].y2))
         d.via("met2", "met3", Box(d.x(GATE_RISER[0]), m1_buses[gate].y1, d.x(GATE_RISER[1]), m1_buses[gate].y2))
-        tap(d, 6.8, y_m, 7.25, y_m + 10.0)
-        d.via("met1", "met3", Box(d.x(6.85), y_m + 4.0, d.x(7.2), y_m + 6.0))
-        d.rect("met3", STRAP[0], y_m + 4.0, 7.3, y_m + 6.0)
+        tap(d, 8.75, y_m, 9.2, y_m + 10.0)
+        d.via("met1", "met3", Box(d.x(8.8), y_m + 4.0, d.x(9.15), y_m + 6.0))
 
     # VSS STRAPS
     # The boosters' 2.4 mA comes down about 80 um of strap, 22 squares of met3 and met4 in parallel a
@@ -463,6 +494,8 @@ def build(layout):
         out, gate = "out" + s, "gate" + s
         rd_top, rd_bottom = res_hpo(d, 0.24, y_r, 2.85, 5.317, "vdd", out)
         rb_top, rb_bottom = res_hpo(d, 3.57, y_vdd - rb_length, 2.85, 1.35, "vdd", gate)
+        end_top, _ = dummy_res(d, 6.9, y_vdd - rb_length, 2.85, 1.35)
+        d.via("met1", "met3", Box(end_top.x1, end_top.y1 + 0.1, end_top.x2, end_top.y2 - 0.1))
         for top in (rd_top, rb_top):
             d.via("met1", "met3", Box(top.x1, top.y1 + 0.1, top.x2, top.y2 - 0.1))
         for bottom, bus in ((rd_bottom, m1_buses[out]), (rb_bottom, m1_buses[gate])):
