@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG = signoff/klarit.toml
-CONFIGS = signoff/tia.toml signoff/klarit.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 MODEL_SOURCES = $(wildcard model/*.sv model/*.svh rtl/*.sv fw/*.c fw/*.h)
@@ -65,7 +65,7 @@ params: setup extract
 lane: rtl model layout
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt -j 2 --out build/lane_tt
 
-standin: rtl extract
+standin: rtl
 	LANE_PROCESS=tt $(PYTHON) tools/lane.py --standin all --code 11
 
 # LOGIC BENCHES
@@ -107,7 +107,8 @@ plots: rtl layout
 	$(PYTHON) tools/plot_la_eye.py $(RUNS)/la_eye/tt_temp_-40 $(RUNS)/la_eye/tt_temp_85
 	$(PYTHON) tools/plot_lane.py $(RUNS)/lane/tt
 	$(PYTHON) tools/plot_training.py $(RUNS)/model/tt/trace_plus.txt
-	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/tia.gds -rd png=doc/img/tia_layout.png
+	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/tia.gds -rd png=doc/img/tia_layout.png \
+	  -rd title="TIA, GDS of make layout"
 
 clean:
 	rm -rf build

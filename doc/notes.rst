@@ -65,7 +65,8 @@ its mirror image. M1 and MB alternate unit by unit between the sides (six and fo
 on one diffusion with shared vss sources, and RD and RB of both sides sit side by side about the axis in one
 implant and rpm region. Each input is a met4 spine over field oxide, 1.5 um outside the last diffusion, and
 the dummy MIM is reached from its spine by the same met4 stub that takes the signal spine to the in port.
-Buses run on met2 along the rows, and met3 joins the rows.
+Buses run on met2 along the rows, and met3 joins the rows. Shorted dummies stand at the ends of M1, MB and
+the loads, and fill the lower row of sink legs to the seventeen places of the upper one.
 
 - **rpm spacing between the two rows of sink legs.** The rows were 0.8 um apart, and rpm needs 0.84 um of
   space (22 DRC errors). One rpm region now covers both rows.
@@ -84,10 +85,10 @@ Buses run on met2 along the rows, and met3 joins the rows.
   sets the control sinks near their 10 uA standing current, so the bench closes the loop around the whole LA,
   and the schematic gives 2.44 GHz there.
 
-The extracted netlist (``signoff extract``, capacitance only) holds 77 fF on the input, 121 fF on the dummy
-input, 43 fF on each booster output, 40 fF on the sink gate and 19 fF on each output. The dummy input's extra
-44 fF is the met4-to-met3 overlap under its MIM's top plate, which Magic extracts beside the MIM device, and
-is 4.6 % of the 0.95 pF that the dummy stands for. The TIA bench's bandwidth falls from 2.44 to 2.13 GHz at
+The extracted netlist (``signoff extract``, capacitance only) holds 82 fF on the input, 125 fF on the dummy
+input, 45 fF on each booster output, 42 fF on the sink gate and 19 fF on each output. The dummy input's extra
+43 fF is the met4-to-met3 overlap under its MIM's top plate, which Magic extracts beside the MIM device, and
+is 4.5 % of the 0.95 pF that the dummy stands for. The TIA bench's bandwidth falls from 2.44 to 2.13 GHz at
 slow, 85 C on the extracted netlist (signoff run of signoff/tia.toml), and the frontend bench's from 1.62 to
 1.54 GHz.
 
@@ -232,6 +233,14 @@ Logic
   file's own step gives, where the sequencer ends in FAIL_CAL with the sampler flagged.
 - **A retry from code 40 walks up through the wrap.** pi_decode takes the shorter way to 0, which from 40 is
   upward. The step assertion stays silent.
+- **Two cases failed once the parameter file came from the extracted TIA.** The 500 uApp, +300 ppm bring-up
+  dropped lock 1 us after it was declared. The logic bench runs with the register reset values, which judged
+  lock over 64-word windows, while the offset loop is still slewing at that power (listed budget settle_time).
+  LOCK_CFG now resets to a 128-word window and a threshold of 32, the values that the training code already
+  sets, and the case holds lock. The vote-delay case stepped the frozen code by +1 whatever side of the
+  crossing it sat on. At code 12 every edge vote was late, so the step moved away from the crossing and changed
+  no vote. The case now steps toward the crossing that the frozen code's votes point at, and the votes change
+  4 words after the step and 2 after the target, as before.
 
 Model and training code
 -----------------------
@@ -303,7 +312,8 @@ change below was checked against the figures it could move at tt and slow.
 
 With the model, the logic bench and the block measurements added, ``make test`` on a clean clone took 70.9
 and 74.0 CPU-minutes in two runs (user and system of every process, as it prints at its end) and about 13
-minutes on 8 cores.
+minutes on 8 cores. With the drawn TIA, whose own sign-off run takes about 25 CPU-seconds, a clean-clone run
+took 71.3 CPU-minutes and about 16 minutes.
 
 Crossed corners
 ---------------

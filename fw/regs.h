@@ -94,7 +94,7 @@
 #define T_SETTLE_RESET    2000u
 #define T_CAL_RESET       4000u
 #define T_ACQ_RESET       4000u
-#define LOCK_CFG_RESET    LOCK_CFG(16, 6)
+#define LOCK_CFG_RESET    LOCK_CFG(32, 7)
 #define CAL_CFG_RESET     CAL_CFG(32, 8)
 #define SETTLE_CFG_RESET  SETTLE_CFG(64, 48)
 

@@ -20,8 +20,8 @@
 #define ACQUIRE_KP           192u   /* above the 157 that 300 ppm moves per word */
 #define ACQUIRE_KI           4u
 
-/* Lock over 128-word windows. At 500 uApp the offset loop is still slewing when lock is first seen on
-   64-word windows, and lock then dropped at -300 ppm. The ratios of the reset value are kept. */
+/* Lock over 128-word windows, as the register resets. At 500 uApp the offset loop is still slewing when
+   lock is first seen on 64-word windows, and lock then dropped at -300 ppm. */
 #define LOCK_THRESHOLD       32u
 #define LOCK_LOG2_WINDOW     7u
 #define MEAN_WAIT_WORDS      512u   /* MEAN is latched every 256 words, so one whole window follows lock */

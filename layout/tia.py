@@ -522,7 +522,8 @@ def build(layout):
         d.rect("met4", SPINE - 0.5, y_c + 4.5, SPINE + 0.5, y_m + 3.2)
         d.rect("met4", SPINE - 0.5, y_in - 0.5, EDGE + 0.6, y_in + 0.5)
     both.label("met4", "in", Box(-EDGE, y_in - 0.5, -EDGE + 0.5, y_in + 0.5))
-    both.rect("met3", mim_x - 0.2, 0, mim_x + 21.8, y_in + 11.0)
+    both.rect("met3", mim_x - 0.2, y_in - 11.0, mim_x + 21.8, y_in + 11.0)
+    both.rect("met3", mim_x + 7.8, 0, mim_x + 13.8, y_in - 11.0)
     mim(both, mim_x, y_in - 10.8, 21.6, 21.6, "dummy")
     both.label("met4", "vss", Box(-0.5, 0, 0.5, 3.0))
     return cell

@@ -102,8 +102,8 @@ module regs (
       settle_timeout   <= 16'd2000;
       cal_timeout      <= 16'd4000;
       acquire_timeout  <= 16'd4000;
-      lock_threshold   <= 8'd16;
-      lock_window_log2 <= 4'd6;
+      lock_threshold   <= 8'd32;
+      lock_window_log2 <= 4'd7;
       cal_count_words  <= 12'd32;
       cal_settle_words <= 8'd8;
       density_words    <= 12'd64;

@@ -60,7 +60,7 @@ def main(argv=None):
     noise_axes.set_xlim(1e-3, 10)
     noise_axes.grid(True, which="both", linewidth=0.3)
     runs = sorted({folder.parents[2].name for folder in folders})
-    figure.suptitle(f"Frontend, photodiode to LA output, schematic, run {', '.join(runs)}", fontsize=9)
+    figure.suptitle(f"Frontend, photodiode to LA output, extracted TIA, run {', '.join(runs)}", fontsize=9)
     figure.tight_layout()
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)

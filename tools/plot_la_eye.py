@@ -54,7 +54,7 @@ def main(argv=None):
         panel.grid(True, linewidth=0.3)
     axes[0][0].set_ylabel("LA outp - outn (mV)")
     runs = sorted({folder.parents[2].name for folder in folders})
-    figure.suptitle(f"LA output at 500 uApp, schematic, run {', '.join(runs)}", fontsize=9)
+    figure.suptitle(f"LA output at 500 uApp, extracted TIA, run {', '.join(runs)}", fontsize=9)
     figure.tight_layout()
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -42,7 +42,7 @@ def main():
     axes.axvline(UI * 1e12, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time from ck_i rising (ps)")
     axes.set_ylabel("sampler input (mV, differential)")
-    axes.set_title(f"Lane eye at 20 uApp, schematic, run {args.run}", fontsize=8)
+    axes.set_title(f"Lane eye at 20 uApp, extracted TIA, run {args.run}", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.out)

@@ -17,6 +17,7 @@ def argument(name):
 
 gds = argument("gds")
 png = argument("png")
+title = argument("title")
 properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 if not os.path.isfile(gds):
     sys.stderr.write(f"plot_layout: no layout at {gds}\n")
@@ -42,6 +43,23 @@ while not layers.at_end():
     view.set_layer_properties(layers, node)
     layers.next()
 view.max_hier()
+
+# TITLE
+# The title is drawn as polygons on a layer of its own in the loaded copy, which is never written back.
+layout = view.active_cellview().layout()
+top = view.active_cellview().cell
+bounds = top.dbbox()
+height = 0.025 * bounds.height()
+lettering = pya.TextGenerator.default_generator().text(title, layout.dbu, height)
+place = pya.Trans(round(bounds.left / layout.dbu), round((bounds.top + 0.5 * height) / layout.dbu))
+title_layer = layout.layer(1000, 0)
+top.shapes(title_layer).insert(lettering.transformed(place))
+properties_node = pya.LayerPropertiesNode()
+properties_node.source = "1000/0"
+properties_node.fill_color = 0x000000
+properties_node.frame_color = 0x000000
+properties_node.dither_pattern = 0
+view.insert_layer(view.end_layers(), properties_node)
 
 # IMAGE
 # The picture is 900 px wide and at most as tall, and the cell keeps its aspect ratio inside it.

@@ -296,7 +296,7 @@ module logic_tb;
                                  SETTLE_CFG};
   logic [31:0] masks [10] = '{32'hffff, 32'h3f, 32'h3f, 32'h3f3f3f3f, 32'hffff, 32'hffff, 32'hffff, 32'hfff,
                               32'hfffff, 32'hffffff};
-  logic [31:0] resets [10] = '{32'h0480, 32'h0, 32'h0, 32'h0, 32'd2000, 32'd4000, 32'd4000, 32'h610, 32'h08020,
+  logic [31:0] resets [10] = '{32'h0480, 32'h0, 32'h0, 32'h0, 32'd2000, 32'd4000, 32'd4000, 32'h720, 32'h08020,
                                32'h030040};
   logic [7:0]  read_only [8] = '{ID, STATUS, ERRORS, BITS, CODE, INTEG, SCAN_ERRORS, MEAN};
   logic [31:0] patterns [2] = '{32'h5a5a5a5a, 32'ha5a5a5a5};
@@ -431,7 +431,7 @@ module logic_tb;
   task automatic case_vote_delay();
     logic [31:0] value;
     bit          locked;
-    int          step_edge, first_change, first_target, changed, centre;
+    int          step_edge, first_change, first_target, changed, centre, step, early_total, late_total;
     bring_up(12000, locked);
     if (!locked)
       return;
@@ -442,12 +442,22 @@ module logic_tb;
     wait_words(4 * 127);
     check(code == centre, "code moves under the override");
 
+    // The step goes toward the crossing that the frozen code's votes point at, because a step away from
+    // it moves no edge sample across a transition when noise and jitter are off.
+    early_total = 0;
+    late_total = 0;
+    for (int n = words - 127; n < words; n++) begin
+      early_total += $countones(votes[n % 1024][31:16]);
+      late_total += $countones(votes[n % 1024][15:0]);
+    end
+    step = early_total >= late_total ? 1 : -1;
+
     @(posedge clk_word);
     #1000;
     psel   = 1'b1;
     pwrite = 1'b1;
     paddr  = OVERRIDE;
-    pwdata = {26'd0, 6'(centre + 1)};
+    pwdata = {26'd0, 6'(centre + step)};
     @(posedge clk_word);
     #1000;
     penable = 1'b1;
@@ -471,8 +481,8 @@ module logic_tb;
         if (first_change < 0)
           first_change = n - step_edge;
       end
-    $display("info: %s step at code %0d, first word with other votes %0d words after the step, %0d words changed",
-             case_name, centre, first_change, changed);
+    $display("info: %s step of %0d at code %0d (early %0d, late %0d), first word with other votes %0d words after the step, %0d words changed",
+             case_name, step, centre, early_total, late_total, first_change, changed);
     check(changed > 0, "the step changes no vote");
     check(first_change >= 3 && first_change <= 4, $sformatf("votes change %0d words after the step",
                                                             first_change));

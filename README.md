@@ -10,6 +10,8 @@ edge bits at 250 MHz. Every block of the data path is a hand-written SPICE subci
 under `spice/`. Synthesisable logic gears the words up to 16 bits and holds the bang-bang CDR, sampler offset
 calibration, the bring-up sequencer, a PRBS7 checker and an APB register block. C training code drives the
 registers against a real-number SystemVerilog model whose parameters come from block benches at each corner.
+The TIA with its dummy side is drawn by a script on the kit's layers, signed off with DRC and LVS, and every
+bench of the lane simulates the netlist extracted from it.
 
 ```
  photodiode  bond   package   ESD pad                        offset_loop (gm-C, res_high_po + cap_mim_m3_1)
@@ -27,33 +29,37 @@ registers against a real-number SystemVerilog model whose parameters come from b
 
 ## Results
 
-Every figure below comes from one sign-off run, `make test` (`signoff run signoff/klarit.toml`, report in
-`build/signoff/klarit/`), on the schematic netlists with junction areas and estimated wire loads, or on the
-real-number model where the row says so. No figure comes from a layout yet. The lane is a transient of the
-whole transistor slice from the photodiode to the deserialiser, so its bit counts prove no low error rate, and
-ngspice's devices are silent in transient. Its interpolator code and trims are handed over by the logic and the
-training code running on the model at the same corner.
+Every figure below comes from one sign-off run, `make test`, which runs `signoff run signoff/tia.toml` (report
+in `build/signoff/tia/`) and `signoff run signoff/klarit.toml` (report in `build/signoff/klarit/`). The TIA is
+simulated from the netlist that Magic extracts from its layout, with wiring capacitance, in every bench of both
+runs. The other blocks are schematic netlists with junction areas and estimated wire loads, so signoff marks
+the rows of the lane and front end "met on the schematic" and names those blocks in its notes, and the TIA is
+not among them. Rows on the model say so. The lane is a transient of the whole transistor slice from the
+photodiode to the deserialiser, so its bit counts prove no low error rate, and ngspice's devices are silent in
+transient. Its interpolator code and trims are handed over by the logic and the training code running on the
+model at the same corner.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | schematic lane, code and trims from the model |
-| PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | schematic lane (TIA not yet extracted) |
-| Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | schematic lane |
-| Energy per bit (energy) | at most 40 pJ/bit | 13.37 pJ/bit (11.51 slow, 15.62 fast) | tt | schematic lane |
-| PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | schematic lane |
-| Model eye height against the lane (model_agreement) | at most 20 % | 4.14 % worst (1.28 tt, 1.59 slow, 0.13 at 10 uApp) | fast | model eye bench against schematic lane |
-| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.111 mV worst | slow | schematic lane |
-| Eye height at the sampler input | none | 277.9 mV (357.3 slow, 318.6 fast, 161.0 at 10 uApp) | tt | schematic lane; model 274.3, 351.6, 331.8 and 160.8 mV |
+| PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | lane, extracted TIA, code and trims from the model |
+| PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | lane, extracted TIA |
+| Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | lane, extracted TIA |
+| Energy per bit (energy) | at most 40 pJ/bit | 13.37 pJ/bit (11.51 slow, 15.62 fast) | tt | lane, extracted TIA |
+| PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | lane, extracted TIA |
+| Model eye height against the lane (model_agreement) | at most 20 % | 3.6 % worst (1.1 tt, 1.5 slow, 0.08 at 10 uApp) | fast | model eye bench against the lane, extracted TIA |
+| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.106 mV worst | slow | lane, extracted TIA |
+| Eye height at the sampler input | none | 277.4 mV (356.4 slow, 320.2 fast, 160.9 at 10 uApp) | tt | lane, extracted TIA; model 274.3, 351.1, 331.7 and 160.8 mV |
 | Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,192 bits | every corner | model estimate, assumed jitter and noise below |
 | Bits checked in the model run (model_bits) | at least 10^6 | 2,000,192 | every corner | model |
 | Reset to lock, stretch (lock_time) | at most 20 us | 6.59 us | every corner | model with the training code |
 | Logic bench failures (logic_bench) | 0 | 0 in 155 checks, 1 listed miss | RTL | Icarus, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
 | Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
-| Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.1 dBOhm worst, up to 90.8 | fast, 85 C | schematic frontend |
-| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.62 GHz worst, up to 2.89 | slow, 85 C | schematic frontend |
-| Input-referred noise (noise) | at most 1.2 uA | 0.966 uA worst | fast, 85 C | schematic frontend |
-| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.970 UI worst | slow, -40 C | schematic la_eye |
+| Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.1 dBOhm worst, up to 90.8 | fast, 85 C | frontend, extracted TIA |
+| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.54 GHz worst, up to 2.71 | slow, 85 C | frontend, extracted TIA |
+| Input-referred noise (noise) | at most 1.2 uA | 0.990 uA worst | fast, 85 C | frontend, extracted TIA |
+| TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 2.13 GHz worst, up to 3.87 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
+| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.969 UI worst | slow, -40 C | la_eye, extracted TIA |
 | Sampler offset after trim (sampler_offset) | at most 12 mV | 7.34 mV worst of 90 samples | fast | schematic, mismatch |
 | Sampler offset before trim, stretch (sampler_offset_raw) | none | 13.9 mV worst of 90 samples | every corner | schematic, mismatch |
 | Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
@@ -64,31 +70,55 @@ training code running on the model at the same corner.
 The project adds four more rows of its own. Edge samples between equal data bits differ from them in 0 of 135
 to 141 at every corner (edge_samples, lane), which shows the retimed edge stream. The deserialiser bench passes
 its streams with 0 errors at every corner (deser_words), with a flip-flop clock to q of 166.9 ps and a divider
-clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q, div2_clock_to_q). The model handed codes 11, 10
-and 13 to the lane at tt, slow and fast, with trims of 0 or -1, and predicted 15 codes of margin on the
+clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q, div2_clock_to_q). The model handed codes 12, 11
+and 14 to the lane at tt, slow and fast, with trims of 0 or -1, and predicted 15 codes of margin on the
 smaller side at each. The logic bench's listed miss is a calibration-failure case at 80 mV, which lies inside
 the trim reach of about 81 mV at tt, so calibration succeeds there; a second case 20 mV beyond the reach ends in
 FAIL_CAL as it must.
 
-`make test` on a clean clone took 74.0 CPU-minutes (user and system of every process, printed at its end; 70.9
-in an earlier run with the same figures) and about 13 minutes on 8 cores. The rows that need the TIA's layout and extraction, the logic's flow, the eye scan
-and drift tracking, the datasheet, the circuit and layout faults and the plan's unmet budgets are open in
-`signoff/pending`. The plots in `doc/img/` are made by `make plots` from the same run: `channel_loss.png`,
-`frontend.png`, `la_eye.png`, `lane_eye.png` and `training.png`, the model's bring-up at tt and +300 ppm.
+The TIA's own run (`signoff/tia.toml`) ends in `SIGNOFF PASS`: no DRC error in the kit's KLayout deck or in
+Magic's full rules, an LVS match by Magic and Netgen, the row tia_bandwidth on the extracted netlist at every
+corner and at -40 and 85 C, and the layout fault `tests/faults/tia_leg_via.patch` caught by LVS. The cell is
+5,793 um2.
+
+A clean-clone `make test` of this work took 71.3 CPU-minutes (user and system of every process, printed at its
+end) and about 16 minutes on 8 cores; the TIA's own run adds about 25 CPU-seconds. The logic's flow, the eye scan and drift tracking, the datasheet, the
+circuit faults and the plan's unmet budgets are open in `signoff/pending`. The plots in `doc/img/` are made by
+`make plots` from the same run: `channel_loss.png`, `frontend.png`, `la_eye.png`, `lane_eye.png`,
+`training.png` (the model's bring-up at tt and +300 ppm) and `tia_layout.png` (the GDS that `make layout`
+writes).
+
+## TIA layout
+
+![TIA layout](doc/img/tia_layout.png)
+
+`layout/tia.py` draws the TIA from the kit's layers with klayout.db, because the kit's KLayout PCells are not
+usable here. The signal side lies left of the axis and the dummy side is its mirror image. From the bottom,
+the rows are the vss strap with the reference hold capacitor, the reference PMOS pair, the control sinks, the
+sink legs in two rows, the sink transistors, the boosters MB, the common-gate devices M1, and the loads RB and
+RD under the vdd strap. M1 and MB alternate unit by unit between the sides, with shorted dummies at the row
+ends, and the loads of both sides sit side by side about the axis. The reference devices (MR1, MR4, RR, the
+PMOS pair) stand on the axis among the devices they mirror. Each input is a met4 spine over field oxide, and
+the dummy MIM is reached from its spine by the same met4 stub that takes the signal spine to the `in` port at
+the left edge. The ports are labelled on metal: `in` and `outp`, `outn` on met4, `vdd` and `vss` on the
+straps, and `ctlp`, `ctln` and `vbn` on met2. The GDS is built by `make layout` into `build/layout/` and is
+never committed.
 
 ## Use
 
-The project needs the sign-off command `signoff` on the PATH, next to ngspice, Icarus Verilog, Verilator, gcc
-and Python 3 with NumPy, Matplotlib and pytest. The Makefile installs the Python packages and, where missing,
-ngspice, Icarus, Verilator and gcc from Debian.
+The project needs the sign-off command `signoff` on the PATH, next to ngspice, Icarus Verilog, Verilator, gcc,
+KLayout, Magic and Netgen, and Python 3 with NumPy, Matplotlib, pytest and the klayout module. The Makefile
+installs the Python packages and, where missing, ngspice, Icarus, Verilator, gcc and KLayout from Debian.
 
     make lane     # block measurements, the model's hand-off, then the whole transistor lane at the typical corner
-    make test     # everything CI runs: unit tests, then signoff run on signoff/klarit.toml
+    make test     # everything CI runs: unit tests, then signoff run on signoff/tia.toml and signoff/klarit.toml
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification are still open, the
 run ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, the list of open rows and parts not built yet,
-before the sign-off run, and its own CPU time at the end. Longer sweeps are make targets outside CI:
-`make crossed` runs each block's shortest bench at the crossed corners, `make logic` the logic bench alone.
+before the sign-off run, and its own CPU time at the end. `make layout` writes the TIA's GDS, and `make extract`
+its extracted netlist for the block measurements that `make params` runs outside signoff. Longer sweeps are
+make targets outside CI: `make crossed` runs each block's shortest bench at the crossed corners, `make logic`
+the logic bench alone.
 
 ## Logic
 
@@ -118,7 +148,7 @@ reference, so one bit error counts once.
 | 0x2C | BITS | RO | bits compared since sync or count_clear, saturating |
 | 0x30 | CODE | RO | [5:0] applied code, [13:8] target |
 | 0x34 | INTEG | RO | integrator, 14 bits signed, sign-extended |
-| 0x38 | LOCK_CFG | RW | [7:0] threshold, [11:8] log2 of the window in words; reset 16 and 6 |
+| 0x38 | LOCK_CFG | RW | [7:0] threshold, [11:8] log2 of the window in words; reset 32 and 7 |
 | 0x3C | CAL_CFG | RW | [11:0] words counted per trial, [19:12] words waited after a trim change; reset 32 and 8 |
 | 0x40 | SETTLE_CFG | RW | [11:0] density window in words, [23:12] allowed distance of each sampler's ones from half; reset 64 and 48 |
 | 0x44 | SCAN_ERRORS | RO | [15:0] errors counted while freeze is set |
@@ -163,5 +193,6 @@ gains from the integrator's mean. The eye scan and drift tracking are hooks that
 | fw/ | the C training code and its DPI binding |
 | tools/ | the model and lane command, block measurements, logic and reset benches, measurement, stimulus and plot scripts |
 | tests/ | pytest tests; `cases/` holds generated inputs, `logic/` and `reset/` the Icarus benches, `faults/` the planted bugs |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the TIA's layout script |
+| signoff/ | the configurations of the slice and the TIA, the locked limits and the pending list |
 | doc/ | design notes, the design review table and plots |
