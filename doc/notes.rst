@@ -312,8 +312,8 @@ change below was checked against the figures it could move at tt and slow.
 
 With the model, the logic bench and the block measurements added, ``make test`` on a clean clone took 70.9
 and 74.0 CPU-minutes in two runs (user and system of every process, as it prints at its end) and about 13
-minutes on 8 cores. With the drawn TIA, whose own sign-off run takes about 25 CPU-seconds, a clean-clone run
-took 71.3 CPU-minutes and about 16 minutes.
+minutes on 8 cores. With the drawn TIA, whose own sign-off run takes about 25 CPU-seconds, two clean-clone
+runs took 71.3 and 84.0 CPU-minutes and about 16 minutes each.
 
 Crossed corners
 ---------------

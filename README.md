@@ -81,12 +81,12 @@ Magic's full rules, an LVS match by Magic and Netgen, the row tia_bandwidth on t
 corner and at -40 and 85 C, and the layout fault `tests/faults/tia_leg_via.patch` caught by LVS. The cell is
 5,793 um2.
 
-A clean-clone `make test` of this work took 71.3 CPU-minutes (user and system of every process, printed at its
-end) and about 16 minutes on 8 cores; the TIA's own run adds about 25 CPU-seconds. The logic's flow, the eye scan and drift tracking, the datasheet, the
-circuit faults and the plan's unmet budgets are open in `signoff/pending`. The plots in `doc/img/` are made by
-`make plots` from the same run: `channel_loss.png`, `frontend.png`, `la_eye.png`, `lane_eye.png`,
-`training.png` (the model's bring-up at tt and +300 ppm) and `tia_layout.png` (the GDS that `make layout`
-writes).
+A clean-clone `make test` of this work took 71.3 and 84.0 CPU-minutes in two runs (user and system of every
+process, printed at its end), about 16 minutes each on 8 cores, and the TIA's own run adds about 25
+CPU-seconds. The logic's flow, the eye scan and drift tracking, the datasheet, the circuit faults and the plan's
+unmet budgets are open in `signoff/pending`. The plots in `doc/img/` are made by `make plots` from the same
+run: `channel_loss.png`, `frontend.png`, `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at
+tt and +300 ppm) and `tia_layout.png` (the GDS that `make layout` writes).
 
 ## TIA layout
 
