@@ -44,7 +44,7 @@ layout: setup build/layout/tia.gds
 build/layout/tia.gds: layout/tia.py
 	$(KLAYOUT_PYTHON) layout/tia.py $@
 
-# The extracted TIA for runs outside signoff (make params, make standin).
+# The extracted TIA for the block measurements of make params, outside signoff.
 extract: layout
 	$(SIGNOFF) extract signoff/tia.toml tia
 

@@ -340,6 +340,8 @@ def build(layout):
     both.via("met1", "met2", Box(middle_top.x1, vss_r.y1, middle_top.x2, middle_top.y2 - 0.1))
     both.via("met1", "met2", Box(rr_bottom.x1, rr_bottom.y1 + 0.1, rr_bottom.x2, vss_r.y2))
 
+    legs_up = {}
+
     def legs(d, net, s):
         leg = "leg" + s
         low_bus = d.rect("met2", 0.5, y_low + 0.3, LEG_RISER[1], y_low + 1.9, leg)
@@ -360,10 +362,8 @@ def build(layout):
         d.via("met2", "met3", Box(d.x(LEG_RISER[0]), low_bus.y1, d.x(LEG_RISER[1]), low_bus.y2))
         d.via("met2", "met3", Box(d.x(LEG_RISER[0]), up_bus.y1, d.x(LEG_RISER[1]), up_bus.y2))
         strap_tap(d, vss_r.y1, vss_r.y2)
-        return up_bus
-    legs_up = {}
-    for d, s in zip(sides, ("n", "p")):
-        legs_up[s] = legs(d, None, s)
+        legs_up[s] = up_bus
+    each_side(legs)
 
     # SINK TRANSISTORS AND MR4
     y_s = y_up + 15.77 + 0.85
@@ -375,11 +375,10 @@ def build(layout):
     both.rect("met1", r4_strips[1].x1, r4_strips[1].y2 - 0.5, r4_strips[1].x2, r4_bars[0].y2)
     stub(both, r4_bars[0], sink_bus.y2)
     both.via("met1", "met2", Box(r4_bars[0].cx - 0.145, sink_bus.y1, r4_bars[0].cx + 0.145, sink_bus.y2))
-    both.rect("met3", 0.985, 19.0, 1.385, sink_bus.y2)
     both.via("met2", "met3", Box(0.985, sink_bus.y1, 1.385, sink_bus.y2))
     # The sink line keeps 1.34 um of met3 clearance from CR and reaches its top plate on met4.
+    both.rect("met3", 0.985, 15.2, 1.385, sink_bus.y2)
     both.via("met3", "met4", Box(0.985, 15.2, 1.385, 15.8))
-    both.rect("met3", 0.985, 15.2, 1.385, 19.6)
     both.rect("met4", 0.985, cr_top.y2 - 0.5, 1.385, 15.8)
 
     def sinks(d, net, s):
@@ -518,7 +517,7 @@ def build(layout):
 
     # INPUTS AND DUMMY CAPACITOR
     y_in = 63.0
-    for d, net in zip(sides, ("dummy", "in")):
+    for d in sides:
         d.rect("met4", SPINE - 0.5, y_c + 4.5, SPINE + 0.5, y_m + 3.2)
         d.rect("met4", SPINE - 0.5, y_in - 0.5, EDGE + 0.6, y_in + 0.5)
     both.label("met4", "in", Box(-EDGE, y_in - 0.5, -EDGE + 0.5, y_in + 0.5))
