@@ -107,6 +107,7 @@ plots: rtl layout
 	$(PYTHON) tools/plot_la_eye.py $(RUNS)/la_eye/tt_temp_-40 $(RUNS)/la_eye/tt_temp_85
 	$(PYTHON) tools/plot_lane.py $(RUNS)/lane/tt
 	$(PYTHON) tools/plot_training.py $(RUNS)/model/tt/trace_plus.txt
+	$(PYTHON) tools/plot_scan.py $(RUNS)/model/tt --out doc/img/eye_scan.png
 	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/tia.gds -rd png=doc/img/tia_layout.png \
 	  -rd title="TIA, GDS of make layout"
 

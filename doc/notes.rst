@@ -272,6 +272,30 @@ Model and training code
   in functions, so the parameter reader uses if-chains and word storage. Verilator's $sscanf returns -1 at the
   end of a line, so lines are split by a small tokeniser.
 
+- **The frozen scan sees the interpolator's INL at 300 ppm.** During a burst the code moves at the
+  integrator's rate, so the phase table's 36 ps peak-to-peak INL moves the data samplers against the data by up
+  to 2.3 codes, depending on where the burst starts. With noise and jitter off the scans at +-300 ppm found
+  edges at -13 to -12 and +13 to +14, where the static eye is -16 to +15. The eye bench now replays the bursts
+  from every lock code and gives -15 to -12 and +13 to +16, which the logic bench's eye-scan cases hold within
+  +-1 code.
+- **MEAN moves by up to 9 LSB between windows** as the code crosses the INL, with noise off too, so one MEAN
+  read before and after a scan cannot judge +-2 LSB. The training code averages 8 windows before and after
+  (0.13 and 0.25 LSB apart in the logic bench). The same spread leaves up to about 0.6 code of drift in a
+  128-word point, more than the 0.125 code of the plan.
+- **Scan words reached the main count.** The checker counted ERRORS and BITS during bursts, and dropped sync
+  on a point past the eye's edge. ERRORS and BITS now skip words while freeze is set, sync is held inside a
+  burst, and a burst's first word goes to SCAN_ERRORS, where before it was counted nowhere (found by the
+  checker's own bench).
+- **Re-centring the hand-off code would have cost margin.** The hand-off run's scan puts the centre one code
+  above the lock code at tt, slow and fast. The model's noise-free eye gives 15 codes of margin at the lock
+  code and 14 at that centre, because the noisy scan's centre follows the noise on the eye's unequal slopes
+  while the lane's devices are silent. The handed code therefore moves to the scanned centre only where the
+  eye bench predicts more margin there, and at no corner did it move. While the CDR runs, no re-centring is
+  possible: pi_e is exactly code + 16, so the loop holds the data samplers 16 codes from the crossing and
+  cancels any static scan offset.
+- **Drift tracking never changed the gains in the model bench.** At +-300 ppm the mean stays near +-157, in the
+  top tier of the gain table. The rescans every 16,384 words found 23 to 27 clean codes and never dropped lock.
+
 Block measurements for the model
 --------------------------------
 

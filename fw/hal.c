@@ -142,3 +142,9 @@ void fw_figure(const char *name, long long value)
   printf("%s = %lld\n", name, value);
   fflush(stdout);
 }
+
+void fw_figure_real(const char *name, double value)
+{
+  printf("%s = %.2f\n", name, value);
+  fflush(stdout);
+}

@@ -30,7 +30,8 @@ enum train_error {
   TRAIN_ERR_ACQUIRE = 4,
   TRAIN_ERR_TRACK   = 5,  /* no lock after the gain change */
   TRAIN_ERR_STUCK   = 6,  /* sequencer reached no end state in time */
-  TRAIN_ERR_COUNT   = 7   /* PRBS counters do not advance */
+  TRAIN_ERR_COUNT   = 7,  /* PRBS counters do not advance */
+  TRAIN_ERR_SCAN    = 8   /* eye scan lost lock, sync or its code */
 };
 
 struct fw_config {
@@ -49,6 +50,7 @@ void wait_words(uint32_t words);
 uint64_t fw_words(void);
 void fw_log(const char *format, ...) __attribute__((format(printf, 1, 2)));
 void fw_figure(const char *name, long long value);
+void fw_figure_real(const char *name, double value);
 
 /* Defined by the training code, run on its own stack by fw_step. */
 int train_main(const struct fw_config *config);

@@ -31,6 +31,18 @@
 #define COUNT_POLL_WORDS     1024u
 #define HANDOFF_WORDS        2048u
 
+/* Eye scan bursts. At 16 codes out the data samplers sit where the edge samplers found the crossing. */
+#define SCAN_LIMIT           16
+#define SCAN_COUNT_WORDS     128u   /* 2048 bits a point */
+#define SCAN_PIPELINE_WORDS  5u     /* 3 to 4 words from the code to the checker, and one spare */
+#define SCAN_SLEW_SPARE      8u
+#define SCAN_MEAN_WORDS      512u   /* a whole 256-word MEAN window after the last relock */
+#define SCAN_RELOCK_WORDS    64u
+#define MEAN_WINDOWS         8u     /* MEAN moves by up to 9 LSB between windows as the code crosses the INL */
+
+#define RESCAN_WORDS         16384u
+#define TIER_HYSTERESIS      4      /* integrator LSB past a tier's bound before the gains change */
+
 static const char *const sampler_names[4] = {"d0", "d1", "e0", "e1"};
 
 /* Tracking gains by the integrator's mean, which is the phase that the frequency offset moves
@@ -48,6 +60,18 @@ static const struct {
 
 static uint32_t control;  /* CTRL less its self-clearing bits */
 static uint32_t last_state = 0xFFu;
+static unsigned gain_tier;
+
+/* Outermost error-free offsets found on each side of the lock point. */
+struct eye_edges {
+  int lower;
+  int upper;
+};
+
+static struct eye_edges edges;
+static int narrowest_width;
+static uint64_t next_rescan;
+static unsigned scans;
 
 /* HELPERS */
 static void control_write(uint32_t value)
@@ -84,18 +108,6 @@ static int locked(uint32_t status)
 static uint32_t lock_window(void)
 {
   return 1u << LOCK_CFG_LOG2_WINDOW(reg_read(REG_LOCK_CFG));
-}
-
-/* HOOKS */
-/* Placeholders for the eye scan and the drift tracking. Neither is written yet, and
-   both return at once without touching the registers. */
-static void eye_scan_hook(void)
-{
-}
-
-static void drift_hook(uint32_t bits)
-{
-  (void)bits;
 }
 
 /* SEQUENCER */
@@ -193,23 +205,21 @@ static int wait_relock(void)
   return 0;
 }
 
-static int pick_gains(void)
+static unsigned tier_of(int32_t mean)
 {
-  int32_t integrator;
-  int32_t mean;
-  uint32_t kp;
-  uint32_t ki;
   unsigned tier = 0;
 
-  wait_words(MEAN_WAIT_WORDS);
-  integrator = (int32_t)reg_read(REG_INTEG);
-  mean = (int32_t)reg_read(REG_MEAN);
   while (abs(mean) > track_gains[tier].max_mean)
     tier++;
-  kp = track_gains[tier].kp;
-  ki = track_gains[tier].ki;
-  fw_log("integrator %d, mean %d", (int)integrator, (int)mean);
+  return tier;
+}
 
+static int set_tier(unsigned tier)
+{
+  uint32_t kp = track_gains[tier].kp;
+  uint32_t ki = track_gains[tier].ki;
+
+  gain_tier = tier;
   reg_write(REG_GAINS, GAINS(kp, ki));
   if (wait_relock()) {
     fw_log("tracking with kp %u ki %u", kp, ki);
@@ -217,23 +227,248 @@ static int pick_gains(void)
   }
 
   fw_log("no lock with kp %u ki %u, back to kp %u ki %u", kp, ki, ACQUIRE_KP, ACQUIRE_KI);
+  gain_tier = sizeof track_gains / sizeof track_gains[0] - 1u;
   reg_write(REG_GAINS, GAINS(ACQUIRE_KP, ACQUIRE_KI));
   if (wait_relock())
     return TRAIN_OK;
   return TRAIN_ERR_TRACK;
 }
 
-/* PRBS COUNTERS */
-static int clear_counters(void)
+static int pick_gains(void)
+{
+  int32_t integrator;
+  int32_t mean;
+
+  wait_words(MEAN_WAIT_WORDS);
+  integrator = (int32_t)reg_read(REG_INTEG);
+  mean = (int32_t)reg_read(REG_MEAN);
+  fw_log("integrator %d, mean %d", (int)integrator, (int)mean);
+  return set_tier(tier_of(mean));
+}
+
+/* EYE SCAN */
+static int wait_sync(void)
 {
   uint32_t elapsed;
 
-  control_write(control | CTRL_COUNT_CLEAR);
   for (elapsed = 0; elapsed < SYNC_LIMIT_WORDS; elapsed += POLL_WORDS)
     if (poll_status() & STATUS_PRBS_SYNC)
       return TRAIN_OK;
   fw_log("PRBS checker not in sync");
   return TRAIN_ERR_COUNT;
+}
+
+static int wait_code(uint32_t travel)
+{
+  uint32_t code;
+  uint32_t elapsed;
+
+  wait_words(travel + 1u);
+  for (elapsed = 0; elapsed < travel + SCAN_SLEW_SPARE; elapsed += 2u) {
+    code = reg_read(REG_CODE);
+    if (CODE_APPLIED(code) == CODE_TARGET(code))
+      return TRAIN_OK;
+  }
+  fw_log("code %u does not reach its target %u", CODE_APPLIED(code), CODE_TARGET(code));
+  return TRAIN_ERR_SCAN;
+}
+
+/* One burst at an offset from the lock point. The integrator is loaded with its mean over a whole
+   window that starts after the last burst, and both vote inputs are frozen while the integrator's
+   value keeps moving the code, so the point keeps its place against the data. */
+static int burst(int offset, uint32_t *errors)
+{
+  uint32_t travel = (uint32_t)abs(offset);
+  uint32_t status;
+  uint32_t before;
+  uint32_t after;
+  uint32_t code;
+  int32_t mean;
+  int error;
+
+  wait_words(SCAN_MEAN_WORDS);
+  status = reg_read(REG_STATUS);
+  if (!locked(status) || !(status & STATUS_PRBS_SYNC)) {
+    fw_log("scan needs lock and PRBS sync, status 0x%04x", status);
+    return TRAIN_ERR_SCAN;
+  }
+  code = CODE_APPLIED(reg_read(REG_CODE));
+  mean = (int32_t)reg_read(REG_MEAN);
+  control_write(control | CTRL_FREEZE | CTRL_LOAD_MEAN);
+  reg_write(REG_SCAN, (uint32_t)offset & 0x3Fu);
+  error = wait_code(travel);
+  if (error != TRAIN_OK)
+    return error;
+  wait_words(SCAN_PIPELINE_WORDS);
+
+  /* The two reads sample SCAN_ERRORS exactly SCAN_COUNT_WORDS words apart. */
+  before = reg_read(REG_SCAN_ERRORS);
+  wait_words(SCAN_COUNT_WORDS - 2u);
+  after = reg_read(REG_SCAN_ERRORS);
+  status = reg_read(REG_STATUS);
+
+  reg_write(REG_SCAN, 0);
+  error = wait_code(travel);
+  if (error != TRAIN_OK)
+    return error;
+  wait_words(SCAN_PIPELINE_WORDS);
+  control_write(control & ~CTRL_FREEZE);
+  wait_words(SCAN_RELOCK_WORDS);
+
+  if (!(status & STATUS_PRBS_SYNC)) {
+    fw_log("PRBS checker lost sync at scan offset %d", offset);
+    return TRAIN_ERR_SCAN;
+  }
+  *errors = (after - before) & 0xFFFFu;
+  fw_log("scan point %d errors %u bits %u code %u mean %d", offset, *errors, 16u * SCAN_COUNT_WORDS, code,
+         (int)mean);
+  return TRAIN_OK;
+}
+
+/* Moves one edge from where it was last found: inward while the edge point has errors, then outward
+   while the next point is clean. The edge point is taken as clean without a burst when it was just
+   measured. */
+static int track_edge(int direction, int *edge, int measured)
+{
+  uint32_t errors = 0;
+  int offset = *edge;
+  int error;
+
+  if (!measured) {
+    error = burst(offset, &errors);
+    if (error != TRAIN_OK)
+      return error;
+  }
+  while (errors != 0) {
+    if (offset == 0) {
+      fw_log("scan finds errors at the lock point");
+      *edge = -direction;
+      return TRAIN_OK;
+    }
+    offset -= direction;
+    error = burst(offset, &errors);
+    if (error != TRAIN_OK)
+      return error;
+  }
+  for (;;) {
+    if (abs(offset) == SCAN_LIMIT) {
+      fw_log("no errors out to the scan limit of %d codes", SCAN_LIMIT);
+      break;
+    }
+    error = burst(offset + direction, &errors);
+    if (error != TRAIN_OK)
+      return error;
+    if (errors != 0)
+      break;
+    offset += direction;
+  }
+  *edge = offset;
+  return TRAIN_OK;
+}
+
+/* A first scan measures the lock point once, on its way up. */
+static int scan_eye(int first)
+{
+  int width;
+  int error;
+
+  error = track_edge(+1, &edges.upper, 0);
+  if (error != TRAIN_OK)
+    return error;
+  if (edges.upper < 0)
+    edges.lower = 1;
+  else
+    error = track_edge(-1, &edges.lower, first);
+  if (error != TRAIN_OK)
+    return error;
+
+  width = edges.upper >= edges.lower ? edges.upper - edges.lower + 1 : 0;
+  if (scans == 0 || width < narrowest_width)
+    narrowest_width = width;
+  scans++;
+  fw_log("scan %u edges %d and %d, width %d codes, centre %.1f codes from the lock point", scans, edges.lower,
+         edges.upper, width, 0.5 * (edges.lower + edges.upper));
+  return TRAIN_OK;
+}
+
+/* The integrator's mean over MEAN_WINDOWS whole windows, one MEAN read in each. */
+static double long_mean(void)
+{
+  int32_t sum = 0;
+  unsigned window;
+
+  wait_words(SCAN_MEAN_WORDS);
+  for (window = 0; window < MEAN_WINDOWS; window++) {
+    if (window > 0)
+      wait_words(256u - 2u);
+    sum += (int32_t)reg_read(REG_MEAN);
+  }
+  return (double)sum / MEAN_WINDOWS;
+}
+
+static int eye_scan(void)
+{
+  double before;
+  double after;
+  int error;
+
+  error = wait_sync();
+  if (error != TRAIN_OK)
+    return error;
+  edges.lower = 0;
+  edges.upper = 0;
+  scans = 0;
+  before = long_mean();
+  error = scan_eye(1);
+  if (error != TRAIN_OK)
+    return error;
+  after = long_mean();
+
+  fw_figure("scan_lower_codes", edges.lower);
+  fw_figure("scan_upper_codes", edges.upper);
+  fw_figure_real("scan_centre_codes", 0.5 * (edges.lower + edges.upper));
+  fw_figure_real("scan_mean_before", before);
+  fw_figure_real("scan_mean_after", after);
+  next_rescan = fw_words() + RESCAN_WORDS;
+  return TRAIN_OK;
+}
+
+/* DRIFT TRACKING */
+static int drift_hook(void)
+{
+  int32_t mean;
+  unsigned tier;
+  int32_t bound;
+  int error;
+
+  /* New gains only once the mean is TIER_HYSTERESIS past the bound, so that a mean sitting on
+     a bound does not toggle them. */
+  mean = (int32_t)reg_read(REG_MEAN);
+  tier = tier_of(mean);
+  if (tier != gain_tier) {
+    bound = tier > gain_tier ? track_gains[gain_tier].max_mean : track_gains[tier].max_mean;
+    if (abs(abs(mean) - bound) > TIER_HYSTERESIS) {
+      fw_log("mean %d moves the gains from tier %u to %u", (int)mean, gain_tier, tier);
+      error = set_tier(tier);
+      if (error != TRAIN_OK)
+        return error;
+    }
+  }
+
+  if (fw_words() >= next_rescan) {
+    error = scan_eye(0);
+    if (error != TRAIN_OK)
+      return error;
+    next_rescan = fw_words() + RESCAN_WORDS;
+  }
+  return TRAIN_OK;
+}
+
+/* PRBS COUNTERS */
+static int clear_counters(void)
+{
+  control_write(control | CTRL_COUNT_CLEAR);
+  return wait_sync();
 }
 
 static int count_bits(uint32_t target)
@@ -243,6 +478,7 @@ static int count_bits(uint32_t target)
   uint32_t bits = 0;
   uint32_t errors;
   uint32_t step;
+  int error;
 
   while (bits < target) {
     if (elapsed > limit) {
@@ -255,13 +491,17 @@ static int count_bits(uint32_t target)
     wait_words(step - 2u);
     bits = reg_read(REG_BITS);
     elapsed += step;
-    drift_hook(bits);
+    error = drift_hook();
+    if (error != TRAIN_OK)
+      return error;
   }
 
   errors = reg_read(REG_ERRORS);
   bits = reg_read(REG_BITS);
   fw_figure("errors", errors);
   fw_figure("bits", bits);
+  fw_figure("scans", scans);
+  fw_figure("scan_width_codes", narrowest_width);
   return TRAIN_OK;
 }
 
@@ -281,6 +521,7 @@ static int handoff(void)
   fw_figure("trim_e1", trim_value(trim, TRIM_E1_SHIFT));
   fw_figure("errors", errors);
   fw_figure("bits", bits);
+  fw_figure("scan_width_codes", narrowest_width);
   return TRAIN_OK;
 }
 
@@ -293,6 +534,9 @@ int train_main(const struct fw_config *config)
 
   control = 0;
   last_state = 0xFFu;
+  gain_tier = 0;
+  scans = 0;
+  narrowest_width = 0;
 
   id = reg_read(REG_ID);
   if (id != ID_VALUE) {
@@ -312,7 +556,9 @@ int train_main(const struct fw_config *config)
   if (error != TRAIN_OK)
     return error;
 
-  eye_scan_hook();
+  error = eye_scan();
+  if (error != TRAIN_OK)
+    return error;
 
   error = clear_counters();
   if (error != TRAIN_OK)

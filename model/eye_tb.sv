@@ -92,11 +92,99 @@ module eye_tb;
       end
   endfunction
 
+  // EYE SCAN BURSTS AT A FREQUENCY OFFSET
+  // During a burst the code moves at the integrator's rate while the data moves at the frequency offset,
+  // so the data samplers wander against the data by the phase table's INL. The eye is taken in time
+  // against the crossing (wrong decisions by delay, bit k belonging to crossing k), and each burst is
+  // replayed from every lock code and two accumulator fractions, with the code moving at the exact rate.
+  localparam int    DELAY_FROM_PS = -100;
+  localparam int    DELAY_STEP_PS = 2;
+  localparam int    DELAYS        = 351;
+  localparam int    BURST_WORDS   = 128;
+  localparam int    BURST_WAIT    = 8;            // the code's settling and the pipeline, as the scan waits
+  localparam real   CODE_PS       = 1000.0 / 64.0;
+
+  int  wrong_by_delay [DELAYS];
+  int  lowest_upper, highest_upper, lowest_lower, highest_lower;
+
+  function automatic void measure_by_delay();
+    real t, v, first_ps;
+    bit  sent;
+    first_ps = model.channel.start_ps + model.channel.cross_ps;
+    for (int d = 0; d < DELAYS; d++) begin
+      wrong_by_delay[d] = 0;
+      for (longint k = 0; first_ps + k * 500.0 < LAST_PS; k++) begin
+        t = first_ps + k * 500.0 + DELAY_FROM_PS + d * DELAY_STEP_PS;
+        if (t < FIRST_PS || t > LAST_PS)
+          continue;
+        v    = model.front.quiet_v(model.channel.linear_v(t));
+        sent = model.channel.sent_bit(k);
+        if ((v * 1.0e3 + model.d0.threshold_mv() > 0.0) != sent ||
+            (v * 1.0e3 + model.d1.threshold_mv() > 0.0) != sent)
+          wrong_by_delay[d]++;
+      end
+    end
+  endfunction
+
+  real phase_ps [64];                            // ck_i by code, unwrapped from code 0
+
+  function automatic void unwrap_phases();
+    phase_ps[0] = model.clocks.ck_i_ps[0];
+    for (int i = 1; i < 64; i++)
+      phase_ps[i] = phase_ps[i - 1] + model.clocks.wrap_period(model.clocks.ck_i_ps[i] - model.clocks.ck_i_ps[i - 1]);
+  endfunction
+
+  function automatic real unwrapped_ps(input int at);
+    int wraps;
+    wraps = (at >= 0) ? at / 64 : -((63 - at) / 64);
+    return phase_ps[at - 64 * wraps] + 1000.0 * wraps;
+  endfunction
+
+  function automatic bit burst_clean(input int offset, input int lock_code, input real fraction, input real ppm);
+    real rate, x, crossing, delay;
+    int  first, last, index;
+    rate  = ppm * 1.0e-6 * 1000.0 / CODE_PS;      // codes per 1 ns cycle, down for a positive offset
+    first = 8 * ((offset < 0 ? -offset : offset) + BURST_WAIT);
+    last  = first + 8 * BURST_WORDS;
+    for (int n = first; n <= last; n += 2) begin
+      x        = lock_code + fraction - n * rate;
+      crossing = unwrapped_ps(lock_code + 16) + fraction * CODE_PS - n * rate * CODE_PS;
+      delay    = unwrapped_ps(int'($floor(x)) + offset) - crossing + 500.0;
+      index    = int'((delay - DELAY_FROM_PS) / DELAY_STEP_PS);
+      if (index < 0 || index >= DELAYS || wrong_by_delay[index] != 0)
+        return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  function automatic void replay_bursts(input real ppm);
+    int upper, lower;
+    lowest_upper  = 99;
+    highest_upper = -99;
+    lowest_lower  = 99;
+    highest_lower = -99;
+    for (int lock_code = 0; lock_code < 64; lock_code++)
+      for (int half = 0; half < 2; half++) begin
+        upper = -1;
+        while (upper < 16 && burst_clean(upper + 1, lock_code, 0.5 * half, ppm))
+          upper++;
+        lower = 1;
+        if (upper >= 0)
+          while (lower > -16 && burst_clean(lower - 1, lock_code, 0.5 * half, ppm))
+            lower--;
+        if (upper < lowest_upper) lowest_upper = upper;
+        if (upper > highest_upper) highest_upper = upper;
+        if (lower < lowest_lower) lowest_lower = lower;
+        if (lower > highest_lower) highest_lower = lower;
+      end
+  endfunction
+
   // RUN
   initial begin
-    int  noise, jitter, settled, below, above;
+    int  noise, jitter, settled, below, above, clean_below, clean_above;
     real height, offset, bit_height;
     real by_bit [64];
+    int  wrong [64];
 
     if (!$value$plusargs("noise=%d", noise)) noise = 1;
     if (!$value$plusargs("jitter=%d", jitter)) jitter = 1;
@@ -109,7 +197,9 @@ module eye_tb;
     for (int steps = -32; steps < 32; steps++) begin
       measure(steps);
       by_bit[steps + 32] = lowest_one - highest_zero;
-      $display("code %2d: %8.2f mV by bit", (code + steps + 64) % 64, by_bit[steps + 32] * 1.0e3);
+      wrong[steps + 32]  = decision_errors;
+      $display("code %2d: %8.2f mV by bit, %0d decision errors", (code + steps + 64) % 64,
+               by_bit[steps + 32] * 1.0e3, decision_errors);
     end
     below = 0;
     while (below < 32 && by_bit[32 - below - 1] > 0.0)
@@ -117,6 +207,14 @@ module eye_tb;
     above = 0;
     while (above < 31 && by_bit[32 + above + 1] > 0.0)
       above++;
+
+    // codes either side with no wrong decision at the trimmed thresholds, as the eye scan counts them
+    clean_below = 0;
+    while (clean_below < 32 && wrong[32 - clean_below - 1] == 0)
+      clean_below++;
+    clean_above = 0;
+    while (clean_above < 31 && wrong[32 + clean_above + 1] == 0)
+      clean_above++;
 
     // the chosen code, by sign as the lane measures it
     measure(0);
@@ -134,7 +232,21 @@ module eye_tb;
     $display("margin_below_codes = %0d", below);
     $display("margin_above_codes = %0d", above);
     $display("decision_errors = %0d", decision_errors);
+    $display("clean_below_codes = %0d", wrong[32] == 0 ? clean_below : -1);
+    $display("clean_above_codes = %0d", wrong[32] == 0 ? clean_above : -1);
     $display("fe_delay_ps = %.1f", model.channel.peak_ps - 37.5);
+
+    if ($test$plusargs("burst_ppm")) begin
+      real burst_ppm;
+      void'($value$plusargs("burst_ppm=%f", burst_ppm));
+      measure_by_delay();
+      unwrap_phases();
+      replay_bursts(burst_ppm);
+      $display("burst_upper_low_codes = %0d", lowest_upper);
+      $display("burst_upper_high_codes = %0d", highest_upper);
+      $display("burst_lower_low_codes = %0d", lowest_lower);
+      $display("burst_lower_high_codes = %0d", highest_lower);
+    end
     $display("model_asserts = %0d", model.model_assert_count);
     $finish;
   end

@@ -18,9 +18,11 @@ module model_tb;
   localparam int MODE_RUN     = 0;
   localparam int MODE_HANDOFF = 1;
 
-  localparam int STATE_TRACK = 4;
-  localparam int MEAN_WORDS  = 512;
-  localparam int TRACE_WORDS = 16;
+  localparam int STATE_TRACK  = 4;
+  localparam int MEAN_WORDS   = 512;
+  localparam int TRACE_WORDS  = 16;
+  localparam int RELOCK_WORDS = 256;   // two lock windows after a burst
+  localparam int SCAN_WORDS   = 65536; // the first eye scan and the rescans of a run
 
   // DUT SIGNALS
   logic        rst_n;
@@ -37,9 +39,23 @@ module model_tb;
   logic        lock;
   logic [5:0]  code;
   logic [3:0]  state;
+  logic        lock_mask;
 
   rx_model u_model (.*);
   rx_logic u_logic (.*);
+
+  // LOCK MASK
+  // The lock detector's windows are cleared during a burst and lock may drop while the loop relocks, so
+  // the model's lock assertion is masked from freeze until two lock windows after it is released.
+  int relock_left = 0;
+
+  always @(posedge clk_word)
+    if (u_logic.freeze)
+      relock_left <= RELOCK_WORDS;
+    else if (relock_left > 0)
+      relock_left <= relock_left - 1;
+
+  assign lock_mask = u_logic.freeze || relock_left > 0;
 
   // SCENARIO
   string mode_name;
@@ -87,9 +103,10 @@ module model_tb;
     if (mode == MODE_HANDOFF)
       require_lane_conditions();
 
-    // Training ends within about 24000 words at the firmware's time-outs with one calibration retry.
+    // Training ends within about 24000 words at the firmware's time-outs with one calibration retry, and the
+    // eye scan and its rescans take at most SCAN_WORDS more.
     if (!$value$plusargs("max_words=%d", max_words))
-      max_words = 40000 + (mode == MODE_RUN ? 2 * (bits_target / 16) : 4096);
+      max_words = 40000 + SCAN_WORDS + (mode == MODE_RUN ? 2 * (bits_target / 16) : 4096);
 
     trace_file = 0;
     if ($value$plusargs("trace=%s", trace_path)) begin
@@ -235,6 +252,7 @@ module model_tb;
       $display("code = %0d", circular_mean_code());
     end
     $display("model_asserts = %0d", asserts);
+    $display("masked_lock_drops = %0d", u_model.masked_lock_drops);
     if (asserts != 0)
       $fatal(1, "%0d model assertions", asserts);
     $finish;

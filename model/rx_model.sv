@@ -12,6 +12,7 @@ module rx_model (
   input  logic        hold,
   input  logic        fast,
   input  logic        lock = 1'b0,             // from rx_logic, for the lock assertion only
+  input  logic        lock_mask = 1'b0,        // eye scan bursts and their relock
   output logic        clk_div,
   output logic        clk_word,
   output logic [7:0]  rxd,
@@ -83,6 +84,7 @@ module rx_model (
 
   // ASSERTIONS
   int  model_assert_count = 0;
+  int  masked_lock_drops = 0;
   bit  lock_may_drop;
   bit  lock_seen = 1'b0;
   int  word_code = -1;
@@ -111,6 +113,8 @@ module rx_model (
   always @(lock) begin
     if (lock === 1'b1)
       lock_seen = 1'b1;
+    else if (lock_seen && lock_mask)
+      masked_lock_drops++;
     else if (lock_seen && !lock_may_drop)
       model_assert("lock drops after it was high");
   end

@@ -47,7 +47,8 @@ module prbs7_check (
 
   // SYNC
   // Sync is dropped after four words in a row with four or more errors, because a slipped bit during
-  // acquisition leaves the reference misaligned for good.
+  // acquisition leaves the reference misaligned for good. Inside a scan window it is held, because a scan
+  // point past the eye's edge gives such words on purpose and its errors must all be counted.
   logic [1:0] good_words;
   logic [1:0] bad_words;
   logic       bad_word;
@@ -73,8 +74,8 @@ module prbs7_check (
       end else begin
         good_words <= 2'd0;
         reference  <= expected[22:16];
-        bad_words  <= bad_word ? bad_words + 2'd1 : 2'd0;
-        if (bad_word && bad_words == 2'd3)
+        bad_words  <= (bad_word && !scan_window) ? bad_words + 2'd1 : 2'd0;
+        if (bad_word && !scan_window && bad_words == 2'd3)
           sync <= 1'b0;
       end
     end
@@ -98,15 +99,18 @@ module prbs7_check (
       scan_window_last <= 1'b0;
     end else begin
       scan_window_last <= scan_window;
+      // Words inside a scan window go to the scan count alone, so a rescan never adds to the main count.
       if (count_clear) begin
         errors <= 32'd0;
         bits   <= 32'd0;
-      end else if (sync) begin
+      end else if (sync && !scan_window) begin
         errors <= errors_sum[32] ? 32'hffffffff : errors_sum[31:0];
         bits   <= bits_sum[32] ? 32'hffffffff : bits_sum[31:0];
       end
-      if (count_clear || (scan_window && !scan_window_last))
+      if (count_clear)
         scan_errors <= 16'd0;
+      else if (scan_window && !scan_window_last)
+        scan_errors <= sync ? {11'd0, word_errors} : 16'd0;
       else if (sync && scan_window)
         scan_errors <= scan_sum[16] ? 16'hffff : scan_sum[15:0];
     end

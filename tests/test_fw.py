@@ -8,6 +8,7 @@ import pytest
 FW = Path(__file__).resolve().parents[1] / "fw"
 
 TRAIN_ERR_CAL = 3
+TRAIN_ERR_SCAN = 8
 
 # A training routine that records the word count around each call.
 PROBE = r"""
@@ -82,13 +83,27 @@ SEQUENCER_STUB = r"""
 #include "regs.h"
 
 static uint32_t regs[0x50 / 4];
-static uint32_t state, timer, fail_mask, starts, bits;
+static uint32_t state, timer, fail_mask, starts, bits, scan_errors, bursts;
 static int cal_fails;
 static int32_t mean = -3;
+static int eye_lower = -32, eye_upper = 31;
+static const char *fault = "none";
+static int lock_lost;
+
+static int scan_offset(void)
+{
+  int offset = (int)(regs[REG_SCAN / 4] & 0x3Fu);
+
+  return offset >= 32 ? offset - 64 : offset;
+}
 
 static void write_reg(uint32_t address, uint32_t value)
 {
   if (address == REG_CTRL) {
+    if ((value & CTRL_FREEZE) && !(regs[REG_CTRL / 4] & CTRL_FREEZE))
+      bursts++;
+    if (!(value & CTRL_FREEZE) && (regs[REG_CTRL / 4] & CTRL_FREEZE) && strcmp(fault, "nolock") == 0)
+      lock_lost = 1;
     if (value & CTRL_SOFT_RESET) {
       state = STATE_IDLE;
       fail_mask = 0;
@@ -106,9 +121,17 @@ static uint32_t read_reg(uint32_t address)
 {
   switch (address) {
   case REG_ID: return ID_VALUE;
-  case REG_STATUS:
-    return state | (state == STATE_TRACK ? STATUS_LOCK | STATUS_PRBS_SYNC : 0)
-           | (fail_mask ? STATUS_CAL_FAIL : 0) | (fail_mask << 8);
+  case REG_STATUS: {
+    int frozen = (regs[REG_CTRL / 4] & CTRL_FREEZE) != 0;
+    uint32_t lock = state == STATE_TRACK && !lock_lost ? STATUS_LOCK : 0;
+    uint32_t sync = state == STATE_TRACK && !(frozen && strcmp(fault, "nosync") == 0) ? STATUS_PRBS_SYNC : 0;
+    return state | lock | sync | (fail_mask ? STATUS_CAL_FAIL : 0) | (fail_mask << 8);
+  }
+  case REG_SCAN_ERRORS: return scan_errors & 0xFFFFu;
+  case REG_CODE: {
+    uint32_t code = (uint32_t)(20 + scan_offset()) & 0x3Fu;
+    return strcmp(fault, "stuck") == 0 ? code << 8 | ((code + 1u) & 0x3Fu) : code << 8 | code;
+  }
   case REG_BITS: return bits;
   case REG_ERRORS: return 0;
   case REG_MEAN: return (uint32_t)mean;
@@ -146,9 +169,21 @@ static void sequencer(void)
     if (timer > 300) state = STATE_TRACK;
     break;
   case STATE_TRACK:
-    bits += 16;
+    if (!(regs[REG_CTRL / 4] & CTRL_FREEZE))
+      bits += 16;
     break;
   }
+
+  /* The eye moves once the count has run for a while. */
+  if (bits > 200000 && strcmp(fault, "narrow") == 0) {
+    eye_lower = -3;
+    eye_upper = 4;
+  } else if (bits > 200000 && strcmp(fault, "widen") == 0) {
+    eye_lower = -9;
+    eye_upper = 10;
+  }
+  if ((regs[REG_CTRL / 4] & CTRL_FREEZE) && (scan_offset() < eye_lower || scan_offset() > eye_upper))
+    scan_errors += 3;
 }
 
 int main(int argc, char **argv)
@@ -161,7 +196,13 @@ int main(int argc, char **argv)
   cal_fails = argc > 1 && strcmp(argv[1], "calfail") == 0;
   if (argc > 2)
     mean = atoi(argv[2]);
-  fw_start(FW_MODE_RUN, 100000);
+  if (argc > 4) {
+    eye_lower = atoi(argv[3]);
+    eye_upper = atoi(argv[4]);
+  }
+  if (argc > 5)
+    fault = argv[5];
+  fw_start(FW_MODE_RUN, argc > 6 ? atoi(argv[6]) : 100000);
   for (tick = 0; tick < 2000000; tick++) {
     if (tick == pending_write)
       write_reg(write_address, write_value);
@@ -177,7 +218,7 @@ int main(int argc, char **argv)
       write_value = (uint32_t)data;
       pending_write = tick + 2;
     } else if (op == FW_OP_DONE) {
-      printf("done %d starts %u ticks %lld\n", data, starts, tick);
+      printf("done %d starts %u ticks %lld bursts %u\n", data, starts, tick, bursts);
       return 0;
     }
   }
@@ -277,3 +318,52 @@ def test_tracking_gains_follow_the_mean(stub_image, mean, kp, ki):
     gains = re.findall(r"^gains (\d+) (\d+)$", output, re.M)
     assert gains[0] == ("192", "4")
     assert gains[-1] == (str(kp), str(ki))
+
+
+# EYE SCAN
+def scan_figures(output):
+    return {name: float(value) for name, value in re.findall(r"^(scan_\w+|scans|errors|bits) = (-?[\d.]+)$", output, re.M)}
+
+
+@pytest.mark.parametrize("lower, upper", [(-5, 7), (-9, 2), (-16, 15)])
+def test_scan_finds_a_known_eye(stub_image, lower, upper):
+    output = run(stub_image, "lock", "-150", str(lower), str(upper))
+    figures = scan_figures(output)
+    assert re.search(r"^done 0 ", output, re.M)
+    assert figures["scan_lower_codes"] == lower and figures["scan_upper_codes"] == upper
+    assert figures["scan_width_codes"] == upper - lower + 1
+    assert figures["scan_centre_codes"] == pytest.approx((lower + upper) / 2)
+    # one burst a code inside the eye, one past each edge that lies within the scan range
+    expected = (upper - lower + 1) + (upper < 16) + (lower > -16)
+    assert int(re.search(r"bursts (\d+)", output)[1]) == expected
+    points = re.findall(r"scan point (-?\d+) errors (\d+)", output)
+    assert all((int(errors) == 0) == (lower <= int(offset) <= upper) for offset, errors in points)
+
+
+def test_scanned_bursts_stay_out_of_the_count(stub_image):
+    figures = scan_figures(run(stub_image, "lock", "-150", "-5", "7"))
+    assert figures["bits"] >= 100000 and figures["errors"] == 0
+
+
+def test_lock_point_with_errors_gives_no_width(stub_image):
+    figures = scan_figures(run(stub_image, "lock", "-150", "3", "7"))
+    assert figures["scan_width_codes"] == 0
+
+
+@pytest.mark.parametrize("fault", ["nosync", "nolock", "stuck"])
+def test_scan_fails_without_sync_lock_or_code(stub_image, fault):
+    output = run(stub_image, "lock", "-150", "-5", "7", fault)
+    done = re.search(r"^done (-?\d+)", output, re.M)
+    assert done and int(done.group(1)) == TRAIN_ERR_SCAN
+    assert "scan_width_codes" not in output
+
+
+@pytest.mark.parametrize("fault, width", [("narrow", 8), ("widen", 13)])
+def test_rescans_keep_the_narrowest_width(stub_image, fault, width):
+    output = run(stub_image, "lock", "-150", "-5", "7", fault, "600000")
+    figures = scan_figures(output)
+    assert re.search(r"^done 0 ", output, re.M)
+    assert figures["scans"] >= 2
+    assert figures["scan_width_codes"] == width
+    assert re.search(r"scan 2 edges (-?\d+) and (-?\d+)", output).groups() == (
+        ("-3", "4") if fault == "narrow" else ("-9", "10"))

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import lane
+import plot_scan
 
 FAILED_LOG = """Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
@@ -107,3 +108,82 @@ def test_all_nodesets_skip_device_nodes():
 def test_all_nodesets_need_a_whole_lane():
     with pytest.raises(SystemExit):
         lane.all_nodesets({"v(a)": 1.0})
+
+
+# EYE SCAN LOG
+SCAN_LOG = """fw word 100: state 4, status 0x1014
+fw word 2231: scan point 0 errors 0 bits 2048 code 11 mean -1
+fw word 2971: scan point 1 errors 0 bits 2048 code 12 mean 0
+fw word 3713: scan point 2 errors 7 bits 2048 code 12 mean 0
+fw word 4457: scan point -1 errors 0 bits 2048 code 11 mean 0
+fw word 5203: scan point -2 errors 0 bits 2048 code 12 mean 0
+fw word 5951: scan point -3 errors 40 bits 2048 code 12 mean -1
+fw word 5951: scan 1 edges -2 and 1, width 4 codes, centre -0.5 codes from the lock point
+fw word 9000: scan point 1 errors 3 bits 2048 code 40 mean 2
+fw word 9800: scan point 0 errors 0 bits 2048 code 44 mean 2
+fw word 9800: scan 2 edges -2 and 0, width 3 codes, centre -1.0 codes from the lock point
+"""
+
+
+def test_scan_points_by_scan():
+    rows = lane.scan_points(SCAN_LOG)
+    assert rows[0] == [1, 2231, 0, 0, 2048, 11]
+    assert [row[0] for row in rows] == [1] * 6 + [2] * 2
+    assert [row[3] for row in rows] == [0, 0, 7, 0, 0, 40, 3, 0]
+
+
+@pytest.mark.parametrize("log", [SCAN_LOG + "fw word 9900: scan point 1 errors 0 bits 2048 code 4 mean 2\n",
+                                 "fw word 1: state 4\n",
+                                 "fw word 5951: scan 1 edges -2 and 1, width 4 codes, centre -0.5 codes\n"])
+def test_unfinished_or_missing_scan_fails(log):
+    with pytest.raises(SystemExit):
+        lane.scan_points(log)
+
+
+def test_scanned_width_is_the_narrower_run():
+    assert lane.scanned_width({"plus": 24, "minus": 23}) == 23
+    assert lane.scanned_width({"plus": 21, "minus": 26}) == 21
+    with pytest.raises(SystemExit):
+        lane.scanned_width({})
+
+
+def test_centre_shift_places_points_at_their_applied_codes():
+    # applied codes 10, 11 and 13 clean, 9 and 14 failed: the eye is 10 to 13, centred at 11.5
+    rows = lane.scan_points(SCAN_LOG)
+    assert lane.centre_shift(rows, 11) == 0
+    assert lane.centre_shift(rows, 10) == 1
+    assert lane.centre_shift(rows, 13) == -1
+
+
+def test_centre_shift_needs_a_clean_lock_code():
+    with pytest.raises(SystemExit):
+        lane.centre_shift(lane.scan_points(SCAN_LOG), 30)
+
+
+# BATHTUB PLOT INPUTS
+def test_plot_reads_the_scan_file(tmp_path):
+    path = tmp_path / "scan_plus.txt"
+    lane.write_scan(path, lane.scan_points(SCAN_LOG))
+    data = plot_scan.read_points(path)
+    assert data.shape == (8, 6) and data[2, 2] == 2 and data[2, 3] == 7
+
+
+@pytest.mark.parametrize("text", ["# scan word offset errors bits code\n1 2 3 4\n1 2 3 4\n",
+                                  "1 2 0 3000 2048 11\n1 3 1 0 2048 11\n", ""])
+def test_plot_rejects_a_garbled_scan_file(tmp_path, text):
+    path = tmp_path / "scan_plus.txt"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        plot_scan.read_points(path)
+
+
+def test_plot_edges_need_both_runs(tmp_path):
+    path = tmp_path / "scan_eye.txt"
+    path.write_text("# run a b c d\nplus -15 -12 13 16\nminus -15 -12 13 15\n")
+    assert plot_scan.read_edges(path)["minus"] == (-15, -12, 13, 15)
+    path.write_text("plus -15 -12 13 16\n")
+    with pytest.raises(SystemExit):
+        plot_scan.read_edges(path)
+    path.write_text("plus -15 -12 13 16\nminus -15 -12 13.5 15\n")
+    with pytest.raises(SystemExit):
+        plot_scan.read_edges(path)

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import logic_bench
+
 MODEL = Path(__file__).resolve().parents[1] / "model"
 BLOCKS = ["rx_model.sv", "channel.sv", "front_end.sv", "sampler.sv", "interpolator.sv", "deserialiser.sv"]
 SWING_V = 0.2
@@ -220,3 +222,56 @@ def test_eye_needs_noise_and_jitter_off(eye, params):
     done = run(eye, f"+params={params}", f"+code={CENTRED_CODE}", check=False)
     assert done.returncode != 0
     assert "eye_height_mv" not in done.stdout
+
+
+# EYE SCAN BURSTS
+def test_bursts_without_offset_match_the_static_eye(eye, params):
+    """With the code standing still the bursts see the static eye, give or take the lock code's dither."""
+    done = run(eye, f"+params={params}", f"+code={CENTRED_CODE}", "+noise=0", "+jitter=0", "+lane_phase=1",
+               "+burst_ppm=0")
+    values = figures(done.stdout)
+    for side, static in (("upper", values["clean_above_codes"]), ("lower", -values["clean_below_codes"])):
+        low, high = values[f"burst_{side}_low_codes"], values[f"burst_{side}_high_codes"]
+        assert low <= high <= low + 2
+        assert low - 1 <= min(static, 16) <= high + 1
+    # a wide eye on a clean three-pole front end
+    assert values["burst_upper_low_codes"] >= 10 and values["burst_lower_high_codes"] <= -10
+
+
+# EYE SCAN CASE OF THE LOGIC BENCH
+SCAN_RUN = {"errors": 0, "bits": 100160, "scan_lower_codes": -13, "scan_upper_codes": 13, "scan_mean_before": -157.38,
+            "scan_mean_after": -157.25, "model_asserts": 0}
+BURST_EYE = {"burst_upper_low_codes": 13, "burst_upper_high_codes": 16, "burst_lower_low_codes": -15,
+             "burst_lower_high_codes": -12}
+
+
+def failed_checks(run, eye):
+    return [reason for passed, reason in logic_bench.scan_checks(run, eye, "300") if not passed]
+
+
+def test_scan_case_passes_a_scan_inside_the_model_eye():
+    assert failed_checks(SCAN_RUN, BURST_EYE) == []
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"scan_upper_codes": 11}, "upper edge +11"), ({"scan_upper_codes": 18}, "upper edge +18"),
+    ({"scan_lower_codes": -10}, "lower edge -10"), ({"scan_lower_codes": 13}, "lower edge +13"),
+    ({"scan_mean_after": -160.0}, "integrator mean moves"), ({"scan_mean_after": -154.5}, "integrator mean moves"),
+    ({"errors": 1}, "1 errors"), ({"bits": 99000}, "0 errors in 99000 bits"), ({"model_asserts": 2}, "2 model")])
+def test_scan_case_catches_each_miss(change, words):
+    failed = failed_checks({**SCAN_RUN, **change}, BURST_EYE)
+    assert len(failed) == 1 and words in failed[0]
+
+
+def test_scan_case_fails_on_a_missing_figure():
+    run = dict(SCAN_RUN)
+    del run["scan_mean_after"]
+    eye = dict(BURST_EYE)
+    del eye["burst_upper_high_codes"]
+    failed = failed_checks(run, eye)
+    assert len(failed) == 1 and "scan_mean_after" in failed[0] and "burst_upper_high_codes" in failed[0]
+
+
+def test_printed_figures_skip_log_lines():
+    figures = logic_bench.printed_figures("fw word 3: scan point 0 errors 0\nscan_upper_codes = 13\nscan_mean_before = -157.38\n")
+    assert figures == {"scan_upper_codes": 13.0, "scan_mean_before": -157.38}

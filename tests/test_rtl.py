@@ -56,6 +56,29 @@ def test_slipped_bit_drops_sync_and_resyncs(images):
     assert 1 <= int(figures["unsynced_words"]) <= 8
 
 
+# Word 312 holds stream bit 5000.
+@pytest.mark.parametrize("window, errors, scan_errors", [((300, 320), 0, 1), ((312, 313), 0, 1), ((313, 320), 1, 0),
+                                                         ((311, 312), 1, 0)])
+def test_scan_window_takes_its_words_from_the_main_count(images, window, errors, scan_errors):
+    figures = run(images["prbs7_check"], "+flip=5000", f"+window_from={window[0]}", f"+window_to={window[1]}")
+    assert figures["sync"] == "1"
+    assert int(figures["errors"]) == errors and int(figures["scan_errors"]) == scan_errors
+    assert int(figures["bits"]) == 16 * (700 - 1 - int(figures["sync_word"]) - (window[1] - window[0]))
+
+
+def test_garbled_words_in_a_window_are_all_counted_and_keep_sync(images):
+    figures = run(images["prbs7_check"], "+garble_from=300", "+garble_to=310", "+window_from=298", "+window_to=312")
+    assert figures["errors"] == "0" and figures["unsynced_words"] == "0"
+    assert int(figures["scan_errors"]) == 10 * 8
+
+
+def test_garbled_words_outside_a_window_drop_sync(images):
+    figures = run(images["prbs7_check"], "+garble_from=300", "+garble_to=310")
+    assert int(figures["unsynced_words"]) >= 1
+    assert figures["scan_errors"] == "0"
+    assert 4 * 8 <= int(figures["errors"]) <= 10 * 8
+
+
 def test_error_before_sync_delays_it(images):
     figures = run(images["prbs7_check"], "+flip=40")
     assert figures["errors"] == "0" and int(figures["sync_word"]) > 4

@@ -428,24 +428,80 @@ def supply_steps(vdd):
     return -step, step
 
 
+SCAN_POINT = re.compile(r"^fw word (\d+): scan point (-?\d+) errors (\d+) bits (\d+) code (\d+) mean (-?\d+)$")
+SCAN_DONE = re.compile(r"^fw word \d+: scan (\d+) edges (-?\d+) and (-?\d+), width (\d+) codes")
+BURST_EDGES = ["burst_lower_low_codes", "burst_lower_high_codes", "burst_upper_low_codes", "burst_upper_high_codes"]
+
+
+def scan_points(text):
+    """Rows (scan, word, offset, errors, bits, code) of every burst that a model run logged, in order.
+
+    A point belongs to the scan whose summary line follows it, and points after the last summary are an
+    unfinished scan, which fails.
+    """
+    rows, pending = [], []
+    for line in text.splitlines():
+        if match := SCAN_POINT.match(line):
+            pending.append([int(value) for value in match.groups()[:5]])
+        elif match := SCAN_DONE.match(line):
+            if not pending:
+                raise SystemExit(f"lane: scan {match[1]} ends with no point logged")
+            rows += [[int(match[1])] + point for point in pending]
+            pending = []
+    if pending:
+        raise SystemExit(f"lane: {len(pending)} scan points after the last finished scan")
+    if not rows:
+        raise SystemExit("lane: the model run logged no eye scan")
+    return rows
+
+
+def write_scan(path, rows):
+    lines = ["# scan word offset errors bits code"] + [" ".join(str(value) for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def scanned_width(widths):
+    """The narrower of the runs' scanned widths, each run's own being its narrowest scan."""
+    if not widths or any(width < 0 for width in widths.values()):
+        raise SystemExit(f"lane: scanned widths {widths}")
+    return min(widths.values())
+
+
 def model_bench(folder, params, vdd, ipp):
     binary = model_binary("Vmodel_tb")
     errors = bits = 0
     lock = []
+    widths = {}
     for (name, ppm, temps), step in zip((("plus", 300, (-40, 85)), ("minus", -300, (85, -40))), supply_steps(vdd)):
         figures = run_model(folder, f"model_{name}", binary, {
             "mode": "run", "params": params, "ipp": ipp, "ppm": ppm, "bits": BITS_PER_MODEL_RUN,
             "settled": 0, "offsets": "drawn", "seed": 1 if ppm > 0 else 2,
             "step_at_us": 150, "step_v": step, "temp_from": temps[0], "temp_to": temps[1],
             "trace": folder / f"trace_{name}.txt"})
+        write_scan(folder / f"scan_{name}.txt", scan_points((folder / f"model_{name}.log").read_text()))
         errors += need(figures, "errors", name)
         bits += need(figures, "bits", name)
         lock.append(need(figures, "lock_us", name))
+        widths[name] = need(figures, "scan_width_codes", name)
         print(f"{name}_errors = {need(figures, 'errors', name):.0f}")
         print(f"{name}_lock_us = {lock[-1]:.3f}")
+        print(f"{name}_scan_width_codes = {widths[name]:.0f}")
+        print(f"{name}_scans = {need(figures, 'scans', name):.0f}")
     print(f"errors = {errors:.0f}")
     print(f"bits = {bits:.0f}")
     print(f"lock_us = {max(lock):.3f}")
+    print(f"scan_width_codes = {scanned_width(widths):.0f}")
+    eye_edges(folder, params, ipp)
+
+
+def eye_edges(folder, params, ipp):
+    """The model's noise-free eye as the bursts see it at +-300 ppm, for the bathtub plot."""
+    lines = ["# run " + " ".join(BURST_EDGES)]
+    for name, ppm in (("plus", 300), ("minus", -300)):
+        eye = run_model(folder, f"eye_{name}", model_binary("Veye_tb"), {
+            "params": params, "ipp": ipp, "code": 0, "lane_phase": 1, "noise": 0, "jitter": 0, "burst_ppm": ppm})
+        lines.append(name + " " + " ".join(f"{need(eye, edge, 'eye'):.0f}" for edge in BURST_EDGES))
+    (folder / "scan_eye.txt").write_text("\n".join(lines) + "\n")
 
 
 def handoff(folder, params, ipp):
@@ -453,14 +509,47 @@ def handoff(folder, params, ipp):
     figures = run_model(folder, "model_handoff", model_binary("Vmodel_tb"), {
         "mode": "handoff", "params": params, "ipp": ipp, "ppm": 0, "lane_phase": 1, "offsets": "nominal",
         "settled": 1})
-    code = int(round(need(figures, "code", "handoff")))
+    lock_code = int(round(need(figures, "code", "handoff")))
     trims = {sampler: int(round(need(figures, f"trim_{sampler}", "handoff"))) for sampler in SAMPLERS}
-    if not 0 <= code <= 63:
-        raise SystemExit(f"lane: the model handed over code {code}")
-    eye = run_model(folder, "model_eye", model_binary("Veye_tb"), {
-        "params": params, "ipp": ipp, "code": code, "lane_phase": 1, "noise": 0, "jitter": 0,
-        **{f"trim_{sampler}": trims[sampler] for sampler in SAMPLERS}})
-    return code, trims, eye
+    if not 0 <= lock_code <= 63:
+        raise SystemExit(f"lane: the model handed over code {lock_code}")
+    shift = centre_shift(scan_points((folder / "model_handoff.log").read_text()), lock_code)
+    eyes = {}
+    for name, at in (("lock", lock_code), ("centre", (lock_code + shift) % 64)):
+        eyes[name] = run_model(folder, f"model_eye_{name}", model_binary("Veye_tb"), {
+            "params": params, "ipp": ipp, "code": at, "lane_phase": 1, "noise": 0, "jitter": 0,
+            **{f"trim_{sampler}": trims[sampler] for sampler in SAMPLERS}})
+    margins = {name: need(eye, "margin_codes", "eye") for name, eye in eyes.items()}
+    # The scanned centre comes from the noisy model, while the lane's devices are silent, so the code moves
+    # only where the noise-free eye of the model agrees that the centre has more margin.
+    moved = shift != 0 and margins["centre"] > margins["lock"]
+    print(f"lock_code = {lock_code}")
+    print(f"scan_shift_codes = {shift}")
+    print(f"lock_margin_codes = {margins['lock']:.0f}")
+    print(f"centre_margin_codes = {margins['centre']:.0f}")
+    print(f"code_moved = {int(moved)}")
+    return (lock_code + shift) % 64 if moved else lock_code, trims, eyes["centre" if moved else "lock"]
+
+
+def centre_shift(rows, lock_code):
+    """Whole codes from the lock code to the centre of the hand-off run's scan, toward the lock code.
+
+    The hand-off runs at 0 ppm, so each point is placed at the code it was applied at (the code at its burst
+    plus its offset), which removes the lock point's own dither from the scan.
+    """
+    first = [row for row in rows if row[0] == 1]
+    clean = sorted({(row[5] + row[2] - lock_code + 32) % 64 - 32 for row in first if row[3] == 0})
+    failed = {(row[5] + row[2] - lock_code + 32) % 64 - 32 for row in first if row[3] != 0}
+    if 0 not in clean:
+        raise SystemExit("lane: the hand-off run's scan has no clean point at the lock code")
+    # The lock code dithers by a code between bursts, so some applied codes are never tried, and each edge
+    # is the outermost clean code inside the nearest failed one.
+    above = min((position for position in failed if position > 0), default=32)
+    below = max((position for position in failed if position < 0), default=-33)
+    upper = max(position for position in clean if 0 <= position < above)
+    lower = min(position for position in clean if below < position <= 0)
+    centre = (upper + lower) / 2
+    return int(centre) if abs(centre) >= 1 else 0
 
 
 def main():

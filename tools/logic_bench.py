@@ -1,5 +1,6 @@
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import re
 import shutil
@@ -28,6 +29,19 @@ CASES = [
     ("vote_delay", "vote_delay", ["+ipp=20e-6", "+noise=0", "+jitter=0"]),
     ("retry_slew", "retry_slew", ["+ipp=20e-6"]),
 ]
+
+# Eye scan cases run the training code itself, so they run the Verilator model (tools/model_build.sh) and
+# compare the scan with eye_tb's replay of the bursts under Icarus. Noise and jitter are off, because the
+# scanned edges are compared with a deterministic eye.
+SCAN_CASES = [
+    ("eye_scan_p300", ["+ppm=300", "+noise=0", "+jitter=0", "+settled=1", "+offsets=nominal", "+lane_phase=1",
+                       "+bits=100000"]),
+    ("eye_scan_m300", ["+ppm=-300", "+noise=0", "+jitter=0", "+settled=1", "+offsets=nominal", "+lane_phase=1",
+                       "+bits=100000"]),
+]
+SCAN_EDGE_CODES = 1
+SCAN_MEAN_LSB = 2.0
+SCAN_CLEAN_BITS = 100000
 
 # Cases that fail and stay in the bench, each with its reason. They are printed and counted apart, so they
 # don't fail CI.
@@ -66,6 +80,81 @@ def build(folder):
     if done.returncode != 0:
         raise RuntimeError("build failed\n" + done.stdout + done.stderr)
     return image
+
+
+def build_scan(folder):
+    """The Verilator model with the training code, and eye_tb under Icarus."""
+    # The build script takes its output folder relative to the project.
+    relative = os.path.relpath(folder / "model_sim", ROOT)
+    done = subprocess.run([str(ROOT / "tools" / "model_build.sh"), relative, "model_tb"], cwd=ROOT,
+                          capture_output=True, text=True)
+    model = folder / "model_sim" / "Vmodel_tb"
+    if done.returncode != 0 or not model.is_file():
+        raise RuntimeError("model build failed\n" + done.stdout[-2000:] + done.stderr[-2000:])
+    eye = folder / "eye_tb.vvp"
+    blocks = sorted(path for path in (ROOT / "model").glob("*.sv") if not path.name.endswith("_tb.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-s", "eye_tb", "-I", str(ROOT / "model"), "-o", str(eye),
+                           *map(str, blocks), str(ROOT / "model" / "eye_tb.sv")], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError("eye_tb build failed\n" + done.stdout + done.stderr)
+    return model, eye
+
+
+def printed_figures(text):
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^([a-z_]+) = (-?[0-9.]+)$", text)}
+
+
+def scan_checks(run, eye, ppm):
+    """Checks of one scan case as (passed, reason) pairs, from the figures of the model run and of eye_tb."""
+    checks = []
+    names = ["errors", "bits", "scan_lower_codes", "scan_upper_codes", "scan_mean_before", "scan_mean_after",
+             "model_asserts"]
+    missing = [name for name in names if name not in run]
+    missing += [name for name in ["burst_upper_low_codes", "burst_upper_high_codes", "burst_lower_low_codes",
+                                  "burst_lower_high_codes"] if name not in eye]
+    if missing:
+        return [(False, f"no {', '.join(missing)} printed")]
+    for side in ("upper", "lower"):
+        low, high = eye[f"burst_{side}_low_codes"], eye[f"burst_{side}_high_codes"]
+        scanned = run[f"scan_{side}_codes"]
+        checks.append((low - SCAN_EDGE_CODES <= scanned <= high + SCAN_EDGE_CODES,
+                       f"{side} edge {scanned:+.0f} outside the model's {low:+.0f} to {high:+.0f} codes at {ppm} ppm, "
+                       f"+-{SCAN_EDGE_CODES}"))
+    moved = run["scan_mean_after"] - run["scan_mean_before"]
+    checks.append((abs(moved) <= SCAN_MEAN_LSB, f"integrator mean moves {moved:+.2f} LSB over the scan"))
+    checks.append((run["bits"] >= SCAN_CLEAN_BITS and run["errors"] == 0,
+                   f"{run['errors']:.0f} errors in {run['bits']:.0f} bits after the scan"))
+    checks.append((run["model_asserts"] == 0, f"{run['model_asserts']:.0f} model assertions"))
+    return checks
+
+
+def run_scan_case(images, params, label, plusargs, limit_s):
+    """The training code's eye scan at one frequency offset against eye_tb's bursts at the same offset."""
+    model, eye = images
+    started = time.monotonic()
+    ppm = next(argument.split("=", 1)[1] for argument in plusargs if argument.startswith("+ppm="))
+    try:
+        done = subprocess.run([str(model), "+mode=run", f"+params={params}", *plusargs], capture_output=True,
+                              text=True, timeout=limit_s)
+        log = done.stdout + done.stderr
+        if done.returncode != 0:
+            return label, 0, 1, [f"miss: {label} model run failed with exit {done.returncode}"], False, log
+        code = re.search(r"scan point 0 errors \d+ bits \d+ code (\d+)", done.stdout)
+        if not code:
+            return label, 0, 1, [f"miss: {label} the model run logged no scan at the lock point"], False, log
+        reference = subprocess.run(["vvp", "-n", str(eye), f"+params={params}", f"+code={code[1]}", "+noise=0",
+                                    "+jitter=0", "+lane_phase=1", f"+burst_ppm={ppm}"],
+                                   capture_output=True, text=True, timeout=limit_s)
+    except subprocess.TimeoutExpired:
+        return label, 0, 1, [f"miss: {label} no result, stopped after {limit_s} s"], False, ""
+    log += reference.stdout + reference.stderr
+    if reference.returncode != 0:
+        return label, 0, 1, [f"miss: {label} eye_tb failed with exit {reference.returncode}"], False, log
+    checks = scan_checks(printed_figures(done.stdout), printed_figures(reference.stdout), ppm)
+    misses = [f"miss: {label} {reason}" for passed, reason in checks if not passed]
+    print(f"case {label}: {len(checks)} checks, {len(misses)} failures, {time.monotonic() - started:.1f} s",
+          file=sys.stderr)
+    return label, len(checks), len(misses), misses, True, log
 
 
 def run_case(image, params, label, bench_case, plusargs, limit_s):
@@ -113,18 +202,22 @@ def main():
         return 1
     chosen = [(label, case, [argument.format(beyond_mv=f"{beyond_mv:.3f}") for argument in plusargs])
               for label, case, plusargs in CASES if not options.cases or label in options.cases]
-    if options.cases and len(chosen) != len(options.cases):
+    scans = [(label, plusargs) for label, plusargs in SCAN_CASES if not options.cases or label in options.cases]
+    if options.cases and len(chosen) + len(scans) != len(options.cases):
         print(f"logic_bench: unknown case among {options.cases}", file=sys.stderr)
         return 1
 
     with tempfile.TemporaryDirectory() as folder:
         try:
             image = build(pathlib.Path(folder))
+            scan_images = build_scan(pathlib.Path(folder)) if scans else None
         except RuntimeError as failure:
             print(f"logic_bench: {failure}", file=sys.stderr)
             return 1
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
             results = list(pool.map(lambda case: run_case(image, params.resolve(), *case, options.limit), chosen))
+            results += list(pool.map(lambda case: run_scan_case(scan_images, params.resolve(), *case, options.limit),
+                                     scans))
 
     checks = sum(result[1] for result in results)
     failures = sum(result[2] for result in results if result[0] not in LISTED_MISSES)
