@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 MODEL_SOURCES = $(wildcard model/*.sv model/*.svh rtl/*.sv fw/*.c fw/*.h)
 
-.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset crossed plots standin clean
+.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset crossed loop-offset plots standin clean
 
 all: rtl model layout
 
@@ -74,6 +74,10 @@ logic: rtl model
 
 reset: rtl
 	$(PYTHON) tools/reset_test.py
+
+# The loop amplifier's offset over 30 mismatch copies at tt, outside CI.
+loop-offset: setup
+	OMP_NUM_THREADS=1 ngspice -b benches/offset_loop.sp
 
 # Each block's shortest bench at the crossed corners, outside CI.
 crossed: rtl

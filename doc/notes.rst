@@ -25,9 +25,14 @@ Channel and pad
   transient that followed (5.8 to 16.0 uA at slow). With rs_int=0 on both diodes, as the kit's own ESD variants
   instantiate them, the same deck delivers 12.88 uA in both analyses at tt, slow and fast, and pad_ff is
   unchanged (200.2, 229.0 and 172.1 fF). The lane's lead offset is now a project row.
-- **Pad capacitance moves with the corner.** pad_esd is 200 fF at tt (channel bench, ``pad_ff``), 229 fF at
-  slow and 172 fF at fast, outside 200 fF +-10 %. The MIM moves +-11.5 % and the junctions +-21 %, in the same
-  direction, and no kit capacitor is steadier. The spread is kept and recorded.
+- **Pad capacitance moved with the corner.** pad_esd read 200 fF at tt (channel bench, ``pad_ff``), 229 fF at
+  slow and 172 fF at fast, outside 200 fF +-10 %, because its MIM moves +-11.5 % and the diode junctions +-21 %
+  in the same direction. A MOS gate follows the oxide thickness of the process corner instead, which moves the
+  other way at slow. A thin-oxide lvt gate gave 212, 220 and 203 fF, but it sits in moderate inversion and read
+  11 % more at the bench's 1.2 V than at the 0.65 V where the front end holds the pad. The gate of a native
+  thick-oxide device (nfet_03v3_nvt, 133 fF) in place of the MIM gives 199.9, 207.7 and 191.6 fF, and stays
+  within 191.6 to 207.8 fF from 0.63 to 1.2 V and from -40 to 85 C. Its 3.3 V oxide sits behind the same
+  diodes that protect the TIA's 1.8 V gates.
 
 TIA
 ---
@@ -49,9 +54,21 @@ TIA
 - **A helper subcircuit inside a listed cell was defined twice.** signoff replaces only the listed cell, so a
   deck that includes the file defines the helper again. tia.sp is flat. pi.sp, clkbuf.sp and sampler.sp keep
   their helpers, and ngspice keeps the first definition, which is signoff's copy.
-- **The noise design target of 0.9 uA at 85 C is missed.** The best figures are 0.917 uA (slow), 0.940 uA (tt)
-  and 0.965 uA (fast) on the frontend bench. About half of the noise power is the two boosters, and more
-  booster current breaks the TIA's 4 mA budget. The specification's 1.2 uA is met with margin.
+- **The noise design target of 0.9 uA at 85 C is missed.** The schematic TIA gives 0.942, 0.918 and 0.967 uA
+  at tt, slow and fast (frontend bench with the schematic TIA), and the extracted TIA 0.96, 0.92 and 0.99 uA.
+  At fast, 85 C the boosters give 32 % of the noise power, the first LA stage 12 %, the sink leg resistors
+  12 %, M1 11 % and RD 10 %. Three attempts on the schematic:
+
+  - MB at m=8 with RB near 270 ohm gave 0.933, 0.908 and 0.960 uA, 1 % better, with the TIA at 4.09 mA, over
+    its 4 mA budget.
+  - 12 sink legs instead of 15 (M1 at 0.53 mA) with RD near 940 ohm to hold the output common mode gave 0.845,
+    0.816 and 0.871 uA, but the bandwidth at slow, 85 C fell to 1.445 GHz, below the 1.5 GHz design target,
+    and part of the gain is only the narrower band.
+  - The 12 legs with RD near 840 ohm and the larger booster gave 0.875, 0.847 and 0.903 uA at 3.94 mA and
+    1.521 GHz at slow. From the drawn TIA's own shift between schematic and extraction it would read about
+    0.925 uA and 1.43 GHz extracted. It was not drawn.
+
+  The specification's 1.2 uA is met with margin.
 
 TIA layout
 ----------
@@ -112,10 +129,42 @@ Limiting amplifier, offset loop and bias
 - **The last LA stage at 16 um x 2 gave 1.2 dB and slowed the stage before it to 4.5 GHz.** At 10 um x 2 that
   stage is back at 6.6 GHz. The last stage limits at 0 dB small-signal gain, because 4 dB at 400 mVpp needs
   gm/Id near 16, which would make it too slow.
-- **The loop amplifier's offset misses its target.** Twenty mismatch seeds at tt give 7.2 mV sigma against the
-  0.5 mV target. The input pair alone gives 0.28 mV, and the rest sits in the lvt PMOS mirror, whose mismatch
-  does not average over m copies in the kit's models. A resistive-load first stage or a level-shifted input with
-  regular PMOS loads is the next step.
+- **The loop amplifier's offset misses its target.** Its mismatch bench (``make loop-offset``, 30 copies of the
+  amplifier with its real loads under the kit's tt mismatch models, seed 1) gives 3.24 mV sigma against the
+  0.5 mV target. The input pair alone gives about 0.28 mV, and the rest sits in the lvt PMOS loads and the NMOS
+  mirror. The model draws the loop offset at 3.24 mV sigma. The recorded attempts, each on that bench:
+
+  - Source degeneration of about 0.2 V by res_high_po on every mirror device, bypassed in fast-acquire, gave
+    1.54 mV, and 1.16 mV with a 200 um2 input pair. The pair's drain-source voltage fell to 0.11 V at tt.
+  - The same with the loads and mirror drawn as single multi-finger devices gave 0.89 mV, but the mirror poles
+    moved from 5 to 8 MHz down to about 2 MHz and the loop's peaking doubled. A longer pair for more area put it
+    in triode at ss, 1.71 V, -40 C, where the lvt PMOS threshold is highest.
+  - Half the degeneration gave 1.27 mV with the pair at 0.10 V at ss, -40 C, but normal-mode peaking at fast,
+    -40 C rose from 1.54 to 3.18 dB (frontend bench), and a larger zero resistor left it at 3.17 dB.
+
+  Lower offset needs more headroom than the input common mode near vdd leaves, so a resistive-load first stage
+  with a level shift is the next step. No attempt is shipped.
+- **Mismatch of devices with m > 1 was drawn for one finger.** The kit's FET models scale their mismatch by
+  1/sqrt(l*w*mult), where mult is a model parameter that defaults to 1, and our netlists passed only m. The first
+  mismatch run of the loop amplifier (5.2 mV on the same bench, 7.2 mV in an earlier scratch run) was therefore
+  pessimistic. Every device with m=N in the schematic blocks now also carries mult=N, which leaves the operating
+  point unchanged (checked on the loop amplifier, 263 values equal) and changes only the mismatch draw.
+- **The 2 us settle in fast-acquire is out of reach while the loop senses after the limiter.** The fast ratio
+  was 4.3 to 4.9 against the plan's 11. Three attempts were made:
+
+  - A 200 um2 input pair in weak inversion with the fast tail at m=10 raised the ratio to 10.2 at tt (model
+    bench block measurement) and brought the 500 uApp bring-up's lock from 8.6 to 6.1 us, but normal-mode
+    peaking at fast, -40 C rose to 2.6 dB.
+  - The same with a longer normal tail gave a ratio of 15.5 and still 2.5 dB of peaking. The peaking comes from
+    the large pair's gate capacitance behind the 10 kohm sense resistors.
+  - A separate small pair for fast-acquire, sharing the loads, left the normal loop as it was (corner 323, 294
+    and 1039 kHz at tt, slow and fast) and raised the fast ratio to 17 to 20. In a copy of the model that logs
+    the sink current with fast-acquire held on, the sink settles to 5 % in 4.9 to 5.5 us against 9.8 to 16.6 us
+    before, but fast-mode peaking reached 4.4 dB at the fast corner. A fast ratio set by hand to 25 to 100
+    moved the settle time only from 4.7 to 4.4 us. Once the sink current is inside the signal swing the
+    limited output averages near zero whatever the remaining offset, so more gain cannot reach 2 us. Sensing
+    ahead of the limiting stages is the next step. Not shipped.
+
 - **la_eye at slow, 85 C ran past 30 minutes.** The bench stepped at 2 ps and saved every node, and at that
   corner the front end took eight Newton iterations a point. The bench now steps at up to 5 ps with KLU and saves
   only the LA output and the loop control.
@@ -170,9 +219,26 @@ Sampler
 - **Current trim failed.** Long-channel current units kicked their bit lines between 1.2 and 2.3 V every cycle,
   and with their gates on vdd added about 450 fF to each integrating node. The trim is binary-weighted MOS
   capacitance on the integrating nodes, decoded to sign and magnitude.
-- **The trim step is coarser than 1.6 mV.** It averages 1.65 mV at slow, 2.1 mV at tt and 2.5 mV at fast, and
-  reaches 3.1 mV next to code 0 at fast, with the smallest kit device as the unit. The residual after trim
-  stays under 4.3 mV on the sampler bench.
+- **The trim was not monotonic, and its step was coarser than 1.6 mV.** It stepped 2.53 mV at tt, 2.00 mV at
+  slow and 2.98 mV at fast (model bench block measurement), with the smallest kit device as the unit, and a
+  sweep of every code found code 16 4.1 mV below code 15 at tt, so the real reach was -65 to +67 mV. One driver
+  size served every bit, and the sources of the 8 and 16-unit bits followed the integrating node, so those bits
+  weighed much less than binary. Attempts, each measured with the model bench's own sampler measurement:
+
+  - Units on the latch nodes weighed more there (3.06 mV) and slowed the decision to 184 ps.
+  - 24 always-on NMOS units on each integrating node gave 1.63, 1.19 and 2.04 mV, a reach of only +-42 mV at tt
+    and the same non-monotonic bit.
+  - PMOS units that are off when selected gave 1.38 to 1.48 mV, too fine, because the 32 units that stay on
+    dilute one another. PMOS units on only when selected were weighted by their drivers' resistance (1.69 mV
+    behind 2 um pull-ups, 1.93 mV behind 4 um).
+  - NMOS units with drivers scaled by weight and 24 load units were monotonic, but reached only +-34 mV at slow.
+  - PMOS units with NOR drivers scaled by weight gave 2.16, 2.04 and 2.35 mV, flat within +-8 % over the
+    corners, because a PMOS unit turns on late in the integration and no longer follows the input pair's
+    overdrive. With 14 always-on NMOS units on each node the step is 1.66, 1.56 and 1.80 mV, monotonic at
+    every corner (single steps of 1.35 to 2.11 mV), with a reach of -48 to +49 mV at tt. This is the shipped
+    trim. It costs about 22 uW per sampler at tt, and the decision time (163, 209 and 123 ps) and kickback
+    hold.
+
 - **Bench: loop variables lost between runs.** Each transient opens a new plot, so vectors made with ``let``
   disappear. The search state is kept in control variables.
 

@@ -3,9 +3,9 @@ localparam real CLOCK_JITTER_PS      = 1.0;  // bench clock, rms per edge
 localparam real DATA_JITTER_PS       = 2.0;  // photocurrent edges, rms
 localparam real SAMPLER_NOISE_MV     = 0.5;  // sampler input, rms
 localparam real SAMPLER_OFFSET_SIGMA_MV = 5.6;  // raw sampler offset, drawn offsets only (input pair sigma)
-// The loop amplifier's offset is drawn at the sigma that its mirror gives in a mismatch run at the typical
-// corner, not at its 0.5 mV design target, which is not met.
-localparam real LOOP_OFFSET_SIGMA_MV = 7.2;  // offset-loop amplifier, drawn offsets only
+// The loop amplifier's offset is drawn at the sigma of its mismatch bench at the typical corner, not at its
+// 0.5 mV design target, which is not met.
+localparam real LOOP_OFFSET_SIGMA_MV = 3.24;  // offset-loop amplifier, drawn offsets only
 // The front-end noise is noise_v from the parameter file.
 
 // RANDOM NUMBERS

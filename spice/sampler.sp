@@ -29,39 +29,46 @@ xequal latchp clk latchn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xequint intp clk intn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ shorts the integrating nodes for the same reason
 
 * OFFSET TRIM
-* Binary-weighted MOS capacitors on the integrating nodes slow one side. A unit's gate is the node, and its
-* source and drain go low to turn its channel on, which adds 0.5 fF, about 2 mV at typical. The code is turned into
-* sign and magnitude: a positive code loads the inn side, a negative code loads the inp side with the
-* complement of its low bits plus one extra unit. Every side carries 32 units, so the off state is balanced.
+* Binary-weighted PMOS capacitors on the integrating nodes slow one side. A unit's gate is the node, and its
+* source and drain go high to select it. It inverts only once the node has fallen a PMOS threshold below vdd,
+* late in the integration, so its weight no longer follows the input pair's overdrive. NMOS units that were on
+* for the whole integration weighed 2.0 mV at slow and 3.0 mV at fast. The code is turned into sign and
+* magnitude: a positive code loads the inn side, a negative code loads the inp side with the complement of its
+* low bits plus one extra unit. Every side carries 32 units, so the off state is balanced.
+* Each bit's driver is scaled by its weight. With one size for every bit the sources of the upper bits followed
+* the node, and code 16 sat 4 mV below code 15. Each node also carries 14 NMOS units that are always on, which
+* bring the step from 2.2 to 1.6 mV at typical.
 xsignb signb trim5 vdd vss sampler_buffer
 xsign sign signb vdd vss sampler_buffer
 xinvert0 trimb0 trim0 vdd vss sampler_buffer
-xdecodep0 lowp0 trimb0 sign vdd vss sampler_decode
-xdecoden0 lown0 trim0 signb vdd vss sampler_decode
+xselectp0 selectp0 trim0 signb vdd vss sampler_select size=1
+xselectn0 selectn0 trimb0 sign vdd vss sampler_select size=1
 xinvert1 trimb1 trim1 vdd vss sampler_buffer
-xdecodep1 lowp1 trimb1 sign vdd vss sampler_decode
-xdecoden1 lown1 trim1 signb vdd vss sampler_decode
+xselectp1 selectp1 trim1 signb vdd vss sampler_select size=2
+xselectn1 selectn1 trimb1 sign vdd vss sampler_select size=2
 xinvert2 trimb2 trim2 vdd vss sampler_buffer
-xdecodep2 lowp2 trimb2 sign vdd vss sampler_decode
-xdecoden2 lown2 trim2 signb vdd vss sampler_decode
+xselectp2 selectp2 trim2 signb vdd vss sampler_select size=4
+xselectn2 selectn2 trimb2 sign vdd vss sampler_select size=4
 xinvert3 trimb3 trim3 vdd vss sampler_buffer
-xdecodep3 lowp3 trimb3 sign vdd vss sampler_decode
-xdecoden3 lown3 trim3 signb vdd vss sampler_decode
+xselectp3 selectp3 trim3 signb vdd vss sampler_select size=8
+xselectn3 selectn3 trimb3 sign vdd vss sampler_select size=8
 xinvert4 trimb4 trim4 vdd vss sampler_buffer
-xdecodep4 lowp4 trimb4 sign vdd vss sampler_decode
-xdecoden4 lown4 trim4 signb vdd vss sampler_decode
-xcapp0 lowp0 intp lowp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ 1 unit, 0.5 fF each with the channel on
-xcapn0 lown0 intn lown0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ 1 unit, 0.5 fF each with the channel on
-xcapp1 lowp1 intp lowp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=2  $ 2 units, 0.5 fF each with the channel on
-xcapn1 lown1 intn lown1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=2  $ 2 units, 0.5 fF each with the channel on
-xcapp2 lowp2 intp lowp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=4  $ 4 units, 0.5 fF each with the channel on
-xcapn2 lown2 intn lown2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=4  $ 4 units, 0.5 fF each with the channel on
-xcapp3 lowp3 intp lowp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=8  $ 8 units, 0.5 fF each with the channel on
-xcapn3 lown3 intn lown3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=8  $ 8 units, 0.5 fF each with the channel on
-xcapp4 lowp4 intp lowp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=16  $ 16 units, 0.5 fF each with the channel on
-xcapn4 lown4 intn lown4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=16  $ 16 units, 0.5 fF each with the channel on
-xcappx signb intp signb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ the unit added when negating
-xcapnx vdd intn vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ dummy, always off, balances the extra unit
+xselectp4 selectp4 trim4 signb vdd vss sampler_select size=16
+xselectn4 selectn4 trimb4 sign vdd vss sampler_select size=16
+xcapp0 selectp0 intp selectp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ 1 unit, the smallest kit device
+xcapn0 selectn0 intn selectn0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ 1 unit, the smallest kit device
+xcapp1 selectp1 intp selectp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=2 mult=2  $ 2 units
+xcapn1 selectn1 intn selectn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=2 mult=2  $ 2 units
+xcapp2 selectp2 intp selectp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=4 mult=4  $ 4 units
+xcapn2 selectn2 intn selectn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=4 mult=4  $ 4 units
+xcapp3 selectp3 intp selectp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=8 mult=8  $ 8 units
+xcapn3 selectn3 intn selectn3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=8 mult=8  $ 8 units
+xcapp4 selectp4 intp selectp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=16 mult=16  $ 16 units
+xcapn4 selectn4 intn selectn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=16 mult=16  $ 16 units
+xcappx sign intp sign vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ the unit added when negating
+xcapnx vss intn vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ dummy, never selected, balances the extra unit
+xloadp vss intp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=14 mult=14  $ 14 units always on, bring the step down to 1.6 mV
+xloadn vss intn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=14 mult=14  $ 14 units always on, bring the step down to 1.6 mV
 
 * SR LATCH
 * A NAND input loads its latch node by a different capacitance when its output is high than when it is low,
@@ -79,11 +86,11 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static bit, minimum size
 .ends
 
-.subckt sampler_decode out a b vdd vss
-xna out a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit sources low while the node swings
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the unit sources low while the node swings
-xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum size
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum size
+.subckt sampler_select out a b vdd vss size=1
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={size}  $ holds the unit sources high while the node swings, scaled by the bit's weight
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={size}  $ holds the unit sources high while the node swings, scaled by the bit's weight
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={size}  $ minimum size per unit, holds the unselected sources low
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={size}  $ minimum size per unit, holds the unselected sources low
 .ends
 
 .subckt sampler_nand out hold set vdd vss
