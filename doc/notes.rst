@@ -379,6 +379,23 @@ Block measurements for the model
 - **.noise after other analyses.** ``$&onoise_total`` and ``setplot noise2`` failed after an operating point
   and an .ac in the same run. The total is copied with ``let`` right after ``noise``.
 
+Planted faults
+--------------
+
+- **An interpolator slip could not fail a model row as a counted catch.** A slip of one unit (its outputs
+  crossed, its I and Q crossed, or its Q inputs crossed) moved the phase table by 20 to 26 ps and gave no model
+  error, and the Q amplitude cut to 0.28 of nominal still gave none. The Q pair's gates crossed in every slice
+  made the measured table run backwards, and the model stopped at set-up because the clock phases at code 0
+  were out of order. A run that stops is an error of the bench, not a failed row, so it is no catch. The
+  model fault is therefore a mirror slip in the bias block (the LA's NMOS reference diode at m=2 like its PMOS
+  copy), which halves the LA tails, takes 19 to 24 dB off the LA and gives 4,779 errors at tt and 2 at slow
+  (none at fast) in the model run. Its catch rests on tt.
+- **The crossed LA stage shows only in the operating point.** With the fourth stage's inputs crossed the
+  offset loop's feedback turns positive, and at every frontend point the operating point latched with the
+  signal sink fully on and the LA output at a rail (-16 to -10 dBOhm). Positive feedback gives the same ac
+  magnitude as negative feedback, so were ngspice to settle on the balanced operating point the frontend rows
+  would pass, and la_eye or the lane would catch it at far higher cost.
+
 Bench run time
 --------------
 

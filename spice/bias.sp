@@ -2,10 +2,10 @@
 
 * CONSTANT-GM CORE
 xmc1 gate_core gate_core vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit device, 50 uA at tt
-xmc2 gate_pmos gate_core source_core vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ four units set the gm ratio
+xmc2 gate_pmos gate_core source_core vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4  $ four units set the gm ratio
 xrc source_core vss vss sky130_fd_pr__res_high_po w=1.41 l=5.45  $ gm of xmc1 tracks 1/R of the loads
-xmc3 gate_core gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ long channel holds the ratio over Vds
-xmc4 gate_pmos gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ matches xmc3
+xmc3 gate_core gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ long channel holds the ratio over Vds
+xmc4 gate_pmos gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ matches xmc3
 
 * START-UP
 xms1 gate_pmos start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls the core out of its zero-current state
@@ -13,20 +13,20 @@ xms2 start gate_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 xms3 start gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few uA from iref
 
 * CORE OUTPUTS
-xmo1 vbn_tia gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ copy of the core current
+xmo1 vbn_tia gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ copy of the core current
 xmo2 vbn_tia vbn_tia vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit reference device
-xmo3 vbn_la gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ copy of the core current
+xmo3 vbn_la gate_pmos vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ copy of the core current
 xmo4 vbn_la vbn_la vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit reference device
 
 * REFERENCE MIRRORS
 xmr1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit device takes the bench current
 xmr2 gate_reference iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit copy
-xmr3 gate_reference gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ same as the core PMOS
-xmr4 vbn_loop gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ copy of iref
+xmr3 gate_reference gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ same as the core PMOS
+xmr4 vbn_loop gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ copy of iref
 xmr5 vbn_loop vbn_loop vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit reference device
-xmr6 vbn_pi gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ copy of iref
+xmr6 vbn_pi gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ copy of iref
 xmr7 vbn_pi vbn_pi vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit reference device
-xmr8 vbn_ck gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2  $ copy of iref
+xmr8 vbn_ck gate_reference vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2  $ copy of iref
 xmr9 vbn_ck vbn_ck vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit reference device
 
 * COMMON-MODE REPLICA
