@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 MODEL_SOURCES = $(wildcard model/*.sv model/*.svh rtl/*.sv fw/*.c fw/*.h)
 
-.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset crossed loop-offset plots standin clean
+.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset flow crossed loop-offset plots standin clean
 
 all: rtl model layout
 
@@ -78,6 +78,10 @@ reset: rtl
 # The loop amplifier's offset over 30 mismatch copies at tt, outside CI.
 loop-offset: setup
 	OMP_NUM_THREADS=1 ngspice -b benches/offset_loop.sp
+
+# The logic through the kit's stock OpenROAD flow, routed and timed at slow and fast (about 13 minutes).
+flow: rtl
+	$(SIGNOFF) sim $(CONFIG) flow --out build/flow_run
 
 # Each block's shortest bench at the crossed corners, outside CI.
 crossed: rtl

@@ -304,8 +304,31 @@ let waiting = 0
 let sample = -1
 let sample_time = 0
 let cycle = 0
+let rise_time = -1
+let change_early = 1
+let change_late = -1
 let i = 1
 while i < n
+* Every rxd and rxe crossing is timed from the clk_div rise before it, interpolated between points, for the
+* logic's input delays.
+  if clock[i] > clock[i-1]
+    let rise_time = time[i-1] + dt*(vh - v(clk_div)[i-1])/(v(clk_div)[i] - v(clk_div)[i-1])
+  end
+  if word[i] <> word[i-1] and rise_time > 0
+    foreach signal rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rxe0 rxe1 rxe2 rxe3 rxe4 rxe5 rxe6 rxe7
+      let before = v($signal)[i-1]
+      let after = v($signal)[i]
+      if (before - vh)*(after - vh) <= 0 and before <> after
+        let change = time[i-1] + dt*(vh - before)/(after - before) - rise_time
+        if change < change_early
+          let change_early = change
+        end
+        if change > change_late
+          let change_late = change
+        end
+      end
+    end
+  end
   if word[i] <> word[i-1]
     if waiting > 0
       if time[i] - sample_time < hold
@@ -358,6 +381,8 @@ if words < 34
 end
 let rx_setup_ns = setup*1e9
 let rx_hold_ns = hold*1e9
+let rx_change_early_ns = change_early*1e9
+let rx_change_late_ns = change_late*1e9
 
 * FIGURES
 echo "errors = $&errors"
@@ -372,6 +397,11 @@ echo "ck_ib_load_ff = $&ck_ib_load_ff"
 echo "ck_q_load_ff = $&ck_q_load_ff"
 echo "ck_qb_load_ff = $&ck_qb_load_ff"
 echo "deser_idd_ua = $&deser_idd_ua"
+* A run with no timed change prints neither figure.
+if change_late >= 0
+  echo "rx_change_early_ns = $&rx_change_early_ns"
+  echo "rx_change_late_ns = $&rx_change_late_ns"
+end
 .endc
 
 .end

@@ -43,8 +43,7 @@ row names the pending item that holds it open.
      - Serious
      - Hold only the proportional path, keep the integrator tracking, add the scan offset after the accumulator,
        count scan errors in their own window.
-     - cdr (scan offset after the accumulator, ``freeze`` holds both vote inputs while the integrator's value is
-       still added, SCAN_ERRORS window); the scan itself is the pending item eye_scan
+     - logic bench cases ``eye_scan_p300`` and ``eye_scan_m300`` (scanned edges within one code of the model's eye, integrator within 2 LSB, no error in 10^5 bits after the scan), model bench row scan_width with the scan run before the 10^6-bit count (row model_errors)
    * - DR6
      - A code jump of 32 inverts ck_i and can leave a runt that upsets the divider making clk_word.
      - Serious
@@ -91,9 +90,9 @@ row names the pending item that holds it open.
      - The offset loop amplifier's own offset is never calibrated.
      - Minor
      - Input pair of 100 um2 or more.
-     - offset_loop input pair of 100 um2. Its mirror still gives 7.2 mV sigma in a scratch mismatch run, so
-       the target stays open (pending item loop_offset). The model bench draws the loop offset at that
-       sigma in its runs (row model_errors)
+     - offset_loop input pair of 100 um2. Its loads and mirror still give 3.24 mV sigma on the loop's mismatch
+       bench (``make loop-offset``), so the target stays open after three attempts (pending budget
+       loop_offset). The model bench draws the loop offset at that sigma in its runs (row model_errors)
    * - DR15
      - RGC headroom at ss, 1.71 V, -40 C leaves the booster loop gain near 2.
      - Minor
@@ -109,7 +108,7 @@ row names the pending item that holds it open.
      - Serious
      - During a scan point the integrator's vote input is frozen while its value keeps being added, windows are
        bounded, and the loop relocks at zero offset between points.
-     - cdr (``freeze``, ``load_mean``, MEAN register); the scan itself is the pending item eye_scan
+     - logic bench cases ``eye_scan_p300`` and ``eye_scan_m300`` (scanned edges within one code of the model's eye, integrator within 2 LSB, no error in 10^5 bits after the scan), model bench row scan_width with the scan run before the 10^6-bit count (row model_errors)
    * - R2.3
      - Gain, bandwidth and noise rows can pass on the schematic TIA, and nothing gates its DRC or LVS.
      - Serious
@@ -150,7 +149,7 @@ row names the pending item that holds it open.
      - Serious
      - Bursts: the integrator is loaded with its mean, both paths' vote inputs are frozen while the
        integrator's value keeps being added, and the lock detector is masked.
-     - cdr (``freeze``, ``load_mean``, MEAN register); the scan itself is the pending item eye_scan
+     - logic bench cases ``eye_scan_p300`` and ``eye_scan_m300`` (scanned edges within one code of the model's eye, integrator within 2 LSB, no error in 10^5 bits after the scan), model bench row scan_width with the scan run before the 10^6-bit count (row model_errors)
    * - M2
      - A lane code taken from a 300 ppm run lands anywhere on the eye.
      - Serious
@@ -160,7 +159,8 @@ row names the pending item that holds it open.
      - The gearbox would capture rxd where the deserialiser changes it.
      - Serious
      - The gearbox captures on the falling edge of clk_div.
-     - logic bench; the flow's input delays are the pending item flow
+     - logic bench; the flow (``flow/run.sh``) takes the deser bench's earliest and latest word change as the
+       input delays (rows flow_violations, flow_setup and flow_hold)
    * - M4
      - A model that hands each word's samples to the CDR within the word has too short a loop delay.
      - Minor

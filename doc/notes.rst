@@ -184,8 +184,25 @@ Interpolator and clock buffer
   the bench showed 5 backward steps and 46 ps of INL. The design went back to 0.6 Vpp and 50 fF.
 - **Generated code steps could not be sourced.** Sourcing a file that holds only a control section replaces
   the circuit in ngspice. The bench loads an ASCII raw file and sets each PWL source with ``alter``.
-- **Clock buffer power is over its share.** clkbuf draws 2.0 mA at tt (7.2 mW for two) against 5 mW for the
-  clocks. The PI draws 0.75 mA each.
+- **Clock buffer power was over its share.** clkbuf drew 2.0 mA at tt (7.2 mW for two against the 5 mW share
+  of the clocks). The CML tail went from 8 units to 3 (150 uA into 4.3 kohm, still 0.64 V of swing) and the
+  inverter chains are about half as wide. clkbuf now draws 1.36 mA at tt (pi bench), 4.9 mW for two, of which
+  the output loads take about 0.6 mA. The ck edge slowed from 34 to 54 ps (20 to 80 %) at tt and to 65 ps at
+  slow, which a scratch copy of the slow deserialiser deck with 110 ps clock edges took with 0 errors and
+  clock to q of 176 and 181 ps.
+- **The duty cycle drifted with temperature.** The cross-coupling lines up the second-stage outputs, but the
+  driver's rise and fall delays moved 15 ps apart between -40 and 85 C, and the buffer read 48.78 % at tt,
+  -40 C. A 2.5:1 driver, larger against its load, keeps the worst duty cycle between 49.17 and 50.97 % at
+  every corner and temperature (pi bench).
+- **The 150 ps delay at slow is out of reach.** Three attempts on the former chain, each on the pi bench at
+  slow, 85 C: a second 400 uA CML stage ahead of the chain gave 275 ps for 0.4 mA more, because each CML stage
+  gives a slope gain of only about 2 and adds about 30 ps of its own. LVT NMOS in every inverter gave 266 ps and
+  drifted to 48.9 % duty at ss, -40 C in scratch runs. A wider input pair with 1.0 V of CML swing into four
+  inverters gave 291 ps. The PI output AC-coupled straight into the chains gave 345 ps, and cross-coupled
+  inverters at the first-stage outputs 324 to 368 ps (scratch deck at code 16). An FO4 inverter takes 88 ps at
+  slow here, and the first inverter sees only +-0.3 V at under 4 mV/ps, which takes 60 to 100 ps, so a buffer
+  into 165 fF stays above about 200 ps at slow. The shipped buffer takes 288 ps at slow and 340 ps at slow,
+  -40 C.
 
 Deserialiser
 ------------
@@ -308,6 +325,60 @@ Logic
   no vote. The case now steps toward the crossing that the frozen code's votes point at, and the votes change
   4 words after the step and 2 after the target, as before.
 
+Logic flow
+----------
+
+``flow/run.sh`` takes rx_logic through the stock OpenROAD flow on sky130hd in its run folder, never in the
+flow's own tree, and then times the routed block with OpenROAD, one corner a session, on ``6_final.odb`` and
+the flow's ``6_final.spef``. The slow corner is the kit's ss, 1.60 V, 100 C Liberty and the fast one ff,
+1.95 V, -40 C. The kit has no Liberty at the slice's own corners (ss, 1.71 V, 85 C and ff, 1.89 V, -40 C), and
+these two bound them. The SDC derates every cell by 5 % early and late at both corners.
+``tools/flow_report.py`` reads the router's DRC report and log, the last antenna check and both timing
+reports, and prints ``violations``, ``setup_slack_ns`` and ``hold_slack_ns``.
+
+The deserialiser's word changes 0.066 ns after clk_div rises at the earliest (fast) and 0.131 ns at the latest
+(slow), and clk_word rises 15.6 ps (fast) to 28.3 ps (slow) after clk_div (deser bench, ``rx_change_early_ns``,
+``rx_change_late_ns`` and ``clock_skew_ps``). The SDC takes these as the rxd and rxe input delays and as
+clk_word's source latency. APB comes from sky130_fd_sc_hd__dfxtp_1 flops of the host on clk_word, and the
+status outputs go to the same flops, both counted from the mean clock arrival at the block's registers. The
+interpolator, sampler and offset-loop controls must settle within half a word of the clk_word edge.
+
+- **Slack of -10.1 ns at slow before placement.** The first netlist timed at ss, 1.60 V, 100 C had 282 data
+  endpoints failing the 8 ns word, worst through gear.word_d, the per-sampler count, the sequencer's window sum,
+  its distance from half and the state. Sums of single bits map onto the library's full-adder cells, about
+  1.2 ns each there, and the floorplan's repair stopped at -7.5 ns.
+- **Flow settings alone do not close it.** An empty ADDER_MAP_FILE sped up the counts but turned the other
+  adders into ripple chains (-6.3 ns before placement), and SWAP_ARITH_OPERATORS gave -8.2 ns. Both were
+  dropped. A SETUP_SLACK_MARGIN of 0.15 ns on the finished RTL ended at 0.065 ns instead of 0.139 ns and was
+  dropped too.
+- **Fixes that keep every cycle.** Four-bit groups are counted from a table (sampler_ones, prbs7_check). The
+  sequencer's balance test uses registered bounds instead of the distance from half, so a new distance or window
+  count applies one clock after its register write. cdr_enable comes from a flop decoded from the next state.
+  The PRBS error counters hold each word's errors one clock in a pending register, and the outputs add pending
+  to total, so they read exactly as before. The lock detector keeps the vote total's neighbours in their own
+  registers, holds the total to signed limits without a magnitude, and ends its window on a mask with no
+  subtraction. The loop filter forms the three sums that a step can choose side by side and picks one with the
+  vote. pi_decode decodes the three codes that can follow side by side. The vote compares two thermometers from
+  a bitonic network of AND and OR gates, which needs no adder. Summing the eight group counts into one signed
+  total made the vote 3.5 ns slower, and a case table for the four-bit count 0.5 ns slower, so both were dropped.
+- **One word of delay in the density counts.** The calibration takes each word's ones from a register, and the
+  sequencer adds them into its window one clock late. Neither loop is the clock recovery, and both windows are
+  far longer than a word. The logic bench still passes its 155 checks with the one listed miss.
+- **Full runs.** With the counts registered, the routed block missed by 0.568 ns (vote) and the lock detector
+  by 0.538 ns. With the sequencer's window sum registered, it missed by 0.132 ns (vote). With the sorting network,
+  the pending counters and the parallel decode it met at 0.125 ns, and a later netlist of the same logic missed
+  by 0.102 ns on the loop filter's add. With the loop filter's sums side by side it met with 0 violations,
+  0.139 ns of setup slack at slow (trim_e0[5] against its 4 ns output budget) and 0.104 ns of hold slack at fast
+  (the clk_div reset synchroniser into the gearbox's removal check).
+- **clk_word has no path from clk_div.** It is generated on its own port, so OpenSTA warns (STA-1062) and
+  check_setup runs without its generated-clock check. The edges come from the divide-by-2 definition and the
+  measured source latency.
+- **The flow's synthesis reader takes the SystemVerilog.** The default read_verilog reads rtl/ with the same
+  register count as read_slang, so the flow uses it. It rejects ``return`` in a function, so the new functions
+  assign to their own name.
+- **The logic bench reads two CDR counts.** Its trace prints dut.recovery.early_count and late_count, so both
+  stay as plain counts that nothing else reads and that synthesis drops.
+
 Model and training code
 -----------------------
 
@@ -382,14 +453,23 @@ Block measurements for the model
 Planted faults
 --------------
 
-- **An interpolator slip could not fail a model row as a counted catch.** A slip of one unit (its outputs
-  crossed, its I and Q crossed, or its Q inputs crossed) moved the phase table by 20 to 26 ps and gave no model
-  error, and the Q amplitude cut to 0.28 of nominal still gave none. The Q pair's gates crossed in every slice
-  made the measured table run backwards, and the model stopped at set-up because the clock phases at code 0
-  were out of order. A run that stops is an error of the bench, not a failed row, so it is no catch. The
-  model fault is therefore a mirror slip in the bias block (the LA's NMOS reference diode at m=2 like its PMOS
-  copy), which halves the LA tails, takes 19 to 24 dB off the LA and gives 4,779 errors at tt and 2 at slow
-  (none at fast) in the model run. Its catch rests on tt.
+- **An interpolator slip could not fail a model row.** A slip of one unit (its outputs crossed, its I and Q
+  crossed, or its Q inputs crossed) moved the phase table by 20 to 26 ps and gave no model error, and the Q
+  amplitude cut to 0.28 of nominal still gave none. The Q pair's gates crossed in every slice made the measured
+  table run backwards, and the model stopped at set-up because the clock phases at code 0 were out of order,
+  which is an error of the bench and not a failed row. A thicker shaping capacitor on one PI output left the
+  scanned width at 24 codes.
+- **A mirror slip in the bias block was caught only while the margin was thin.** The LA's NMOS reference diode
+  at m=2, like its PMOS copy, takes 19 to 24 dB off the LA. It gave 4,779 model errors at tt before the trim and
+  the clock buffer changed, and none afterwards (scanned width 20 codes), because the model's eye at 20 uApp is
+  set by noise at the sampler and barely by gain. It was dropped as the model fault.
+- **The model fault is an offset slip in the sampler's input pair.** One device of the pair at 7 um instead of
+  10 um gives every sampler 69 mV of offset at tt, beyond the trim's reach, so calibration fails on the model,
+  the retry fails too, and the training code gives up. Two bench changes came with it. The block measurement's
+  threshold search now reaches +-160 mV, so a sampler past the trim's reach is still measured (at +-80 mV the
+  same slip stopped the bench). A model run whose training code gives up now counts no bit, prints the bits of
+  the other run alone, and leaves out errors, lock time and scan width, so the row model_bits fails with a value
+  and model_errors is not measured, where before the whole bench stopped.
 - **The crossed LA stage shows only in the operating point.** With the fourth stage's inputs crossed the
   offset loop's feedback turns positive, and at every frontend point the operating point latched with the
   signal sink fully on and the LA output at a rail (-16 to -10 dBOhm). Positive feedback gives the same ac

@@ -26,17 +26,61 @@ module cdr (
   logic [16:0] data_bits;
   logic [15:0] edge_bits;
   logic [15:0] early, late;
-  logic [4:0]  early_count, late_count;
+  logic [15:0] early_sorted, late_sorted;
 
   assign data_bits = {word_d, last_d};
   assign edge_bits = {word_e[14:0], last_e};
+
+  // Each vector is sorted into a thermometer (ones at the low end) by a bitonic network of AND and OR gates,
+  // and the vote compares the two thermometers. A count and a compare put three or more of the library's slow
+  // full-adder cells on this path, which then misses one word at the slow corner.
+  logic [15:0] early_stage [11];
+  logic [15:0] late_stage [11];
+
+  assign early_stage[0] = early;
+  assign late_stage[0]  = late;
+
+  for (genvar merge = 1; merge <= 4; merge++) begin : sort_merge
+    for (genvar span = merge; span >= 1; span--) begin : sort_span
+      localparam int STAGE = merge * (merge - 1) / 2 + merge - span;
+      localparam int J = 1 << (span - 1);
+      for (genvar i = 0; i < 16; i++) begin : sort_place
+        if ((i & J) == 0) begin : pair
+          if ((i & (1 << merge)) == 0) begin : ones_low
+            assign early_stage[STAGE+1][i]   = early_stage[STAGE][i] | early_stage[STAGE][i+J];
+            assign early_stage[STAGE+1][i+J] = early_stage[STAGE][i] & early_stage[STAGE][i+J];
+            assign late_stage[STAGE+1][i]    = late_stage[STAGE][i] | late_stage[STAGE][i+J];
+            assign late_stage[STAGE+1][i+J]  = late_stage[STAGE][i] & late_stage[STAGE][i+J];
+          end else begin : ones_high
+            assign early_stage[STAGE+1][i]   = early_stage[STAGE][i] & early_stage[STAGE][i+J];
+            assign early_stage[STAGE+1][i+J] = early_stage[STAGE][i] | early_stage[STAGE][i+J];
+            assign late_stage[STAGE+1][i]    = late_stage[STAGE][i] & late_stage[STAGE][i+J];
+            assign late_stage[STAGE+1][i+J]  = late_stage[STAGE][i] | late_stage[STAGE][i+J];
+          end
+        end
+      end
+    end
+  end
+
+  always_comb begin
+    for (int n = 0; n < 16; n++) begin
+      late[n]  = (data_bits[n] != data_bits[n+1]) && (edge_bits[n] == data_bits[n+1]);
+      early[n] = (data_bits[n] != data_bits[n+1]) && (edge_bits[n] != data_bits[n+1]);
+    end
+  end
+
+  assign early_sorted = early_stage[10];
+  assign late_sorted  = late_stage[10];
+
+  // Plain counts for the logic bench's trace. Nothing reads them, so synthesis drops them.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [4:0] early_count, late_count;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   always_comb begin
     early_count = 5'd0;
     late_count  = 5'd0;
     for (int n = 0; n < 16; n++) begin
-      late[n]  = (data_bits[n] != data_bits[n+1]) && (edge_bits[n] == data_bits[n+1]);
-      early[n] = (data_bits[n] != data_bits[n+1]) && (edge_bits[n] != data_bits[n+1]);
       early_count = early_count + {4'd0, early[n]};
       late_count  = late_count + {4'd0, late[n]};
     end
@@ -54,15 +98,15 @@ module cdr (
     end else begin
       last_d     <= word_d[15];
       last_e     <= word_e[15];
-      vote_up    <= early_count > late_count;
-      vote_down  <= late_count > early_count;
+      // There are more early than late votes exactly when some place holds an early one and no late one.
+      vote_up    <= |(early_sorted & ~late_sorted);
+      vote_down  <= |(late_sorted & ~early_sorted);
       transition <= (early | late) != 16'd0;
     end
   end
 
   // LOOP FILTER
   logic               step_up, step_down;
-  logic signed [15:0] proportional;
   logic signed [14:0] integrator_wide;
   logic signed [14:0] integrator_sum;
   logic signed [13:0] integrator_next;
@@ -73,16 +117,24 @@ module cdr (
   assign integrator_wide = {integrator[13], integrator};
 
   always_comb begin
-    proportional   = 16'sd0;
     integrator_sum = integrator_wide;
-    if (step_up) begin
-      proportional   = $signed({8'd0, kp});
+    if (step_up)
       integrator_sum = integrator_wide + $signed({7'd0, ki});
-    end else if (step_down) begin
-      proportional   = -$signed({8'd0, kp});
+    else if (step_down)
       integrator_sum = integrator_wide - $signed({7'd0, ki});
-    end
   end
+
+  // The three sums that a step can choose are formed side by side from registers, and the step picks one
+  // through AND-OR, so the add does not wait for the vote.
+  logic [15:0] integrator_extended;
+  logic [15:0] accumulator_hold, accumulator_up, accumulator_down, accumulator_next;
+
+  assign integrator_extended = {{2{integrator[13]}}, integrator};
+  assign accumulator_hold    = accumulator + integrator_extended;
+  assign accumulator_up      = accumulator + integrator_extended + {8'd0, kp};
+  assign accumulator_down    = accumulator + integrator_extended - {8'd0, kp};
+  assign accumulator_next    = ({16{step_up}} & accumulator_up) | ({16{step_down}} & accumulator_down)
+                               | ({16{!step_up && !step_down}} & accumulator_hold);
 
   // Saturate rather than wrap, because a wrapped integrator reverses the frequency it tracks.
   assign integrator_next = integrator_sum > 15'sd8191  ? 14'sd8191
@@ -100,7 +152,7 @@ module cdr (
       target      <= 6'd0;
     end else begin
       if (enable)
-        accumulator <= accumulator + proportional + {{2{integrator[13]}}, integrator};
+        accumulator <= accumulator_next;
       if (load_mean)
         integrator <= mean;
       else if (enable)
@@ -135,45 +187,62 @@ module cdr (
   // LOCK DETECTOR
   logic        [15:0] window_size;
   logic        [15:0] window_count;
+  logic        [15:0] window_last;
   logic        [15:0] transition_words;
   logic signed [16:0] vote_total;
+  logic signed [16:0] vote_total_up;    // always vote_total + 1
+  logic signed [16:0] vote_total_down;  // always vote_total - 1
   logic signed [16:0] vote_total_next;
-  logic        [16:0] vote_magnitude;
+  logic signed [16:0] good_limit, bad_limit;
   logic        [15:0] transition_next;
   logic               window_passed;  // previous window met the lock rule
   logic               window_good;
   logic               window_bad;
 
   assign window_size     = 16'd1 << lock_window_log2;
-  assign vote_total_next = vote_total + (vote_up ? 17'sd1 : vote_down ? -17'sd1 : 17'sd0);
-  assign vote_magnitude  = vote_total_next[16] ? 17'(-vote_total_next) : 17'(vote_total_next);
+  assign window_last     = ~(16'hffff << lock_window_log2);  // window_size - 1, with no subtraction
+  // The total's neighbours are kept in their own registers, so the vote only selects and no add lies between
+  // it and the window rule.
+  assign vote_total_next = vote_up ? vote_total_up : vote_down ? vote_total_down : vote_total;
   assign transition_next = transition_words + {15'd0, transition};
-  assign window_good     = vote_magnitude <= {9'd0, lock_threshold}
-                           && {transition_next, 1'b0} >= {1'b0, window_size};
-  assign window_bad      = vote_magnitude > {8'd0, lock_threshold, 1'b0};
+
+  // The vote total is held to signed limits directly, with no magnitude, to shorten the path into lock.
+  assign good_limit  = $signed({9'd0, lock_threshold});
+  assign bad_limit   = $signed({8'd0, lock_threshold, 1'b0});
+  assign window_good = vote_total_next <= good_limit && vote_total_next >= -good_limit
+                       && {transition_next, 1'b0} >= {1'b0, window_size};
+  assign window_bad  = vote_total_next > bad_limit || vote_total_next < -bad_limit;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       window_count     <= 16'd0;
       transition_words <= 16'd0;
       vote_total       <= 17'sd0;
+      vote_total_up    <= 17'sd1;
+      vote_total_down  <= -17'sd1;
       window_passed    <= 1'b0;
       lock             <= 1'b0;
     end else if (clear || !enable) begin
       window_count     <= 16'd0;
       transition_words <= 16'd0;
       vote_total       <= 17'sd0;
+      vote_total_up    <= 17'sd1;
+      vote_total_down  <= -17'sd1;
       window_passed    <= 1'b0;
       lock             <= 1'b0;
     end else if (freeze) begin
       window_count     <= 16'd0;
       transition_words <= 16'd0;
       vote_total       <= 17'sd0;
+      vote_total_up    <= 17'sd1;
+      vote_total_down  <= -17'sd1;
       window_passed    <= 1'b0;
-    end else if (window_count == window_size - 16'd1) begin
+    end else if (window_count == window_last) begin
       window_count     <= 16'd0;
       transition_words <= 16'd0;
       vote_total       <= 17'sd0;
+      vote_total_up    <= 17'sd1;
+      vote_total_down  <= -17'sd1;
       window_passed    <= window_good;
       if (window_good && window_passed)
         lock <= 1'b1;
@@ -183,6 +252,8 @@ module cdr (
       window_count     <= window_count + 16'd1;
       transition_words <= transition_next;
       vote_total       <= vote_total_next;
+      vote_total_up    <= vote_total_next + 17'sd1;
+      vote_total_down  <= vote_total_next - 17'sd1;
     end
   end
 

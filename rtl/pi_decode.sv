@@ -26,19 +26,29 @@ module pi_decode (
   end
 
   // DECODE
-  logic [1:0]  quadrant;
-  logic [3:0]  k;
-  logic [4:0]  weight_i;
-  logic [15:0] next_th;
-
-  assign quadrant = next_code[5:4];
-  assign k        = next_code[3:0];
-  assign weight_i = quadrant[0] ? {1'b0, k} : 5'd16 - {1'b0, k};
-
-  always_comb begin
+  // The three codes that can follow are decoded from the register side by side, and the slew's compare picks
+  // one through AND-OR, so the decode does not wait for the compare.
+  function automatic logic [17:0] decode(input logic [5:0] value);  // {si, sq, th}
+    logic [1:0] quadrant;
+    logic [3:0] k;
+    logic [4:0] weight_i;
+    quadrant = value[5:4];
+    k        = value[3:0];
+    weight_i = quadrant[0] ? {1'b0, k} : 5'd16 - {1'b0, k};
     for (int j = 0; j < 16; j++)
-      next_th[j] = (j < weight_i);
-  end
+      decode[j] = (j < weight_i);
+    decode[16] = (quadrant == 2'd0) || (quadrant == 2'd1);
+    decode[17] = (quadrant == 2'd0) || (quadrant == 2'd3);
+  endfunction
+
+  logic        step_up, step_down, step_none;
+  logic [17:0] next_lines;
+
+  assign step_none  = distance == 6'd0;
+  assign step_up    = !step_none && distance <= 6'd32;
+  assign step_down  = distance > 6'd32;
+  assign next_lines = ({18{step_up}} & decode(code + 6'd1)) | ({18{step_down}} & decode(code - 6'd1))
+                      | ({18{step_none}} & decode(code));
 
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -49,9 +59,9 @@ module pi_decode (
       sq   <= 1'b1;
     end else begin
       code <= next_code;
-      th   <= next_th;
-      si   <= (quadrant == 2'd0) || (quadrant == 2'd3);
-      sq   <= (quadrant == 2'd0) || (quadrant == 2'd1);
+      th   <= next_lines[15:0];
+      sq   <= next_lines[16];
+      si   <= next_lines[17];
     end
   end
 

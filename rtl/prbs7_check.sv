@@ -39,11 +39,20 @@ module prbs7_check (
 
   assign mismatch = word_d ^ expected[22:7];
 
-  always_comb begin
-    word_errors = 5'd0;
-    for (int n = 0; n < 16; n++)
-      word_errors = word_errors + {4'd0, mismatch[n]};
-  end
+  // Groups of four are counted from a table, because a chained sum maps onto the library's full-adder
+  // cells, which are too slow for one word at the slow corner.
+  function automatic logic [2:0] ones4(input logic [3:0] value);
+    logic two;  // two or more
+    two = (value[0] & value[1]) | (value[0] & value[2]) | (value[0] & value[3]) | (value[1] & value[2])
+          | (value[1] & value[3]) | (value[2] & value[3]);
+    ones4 = {&value, two & ~(&value), ^value};
+  endfunction
+
+  logic [3:0] lower_errors, upper_errors;
+
+  assign lower_errors = {1'b0, ones4(mismatch[3:0])} + {1'b0, ones4(mismatch[7:4])};
+  assign upper_errors = {1'b0, ones4(mismatch[11:8])} + {1'b0, ones4(mismatch[15:12])};
+  assign word_errors  = {1'b0, lower_errors} + {1'b0, upper_errors};
 
   // SYNC
   // Sync is dropped after four words in a row with four or more errors, because a slipped bit during
@@ -82,37 +91,55 @@ module prbs7_check (
   end
 
   // COUNTERS
+  // Each word's errors wait one clock in a pending register, and the outputs add pending to total, so the
+  // count ends at a flop and the 33-bit add starts from one. The outputs read exactly as a plain running total.
+  logic [4:0]  errors_pending, scan_pending;
+  logic [31:0] errors_total;
+  logic [15:0] scan_total;
   logic [32:0] errors_sum;
   logic [32:0] bits_sum;
   logic [16:0] scan_sum;
   logic        scan_window_last;
+  logic        scan_start;
 
-  assign errors_sum = {1'b0, errors} + {28'd0, word_errors};
-  assign bits_sum   = {1'b0, bits} + 33'd16;
-  assign scan_sum   = {1'b0, scan_errors} + {12'd0, word_errors};
+  assign errors_sum   = {1'b0, errors_total} + {28'd0, errors_pending};
+  assign scan_sum     = {1'b0, scan_total} + {12'd0, scan_pending};
+  assign errors       = errors_sum[32] ? 32'hffffffff : errors_sum[31:0];
+  assign scan_errors  = scan_sum[16] ? 16'hffff : scan_sum[15:0];
+  assign bits_sum     = {1'b0, bits} + 33'd16;
+  assign scan_start   = scan_window && !scan_window_last;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      errors           <= 32'd0;
+      errors_total     <= 32'd0;
+      errors_pending   <= 5'd0;
       bits             <= 32'd0;
-      scan_errors      <= 16'd0;
+      scan_total       <= 16'd0;
+      scan_pending     <= 5'd0;
       scan_window_last <= 1'b0;
     end else begin
       scan_window_last <= scan_window;
       // Words inside a scan window go to the scan count alone, so a rescan never adds to the main count.
       if (count_clear) begin
-        errors <= 32'd0;
-        bits   <= 32'd0;
-      end else if (sync && !scan_window) begin
-        errors <= errors_sum[32] ? 32'hffffffff : errors_sum[31:0];
-        bits   <= bits_sum[32] ? 32'hffffffff : bits_sum[31:0];
+        errors_total   <= 32'd0;
+        errors_pending <= 5'd0;
+        bits           <= 32'd0;
+      end else begin
+        errors_total   <= errors;
+        errors_pending <= sync && !scan_window ? word_errors : 5'd0;
+        if (sync && !scan_window)
+          bits <= bits_sum[32] ? 32'hffffffff : bits_sum[31:0];
       end
-      if (count_clear)
-        scan_errors <= 16'd0;
-      else if (scan_window && !scan_window_last)
-        scan_errors <= sync ? {11'd0, word_errors} : 16'd0;
-      else if (sync && scan_window)
-        scan_errors <= scan_sum[16] ? 16'hffff : scan_sum[15:0];
+      if (count_clear) begin
+        scan_total   <= 16'd0;
+        scan_pending <= 5'd0;
+      end else if (scan_start) begin
+        scan_total   <= 16'd0;
+        scan_pending <= sync ? word_errors : 5'd0;
+      end else begin
+        scan_total   <= scan_errors;
+        scan_pending <= sync && scan_window ? word_errors : 5'd0;
+      end
     end
   end
 

@@ -94,16 +94,27 @@ module rx_logic (
   );
 
   // ONES PER SAMPLER
+  // The calibration takes each word's ones from a register, and the sequencer adds them into its window one
+  // clock late, so both see them one word late. The count and the sums behind it do not fit one word at the
+  // slow corner, and both windows are far longer than a word.
+  logic [15:0] word_ones;
   logic [15:0] sampler_count;
 
-  sampler_ones counting (.word_d, .word_e, .ones(sampler_count));
+  sampler_ones counting (.word_d, .word_e, .ones(word_ones));
+
+  always_ff @(posedge clk_word or negedge word_rst_n) begin
+    if (!word_rst_n)
+      sampler_count <= 16'd0;
+    else
+      sampler_count <= word_ones;
+  end
 
   // SEQUENCER
   logic cdr_enable, cdr_clear;
 
   seq sequencer (
     .clk(clk_word), .rst_n(word_rst_n),
-    .start, .soft_reset, .retry_en, .manual_trim, .sampler_ones(sampler_count),
+    .start, .soft_reset, .retry_en, .manual_trim, .sampler_ones(word_ones),
     .density_words, .density_distance,
     .settle_timeout, .cal_timeout, .acquire_timeout,
     .cal_finished, .out_of_range, .lock,

@@ -41,11 +41,10 @@ module seq (
   // distance of half. The pair that sits on the data crossing reads up to 70% ones at 500 uApp with the loop
   // settled, and one sampler far out of trim must still let SETTLE end so that calibration can flag it.
   logic [3:0]  word_ones [4];
-  logic [14:0] ones [4];
-  logic [14:0] ones_next [4];
-  logic [14:0] distance [4];
+  logic [14:0] window_ones [4];  // the window's ones up to the previous word
   logic [3:0]  balanced;
   logic [14:0] half;
+  logic [14:0] lower, upper;
   logic [11:0] density_count;
   logic        window_end;
   logic        density_good;
@@ -54,12 +53,25 @@ module seq (
   assign half       = {1'b0, density_words, 2'b00};
   assign window_end = density_count == density_words - 12'd1;
 
+  // A count is within the distance of half when it lies between these bounds. They are registered, which
+  // leaves no subtraction on the path into the state and makes a new distance or window count apply one
+  // clock after its register write.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      upper <= 15'd0;
+      lower <= 15'd0;
+    end else begin
+      upper <= half + {3'd0, density_distance};
+      lower <= half > {3'd0, density_distance} ? half - {3'd0, density_distance} : 15'd0;
+    end
+  end
+
+  // The window sum takes each word's ones one clock after the word, so the balance test starts from a
+  // register. Every window therefore closes one word behind the gearbox.
   always_comb begin
     for (int s = 0; s < 4; s++) begin
-      word_ones[s]   = sampler_ones[4*s +: 4];
-      ones_next[s]   = ones[s] + {11'd0, word_ones[s]};
-      distance[s]    = ones_next[s] > half ? ones_next[s] - half : half - ones_next[s];
-      balanced[s]    = distance[s] <= {3'd0, density_distance};
+      word_ones[s] = sampler_ones[4*s +: 4];
+      balanced[s]  = window_ones[s] >= lower && window_ones[s] <= upper;
     end
   end
 
@@ -100,10 +112,11 @@ module seq (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
+      cdr_enable    <= 1'b0;
       timer         <= 16'd0;
       density_count <= 12'd0;
       for (int s = 0; s < 4; s++)
-        ones[s] <= 15'd0;
+        window_ones[s] <= 15'd0;
       window_passed <= 1'b0;
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
@@ -111,10 +124,11 @@ module seq (
       retries       <= 3'd0;
     end else if (soft_reset) begin
       state         <= IDLE;
+      cdr_enable    <= 1'b0;
       timer         <= 16'd0;
       density_count <= 12'd0;
       for (int s = 0; s < 4; s++)
-        ones[s] <= 15'd0;
+        window_ones[s] <= {11'd0, word_ones[s]};
       window_passed <= 1'b0;
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
@@ -122,17 +136,19 @@ module seq (
       retries       <= 3'd0;
     end else begin
       state <= next_state;
+      // cdr_enable is decoded from the next state into a flop, so the loop filter sees no state decode.
+      cdr_enable <= next_state == ACQUIRE || next_state == TRACK;
       timer <= next_state == state ? timer + {15'd0, timer != 16'hffff} : 16'd0;
 
       if (state != SETTLE || window_end) begin
         density_count <= 12'd0;
         for (int s = 0; s < 4; s++)
-          ones[s] <= 15'd0;
+          window_ones[s] <= {11'd0, word_ones[s]};
         window_passed <= state == SETTLE && density_good;
       end else begin
         density_count <= density_count + 12'd1;
         for (int s = 0; s < 4; s++)
-          ones[s] <= ones_next[s];
+          window_ones[s] <= window_ones[s] + {11'd0, word_ones[s]};
       end
 
       if (state == CALIBRATE && next_state != CALIBRATE && !manual_trim) begin
@@ -164,7 +180,6 @@ module seq (
   end
 
   assign hold       = cal;
-  assign cdr_enable = state == ACQUIRE || state == TRACK;
   assign cdr_clear  = soft_reset || retry;
 
 endmodule

@@ -158,6 +158,18 @@ def test_centre_shift_places_points_at_their_applied_codes():
 def test_centre_shift_needs_a_clean_lock_code():
     with pytest.raises(SystemExit):
         lane.centre_shift(lane.scan_points(SCAN_LOG), 30)
+    with pytest.raises(SystemExit):
+        lane.centre_shift(lane.scan_points(SCAN_LOG), 9)
+
+
+def test_centre_shift_takes_a_lock_code_that_no_burst_applied():
+    # no burst applied the lock code 11
+    log = "".join(f"fw word {100 * n}: scan point {offset} errors {errors} bits 2048 code {code} mean 0\n"
+                  for n, (offset, errors, code) in enumerate([(0, 0, 10), (2, 0, 11), (3, 0, 11), (4, 1, 10),
+                                                              (-1, 0, 11), (-4, 0, 10), (-5, 3, 10)]))
+    rows = lane.scan_points(log + "fw word 900: scan 1 edges -4 and 3, width 8 codes, centre -0.5 codes\n")
+    # positions from code 11: clean -1, 2, 3 and -5, failed 3 and -6, so the edges are 2 and -5 and the centre -1.5
+    assert lane.centre_shift(rows, 11) == -1
 
 
 # BATHTUB PLOT INPUTS
@@ -187,3 +199,24 @@ def test_plot_edges_need_both_runs(tmp_path):
     path.write_text("plus -15 -12 13 16\nminus -15 -12 13.5 15\n")
     with pytest.raises(SystemExit):
         plot_scan.read_edges(path)
+
+
+# MODEL RUNS WHOSE TRAINING FAILS
+def fake_model(tmp_path, text, code):
+    binary = tmp_path / "Vfake"
+    binary.write_text(f"#!/bin/sh\ncat <<'END'\n{text}END\nexit {code}\n")
+    binary.chmod(0o755)
+    return binary
+
+
+def test_a_failed_training_returns_its_error_where_allowed(tmp_path):
+    binary = fake_model(tmp_path, "train_error = 5\nmodel_asserts = 0\n", 1)
+    assert lane.run_model(tmp_path, "run", binary, {}, training_may_fail=True) == {"train_error": 5.0}
+    with pytest.raises(SystemExit):
+        lane.run_model(tmp_path, "run", binary, {})
+
+
+def test_a_crash_without_train_error_fails_even_where_training_may_fail(tmp_path):
+    binary = fake_model(tmp_path, "model_assert: 1.000 ns: code moves\n", 1)
+    with pytest.raises(SystemExit):
+        lane.run_model(tmp_path, "run", binary, {}, training_may_fail=True)

@@ -468,10 +468,11 @@ def trim_bits(code):
     return [((code & 63) >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-BISECTION = """set low = -0.08
-set high = 0.08
+# The search reaches well past the trim's +-50 mV, so a sampler that calibration cannot trim is still measured.
+BISECTION = """set low = -0.16
+set high = 0.16
 set step = 0
-while $step lt 11
+while $step lt 12
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam vid = $middle
@@ -581,8 +582,8 @@ def measure_sampler(folder, header, netlist, vdd):
     text = run_deck(folder, "sampler", sampler_deck(header, netlist))
     found = results(folder, text, ["threshold_0", "threshold_down", "threshold_up", "decide_s", "q_end_v"], "sampler")
     for name in ("threshold_0", "threshold_down", "threshold_up"):
-        if abs(found[name]) > 0.079:
-            raise failure(folder, "sampler", f"{name} ran to the end of the +-80 mV search")
+        if abs(found[name]) > 0.159:
+            raise failure(folder, "sampler", f"{name} ran to the end of the +-160 mV search")
     # q must have toggled twice and ended low, or the integrals above measured no decision.
     if found["q_end_v"] > 0.2 * vdd or not 0 < found["decide_s"] < 0.6e-9:
         raise failure(folder, "sampler", "no decision at 20 mV")

@@ -381,14 +381,23 @@ def model_binary(name):
     return path
 
 
-def run_model(folder, name, binary, plusargs):
-    """Run a model bench and return the figures it printed as name = value."""
+TRAIN_ERROR = re.compile(r"(?m)^train_error = (\d+)$")
+
+
+def run_model(folder, name, binary, plusargs, training_may_fail=False):
+    """Run a model bench and return the figures it printed as name = value.
+
+    Where training may fail, a run that stops because the training code gave up returns only its train_error.
+    """
     log = folder / f"{name}.log"
     command = [str(binary)] + [f"+{key}={value}" for key, value in plusargs.items()]
     with open(log, "w") as output:
         done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
+        failed = TRAIN_ERROR.search(text)
+        if training_may_fail and failed:
+            return {"train_error": float(failed[1])}
         raise SystemExit(f"lane: model run {name} failed with exit {done.returncode}; see {log}")
     figures = {}
     for match in re.finditer(r"(?m)^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", text):
@@ -472,12 +481,17 @@ def model_bench(folder, params, vdd, ipp):
     errors = bits = 0
     lock = []
     widths = {}
+    failed = []
     for (name, ppm, temps), step in zip((("plus", 300, (-40, 85)), ("minus", -300, (85, -40))), supply_steps(vdd)):
         figures = run_model(folder, f"model_{name}", binary, {
             "mode": "run", "params": params, "ipp": ipp, "ppm": ppm, "bits": BITS_PER_MODEL_RUN,
             "settled": 0, "offsets": "drawn", "seed": 1 if ppm > 0 else 2,
             "step_at_us": 150, "step_v": step, "temp_from": temps[0], "temp_to": temps[1],
-            "trace": folder / f"trace_{name}.txt"})
+            "trace": folder / f"trace_{name}.txt"}, training_may_fail=True)
+        if "train_error" in figures:
+            print(f"{name}_train_error = {figures['train_error']:.0f}")
+            failed.append(name)
+            continue
         write_scan(folder / f"scan_{name}.txt", scan_points((folder / f"model_{name}.log").read_text()))
         errors += need(figures, "errors", name)
         bits += need(figures, "bits", name)
@@ -487,8 +501,13 @@ def model_bench(folder, params, vdd, ipp):
         print(f"{name}_lock_us = {lock[-1]:.3f}")
         print(f"{name}_scan_width_codes = {widths[name]:.0f}")
         print(f"{name}_scans = {need(figures, 'scans', name):.0f}")
-    print(f"errors = {errors:.0f}")
+    # A run whose training gave up checked no bit, and its errors, lock time and scan are unknown, so the
+    # bits of the other run alone are printed and the other figures are left out.
     print(f"bits = {bits:.0f}")
+    if failed:
+        print(f"note: training failed in the {' and '.join(failed)} run; errors, lock time and scan width are not printed")
+        return
+    print(f"errors = {errors:.0f}")
     print(f"lock_us = {max(lock):.3f}")
     print(f"scan_width_codes = {scanned_width(widths):.0f}")
     eye_edges(folder, params, ipp)
@@ -538,16 +557,19 @@ def centre_shift(rows, lock_code):
     plus its offset), which removes the lock point's own dither from the scan.
     """
     first = [row for row in rows if row[0] == 1]
-    clean = sorted({(row[5] + row[2] - lock_code + 32) % 64 - 32 for row in first if row[3] == 0})
+    clean = {(row[5] + row[2] - lock_code + 32) % 64 - 32 for row in first if row[3] == 0}
     failed = {(row[5] + row[2] - lock_code + 32) % 64 - 32 for row in first if row[3] != 0}
-    if 0 not in clean:
-        raise SystemExit("lane: the hand-off run's scan has no clean point at the lock code")
-    # The lock code dithers by a code between bursts, so some applied codes are never tried, and each edge
-    # is the outermost clean code inside the nearest failed one.
+    if 0 in failed:
+        raise SystemExit("lane: the hand-off run's scan has errors at the lock code")
+    # The lock code dithers by a code between bursts, so some applied codes are never tried, the lock code
+    # itself among them. Each edge is the outermost clean code inside the nearest failed one.
     above = min((position for position in failed if position > 0), default=32)
     below = max((position for position in failed if position < 0), default=-33)
-    upper = max(position for position in clean if 0 <= position < above)
-    lower = min(position for position in clean if below < position <= 0)
+    inside = [position for position in clean if below < position < above]
+    if not inside or min(inside) > 1 or max(inside) < -1:
+        raise SystemExit("lane: the hand-off run's scan has no clean point next to the lock code")
+    upper = max(inside)
+    lower = min(inside)
     centre = (upper + lower) / 2
     return int(centre) if abs(centre) >= 1 else 0
 
