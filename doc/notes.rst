@@ -349,8 +349,7 @@ interpolator, sampler and offset-loop controls must settle within half a word of
   1.2 ns each there, and the floorplan's repair stopped at -7.5 ns.
 - **Flow settings alone do not close it.** An empty ADDER_MAP_FILE sped up the counts but turned the other
   adders into ripple chains (-6.3 ns before placement), and SWAP_ARITH_OPERATORS gave -8.2 ns. Both were
-  dropped. A SETUP_SLACK_MARGIN of 0.15 ns on the finished RTL ended at 0.065 ns instead of 0.139 ns and was
-  dropped too.
+  dropped. A SETUP_SLACK_MARGIN of 0.15 ns on the netlist of that time ended at 0.065 ns instead of 0.139 ns.
 - **Fixes that keep every cycle.** Four-bit groups are counted from a table (sampler_ones, prbs7_check). The
   sequencer's balance test uses registered bounds instead of the distance from half, so a new distance or window
   count applies one clock after its register write. cdr_enable comes from a flop decoded from the next state.
@@ -370,6 +369,14 @@ interpolator, sampler and offset-loop controls must settle within half a word of
   by 0.102 ns on the loop filter's add. With the loop filter's sums side by side it met with 0 violations,
   0.139 ns of setup slack at slow (trim_e0[5] against its 4 ns output budget) and 0.104 ns of hold slack at fast
   (the clk_div reset synchroniser into the gearbox's removal check).
+- **The margin moved with every netlist.** With the scan's counting rule merged into the checker, the same
+  flow ended at -0.013 ns at slow on the integrator's saturation, and after that was rewritten at -0.181 ns on
+  the accumulator, because each small change of the netlist moves the placement. The integrator now saturates on
+  the two top bits of its sum instead of two comparators (equal for every integrator value and ki), and the
+  accumulator, the integrator and the signed kp step meet in one carry-save layer ahead of a single adder, with
+  -kp as the complement and its 1 in the free carry-in bit (equal on 2 million random operands and by
+  construction). The same netlist then met at 0.031 ns, and 0.202 ns with a SETUP_SLACK_MARGIN of 0.10 ns in
+  the flow's repair, which the flow now sets.
 - **clk_word has no path from clk_div.** It is generated on its own port, so OpenSTA warns (STA-1062) and
   check_setup runs without its generated-clock check. The edges come from the divide-by-2 definition and the
   measured source latency.

@@ -30,6 +30,8 @@ export PLACE_DENSITY = 0.60
 export SKIP_CTS_REPAIR_TIMING = 1
 export HOLD_SLACK_MARGIN = 0.10
 export TNS_END_PERCENT = 100
+# Repair aims 0.1 ns past zero, because each netlist change moves the placement by about that much.
+export SETUP_SLACK_MARGIN = 0.10
 
 # RUN
 export OR_SEED = 7

@@ -116,30 +116,30 @@ module cdr (
   assign step_down = enable && !freeze && vote_down;
   assign integrator_wide = {integrator[13], integrator};
 
-  always_comb begin
-    integrator_sum = integrator_wide;
-    if (step_up)
-      integrator_sum = integrator_wide + $signed({7'd0, ki});
-    else if (step_down)
-      integrator_sum = integrator_wide - $signed({7'd0, ki});
-  end
+  // Both sums are formed from registers and the step picks one, as for the accumulator below.
+  logic signed [14:0] integrator_up, integrator_down;
 
-  // The three sums that a step can choose are formed side by side from registers, and the step picks one
-  // through AND-OR, so the add does not wait for the vote.
+  assign integrator_up   = integrator_wide + $signed({7'd0, ki});
+  assign integrator_down = integrator_wide - $signed({7'd0, ki});
+  assign integrator_sum  = step_up ? integrator_up : step_down ? integrator_down : integrator_wide;
+
+  // The accumulator, the integrator and the step (0, kp or -kp) meet in one carry-save layer, so a single
+  // adder follows. The step is picked from registers, and -kp is its complement with the 1 in the free
+  // carry-in bit.
   logic [15:0] integrator_extended;
-  logic [15:0] accumulator_hold, accumulator_up, accumulator_down, accumulator_next;
+  logic [15:0] step_term, save_sum, save_carry, accumulator_next;
 
   assign integrator_extended = {{2{integrator[13]}}, integrator};
-  assign accumulator_hold    = accumulator + integrator_extended;
-  assign accumulator_up      = accumulator + integrator_extended + {8'd0, kp};
-  assign accumulator_down    = accumulator + integrator_extended - {8'd0, kp};
-  assign accumulator_next    = ({16{step_up}} & accumulator_up) | ({16{step_down}} & accumulator_down)
-                               | ({16{!step_up && !step_down}} & accumulator_hold);
+  assign step_term  = step_up ? {8'd0, kp} : step_down ? ~{8'd0, kp} : 16'd0;
+  assign save_sum   = accumulator ^ integrator_extended ^ step_term;
+  assign save_carry = {(accumulator[14:0] & integrator_extended[14:0]) | (accumulator[14:0] & step_term[14:0])
+                       | (integrator_extended[14:0] & step_term[14:0]), step_down};
+  assign accumulator_next = save_sum + save_carry;
 
-  // Saturate rather than wrap, because a wrapped integrator reverses the frequency it tracks.
-  assign integrator_next = integrator_sum > 15'sd8191  ? 14'sd8191
-                         : integrator_sum < -15'sd8192 ? -14'sd8192
-                         : integrator_sum[13:0];
+  // Saturate rather than wrap, because a wrapped integrator reverses the frequency it tracks. One step can
+  // overflow by less than the range, so the two top bits of the sum tell overflow without a comparator.
+  assign integrator_next = integrator_sum[14] == integrator_sum[13] ? integrator_sum[13:0]
+                         : {integrator_sum[14], {13{!integrator_sum[14]}}};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
