@@ -509,6 +509,11 @@ and 74.0 CPU-minutes in two runs (user and system of every process, as it prints
 minutes on 8 cores. With the drawn TIA, whose own sign-off run takes about 25 CPU-seconds, two clean-clone
 runs took 71.3 and 84.0 CPU-minutes and about 16 minutes each.
 
+- **The flow.** One whole run of ``flow/run.sh`` takes 12 to 15 minutes on its 4 cores and 30 to 39
+  CPU-minutes (30.2 minutes of user time in the release run). The model fault reruns the model bench at three
+  corners (about 6.5 CPU-minutes), and signoff reruns clean benches to show that each faulted row passes
+  without its fault.
+
 Crossed corners
 ---------------
 

@@ -1,0 +1,533 @@
+klarit receiver slice
+=====================
+
+klarit is a 2 Gb/s NRZ optical receiver slice on SKY130 at 1.8 V. It takes the photodiode at its pad to a
+16-bit word at 125 MHz, and it trains itself: after reset the logic settles the offset loop, calibrates the
+four samplers, locks the clock recovery and counts PRBS7 errors, driven by C training code through an APB
+register block.
+
+The front end is a regulated common-gate TIA whose input device is held by a local booster loop, so the
+photodiode, package and pad capacitance no longer set the bandwidth. A dummy side with an on-chip MIM equal to
+the input's low-frequency capacitance makes it pseudo-differential. Six resistively loaded CML stages follow,
+with an integrating DC-offset loop that takes the mean photocurrent out at the TIA input through a current sink.
+Four StrongARM samplers with SR latches take data and edge on half-rate I and Q clocks from two current-mode
+interpolators that share one 6-bit code, the edge interpolator exactly 16 codes ahead. Transistor flops and a
+divider retime the four 1 Gb/s streams and deserialise them to 8 data and 8 edge bits at 250 MHz, and the logic
+gears them up to the word. A bang-bang CDR with a second-order digital filter closes the loop through the code.
+
+Block diagram
+-------------
+
+::
+
+   photodiode  bond   package   ESD pad                       offset_loop (gm-C, res_high_po + cap_mim_m3_1)
+   0.7 A/W    wire    trace     200 fF    +------------------------------------------------+
+   0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> rxd, rxe
+                                            dummy cap --> tia (dummy side)       ^d0 ^d1 ^e0 ^e1        clk_div, clk_word
+   bench I,Q 1 GHz ==> pi_d (code)    ==> clkbuf ==> ck_i, ck_ib -----------------+----+   |   |              |
+                   ==> pi_e (code+16) ==> clkbuf ==> ck_q, ck_qb ---------------------------+---+              v
+   bench iref ----> bias (constant-gm core on res_high_po for TIA and LA, mirrors for the rest)    rx_logic: gearbox, cdr,
+                                                                                                    pi_decode, offset_cal,
+     th[15:0], si, sq, trims, cal, hold, fast  <------------------------------------------------   seq, prbs7_check, regs
+                                                                                                          ^ APB
+                                                                                                    training code (C)
+
+The photodiode, bond wire and package trace are the benches' channel model and are not part of the IP.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - one supply for the analog slice and the logic
+   * - Junction temperature
+     - -40 to 85 C
+     -
+   * - Data rate
+     - 2 Gb/s NRZ
+     - frequency offset up to +-300 ppm against the reference clock
+   * - Photocurrent
+     - 20 to 500 uApp, 9 dB extinction ratio
+     - 10 uApp is a stretch row at the typical corner
+   * - Photodiode
+     - 0.7 A/W, 0.25 pF with 20 ohm
+     - through 1 nH of bond wire and a 50 ohm, 25 ps package trace with 2 dB of loss at 1 GHz
+   * - Reference clock
+     - 1 GHz, I and Q
+     - quadrature phases, Q lagging I by 250 ps
+   * - Reference current iref
+     - 50 uA
+     - starts the constant-gm cell and sets the other tails
+
+Process corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, 85 C, high R and C) and fast (ff, 1.89 V, -40 C,
+low R and C), and the front-end, LA-eye and interpolator rows are also run at -40 and 85 C at each.
+
+Ports
+-----
+
+The analog slice is the subcircuit ``rx_slice`` (``spice/rx_slice.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - pad
+     - in
+     - photodiode input, behind pad_esd
+   * - ckip, ckin, ckqp, ckqn
+     - in
+     - 1 GHz quadrature reference clock, CML levels
+   * - iref
+     - in
+     - 50 uA reference current into the bias block
+   * - th[15:0], si, sq
+     - in
+     - interpolator thermometer lines and quadrant signs, from rx_logic
+   * - trim_d0, trim_d1, trim_e0, trim_e1 [5:0]
+     - in
+     - sampler offset trims, sign and magnitude
+   * - cal, hold, fast
+     - in
+     - sampler calibration switches, offset loop hold and fast-acquire
+   * - rstb
+     - in
+     - divider reset, active low
+   * - rxd[7:0], rxe[7:0]
+     - out
+     - data and edge bits, changing just after clk_div rises
+   * - clk_div, clk_word
+     - out
+     - 250 MHz and 125 MHz clocks of the deserialiser and the logic
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+The logic is the module ``rx_logic`` (``rtl/rx_logic.sv``). Its ports toward the slice are the ones above,
+plus the APB port and a few status outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - rst_n
+     - in
+     - asynchronous reset, released through two flops in each clock domain
+   * - clk_div, clk_word
+     - in
+     - from the deserialiser; the gearbox captures on the falling edge of clk_div
+   * - rxd[7:0], rxe[7:0]
+     - in
+     - from the deserialiser
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - APB, synchronous to clk_word
+   * - prdata[31:0], pready
+     - out
+     - APB read data and ready
+   * - th[15:0], si, sq
+     - out
+     - registered interpolator code, slewed one step per word
+   * - trim_d0, trim_d1, trim_e0, trim_e1 [5:0]
+     - out
+     - sampler trims
+   * - cal, hold, fast
+     - out
+     - calibration and offset-loop controls from the sequencer
+   * - lock, code[5:0], state[3:0]
+     - out
+     - status
+
+Register map
+------------
+
+Registers are 32 bits wide at word addresses on the APB port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 14 7 70
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x00
+     - ID
+     - RO
+     - 0x4B4C0001
+   * - 0x04
+     - CTRL
+     - RW
+     - [0] start, [1] soft_reset (self-clearing), [2] retry_en, [3] override_en, [4] freeze, [5] load_mean
+       (self-clearing), [6] count_clear (self-clearing), [7] manual_trim
+   * - 0x08
+     - STATUS
+     - RO
+     - [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [11:8] cal_fail_mask {e1, e0, d1, d0}, [12]
+       prbs_sync, [15:13] retries
+   * - 0x0C
+     - GAINS
+     - RW
+     - [7:0] kp, [15:8] ki, in 2^-10 code; reset 128 and 4
+   * - 0x10
+     - OVERRIDE
+     - RW
+     - [5:0] code target while override_en
+   * - 0x14
+     - SCAN
+     - RW
+     - [5:0] signed scan offset added after the accumulator
+   * - 0x18
+     - TRIM
+     - RW
+     - [5:0] d0, [13:8] d1, [21:16] e0, [29:24] e1, two's complement; reads the applied trims, a write loads
+       them
+   * - 0x1C
+     - T_SETTLE
+     - RW
+     - [15:0] settle time-out in words, reset 2000
+   * - 0x20
+     - T_CAL
+     - RW
+     - [15:0] calibration time-out in words, reset 4000
+   * - 0x24
+     - T_ACQ
+     - RW
+     - [15:0] acquisition time-out in words, reset 4000
+   * - 0x28
+     - ERRORS
+     - RO
+     - PRBS7 bit errors since sync or count_clear, saturating, not counted while freeze is set
+   * - 0x2C
+     - BITS
+     - RO
+     - bits compared since sync or count_clear, saturating, not counted while freeze is set
+   * - 0x30
+     - CODE
+     - RO
+     - [5:0] applied code, [13:8] target
+   * - 0x34
+     - INTEG
+     - RO
+     - integrator, 14 bits signed, sign-extended
+   * - 0x38
+     - LOCK_CFG
+     - RW
+     - [7:0] threshold, [11:8] log2 of the window in words; reset 32 and 7
+   * - 0x3C
+     - CAL_CFG
+     - RW
+     - [11:0] words counted per trial, [19:12] words waited after a trim change; reset 32 and 8
+   * - 0x40
+     - SETTLE_CFG
+     - RW
+     - [11:0] density window in words, [23:12] allowed distance of each sampler's ones from half; reset 64
+       and 48
+   * - 0x44
+     - SCAN_ERRORS
+     - RO
+     - [15:0] errors counted while freeze is set, cleared as freeze rises
+   * - 0x48
+     - MEAN
+     - RO
+     - integrator mean over the last whole 256-word block, 14 bits signed
+
+Sequencer states are 0 IDLE, 1 SETTLE, 2 CALIBRATE, 3 ACQUIRE, 4 TRACK, 9 FAIL_SETTLE, 10 FAIL_CAL and
+11 FAIL_ACQUIRE.
+
+Training
+--------
+
+After reset the training code sets the time-outs, gains and lock rule and starts the sequencer. SETTLE runs
+the offset loop in fast-acquire until each sampler's density of ones is balanced, CALIBRATE isolates the
+samplers, ties their inputs to the common-mode replica and holds the loop while a successive search sets each
+trim, and ACQUIRE locks the CDR. A failed calibration is retried once with four times the count per trial
+before the code gives up. Once locked, the code picks the tracking gains from the integrator's mean (the phase
+that the frequency offset moves each word) and scans the eye.
+
+The scan runs in bursts. Before each burst the integrator is loaded with its mean over a whole 256-word window,
+and during the burst both vote inputs are frozen while the integrator's value keeps moving the code, so the
+point holds its place against the data at +-300 ppm. The code slews to the point one step a word, the burst
+waits for the pipeline, errors are counted over 128 words (2048 bits) in SCAN_ERRORS, and the code slews back
+and relocks for 64 words. Words inside a burst are kept out of ERRORS and BITS. During the PRBS count the code
+re-picks the gains when the mean moves into another tier and rescans around the last edges every 16,384 words,
+while supply and temperature move. The running loop holds the data samplers 16 codes from the crossing, so a
+scanned centre can only move a static code, the one handed to the transistor lane, and it does so only where
+the model's noise-free eye has more margin there.
+
+Model estimate
+--------------
+
+Rows marked as a model estimate come from the real-number model under ``model/``, whose parameters are measured
+by block benches at the same corner (front-end pulse response and noise, the LA's fitted tanh, the offset
+loop's corner and fast-acquire gain, each sampler's offset, trim step and decision time, the 64-code phase table
+after the clock buffer, and the clock-path delay against supply and temperature). It runs the real RTL and the
+training code. It assumes the following jitter and noise, and a rate it gives is an estimate under them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Source
+     - Assumed
+   * - Reference clock random jitter
+     - 1 ps rms per edge
+   * - Photocurrent edge random jitter
+     - 2 ps rms
+   * - Sampler input noise
+     - 0.5 mV rms
+   * - Front-end noise
+     - the LA output noise of the corner's .noise, integrated to 2 GHz
+   * - Raw sampler offset (drawn runs)
+     - 5.6 mV sigma
+   * - Offset-loop amplifier offset (drawn runs)
+     - 3.24 mV sigma
+
+Each model run at a corner checks 10^6 bits at +300 ppm and 10^6 at -300 ppm, from reset and dark, with a 5 %
+supply step at 150 us and the temperature ramped across -40 to 85 C.
+
+Results
+-------
+
+Every figure below comes from the release sign-off runs of this version, ``signoff run signoff/klarit.toml
+--release`` and ``signoff run signoff/tia.toml --release``, the same checks that ``make test`` runs. The lane,
+front-end, LA-eye and model benches simulate the TIA from the netlist that Magic extracts from its layout, with
+wiring capacitance, and every other block from its schematic with junction areas and estimated wire loads. A
+lane run is a transient of the whole transistor slice from the photodiode to the deserialiser, so its bit count
+proves no low error rate, and ngspice's devices are silent in transient. Rows on the model are estimates under
+the jitter and noise above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 22 14 20
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Source
+   * - PRBS7 errors at 2 Gb/s, 20 uApp, typical (prbs_tt)
+     - 0
+     - 0 in 272 bits
+     - tt
+     - lane, extracted TIA
+   * - PRBS7 errors at 2 Gb/s, 20 uApp (prbs)
+     - 0
+     - 0 in 272, 272 and 280 bits
+     - tt, slow, fast
+     - lane, extracted TIA
+   * - Bits compared in the lane (prbs_bits)
+     - at least 254
+     - 272 to 280
+     - every corner
+     - lane, extracted TIA
+   * - Energy per bit (energy)
+     - at most 40 pJ/bit
+     - 12.30 pJ/bit (10.50 slow, 14.36 fast)
+     - tt
+     - lane, extracted TIA
+   * - Model eye height against the lane (model_agreement)
+     - at most 20 %
+     - 3.05 % (1.08 tt, 1.59 slow, 0.13 at 10 uApp)
+     - fast
+     - model eye bench against the lane
+   * - PRBS7 errors at 10 uApp, stretch (prbs_10ua)
+     - 0
+     - 0 in 272 bits
+     - tt
+     - lane, extracted TIA
+   * - Package trace loss at 1 GHz (channel_loss)
+     - 1.95 to 2.05 dB
+     - 2.00 dB
+     - tt
+     - channel model
+   * - Photodiode to sampler input (transimpedance)
+     - at least 72 dBOhm
+     - 82.06 dBOhm, up to 90.84
+     - fast, 85 C
+     - frontend, extracted TIA
+   * - -3 dB bandwidth (bandwidth)
+     - at least 1.3 GHz
+     - 1.546 GHz, up to 2.705
+     - slow, 85 C
+     - frontend, extracted TIA
+   * - Input-referred noise (noise)
+     - at most 1.2 uA
+     - 0.992 uA (0.921 slow)
+     - fast, 85 C
+     - frontend, extracted TIA
+   * - LA output eye width at 500 uApp (la_eye)
+     - at least 0.6 UI
+     - 0.969 UI
+     - slow, -40 C
+     - la_eye, extracted TIA
+   * - Sampler offset after trim (sampler_offset)
+     - at most 12 mV
+     - 4.53 mV, worst of 90 samples
+     - fast
+     - sampler, schematic, mismatch
+   * - Sampler offset before trim, stretch (sampler_offset_raw)
+     - none
+     - up to 13.9 mV of 90 samples
+     - every corner
+     - sampler, schematic, mismatch
+   * - Interpolator codes per period (pi_codes)
+     - 64
+     - 64
+     - every corner and temperature
+     - pi, schematic
+   * - Backward interpolator steps (pi_monotonic)
+     - 0
+     - 0
+     - every corner and temperature
+     - pi, schematic
+   * - Interpolator INL after the clock buffer (pi_inl)
+     - at most 40 ps
+     - 25.0 ps
+     - fast, -40 C
+     - pi, schematic
+   * - Model errors at +-300 ppm with the supply step and drift (model_errors)
+     - 0
+     - 0 in 2,000,320 bits a corner or more
+     - every corner
+     - model estimate
+   * - Bits checked in the model run (model_bits)
+     - at least 10^6
+     - 2,000,320 to 2,000,928
+     - every corner
+     - model
+   * - Reset to lock, stretch (lock_time)
+     - at most 20 us
+     - 6.59 us
+     - every corner
+     - model with the training code
+   * - Logic bench failures (logic_bench)
+     - 0
+     - 0 in 165 checks
+     - RTL
+     - Icarus and Verilator, logic around the model at tt
+   * - Outputs unknown after reset (logic_reset)
+     - 0
+     - 0
+     - RTL
+     - Icarus
+   * - Flow violations, routing DRC and antenna (flow_violations)
+     - 0
+     - 0
+     - routed block
+     - OpenROAD flow on sky130hd
+   * - Worst setup slack, 5 % derate (flow_setup)
+     - at least 0 ns
+     - 0.202 ns
+     - slow library
+     - OpenSTA on the routed block
+   * - Worst hold slack, 5 % derate (flow_hold)
+     - at least 0 ns
+     - 0.094 ns
+     - fast library
+     - OpenSTA on the routed block
+   * - TIA alone, -3 dB bandwidth (tia_bandwidth)
+     - at least 1.8 GHz
+     - 2.144 GHz, up to 3.861
+     - slow, 85 C
+     - tia bench, extracted TIA (signoff/tia.toml)
+
+The project adds rows of its own, all met in the same run: no edge sample between two equal data bits differs
+from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 0.157 mV of zero
+(lead_offset, at most 5 mV), the deserialiser passes its four streams with no error (deser_words), its
+flip-flop and divider take 166.9 and 171.1 ps from clock to q at slow (at most 200 ps), and the training code's
+eye scan finds at least 21 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes,
+tt; 25 at slow and fast). The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and
+an LVS match, on a cell of 5,793 um2.
+
+The model handed codes 12, 11 and 13 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
+codes of margin on the smaller side at each. The lane's eye at the sampler input was 277.4, 356.8 and 321.9 mV
+(model 274.4, 351.2 and 331.7 mV), and 160.6 mV at 10 uApp (model 160.8 mV).
+
+Energy by block
+---------------
+
+The lane's supply gives 12.30 pJ/bit at tt, 24.6 mW at 2 Gb/s. The block benches of the same run, each at tt
+and 27 C, split it as follows. Their sum is 6 % above the lane's. Each bench drives its block on its own, and the
+difference was not traced further.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - Current
+     - Power
+     - Bench
+   * - TIA, both sides
+     - 3.90 mA
+     - 7.01 mW
+     - frontend (tia_ma)
+   * - LA, offset loop and bias
+     - 4.34 mA
+     - 7.81 mW
+     - frontend (supply_ma less tia_ma)
+   * - Two interpolators
+     - 1.50 mA
+     - 2.70 mW
+     - pi (i_pi_ma)
+   * - Two clock buffers
+     - 2.72 mA
+     - 4.89 mW
+     - pi (i_clkbuf_ma)
+   * - Four samplers at 1 GHz
+     -
+     - 1.71 mW
+     - sampler (power_uw, mean of 30 samples)
+   * - Deserialiser
+     - 1.05 mA
+     - 1.90 mW
+     - deser (deser_idd_ua)
+   * - Sum
+     -
+     - 26.0 mW (13.0 pJ/bit)
+     -
+
+The frontend figure is from ``signoff sim signoff/klarit.toml frontend --corner tt --at temp=27``, because the
+sign-off runs the front end at -40 and 85 C only. The logic's power was not estimated and is not included.
+
+Plots
+-----
+
+Each plot is made by ``make plots`` from the last sign-off run.
+
+- ``doc/img/channel_loss.png``: the package trace's S21 and its pulse against the FFT of S21.
+- ``doc/img/frontend.png``: photodiode to LA output, magnitude at each corner and temperature.
+- ``doc/img/la_eye.png``: the LA output eye at 500 uApp.
+- ``doc/img/lane_eye.png``: the transistor lane's eye at the sampler input at tt.
+- ``doc/img/training.png``: the model's bring-up at tt and +300 ppm, state, code, integrator and lock.
+- ``doc/img/eye_scan.png``: the training code's scanned bathtub at tt, errors per 2048 bits against the code
+  offset, with the model's noise-free eye edges.
+- ``doc/img/tia_layout.png``: the TIA's GDS from ``make layout``.
+
+Open items
+----------
+
+Every row of the specification is met. Four budgets of the plan are not, each after three recorded design
+attempts, and they stay in ``signoff/pending`` with their best figures:
+
+- The clock buffer takes 288 ps from the interpolator to ck at slow against 150 ps. An FO4 inverter takes 88 ps
+  at slow here, and a buffer from a 0.6 V CML swing into 165 fF stays above about 200 ps. The interpolator's
+  INL is measured after the buffer, so its delay is part of the phase table the training code sees.
+- The offset loop amplifier's offset is 3.24 mV sigma against 0.5 mV. The model draws it at that sigma.
+- Input-referred noise is 0.92 to 0.99 uA at 85 C against the 0.9 uA design target. The specification's 1.2 uA
+  is met.
+- From reset at 500 uApp the offset loop settles in 9.8 to 16.6 us with fast-acquire held on, against 2 us.
+  Bring-ups at 500 uApp still lock in 6.1 to 8.6 us on the model.

@@ -29,64 +29,76 @@ bench of the lane simulates the netlist extracted from it.
 
 ## Results
 
-Every figure below comes from one sign-off run, `make test`, which runs `signoff run signoff/tia.toml` (report
-in `build/signoff/tia/`) and `signoff run signoff/klarit.toml` (report in `build/signoff/klarit/`). The TIA is
-simulated from the netlist that Magic extracts from its layout, with wiring capacitance, in every bench of both
-runs. The other blocks are schematic netlists with junction areas and estimated wire loads, so signoff marks
-the rows of the lane and front end "met on the schematic" and names those blocks in its notes, and the TIA is
-not among them. Rows on the model say so. The lane is a transient of the whole transistor slice from the
-photodiode to the deserialiser, so its bit counts prove no low error rate, and ngspice's devices are silent in
-transient. Its interpolator code and trims are handed over by the logic and the training code running on the
-model at the same corner.
+Every figure below comes from the release sign-off runs of this version, `signoff run signoff/klarit.toml
+--release` (report in `build/signoff/klarit/`) and `signoff run signoff/tia.toml --release` (report in
+`build/signoff/tia/`), the same checks that `make test` runs. The TIA is simulated from the netlist that Magic
+extracts from its layout, with wiring capacitance, in every bench of both runs. The other blocks are schematic
+netlists with junction areas and estimated wire loads, so signoff marks the rows of the lane and front end "met
+on the schematic" and names those blocks in its notes, and the TIA is not among them. Rows on the model say so.
+The lane is a transient of the whole transistor slice from the photodiode to the deserialiser, so its bit counts
+prove no low error rate, and ngspice's devices are silent in transient. Its interpolator code and trims are
+handed over by the logic and the training code running on the model at the same corner. The datasheet
+(`doc/datasheet.rst`) gives the ports, registers, operating conditions and the energy by block.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | lane, extracted TIA, code and trims from the model |
 | PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | lane, extracted TIA |
 | Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | lane, extracted TIA |
-| Energy per bit (energy) | at most 40 pJ/bit | 13.37 pJ/bit (11.51 slow, 15.62 fast) | tt | lane, extracted TIA |
+| Energy per bit (energy) | at most 40 pJ/bit | 12.30 pJ/bit (10.50 slow, 14.36 fast) | tt | lane, extracted TIA |
 | PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | lane, extracted TIA |
-| Model eye height against the lane (model_agreement) | at most 20 % | 3.6 % worst (1.1 tt, 1.5 slow, 0.08 at 10 uApp) | fast | model eye bench against the lane, extracted TIA |
-| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.106 mV worst | slow | lane, extracted TIA |
-| Eye height at the sampler input | none | 277.4 mV (356.4 slow, 320.2 fast, 160.9 at 10 uApp) | tt | lane, extracted TIA; model 274.3, 351.1, 331.7 and 160.8 mV |
-| Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,192 bits | every corner | model estimate, assumed jitter and noise below |
-| Bits checked in the model run (model_bits) | at least 10^6 | 2,000,192 | every corner | model |
+| Model eye height against the lane (model_agreement) | at most 20 % | 3.05 % worst (1.08 tt, 1.59 slow, 0.13 at 10 uApp) | fast | model eye bench against the lane, extracted TIA |
+| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.157 mV worst | slow | lane, extracted TIA |
+| Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,320 bits or more | every corner | model estimate, assumed jitter and noise below |
+| Bits checked in the model run (model_bits) | at least 10^6 | 2,000,320 to 2,000,928 | every corner | model |
 | Reset to lock, stretch (lock_time) | at most 20 us | 6.59 us | every corner | model with the training code |
-| Logic bench failures (logic_bench) | 0 | 0 in 155 checks, 1 listed miss | RTL | Icarus, logic around the model at tt |
+| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 21 codes (25 slow, 25 fast) | tt | model with the training code's eye scan |
+| Logic bench failures (logic_bench) | 0 | 0 in 165 checks | RTL | Icarus and Verilator, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
+| Flow violations, routing DRC and antenna (flow_violations) | 0 | 0 | routed block | OpenROAD flow on sky130hd |
+| Worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 0.202 ns | slow library | OpenSTA on the routed block |
+| Worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.094 ns | fast library | OpenSTA on the routed block |
 | Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
 | Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.1 dBOhm worst, up to 90.8 | fast, 85 C | frontend, extracted TIA |
-| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.54 GHz worst, up to 2.71 | slow, 85 C | frontend, extracted TIA |
-| Input-referred noise (noise) | at most 1.2 uA | 0.990 uA worst | fast, 85 C | frontend, extracted TIA |
-| TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 2.13 GHz worst, up to 3.87 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
+| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.55 GHz worst, up to 2.71 | slow, 85 C | frontend, extracted TIA |
+| Input-referred noise (noise) | at most 1.2 uA | 0.992 uA worst | fast, 85 C | frontend, extracted TIA |
+| TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 2.14 GHz worst, up to 3.86 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
 | LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.969 UI worst | slow, -40 C | la_eye, extracted TIA |
-| Sampler offset after trim (sampler_offset) | at most 12 mV | 7.34 mV worst of 90 samples | fast | schematic, mismatch |
-| Sampler offset before trim, stretch (sampler_offset_raw) | none | 13.9 mV worst of 90 samples | every corner | schematic, mismatch |
+| Sampler offset after trim (sampler_offset) | at most 12 mV | 4.53 mV worst of 90 samples | fast | schematic, mismatch |
+| Sampler offset before trim, stretch (sampler_offset_raw) | none | up to 13.9 mV of 90 samples | every corner | schematic, mismatch |
 | Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
 | Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
-| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 23.9 ps worst | fast, -40 C | schematic pi |
-| Flow violations and slack | see the specification | not built yet | | pending |
+| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 25.0 ps worst | fast, -40 C | schematic pi |
 
-The project adds four more rows of its own. Edge samples between equal data bits differ from them in 0 of 135
-to 141 at every corner (edge_samples, lane), which shows the retimed edge stream. The deserialiser bench passes
-its streams with 0 errors at every corner (deser_words), with a flip-flop clock to q of 166.9 ps and a divider
-clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q, div2_clock_to_q). The model handed codes 12, 11
-and 14 to the lane at tt, slow and fast, with trims of 0 or -1, and predicted 15 codes of margin on the
-smaller side at each. The logic bench's listed miss is a calibration-failure case at 80 mV, which lies inside
-the trim reach of about 81 mV at tt, so calibration succeeds there; a second case 20 mV beyond the reach ends in
-FAIL_CAL as it must.
+The deserialiser bench passes its streams with 0 errors at every corner (deser_words), with a flip-flop clock
+to q of 166.9 ps and a divider clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q,
+div2_clock_to_q), and no edge sample between two equal data bits differs from them in the lane (edge_samples, 0
+of 135 to 141). The model handed codes 12, 11 and 13 to the lane at tt, slow and fast, with trims of 0 or -1,
+and predicted 15 codes of margin on the smaller side at each.
 
-The TIA's own run (`signoff/tia.toml`) ends in `SIGNOFF PASS`: no DRC error in the kit's KLayout deck or in
-Magic's full rules, an LVS match by Magic and Netgen, the row tia_bandwidth on the extracted netlist at every
-corner and at -40 and 85 C, and the layout fault `tests/faults/tia_leg_via.patch` caught by LVS. The cell is
-5,793 um2.
+Both release runs end in `SIGNOFF PASS`. The TIA's has no DRC error in the kit's KLayout deck or in Magic's
+full rules, an LVS match by Magic and Netgen, and the row tia_bandwidth on the extracted netlist at every corner
+and at -40 and 85 C, on a cell of 5,793 um2. Four planted faults are caught: the layout fault
+`tests/faults/tia_leg_via.patch` by LVS, the logic fault `tests/faults/cdr_vote_sense.patch` by the logic bench,
+a crossed LA stage (`tests/faults/la_crossed_stage.patch`) by the transimpedance row, and a sampler input pair
+drawn at the wrong width (`tests/faults/sampler_pair_width.patch`) by the model row model_bits, because the
+model's calibration can no longer trim the offset and the training code gives up.
 
-A clean-clone `make test` of this work took 71.3 and 84.0 CPU-minutes in two runs (user and system of every
-process, printed at its end), about 16 minutes each on 8 cores, and the TIA's own run adds about 25
-CPU-seconds. The logic's flow, the eye scan and drift tracking, the datasheet, the circuit faults and the plan's
-unmet budgets are open in `signoff/pending`. The plots in `doc/img/` are made by `make plots` from the same
-run: `channel_loss.png`, `frontend.png`, `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at
-tt and +300 ppm) and `tia_layout.png` (the GDS that `make layout` writes).
+Four budgets of the plan stay unmet after three recorded attempts each and are listed in `signoff/pending`
+with their best figures: the clock buffer's delay at slow (288 ps against 150), the offset loop amplifier's
+offset (3.24 mV sigma against 0.5), the noise design target (0.92 to 0.99 uA against 0.9 at 85 C) and the
+offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2). The attempts are in `doc/notes.rst`.
+
+`make test` prints its own CPU time at its end. Clean-clone runs of the version before this one took 71 to 84
+CPU-minutes, about 16 minutes on 8 cores. This version adds the logic's flow (about 33 CPU-minutes, 13 minutes
+on its 4 cores in the release run, `times.txt` in the flow bench's run folder) and the reruns of two more
+planted faults, of which the model fault reruns the model bench at three corners.
+
+The plots in `doc/img/` are made by `make plots` from the same run: `channel_loss.png`, `frontend.png`,
+`la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
+training code's scanned bathtub at tt) and `tia_layout.png` (the GDS that `make layout` writes).
+
+![Eye scan](doc/img/eye_scan.png)
 
 ## TIA layout
 
@@ -107,18 +119,20 @@ never committed.
 ## Use
 
 The project needs the sign-off command `signoff` on the PATH, next to ngspice, Icarus Verilog, Verilator, gcc,
-KLayout, Magic and Netgen, and Python 3 with NumPy, Matplotlib, pytest and the klayout module. The Makefile
+KLayout, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, and Python 3 with NumPy,
+Matplotlib, pytest and the klayout module. The Makefile
 installs the Python packages and, where missing, ngspice, Icarus, Verilator, gcc and KLayout from Debian.
 
     make lane     # block measurements, the model's hand-off, then the whole transistor lane at the typical corner
     make test     # everything CI runs: unit tests, then signoff run on signoff/tia.toml and signoff/klarit.toml
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification are still open, the
-run ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, the list of open rows and parts not built yet,
-before the sign-off run, and its own CPU time at the end. `make layout` writes the TIA's GDS, and `make extract`
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run whose only failures are listed in
+`signoff/pending` ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, which now holds only the plan's
+unmet budgets, before the sign-off run, and its own CPU time at the end. `make layout` writes the TIA's GDS, and `make extract`
 its extracted netlist for the block measurements that `make params` runs outside signoff. Longer sweeps are
 make targets outside CI: `make crossed` runs each block's shortest bench at the crossed corners, `make logic`
-the logic bench alone.
+the logic bench alone, `make flow` the logic's OpenROAD flow alone (about 13 minutes on 4 cores), and `make
+loop-offset` the offset loop amplifier's mismatch bench.
 
 ## Logic
 
@@ -132,30 +146,15 @@ data and 16 edge bits a word into a proportional path and an integrator, and a p
 bits and 10 fraction bits. The PRBS7 checker synchronises on the data and then compares against a free-running
 reference, so one bit error counts once.
 
-| Address | Register | Access | Fields |
-|---|---|---|---|
-| 0x00 | ID | RO | 0x4B4C0001 |
-| 0x04 | CTRL | RW | [0] start, [1] soft_reset (self-clearing), [2] retry_en, [3] override_en, [4] freeze, [5] load_mean (self-clearing), [6] count_clear (self-clearing), [7] manual_trim |
-| 0x08 | STATUS | RO | [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [11:8] cal_fail_mask {e1, e0, d1, d0}, [12] prbs_sync, [15:13] retries |
-| 0x0C | GAINS | RW | [7:0] kp, [15:8] ki, in 2^-10 code; reset 128 and 4 |
-| 0x10 | OVERRIDE | RW | [5:0] code target while override_en |
-| 0x14 | SCAN | RW | [5:0] signed scan offset added after the accumulator |
-| 0x18 | TRIM | RW | [5:0] d0, [13:8] d1, [21:16] e0, [29:24] e1, two's complement; reads the applied trims, a write loads them |
-| 0x1C | T_SETTLE | RW | [15:0] settle time-out in words, reset 2000 |
-| 0x20 | T_CAL | RW | [15:0] calibration time-out in words, reset 4000 |
-| 0x24 | T_ACQ | RW | [15:0] acquisition time-out in words, reset 4000 |
-| 0x28 | ERRORS | RO | PRBS7 bit errors since sync or count_clear, saturating |
-| 0x2C | BITS | RO | bits compared since sync or count_clear, saturating |
-| 0x30 | CODE | RO | [5:0] applied code, [13:8] target |
-| 0x34 | INTEG | RO | integrator, 14 bits signed, sign-extended |
-| 0x38 | LOCK_CFG | RW | [7:0] threshold, [11:8] log2 of the window in words; reset 32 and 7 |
-| 0x3C | CAL_CFG | RW | [11:0] words counted per trial, [19:12] words waited after a trim change; reset 32 and 8 |
-| 0x40 | SETTLE_CFG | RW | [11:0] density window in words, [23:12] allowed distance of each sampler's ones from half; reset 64 and 48 |
-| 0x44 | SCAN_ERRORS | RO | [15:0] errors counted while freeze is set |
-| 0x48 | MEAN | RO | integrator mean over the last whole 256-word block, 14 bits signed |
+`flow/run.sh` takes rx_logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`,
+`flow/constraint.sdc`) to a routed block in its run folder, with the slow (ss, 1.60 V, 100 C) and fast (ff,
+1.95 V, -40 C) libraries, which bound the slice's own corners. The SDC holds clk_div at 250 MHz and clk_word as
+its divide-by-2, takes the deserialiser bench's earliest (0.066 ns, fast) and latest (0.131 ns, slow) word
+change after clk_div rises as the rxd and rxe input delays, times APB from flops of the same library on
+clk_word, and derates every cell by 5 % at both corners. The routed database is then timed by OpenSTA one
+corner at a time, and `tools/flow_report.py` prints the violations and the worst slacks.
 
-Sequencer states are 0 IDLE, 1 SETTLE, 2 CALIBRATE, 3 ACQUIRE, 4 TRACK, 9 FAIL_SETTLE, 10 FAIL_CAL and
-11 FAIL_ACQUIRE.
+The register map, the ports and the operating conditions are in the datasheet (`doc/datasheet.rst`).
 
 ## Model and training code
 
@@ -175,12 +174,19 @@ are measured by `tools/block_params.py` at the corner of each run. It assumes th
 | Sampler input noise | 0.5 mV rms |
 | Front-end noise | the LA output noise of the corner's .noise, integrated to 2 GHz |
 | Raw sampler offset (drawn runs) | 5.6 mV sigma |
-| Offset-loop amplifier offset (drawn runs) | 7.2 mV sigma |
+| Offset-loop amplifier offset (drawn runs) | 3.24 mV sigma |
 
 The C training code under `fw/` runs on its own stack and is resumed by a DPI call at every word clock under
 Verilator, so register accesses read as plain calls. It sets the time-outs and gains, starts the sequencer,
 retries a failed calibration once with a longer count before giving up, and after lock picks the tracking
-gains from the integrator's mean. The eye scan and drift tracking are hooks that do nothing yet.
+gains from the integrator's mean. It then scans the eye in bursts: before each burst the integrator is loaded
+with its mean over a whole 256-word window, both vote inputs are frozen while the integrator's value keeps
+moving the code, the code slews to the point, and errors are counted over 128 words in SCAN_ERRORS before the
+code slews back and the loop relocks. The 10^6-bit count starts after the scan. During the count the code
+re-picks the gains when the integrator's mean moves into another tier, and rescans around the last edges every
+16,384 words while the model moves supply and temperature. Because pi_e is exactly code + 16, the running loop
+holds the data samplers 16 codes from the crossing, so the scanned centre can only move a static code, the one
+handed to the transistor lane, and it does so where the model's noise-free eye gives more margin there.
 
 ## Layout of the repository
 
@@ -191,8 +197,9 @@ gains from the integrator's mean. The eye scan and drift tracking are hooks that
 | rtl/ | synthesisable SystemVerilog of the logic, top `rx_logic` |
 | model/ | the real-number model, its Verilator bench with the training code (`model_tb.sv`) and the eye bench |
 | fw/ | the C training code and its DPI binding |
-| tools/ | the model and lane command, block measurements, logic and reset benches, measurement, stimulus and plot scripts |
+| tools/ | the model and lane command, block measurements, logic and reset benches, the flow's report reader, measurement, stimulus and plot scripts |
 | tests/ | pytest tests; `cases/` holds generated inputs, `logic/` and `reset/` the Icarus benches, `faults/` the planted bugs |
 | layout/ | the TIA's layout script |
+| flow/ | the logic's OpenROAD flow script, its settings and constraints |
 | signoff/ | the configurations of the slice and the TIA, the locked limits and the pending list |
-| doc/ | design notes, the design review table and plots |
+| doc/ | the datasheet, design notes, the design review table and plots |
