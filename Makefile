@@ -18,6 +18,8 @@ setup:
 	@command -v verilator >/dev/null || (apt-get update -qq && apt-get install -y -qq verilator)
 	@command -v gcc >/dev/null || (apt-get update -qq && apt-get install -y -qq gcc)
 	@command -v $(SIGNOFF) >/dev/null || (echo "signoff is not installed; it is the project's sign-off command" && false)
+	@command -v openroad >/dev/null && command -v yosys >/dev/null && test -f "$(FLOW_HOME)/Makefile" || \
+	  (echo "the logic's flow needs openroad, yosys and OpenROAD-flow-scripts in FLOW_HOME" && false)
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib pytest
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install --quiet klayout
 	@command -v klayout >/dev/null || (apt-get update -qq && apt-get install -y -qq klayout)
