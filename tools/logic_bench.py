@@ -137,6 +137,10 @@ def run_scan_case(images, params, label, plusargs, limit_s):
         done = subprocess.run([str(model), "+mode=run", f"+params={params}", *plusargs], capture_output=True,
                               text=True, timeout=limit_s)
         log = done.stdout + done.stderr
+        # A run whose training code gave up has run to its end, so the case is a failed one, not a broken one.
+        trained = re.search(r"(?m)^train_error = (\d+)$", done.stdout)
+        if done.returncode != 0 and trained:
+            return label, 1, 1, [f"miss: {label} training failed with code {trained[1]}"], True, log
         if done.returncode != 0:
             return label, 0, 1, [f"miss: {label} model run failed with exit {done.returncode}"], False, log
         code = re.search(r"scan point 0 errors \d+ bits \d+ code (\d+)", done.stdout)
