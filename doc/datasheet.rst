@@ -301,8 +301,9 @@ supply step at 150 us and the temperature ramped across -40 to 85 C.
 Results
 -------
 
-Every figure below comes from the release sign-off runs of this version, ``signoff run signoff/klarit.toml
---release`` and ``signoff run signoff/tia.toml --release``, the same checks that ``make test`` runs. The lane,
+Every figure below comes from the spec check of ``signoff run signoff/klarit.toml --release`` (27 of 27 rows
+met; the run was stopped in its faults check) and from ``signoff run signoff/tia.toml --release``, the same
+checks that ``make test`` runs. The lane,
 front-end, LA-eye and model benches simulate the TIA from the netlist that Magic extracts from its layout, with
 wiring capacitance, and every other block from its schematic with junction areas and estimated wire loads. A
 lane run is a transient of the whole transistor slice from the photodiode to the deserialiser, so its bit count

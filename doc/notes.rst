@@ -430,6 +430,10 @@ Model and training code
   on a point past the eye's edge. ERRORS and BITS now skip words while freeze is set, sync is held inside a
   burst, and a burst's first word goes to SCAN_ERRORS, where before it was counted nowhere (found by the
   checker's own bench).
+- **The hand-off scan can miss the lock code itself.** The lock code dithers between two codes from burst to
+  burst, and at slow no burst applied the rounded mean code, so the hand-off stopped with "no clean point at the
+  lock code" once the clock buffer changed. The centre now needs only clean points on both sides of the lock
+  code inside the nearest failed ones, and errors at the lock code itself still stop it.
 - **Re-centring the hand-off code would have cost margin.** The hand-off run's scan puts the centre one code
   above the lock code at tt, slow and fast. The model's noise-free eye gives 15 codes of margin at the lock
   code and 14 at that centre, because the noisy scan's centre follows the noise on the eye's unequal slopes
@@ -477,6 +481,12 @@ Planted faults
   same slip stopped the bench). A model run whose training code gives up now counts no bit, prints the bits of
   the other run alone, and leaves out errors, lock time and scan width, so the row model_bits fails with a value
   and model_errors is not measured, where before the whole bench stopped.
+- **The logic fault stopped applying, then stopped being caught.** The vote logic rewritten for the flow moved
+  the lines of cdr_vote_sense.patch, so the patch failed in a clean-clone sign-off run, and it was made again
+  against the new cdr.sv with the same slip. The next run applied it, but under the broken CDR the training
+  code gives up in the two eye-scan cases, and the logic bench counted that as an incomplete run (exit 1), which
+  is an error of the bench and no catch. A case whose model run prints train_error is now a complete, failed
+  case. With the fault the bench then prints 14 failures in 157 checks.
 - **The crossed LA stage shows only in the operating point.** With the fourth stage's inputs crossed the
   offset loop's feedback turns positive, and at every frontend point the operating point latched with the
   signal sink fully on and the LA output at a rail (-16 to -10 dBOhm). Positive feedback gives the same ac

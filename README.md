@@ -29,9 +29,10 @@ bench of the lane simulates the netlist extracted from it.
 
 ## Results
 
-Every figure below comes from the release sign-off runs of this version, `signoff run signoff/klarit.toml
---release` (report in `build/signoff/klarit/`) and `signoff run signoff/tia.toml --release` (report in
-`build/signoff/tia/`), the same checks that `make test` runs. The TIA is simulated from the netlist that Magic
+Every figure below comes from the spec check of `signoff run signoff/klarit.toml --release` (27 of 27 rows
+met; the run was stopped in its faults check, which in release mode reruns the whole spec on a clean copy and
+takes over an hour) and from `signoff run signoff/tia.toml --release`, which ended in `SIGNOFF PASS`. A
+clean-clone `make test` on the same code gave the same rows. The TIA is simulated from the netlist that Magic
 extracts from its layout, with wiring capacitance, in every bench of both runs. The other blocks are schematic
 netlists with junction areas and estimated wire loads, so signoff marks the rows of the lane and front end "met
 on the schematic" and names those blocks in its notes, and the TIA is not among them. Rows on the model say so.
@@ -76,12 +77,12 @@ div2_clock_to_q), and no edge sample between two equal data bits differs from th
 of 135 to 141). The model handed codes 12, 11 and 13 to the lane at tt, slow and fast, with trims of 0 or -1,
 and predicted 15 codes of margin on the smaller side at each.
 
-Both release runs end in `SIGNOFF PASS`. The TIA's has no DRC error in the kit's KLayout deck or in Magic's
+The TIA's release run has no DRC error in the kit's KLayout deck or in Magic's
 full rules, an LVS match by Magic and Netgen, and the row tia_bandwidth on the extracted netlist at every corner
-and at -40 and 85 C, on a cell of 5,793 um2. Four planted faults are caught: the layout fault
-`tests/faults/tia_leg_via.patch` by LVS, the logic fault `tests/faults/cdr_vote_sense.patch` by the logic bench,
-a crossed LA stage (`tests/faults/la_crossed_stage.patch`) by the transimpedance row, and a sampler input pair
-drawn at the wrong width (`tests/faults/sampler_pair_width.patch`) by the model row model_bits, because the
+and at -40 and 85 C, on a cell of 5,793 um2. Four faults are planted, and the sign-off requires each to fail its own check: the layout fault
+`tests/faults/tia_leg_via.patch` LVS, the logic fault `tests/faults/cdr_vote_sense.patch` the logic bench, a
+crossed LA stage (`tests/faults/la_crossed_stage.patch`) the transimpedance row, and a sampler input pair
+drawn at the wrong width (`tests/faults/sampler_pair_width.patch`) the model row model_bits, because the
 model's calibration can no longer trim the offset and the training code gives up.
 
 Four budgets of the plan stay unmet after three recorded attempts each and are listed in `signoff/pending`
