@@ -9,9 +9,10 @@ rport1 port1 near 50
 xtrace near far trace
 rport2 far 0 50
 
-* PAD AT 1.2 V
+* PAD AT ITS OPERATING POINT
+* The front end holds the pad at 0.63 to 0.68 V over the corners, and the pad is all junction capacitance.
 vsupply vdd 0 {vdd}
-vpad pad 0 dc 1.2 ac 1
+vpad pad 0 dc 0.65 ac 1
 xpad pad core vdd 0 pad_esd
 
 .control

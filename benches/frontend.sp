@@ -2,6 +2,7 @@ frontend bench, photodiode to LA output with the offset loop closed and four sam
 .include spice/channel.sp
 .include spice/pad_esd.sp
 .include spice/tia.sp
+.include spice/supply_filter.sp
 .include spice/la_stage.sp
 .include spice/la.sp
 .include spice/offset_loop.sp
@@ -11,7 +12,8 @@ frontend bench, photodiode to LA output with the offset loop closed and four sam
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
-vsupply_tia vdd vdd_tia 0
+vsupply_tia vdd vdd_tia_in 0
+xfilter vdd_tia_in 0 vdd_tia supply_filter
 iref vdd iref 50u
 xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias
 
@@ -22,7 +24,8 @@ ipd 0 iph dc 12.9u ac 1
 * FRONT END
 xchannel iph pad channel
 xpad pad core vdd 0 pad_esd
-xtia core tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
+xpadd dummy_pad dummy vdd 0 pad_esd
+xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
 xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd 0 offset_loop
 
@@ -49,6 +52,7 @@ xse1 laoutp laoutn clock cal vcm trim trim trim trim trim trim e1 e1b vdd 0 samp
 * The TIA is simulated from its extracted layout, so its nets carry only the routes from its edge to the
 * pad, the LA and the loop. The other estimates stay until those blocks are drawn.
 cw_core core 0 2f  $ 20 um met3, pad to the TIA edge
+cw_dummy dummy 0 2f  $ 20 um met3, dummy protection to the TIA edge
 cw_tiap tiap 0 2f  $ 20 um met2, TIA edge to the LA
 cw_tian tian 0 2f  $ 20 um met2, TIA edge to the LA
 cw_laoutp laoutp 0 20f  $ 200 um met2 to four samplers and the loop

@@ -21,7 +21,9 @@ ipd 0 iph dc 12.9u ac 1
 * FRONT END
 xchannel iph pad channel
 xpad pad core vdd 0 pad_esd
-xtia core tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
+* The dummy pad is bonded to nothing, so only its diodes load it.
+xpadd dummy_pad dummy vdd 0 pad_esd
+xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 
 * LA AND OFFSET LOOP
 * The whole LA and the offset loop are present so that the loop sets ctlp and ctln, and with them
@@ -37,6 +39,7 @@ rhold hold_level hold 1k
 * The TIA is simulated from its extracted layout, so its nets carry only the routes from its edge to the
 * pad, the LA and the loop. The other estimates stay until those blocks are drawn.
 cw_core core 0 2f  $ 20 um met3, pad to the TIA edge
+cw_dummy dummy 0 2f  $ 20 um met3, dummy pad to the TIA edge
 cw_tiap tiap 0 2f  $ 20 um met2, TIA edge to the LA
 cw_tian tian 0 2f  $ 20 um met2, TIA edge to the LA
 cw_laoutp laoutp 0 20f  $ 200 um met2 to four samplers and the loop

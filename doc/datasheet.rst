@@ -44,9 +44,10 @@ Operating conditions
    * - Quantity
      - Range
      - Note
-   * - Supply vdd
+   * - Supplies vdd_fe and vdd_ck
      - 1.71 to 1.89 V
-     - one supply for the analog slice and the logic
+     - the front end and the clock path each on its own pins, each pin behind its own bond wire; the logic has
+       its own supply
    * - Junction temperature
      - -40 to 85 C
      -
@@ -108,9 +109,14 @@ The analog slice is the subcircuit ``rx_slice`` (``spice/rx_slice.sp``).
    * - clk_div, clk_word
      - out
      - 250 MHz and 125 MHz clocks of the deserialiser and the logic
-   * - vdd, vss
+   * - vdd_fe, vss_fe
      - supply
-     - 1.8 V and ground
+     - front end (pad protection, TIA through its supply filter, LA, offset loop, bias), 1.8 V and ground, with
+       600 pF of decoupling and a rail clamp on chip
+   * - vdd_ck, vss_ck
+     - supply
+     - interpolators, clock buffers, samplers and deserialiser, 1.8 V and ground, with 600 pF of decoupling and a
+       rail clamp on chip
 
 The logic is the module ``rx_logic`` (``rtl/rx_logic.sv``). Its ports toward the slice are the ones above,
 plus the APB port and a few status outputs.

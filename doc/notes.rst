@@ -34,6 +34,158 @@ Channel and pad
   within 191.6 to 207.8 fF from 0.63 to 1.2 V and from -40 to 85 C. Its 3.3 V oxide sits behind the same
   diodes that protect the TIA's 1.8 V gates.
 
+Supply network
+--------------
+
+The slice has two rail pairs. vdd_fe and vss_fe feed the pad protection, the TIA (through its supply filter),
+the LA, the offset loop and the bias. vdd_ck and vss_ck feed the interpolators, clock buffers, samplers and
+the deserialiser. Each rail pair has 600 pF of thin-oxide decoupling (``spice/decap.sp``), 200 pF bare and
+400 pF behind a 2 ohm met1 resistor, and an RC-triggered rail clamp. In the lane every supply and ground pin
+reaches the bench's source through its own 1 nH, 0.1 ohm bond wire, and the photodiode returns to the bench
+ground. The two grounds meet at one met3 strap on chip.
+
+- **A bare decap rings with the bond wires.** Two 1 nH wires and 300 pF resonate near 200 MHz with a Q near 15
+  (29 ohm peak rail impedance, hand calculation), inside the band of clk_div and clk_word. Two thirds of the
+  capacitance now sit behind a resistor near the wires' surge impedance, which holds the peak near 4 ohm while
+  the bare third keeps the rail below 0.8 ohm at 1 and 2 GHz.
+- **The TIA turned vdd ripple into a differential signal.** With the pad protection matched on both inputs the
+  supply bench still read 368 uA/V at 2 GHz at tt (schematic), against 200 uA/V. With the TIA alone on a quiet
+  rail it read 21.7 uA/V, so the path is the TIA's loads, booster resistors and sink mirror, whose ripple the
+  signal and dummy inputs turn into different currents above 1 GHz because their source impedances differ. The
+  TIA now takes its supply through ``spice/supply_filter.sp``, 5 ohm of met1 and 100 pF, which costs 20 mV of
+  headroom. The bench then reads 26 to 59 uA/V over the corners and temperatures (schematic, before the pad
+  protection and the TIA layout were final).
+- **KLU can't take a node set on a bench supply node.** The node between a supply source and its bond wire has
+  no diagonal entry, and the lane's transient stopped with "out of memory". Such nodes get no node set.
+- **Ground bounce closed the eye by a third.** The first lane on the bond-wire supply (tt, code 11 and zero
+  trims, schematic TIA) read an eye of 177 mV where the same netlist on an ideal supply read 278 mV. vss_fe moved
+  38 mV peak to peak against the bench ground, mostly at 4 GHz, and the channel's capacitance to that ground
+  turned the movement into input current on the signal side only. The cause was current that leaves one domain
+  and returns through the other's bond wires: rx_logic's inputs on the words and the divided clocks were
+  loaded to the bench ground (vss_ck moved 61 mV), and the samplers' kickback into the LA output, vcm and the
+  bias lines cross between the domains. Runs to 40 ns sorted it out: vss_fe held to the bench ground gave 278
+  mV, the clock rails ideal 256 mV, the grounds strapped alone 147 mV, rx_logic's loads on vss_ck alone 245 mV
+  with 6 mV of bounce, and both 263 mV with 0.9 mV. rx_logic sits on the same die and shares the clock path's
+  ground, so its inputs now load the words there, and the grounds meet at one strap, while each rail keeps its
+  own pins and bond wires.
+
+ESD protection
+--------------
+
+The input pad and the dummy input each carry the same pad_esd: a diode_pw2nd_05v5 to vss_fe and a
+diode_pd2nw_05v5 to vdd_fe, each of 8 fingers of 0.5 x 25 um (100 um2, 408 um of perimeter), and a met4 strap
+of two squares to the TIA. The native-gate filler is gone, so the whole pad capacitance is the two junctions.
+Both diodes get the same perimeter because each carries the full zap in two of the four discharge cases. A
+zap that reaches a rail leaves through the rail clamp.
+
+The rail clamp (spice/rail_clamp.sp, ports ``vdd vss``) is an nfet_01v8_esd of 6000 um (w=20, l=0.18, nf=2,
+m=150). One inverter (360 um pfet, 20 um nfet) drives its gate from an RC of 500 kohm of res_xhigh_po and a
+2 pF MIM (1 us). The kit's combined models name the device ``sky130_fd_pr__nfet_01v8_esd`` (the per-corner
+libraries call it esd_nfet_01v8). It has a single bin, l=0.16 to 0.187 um and w from 5.4 um.
+
+benches/esd.sp discharges a 2 kV human-body-model pulse into the pad of the unpowered front end (PWL current,
+1.33 A after 10 ns, 150 ns decay, run to 600 ns) in four cases: positive and negative against vss_fe and
+against vdd_fe. vss_fe is the reference node throughout. In the vdd_fe cases the current returns into vdd_fe
+and nothing else touches the reference, which is the same circuit as a grounded vdd_fe with vss_fe floating.
+The deck holds both pad_esd instances, the TIA (``xtia``) behind its supply filter, the rail clamp and the
+decoupling (bare=630, damped=1260, as in rx_slice). For every case it prints the pad peak against the return,
+the rail peak (vdd_fe - vss_fe) and the worst gate-to-source, drain or bulk voltage of MB, M1, the input sink
+and the control sink on either input, and ``gate_peak_v`` over all of them. Each case checks that its transient
+reached 600 ns and quits with an error otherwise, and the figures are echoed only after all four cases have
+run. A corner takes 4 to 10 s.
+
+ESD figures
+~~~~~~~~~~~
+
+ESD bench, schematic TIA, diode series resistance estimate 0.5 ohm (``signoff sim`` of the esd bench):
+
+================================  ======  ======  ======
+Figure                            tt      slow    fast
+================================  ======  ======  ======
+pad, positive against vss_fe      3.44 V  3.51 V  3.41 V
+pad, negative against vss_fe      1.48 V  1.45 V  1.51 V
+pad, positive against vdd_fe      1.70 V  1.59 V  1.82 V
+pad, negative against vdd_fe      3.22 V  3.37 V  3.09 V
+rail, positive against vss_fe     1.74 V  1.93 V  1.59 V
+rail, negative against vdd_fe     1.75 V  1.93 V  1.59 V
+gate_peak_v                       3.44 V  3.51 V  3.41 V
+================================  ======  ======  ======
+
+The worst gate is MB's gate to vss_fe in the positive zap to vss_fe, with the control sink's gate to drain
+0.002 V lower and M1's gate 0.05 V lower. In the negative zap to vdd_fe, M1's gate to source and MB's gate to
+drain reach 3.15, 3.28 and 3.05 V. The extracted TIA of the layout before its repair gives the same gate_peak_v at tt.
+
+Pad capacitance (channel bench, pad_ff at 100 MHz with the pad at 0.65 V): 199.1,
+227.6 and 167.7 fF at tt, slow and fast.
+
+Rail clamp alone on an ideal supply at the corner's vdd (clamp deck): 0.040 uA of
+leakage at tt, 0.082 uA at slow and 0.010 uA at fast, and 13.0 uA at ff, 1.89 V, 85 C, which no sign-off
+corner covers. With 50 mV of 1 GHz or 2 GHz ripple on vdd the clamp gate rises by at most 16 mV. On the
+unpowered rail with the 600 pF decoupling and a 1.33 A pulse  the gate passes
+1 V 2.5 to 2.9 ns after the edge starts, the rail peaks at 1.75, 1.93 and 1.60 V, and the gate is still high
+at 600 ns.
+
+Front end with this pad on both inputs (frontend bench, schematic TIA with its 0.75 pF dummy MIM, 85 C): noise 0.946, 0.921 and 0.970 uA, bandwidth 2.01, 1.61 and 2.53 GHz at tt, slow and
+fast.
+
+ESD failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Pad capacitance outside 200 fF +-10 % over the corners.** Junction capacitance follows the capacitance
+  corner and the temperature together (slow is ss, high C and 85 C), so both diodes move the same way. Three
+  attempts, all with the pad at 0.65 V (pad deck):
+
+  - equal perimeter, 8 + 8 fingers of 0.5 x 25 um: 199.5, 227.7 and 168.4 fF (+14.1 %, -15.6 %), kept;
+  - pd2nw-heavy, 3 pw2nd and 9 pd2nw fingers of 1 x 20 um: 188.1, 212.1 and 161.3 fF (+12.8 %, -14.2 %);
+  - both diodes as pd2nw, the one to vss_fe in an n-well on the pad, whose well to substrate junction adds to
+    it: 253.8, 282.3 and 221.0 fF before scaling (+11.2 %, -12.9 %).
+
+  The native gate held the pad within 192 to 208 fF only because its oxide moves against the junctions at
+  slow. The dummy input carries the same pad, so the spread is common to both inputs.
+- **The pad was measured at 1.2 V.** The front end holds the pad at 0.653, 0.632 and 0.676 V at tt, slow and
+  fast (frontend bench operating point). benches/channel.sp now biases the pad at
+  0.65 V. With equal diodes the figure moves by 2 % between the two.
+- **The kit's pw2nd diode stops the time step at 0.1 V forward.** A diode_pw2nd_05v5 with a perimeter, driven
+  slowly through 0.1 V forward through 1 kohm, fails with "Timestep too small" at every corner
+  . With perim=0 it passes, and pd2nw passes. 0.1 V is FC times the sidewall's php
+  of 0.2 V. In the negative zap to vss_fe at slow the dummy pad drifts through it. pad_esd's xdn now carries its
+  sidewall as 14 um2 of area, which gives the same capacitance at 0.65 V. pad_ff moved from 199.5 to 199.1 fF
+  at tt.
+- **The unpowered offset loop stalled the transient.** With the loop, the LA and the bias in the deck, the
+  negative zap to vss_fe at slow ran at femtosecond steps from about 240 ns and then stopped with "Timestep too
+  small" (8 minutes with method=gear, and rshunt=1e12 crawled the same way). Without the loop it finishes in
+  seconds. The bench holds ctlp near vss_fe through the loop's 500 ohm and 40 pF, and ctln and vbn_tia through
+  10 kohm, which is the worst case for the sink gates. The LA and the bias are left out. Their paths between the
+  rails would only lower the rail peak.
+- **Rail clamp of 4000 um.** The first clamp let the decoupled rail reach 2.18, 2.43 and 1.97 V at tt, slow and
+  fast. 6000 um gives 1.75, 1.93 and 1.60 V.
+- **Series resistor with a secondary stage, evaluated and not kept.** A res_generic_po of w=10 (4.8, 9.6 or
+  19 ohm) from the pad to the TIA with small diodes at the TIA side (pw2nd 11 um2, pd2nw 10 um2, primaries cut by
+  about 20 fF) lowers the gate peak at slow from 3.51 V to 3.15, 3.02 and 2.92 V, and with the larger diode
+  resistance below from 4.32 V to 3.58 V (9.6 ohm) and 3.32 V (19 ohm). The input noise at 85 C falls slightly
+  (slow 0.921 to 0.916, 0.912 and 0.904 uA), but the front-end bandwidth falls at every corner, at slow from
+  1.61 to 1.56, 1.51 and 1.41 GHz, and at tt from 2.01 to 1.87 GHz with 9.6 ohm (before the supply filter
+  was added to the ESD bench). The strap is kept while the diode resistance estimate holds.
+
+How far the models hold at ESD currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's diode models are ideal exponentials at these currents. With rs_int=0 they hold no series resistance,
+and their high-injection knee (ik) lies far above an ampere for these areas. A drawn diode holds the
+spreading resistance of its well and its contacts. We estimated it at 200 ohm um of perimeter, which is
+0.5 ohm for 408 um, and pass it to the ESD bench through pad_esd's ``well_ohm``. That sets rs_int to the
+estimate times the area, because the kit divides rs_int by the area, and every other bench keeps 0. The kit's
+own _esd diode variants put 1.11 ohm in series with a diode of unstated size. The gate figure follows this
+value closely: gate_peak_v is 2.78, 2.85 and 2.75 V with none and 4.25, 4.31 and 4.21 V with
+1.11 ohm at tt, slow and fast. The estimate needs the drawn diode and a measured or
+foundry figure before the margin can be trusted.
+
+The nfet_01v8_esd model is BSIM4 with its drain ballast in the sheet resistance. It has no snapback, no second
+breakdown and no heating, so the clamp is simulated as an MOS channel only. That is how an RC-triggered clamp
+is meant to conduct, but its failure current is not known from the model. The clamp's own gate, the inverter
+and the decoupling gates see the rail peak (at most 1.93 V) and are not judged by any figure. The bench starts
+from zero charge and leaves out the bond pad's plate capacitance and the package.
+
 TIA
 ---
 
@@ -78,12 +230,12 @@ missing here. Its rows, from the bottom, are the vss strap with the reference ho
 PMOS pair, the control sinks with MR1 in the middle, the sink legs in two rows with the reference leg RR in the
 middle of the upper row, the sink transistors with MR4 in the middle, the boosters MB, the common-gate devices
 M1, and the loads RB and RD under the vdd strap. The signal side lies left of the axis and the dummy side is
-its mirror image. M1 and MB alternate unit by unit between the sides (six and fourteen two-finger units), MB
-on one diffusion with shared vss sources, and RD and RB of both sides sit side by side about the axis in one
-implant and rpm region. Each input is a met4 spine over field oxide, 1.5 um outside the last diffusion, and
-the dummy MIM is reached from its spine by the same met4 stub that takes the signal spine to the in port.
-Buses run on met2 along the rows, and met3 joins the rows. Shorted dummies stand at the ends of M1, MB and
-the loads, and fill the lower row of sink legs to the seventeen places of the upper one.
+its mirror image. M1 is common-centroid (two two-finger units and two single fingers a side in a palindrome),
+MB runs A B B A along one diffusion with shared vss sources, and RD and RB of both sides sit side by side about
+the axis in one implant and rpm region. Each input is a met4 spine over field oxide, and the in and dummy ports
+are met4 pins on the stubs that lead from the spines to the pad route and to the dummy MIM. One ptap ring
+encloses the sinks, MR4, MB and M1 of both sides, and a second one runs round the cell. Shorted dummies stand at
+the ends of M1, MB, the loads, both rows of sink legs, the sink transistors and the control sinks.
 
 - **rpm spacing between the two rows of sink legs.** The rows were 0.8 um apart, and rpm needs 0.84 um of
   space (22 DRC errors). One rpm region now covers both rows.
@@ -102,17 +254,175 @@ the loads, and fill the lower row of sink legs to the seventeen places of the up
   sets the control sinks near their 10 uA standing current, so the bench closes the loop around the whole LA,
   and the schematic gives 2.44 GHz there.
 
-The extracted netlist (``signoff extract``, capacitance only) holds 82 fF on the input, 125 fF on the dummy
-input, 45 fF on each booster output, 42 fF on the sink gate and 19 fF on each output. The dummy input's extra
-43 fF is the met4-to-met3 overlap under its MIM's top plate, which Magic extracts beside the MIM device, and
-is 4.5 % of the 0.95 pF that the dummy stands for. The TIA bench's bandwidth falls from 2.44 to 2.13 GHz at
-slow, 85 C on the extracted netlist (signoff run of signoff/tia.toml), and the frontend bench's from 1.62 to
-1.54 GHz.
+The first extracted netlist held 43 fF more on the dummy input than on the signal input. It was the met4 over
+the dummy MIM's top plate, which Magic extracts beside the MIM although the plate screens it in silicon. Only a
+2 um strip of met4 now crosses the plate, and the repaired layout holds 92.4 fF of wiring on the input and
+99.1 fF on the dummy input.
 
 The supply straps are sized for the TIA's current at 1 mV of drop. The vdd strap is met3, 3.5 um tall, with
 its port at the axis, so RD and RB are at most two squares away (0.1 ohm). The boosters' 2.4 mA comes down
 about 80 um of vss strap on each side, met3 and met4 in parallel 3.6 um wide at 0.047 ohm per square each,
 which is 0.26 ohm for both sides together and about 0.7 mV. The legs and control sinks join lower down.
+
+The layout was repaired for a dummy-input port, current density, gate resistance and guard rings. The dummy
+input now has its own pad_esd in the parent, so the dummy MIM stands only for the photodiode and the trace
+(0.25 and 0.5 pF) and shrinks from 21.6 to 19.18 um a side, 750 fF with the kit's area and perimeter terms. The
+rows keep their order. What changed:
+
+- M1 and MB fingers have gate bars at both ends. MB gets a second pair of in and dummy buses under its row, and
+  M1 a second pair of gate buses under its row, each tapped by the input spine or the gate riser.
+- M1 is placed common-centroid. Each side has two two-finger units and two single fingers in the order
+  in(1) dummy(2) in(2) dummy(1) dummy(1) in(2) dummy(2) in(1), which is a palindrome, so both sides' gate
+  centroids lie on the axis. Both sides have four drain strips, and the outputs read 22.8 and 20.5 fF.
+- MB keeps its fourteen two-finger units on one diffusion with shared sources. Seven units a side can't be
+  exactly common-centroid in one row, so the order is A B B A repeated (in, dummy, dummy, in, ...), which puts
+  the centroids 0.18 um apart against 1.28 um for the old alternation.
+- End dummies were added on the upper row of sink legs (one shorted leg at each end, tied to vss), on the sink
+  transistors (a separate shorted single finger at each end, tied to the guard ring) and on the control sinks
+  (a shorted vss finger at the end of each row's diffusion).
+- One ptap ring encloses the sink transistors with MR4, MB and M1 of both sides, because the two sides are
+  interleaved in the MB and M1 rows. It is tied to the MB vss bus on both sides. A second ring runs round the
+  whole cell, 1.2 um outside everything else, and is tied to the vss strap by a met3 tongue. Both rings are
+  tap, licon, li, mcon and met1 all the way round, and every wire that crosses them is on met2 or above.
+- RB's current leaves the RB head through a 1.2 um met3 tab and runs across to the gate riser, now 1.2 um
+  wide, which lands on the MB drain bus (now 1.4 um tall) with nine via2. The M1 gate buses hang on the riser
+  and carry no DC current. RD's drop is 1.0 um of met3 with eight via2 at the head and six at the output bus.
+- The dummy MIM's met4 is a 2 um strip along its near edge, because Magic reads met4 over the plate as
+  capacitance to vss that the plate screens in silicon. The extracted dummy input now holds 99.1 fF of wiring
+  against 92.4 fF on the input, where the old layout had 43 fF more on the dummy side.
+
+TIA current density
+~~~~~~~~~~~~~~~~~~~
+
+The branch currents come from the operating point of the frontend bench at fast, 85 C with the extracted TIA
+(``signoff sim signoff/klarit.toml frontend --corner fast --at temp=85``). The deck and netlist of that run were copied with a 0 V source in series
+with each device class of each side , which reproduces its 5.484 mA of TIA
+supply current. Per side: RB and MB 1.732 mA, RD and M1 0.944 mA, the input sink 0.939 mA and the control sink
+17 uA. Cuts were counted from the via arrays that ``layout/tia.py`` draws. The limits are those of the kit's
+technology LEF (sky130_fd_sc_hd__max.tlef) at 90 C: 0.29 mA per via1, 0.48 mA per via2 and via3, 0.36 mA per
+mcon, 2.8 mA/um of met1 and met2 and 6.8 mA/um of met3 and met4.
+
+============================================== ========= ====== ================= ===========
+Transition or segment                          Current   Cuts   Per cut or um     Of limit
+============================================== ========= ====== ================= ===========
+vdd strap to RB top head, via2 / via1           1.732 mA  28/40  0.062 / 0.043     13 / 15 %
+RB head, mcon                                   1.732 mA  48     0.036             10 %
+RB bottom head to met3 tab, via1 / via2         1.732 mA  15/12  0.115 / 0.144     40 / 30 %
+met3 tab, 1.7 um                                1.732 mA         1.02 mA/um        15 %
+gate riser, met3 1.2 um                         1.732 mA         1.44 mA/um        21 %
+riser to MB drain bus, via2                     1.732 mA  9      0.192             40 %
+MB drain bus, met2 1.4 um                       1.732 mA         1.24 mA/um        44 %
+MB drain strip to bus (2 fingers), via1         0.247 mA  4      0.062             21 %
+MB drain or source strip, met1 0.29 um          0.247 mA         0.85 mA/um        30 %
+MB drain strip, mcon                            0.247 mA  27     0.009             3 %
+MB source strip to vss bus, via1                0.247 mA  9      0.027             9 %
+vss bus, met2 3.0 um                            1.732 mA         0.58 mA/um        21 %
+vss bus to strap, via2                          1.732 mA  49     0.035             7 %
+vdd strap to RD top head, via2 / via1           0.944 mA  28/40  0.034 / 0.024     7 / 8 %
+RD bottom head to met3 drop, via1 / via2        0.944 mA  15/8   0.063 / 0.118     22 / 25 %
+RD drop, met3 1.0 um                            0.944 mA         0.94 mA/um        14 %
+drop to output bus, via2                        0.944 mA  6      0.157             33 %
+output bus, met2 1.2 um                         0.944 mA         0.79 mA/um        28 %
+M1 drain strip to bus (2 fingers), via1         0.315 mA  3      0.105             36 %
+M1 drain strip, met1 0.29 um                    0.315 mA         1.09 mA/um        39 %
+M1 drain strip, mcon                            0.315 mA  27     0.012             3 %
+M1 source strip to bus (1 finger), via1         0.157 mA  3      0.052             18 %
+M1 source bus, met2 1.2 um                      0.944 mA         0.79 mA/um        28 %
+M1 source bus to spine, via2 / via3             0.944 mA  6/6    0.157             33 %
+input spine, met4 1.0 um                        0.944 mA         0.94 mA/um        14 %
+spine to sink drain bus, via3 / via2            0.939 mA  16/16  0.059             12 %
+sink drain bus, met2 3.2 um                     0.939 mA         0.29 mA/um        10 %
+sink drain strip to bus (2 fingers), via1       0.125 mA  10     0.013             4 %
+sink source strip to leg bus (2 fingers), via1  0.125 mA  1      0.125             43 %
+sink source strip, met1 0.29 um                 0.125 mA         0.43 mA/um        15 %
+leg riser at upper / lower leg bus, via2        0.438 mA  6/4    0.073 / 0.110     15 / 23 %
+leg riser, met3 0.6 um                          0.438 mA         0.73 mA/um        11 %
+leg head to leg bus (one leg), via1             0.063 mA  5      0.013             4 %
+leg head, mcon                                  0.063 mA  12     0.005             1 %
+============================================== ========= ====== ================= ===========
+
+The worst are the MB drain bus at 44 %, the single via1 from each sink source strip at 43 % and the RB
+transitions at 40 %. li has no current rule in the LEF, and licon is not rated there.
+
+TIA gate resistance
+~~~~~~~~~~~~~~~~~~~
+
+A 10 um finger of 0.35 um poly is 28.6 squares, or 1377 ohm end to end at 48.2 ohm/sq (Magic's figure for
+silicided poly). Contacted at both ends its distributed gate acts as R/12, 115 ohm. Each gate bar holds two
+licon per two fingers on MB and on M1's two-finger units, and one licon on a single M1 finger, and Magic rates
+a poly contact at 152 ohm. That is 152 ohm per finger at each end, or 76 ohm with both ends in parallel, so a
+finger sees about 190 ohm. The one-ended fingers of the old layout saw 459 ohm, or about 610 ohm with their
+contact.
+
+The frontend deck of ``frontend_fast85`` was copied with a resistor in series with the gate of each of the 40
+M1 and MB fingers of the extracted netlist (ngspice on the copied deck, never in the committed TIA).
+
+================================== ============= =============== ==========
+Run (frontend, fast, 85 C)          Gate per      Input noise     Bandwidth
+                                    finger
+================================== ============= =============== ==========
+frontend_fast85 (signoff sim)       0             0.980 uA        2.254 GHz
+rgate_114 (distributed gate only)   114 ohm       1.001 uA        2.287 GHz
+rgate_190 (with the contacts)       190 ohm       1.016 uA        2.308 GHz
+================================== ============= =============== ==========
+
+The limit is 1.2 uA. The earlier one-ended layout gave 0.993 uA without and 1.090 uA with 459 ohm, in the
+same bench before the dummy pad and the supply filter were added to it, so those two figures are not
+comparable with the ones above.
+
+TIA sign-off after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/tia.toml`` ends in SIGNOFF PASS: Magic and KLayout DRC clean, LVS matched, the leg-via
+fault caught by LVS. Its area figure is 6344 um2 (5513 um2 before, with the port change only), and its
+wiring 390 fF. The tia_bandwidth row, from the extracted layout:
+
+========= ========== ==========
+Corner     -40 C      85 C
+========= ========== ==========
+tt         2.979 GHz  2.508 GHz
+slow       2.328 GHz  2.020 GHz
+fast       3.689 GHz  3.073 GHz
+========= ========== ==========
+
+Against the port change alone (same bench, old layout) the slow, 85 C figure fell from 2.144 to 2.020 GHz.
+The second gate buses and the single-finger drains add capacitance: each booster output now holds 55 fF
+(45 fF before), the outputs 22.8 and 20.5 fF (19 fF) and the input 92 fF (82 fF).
+
+TIA antenna ratios
+~~~~~~~~~~~~~~~~~~
+
+signoff runs no antenna rules. Computed on ``build/layout/tia.gds`` layer by layer (each metal joined only
+through the layers below it, pieces that reach source or drain diffusion skipped), the worst ratio of metal
+area to connected gate area is 2.1 (vbn's met2 bus on MR1, sidewall ratio 2.6), then 1.0 for the M1 gate
+buses on met2 and 0.54 for the MB input buses on met2. Poly reaches 1.3. Magic's own antennacheck on the same
+GDS reports no violation. Every gate net inside the cell reaches a drain by met3 (gatep, gaten), met4 (in,
+dummy) or met1 (sink, mirror), except the ports ctlp, ctln and vbn, whose routes the parent adds.
+
+Failures met in the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **psdm spacing between the guard ring and the upper leg heads (psdm.1).** The ring's psdm came 0.3 um from
+  the legs' psdm against 0.38 um. The ring moved up by 0.2 um.
+- **The ring's tie shorted the leg bus to vss.** A met1-to-met3 stack from the ring's lower side to the vss
+  strap left a met2 pad on the leg bus, which now comes up over the ring on met2 (LVS found legp and legn on
+  vss). The ring is tied through the MB vss bus at its upright sides instead.
+- **met1 and wide-met2 spacing at the leg landing (m1.2, met2.3b).** The sink source strips came 0.1 um from
+  the pads of that tie, and the leg landing 0.2 um from the sink drain bus against 0.28 um for wide met2. The
+  tie is gone, the sink row sits 0.2 um further from the ring, and the landing stops 0.3 um short of the drain
+  bus.
+- **met1 enclosure of mcon on the sink end dummy's bar (met1.5).** A single 0.3 um finger's bar is 0.33 um
+  wide, and its met1 enclosed the contact by 0.05 um. The bar's met1 is widened by 0.06 um at each side.
+- **The control row's end dummy gate was open on the signal side.** Its shorting li was placed from mirrored
+  coordinates and missed the bar. It is now placed from the row's own coordinates.
+- **The cell ring broke the mirror test on licon.** The ring is not centred on the axis, and its centred cut
+  arrays left the core asymmetric. Cuts along its lower and upper sides now keep a pitch grid centred on x = 0.
+- **The first current-sensing run read the wrong operating point.** Its copied deck lost the lines after
+  ``.endc``, where the run sets vdd to the corner's 1.89 V, and read RB at 1.48 mA. The copy now keeps them, and
+  its supply current equals the signoff sim run's.
+
+Not done: the gate resistance of the sink transistors and of the control sinks was not estimated, and the noise
+was run at fast, 85 C only. The TIA bench was not run with added gate resistance.
 
 Limiting amplifier, offset loop and bias
 ----------------------------------------

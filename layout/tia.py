@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 
@@ -123,12 +124,12 @@ class Drawing:
 
 # DEVICES
 
-def mos(d, x0, y0, w, l, sd, gates, kind="n", lvt=False, bar_below=False):
+def mos(d, x0, y0, w, l, sd, gates, kind="n", lvt=False, bars="above"):
     """A row of vertical fingers on one diffusion.
 
     sd holds the nets of the len(gates) + 1 source and drain strips from left to right, gates the
-    net of each finger. Neighbouring fingers of one net share a gate bar above the diffusion, or
-    below it with bar_below.
+    net of each finger. Neighbouring fingers of one net share a gate bar above the diffusion, below
+    it, or at both ends with bars="both".
     Returns the met1 strips and the met1 gate bars, each with its net.
     """
     nf = len(gates)
@@ -147,20 +148,26 @@ def mos(d, x0, y0, w, l, sd, gates, kind="n", lvt=False, bar_below=False):
         d.cuts("mcon", Box(d.x(xs + 0.06), y0 + 0.1, d.x(xs + SD - 0.06), y0 + w - 0.1), 0.17, 0.19)
         strips.append(d.rect("met1", xs, y0 + 0.04, xs + SD, y0 + w - 0.04, net))
 
-    bars = []
-    ybar = y0 - GATE_GAP - BAR if bar_below else y0 + w + GATE_GAP
-    first = 0
+    above = bars in ("above", "both")
+    below = bars in ("below", "both")
+    poly_bottom = y0 - GATE_GAP - BAR if below else y0 - 0.13
+    poly_top = y0 + w + GATE_GAP + BAR if above else y0 + w + 0.13
     for i in range(nf):
         xg = x0 + SD + i * (SD + l)
-        if bar_below:
-            d.rect("poly", xg, ybar + BAR, xg + l, y0 + w + 0.13)
-        else:
-            d.rect("poly", xg, y0 - 0.13, xg + l, ybar)
-        if i == nf - 1 or gates[i + 1] != gates[i]:
-            xa = x0 + SD + first * (SD + l)
-            xb = xg + l
-            if xb - xa < 0.33:
-                xa, xb = (xa + xb) / 2 - 0.165, (xa + xb) / 2 + 0.165
+        d.rect("poly", xg, poly_bottom, xg + l, poly_top)
+
+    contacts = []
+    first = 0
+    for i in range(nf):
+        if i < nf - 1 and gates[i + 1] == gates[i]:
+            continue
+        xa = x0 + SD + first * (SD + l)
+        xb = x0 + SD + i * (SD + l) + l
+        if xb - xa < 0.33:
+            xa, xb = (xa + xb) / 2 - 0.165, (xa + xb) / 2 + 0.165
+        for ybar, low in ((y0 + w + GATE_GAP, False), (y0 - GATE_GAP - BAR, True)):
+            if (low and not below) or (not low and not above):
+                continue
             d.rect("poly", xa, ybar, xb, ybar + BAR)
             d.cuts("licon", Box(d.x(xa + 0.08), ybar + 0.1, d.x(xb - 0.08), ybar + 0.27), LICON, LICON)
             d.rect("npc", xa, ybar, xb, ybar + BAR)
@@ -168,10 +175,10 @@ def mos(d, x0, y0, w, l, sd, gates, kind="n", lvt=False, bar_below=False):
             d.cuts("mcon", Box(d.x(xa + 0.06), ybar + 0.1, d.x(xb - 0.06), ybar + 0.27), 0.17, 0.19)
             # A narrow bar's met1 grows away from the diffusion to the minimum area.
             tall = max(0.23, 0.085 / (xb - xa - 0.06))
-            y1, y2 = (ybar + 0.30 - tall, ybar + 0.30) if bar_below else (ybar + 0.07, ybar + 0.07 + tall)
-            bars.append(d.rect("met1", xa + 0.03, y1, xb - 0.03, y2, gates[i]))
-            first = i + 1
-    return strips, bars
+            y1, y2 = (ybar + 0.30 - tall, ybar + 0.30) if low else (ybar + 0.07, ybar + 0.07 + tall)
+            contacts.append(d.rect("met1", xa + 0.03, y1, xb - 0.03, y2, gates[i]))
+        first = i + 1
+    return strips, contacts
 
 
 def res_hpo(d, x0, y0, w, l, top_net, bottom_net):
@@ -198,11 +205,15 @@ def res_hpo(d, x0, y0, w, l, top_net, bottom_net):
     return heads[1], heads[0]
 
 
-def mim(d, x0, y0, w, l, net):
-    """cap_mim_m3_1 of w by l. The met3 plate below is left to the caller, which joins it to vss."""
+def mim(d, x0, y0, w, l, net, strip=None):
+    """cap_mim_m3_1 of w by l. The met3 plate below is left to the caller, which joins it to vss.
+
+    strip limits the top plate's met4 to a strip of that width along the left edge.
+    """
     d.rect("capm", x0, y0, x0 + w, y0 + l)
-    top = d.rect("met4", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, net)
-    d.cuts("via3", Box(d.x(x0 + 0.3), y0 + 0.3, d.x(x0 + w - 0.3), y0 + l - 0.3), 0.2, 0.2)
+    right = x0 + w - 0.2 if strip is None else x0 + 0.2 + strip
+    top = d.rect("met4", x0 + 0.2, y0 + 0.2, right, y0 + l - 0.2, net)
+    d.cuts("via3", Box(d.x(x0 + 0.3), y0 + 0.3, d.x(right - 0.1), y0 + l - 0.3), 0.2, 0.2)
     return top
 
 
@@ -245,21 +256,69 @@ def dummy_res(d, x0, y0, w, l):
     return top, bottom
 
 
-def pattern(units, a, b):
-    """Alternating A B A B ... of units, so each side's mirror image is the other side."""
-    return [a if k % 2 == 0 else b for k in range(units)]
+def ring(d, x1, y1, x2, y2, width=0.45):
+    """A closed ptap ring of the given outer box, with li and met1 over the whole loop."""
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+    for xa, ya, xb, yb in sides:
+        d.rect("tap", xa, ya, xb, yb)
+        d.rect("psdm", xa - 0.125, ya - 0.125, xb + 0.125, yb + 0.125)
+        d.rect("li", xa, ya, xb, yb)
+        d.rect("met1", xa + 0.05, ya + 0.05, xb - 0.05, yb - 0.05)
+    # Cut arrays of the upright sides stop short of the corners, where the arrays would meet off pitch.
+    # Along the lower and upper sides the cuts keep a pitch grid centred on x = 0, so a ring that is
+    # not centred still leaves the core a mirror image.
+    for index, (xa, ya, xb, yb) in enumerate(sides):
+        for layer, size, space, margin in (("licon", LICON, LICON, 0.12), ("mcon", 0.17, 0.19, 0.1)):
+            if index >= 2:
+                d.cuts(layer, Box(d.x(xa + margin), y1 + width + 0.1, d.x(xb - margin), y2 - width - 0.1), size, space)
+                continue
+            pitch = size + space
+            first = math.ceil((xa + margin + size / 2) / pitch)
+            last = math.floor((xb - margin - size / 2) / pitch)
+            for k in range(first, last + 1):
+                x = k * pitch - size / 2
+                d.cuts(layer, Box(d.x(x), ya + margin, d.x(x + size), yb - margin), size, space)
+    return Box(d.x(x1), y1, d.x(x2), y2)
+
+
+def units_row(d, x0, y0, units, w, l, gap=0.6):
+    """Separate one- and two-finger units on one line, given as (fingers, source, drain, gate).
+
+    A two-finger unit has its drain in the middle. A single finger has its source on the side that
+    faces the nearer end of the row, so a palindromic list gives a row that is its own mirror image.
+    Returns the met1 strips and gate bars of all units.
+    """
+    strips, bars = [], []
+    x = x0
+    for index, (fingers, source, drain, gate) in enumerate(units):
+        if fingers == 2:
+            sd = [source, drain, source]
+        elif index < len(units) / 2:
+            sd = [source, drain]
+        else:
+            sd = [drain, source]
+        unit_strips, unit_bars = mos(d, x, y0, w, l, sd, [gate] * fingers, lvt=True, bars="both")
+        strips += unit_strips
+        bars += unit_bars
+        x += (fingers + 1) * SD + fingers * l + gap
+    return strips, bars
 
 
 # FLOORPLAN
 # Rows from the bottom: vss strap and reference hold capacitor, reference PMOS, control sinks, sink
 # legs (two rows), sink transistors, boosters MB, common-gate M1, loads RB and RD, vdd strap.
 # Buses run on met2 along the rows, rows are joined on met3, the inputs and outputs use met4.
+# One ptap ring encloses the sink transistors, MB and M1 of both sides, because the two sides are
+# interleaved in the MB and M1 rows and can't have a ring each. A second ring runs round the cell.
 
 SPINE = 12.0        # input spines, clear of every diffusion
 EDGE = 13.7         # left edge of the cell and near edge of the dummy MIM
 STRAP = (5.6, 9.2)  # vss straps on both sides, met3 and met4
-GATE_RISER = (9.6, 10.2)
+GATE_RISER = (9.6, 10.8)
 LEG_RISER = (10.0, 10.6)
+GUARD = 11.7        # inner edge of the guard ring's upright sides
+MIM_SIDE = 19.18    # dummy MIM, 0.75 pF
 
 
 def build(layout):
@@ -280,7 +339,7 @@ def build(layout):
 
     # VSS STRAP AND REFERENCE HOLD CAPACITOR
     mim_x = EDGE + 0.2
-    both.rect("met3", -EDGE, 0, mim_x + 21.6 + 0.2, 3.0)
+    both.rect("met3", -EDGE, 0, mim_x + MIM_SIDE + 0.2, 3.0)
     cr_top = mim(both, -5.0, 3.6, 10.0, 10.0, "sink")
 
     # REFERENCE PMOS
@@ -297,9 +356,10 @@ def build(layout):
     both.via("met1", "met3", Box(mirror_strip.x1, 21.0, mirror_strip.x2, 21.6))
 
     # CONTROL SINKS AND REFERENCE MR1
+    # A shorted finger on vss ends each control row.
     y_c = 28.5
-    mr1_strips, mr1_bars = mos(both, -0.54, y_c, 8.0, 0.5, ["mirror", "vss"], ["vbn"], bar_below=True)
-    both.rect("nsdm", -7.875, y_c - 0.125, 7.875, y_c + 8.125)
+    mr1_strips, mr1_bars = mos(both, -0.54, y_c, 8.0, 0.5, ["mirror", "vss"], ["vbn"], bars="below")
+    both.rect("nsdm", -8.665, y_c - 0.125, 8.665, y_c + 8.125)
     vbn_bus = both.rect("met2", -EDGE, y_c - 2.6, mr1_bars[0].x2, y_c - 2.0, "vbn")
     stub(both, mr1_bars[0], vbn_bus.cy)
     both.via("met1", "met2", Box(mr1_bars[0].x1, vbn_bus.y1, mr1_bars[0].x2, vbn_bus.y2))
@@ -310,14 +370,18 @@ def build(layout):
     drop(both, mr1_strips, vss_c)
 
     def control(d, net, s):
-        sd = ["vss" if k % 2 == 0 else net for k in range(9)]
-        strips, bars = mos(d, 1.14, y_c, 8.0, 0.5, sd, ["ctl" + s] * 8, bar_below=True)
+        sd = ["vss" if k % 2 == 0 else net for k in range(9)] + ["vss"]
+        strips, bars = mos(d, 1.14, y_c, 8.0, 0.5, sd, ["ctl" + s] * 8 + ["vss"], bars="below")
+        end = 1.14 + 9 * (SD + 0.5)
+        short_li(d, end - 0.5 + 0.11, end + SD - 0.06, y_c - GATE_GAP - BAR + 0.02, y_c + 0.5)
         in_bus = d.rect("met2", 1.14, y_c + 4.5, SPINE + 0.5, y_c + 7.5, net)
         drop(d, strips, in_bus)
         drop(d, strips, vss_c)
         spine_tap(d, in_bus, net)
         ctl_bus = d.rect("met2", 1.14 + SD, y_c - 1.5, EDGE, y_c - 0.9, "ctl" + s)
         for bar in bars:
+            if bar.net == "vss":
+                continue
             d.put("met1", Box(bar.cx - 0.145, ctl_bus.y1, bar.cx + 0.145, bar.y2))
             d.via("met1", "met2", Box(bar.cx - 0.145, ctl_bus.y1, bar.cx + 0.145, ctl_bus.y2))
         d.label("met2", "ctl" + s, Box(d.x(EDGE - 0.6), ctl_bus.y1, d.x(EDGE), ctl_bus.y2))
@@ -328,18 +392,21 @@ def build(layout):
         strap_tap(d, 37.2, 37.65, "met1")
 
     # SINK LEGS
-    # Fifteen legs a side in two rows, with the reference leg RR in the middle of the upper row and shorted
-    # dummies filling the lower row to the same seventeen places.
+    # Fifteen legs a side in two rows, with the reference leg RR in the middle of the upper row, a shorted
+    # dummy in the middle of the lower row and one at each end of both rows.
     pitch = 1.17
     y_low = 38.5
     y_up = y_low + 15.77 + 0.8
-    vss_r = both.rect("met2", -9.75, y_low + 13.8, 9.75, y_up + 2.0, "vss")
+    vss_r = both.rect("met2", -10.95, y_low + 13.8, 10.95, y_up + 2.0, "vss")
     both.rect("rpm", -9.995, y_low + 15.0, 9.995, y_up + 1.0)
     rr_top, rr_bottom = res_hpo(both, -0.345, y_up, 0.69, 11.61, "legref", "vss")
     middle_top, _ = dummy_res(both, -0.345, y_low, 0.69, 11.61)
     both.via("met1", "met2", Box(middle_top.x1, vss_r.y1, middle_top.x2, middle_top.y2 - 0.1))
     both.via("met1", "met2", Box(rr_bottom.x1, rr_bottom.y1 + 0.1, rr_bottom.x2, vss_r.y2))
 
+    # The guard ring's lower side runs between the upper leg heads and the sink transistors.
+    y_guard = y_up + 16.5
+    y_s = y_guard + 1.1
     legs_up = {}
 
     def legs(d, net, s):
@@ -352,12 +419,15 @@ def build(layout):
             d.via("met1", "met2", Box(d.x(x + 0.03), vss_r.y1, d.x(x + 0.66), top.y2 - 0.1))
         end_top, _ = dummy_res(d, 0.825 + 7 * pitch, y_low, 0.69, 11.61)
         d.via("met1", "met2", Box(end_top.x1, vss_r.y1, end_top.x2, end_top.y2 - 0.1))
-        up_bus = d.rect("met2", 0.5, y_up + 13.8, LEG_RISER[1], y_up + 16.4, leg)
+        up_bus = d.rect("met2", 0.7, y_up + 13.8, LEG_RISER[1], y_up + 16.4, leg)
+        d.rect("met2", 1.0, up_bus.y2 - 0.1, LEG_RISER[1], y_s + 0.1)
         for k in range(8):
             x = 0.825 + k * pitch
             top, bottom = res_hpo(d, x, y_up, 0.69, 11.61, leg, "vss")
             drop(d, [top], up_bus)
             d.via("met1", "met2", Box(d.x(x + 0.03), bottom.y1 + 0.1, d.x(x + 0.66), vss_r.y2))
+        _, end_bottom = dummy_res(d, 0.825 + 8 * pitch, y_up, 0.69, 11.61)
+        d.via("met1", "met2", Box(end_bottom.x1, end_bottom.y1 + 0.1, end_bottom.x2, vss_r.y2))
         d.rect("met3", LEG_RISER[0], low_bus.y1, LEG_RISER[1], up_bus.y2)
         d.via("met2", "met3", Box(d.x(LEG_RISER[0]), low_bus.y1, d.x(LEG_RISER[1]), low_bus.y2))
         d.via("met2", "met3", Box(d.x(LEG_RISER[0]), up_bus.y1, d.x(LEG_RISER[1]), up_bus.y2))
@@ -366,10 +436,14 @@ def build(layout):
     each_side(legs)
 
     # SINK TRANSISTORS AND MR4
-    y_s = y_up + 15.77 + 0.85
     r4_strips, r4_bars = mos(both, -0.44, y_s, 4.0, 0.3, ["legref", "sink"], ["sink"])
-    both.rect("nsdm", -10.305, y_s - 0.125, 10.305, y_s + 4.125)
-    both.rect("met1", r4_strips[0].x1, rr_top.y1 + 0.5, r4_strips[0].x2, y_s + 0.5)
+    both.rect("nsdm", -11.455, y_s - 0.125, 11.455, y_s + 4.125)
+    # MR4's source crosses the guard ring to RR on met2.
+    reference = r4_strips[0]
+    both.via("met1", "met2", Box(reference.x1, y_guard + 0.65, reference.x2, y_s + 0.4))
+    both.via("met1", "met2", Box(reference.x1, rr_top.y1 + 0.6, reference.x2, rr_top.y2 - 0.6))
+    both.rect("met2", reference.cx - 0.16, rr_top.y1 + 0.6, reference.cx + 0.16, y_s + 0.4)
+    both.rect("met1", reference.x1, y_guard + 0.65, reference.x2, y_s + 0.5)
     sink_bus = both.rect("met2", -10.2, y_s + 4.95, 10.2, y_s + 5.55, "sink")
     both.rect("met1", r4_bars[0].x1, r4_bars[0].y1, r4_strips[1].x2, r4_bars[0].y2)
     both.rect("met1", r4_strips[1].x1, r4_strips[1].y2 - 0.5, r4_strips[1].x2, r4_bars[0].y2)
@@ -385,9 +459,9 @@ def build(layout):
         leg = "leg" + s
         sd = [leg if k % 2 == 0 else net for k in range(16)]
         strips, bars = mos(d, 1.04, y_s, 4.0, 0.3, sd, ["sink"] * 15)
-        # Source strips reach down past the leg heads to the top of the leg bus.
-        landing = Box(d.x(1.04), y_up + 15.95, d.x(10.2), legs_up[s].y2, leg)
-        reach = [d.put("met1", Box(strip.x1, landing.y1, strip.x2, strip.y1 + 0.3, leg))
+        # Source strips reach down to the leg bus, which comes up over the guard ring on met2.
+        landing = Box(d.x(1.04), y_guard + 0.7, d.x(10.2), y_s + 0.1, leg)
+        reach = [d.put("met1", Box(strip.x1, landing.y1 - 0.05, strip.x2, strip.y1 + 0.3, leg))
                  for strip in strips if strip.net == leg]
         drop(d, reach, landing)
         in_bus = d.rect("met2", 1.04, y_s + 0.4, SPINE + 0.5, y_s + 3.6, net)
@@ -396,6 +470,13 @@ def build(layout):
         bar = bars[0]
         d.put("met1", Box(bar.cx - 0.145, bar.y1, bar.cx + 0.145, sink_bus.y2))
         d.via("met1", "met2", Box(bar.cx - 0.145, sink_bus.y1, bar.cx + 0.145, sink_bus.y2))
+
+        # End dummy, tied to the guard ring
+        _, end_bars = mos(d, 10.45, y_s, 4.0, 0.3, ["vss", "vss"], ["vss"])
+        end_bar = end_bars[0]
+        d.put("met1", Box(end_bar.x1 - 0.06, end_bar.y1, end_bar.x2 + 0.06, end_bar.y2))
+        short_li(d, 10.51, 11.27, y_s + 3.5, y_s + 4.0 + GATE_GAP + BAR - 0.02)
+        d.rect("met1", 11.04, y_s + 1.0, GUARD + 0.1, y_s + 3.0)
     each_side(sinks)
     y_t = y_s + 6.0
     tap(both, -9.5, y_t, 9.5, y_t + 0.45)
@@ -403,10 +484,12 @@ def build(layout):
         strap_tap(d, y_t, y_t + 0.45, "met1")
 
     # BOOSTERS MB
-    # Fourteen two-finger units alternate between the sides on one diffusion with shared vss sources,
-    # and a shorted dummy finger at each end gives the outer units the same neighbours as the inner ones.
-    y_b = y_t + 1.0
-    units = pattern(14, "in", "dummy")
+    # Fourteen two-finger units on one diffusion with shared vss sources, in the order A B B A repeated,
+    # which puts the two sides' centroids 0.18 um apart. Seven units a side can't share one centroid in a
+    # single row. A shorted dummy finger at each end gives the outer units the same neighbours as the inner
+    # ones. Every finger is contacted at both ends.
+    y_b = y_t + 4.0
+    units = ["in" if k % 4 in (0, 3) else "dummy" for k in range(14)]
     sd, gates = ["vss", "vss"], ["vss"]
     for unit in units:
         drain = "gatep" if unit == "in" else "gaten"
@@ -415,76 +498,99 @@ def build(layout):
     sd += ["vss"]
     gates += ["vss"]
     width = 31 * SD + 30 * 0.35
-    mb_strips, mb_bars = mos(both, -width / 2, y_b, 10.0, 0.35, sd, gates, lvt=True)
+    mb_strips, mb_bars = mos(both, -width / 2, y_b, 10.0, 0.35, sd, gates, lvt=True, bars="both")
     for d in sides:
         short_li(d, width / 2 - SD - 0.35 + 0.11, width / 2 - 0.06, y_b + 9.5, y_b + 10.0 + GATE_GAP + BAR - 0.02)
     mb_buses = {
-        "vss": both.rect("met2", -width / 2, y_b + 0.4, width / 2, y_b + 3.4, "vss"),
-        "gatep": both.rect("met2", -GATE_RISER[1], y_b + 5.0, width / 2, y_b + 6.0, "gatep"),
-        "gaten": both.rect("met2", -width / 2, y_b + 7.0, GATE_RISER[1], y_b + 8.0, "gaten"),
+        "vss": both.rect("met2", -GUARD - 0.4, y_b + 0.4, GUARD + 0.4, y_b + 3.4, "vss"),
+        "gatep": both.rect("met2", -GATE_RISER[1], y_b + 4.6, width / 2, y_b + 6.0, "gatep"),
+        "gaten": both.rect("met2", -width / 2, y_b + 6.8, GATE_RISER[1], y_b + 8.2, "gaten"),
         "in": both.rect("met2", -SPINE - 0.5, y_b + 10.9, width / 2, y_b + 11.5, "in"),
         "dummy": both.rect("met2", -width / 2, y_b + 11.9, SPINE + 0.5, y_b + 12.5, "dummy"),
+    }
+    mb_low = {
+        "in": both.rect("met2", -SPINE - 0.5, y_b - 1.6, width / 2, y_b - 1.0, "in"),
+        "dummy": both.rect("met2", -width / 2, y_b - 2.6, SPINE + 0.5, y_b - 2.0, "dummy"),
     }
     for net in ("vss", "gatep", "gaten"):
         drop(both, mb_strips, mb_buses[net])
     for bar in mb_bars:
         if bar.net == "vss":
             continue
-        bus = mb_buses[bar.net]
-        stub(both, bar, bus.y2)
+        bus = mb_buses[bar.net] if bar.cy > y_b else mb_low[bar.net]
+        end = bus.y2 if bar.cy > y_b else bus.y1
+        stub(both, bar, end)
         both.via("met1", "met2", Box(bar.cx - 0.145, bus.y1, bar.cx + 0.145, bus.y2))
     for d, net in zip(sides, ("dummy", "in")):
         spine_tap(d, mb_buses[net], net)
+        spine_tap(d, mb_low[net], net)
         strap_tap(d, mb_buses["vss"].y1, mb_buses["vss"].y2)
 
     # COMMON-GATE M1
-    # Six separate two-finger units alternate between the sides, with a shorted dummy unit at each end
-    # tied to the substrate tap beside it.
-    y_m = y_b + 13.0
+    # Each side has two two-finger units and two single fingers, placed as a palindrome so that both sides
+    # share one centroid. Every finger is contacted at both ends. A shorted dummy unit at each end is tied
+    # to the guard ring.
+    y_m = y_b + 16.0
+    m1_units = [(1, "in"), (2, "dummy"), (2, "in"), (1, "dummy"), (1, "dummy"), (2, "in"), (2, "dummy"), (1, "in")]
+    m1_width = sum((fingers + 1) * SD + fingers * 0.35 for fingers, _ in m1_units) + 0.6 * (len(m1_units) - 1)
+    m1_left = -m1_width / 2
     m1_buses = {
-        "in": both.rect("met2", -SPINE - 0.5, y_m + 0.4, 6.21, y_m + 1.6, "in"),
-        "dummy": both.rect("met2", -6.21, y_m + 2.0, SPINE + 0.5, y_m + 3.2, "dummy"),
-        "outp": both.rect("met2", -6.21, y_m + 5.5, 6.21, y_m + 6.7, "outp"),
-        "outn": both.rect("met2", -6.21, y_m + 7.5, 6.21, y_m + 8.7, "outn"),
-        "gatep": both.rect("met2", -GATE_RISER[1], y_m + 10.9, 6.21, y_m + 11.5, "gatep"),
-        "gaten": both.rect("met2", -6.21, y_m + 11.9, GATE_RISER[1], y_m + 12.5, "gaten"),
+        "in": both.rect("met2", -SPINE - 0.5, y_m + 0.4, -m1_left, y_m + 1.6, "in"),
+        "dummy": both.rect("met2", m1_left, y_m + 2.0, SPINE + 0.5, y_m + 3.2, "dummy"),
+        "outp": both.rect("met2", m1_left, y_m + 5.5, -m1_left, y_m + 6.7, "outp"),
+        "outn": both.rect("met2", m1_left, y_m + 7.5, -m1_left, y_m + 8.7, "outn"),
+        "gatep": both.rect("met2", -GATE_RISER[1], y_m + 10.9, -m1_left, y_m + 11.5, "gatep"),
+        "gaten": both.rect("met2", m1_left, y_m + 11.9, GATE_RISER[1], y_m + 12.5, "gaten"),
     }
-    both.rect("nsdm", -8.505, y_m - 0.125, 8.505, y_m + 10.125)
+    m1_low = {
+        "gatep": both.rect("met2", -GATE_RISER[1], y_m - 1.7, -m1_left, y_m - 1.1, "gatep"),
+        "gaten": both.rect("met2", m1_left, y_m - 2.7, GATE_RISER[1], y_m - 2.1, "gaten"),
+    }
+    dummy_x = -m1_left + 0.6
+    both.rect("nsdm", -dummy_x - 1.695, y_m - 0.125, dummy_x + 1.695, y_m + 10.125)
     for d in sides:
-        mos(d, 6.81, y_m, 10.0, 0.35, ["vss"] * 3, ["vss"] * 2, lvt=True)
-        short_li(d, 6.87, 8.32, y_m + 9.5, y_m + 10.0 + GATE_GAP + BAR - 0.02)
-        short_li(d, 8.2, 8.8, y_m + 4.0, y_m + 6.0)
-    for k, unit in enumerate(pattern(6, "in", "dummy")):
-        out, gate = ("outp", "gatep") if unit == "in" else ("outn", "gaten")
-        strips, bars = mos(both, -6.21 + k * 2.17, y_m, 10.0, 0.35, [unit, out, unit], [gate, gate], lvt=True)
-        for net in (unit, out):
-            drop(both, strips, m1_buses[net])
-        bus = m1_buses[gate]
-        stub(both, bars[0], bus.y2)
-        both.via("met1", "met2", Box(bars[0].cx - 0.145, bus.y1, bars[0].cx + 0.145, bus.y2))
+        mos(d, dummy_x, y_m, 10.0, 0.35, ["vss"] * 3, ["vss"] * 2, lvt=True)
+        short_li(d, dummy_x + 0.06, dummy_x + 1.51, y_m + 9.5, y_m + 10.0 + GATE_GAP + BAR - 0.02)
+        d.rect("met1", dummy_x + 1.28, y_m + 4.0, GUARD + 0.1, y_m + 6.0)
+    m1_row = [(fingers, unit, "outp" if unit == "in" else "outn", "gatep" if unit == "in" else "gaten")
+              for fingers, unit in m1_units]
+    m1_strips, m1_bars = units_row(both, m1_left, y_m, m1_row, 10.0, 0.35)
+    for net in ("in", "dummy", "outp", "outn"):
+        drop(both, m1_strips, m1_buses[net])
+    for bar in m1_bars:
+        bus = m1_buses[bar.net] if bar.cy > y_m else m1_low[bar.net]
+        end = bus.y2 if bar.cy > y_m else bus.y1
+        stub(both, bar, end)
+        both.via("met1", "met2", Box(bar.cx - 0.145, bus.y1, bar.cx + 0.145, bus.y2))
+
+    # GATE RISERS
+    # A riser carries its side's whole RB current, so it lands on the MB drain bus with a 3 by 3 via2 array.
     for d, net in zip(sides, ("dummy", "in")):
         gate = "gaten" if net == "dummy" else "gatep"
         spine_tap(d, m1_buses[net], net)
-        d.rect("met3", GATE_RISER[0], mb_buses[gate].y1, GATE_RISER[1], m1_buses[gate].y2)
-        d.via("met2", "met3", Box(d.x(GATE_RISER[0]), mb_buses[gate].y1, d.x(GATE_RISER[1]), mb_buses[gate].y2))
-        d.via("met2", "met3", Box(d.x(GATE_RISER[0]), m1_buses[gate].y1, d.x(GATE_RISER[1]), m1_buses[gate].y2))
-        tap(d, 8.75, y_m, 9.2, y_m + 10.0)
-        d.via("met1", "met3", Box(d.x(8.8), y_m + 4.0, d.x(9.15), y_m + 6.0))
+        for bus in (mb_buses[gate], m1_low[gate], m1_buses[gate]):
+            d.via("met2", "met3", Box(d.x(GATE_RISER[0]), bus.y1, d.x(GATE_RISER[1]), bus.y2))
+
+    # GUARD RING
+    y_top = y_m + 13.2
+    guard = ring(both, -GUARD - 0.45, y_guard, GUARD + 0.45, y_top)
+    for d in sides:
+        d.via("met1", "met2", Box(d.x(GUARD + 0.05), mb_buses["vss"].y1, d.x(GUARD + 0.4), mb_buses["vss"].y2))
 
     # VSS STRAPS
-    # The boosters' 2.4 mA comes down about 80 um of strap, 22 squares of met3 and met4 in parallel a
-    # side, or 0.26 ohm for both sides together, so the drop stays under 1 mV.
+    # The boosters' 3.5 mA at fast, 85 C comes down about 80 um of strap, 22 squares of met3 and met4 in
+    # parallel a side, or 0.26 ohm for both sides together, so the drop stays under 1 mV.
     # Their via3 keep 1.34 um from CR's capm.
     for d in sides:
         d.rect("met3", STRAP[0], 0, STRAP[1], y_m + 6.0)
         d.rect("met4", STRAP[0], 0, STRAP[1], y_m + 4.0)
         d.via("met3", "met4", Box(d.x(6.4), 0, d.x(STRAP[1]), y_m + 4.0))
         d.via("met3", "met4", Box(d.x(STRAP[1] + 0.4), 0, d.x(EDGE), 3.0))
-    both.rect("met4", -EDGE, 0, mim_x + 21.8, 3.0)
+    both.rect("met4", -EDGE, 0, mim_x + MIM_SIDE + 0.2, 3.0)
     both.rect("met3", -STRAP[0], 0, STRAP[0], 13.8)
 
     # LOADS RB AND RD
-    y_r = y_m + 13.2
+    y_r = guard.y2 + 0.8
     rd_length = 5.317 + 4.16
     rb_length = 1.35 + 4.16
     y_vdd = y_r + rd_length
@@ -497,13 +603,20 @@ def build(layout):
         d.via("met1", "met3", Box(end_top.x1, end_top.y1 + 0.1, end_top.x2, end_top.y2 - 0.1))
         for top in (rd_top, rb_top):
             d.via("met1", "met3", Box(top.x1, top.y1 + 0.1, top.x2, top.y2 - 0.1))
-        for bottom, bus in ((rd_bottom, m1_buses[out]), (rb_bottom, m1_buses[gate])):
-            d.via("met1", "met3", Box(bottom.cx - 0.3, bottom.y1 + 0.2, bottom.cx + 0.3, bottom.y2 - 0.2))
-            d.put("met3", Box(bottom.cx - 0.3, bus.y1, bottom.cx + 0.3, bottom.y2 - 0.2))
-            d.via("met2", "met3", Box(bottom.cx - 0.3, bus.y1, bottom.cx + 0.3, bus.y2))
+
+        # RD down to its output bus
+        bus = m1_buses[out]
+        d.via("met1", "met3", Box(rd_bottom.cx - 0.5, rd_bottom.y1 + 0.2, rd_bottom.cx + 0.5, rd_bottom.y2 - 0.2))
+        d.put("met3", Box(rd_bottom.cx - 0.5, bus.y1, rd_bottom.cx + 0.5, rd_bottom.y2 - 0.2))
+        d.via("met2", "met3", Box(rd_bottom.cx - 0.5, bus.y1, rd_bottom.cx + 0.5, bus.y2))
+
+        # RB across to the gate riser on met3
+        tab = Box(d.x(3.9), rb_bottom.y1 + 0.2, d.x(5.1), rb_bottom.y2 - 0.2)
+        d.via("met1", "met3", tab)
+        d.rect("met3", 3.9, tab.y1, GATE_RISER[1], tab.y2)
+        d.rect("met3", GATE_RISER[0], mb_buses[gate].y1, GATE_RISER[1], tab.y2)
 
         # OUTPUT
-        bus = m1_buses[out]
         d.via("met2", "met4", Box(d.x(3.4), bus.y1, d.x(3.8), bus.y2))
         port = d.rect("met4", 3.4, bus.y1, 3.8, y_vdd + 1.5)
         d.label("met4", out, Box(port.x1, port.y2 - 0.6, port.x2, port.y2))
@@ -516,15 +629,26 @@ def build(layout):
     both.via("met3", "met4", Box(-0.1, vdd.y1 + 0.5, 0.7, vdd.y2 - 0.5))
 
     # INPUTS AND DUMMY CAPACITOR
+    # The dummy MIM's met4 is a strip along its near edge, because Magic reads met4 over the plate as
+    # 43 fF more to vss that the plate screens in silicon.
     y_in = 63.0
     for d in sides:
         d.rect("met4", SPINE - 0.5, y_c + 4.5, SPINE + 0.5, y_m + 3.2)
         d.rect("met4", SPINE - 0.5, y_in - 0.5, EDGE + 0.6, y_in + 0.5)
     both.label("met4", "in", Box(-EDGE, y_in - 0.5, -EDGE + 0.5, y_in + 0.5))
-    both.rect("met3", mim_x - 0.2, y_in - 11.0, mim_x + 21.8, y_in + 11.0)
-    both.rect("met3", mim_x + 7.8, 0, mim_x + 13.8, y_in - 11.0)
-    mim(both, mim_x, y_in - 10.8, 21.6, 21.6, "dummy")
+    both.label("met4", "dummy", Box(EDGE - 0.5, y_in - 0.5, EDGE, y_in + 0.5))
+    half = MIM_SIDE / 2 + 0.2
+    both.rect("met3", mim_x - 0.2, y_in - half, mim_x + MIM_SIDE + 0.2, y_in + half)
+    both.rect("met3", mim_x + 7.8, 0, mim_x + 13.8, y_in - half)
+    mim(both, mim_x, y_in - MIM_SIDE / 2, MIM_SIDE, MIM_SIDE, "dummy", strip=2.0)
     both.label("met4", "vss", Box(-0.5, 0, 0.5, 3.0))
+
+    # CELL RING
+    # The cell's own ring, joined to the vss strap through a met3 tongue below it.
+    bounds = cell.dbbox()
+    outer = ring(both, bounds.left - 1.2, bounds.bottom - 1.2, bounds.right + 1.2, bounds.top + 1.2)
+    both.rect("met3", -STRAP[0], outer.y1, STRAP[0], 0.5)
+    both.via("met1", "met3", Box(-STRAP[0] + 0.3, outer.y1, STRAP[0] - 0.3, outer.y1 + 0.45))
     return cell
 
 

@@ -1,48 +1,71 @@
-.subckt rx_slice pad ckip ckin ckqp ckqn iref th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 cal fast hold rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd vss
+.subckt rx_slice pad ckip ckin ckqp ckqn iref th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 cal fast hold rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd_fe vss_fe vdd_ck vss_ck
 
 * FRONT END
-xpad pad core vdd vss pad_esd
-xtia core tiap tian ctlp ctln vbn_tia vdd vss tia
-xla tiap tian laoutp laoutn vbn_la vdd vss la
-xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd vss offset_loop
-xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd vss bias
+xpad pad core vdd_fe vss_fe pad_esd
+xpadd dummy_pad dummy vdd_fe vss_fe pad_esd  $ the same protection on the dummy input keeps supply coupling common
+xfilter vdd_fe vss_fe vdd_tia supply_filter
+xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia vss_fe tia
+xla tiap tian laoutp laoutn vbn_la vdd_fe vss_fe la
+xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd_fe vss_fe offset_loop
+xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd_fe vss_fe bias
 
 * CLOCK PATH
-xpid ckip ckin ckqp ckqn th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq pidp pidn vbn_pi vdd vss pi
-xpie ckqp ckqn ckin ckip th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq piep pien vbn_pi vdd vss pi  $ I takes Q, Q takes -I: code + 16
-xckd pidp pidn ck_i ck_ib vbn_ck vdd vss clkbuf
-xcke piep pien ck_q ck_qb vbn_ck vdd vss clkbuf
+xpid ckip ckin ckqp ckqn th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq pidp pidn vbn_pi vdd_ck vss_ck pi
+xpie ckqp ckqn ckin ckip th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq piep pien vbn_pi vdd_ck vss_ck pi  $ I takes Q, Q takes -I: code + 16
+xckd pidp pidn ck_i ck_ib vbn_ck vdd_ck vss_ck clkbuf
+xcke piep pien ck_q ck_qb vbn_ck vdd_ck vss_ck clkbuf
 
 * SAMPLERS
-xsd0 laoutp laoutn ck_i cal vcm trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 d0 d0b vdd vss sampler
-xsd1 laoutp laoutn ck_ib cal vcm trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 d1 d1b vdd vss sampler
-xse0 laoutp laoutn ck_q cal vcm trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 e0 e0b vdd vss sampler
-xse1 laoutp laoutn ck_qb cal vcm trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 e1 e1b vdd vss sampler
+xsd0 laoutp laoutn ck_i cal vcm trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 d0 d0b vdd_ck vss_ck sampler
+xsd1 laoutp laoutn ck_ib cal vcm trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 d1 d1b vdd_ck vss_ck sampler
+xse0 laoutp laoutn ck_q cal vcm trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 e0 e0b vdd_ck vss_ck sampler
+xse1 laoutp laoutn ck_qb cal vcm trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 e1 e1b vdd_ck vss_ck sampler
 
 * DESERIALISER
-xdes d0 d1 e0 e1 ck_i ck_ib ck_q ck_qb rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd vss deser
+xdes d0 d1 e0 e1 ck_i ck_ib ck_q ck_qb rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd_ck vss_ck deser
+
+* SUPPLY
+* The front end and the clock path have their own pins, so the clock edges' current stays off the TIA's rail.
+xdecap_fe vdd_fe vss_fe decap bare=630 damped=1260  $ 600 pF
+xdecap_ck vdd_ck vss_ck decap bare=630 damped=1260  $ 600 pF
+xclamp_fe vdd_fe vss_fe rail_clamp
+xclamp_ck vdd_ck vss_ck rail_clamp
+* The grounds meet at one strap, so signal and kickback currents that cross between the domains return on
+* chip. Left to the bond wires, they moved vss_fe by 38 mV against the photodiode's ground.
+rground vss_fe vss_ck sky130_fd_pr__res_generic_m3 w=10 l=40  $ 0.19 ohm, 4 squares of met3
 
 * WIRE LOADS
 * The TIA is simulated from its extracted layout, so its nets carry only the routes from its edge to the
 * pad, the LA and the loop. The other estimates stay until those blocks are drawn.
-cw_core core vss 2f  $ 20 um met3, pad to the TIA edge
-cw_tiap tiap vss 2f  $ 20 um met2, TIA edge to the LA
-cw_tian tian vss 2f  $ 20 um met2, TIA edge to the LA
-cw_laoutp laoutp vss 20f  $ 200 um met2 to four samplers and the loop
-cw_laoutn laoutn vss 20f  $ 200 um met2 to four samplers and the loop
-cw_ctlp ctlp vss 4f  $ 40 um met2, loop to the TIA edge
-cw_ctln ctln vss 4f  $ 40 um met2, loop to the TIA edge
-cw_vcm vcm vss 10f  $ 100 um met2 to four samplers
-cw_pidp pidp vss 3f  $ 30 um met2
-cw_pidn pidn vss 3f  $ 30 um met2
-cw_piep piep vss 3f  $ 30 um met2
-cw_pien pien vss 3f  $ 30 um met2
-cw_ck_i ck_i vss 15f  $ 150 um met2 to sampler and deserialiser
-cw_ck_ib ck_ib vss 15f  $ 150 um met2
-cw_ck_q ck_q vss 15f  $ 150 um met2
-cw_ck_qb ck_qb vss 15f  $ 150 um met2
-cw_d0 d0 vss 5f  $ 50 um met2
-cw_d1 d1 vss 5f  $ 50 um met2
-cw_e0 e0 vss 5f  $ 50 um met2
-cw_e1 e1 vss 5f  $ 50 um met2
+cw_core core vss_fe 2f  $ 20 um met3, pad to the TIA edge
+cw_dummy dummy vss_fe 2f  $ 20 um met3, dummy protection to the TIA edge
+cw_tiap tiap vss_fe 2f  $ 20 um met2, TIA edge to the LA
+cw_tian tian vss_fe 2f  $ 20 um met2, TIA edge to the LA
+cw_laoutp laoutp vss_fe 20f  $ 200 um met2 to four samplers and the loop
+cw_laoutn laoutn vss_fe 20f  $ 200 um met2 to four samplers and the loop
+cw_ctlp ctlp vss_fe 4f  $ 40 um met2, loop to the TIA edge
+cw_ctln ctln vss_fe 4f  $ 40 um met2, loop to the TIA edge
+cw_vcm vcm vss_fe 10f  $ 100 um met2 to four samplers
+cw_vbn_tia vbn_tia vss_fe 10f  $ 100 um met2, bias to the TIA
+cw_vbn_la vbn_la vss_fe 15f  $ 150 um met2 along six LA stages
+cw_vbn_loop vbn_loop vss_fe 10f  $ 100 um met2
+cw_vbn_pi vbn_pi vss_ck 20f  $ 200 um met2 to both interpolators
+cw_vbn_ck vbn_ck vss_ck 20f  $ 200 um met2 to both clock buffers
+cw_iref iref vss_fe 20f  $ 200 um met3 from the pin
+cw_ckip ckip vss_ck 20f  $ 200 um met3 from the pin to both interpolators
+cw_ckin ckin vss_ck 20f  $ 200 um met3
+cw_ckqp ckqp vss_ck 20f  $ 200 um met3
+cw_ckqn ckqn vss_ck 20f  $ 200 um met3
+cw_pidp pidp vss_ck 3f  $ 30 um met2
+cw_pidn pidn vss_ck 3f  $ 30 um met2
+cw_piep piep vss_ck 3f  $ 30 um met2
+cw_pien pien vss_ck 3f  $ 30 um met2
+cw_ck_i ck_i vss_ck 15f  $ 150 um met2 to sampler and deserialiser
+cw_ck_ib ck_ib vss_ck 15f  $ 150 um met2
+cw_ck_q ck_q vss_ck 15f  $ 150 um met2
+cw_ck_qb ck_qb vss_ck 15f  $ 150 um met2
+cw_d0 d0 vss_ck 5f  $ 50 um met2
+cw_d1 d1 vss_ck 5f  $ 50 um met2
+cw_e0 e0 vss_ck 5f  $ 50 um met2
+cw_e1 e1 vss_ck 5f  $ 50 um met2
 .ends

@@ -220,3 +220,32 @@ def test_a_crash_without_train_error_fails_even_where_training_may_fail(tmp_path
     binary = fake_model(tmp_path, "model_assert: 1.000 ns: code moves\n", 1)
     with pytest.raises(SystemExit):
         lane.run_model(tmp_path, "run", binary, {}, training_may_fail=True)
+
+
+# RAIL RIPPLE
+def test_peak_to_peak_of_a_known_ripple():
+    time = np.linspace(0, 10e-9, 2001)
+    rail = 1.8 + 2e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert lane.peak_to_peak(time, rail, 2e-9, 9e-9) == pytest.approx(4e-3, rel=1e-3)
+
+
+def test_peak_to_peak_counts_only_the_window():
+    time = np.linspace(0, 10e-9, 1001)
+    rail = np.where(time < 3e-9, 1.9, 1.8) + np.where(time > 8e-9, -0.1, 0.0)
+    assert lane.peak_to_peak(time, rail, 4e-9, 7e-9) == pytest.approx(0.0, abs=1e-12)
+    assert lane.peak_to_peak(time, rail, 2e-9, 7e-9) == pytest.approx(0.1)
+
+
+def test_peak_to_peak_window_ends_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0])
+    assert lane.peak_to_peak(time, np.array([0.0, 1.0, 0.0]), 0.25, 0.75) == pytest.approx(0.5)
+
+
+def test_peak_to_peak_of_a_garbled_rail_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(SystemExit):
+        lane.peak_to_peak(time, np.full(11, np.nan), 0, 1e-9)
+    with pytest.raises(SystemExit):
+        lane.peak_to_peak(time, np.zeros(10), 0, 1e-9)
+    with pytest.raises(SystemExit):
+        lane.peak_to_peak(time, np.zeros(11), 0, 2e-9)

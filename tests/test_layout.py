@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 
-PORTS = {"in", "outp", "outn", "ctlp", "ctln", "vbn", "vdd", "vss"}
+PORTS = {"in", "dummy", "outp", "outn", "ctlp", "ctln", "vbn", "vdd", "vss"}
 LABEL_DATATYPE = 5
 
 
@@ -51,3 +51,53 @@ def test_sides_are_mirror_images(layout, name):
     side_parts = (shapes & core) - axis
     mirrored = side_parts.transformed(db.Trans(db.Trans.M90))
     assert (side_parts ^ mirrored).is_empty()
+
+
+# GUARD RINGS
+
+def rings(drawn, script):
+    """The tap loops, innermost first, each as its own polygon and the region inside its hole."""
+    loops = [polygon for polygon in region(drawn, "tap", script).merged().each() if polygon.holes() == 1]
+    loops.sort(key=lambda polygon: polygon.bbox().area())
+    assert len(loops) == 2
+    return [(db.Region(polygon), db.Region(db.Polygon(list(polygon.each_point_hole(0))))) for polygon in loops]
+
+
+def is_loop(shapes):
+    return any(polygon.holes() >= 1 for polygon in shapes.merged().each())
+
+
+def test_two_closed_rings(layout):
+    drawn, script = layout
+    for loop, _ in rings(drawn, script):
+        for name in ("li", "met1"):
+            assert is_loop(region(drawn, name, script) & loop), name
+        # Cuts no more than 0.8 um apart join into one loop when each grows by 0.4 um.
+        for name in ("licon", "mcon"):
+            cuts = region(drawn, name, script) & loop
+            assert is_loop(cuts.sized(int(0.4 / drawn.dbu))), name
+
+
+def gates(drawn, script):
+    return (region(drawn, "poly", script) & region(drawn, "diff", script)).merged()
+
+
+def test_inner_ring_encloses_input_devices(layout):
+    drawn, script = layout
+    _, inside = rings(drawn, script)[0]
+    lvt = gates(drawn, script) & region(drawn, "lvtn", script)
+    sinks = [polygon for polygon in gates(drawn, script).each()
+             if polygon.bbox().width() == 300 and polygon.bbox().height() == 4000]
+    # M1 and MB with their end dummies, and the sink transistors, MR4 and the sink end dummies
+    assert lvt.count() == 12 + 4 + 28 + 2
+    assert len(sinks) == 15 + 15 + 1 + 2
+    assert (lvt - inside).is_empty()
+    assert (db.Region(sinks) - inside).is_empty()
+
+
+def test_cell_ring_encloses_everything(layout):
+    drawn, script = layout
+    outer_loop, inside = rings(drawn, script)[1]
+    for name in ("diff", "tap", "poly", "li", "met1", "met2", "met3", "met4", "capm"):
+        outside = region(drawn, name, script) - inside - outer_loop
+        assert outside.is_empty(), name

@@ -19,7 +19,7 @@ PERIOD = 1e-9
 LEAD = 4e-9
 BITS_SENT = 300
 COMPARE_START = 16e-9
-LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf", "dff", "div2", "bias"]
+LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf", "dff", "div2", "bias", "decap", "supply_filter", "rail_clamp"]
 PARENTS = ["spice/la.sp", "spice/deser.sp", "spice/rx_slice.sp"]
 BENCH_MODELS = ["spice/channel.sp", "benches/lib/quad_clock.sp"]
 STANDIN = ROOT / "benches/standin/blocks.sp"
@@ -145,7 +145,9 @@ def photocurrent(bits, ipp):
 
 
 FRONT_END = """xpad pad core vdd 0 pad_esd
-xtia core tiap tian ctlp ctln vbn_tia vdd 0 tia
+xpadd dummy_pad dummy vdd 0 pad_esd
+xfilter vdd 0 vdd_tia supply_filter
+xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
 xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd 0 offset_loop
 xbias iref_pin vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias"""
@@ -166,9 +168,9 @@ THERMOMETER = " ".join(f"th{j}" for j in range(15, -1, -1))
 
 # FRONT-END OPERATING POINT
 # Nets of the front end that rx_slice holds inside, and the instances it shares with the deck below.
-SLICE_NETS = {"core", "tiap", "tian", "laoutp", "laoutn", "ctlp", "ctln", "vbn_tia", "vbn_la", "vbn_loop",
+SLICE_NETS = {"core", "dummy", "dummy_pad", "vdd_tia", "tiap", "tian", "laoutp", "laoutn", "ctlp", "ctln", "vbn_tia", "vbn_la", "vbn_loop",
               "vbn_pi", "vbn_ck", "vcm"}
-SLICE_INSTANCES = ("xpad.", "xtia.", "xla.", "xloop.", "xbias.")
+SLICE_INSTANCES = ("xpad.", "xpadd.", "xfilter.", "xtia.", "xla.", "xloop.", "xbias.")
 
 
 def frontend_operating_point(folder, header, netlist, ipp):
@@ -262,8 +264,8 @@ def lane_deck(header, netlist, code, trims, bits, ipp, stop, starts, analysis=No
 {CODE_PARAMS.replace("code=0", f"code={code}")}
 
 * BENCH
-vip vdd 0 {{vdd}}
-iref vdd iref_pin 50u
+{SUPPLY_NETWORK}
+iref board_vdd_fe iref_pin 50u
 {photocurrent(bits, ipp)}
 xchannel iph pad channel
 xclock ckip ckin ckqp ckqn quad_clock
@@ -274,10 +276,11 @@ v_rstb rstb_drive 0 pwl(0 0 3n 0 3.05n {{vdd}})
 r_rstb rstb_drive rstb 1k
 
 * SLICE
-xrx pad ckip ckin ckqp ckqn iref_pin {THERMOMETER} si sq {trim_ports} cal fast hold rstb {words} clk_div clk_word vdd 0 rx_slice
-cw_clk_div clk_div 0 20f
-cw_clk_word clk_word 0 20f
-{chr(10).join(f"cw_rxd{n} rxd{n} 0 5f{chr(10)}cw_rxe{n} rxe{n} 0 5f" for n in range(8))}
+xrx pad ckip ckin ckqp ckqn iref_pin {THERMOMETER} si sq {trim_ports} cal fast hold rstb {words} clk_div clk_word vdd_fe vss_fe vdd_ck vss_ck rx_slice
+* rx_logic sits on the same die and shares the clock path's ground, so its inputs load the words there.
+cw_clk_div clk_div vss_ck 20f
+cw_clk_word clk_word vss_ck 20f
+{chr(10).join(f"cw_rxd{n} rxd{n} vss_ck 5f{chr(10)}cw_rxe{n} rxe{n} vss_ck 5f" for n in range(8))}
 
 * START
 {starts}
@@ -288,13 +291,24 @@ cw_clk_word clk_word 0 20f
 """
 
 
-TRANSIENT = """.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) i(vip)
+# Every supply and ground pin of the slice reaches the bench's source through its own bond wire, as the
+# photodiode does, so the slice's grounds move against the bench ground that the photodiode returns to.
+RAILS = ("fe", "ck")
+SUPPLY_NETWORK = "\n".join(f"""vsupply_{rail} board_vdd_{rail} 0 {{vdd}}
+lbond_vdd_{rail} board_vdd_{rail} bond_vdd_{rail} 1n
+rbond_vdd_{rail} bond_vdd_{rail} vdd_{rail} 0.1
+lbond_vss_{rail} vss_{rail} bond_vss_{rail} 1n
+rbond_vss_{rail} bond_vss_{rail} 0 0.1""" for rail in RAILS)
+RAIL_VECTORS = " ".join(f"i(vsupply_{rail}) v(vdd_{rail})-v(vss_{rail}) v(vss_{rail})" for rail in RAILS)
+
+TRANSIENT = """.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) """ + \
+    " ".join(f"i(vsupply_{rail}) v(vdd_{rail}) v(vss_{rail})" for rail in RAILS) + """
 .tran 20p {stop}
 .control
 set num_threads=1
 run
 wrdata words.txt v(clk_div) {saved}
-wrdata analog.txt v(xrx.laoutp)-v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) i(vip)
+wrdata analog.txt v(xrx.laoutp)-v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) """ + RAIL_VECTORS + """
 quit
 .endc"""
 
@@ -337,8 +351,9 @@ TEMPERATURE_STEP = 10.0
 
 def all_nodesets(voltages):
     """Node sets for every node of a converged operating point of the same deck."""
+    # A bench supply node touches only its source and a bond wire, so it has no diagonal entry for KLU.
     lines = [f".nodeset {name}={value:.6f}" for name, value in sorted(voltages.items())
-             if re.fullmatch(r"v\([^()#]+\)", name)]
+             if re.fullmatch(r"v\([^()#]+\)", name) and not name.startswith("v(board_")]
     if len(lines) < 100:
         raise SystemExit(f"lane: the lane's operating point holds only {len(lines)} node voltages")
     return "\n".join(lines)
@@ -620,9 +635,13 @@ def main():
     errors, count, offset = measure.compare_bits(data, stimulus.prbs7(127))
     edge_errors, edge_count = edge_check(data, edge)
 
-    analog = read_columns(folder / "analog.txt", ["eye", "ck_i", "ck_ib", "supply"])
+    analog = read_columns(folder / "analog.txt", ["eye", "ck_i", "ck_ib"] +
+                          [f"{name}_{rail}" for rail in RAILS for name in ("current", "rail", "ground")])
     window = (COMPARE_START, analog["time"][-1])
-    energy = measure.energy_pj(analog["time"], -analog["supply"], vdd, 1 / UI, *window)
+    drawn = -sum(analog[f"current_{rail}"] for rail in RAILS)
+    energy = measure.energy_pj(analog["time"], drawn, vdd, 1 / UI, *window)
+    ripple = {rail: peak_to_peak(analog["time"], analog[f"rail_{rail}"], *window) for rail in RAILS}
+    bounce = {rail: peak_to_peak(analog["time"], analog[f"ground_{rail}"], *window) for rail in RAILS}
     instants = np.sort(np.concatenate([measure.crossings(analog["time"], analog[name], vdd / 2, +1) for name in ("ck_i", "ck_ib")]))
     instants = instants[instants > COMPARE_START]
     samples = np.interp(instants, analog["time"], analog["eye"])
@@ -638,8 +657,24 @@ def main():
     print(f"energy_pj = {energy:.3f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"lead_offset_mv = {abs(lead) * 1e3:.3f}")
+    for rail in RAILS:
+        print(f"ripple_{rail}_mv = {ripple[rail] * 1e3:.3f}")
+        print(f"ground_bounce_{rail}_mv = {bounce[rail] * 1e3:.3f}")
+    print(f"supply_ripple_mv = {max(ripple.values()) * 1e3:.3f}")
     if model_height is not None:
         print(f"eye_error_pct = {abs(model_height - height * 1e3) / (height * 1e3) * 100:.2f}")
+
+
+def peak_to_peak(time, values, start, stop):
+    """Peak-to-peak of a waveform over a window, the samples at its ends interpolated."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.shape != values.shape or time.size < 2 or not np.all(np.isfinite(values)):
+        raise SystemExit("lane: a rail waveform is empty or not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise SystemExit(f"lane: window {start} to {stop} is outside the waveform")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(window.max() - window.min())
 
 
 def lead_offset(time, eye):

@@ -4,7 +4,7 @@ cpad pad vss 200f
 rlink pad core 0.1
 .ends
 
-.subckt tia in outp outn ctlp ctln vbn vdd vss
+.subckt tia in dummy outp outn ctlp ctln vbn vdd vss
 rin in src 30
 vsense src vss dc 0.5
 bsink in vss i = 400u*min(max((v(ctlp)-0.4)/0.8, 0), 1)
