@@ -181,3 +181,57 @@ row names the pending item that holds it open.
      - Minor
      - Partial resets clear only the CDR's accumulator and target, and pi_decode takes the pin reset only.
      - logic bench case ``retry_from_40``
+   * - S1
+     - The pad's diode to vdd sat on the signal input only, so vdd ripple entered as a differential current
+       (141 to 612 uA/V referred to the input at 1 to 2 GHz).
+     - Serious
+     - The same pad_esd on the dummy input. The TIA's loads, booster resistors and sink mirror still turned
+       ripple into a differential signal (368 uA/V at 2 GHz at tt), so the TIA takes its supply through a 5 ohm,
+       100 pF filter.
+     - supply bench, project row supply_rejection at every corner and at -40 and 85 C (at most 200 uA/V)
+   * - S2
+     - No decoupling, an ideal supply and one rail for the whole slice. Behind one bond wire the tt lane gave 16
+       errors in 272 bits.
+     - Serious
+     - Separate pins for the front end and the clock path, 600 pF of damped decoupling on each rail, every pin
+       behind its own bond wire in the lane, rx_logic's inputs on the clock path's ground and one ground strap
+       (the ground bounce is in the design notes).
+     - lane bench on its supply network at every corner (rows prbs_tt, prbs, prbs_10ua, energy, lead_offset,
+       model_agreement, edge_samples), project row supply_ripple (at most 10 mV)
+   * - S3
+     - The ESD network would not protect the pad: two small diodes, a filler, no rail clamp.
+     - Serious
+     - The pad's 200 fF spent on two diodes of 408 um perimeter, the same pad on the dummy input, an
+       RC-triggered 6000 um ESD nfet clamp on each rail pair.
+     - esd bench, project row esd_gate (at most 4 V); pad capacitance over the corners is pending
+       (pad_capacitance)
+   * - S4
+     - The booster's current ran through single via2 cuts at 2.6 to 3.8 times the kit's limit.
+     - Serious
+     - met3 tabs and risers with 9 to 12 via2 at each transition of the RB current.
+     - current table at fast, 85 C in the design notes (44 % of the limit at most)
+   * - S5
+     - The noise figure left out the input devices' gate resistance.
+     - Serious
+     - M1 and MB fingers contacted at both ends, about 190 ohm a finger left.
+     - recorded frontend run at fast, 85 C with that resistance (1.016 uA against 0.980 uA without), design
+       notes
+   * - S6
+     - No guard ring around the input devices or the cell.
+     - Serious
+     - A ptap ring around the sinks, MB and M1 of both sides and one around the cell, both tied to vss.
+     - tests/test_layout.py (each ring closed and enclosing its devices), signoff/tia.toml DRC and LVS
+   * - S12
+     - CI's clean-clone run took 185.0 CPU-minutes and 42 minutes on 8 cores.
+     - Serious
+     - Faster benches, never fewer corners, samples, temperatures or bits.
+     - ``make test`` prints its CPU time (final clean-clone run in the README)
+   * - S minor
+     - No wire load on the vbn lines or the clock inputs, an ideal 165 fF on clkbuf in the clock benches, the
+       energy figure without rx_logic, M1 and MB interdigitated rather than common-centroid, no end dummies on
+       the sink rows, 43 fF of Magic's met4 over the dummy MIM, antenna rules not stated.
+     - Minor
+     - Wire loads on vbn_* and the clock inputs in rx_slice, the clock benches loaded with the samplers and
+       flops they drive, rx_logic's power from the routed block, M1 common-centroid and MB in A B B A order,
+       end dummies on every sink row, a 2 um met4 strip over the dummy MIM, the antenna ratios in the README.
+     - pi bench and block measurements, flow bench (power_mw), datasheet energy table, tests/test_layout.py

@@ -11,13 +11,18 @@ under `spice/`. Synthesisable logic gears the words up to 16 bits and holds the 
 calibration, the bring-up sequencer, a PRBS7 checker and an APB register block. C training code drives the
 registers against a real-number SystemVerilog model whose parameters come from block benches at each corner.
 The TIA with its dummy side is drawn by a script on the kit's layers, signed off with DRC and LVS, and every
-bench of the lane simulates the netlist extracted from it.
+bench of the lane simulates the netlist extracted from it. The front end and the clock path each have their
+own supply and ground pins with 600 pF of damped on-chip decoupling and an RC-triggered rail clamp, the TIA
+takes its supply through a filter, and both TIA inputs carry the same pad protection, so supply coupling stays
+common to both. The lane runs with every supply and ground pin behind its own bond wire.
 
 ```
+ vdd_fe, vss_fe: pad_esd x2, supply_filter -> tia, la, offset_loop, bias, decap, rail_clamp     (own pins)
+ vdd_ck, vss_ck: pi x2, clkbuf x2, sampler x4, deser, decap, rail_clamp                         (own pins)
  photodiode  bond   package   ESD pad                        offset_loop (gm-C, res_high_po + cap_mim_m3_1)
  0.7 A/W    wire    trace     200 fF    +------------------------------------------------+
  0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> rxd, rxe
-                                          dummy cap --> tia (dummy side)       ^d0 ^d1 ^e0 ^e1        clk_div, clk_word
+                           [pad_esd]--dummy MIM--> tia (dummy side)       ^d0 ^d1 ^e0 ^e1        clk_div, clk_word
  bench I,Q 1 GHz ==> pi_d (code)    ==> clkbuf ==> ck_i, ck_ib -----------------+----+   |   |              |
                  ==> pi_e (code+16) ==> clkbuf ==> ck_q, ck_qb ---------------------------+---+              v
  bench iref ----> bias (constant-gm core on res_high_po for TIA and LA, mirrors for the rest)    rx_logic: gearbox, cdr,
@@ -109,13 +114,18 @@ training code's scanned bathtub at tt) and `tia_layout.png` (the GDS that `make 
 usable here. The signal side lies left of the axis and the dummy side is its mirror image. From the bottom,
 the rows are the vss strap with the reference hold capacitor, the reference PMOS pair, the control sinks, the
 sink legs in two rows, the sink transistors, the boosters MB, the common-gate devices M1, and the loads RB and
-RD under the vdd strap. M1 and MB alternate unit by unit between the sides, with shorted dummies at the row
-ends, and the loads of both sides sit side by side about the axis. The reference devices (MR1, MR4, RR, the
-PMOS pair) stand on the axis among the devices they mirror. Each input is a met4 spine over field oxide, and
-the dummy MIM is reached from its spine by the same met4 stub that takes the signal spine to the `in` port at
-the left edge. The ports are labelled on metal: `in` and `outp`, `outn` on met4, `vdd` and `vss` on the
-straps, and `ctlp`, `ctln` and `vbn` on met2. The GDS is built by `make layout` into `build/layout/` and is
-never committed.
+RD under the vdd strap. M1 is common-centroid about the axis and MB runs in A B B A order, both with their
+fingers contacted at both ends. Every row ends in shorted dummies. One ptap ring tied to vss encloses the sinks,
+MB and M1 of both sides, and a second one runs round the cell. The boosters' and loads' currents run on met3
+with 6 to 12 via2 at each transition, at most 44 % of the kit's current limits at fast, 85 C (table in
+`doc/notes.rst`). Each input is a met4 spine over field oxide. The ports are labelled on metal: `in`, `dummy`
+and `outp`, `outn` on met4, `vdd` and `vss` on the straps, and `ctlp`, `ctln` and `vbn` on met2. The GDS is
+built by `make layout` into `build/layout/` and is never committed.
+
+signoff runs no antenna rules on the TIA. Counted layer by layer on the GDS, the worst ratio of metal area to
+connected gate area is 2.1 (vbn's met2 bus on MR1) against the kit's 400, poly reaches 1.3 against 50, and
+Magic's antennacheck on the same GDS reports no violation. The routes that the parent adds to `in`, `dummy`,
+`ctlp`, `ctln` and `vbn` are not counted.
 
 ## Use
 
