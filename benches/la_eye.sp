@@ -2,6 +2,7 @@ la_eye bench, PRBS7 at 500 uApp through channel, TIA, LA and offset loop into fo
 .include spice/channel.sp
 .include spice/pad_esd.sp
 .include spice/tia.sp
+.include spice/supply_filter.sp
 .include spice/la_stage.sp
 .include spice/la.sp
 .include spice/offset_loop.sp
@@ -23,7 +24,9 @@ ipd 0 iph pwl
 * FRONT END
 xchannel iph pad channel
 xpad pad core vdd 0 pad_esd
-xtia core tiap tian ctlp ctln vbn_tia vdd 0 tia
+xpadd dummy_pad dummy vdd 0 pad_esd
+xfilter vdd 0 vdd_tia supply_filter
+xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
 xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd 0 offset_loop
 
@@ -50,6 +53,7 @@ xse1 laoutp laoutn clock cal vcm trim trim trim trim trim trim e1 e1b vdd 0 samp
 * The TIA is simulated from its extracted layout, so its nets carry only the routes from its edge to the
 * pad, the LA and the loop. The other estimates stay until those blocks are drawn.
 cw_core core 0 2f  $ 20 um met3, pad to the TIA edge
+cw_dummy dummy 0 2f  $ 20 um met3, dummy protection to the TIA edge
 cw_tiap tiap 0 2f  $ 20 um met2, TIA edge to the LA
 cw_tian tian 0 2f  $ 20 um met2, TIA edge to the LA
 cw_laoutp laoutp 0 20f  $ 200 um met2 to four samplers and the loop
@@ -63,7 +67,8 @@ cw_vcm vcm 0 10f  $ 100 um met2 to four samplers
 .control
 set num_threads=1
 save v(laoutp) v(laoutn) v(ctlp)
-tran 5p 82n 0 20p
+* A 40 ps step ceiling moves the eye width by under 0.01 UI against 20 ps, at 72 % of the CPU.
+tran 5p 82n 0 40p
 let eye = v(laoutp)-v(laoutn)
 let common = (v(laoutp)+v(laoutn))/2
 meas tran la_cm_v avg common from=10n to=82n

@@ -3,6 +3,8 @@ pi bench
 .csparam supply={vdd}
 .include spice/pi.sp
 .include spice/clkbuf.sp
+.include spice/sampler.sp
+.include spice/dff.sp
 .include benches/lib/quad_clock.sp
 .options klu
 
@@ -71,8 +73,9 @@ cw_pin pin 0 5f $ 50 um met2
 xbuffer pio pin ck ckb vbnck vddck 0 clkbuf
 
 * LANE LOAD
-cload_ck ck 0 165f $ one sampler clk and the deserialiser with wire
-cload_ckb ckb 0 165f $ one sampler clk and the deserialiser with wire
+* ck and ckb carry what ck_i and ck_ib carry in the slice, from a supply of their own.
+vload vddload 0 {vdd}
+xload ck ckb vddload 0 clock_load
 
 .control
 set num_threads=1
@@ -120,7 +123,8 @@ alter @vsq[pwl] = drive_sq
 
 * The run ends just after the last step of pi_table's default timing (10.37 ns + 64 x 3 ns).
 save v(ck) v(ckb) v(ip) v(in) v(pio) v(pin) i(vpi) i(vck)
-tran 5p 202.4n 0 10p
+* A 20 ps step ceiling moves every code by about 1.3 ps together and INL by up to 0.13 ps against 10 ps.
+tran 5p 202.4n 0 20p
 
 * SUPPLY CURRENTS
 meas tran ipi avg i(vpi) from=10n to=202n

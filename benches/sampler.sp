@@ -64,6 +64,8 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 p
 set num_threads=1
 * Shell variables carry the search from one run to the next, because every run opens a new plot. Sources
 * are changed with alter rather than alterparam, because every reset reads the kit's models again.
+* Each search run steps at up to 40 ps. Thresholds found with a 5 ps and a 10 ps ceiling already lie up to
+* 0.6 mV apart, because decisions alternate near the threshold, and 40 ps stays inside that spread.
 let level = rail
 set level = "$&level"
 let common = rail - 0.1
@@ -89,7 +91,7 @@ while $weight ge 1
   alter vtrim1 dc = $&bit
   let bit = (trial - 2*floor(trial/2))*$level
   alter vtrim0 dc = $&bit
-  tran 10p 4.6n
+  tran 10p 4.6n 0 40p
   meas tran ones avg v(q) from=1.55n to=4.55n
   meas tran zeros avg v(qb) from=1.55n to=4.55n
   if ones < zeros
@@ -142,7 +144,7 @@ while $pass lt 2
       alter vbasep dc = $&side
       let side = $common - $middle/2
       alter vbasen dc = $&side
-      tran 10p 3.6n
+      tran 10p 3.6n 0 40p
       meas tran ones avg v(q) from=1.55n to=3.55n
       meas tran zeros avg v(qb) from=1.55n to=3.55n
       if ones > zeros

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -140,3 +142,29 @@ def test_missing_parameter_is_refused(tmp_path):
     values = sample_values() | {"ck_i_ps": np.arange(63.0)}
     with pytest.raises(MeasurementError, match="ck_i_ps"):
         block_params.write_params(tmp_path / "model.params", values)
+
+
+# CLOCK LOAD
+def flops_by_clock(text):
+    counts = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 7 and words[0].lower().startswith("x") and words[6] == "dff":
+            counts[words[2]] = counts.get(words[2], 0) + 1
+    return counts
+
+
+def test_clock_load_holds_the_deserialiser_flops():
+    flops = flops_by_clock((block_params.ROOT / "spice/deser.sp").read_text())
+    load = (block_params.ROOT / "benches/lib/quad_clock.sp").read_text()
+    simulated = flops_by_clock(load)
+    sensed = dict(re.findall(r"(?m)^vsense_\w+ (\w+) (\w+) 0", load))
+    copied = {clock: int(gain) for clock, gain in re.findall(r"(?m)^fflops_\w+ (\w+) \w+ \w+ (\d+)", load)}
+    total = {clock: simulated.get(sensed[clock], 0) + copied[clock] for clock in ("ck", "ckb")}
+    assert total == {"ck": flops["ck_i"], "ckb": flops["ck_ib"]}
+
+
+def test_phase_table_has_no_ideal_load():
+    deck = block_params.clock_deck("header.spice", "", 1.8, 27)
+    assert "clock_load" in deck
+    assert not re.search(r"(?m)^c\w* ck_i", deck)

@@ -35,11 +35,13 @@ SINK_LIMIT = 30e-3
 SINK_STEPS = 12
 
 # CLOCK STEPS
-CLOCK_SETTLE = 20.37e-9
+# The edge at code 0 moves by less than 0.2 ps between 10 and 20 ns after the start, with the lane's clock load.
+# Against a 10 ps step ceiling, 20 ps moves every code by 1.4 ps together and no step by more than 0.6 ps.
+CLOCK_SETTLE = 10.37e-9
 CLOCK_DWELL = 3e-9
 CLOCK_SETTLED = 1e-9
 CLOCK_EDGE = 50e-12
-CLOCK_STEP = 10e-12
+CLOCK_STEP = 20e-12
 
 # PARAMETER FILE
 SCALARS = ["corner", "vdd_v", "temp_c", "pulse_step_ps", "zt_ohm", "swing_v", "noise_v", "loop_corner_hz",
@@ -287,11 +289,14 @@ ipd 0 iph dc {mean:.6e} ac 1
 * FRONT END
 xchannel iph pad channel
 xpad pad core vdd 0 pad_esd
-xtia core tiap tian ctlp ctln vbn_tia vdd 0 tia
+xpadd dummy_pad dummy vdd 0 pad_esd
+xfilter vdd 0 vdd_tia supply_filter
+xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
 xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd 0 offset_loop
 {driven({"fast": 0, "hold": 0})}
 cw_core core 0 2f  $ 20 um met3, pad to the TIA edge
+cw_dummy dummy 0 2f  $ 20 um met3, dummy protection to the TIA edge
 cw_tiap tiap 0 2f  $ 20 um met2, TIA edge to the LA
 cw_tian tian 0 2f  $ 20 um met2, TIA edge to the LA
 cw_ctlp ctlp 0 4f  $ 40 um met2, loop to the TIA edge
@@ -469,6 +474,7 @@ def trim_bits(code):
 
 
 # The search reaches well past the trim's +-50 mV, so a sampler that calibration cannot trim is still measured.
+# Each search run steps at up to 40 ps, as in the sampler bench.
 BISECTION = """set low = -0.16
 set high = 0.16
 set step = 0
@@ -477,7 +483,7 @@ while $step lt 12
   set middle = "$&middle"
   alterparam vid = $middle
   reset
-  tran 10p 3.6n
+  tran 10p 3.6n 0 40p
   meas tran ones avg v(q) from=1.55n to=3.55n
   meas tran zeros avg v(qb) from=1.55n to=3.55n
   if ones > zeros
@@ -663,8 +669,7 @@ xpi ip in qp qn {thermometer} si sq pio pin vbn_pi vdd 0 pi
 cw_pio pio 0 5f  $ 50 um met2
 cw_pin pin 0 5f  $ 50 um met2
 xbuffer pio pin ck_i ck_ib vbn_ck vdd 0 clkbuf
-cload_ck ck_i 0 165f  $ one sampler clk and the deserialiser with wire
-cload_ckb ck_ib 0 165f  $ one sampler clk and the deserialiser with wire
+xload ck_i ck_ib vdd 0 clock_load
 
 .options klu
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the routed logic from the flow's reports and the per-corner timing reports."""
+"""Figures of the routed logic from the flow's reports and the per-corner timing and power reports."""
 
 import argparse
 import math
@@ -111,12 +111,79 @@ def worst_slacks(texts):
     return min(setup for _, setup, _ in results), min(hold for _, _, hold in results)
 
 
+# POWER
+POWER_TITLE = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$")
+POWER_UNITS = re.compile(r"^\s*Power\s+Power\s+Power\s+Power\s+\((\S+)\)\s*$")
+POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%\s*$")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
+LINE_RATE_GBPS = 2.0
+
+
+def close(value, reference, tolerance=1e-3):
+    return abs(value - reference) <= tolerance * abs(reference) + 1e-12
+
+
+def total_power_mw(text):
+    """Total power (mW) in the typical corner's report_power table, after checking the table adds up."""
+    lines = text.splitlines()
+    corners = [match.group(1) for match in map(CORNER.match, lines) if match]
+    if corners != ["typical"]:
+        raise ReportError("the power report must name the typical corner and no other")
+
+    titles = [number for number, line in enumerate(lines) if POWER_TITLE.match(line)]
+    if len(titles) != 1:
+        raise ReportError("the power report must hold exactly one power table")
+    start = titles[0]
+    units = POWER_UNITS.match(lines[start + 1]) if start + 1 < len(lines) else None
+    if not units or units.group(1) != "Watts":
+        raise ReportError("the power table is not in watts")
+
+    # Rows, each group once and Total last
+    rows = {}
+    for line in lines[start + 2:]:
+        if not line.strip() or set(line.strip()) == {"-"}:
+            continue
+        match = POWER_ROW.match(line)
+        if not match or match.group(1) not in POWER_GROUPS or match.group(1) in rows:
+            raise ReportError(f"power table line not understood: {line.strip()[:80]!r}")
+        try:
+            values = [float(field) for field in match.group(2, 3, 4, 5, 6)]
+        except ValueError:
+            raise ReportError(f"power table line not understood: {line.strip()[:80]!r}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise ReportError(f"power of {match.group(1)} is not a number of watts: {line.strip()[:80]!r}")
+        rows[match.group(1)] = values
+        if match.group(1) == "Total":
+            break
+    if set(rows) != set(POWER_GROUPS):
+        raise ReportError(f"the power table lacks {sorted(set(POWER_GROUPS) - set(rows))}")
+
+    # Consistency
+    total = rows["Total"][3]
+    if total <= 0:
+        raise ReportError("the power table's total is not positive")
+    for group in POWER_GROUPS:
+        internal, switching, leakage, group_total, _ = rows[group]
+        if not close(internal + switching + leakage, group_total):
+            raise ReportError(f"the power of {group} is not the sum of its columns")
+    for column in range(4):
+        if not close(sum(rows[group][column] for group in POWER_GROUPS[:-1]), rows["Total"][column]):
+            raise ReportError("the power table's total is not the sum of its groups")
+    for group in POWER_GROUPS:
+        if abs(rows[group][4] - 100 * rows[group][3] / total) > 0.1:
+            raise ReportError(f"the share of {group} does not match its power")
+    return 1e3 * total
+
+
 # FIGURES
-def figures(drc, route_log, antenna, timing):
+def figures(drc, route_log, antenna, timing, power):
     log = read(route_log)
     violations = drc_violations(read(drc), log) + antenna_violations(log, read(antenna))
     setup, hold = worst_slacks([read(path) for path in timing])
-    return {"violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold}
+    power_mw = total_power_mw(read(power))
+    return {"violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold,
+            # mW over Gb/s is pJ a bit
+            "power_mw": power_mw, "energy_pj": power_mw / LINE_RATE_GBPS}
 
 
 def main(argv=None):
@@ -125,10 +192,11 @@ def main(argv=None):
     parser.add_argument("--route-log", required=True, help="detailed routing log, with its antenna checks")
     parser.add_argument("--antenna", required=True, help="report of the last antenna check")
     parser.add_argument("--timing", required=True, nargs="+", help="one timing report for each corner")
+    parser.add_argument("--power", required=True, help="power report at the typical corner")
     arguments = parser.parse_args(argv)
 
     try:
-        values = figures(arguments.drc, arguments.route_log, arguments.antenna, arguments.timing)
+        values = figures(arguments.drc, arguments.route_log, arguments.antenna, arguments.timing, arguments.power)
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1
@@ -136,6 +204,8 @@ def main(argv=None):
     print(f"violations = {values['violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    print(f"power_mw = {values['power_mw']:.4f}")
+    print(f"energy_pj = {values['energy_pj']:.4f}")
     return 0
 
 

@@ -41,6 +41,8 @@ def corner_setup(standin):
             f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n"
             f".temp {os.environ.get('SIGNOFF_TEMP', 27)}\n.param vdd={vdd}\n")
         header = str(header_file)
+        # ngspice reads this from its working folder, as it reads signoff's own start-up file in a sign-off run.
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     blocks = subcircuits(STANDIN.read_text()) if standin else {}
     chosen = set(blocks) if standin == ["all"] else set(standin)
     if unknown := chosen - set(blocks):

@@ -12,3 +12,37 @@ vqn qnsource 0 sin({vcm} {-vpp/4} {freq} 0 0 -90)
 rqp qpsource qp {source}
 rqn qnsource qn {source}
 .ends quad_clock
+
+.subckt clock_load ck ckb vdd vss
+
+* SAMPLERS
+* Each phase clocks one sampler. Its input is held 50 mV apart at the LA output level, so it decides
+* every cycle. The levels come through the LA's and the bias block's source resistance, because with ideal
+* sources the phase table at slow stopped on a time step too small at a code step.
+vheldp vdd heldp_source 0.075
+rheldp heldp_source heldp 200
+cw_heldp heldp vss 20f  $ 200 um met2, LA to four samplers and the loop
+vheldn vdd heldn_source 0.125
+rheldn heldn_source heldn 200
+cw_heldn heldn vss 20f  $ 200 um met2, LA to four samplers and the loop
+vheldcm vdd heldcm_source 0.1
+rheldcm heldcm_source heldcm 2k
+cw_heldcm heldcm vss 10f  $ 100 um met2 from the bias block
+xsampler_ck heldp heldn ck vss heldcm vss vss vss vss vss vss sampler_ck sampler_ckb vdd vss sampler
+xsampler_ckb heldp heldn ckb vss heldcm vss vss vss vss vss vss sampler_ckbq sampler_ckbqb vdd vss sampler
+
+* DESERIALISER
+* ngspice applies no m to a subcircuit, and nineteen flop instances doubled the CPU time of a clock bench. One
+* flop of each group is simulated, and a current-controlled source draws the clock current of the others,
+* which hold the same state.
+vsense_ck ck flop_ck_clock 0
+xflop_ck vss flop_ck_clock flop_ck vdd vss dff
+fflops_ck ck vss vsense_ck 18  $ 19 flops on ck_i
+cw_ck ck vss 30f  $ 150 um met2 in the slice and 150 um in the deserialiser
+vsense_ckb ckb flop_ckb_clock 0
+xflop_ckb vss flop_ckb_clock flop_ckb vdd vss dff
+fflops_ckb ckb vss vsense_ckb 2  $ 3 flops on ck_ib
+xbalance_n vss ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=21 mult=21  $ the deserialiser's balance dummies
+xbalance_p vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=21 mult=21  $ the deserialiser's balance dummies
+cw_ckb ckb vss 20f  $ 150 um met2 in the slice and 50 um in the deserialiser
+.ends clock_load
