@@ -307,14 +307,13 @@ supply step at 150 us and the temperature ramped across -40 to 85 C.
 Results
 -------
 
-Every figure below comes from the spec check of ``signoff run signoff/klarit.toml --release`` (27 of 27 rows
-met; the run was stopped in its faults check) and from ``signoff run signoff/tia.toml --release``, the same
-checks that ``make test`` runs. The lane,
-front-end, LA-eye and model benches simulate the TIA from the netlist that Magic extracts from its layout, with
-wiring capacitance, and every other block from its schematic with junction areas and estimated wire loads. A
-lane run is a transient of the whole transistor slice from the photodiode to the deserialiser, so its bit count
-proves no low error rate, and ngspice's devices are silent in transient. Rows on the model are estimates under
-the jitter and noise above.
+Every figure below comes from ``signoff run signoff/klarit.toml`` and ``signoff run signoff/tia.toml`` in the
+clean-clone ``make test`` that the README names. No release run was made of this version. The lane,
+front-end, LA-eye, supply, ESD and model benches simulate the TIA from the netlist that Magic extracts from its
+layout, with wiring capacitance, and every other block from its schematic with junction areas and estimated
+wire loads. A lane run is a transient of the whole transistor slice from the photodiode to the deserialiser,
+with every supply and ground pin behind its own bond wire, so its bit count proves no low error rate, and
+ngspice's devices are silent in transient. Rows on the model are estimates under the jitter and noise above.
 
 .. list-table::
    :header-rows: 1
@@ -342,19 +341,34 @@ the jitter and noise above.
      - lane, extracted TIA
    * - Energy per bit (energy)
      - at most 40 pJ/bit
-     - 12.30 pJ/bit (10.50 slow, 14.36 fast)
+     - 12.18 pJ/bit (10.40 slow, 14.22 fast)
      - tt
      - lane, extracted TIA
    * - Model eye height against the lane (model_agreement)
      - at most 20 %
-     - 3.05 % (1.08 tt, 1.59 slow, 0.13 at 10 uApp)
-     - fast
+     - 4.50 % (0.83 slow, 3.32 fast)
+     - tt
      - model eye bench against the lane
    * - PRBS7 errors at 10 uApp, stretch (prbs_10ua)
      - 0
      - 0 in 272 bits
      - tt
      - lane, extracted TIA
+   * - Rail ripple on the bond-wire supply (supply_ripple, project)
+     - at most 10 mV
+     - 3.85 mV (vdd_fe 0.53 mV)
+     - slow
+     - lane, extracted TIA
+   * - Input current per volt of rail ripple (supply_rejection, project)
+     - at most 200 uA/V
+     - 92.2 uA/V, from 40.1
+     - slow, 85 C
+     - supply bench, extracted TIA
+   * - Thin-oxide input gate in a 2 kV HBM zap (esd_gate, project)
+     - at most 4 V
+     - 3.51 V, from 3.41
+     - slow
+     - esd bench, extracted TIA
    * - Package trace loss at 1 GHz (channel_loss)
      - 1.95 to 2.05 dB
      - 2.00 dB
@@ -362,22 +376,22 @@ the jitter and noise above.
      - channel model
    * - Photodiode to sampler input (transimpedance)
      - at least 72 dBOhm
-     - 82.06 dBOhm, up to 90.84
+     - 82.09 dBOhm, up to 90.86
      - fast, 85 C
      - frontend, extracted TIA
    * - -3 dB bandwidth (bandwidth)
      - at least 1.3 GHz
-     - 1.546 GHz, up to 2.705
+     - 1.454 GHz, up to 2.590
      - slow, 85 C
      - frontend, extracted TIA
    * - Input-referred noise (noise)
      - at most 1.2 uA
-     - 0.992 uA (0.921 slow)
+     - 0.980 uA (0.907 slow)
      - fast, 85 C
      - frontend, extracted TIA
    * - LA output eye width at 500 uApp (la_eye)
      - at least 0.6 UI
-     - 0.969 UI
+     - 0.979 UI
      - slow, -40 C
      - la_eye, extracted TIA
    * - Sampler offset after trim (sampler_offset)
@@ -387,7 +401,7 @@ the jitter and noise above.
      - sampler, schematic, mismatch
    * - Sampler offset before trim, stretch (sampler_offset_raw)
      - none
-     - up to 13.9 mV of 90 samples
+     - up to 13.6 mV of 90 samples
      - every corner
      - sampler, schematic, mismatch
    * - Interpolator codes per period (pi_codes)
@@ -402,17 +416,17 @@ the jitter and noise above.
      - pi, schematic
    * - Interpolator INL after the clock buffer (pi_inl)
      - at most 40 ps
-     - 25.0 ps
+     - 24.86 ps
      - fast, -40 C
      - pi, schematic
    * - Model errors at +-300 ppm with the supply step and drift (model_errors)
      - 0
-     - 0 in 2,000,320 bits a corner or more
+     - 0 in 2,000,320 bits a corner
      - every corner
      - model estimate
    * - Bits checked in the model run (model_bits)
      - at least 10^6
-     - 2,000,320 to 2,000,928
+     - 2,000,320
      - every corner
      - model
    * - Reset to lock, stretch (lock_time)
@@ -447,28 +461,30 @@ the jitter and noise above.
      - OpenSTA on the routed block
    * - TIA alone, -3 dB bandwidth (tia_bandwidth)
      - at least 1.8 GHz
-     - 2.144 GHz, up to 3.861
+     - 2.020 GHz worst, up to 3.690
      - slow, 85 C
      - tia bench, extracted TIA (signoff/tia.toml)
 
 The project adds rows of its own, all met in the same run: no edge sample between two equal data bits differs
-from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 0.157 mV of zero
+from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 1.511 mV of zero
 (lead_offset, at most 5 mV), the deserialiser passes its four streams with no error (deser_words), its
 flip-flop and divider take 166.9 and 171.1 ps from clock to q at slow (at most 200 ps), and the training code's
-eye scan finds at least 21 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes,
-tt; 25 at slow and fast). The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and
-an LVS match, on a cell of 5,793 um2.
+eye scan finds at least 23 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes;
+25 at tt). The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match,
+on a cell of 6,344 um2.
 
-The model handed codes 12, 11 and 13 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
-codes of margin on the smaller side at each. The lane's eye at the sampler input was 277.4, 356.8 and 321.9 mV
-(model 274.4, 351.2 and 331.7 mV), and 160.6 mV at 10 uApp (model 160.8 mV).
+The model handed codes 13, 12 and 14 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
+codes of margin on the smaller side at each. The lane's eye at the sampler input was 262.5, 353.8 and 321.2 mV
+(model 274.3, 350.9 and 331.9 mV), and 135.4 mV at 10 uApp (model 160.8 mV). The model carries no supply
+ripple. On the supply network the lane's rails rippled 0.37 to 0.53 mV (vdd_fe) and 3.39 to 3.85 mV
+(vdd_ck), and the joined grounds moved 1.1 to 1.3 mV against the bench ground.
 
 Energy by block
 ---------------
 
-The lane's supply gives 12.30 pJ/bit at tt, 24.6 mW at 2 Gb/s. The block benches of the same run, each at tt
-and 27 C, split it as follows. Their sum is 6 % above the lane's. Each bench drives its block on its own, and the
-difference was not traced further.
+The lane's supplies give 12.18 pJ/bit at tt, 24.4 mW at 2 Gb/s. The block benches of the same run, each on an
+ideal supply at tt and 27 C, split it as follows. Their sum is 3 % above the lane's. Each bench drives its block
+on its own, and the difference was not traced further.
 
 .. list-table::
    :header-rows: 1
@@ -479,20 +495,20 @@ difference was not traced further.
      - Power
      - Bench
    * - TIA, both sides
-     - 3.90 mA
-     - 7.01 mW
+     - 3.79 mA
+     - 6.82 mW
      - frontend (tia_ma)
    * - LA, offset loop and bias
      - 4.34 mA
-     - 7.81 mW
+     - 7.80 mW
      - frontend (supply_ma less tia_ma)
    * - Two interpolators
      - 1.50 mA
      - 2.70 mW
      - pi (i_pi_ma)
    * - Two clock buffers
-     - 2.72 mA
-     - 4.89 mW
+     - 2.31 mA
+     - 4.16 mW
      - pi (i_clkbuf_ma)
    * - Four samplers at 1 GHz
      -
@@ -504,11 +520,43 @@ difference was not traced further.
      - deser (deser_idd_ua)
    * - Sum
      -
-     - 26.0 mW (13.0 pJ/bit)
+     - 25.1 mW (12.5 pJ/bit)
      -
 
 The frontend figure is from ``signoff sim signoff/klarit.toml frontend --corner tt --at temp=27``, because the
-sign-off runs the front end at -40 and 85 C only. The logic's power was not estimated and is not included.
+sign-off runs the front end at -40 and 85 C only. The rail clamps leak 0.04 uA each at tt (clamp deck), and the
+decoupling and the supply filter draw no DC current.
+
+The logic is a separate block on its own supply. Its power comes from the routed block's report of the flow
+bench (``power_mw``), a vectorless estimate by OpenSTA at the kit's typical Liberty with the SPEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - Power
+     - Energy
+     - Source
+   * - Transistor slice (lane, tt)
+     - 24.4 mW
+     - 12.18 pJ/bit
+     - lane bench on its supply network
+   * - rx_logic, routed (tt Liberty)
+     - 20.98 mW
+     - 10.49 pJ/bit
+     - flow bench, vectorless
+   * - Sum
+     - 45.3 mW
+     - 22.7 pJ/bit
+     -
+
+The logic's estimate assumes rxd and rxe toggle half a word each (0.125 transitions per ns, duty 0.5), APB is
+idle and reset is held high. It is neither a bound nor the operating point. OpenSTA starts a register toggling
+only from its D input, so 605 of the 766 flops stay quiet (the sequencer, the loop filter, the vote totals and
+the timers), while the adder and XOR trees of the data path are overcounted. With the data quiet the block
+draws 8.84 mW (clock tree and flop clock pins), a floor that no activity changes. A figure from a simulation
+of the routed netlist in TRACK was not made. The specification's 40 pJ/bit is held by the slice's row.
 
 Plots
 -----
@@ -527,14 +575,21 @@ Each plot is made by ``make plots`` from the last sign-off run.
 Open items
 ----------
 
-Every row of the specification is met. Four budgets of the plan are not, each after three recorded design
+Every row of the specification is met. Five budgets of the plan are not, each after three recorded design
 attempts, and they stay in ``signoff/pending`` with their best figures:
 
-- The clock buffer takes 288 ps from the interpolator to ck at slow against 150 ps. An FO4 inverter takes 88 ps
-  at slow here, and a buffer from a 0.6 V CML swing into 165 fF stays above about 200 ps. The interpolator's
-  INL is measured after the buffer, so its delay is part of the phase table the training code sees.
+- The clock buffer takes 275 ps from the interpolator to ck at slow against 150 ps, loaded with the samplers
+  and flops it drives. An FO4 inverter takes 88 ps at slow here. The interpolator's INL is measured after the
+  buffer, so its delay is part of the phase table the training code sees.
 - The offset loop amplifier's offset is 3.24 mV sigma against 0.5 mV. The model draws it at that sigma.
-- Input-referred noise is 0.92 to 0.99 uA at 85 C against the 0.9 uA design target. The specification's 1.2 uA
+- Input-referred noise is 0.91 to 0.98 uA at 85 C against the 0.9 uA design target. The specification's 1.2 uA
   is met.
 - From reset at 500 uApp the offset loop settles in 9.8 to 16.6 us with fast-acquire held on, against 2 us.
   Bring-ups at 500 uApp still lock in 6.1 to 8.6 us on the model.
+- The pad reads 168 to 228 fF over the corners against 200 fF +-10 %, because the whole pad is now junction
+  capacitance of the protection diodes, which follows the capacitance corner and the temperature together. The
+  dummy input carries the same pad, so the spread is common to both inputs.
+
+The ESD row rests on an estimated series resistance of the protection diodes (0.5 ohm each), which the kit's
+models leave out. With the kit's own ESD-diode figure of 1.11 ohm the gate peak would be 4.2 to 4.3 V, above
+the row's 4 V, so the margin holds only once the drawn diode's resistance is known.

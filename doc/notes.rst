@@ -696,6 +696,126 @@ interpolator, sampler and offset-loop controls must settle within half a word of
 - **The logic bench reads two CDR counts.** Its trace prints dut.recovery.early_count and late_count, so both
   stay as plain counts that nothing else reads and that synthesis drops.
 
+Logic power
+~~~~~~~~~~~
+
+The flow now estimates rx_logic's power on the routed block. ``flow/sta.tcl`` runs a third OpenROAD session
+at the kit's typical Liberty (tt, 1.80 V, 25 C) on ``6_final.odb`` with ``6_final.spef`` and the SDC's clocks
+(clk_div at 250 MHz, clk_word at 125 MHz), and ``tools/flow_report.py`` reads its ``report_power`` table and
+prints ``power_mw`` (total) and ``energy_pj`` (power_mw over 2 Gb/s). A power table that is missing, cut short,
+not in watts, not a number or that does not add up by row and by column fails the bench.
+
+The estimate is vectorless. We state the activity at the inputs and OpenSTA propagates it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Inputs
+     - Transitions
+     - Duty
+   * - rxd, rxe (random data)
+     - 0.5 a 4 ns load (0.125 per ns)
+     - 0.5
+   * - psel, penable, pwrite, paddr, pwdata (idle bus)
+     - 0
+     - 0
+   * - rst_n (held high)
+     - 0
+     - 1
+
+With this activity the routed block draws 20.98 mW at tt, 10.49 pJ/bit (routed block with its SPEF,
+``signoff sim signoff/klarit.toml flow``). The same run met with 0 violations,
+0.2022 ns of setup slack and 0.0942 ns of hold slack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Group (tt)
+     - Internal
+     - Switching
+     - Total
+   * - Registers (766 flops)
+     - 4.57 mW
+     - 0.40 mW
+     - 4.97 mW
+   * - Combinational
+     - 5.08 mW
+     - 6.14 mW
+     - 11.22 mW
+   * - Clock tree
+     - 2.89 mW
+     - 1.90 mW
+     - 4.79 mW
+   * - Total
+     - 12.54 mW
+     - 8.44 mW
+     - 20.98 mW
+
+Leakage is 28.5 nW.
+
+- **The figure is neither a bound nor the operating point.** OpenSTA seeds a register's output only from its D
+  input, so registers that only feed themselves or are set over APB never start toggling. On the routed block 605 of
+  the 766 flops stay quiet, among them the sequencer's state (whose duties settle on FAIL_ACQUIRE), the loop
+  filter, the vote totals, the lock windows and the timers, and cdr_enable and lock stay low. These run in
+  operation. The data path (gearbox, ones counts, PRBS checker) is overcounted instead. Propagation adds the
+  transition densities of a gate's inputs, so the XOR and adder trees reach several transitions a clock where a
+  net of synchronous logic changes at most once without glitches, and cells that the model toggles more than twice
+  in 4 ns draw about 6.6 mW. A register whose D toggles more than once a clock is given one transition a clock
+  where random data makes half of one, because OpenSTA scales by the clock's edge rate.
+- **Sensitivity.** With rxd and rxe quiet the block draws 8.84 mW (clock tree 4.79 mW and the flops' clock pins
+  4.05 mW), which no activity statement changes. With rxd and rxe at 0.25 a load it draws 17.76 mW. With the
+  sequencer's state held at TRACK, cdr_enable and lock at 1 and cal at 0 it draws 24.62 mW, and 543 flops still
+  stay quiet. These figures are from OpenROAD sessions run by hand on the bench's ``6_final.odb`` and ``6_final.spef``
+  with the bench's commands, not from the bench. A figure for the datasheet needs activity from a simulation of
+  the routed netlist in TRACK (a VCD read with ``read_vcd``), which was not done.
+- **Tie cells toggled.** OpenSTA seeds every root of the timing graph that has no activity of its own with the
+  default input activity (0.1 a shortest clock period), and the three conb_1 tie cells are roots. The reset
+  synchronisers' D pins then toggled 25 million times a second, and the reset nets with them. Each tie output is
+  now given its constant (HI at duty 1, LO at duty 0, no transitions), and the default input activity is set to
+  zero. On the floorplan of a first trial (no tree, no wire load) the total fell from 12.02 to 11.92 mW.
+- **An activity names no clock in OpenSTA.** ``set_power_activity -activity`` divides by the shortest clock period
+  whatever ``-clock`` names, so the inputs' activity is given as a density (per ns) in place of an activity.
+- **OpenROAD rejects a top-level return.** ``openroad -exit`` stopped on ``return`` outside a proc, so the power
+  and timing parts of ``flow/sta.tcl`` are the two branches of one if.
+
+Flow run time
+~~~~~~~~~~~~~
+
+We ran the flow with NUM_CORES at 4 and at 2 (a run-time copy of ``flow/config.mk`` named by FLOW_CONFIG). CPU time is user and system of every process, from ``/usr/bin/time -v``
+around the run and from the times that ``flow/run.sh`` writes. Both runs gave the same block: 0 violations,
+0.2022 ns of setup slack, 0.0942 ns of hold slack and 20.98 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Wall time
+     - CPU time
+     - Detailed routing
+     - Load average
+   * - NUM_CORES 4 (signoff sim)
+     - 30.1 min
+     - 59.7 min
+     - 34.8 min (252 %)
+     - 6 to 9
+   * - NUM_CORES 2 (``flow/run.sh``)
+     - 35.4 min
+     - 60.8 min
+     - 40.3 min (184 %)
+     - 2.4 to 6
+
+- **Two cores save no CPU time.** Global placement fell from 5.8 to 1.8 CPU-minutes and global routing with
+  its repair stayed at 14 CPU-minutes, but detailed routing rose by 5.5 CPU-minutes. Both runs took far more
+  than the 30 to 43 CPU-minutes of earlier runs, and the machine was shared with other work throughout, so the
+  difference between the two is within what the load moves.
+- **The first two-core run timed out.** Under a load average of 7 to 9 it was still in detailed routing after
+  40 minutes, and ``flow/run.sh`` stopped it. The second was run through
+  ``flow/run.sh`` with FLOW_MINUTES at 75, because the sign-off configuration gave the flow bench 45 minutes. The bench now has 60 minutes and
+  ``flow/run.sh`` 55 by default, so a loaded machine does not time the flow out.
+
 Model and training code
 -----------------------
 
@@ -833,6 +953,124 @@ runs took 71.3 and 84.0 CPU-minutes and about 16 minutes each.
   CPU-minutes (30.2 minutes of user time in the release run). The model fault reruns the model bench at three
   corners (about 6.5 CPU-minutes), and signoff reruns clean benches to show that each faulted row passes
   without its fault.
+
+Bench run time, second pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The last clean-clone ``make test`` took 185 CPU-minutes. We measured each deck bench with ``signoff sim`` at
+tt (user and system time of the whole command) and ran copies of the same decks with ``rusage all`` appended,
+one ngspice process a thread. Figures are from the schematic. The LA eye ran with ``--schematic`` because the
+TIA's extraction was being redrawn. The block measurements ran from a lane netlist of the same day with the
+corner's header. CPU times of identical runs differed by up to 15 % on the shared machine, so
+iteration and time-point counts were compared as well.
+
+Where the time goes:
+
+- Every deck bench spends 75 to 90 % of its analysis time in device evaluation (``Matrix load time``). The
+  sampler searches, the interpolator and the LA eye take their time points at the step ceiling (460 points a
+  search run at 10 ps, 20,637 over the interpolator's 202 ns, 4572 over the eye's 82 ns).
+- The deserialiser bench is not step-bound. Its four clocks and eight PWL streams place about 3300
+  breakpoints in 150 ns, and the step is cut after each edge, so the run takes 11,486 points and 48,904
+  iterations at tt (353 CPU-s).
+- The lane is not step-bound either. 24 ns of its transient take 1867 points (12.9 ps on average), 312 of
+  them rejected by the truncation error, and 4.6 iterations a point, about 115 CPU-s at tt. A 40 ps ceiling
+  saved 4 %, ``itl4=30`` changed no count (the rejections are not Newton failures) and ``method=gear`` took
+  12 % longer.
+- The lane netlist expands to 299,000 lines. With the start-up file that signoff gives every run
+  (``ngbehavior=hsa``, ``ng_nomodcheck``) ngspice reads it in 14.5 CPU-s, without it in 91 CPU-s.
+  Hand runs of ``tools/lane.py`` now write the same file, because they missed it. of ``tools/lane.py`` miss the file.
+- ``.options bypass=1`` cut the deserialiser by 16 % with every figure within 0.003 ps, but on the lane it
+  changed the decoded words, the supply charge by 5.6 % and the eye height from 213.9 to 196.2 mV over 24 ns.
+  It is used nowhere.
+
+Changes:
+
+- **Sampler searches at a 40 ps step ceiling.** The trim search and the threshold bisection used the default
+  ceiling of 10 ps. Near the threshold the decisions already alternate, so the threshold found depends on the
+  step. Samples 1 to 10 at tt, searched at 5 ps and at 10 ps, differ by up to 0.63 mV raw, and sample 10
+  trims to code -4 at 10 ps and -3 at 5 ps. The searches at 40 ps lie inside that spread.
+  The decision-time run keeps its 3 ps ceiling. 30 samples took 604 CPU-s at tt and now take 346, and 568 and
+  374 at slow. The worst trimmed offset stays 3.28 mV at tt and moves from 3.28 to 3.59 mV at slow (limit
+  12 mV), the worst raw offset from 13.91 to 13.59 mV at both, and the slowest decision stays 164.25 ps (tt)
+  and 211.1 ps (slow). A single sample moves by up to one trim step (1.9 mV) where its trim search lands on
+  the neighbouring code, as it also does between 5 and 10 ps.
+- **Block sampler search at 40 ps.** The model's sampler measurement bisects 36 times at the default ceiling.
+  At 40 ps it takes 23.9 instead of 39.5 CPU-s at tt and 25.6 instead of 36.8 at slow. The offset stays
+  within one 0.08 mV bisection step of zero, the trim step moves from 1.660 to 1.699 mV (tt) and from 1.558
+  to 1.523 mV (slow), and the decision time stays 163 and 208.75 ps. Setting the sources with alter instead of
+  ``alterparam`` and ``reset`` gave the same thresholds and no saving, because the combined models reload in
+  well under a second, so the deck keeps its resets.
+- **Block phase table at a 20 ps ceiling and 10 ns of settling.** At 20 ps instead of 10 ps the table took 65
+  instead of 108 CPU-s at tt. Every code moves by 1.4 ps together (spread 0.7 ps), no step by more than 0.55
+  ps, and the supply sensitivity reads -225.8 instead of -230.1 ps/V. The edge at code 0 moves by 0.06 ps
+  (165 fF) and 0.16 ps (lane load) between 10.37 and 20.37 ns after the start, so the first step and the
+  supply and temperature runs now end at 10.37 ns, as in the pi bench.
+- **LA eye at a 40 ps ceiling.** One run took 56.7 CPU-s at 20 ps and 40.9 at 40 ps (tt, -40 C). The eye
+  width moves from 0.9842 to 0.9873 UI (tt, -40 C), 0.9897 to 0.9943 UI (tt, 85 C), 0.9698 to 0.9774 UI (slow,
+  -40 C) and 0.9879 to 0.9941 UI (slow, 85 C), against a limit of 0.6 UI, and the height by at most 0.2 mV.
+- **Interpolator at a 20 ps ceiling.** At 20 ps instead of 10 ps the pi bench took 41.6 instead of 68.8
+  CPU-s (tt, -40 C, 165 fF), with every code 1.3 ps later and INL 0.07 ps higher. With the lane load below and
+  ideal held sampler inputs, the deck stopped on a time step too small at the code step at 130.37 ns (slow,
+  85 C). With the held levels behind their source resistances it runs at all nine corner and temperature
+  points, and at slow, 85 C its INL reads 16.39 against 16.26 ps at 10 ps.
+
+Clock buffer load:
+
+- **Real loads on clkbuf.** The pi bench and the block phase table loaded ck and ckb with 165 fF each. Both
+  now load them with what ck_i and ck_ib drive in the slice: one sampler each (inputs held 50 mV apart at
+  the LA output level through the LA's 200 ohm and the bias block's 2 kohm, so it decides every cycle), the
+  deserialiser's 19 flops on ck_i and its 3 flops and balance dummies on ck_ib, and 30 and 20 fF of wire
+  (150 um of met2 in the slice plus the deserialiser's own).
+- ngspice ignores m on a subcircuit instance (three flops with m=3 drew a third of the clock charge of three
+  instances), and 22 flop instances doubled the CPU time of a 40 ns clock deck (66.8 against 33.2 CPU-s).
+  One flop of each group is simulated and a current-controlled source draws the clock current of the
+  others. Its ck edges match those of 22 instances to 0.01 ps.
+- With ideal held levels the phase table stopped at slow on a time step too small at a code step (160.37 ns). Through the source resistances it runs at every corner, and the pi bench's figures
+  at slow, 85 C are the same with and without them.
+- The real load is lighter than 165 fF. The pi bench's mean clkbuf delay falls from 247.1 to 235.7 ps (tt,
+  -40 C), 227.3 to 217.0 ps (tt, 85 C), 340.2 to 323.8 ps (slow, -40 C) and 288.2 to 274.6 ps (slow, 85 C).
+  INL moves from 20.96 to 20.93, 17.83 to 17.88, 19.76 to 19.75 and 16.32 to 16.39 ps, and reads 24.86 ps at
+  fast, -40 C against 25.0 ps in the release runs (limit 40 ps). Every point keeps 64 codes and no backward
+  step. The buffer's current falls from 1.28 to 1.07 mA (tt, -40 C).
+- The block phase table moves by -10.6 ps (tt), -13.6 ps (slow) and -8.1 ps (fast), each code within 0.9 ps
+  of that shift. Its supply sensitivity reads -216.0, -276.9 and -156.7 ps/V instead of -230.1, -294.1 and
+  -167.4, and the delay from 27 to 85 C 66.9 instead of 70.3 ps at slow.
+- The two samplers cost more than the rest of either deck (2453 equations against 1089 in the pi bench). A
+  pi run takes 128 CPU-s at slow, 85 C instead of 65, and the block phase table 189, 195 and 209 CPU-s at tt,
+  slow and fast instead of 108, 77 and 89, after the savings above.
+
+Balance at the benches' corners, CPU-seconds before and after (tt and slow measured, fast where said):
+
+- sampler, 30 samples a corner: 604 and 346 (tt), 568 and 374 (slow), after 392 at fast.
+- la_eye, one run: 56.7 and 40.9 (tt, -40 C), about 58 and 41 (slow), after 40 at fast.
+- pi, one run: 68.8 and about 130 to 160 (tt), 65 and 128 (slow, 85 C).
+- block measurements, sampler deck: 39.5 and 23.9 (tt), 36.8 and 25.6 (slow), after 29.7 at fast.
+- block measurements, phase table: 108 and 189 (tt), 77 and 195 (slow), 89 and 209 (fast).
+- deser, lane transient: unchanged.
+- model bench at tt with every change (schematic): 348 CPU-s, of which the phase table about
+  180 and the sampler deck 26. It reads 0 errors over 2,000,320 bits, lock in 6.592 us and a scan width of
+  25 codes.
+
+The real clock load costs about as much as every other change here saves. Over the benches' corners in CI
+(90 sampler samples, six LA eye runs, nine pi runs, seven block measurements in the model and lane benches)
+the step and settling changes alone save about 22 CPU-minutes, and the real load in the pi bench and the phase
+table adds about 28.
+
+Bench run time with the supply network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **make test misses its budget.** The clean-clone run of commit 2157aa2 took 236.4 CPU-minutes and 50
+  minutes on 8 cores, against 180 CPU-minutes and about 30 minutes. Summed over its runs (from the run
+  folders' times, one thread a run except the flow) the lane took 75 minutes for four runs, of which the
+  block measurements are about 7 a run, the interpolator bench 22 for nine runs, the sampler 19, the flow 18.5
+  on its 4 threads, the model bench 17, the model fault's reruns 15 and the deserialiser 15. Three attempts
+  are recorded above: step ceilings and shorter settling in the sampler, LA-eye, interpolator and phase-table
+  decks saved about 22 CPU-minutes, and clkbuf's real load spent them again; a 40 ps ceiling on the lane saved
+  4 % and was not kept; the flow on two cores saved nothing. The flow's rows are the last of the locked file,
+  so its bench starts about 16 minutes into the run and sets the wall time. The budget stays open in
+  ``signoff/pending`` (ci_time). The next places to look are the block measurements that the lane, the model
+  bench and the model fault repeat ten times per run (the phase table alone takes about 3 CPU-minutes a time
+  with the real load) and the lane's transient (about 10 CPU-minutes a run).
 
 Crossed corners
 ---------------

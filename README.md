@@ -34,73 +34,93 @@ common to both. The lane runs with every supply and ground pin behind its own bo
 
 ## Results
 
-Every figure below comes from the spec check of `signoff run signoff/klarit.toml --release` (27 of 27 rows
-met; the run was stopped in its faults check, which in release mode reruns the whole spec on a clean copy and
-takes over an hour) and from `signoff run signoff/tia.toml --release`, which ended in `SIGNOFF PASS`. A
-clean-clone `make test` on the same code gave the same rows. The TIA is simulated from the netlist that Magic
-extracts from its layout, with wiring capacitance, in every bench of both runs. The other blocks are schematic
-netlists with junction areas and estimated wire loads, so signoff marks the rows of the lane and front end "met
-on the schematic" and names those blocks in its notes, and the TIA is not among them. Rows on the model say so.
-The lane is a transient of the whole transistor slice from the photodiode to the deserialiser, so its bit counts
-prove no low error rate, and ngspice's devices are silent in transient. Its interpolator code and trims are
-handed over by the logic and the training code running on the model at the same corner. The datasheet
-(`doc/datasheet.rst`) gives the ports, registers, operating conditions and the energy by block.
+Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in a
+clean-clone `make test` of this version (the run named in the last paragraph of this section). No release run
+(`--release`) was made of it. The TIA is simulated from the netlist that Magic extracts from its layout, with
+wiring capacitance, in every bench of both runs. The other blocks are schematic netlists with junction areas and
+estimated wire loads, so signoff marks the rows of the lane and front end "met on the schematic" and names those
+blocks in its notes, and the TIA is not among them. Rows on the model say so. The lane is a transient of the
+whole transistor slice from the photodiode to the deserialiser, with every supply and ground pin behind its own
+1 nH, 0.1 ohm bond wire, so its bit counts prove no low error rate, and ngspice's devices are silent in
+transient. Its interpolator code and trims are handed over by the logic and the training code running on the
+model at the same corner. The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating conditions
+and the energy by block.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | lane, extracted TIA, code and trims from the model |
 | PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | lane, extracted TIA |
 | Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | lane, extracted TIA |
-| Energy per bit (energy) | at most 40 pJ/bit | 12.30 pJ/bit (10.50 slow, 14.36 fast) | tt | lane, extracted TIA |
+| Energy per bit (energy) | at most 40 pJ/bit | 12.18 pJ/bit (10.40 slow, 14.22 fast) | tt | lane, extracted TIA |
 | PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | lane, extracted TIA |
-| Model eye height against the lane (model_agreement) | at most 20 % | 3.05 % worst (1.08 tt, 1.59 slow, 0.13 at 10 uApp) | fast | model eye bench against the lane, extracted TIA |
-| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.157 mV worst | slow | lane, extracted TIA |
-| Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,320 bits or more | every corner | model estimate, assumed jitter and noise below |
-| Bits checked in the model run (model_bits) | at least 10^6 | 2,000,320 to 2,000,928 | every corner | model |
+| Model eye height against the lane (model_agreement) | at most 20 % | 4.50 % worst (0.83 slow, 3.32 fast) | tt | model eye bench against the lane, extracted TIA |
+| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 1.511 mV worst | fast | lane, extracted TIA |
+| Rail ripple, each rail, project row (supply_ripple) | at most 10 mV | 3.845 mV worst (vdd_ck; vdd_fe 0.53 mV) | slow | lane, extracted TIA |
+| Input current per volt of rail ripple, project row (supply_rejection) | at most 200 uA/V | 92.2 uA/V worst, from 40.1 | slow, 85 C | supply bench, extracted TIA |
+| Peak on a thin-oxide input gate in a 2 kV HBM zap, project row (esd_gate) | at most 4 V | 3.51 V worst, from 3.41 | slow | esd bench, extracted TIA, estimated diode resistance |
+| Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,320 bits | every corner | model estimate, assumed jitter and noise below |
+| Bits checked in the model run (model_bits) | at least 10^6 | 2,000,320 | every corner | model |
 | Reset to lock, stretch (lock_time) | at most 20 us | 6.59 us | every corner | model with the training code |
-| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 21 codes (25 slow, 25 fast) | tt | model with the training code's eye scan |
+| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 23 codes (25 at tt) | slow, fast | model with the training code's eye scan |
 | Logic bench failures (logic_bench) | 0 | 0 in 165 checks | RTL | Icarus and Verilator, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
 | Flow violations, routing DRC and antenna (flow_violations) | 0 | 0 | routed block | OpenROAD flow on sky130hd |
 | Worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 0.202 ns | slow library | OpenSTA on the routed block |
 | Worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.094 ns | fast library | OpenSTA on the routed block |
 | Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
-| Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.1 dBOhm worst, up to 90.8 | fast, 85 C | frontend, extracted TIA |
-| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.55 GHz worst, up to 2.71 | slow, 85 C | frontend, extracted TIA |
-| Input-referred noise (noise) | at most 1.2 uA | 0.992 uA worst | fast, 85 C | frontend, extracted TIA |
-| TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 2.14 GHz worst, up to 3.86 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
-| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.969 UI worst | slow, -40 C | la_eye, extracted TIA |
+| Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.09 dBOhm worst, up to 90.86 | fast, 85 C | frontend, extracted TIA |
+| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.454 GHz worst, up to 2.590 | slow, 85 C | frontend, extracted TIA |
+| Input-referred noise (noise) | at most 1.2 uA | 0.980 uA worst (0.907 slow) | fast, 85 C | frontend, extracted TIA |
+| TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 2.020 GHz worst, up to 3.690 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
+| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.979 UI worst | slow, -40 C | la_eye, extracted TIA |
 | Sampler offset after trim (sampler_offset) | at most 12 mV | 4.53 mV worst of 90 samples | fast | schematic, mismatch |
-| Sampler offset before trim, stretch (sampler_offset_raw) | none | up to 13.9 mV of 90 samples | every corner | schematic, mismatch |
+| Sampler offset before trim, stretch (sampler_offset_raw) | none | up to 13.6 mV of 90 samples | every corner | schematic, mismatch |
 | Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
 | Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
-| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 25.0 ps worst | fast, -40 C | schematic pi |
+| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.86 ps worst | fast, -40 C | schematic pi, clkbuf loaded with the samplers and flops it drives |
 
 The deserialiser bench passes its streams with 0 errors at every corner (deser_words), with a flip-flop clock
 to q of 166.9 ps and a divider clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q,
 div2_clock_to_q), and no edge sample between two equal data bits differs from them in the lane (edge_samples, 0
-of 135 to 141). The model handed codes 12, 11 and 13 to the lane at tt, slow and fast, with trims of 0 or -1,
-and predicted 15 codes of margin on the smaller side at each.
+of 135 to 141). The model handed codes 13, 12 and 14 to the lane at tt, slow and fast, with trims of 0 or -1,
+and predicted 15 codes of margin on the smaller side at each. The lane's eye at the sampler input was 262.5,
+353.8 and 321.2 mV (model 274.3, 350.9 and 331.9 mV). At 10 uApp it was 135.4 mV against the model's 160.8 mV
+(18.7 %, printed and not judged, because the agreement row is taken at 20 uApp). The model carries no supply
+ripple, and at 10 uApp the lane's limiting stages no longer hide the few millivolts that the supply network
+leaves. On the supply network the lane's rails rippled 0.37 to 0.53 mV (vdd_fe) and 3.39 to 3.85 mV (vdd_ck),
+and the joined grounds moved 1.1 to 1.3 mV against the bench ground that the photodiode returns to.
 
-The TIA's release run has no DRC error in the kit's KLayout deck or in Magic's
-full rules, an LVS match by Magic and Netgen, and the row tia_bandwidth on the extracted netlist at every corner
-and at -40 and 85 C, on a cell of 5,793 um2. Four faults are planted, and the sign-off requires each to fail its own check: the layout fault
+The TIA's run has no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match by Magic and
+Netgen, and the row tia_bandwidth on the extracted netlist at every corner and at -40 and 85 C, on a cell of
+6,344 um2. Four faults are planted, and the sign-off requires each to fail its own check: the layout fault
 `tests/faults/tia_leg_via.patch` LVS, the logic fault `tests/faults/cdr_vote_sense.patch` the logic bench, a
-crossed LA stage (`tests/faults/la_crossed_stage.patch`) the transimpedance row, and a sampler input pair
-drawn at the wrong width (`tests/faults/sampler_pair_width.patch`) the model row model_bits, because the
-model's calibration can no longer trim the offset and the training code gives up.
+crossed LA stage (`tests/faults/la_crossed_stage.patch`) the transimpedance row, and a sampler input pair drawn
+at the wrong width (`tests/faults/sampler_pair_width.patch`) the model row model_bits, because the model's
+calibration can no longer trim the offset and the training code gives up.
 
-Four budgets of the plan stay unmet after three recorded attempts each and are listed in `signoff/pending`
-with their best figures: the clock buffer's delay at slow (288 ps against 150), the offset loop amplifier's
-offset (3.24 mV sigma against 0.5), the noise design target (0.92 to 0.99 uA against 0.9 at 85 C) and the
-offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2). The attempts are in `doc/notes.rst`.
+The ESD row rests on an estimated diode resistance (0.5 ohm a diode at 200 ohm um of perimeter), which the kit's
+diode models leave out. With none the gate peak is 2.8 V, and with the kit's own ESD-diode figure of 1.11 ohm
+it would be 4.2 to 4.3 V, above the row. How far the models hold at these currents is in `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. Clean-clone runs of the version before this one took 71 to 84
-CPU-minutes, about 16 minutes on 8 cores. This version adds the logic's flow (about 33 CPU-minutes, 13 minutes
-on its 4 cores in the release run, `times.txt` in the flow bench's run folder) and the reruns of two more
-planted faults, of which the model fault reruns the model bench at three corners.
+Five budgets of the plan stay unmet after three recorded attempts each and are listed in `signoff/pending`
+with their best figures: the clock buffer's delay at slow (275 ps against 150), the offset loop amplifier's
+offset (3.24 mV sigma against 0.5), the noise design target (0.91 to 0.98 uA against 0.9 at 85 C), the
+offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2) and the pad capacitance over the corners
+(168 to 228 fF against 200 fF +-10 %, now that the whole pad is protection diodes). The attempts are in
+`doc/notes.rst`.
 
-The plots in `doc/img/` are made by `make plots` from the same run: `channel_loss.png`, `frontend.png`,
+`make test` prints its own CPU time at its end. The clean-clone run of commit 2157aa2 (the code of this
+version before its documents and the ESD row's reason) took 236.4 CPU-minutes and 50 minutes on 8 cores, which
+misses the 180 CPU-minutes and about 30 minutes that the project allows. Summed over its runs, the lane's four
+runs took 75 minutes, the flow 18.5 minutes on its 4 threads, the interpolator bench 22, the sampler's 90
+samples 19, the model bench 17 and its planted fault's reruns 15, and the deserialiser 15. The interpolator
+bench and the model's phase table doubled when clkbuf got its real load of samplers and flops, which cost about
+as much as the faster benches saved. The flow's rows come last in the sign-off's order, so the flow starts about
+16 minutes into the run. The miss stays open in `signoff/pending` (ci_time) with the attempts in
+`doc/notes.rst`. The same run's klarit configuration failed on the ESD row's missing reason for not using the
+corner's supply, which the next commit gave it. The plots below are made by `make plots` from that run.
+
+The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
 training code's scanned bathtub at tt) and `tia_layout.png` (the GDS that `make layout` writes).
 
