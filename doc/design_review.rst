@@ -226,8 +226,8 @@ row names the pending item that holds it open.
      - Serious
      - Faster benches, never fewer corners, samples, temperatures or bits. Step ceilings and settling saved
        about 22 CPU-minutes, which clkbuf's real load spent again.
-     - ``make test`` prints its CPU time. Open: 236.4 CPU-minutes and 50 minutes in the clean-clone run of
-       2157aa2, pending item ci_time
+     - ``make test`` prints its CPU time. Open: 236.4 and 256.5 CPU-minutes, 50 and 53 minutes, in the
+       clean-clone runs of 2157aa2 and ab20323, pending item ci_time
    * - S minor
      - No wire load on the vbn lines or the clock inputs, an ideal 165 fF on clkbuf in the clock benches, the
        energy figure without rx_logic, M1 and MB interdigitated rather than common-centroid, no end dummies on

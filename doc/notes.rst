@@ -1059,8 +1059,8 @@ table adds about 28.
 Bench run time with the supply network
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **make test misses its budget.** The clean-clone run of commit 2157aa2 took 236.4 CPU-minutes and 50
-  minutes on 8 cores, against 180 CPU-minutes and about 30 minutes. Summed over its runs (from the run
+- **make test misses its budget.** The clean-clone runs of commits 2157aa2 and ab20323 took 236.4 and 256.5
+  CPU-minutes and 50 and 53 minutes on 8 cores, against 180 CPU-minutes and about 30 minutes. Summed over its runs (from the run
   folders' times, one thread a run except the flow) the lane took 75 minutes for four runs, of which the
   block measurements are about 7 a run, the interpolator bench 22 for nine runs, the sampler 19, the flow 18.5
   on its 4 threads, the model bench 17, the model fault's reruns 15 and the deserialiser 15. Three attempts

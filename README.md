@@ -34,9 +34,9 @@ common to both. The lane runs with every supply and ground pin behind its own bo
 
 ## Results
 
-Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in a
-clean-clone `make test` of this version (the run named in the last paragraph of this section). No release run
-(`--release`) was made of it. The TIA is simulated from the netlist that Magic extracts from its layout, with
+Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
+clean-clone `make test` of commit ab20323, in which both ended in `SIGNOFF PASS`. Only documents changed after
+that commit. No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic extracts from its layout, with
 wiring capacitance, in every bench of both runs. The other blocks are schematic netlists with junction areas and
 estimated wire loads, so signoff marks the rows of the lane and front end "met on the schematic" and names those
 blocks in its notes, and the TIA is not among them. Rows on the model say so. The lane is a transient of the
@@ -109,16 +109,17 @@ offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2) and the pad cap
 (168 to 228 fF against 200 fF +-10 %, now that the whole pad is protection diodes). The attempts are in
 `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The clean-clone run of commit 2157aa2 (the code of this
-version before its documents and the ESD row's reason) took 236.4 CPU-minutes and 50 minutes on 8 cores, which
-misses the 180 CPU-minutes and about 30 minutes that the project allows. Summed over its runs, the lane's four
+`make test` prints its own CPU time at its end. The run of ab20323 took 256.5 CPU-minutes and 53 minutes on 8
+cores, and an earlier clean-clone run of 2157aa2 (the same benches, before the ESD row had its reason) 236.4
+CPU-minutes and 50 minutes. Both miss the 180 CPU-minutes and about 30 minutes that the project allows. Summed
+over the runs of 2157aa2, the lane's four
 runs took 75 minutes, the flow 18.5 minutes on its 4 threads, the interpolator bench 22, the sampler's 90
 samples 19, the model bench 17 and its planted fault's reruns 15, and the deserialiser 15. The interpolator
 bench and the model's phase table doubled when clkbuf got its real load of samplers and flops, which cost about
 as much as the faster benches saved. The flow's rows come last in the sign-off's order, so the flow starts about
 16 minutes into the run. The miss stays open in `signoff/pending` (ci_time) with the attempts in
-`doc/notes.rst`. The same run's klarit configuration failed on the ESD row's missing reason for not using the
-corner's supply, which the next commit gave it. The plots below are made by `make plots` from that run.
+`doc/notes.rst`. Every row of 2157aa2's run had the same figure as in ab20323's, and the plots below are made by
+`make plots` from it.
 
 The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
