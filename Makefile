@@ -104,7 +104,7 @@ signoff: rtl model layout
 # The shell's times line holds the CPU time of everything that make test ran. times runs in the shell itself,
 # because in a pipe it would count only its own subshell.
 test:
-	@bash -c '$(MAKE) --no-print-directory pytest pending signoff; status=$$?; mkdir -p build; times > build/times.txt; \
+	@bash -c '$(MAKE) --no-print-directory -j 2 --output-sync=line pending signoff pytest; status=$$?; mkdir -p build; times > build/times.txt; \
 	  tail -n 1 build/times.txt | awk '"'"'{ split($$1, u, /[ms]/); split($$2, s, /[ms]/); \
 	  printf "make test CPU time: %.1f CPU-minutes (user and system, every process)\n", u[1] + u[2] / 60 + s[1] + s[2] / 60 }'"'"'; \
 	  exit $$status'

@@ -168,3 +168,100 @@ def test_phase_table_has_no_ideal_load():
     deck = block_params.clock_deck("header.spice", "", 1.8, 27)
     assert "clock_load" in deck
     assert not re.search(r"(?m)^c\w* ck_i", deck)
+
+
+# RUNS SHARED BETWEEN BENCHES
+DIVIDER = """* divider
+.include {models}
+.subckt half top bottom
+r1 top middle 1k
+r2 middle bottom 1k
+xload middle bottom trim
+.ends half
+.subckt trim a b
+r1 a b 1meg
+.ends trim
+.subckt unused a b
+r1 a b 1
+.ends unused
+vsupply top 0 {volts}
+xdivider top 0 half
+.control
+op
+wrdata divider.txt v(xdivider.middle)
+echo "result middle_v $&v(xdivider.middle)"
+.endc
+.end
+"""
+
+
+def divider(tmp_path, volts=1.8):
+    models = tmp_path / "models.spice"
+    if not models.exists():
+        models.write_text(".param unit=1\n")
+    return DIVIDER.format(models=models, volts=volts)
+
+
+def test_unused_subcircuits_are_dropped(tmp_path):
+    deck = block_params.used_subcircuits(divider(tmp_path))
+    assert ".subckt half" in deck and ".subckt trim" in deck
+    assert ".subckt unused" not in deck
+
+
+def test_a_run_is_reused_only_for_the_same_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
+    first, second, third = (tmp_path / name for name in ("first", "second", "third"))
+    for folder in (first, second, third):
+        folder.mkdir()
+    text = block_params.run_deck(first, "divider", divider(tmp_path))
+    assert "result middle_v" in text and not (first / "divider.reused").exists()
+    assert block_params.run_deck(second, "divider", divider(tmp_path)) == text
+    assert (second / "divider.reused").exists()
+    assert (second / "divider.txt").read_text() == (first / "divider.txt").read_text()
+    block_params.run_deck(third, "divider", divider(tmp_path, volts=1.6))
+    assert not (third / "divider.reused").exists()
+
+
+def test_a_changed_model_file_is_run_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(block_params, "DIGESTS", {})
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    block_params.run_deck(first, "divider", divider(tmp_path))
+    (tmp_path / "models.spice").write_text(".param unit=2\n")
+    monkeypatch.setattr(block_params, "DIGESTS", {})
+    block_params.run_deck(second, "divider", divider(tmp_path))
+    assert not (second / "divider.reused").exists()
+
+
+def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    broken = divider(tmp_path).replace("xdivider top 0 half", "xdivider top 0 missing")
+    with pytest.raises(MeasurementError):
+        block_params.run_deck(folder, "divider", broken)
+    assert not any(path.is_dir() for path in (tmp_path / "runs").iterdir())
+
+
+def test_comments_and_the_header_path_do_not_decide_a_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "models.spice").write_text(".param unit=1\n")
+    deck = divider(tmp_path)
+    moved = deck.replace(str(tmp_path / "models.spice"), str(other / "models.spice")).replace("* divider", "* divider, lane")
+    assert block_params.run_key(deck, folder) == block_params.run_key(moved, folder)
+
+
+def test_block_header_leaves_out_the_photocurrent(tmp_path):
+    header = tmp_path / "corner.spice"
+    header.write_text("* tt ipp=1e-05\n.temp 27\n.param vdd=1.8\n.param ipp=1e-05\n")
+    folder = tmp_path / "blocks"
+    folder.mkdir()
+    with open(block_params.block_header(folder, header)) as written:
+        text = written.read()
+    assert ".param vdd=1.8" in text and ".param ipp" not in text
