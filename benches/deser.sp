@@ -2,6 +2,7 @@ deser block bench, PRBS7 through the four sampler phases
 .param vdd=1.8
 .param tq=250p
 .include spice/dff.sp
+.include spice/dff_sync.sp
 .include spice/div2.sp
 .include spice/deser.sp
 

@@ -5,6 +5,7 @@ pi bench
 .include spice/clkbuf.sp
 .include spice/sampler.sp
 .include spice/dff.sp
+.include spice/dff_sync.sp
 .include benches/lib/quad_clock.sp
 .options klu
 

@@ -37,10 +37,10 @@ set_input_transition 0.53 [get_ports rst_n]
 set_load 0.035 [all_outputs]
 
 # DESERIALISER WORD
-# rxd and rxe change 0.066 ns at the earliest (deser bench, rx_change_early_ns, fast) and 0.131 ns at the
+# rxd and rxe change 0.040 ns at the earliest (deser bench, rx_change_early_ns, fast) and 0.133 ns at the
 # latest (rx_change_late_ns, slow) after clk_div rises at the port. The gearbox takes them on the falling edge.
-set_input_delay -clock clk_div -min 0.066 [get_ports {rxd[*] rxe[*]}]
-set_input_delay -clock clk_div -max 0.131 [get_ports {rxd[*] rxe[*]}]
+set_input_delay -clock clk_div -min 0.040 [get_ports {rxd[*] rxe[*]}]
+set_input_delay -clock clk_div -max 0.133 [get_ports {rxd[*] rxe[*]}]
 
 # APB
 # The host drives APB from sky130_fd_sc_hd__dfxtp_1 flops on clk_word into 35 fF. Clock to q is 0.925 ns at

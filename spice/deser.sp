@@ -3,8 +3,8 @@
 
 * RESET SYNCHRONISER
 * Reset leaves the synchroniser on ck_ib, so the dividers on ck_q see it released 750 ps before their next edge.
-xreset_meta rstb ck_ib reset_meta vdd vss dff
-xreset_sync reset_meta ck_ib reset_sync vdd vss dff
+xreset_meta rstb ck_ib reset_meta vdd vss dff_sync
+xreset_sync reset_meta ck_ib reset_sync vdd vss dff_sync
 
 * FIRST CAPTURE
 xd0_retime d0 ck_i d0_retime vdd vss dff
@@ -86,12 +86,18 @@ xword_p clk_word clk_word_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 a
 * CLOCK LOAD BALANCE
 * Gate dummies bring ck_ib, ck_q and ck_qb up to the load on ck_i, because each clock buffer pair must see
 * equal loads to hold its duty cycle.
-xbal_ib_n vss ck_ib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=21 mult=21 $ brings the port to the 76 fF of ck_i
-xbal_ib_p vdd ck_ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=21 mult=21 $ brings the port to the 76 fF of ck_i
-xbal_q_n vss ck_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=24 mult=24 $ brings the port to the 76 fF of ck_i
-xbal_q_p vdd ck_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=24 mult=24 $ brings the port to the 76 fF of ck_i
-xbal_qb_n vss ck_qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=25 mult=25 $ brings the port to the 76 fF of ck_i
-xbal_qb_p vdd ck_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=25 mult=25 $ brings the port to the 76 fF of ck_i
+xbal_ib_n vss ck_ib vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=20 mult=20 $ brings the port to the 75 fF of ck_i
+xbal_ib_p vdd ck_ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=20 mult=20 $ brings the port to the 75 fF of ck_i
+xbal_ib_fine_n vss ck_ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size pair for the last 1.5 fF
+xbal_ib_fine_p vdd ck_ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half-size pair for the last 1.5 fF
+xbal_q_n vss ck_q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=23 mult=23 $ brings the port to the 75 fF of ck_i
+xbal_q_p vdd ck_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=23 mult=23 $ brings the port to the 75 fF of ck_i
+xbal_q_fine_n vss ck_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size pair for the last 1.5 fF
+xbal_q_fine_p vdd ck_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half-size pair for the last 1.5 fF
+xbal_qb_n vss ck_qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=24 mult=24 $ brings the port to the 75 fF of ck_i
+xbal_qb_p vdd ck_qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=24 mult=24 $ brings the port to the 75 fF of ck_i
+xbal_qb_fine_n vss ck_qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size pair for the last 1.5 fF
+xbal_qb_fine_p vdd ck_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half-size pair for the last 1.5 fF
 
 * WIRE LOADS
 cw_ck_i ck_i vss 15f $ 150 um met2 along the shift flops

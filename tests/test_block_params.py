@@ -149,19 +149,23 @@ def flops_by_clock(text):
     counts = {}
     for line in text.splitlines():
         words = line.split()
-        if len(words) >= 7 and words[0].lower().startswith("x") and words[6] == "dff":
-            counts[words[2]] = counts.get(words[2], 0) + 1
+        if len(words) >= 7 and words[0].lower().startswith("x") and words[6] in ("dff", "dff_sync"):
+            counts[(words[2], words[6])] = counts.get((words[2], words[6]), 0) + 1
     return counts
 
 
 def test_clock_load_holds_the_deserialiser_flops():
     flops = flops_by_clock((block_params.ROOT / "spice/deser.sp").read_text())
     load = (block_params.ROOT / "benches/lib/quad_clock.sp").read_text()
-    simulated = flops_by_clock(load)
-    sensed = dict(re.findall(r"(?m)^vsense_\w+ (\w+) (\w+) 0", load))
-    copied = {clock: int(gain) for clock, gain in re.findall(r"(?m)^fflops_\w+ (\w+) \w+ \w+ (\d+)", load)}
-    total = {clock: simulated.get(sensed[clock], 0) + copied[clock] for clock in ("ck", "ckb")}
-    assert total == {"ck": flops["ck_i"], "ckb": flops["ck_ib"]}
+    ports = {"ck": "ck_i", "ckb": "ck_ib"}
+    sensed = {node: port for port, node in re.findall(r"(?m)^vsense_\w+ (\w+) (\w+) 0", load)}
+    copied = {port: int(gain) for port, gain in re.findall(r"(?m)^fflops_\w+ (\w+) \w+ \w+ (\d+)", load)}
+    held = {}
+    for (node, kind), count in flops_by_clock(load).items():
+        port = sensed.get(node, node)
+        extra = copied[port] if node in sensed else 0
+        held[(ports[port], kind)] = held.get((ports[port], kind), 0) + count + extra
+    assert held == {key: count for key, count in flops.items() if key[0] in ports.values()}
 
 
 def test_phase_table_has_no_ideal_load():

@@ -39,10 +39,13 @@ vsense_ck ck flop_ck_clock 0
 xflop_ck vss flop_ck_clock flop_ck vdd vss dff
 fflops_ck ck vss vsense_ck 18  $ 19 flops on ck_i
 cw_ck ck vss 30f  $ 150 um met2 in the slice and 150 um in the deserialiser
-vsense_ckb ckb flop_ckb_clock 0
-xflop_ckb vss flop_ckb_clock flop_ckb vdd vss dff
-fflops_ckb ckb vss vsense_ckb 2  $ 3 flops on ck_ib
-xbalance_n vss ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=21 mult=21  $ the deserialiser's balance dummies
-xbalance_p vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=21 mult=21  $ the deserialiser's balance dummies
+xflop_ckb vss ckb flop_ckb vdd vss dff  $ the one word flop on ck_ib
+vsense_ckb ckb sync_ckb_clock 0
+xsync_ckb vss sync_ckb_clock sync_ckb vdd vss dff_sync
+fflops_ckb ckb vss vsense_ckb 1  $ 2 reset synchroniser flops on ck_ib
+xbalance_n vss ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=20 mult=20  $ the deserialiser's balance dummies
+xbalance_p vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=20 mult=20  $ the deserialiser's balance dummies
+xbalance_fine_n vss ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the deserialiser's half-size dummy
+xbalance_fine_p vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ the deserialiser's half-size dummy
 cw_ckb ckb vss 20f  $ 150 um met2 in the slice and 50 um in the deserialiser
 .ends clock_load
