@@ -99,10 +99,11 @@ pending:
 
 # Every configuration is run whole, and a failure of one does not stop the next.
 signoff: rtl model layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
+	@unset MAKEFLAGS MFLAGS MAKELEVEL; status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; exit $$status
 
-# The shell's times line holds the CPU time of everything that make test ran. times runs in the shell itself,
-# because in a pipe it would count only its own subshell.
+# pytest runs beside the sign-off rather than ahead of it. The shell's times line holds the CPU time of
+# everything that make test ran. times runs in the shell itself, because in a pipe it would count only its own
+# subshell.
 test:
 	@bash -c '$(MAKE) --no-print-directory -j 2 --output-sync=line pending signoff pytest; status=$$?; mkdir -p build; times > build/times.txt; \
 	  tail -n 1 build/times.txt | awk '"'"'{ split($$1, u, /[ms]/); split($$2, s, /[ms]/); \

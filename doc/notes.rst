@@ -528,6 +528,29 @@ Deserialiser
   is read 2 ns later with at least 1.86 ns of setup and 2.06 ns of hold.
 - **A reset synchroniser on ck_i would release the dividers 0.1 ns before a ck_q edge.** Found by analysis,
   not simulated. The synchroniser runs on ck_ib.
+- **The flops cost half the lane's simulation time.** A 10 ns piece of the lane deck at tt spent 12.1 ms of
+  device load per Newton iteration with the deserialiser and 5.4 ms without it, and the 38 static flops of 20
+  transistors each toggled two local clock inverters every cycle. The word and shift flops are now single-phase
+  clocked (TSPC) flops of 12 transistors under the same name and ports: a clocked input stage, a stage
+  precharged while ck is low, a clocked output stage with a half keeper from q, and a static output inverter.
+  The deserialiser holds 694 transistors instead of 998, draws 607 uA at tt instead of 1054 uA, and its bench
+  takes 45 % less CPU time.
+- **The first TSPC sizing needed d 100 ps ahead of the clock at slow.** The old flop took it 21 ps ahead. With
+  the clock pmos next to the first node, it weakens as ck rises while the evaluating nfet already conducts.
+  Moved to the vdd end of the stack, with a 1.26 um data pmos, the flop takes d 40 ps ahead of 110 ps clock
+  edges at slow and fast, and needs it held 30 ps after the edge (20 ps before). The shortest clock to q along
+  the chains is 81 ps at fast. A 20-flop shift chain at 1 GHz passed at every corner with clock edges of 40,
+  150 and 300 ps (scratch runs).
+- **A dynamic flop would only hold an undecided reset.** rstb is released at any time, so the two synchroniser
+  flops keep the static master-slave flop as ``dff_sync``, whose latches regenerate. clock_load in the clock
+  benches carries one of each on ck_ib.
+- **The new flop moved the word.** The earliest change of rxd and rxe after clk_div fell from 0.066 to 0.041 ns
+  at fast and the latest is 0.133 ns at slow (deser bench), so the flow's input delays changed with it. One
+  full dummy pair fewer and a half-size pair on ck_ib, ck_q and ck_qb keep the four clock loads within 0.65 fF
+  of ck_i's 74 to 76 fF at every corner. Deser bench on the schematic (``signoff sim`` at each corner): 0 errors
+  in 34 words, flop clock to q 110.2, 144.2 and 85.0 ps at tt, slow and fast (130.4 and 166.9 ps before at tt
+  and slow), divider 132.9, 170.9 and 104.3 ps. The lane at every corner and at 10 uApp then ran with 0 errors,
+  eyes of 267.2, 353.0 and 321.9 mV and 11.75 pJ/bit at tt (``signoff sim`` of the lane bench, extracted TIA).
 
 Sampler
 -------
@@ -1079,7 +1102,8 @@ Each block's shortest bench was run once outside CI at four corners that the spe
 beyond the three locked ones, with ``make crossed`` (``tools/crossed.py``, which adds the corners to a copy of
 the project's configuration and runs ``signoff sim`` on the channel, frontend, la_eye, sampler, pi and deser
 benches at each, the sampler without mismatch). All figures are from the schematic. No row was missed and no
-run failed.
+run failed. The pi and deser columns were run again with the single-phase clocked flops. There the clock loads
+lie within 2.4 fF of ck_i's (ss, -40 C, high R and C, where ck_ib reads 68.9 fF against 71.3 fF).
 
 .. list-table::
    :header-rows: 1
@@ -1096,29 +1120,29 @@ run failed.
      - 85.7 dBOhm, 1.83 GHz, 0.735 uA
      - 0.970 UI, 280 mV
      - 0.06 mV raw, 0.06 mV trimmed (code 0), 189 ps
-     - 64 codes, 0 backward, INL 19.5 ps, shortest pulse 491 ps, delay 329 ps
-     - 0 errors, dff 162.9 ps, div2 168.4 ps
+     - 64 codes, 0 backward, INL 19.8 ps, shortest pulse 486 ps, delay 324 ps
+     - 0 errors, dff 132.0 ps, div2 168.2 ps
    * - ff, 1.71 V, 85 C, low R and C
      - 2.00 dB, pad 176.6 fF
      - 80.8 dBOhm, 2.32 GHz, 0.988 uA
      - 0.995 UI, 450 mV
      - 0.16 mV raw, 2.66 mV trimmed (code -1), 167 ps
-     - 64 codes, 0 backward, INL 19.0 ps, shortest pulse 489 ps, delay 198 ps
-     - 0 errors, dff 122.9 ps, div2 127.5 ps
+     - 64 codes, 0 backward, INL 19.6 ps, shortest pulse 490 ps, delay 197 ps
+     - 0 errors, dff 107.5 ps, div2 127.4 ps
    * - ss, 1.71 V, 85 C, low R and C
      - 2.00 dB, pad 192.1 fF
      - 82.9 dBOhm, 2.01 GHz, 0.997 uA
      - 0.996 UI, 454 mV
      - 0.16 mV raw, 2.03 mV trimmed (code -1), 207 ps
-     - 64 codes, 0 backward, INL 16.5 ps, shortest pulse 491 ps, delay 292 ps
-     - 0 errors, dff 166.9 ps, div2 171.1 ps
+     - 64 codes, 0 backward, INL 16.5 ps, shortest pulse 490 ps, delay 272 ps
+     - 0 errors, dff 144.2 ps, div2 170.9 ps
    * - ff, 1.89 V, -40 C, high R and C
      - 2.00 dB, pad 209.0 fF
      - 94.0 dBOhm, 2.17 GHz, 0.679 uA
      - 0.982 UI, 303 mV
      - 0.16 mV raw, 0.16 mV trimmed (code 0), 122 ps
-     - 64 codes, 0 backward, INL 22.1 ps, shortest pulse 486 ps, delay 174 ps
-     - 0 errors, dff 107.9 ps, div2 104.4 ps
+     - 64 codes, 0 backward, INL 23.0 ps, shortest pulse 491 ps, delay 179 ps
+     - 0 errors, dff 85.0 ps, div2 104.3 ps
 
 - **The trim search ends one step off at two crossings.** At ff, 85 C and at ss with low R and C, the nominal
   sampler's search through the calibration switches ends at code -1 while its offset in operation is 0.16 mV,

@@ -11,6 +11,9 @@ config=${FLOW_CONFIG:-$root/flow/config.mk}
 export KLARIT_ROOT=$root
 export TMPDIR=/tmp
 export OMP_NUM_THREADS=1
+# The flow's make runs its steps in order. Under a parallel make test it would inherit the job server and
+# start steps whose inputs are not written yet.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 results=$run/orfs/results/sky130hd/klarit/base
 reports=$run/orfs/reports/sky130hd/klarit/base

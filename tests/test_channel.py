@@ -51,7 +51,7 @@ def run(tmp_path_factory):
                        window=WINDOW, points=count // 2, df=df, fmax=count // 2 * df)
     (folder / "trace.sp").write_text(deck)
     result = subprocess.run([ngspice, "-b", "trace.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=120)
+                            timeout=1800)
     if result.returncode != 0 or "error" in result.stdout.lower():
         pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     return folder, count

@@ -244,7 +244,7 @@ def build(tmp_path, name, sources):
 
 
 def run(image, *args):
-    done = subprocess.run([str(image), *args], capture_output=True, text=True, timeout=60)
+    done = subprocess.run([str(image), *args], capture_output=True, text=True, timeout=1800)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout
 

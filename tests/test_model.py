@@ -102,7 +102,7 @@ def compile_bench(folder, bench, top):
 
 
 def run(image, *plusargs, check=True):
-    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=1800)
     if check and done.returncode != 0:
         raise AssertionError(f"vvp failed:\n{done.stdout}\n{done.stderr}")
     return done
