@@ -341,13 +341,13 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - lane, extracted TIA
    * - Energy per bit (energy)
      - at most 40 pJ/bit
-     - 12.18 pJ/bit (10.40 slow, 14.22 fast)
+     - 11.75 pJ/bit (10.01 slow, 13.78 fast)
      - tt
      - lane, extracted TIA
    * - Model eye height against the lane (model_agreement)
      - at most 20 %
-     - 4.50 % (0.83 slow, 3.32 fast)
-     - tt
+     - 3.10 % (0.59 slow, 2.65 tt)
+     - fast
      - model eye bench against the lane
    * - PRBS7 errors at 10 uApp, stretch (prbs_10ua)
      - 0
@@ -356,7 +356,7 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - lane, extracted TIA
    * - Rail ripple on the bond-wire supply (supply_ripple, project)
      - at most 10 mV
-     - 3.85 mV (vdd_fe 0.53 mV)
+     - 3.07 mV (vdd_fe 0.47 mV)
      - slow
      - lane, extracted TIA
    * - Input current per volt of rail ripple (supply_rejection, project)
@@ -416,7 +416,7 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - pi, schematic
    * - Interpolator INL after the clock buffer (pi_inl)
      - at most 40 ps
-     - 24.86 ps
+     - 24.9 ps
      - fast, -40 C
      - pi, schematic
    * - Model errors at +-300 ppm with the supply step and drift (model_errors)
@@ -466,23 +466,23 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - tia bench, extracted TIA (signoff/tia.toml)
 
 The project adds rows of its own, all met in the same run: no edge sample between two equal data bits differs
-from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 1.511 mV of zero
+from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 0.847 mV of zero
 (lead_offset, at most 5 mV), the deserialiser passes its four streams with no error (deser_words), its
-flip-flop and divider take 166.9 and 171.1 ps from clock to q at slow (at most 200 ps), and the training code's
+flip-flop and divider take 144.2 and 170.9 ps from clock to q at slow (at most 200 ps), and the training code's
 eye scan finds at least 23 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes;
-25 at tt). The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match,
+24 at slow). The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match,
 on a cell of 6,344 um2.
 
 The model handed codes 13, 12 and 14 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
-codes of margin on the smaller side at each. The lane's eye at the sampler input was 262.5, 353.8 and 321.2 mV
-(model 274.3, 350.9 and 331.9 mV), and 135.4 mV at 10 uApp (model 160.8 mV). The model carries no supply
-ripple. On the supply network the lane's rails rippled 0.37 to 0.53 mV (vdd_fe) and 3.39 to 3.85 mV
-(vdd_ck), and the joined grounds moved 1.1 to 1.3 mV against the bench ground.
+codes of margin on the smaller side at each. The lane's eye at the sampler input was 267.2, 353.0 and 321.9 mV
+(model 274.3, 350.9 and 331.9 mV), and 142.6 mV at 10 uApp (model 160.8 mV). The model carries no supply
+ripple. On the supply network the lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and 2.69 to 3.07 mV
+(vdd_ck), and the joined grounds moved 1.0 to 1.2 mV against the bench ground.
 
 Energy by block
 ---------------
 
-The lane's supplies give 12.18 pJ/bit at tt, 24.4 mW at 2 Gb/s. The block benches of the same run, each on an
+The lane's supplies give 11.75 pJ/bit at tt, 23.5 mW at 2 Gb/s. The block benches of the same run, each on an
 ideal supply at tt and 27 C, split it as follows. Their sum is 3 % above the lane's. Each bench drives its block
 on its own, and the difference was not traced further.
 
@@ -507,20 +507,20 @@ on its own, and the difference was not traced further.
      - 2.70 mW
      - pi (i_pi_ma)
    * - Two clock buffers
-     - 2.31 mA
-     - 4.16 mW
+     - 2.29 mA
+     - 4.13 mW
      - pi (i_clkbuf_ma)
    * - Four samplers at 1 GHz
      -
      - 1.71 mW
      - sampler (power_uw, mean of 30 samples)
    * - Deserialiser
-     - 1.05 mA
-     - 1.90 mW
+     - 0.61 mA
+     - 1.09 mW
      - deser (deser_idd_ua)
    * - Sum
      -
-     - 25.1 mW (12.5 pJ/bit)
+     - 24.3 mW (12.1 pJ/bit)
      -
 
 The frontend figure is from ``signoff sim signoff/klarit.toml frontend --corner tt --at temp=27``, because the
@@ -539,16 +539,16 @@ bench (``power_mw``), a vectorless estimate by OpenSTA at the kit's typical Libe
      - Energy
      - Source
    * - Transistor slice (lane, tt)
-     - 24.4 mW
-     - 12.18 pJ/bit
+     - 23.5 mW
+     - 11.75 pJ/bit
      - lane bench on its supply network
    * - rx_logic, routed (tt Liberty)
      - 20.98 mW
      - 10.49 pJ/bit
      - flow bench, vectorless
    * - Sum
-     - 45.3 mW
-     - 22.7 pJ/bit
+     - 44.5 mW
+     - 22.2 pJ/bit
      -
 
 The logic's estimate assumes rxd and rxe toggle half a word each (0.125 transitions per ns, duty 0.5), APB is

@@ -669,8 +669,8 @@ these two bound them. The SDC derates every cell by 5 % early and late at both c
 ``tools/flow_report.py`` reads the router's DRC report and log, the last antenna check and both timing
 reports, and prints ``violations``, ``setup_slack_ns`` and ``hold_slack_ns``.
 
-The deserialiser's word changes 0.066 ns after clk_div rises at the earliest (fast) and 0.131 ns at the latest
-(slow), and clk_word rises 15.6 ps (fast) to 28.3 ps (slow) after clk_div (deser bench, ``rx_change_early_ns``,
+The deserialiser's word changes 0.040 ns after clk_div rises at the earliest (fast) and 0.133 ns at the latest
+(slow), and clk_word rises 15.1 ps (fast) to 28.3 ps (slow) after clk_div (deser bench, ``rx_change_early_ns``,
 ``rx_change_late_ns`` and ``clock_skew_ps``). The SDC takes these as the rxd and rxe input delays and as
 clk_word's source latency. APB comes from sky130_fd_sc_hd__dfxtp_1 flops of the host on clk_word, and the
 status outputs go to the same flops, both counted from the mean clock arrival at the block's registers. The
@@ -1094,6 +1094,56 @@ Bench run time with the supply network
   ``signoff/pending`` (ci_time). The next places to look are the block measurements that the lane, the model
   bench and the model fault repeat ten times per run (the phase table alone takes about 3 CPU-minutes a time
   with the real load) and the lane's transient (about 10 CPU-minutes a run).
+
+Bench run time, shared block runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone run of d7da597 took 232.5 CPU-minutes and 48 minutes. Its run folders show where the time
+went: the lane's four runs 73.6 minutes (about 5.7 a run in block measurements and 10 to 13 in the transient),
+the flow about 50 on its 4 threads, the interpolator bench 21.5, the sampler 18.4, the model bench 17.7 (almost
+all block measurements), the deserialiser 14.5 and the three faults about 20.
+
+- **The same block decks ran seven times a run.** The lane and the model bench each measure the blocks at their
+  corner, and the runs at 10 uApp repeat every deck that does not depend on the photocurrent. ``run_deck`` in
+  ``tools/block_params.py`` now keeps each finished run in ``build/block_runs``, under a digest of the deck's
+  lines, the content of every file that it includes, ngspice's version and its start-up file, and a deck with
+  the same digest copies the log and data files back instead of running (``NAME.reused`` in the run folder
+  names the source). A lock on each digest makes a second bench wait for the first. Comment lines, the
+  start-up file's source path and the header's ``ipp`` parameter are left out of the digest, because the
+  netlist names its bench, every copy of the project has its own path, and the decks take the photocurrent
+  from the script. Each deck also drops the subcircuits that it does not instantiate, so a fault in one block
+  leaves the other decks' digests alone. The model bench at tt then took 16 s instead of about 6 minutes, with
+  a parameter file identical to the one it measured itself (``signoff sim`` of the model bench twice, and the
+  lane at tt with the same figures as the clean-clone run). Tests in ``tests/test_block_params.py`` run a
+  small deck twice, change a model file, and fail a deck.
+- **Half the lane's Newton iteration went to the deserialiser.** A 10 ns piece of the lane deck spent 12.1 ms of
+  device load per iteration with it and 5.4 ms without it. The word and shift flops are now 12-transistor
+  single-phase clocked flops (Deserialiser, above). The same piece with a first rough flop of that kind took
+  21 % less transient time. The deserialiser bench takes 45 % less CPU time.
+- **pytest runs beside the sign-off.** ``make test`` starts the sign-off and pytest together (``make -j 2``),
+  which saves the suite's three minutes of wall time.
+- **A parallel make broke the flow.** The first clean-clone run with ``make -j 2`` stopped the flow at once
+  with no rule for ``2_1_floorplan.sdc``: the flow's make inherited the job server through MAKEFLAGS and ran
+  its steps out of order. ``flow/run.sh`` and the sign-off recipe clear MAKEFLAGS. The same run failed a pytest
+  case on its 120 s hang guard while two flow experiments loaded the machine (load above 12). The guards on
+  ngspice, vvp and the training-code images are now 30 minutes, which only a hung run reaches.
+- **Flow settings saved less than their cost.** We ran the stock flow with run-time copies of
+  ``flow/config.mk`` (runs under ``/work/runs/flow_cpu`` and ``/work/runs/lead/flow``, routed block). At 30 %
+  utilisation and a density of 0.45 the router started from 2681 violations instead of 3397, and with one
+  site of padding each side of every cell pin access fell by a third. The run on 4 cores took 47.4
+  CPU-minutes against 51.0, on a core of 174,013 um2 against 129,980 and at 22.48 mW against 20.98, so it was
+  not kept. At the old floorplan with padding the router's antenna repair ran twice, and the run took 57.6
+  CPU-minutes on a loaded machine (slack +0.152 and +0.103 ns). Skipping the router's second pin access gave
+  the same block and saved 10.9 CPU-minutes, but the flow's second routing pass after antenna repair has no
+  access points for the new diodes, and OpenROAD stopped on an assertion in two of three runs. CPU time moved
+  more with the machine's load than with NUM_CORES. ``flow/config.mk`` is unchanged.
+- **The budget is still missed.** The clean-clone run of 044926f took 206.3 CPU-minutes and 46 minutes, both
+  configurations ending in SIGNOFF PASS. Its lane runs took 64 minutes in all, the model bench 0.6, the
+  deserialiser 12.5, the interpolator bench 21 and the sampler 16, while the flow took 60 CPU-minutes (51
+  before) and 23 minutes on its 4 threads beside the other benches. The flow starts about 11 minutes into the
+  run (16.5 before), because the model bench ahead of it in the sign-off's order no longer holds four slots for
+  six minutes, and the planted faults run after it for 10 minutes, of which the model fault's phase tables at
+  three corners take most. The budget stays open in ``signoff/pending`` (ci_time).
 
 Crossed corners
 ---------------

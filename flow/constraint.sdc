@@ -7,9 +7,9 @@ source /opt/signoff/sdc.tcl
 create_clock -name clk_div -period 4.0 [get_ports clk_div]
 create_generated_clock -name clk_word -source [get_ports clk_div] -divide_by 2 [get_ports clk_word]
 
-# clk_word rises 15.6 ps (deser bench, clock_skew_ps, fast) to 28.3 ps (slow) after clk_div at the ports.
+# clk_word rises 15.1 ps (deser bench, clock_skew_ps, fast) to 28.3 ps (slow) after clk_div at the ports.
 # There is no path between the two ports inside the block, so the offset is given as source latency.
-set_clock_latency -source -min 0.0156 [get_clocks clk_word]
+set_clock_latency -source -min 0.0151 [get_clocks clk_word]
 set_clock_latency -source -max 0.0283 [get_clocks clk_word]
 
 # The interpolator moves both clocks by one code (16 ps) a word.

@@ -35,7 +35,7 @@ common to both. The lane runs with every supply and ground pin behind its own bo
 ## Results
 
 Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
-clean-clone `make test` of commit ab20323, in which both ended in `SIGNOFF PASS`. Only documents changed after
+clean-clone `make test` of commit 044926f, in which both ended in `SIGNOFF PASS`. Only documents changed after
 that commit. No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic extracts from its layout, with
 wiring capacitance, in every bench of both runs. The other blocks are schematic netlists with junction areas and
 estimated wire loads, so signoff marks the rows of the lane and front end "met on the schematic" and names those
@@ -51,17 +51,17 @@ and the energy by block.
 | PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | lane, extracted TIA, code and trims from the model |
 | PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | lane, extracted TIA |
 | Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | lane, extracted TIA |
-| Energy per bit (energy) | at most 40 pJ/bit | 12.18 pJ/bit (10.40 slow, 14.22 fast) | tt | lane, extracted TIA |
+| Energy per bit (energy) | at most 40 pJ/bit | 11.75 pJ/bit (10.01 slow, 13.78 fast) | tt | lane, extracted TIA |
 | PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | lane, extracted TIA |
-| Model eye height against the lane (model_agreement) | at most 20 % | 4.50 % worst (0.83 slow, 3.32 fast) | tt | model eye bench against the lane, extracted TIA |
-| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 1.511 mV worst | fast | lane, extracted TIA |
-| Rail ripple, each rail, project row (supply_ripple) | at most 10 mV | 3.845 mV worst (vdd_ck; vdd_fe 0.53 mV) | slow | lane, extracted TIA |
+| Model eye height against the lane (model_agreement) | at most 20 % | 3.10 % worst (0.59 slow, 2.65 tt) | fast | model eye bench against the lane, extracted TIA |
+| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.847 mV worst | tt | lane, extracted TIA |
+| Rail ripple, each rail, project row (supply_ripple) | at most 10 mV | 3.065 mV worst (vdd_ck; vdd_fe 0.47 mV) | slow | lane, extracted TIA |
 | Input current per volt of rail ripple, project row (supply_rejection) | at most 200 uA/V | 92.2 uA/V worst, from 40.1 | slow, 85 C | supply bench, extracted TIA |
 | Peak on a thin-oxide input gate in a 2 kV HBM zap, project row (esd_gate) | at most 4 V | 3.51 V worst, from 3.41 | slow | esd bench, extracted TIA, estimated diode resistance |
 | Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,320 bits | every corner | model estimate, assumed jitter and noise below |
 | Bits checked in the model run (model_bits) | at least 10^6 | 2,000,320 | every corner | model |
 | Reset to lock, stretch (lock_time) | at most 20 us | 6.59 us | every corner | model with the training code |
-| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 23 codes (25 at tt) | slow, fast | model with the training code's eye scan |
+| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 23 codes (24 at slow) | tt, fast | model with the training code's eye scan |
 | Logic bench failures (logic_bench) | 0 | 0 in 165 checks | RTL | Icarus and Verilator, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
 | Flow violations, routing DRC and antenna (flow_violations) | 0 | 0 | routed block | OpenROAD flow on sky130hd |
@@ -77,18 +77,18 @@ and the energy by block.
 | Sampler offset before trim, stretch (sampler_offset_raw) | none | up to 13.6 mV of 90 samples | every corner | schematic, mismatch |
 | Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
 | Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
-| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.86 ps worst | fast, -40 C | schematic pi, clkbuf loaded with the samplers and flops it drives |
+| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.9 ps worst | fast, -40 C | schematic pi, clkbuf loaded with the samplers and flops it drives |
 
 The deserialiser bench passes its streams with 0 errors at every corner (deser_words), with a flip-flop clock
-to q of 166.9 ps and a divider clock to q of 171.1 ps at slow, against 200 ps (dff_clock_to_q,
+to q of 144.2 ps and a divider clock to q of 170.9 ps at slow, against 200 ps (dff_clock_to_q,
 div2_clock_to_q), and no edge sample between two equal data bits differs from them in the lane (edge_samples, 0
 of 135 to 141). The model handed codes 13, 12 and 14 to the lane at tt, slow and fast, with trims of 0 or -1,
-and predicted 15 codes of margin on the smaller side at each. The lane's eye at the sampler input was 262.5,
-353.8 and 321.2 mV (model 274.3, 350.9 and 331.9 mV). At 10 uApp it was 135.4 mV against the model's 160.8 mV
-(18.7 %, printed and not judged, because the agreement row is taken at 20 uApp). The model carries no supply
+and predicted 15 codes of margin on the smaller side at each. The lane's eye at the sampler input was 267.2,
+353.0 and 321.9 mV (model 274.3, 350.9 and 331.9 mV). At 10 uApp it was 142.6 mV against the model's 160.8 mV
+(12.7 %, printed and not judged, because the agreement row is taken at 20 uApp). The model carries no supply
 ripple, and at 10 uApp the lane's limiting stages no longer hide the few millivolts that the supply network
-leaves. On the supply network the lane's rails rippled 0.37 to 0.53 mV (vdd_fe) and 3.39 to 3.85 mV (vdd_ck),
-and the joined grounds moved 1.1 to 1.3 mV against the bench ground that the photodiode returns to.
+leaves. On the supply network the lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and 2.69 to 3.07 mV (vdd_ck),
+and the joined grounds moved 1.0 to 1.2 mV against the bench ground that the photodiode returns to.
 
 The TIA's run has no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match by Magic and
 Netgen, and the row tia_bandwidth on the extracted netlist at every corner and at -40 and 85 C, on a cell of
@@ -109,17 +109,15 @@ offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2) and the pad cap
 (168 to 228 fF against 200 fF +-10 %, now that the whole pad is protection diodes). The attempts are in
 `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The run of ab20323 took 256.5 CPU-minutes and 53 minutes on 8
-cores, and an earlier clean-clone run of 2157aa2 (the same benches, before the ESD row had its reason) 236.4
-CPU-minutes and 50 minutes. Both miss the 180 CPU-minutes and about 30 minutes that the project allows. Summed
-over the runs of 2157aa2, the lane's four
-runs took 75 minutes, the flow 18.5 minutes on its 4 threads, the interpolator bench 22, the sampler's 90
-samples 19, the model bench 17 and its planted fault's reruns 15, and the deserialiser 15. The interpolator
-bench and the model's phase table doubled when clkbuf got its real load of samplers and flops, which cost about
-as much as the faster benches saved. The flow's rows come last in the sign-off's order, so the flow starts about
-16 minutes into the run. The miss stays open in `signoff/pending` (ci_time) with the attempts in
-`doc/notes.rst`. Every row of 2157aa2's run had the same figure as in ab20323's, and the plots below are made by
-`make plots` from it.
+`make test` prints its own CPU time at its end. The run of 044926f took 206.3 CPU-minutes and 46 minutes on 8
+cores, against 232.5 CPU-minutes and 48 minutes in the clean-clone run of d7da597 before it. Both miss the 180
+CPU-minutes and about 30 minutes that the project allows, and the miss stays open in `signoff/pending`
+(ci_time) with the attempts in `doc/notes.rst`. The lane and the model bench now share each block measurement
+deck through `build/block_runs` (the model bench's three runs took 0.6 minutes in all, against 17.7), the
+deserialiser's flops have 12 transistors instead of 20, and pytest runs beside the sign-off. The flow took 60
+CPU-minutes and 23 minutes on its 4 threads. Its rows come last in the sign-off's order, so it starts about
+11 minutes into the run and ends about 35 minutes in, and the planted faults run after it for another 10. The
+plots below are made by `make plots` from the run of 044926f.
 
 The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
@@ -181,7 +179,7 @@ reference, so one bit error counts once.
 `flow/run.sh` takes rx_logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`,
 `flow/constraint.sdc`) to a routed block in its run folder, with the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) libraries, which bound the slice's own corners. The SDC holds clk_div at 250 MHz and clk_word as
-its divide-by-2, takes the deserialiser bench's earliest (0.066 ns, fast) and latest (0.131 ns, slow) word
+its divide-by-2, takes the deserialiser bench's earliest (0.040 ns, fast) and latest (0.133 ns, slow) word
 change after clk_div rises as the rxd and rxe input delays, times APB from flops of the same library on
 clk_word, and derates every cell by 5 % at both corners. The routed database is then timed by OpenSTA one
 corner at a time, and `tools/flow_report.py` prints the violations and the worst slacks.
