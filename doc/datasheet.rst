@@ -451,7 +451,7 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - OpenROAD flow on sky130hd
    * - Worst setup slack, 5 % derate (flow_setup)
      - at least 0 ns
-     - 0.202 ns
+     - 0.133 ns
      - slow library
      - OpenSTA on the routed block
    * - Worst hold slack, 5 % derate (flow_hold)
@@ -543,12 +543,12 @@ bench (``power_mw``), a vectorless estimate by OpenSTA at the kit's typical Libe
      - 11.75 pJ/bit
      - lane bench on its supply network
    * - rx_logic, routed (tt Liberty)
-     - 20.98 mW
-     - 10.49 pJ/bit
+     - 21.07 mW
+     - 10.53 pJ/bit
      - flow bench, vectorless
    * - Sum
-     - 44.5 mW
-     - 22.2 pJ/bit
+     - 44.6 mW
+     - 22.3 pJ/bit
      -
 
 The logic's estimate assumes rxd and rxe toggle half a word each (0.125 transitions per ns, duty 0.5), APB is

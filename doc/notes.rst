@@ -1143,7 +1143,10 @@ all block measurements), the deserialiser 14.5 and the three faults about 20.
   before) and 23 minutes on its 4 threads beside the other benches. The flow starts about 11 minutes into the
   run (16.5 before), because the model bench ahead of it in the sign-off's order no longer holds four slots for
   six minutes, and the planted faults run after it for 10 minutes, of which the model fault's phase tables at
-  three corners take most. The budget stays open in ``signoff/pending`` (ci_time).
+  three corners take most. The budget stays open in ``signoff/pending`` (ci_time). The run of 8cb3b78, whose SDC
+  gives clk_word 15.1 ps of source latency at the least instead of 15.6 ps, took 233.4 CPU-minutes and 51 minutes. Its flow alone took 73.6 CPU-minutes and 27 minutes (setup slack
+  0.133 ns, hold 0.094 ns, 21.07 mW): the 0.5 ps moved the timing repair, the routes and the router's work, so
+  the flow's CPU time moves by 20 CPU-minutes or more with any netlist change.
 
 Crossed corners
 ---------------

@@ -35,7 +35,7 @@ common to both. The lane runs with every supply and ground pin behind its own bo
 ## Results
 
 Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
-clean-clone `make test` of commit 044926f, in which both ended in `SIGNOFF PASS`. Only documents changed after
+clean-clone `make test` of commit 8cb3b78, in which both ended in `SIGNOFF PASS`. Only documents changed after
 that commit. No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic extracts from its layout, with
 wiring capacitance, in every bench of both runs. The other blocks are schematic netlists with junction areas and
 estimated wire loads, so signoff marks the rows of the lane and front end "met on the schematic" and names those
@@ -65,7 +65,7 @@ and the energy by block.
 | Logic bench failures (logic_bench) | 0 | 0 in 165 checks | RTL | Icarus and Verilator, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
 | Flow violations, routing DRC and antenna (flow_violations) | 0 | 0 | routed block | OpenROAD flow on sky130hd |
-| Worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 0.202 ns | slow library | OpenSTA on the routed block |
+| Worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 0.133 ns | slow library | OpenSTA on the routed block |
 | Worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.094 ns | fast library | OpenSTA on the routed block |
 | Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
 | Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.09 dBOhm worst, up to 90.86 | fast, 85 C | frontend, extracted TIA |
@@ -109,15 +109,17 @@ offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2) and the pad cap
 (168 to 228 fF against 200 fF +-10 %, now that the whole pad is protection diodes). The attempts are in
 `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The run of 044926f took 206.3 CPU-minutes and 46 minutes on 8
-cores, against 232.5 CPU-minutes and 48 minutes in the clean-clone run of d7da597 before it. Both miss the 180
-CPU-minutes and about 30 minutes that the project allows, and the miss stays open in `signoff/pending`
-(ci_time) with the attempts in `doc/notes.rst`. The lane and the model bench now share each block measurement
-deck through `build/block_runs` (the model bench's three runs took 0.6 minutes in all, against 17.7), the
-deserialiser's flops have 12 transistors instead of 20, and pytest runs beside the sign-off. The flow took 60
-CPU-minutes and 23 minutes on its 4 threads. Its rows come last in the sign-off's order, so it starts about
-11 minutes into the run and ends about 35 minutes in, and the planted faults run after it for another 10. The
-plots below are made by `make plots` from the run of 044926f.
+`make test` prints its own CPU time at its end. The run of 8cb3b78 took 233.4 CPU-minutes and 51 minutes on 8
+cores, the run of 044926f (whose SDC gave clk_word 0.5 ps more source latency) 206.3 and 46, and that of d7da597
+before this work 232.5 and 48. All miss the 180 CPU-minutes and about 30 minutes that the project allows, and
+the miss stays open in `signoff/pending` (ci_time) with the attempts in `doc/notes.rst`. The lane and the model
+bench now share each block measurement deck through `build/block_runs` (the model bench's three runs took 0.6
+minutes in all, against 17.7), the deserialiser's flops have 12 transistors instead of 20, and pytest runs
+beside the sign-off. The flow took 73.6 CPU-minutes and 27 minutes on its 4 threads in the run of 8cb3b78 and
+60 and 23 in that of 044926f, because its routes and its router's work change with any netlist change. Its
+rows come last in the sign-off's order, so it starts about 11 minutes into the run, and the planted faults run
+after it for another 10. The plots below are made by `make plots` from the run of 044926f, whose slice figures
+are the same.
 
 The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
