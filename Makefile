@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 MODEL_SOURCES = $(wildcard model/*.sv model/*.svh rtl/*.sv fw/*.c fw/*.h)
 
-.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset flow crossed loop-offset plots standin clean
+.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset flow crossed loop-offset jtol plots standin clean
 
 all: rtl model layout
 
@@ -85,6 +85,10 @@ loop-offset: setup
 flow: rtl
 	$(SIGNOFF) sim $(CONFIG) flow --out build/flow_run
 
+# Jitter tolerance of the model at tt against the frequency of sinusoidal jitter, outside CI (about 4 CPU-minutes).
+jtol: rtl model
+	$(PYTHON) tools/jtol.py -j 2
+
 # Each block's shortest bench at the crossed corners, outside CI.
 crossed: rtl
 	$(PYTHON) tools/crossed.py -j 2
@@ -112,6 +116,7 @@ test:
 
 # PLOTS FROM THE LAST SIGN-OFF RUN
 RUNS = build/signoff/klarit/spec
+PLOT_RUN ?= the last make test of this tree
 plots: rtl layout
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_frontend.py $(wildcard $(RUNS)/frontend/*)
@@ -119,6 +124,7 @@ plots: rtl layout
 	$(PYTHON) tools/plot_lane.py $(RUNS)/lane/tt
 	$(PYTHON) tools/plot_training.py $(RUNS)/model/tt/trace_plus.txt
 	$(PYTHON) tools/plot_scan.py $(RUNS)/model/tt --out doc/img/eye_scan.png
+	$(PYTHON) tools/plot_bathtub.py $(RUNS)/model/tt --run "$(PLOT_RUN)"
 	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/tia.gds -rd png=doc/img/tia_layout.png \
 	  -rd title="TIA, GDS of make layout"
 

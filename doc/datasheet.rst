@@ -159,7 +159,9 @@ plus the APB port and a few status outputs.
 Register map
 ------------
 
-Registers are 32 bits wide at word addresses on the APB port.
+Registers are 32 bits wide at word addresses on the APB port. pready is always high. Read data is taken at
+the end of the setup phase and held through the access phase. The block leaves reset two word clocks after
+rst_n rises, and an access before then reads zero and writes nothing.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +183,9 @@ Registers are 32 bits wide at word addresses on the APB port.
    * - 0x08
      - STATUS
      - RO
-     - [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [11:8] cal_fail_mask {e1, e0, d1, d0}, [12]
-       prbs_sync, [15:13] retries
+     - [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [7] lock_lost (TRACK left on a loss of lock, held
+       until TRACK again), [11:8] cal_fail_mask {e1, e0, d1, d0}, [12] prbs_sync, [15:13] retries, [23:16]
+       losses of lock since reset or soft reset, saturating at 255
    * - 0x0C
      - GAINS
      - RW
@@ -215,11 +218,12 @@ Registers are 32 bits wide at word addresses on the APB port.
    * - 0x28
      - ERRORS
      - RO
-     - PRBS7 bit errors since sync or count_clear, saturating, not counted while freeze is set
+     - PRBS7 bit errors, saturating, counted only while the checker is in sync and freeze is clear; cleared
+       by count_clear and the pin reset only, so a loss of sync or of lock and a soft reset leave it
    * - 0x2C
      - BITS
      - RO
-     - bits compared since sync or count_clear, saturating, not counted while freeze is set
+     - bits compared, saturating, counted and cleared as ERRORS is
    * - 0x30
      - CODE
      - RO
@@ -249,6 +253,11 @@ Registers are 32 bits wide at word addresses on the APB port.
      - MEAN
      - RO
      - integrator mean over the last whole 256-word block, 14 bits signed
+   * - 0x4C
+     - LOCK_QUAL
+     - RW
+     - [3:0] share: lock needs at most 2^-share of the edge samples between two equal data bits to differ
+       from them, [15:8] words without a transition that clear lock (0 turns the check off); reset 4 and 32
 
 Sequencer states are 0 IDLE, 1 SETTLE, 2 CALIBRATE, 3 ACQUIRE, 4 TRACK, 9 FAIL_SETTLE, 10 FAIL_CAL and
 11 FAIL_ACQUIRE.
@@ -269,7 +278,19 @@ point holds its place against the data at +-300 ppm. The code slews to the point
 waits for the pipeline, errors are counted over 128 words (2048 bits) in SCAN_ERRORS, and the code slews back
 and relocks for 64 words. Words inside a burst are kept out of ERRORS and BITS. During the PRBS count the code
 re-picks the gains when the mean moves into another tier and rescans around the last edges every 16,384 words,
-while supply and temperature move. The running loop holds the data samplers 16 codes from the crossing, so a
+while supply and temperature move.
+
+Lock needs an open eye as well as balanced votes. Over each lock window the CDR counts the edge samples that
+fall between two equal data bits and those of them that differ from the data. In lock they sit on the flat
+top of the eye and agree, while on noise about half disagree although the votes still balance. A window is
+good when the vote total is within LOCK_CFG's threshold, at least half of its words hold a transition, and at
+most 2^-share of those edge samples disagree (LOCK_QUAL, 1 in 16 at reset). Lock is set after two good
+windows in a row. It is cleared at the end of a window whose votes pass twice the threshold or whose eye check
+fails, and at once after LOCK_QUAL's count of words without a transition (32 at reset). The sequencer then
+leaves TRACK for ACQUIRE, whose time-out ends in FAIL_ACQUIRE, and STATUS flags the loss and counts it. The
+training code reads STATUS at every poll of the PRBS count, and on a loss waits up to T_ACQ plus 512 words for
+TRACK with lock, clears the counters and counts the whole target again, so ERRORS and BITS cover the words
+since the last relock. A fifth loss, or no relock in time, ends training with error 9. The running loop holds the data samplers 16 codes from the crossing, so a
 scanned centre can only move a static code, the one handed to the transistor lane, and it does so only where
 the model's noise-free eye has more margin there.
 
@@ -295,14 +316,30 @@ training code. It assumes the following jitter and noise, and a rate it gives is
    * - Sampler input noise
      - 0.5 mV rms
    * - Front-end noise
-     - the LA output noise of the corner's .noise, integrated to 2 GHz
+     - the LA output noise of the corner's .noise, integrated from 100 kHz to where its density above 100 MHz
+       has fallen 20 dB below its peak (6.0, 4.8 and 7.5 GHz at tt, slow and fast)
+   * - Supply-induced clock jitter
+     - the clock path's measured delay per volt times the vdd_ck ripple of the lane (2.69, 3.07 and 2.90 mVpp
+       at tt, slow and fast), as a sinusoid of random phase, added in quadrature to the reference jitter
+   * - Sampler decision time
+     - measured at 20, 5, 2, 1, 0.5 and 0.2 mV at the corner, interpolated in ln|v| and extended below
+       0.2 mV by the fitted regeneration time; a decision later than 30 ps before the earlier of its clock's
+       fall and its retiming edge keeps the SR latch's last value
    * - Raw sampler offset (drawn runs)
      - 5.6 mV sigma
    * - Offset-loop amplifier offset (drawn runs)
      - 3.24 mV sigma
 
-Each model run at a corner checks 10^6 bits at +300 ppm and 10^6 at -300 ppm, from reset and dark, with a 5 %
-supply step at 150 us and the temperature ramped across -40 to 85 C.
+Each model run at a corner checks 10^6 bits at +300 ppm and 10^6 at -300 ppm, from reset and dark. The count
+starts where the training code clears the PRBS counters, the temperature is ramped across -40 to 85 C over the
+bits counted, and the 5 % supply step comes once 45 % of them are counted. The model fails unless the step
+lands in words that are counted with the loop unfrozen.
+
+The error counts prove a rate of no lower than about 3e-6. The sensitivity is therefore estimated at the
+hand-off code and trims: the model's noise-free sample voltages over two PRBS7 periods, with the samplers'
+thresholds, are given Gaussian noise of the front end and the sampler and the stated jitter through the
+waveform's local slope, and the bit error rate is the mean of Q(margin/sigma) over the bits. The sensitivity
+is the photocurrent at which that estimate reaches 1e-12.
 
 Results
 -------

@@ -221,6 +221,47 @@ row names the pending item that holds it open.
      - Serious
      - A ptap ring around the sinks, MB and M1 of both sides and one around the cell, both tied to vss.
      - tests/test_layout.py (each ring closed and enclosing its devices), signoff/tia.toml DRC and LVS
+   * - S7
+     - The model run's 5 % supply step fell inside the first eye scan, outside ERRORS and BITS, and part of
+       each count sat at the ramp's end temperature.
+     - Serious
+     - The step and the ramp start from the word where the training code clears the counters. The ramp runs
+       over the bits counted and the step comes at 45 % of them, and the model fails unless it lands in
+       counted, unfrozen words.
+     - model bench (rows model_errors and model_bits, each run at least 10^6 bits), tests/test_model.py (a step
+       at 150 us fails)
+   * - S8
+     - Lock was a balanced vote total that noise reaches, and nothing acted when it dropped.
+     - Serious
+     - Lock also needs at most 1 in 16 of the edge samples between equal data bits to disagree (LOCK_QUAL), and
+       is cleared after 32 words with no transition. TRACK falls back to ACQUIRE with a status bit and a count
+       of losses, and the training code polls lock during the count and relocks.
+     - logic bench cases no_light, light_loss and the cdr unit bench (random data, zeros)
+   * - S9
+     - The model's noise was integrated to 2 GHz, 14 to 46 % low.
+     - Serious
+     - noise_v integrated to where the density above 100 MHz has fallen 20 dB (6.0, 4.8 and 7.5 GHz), the band
+       printed with each model run. Supply-induced clock jitter from the lane's vdd_ck ripple.
+     - model bench, tests/test_block_params.py (band integral on a known spectrum)
+   * - S10
+     - The model's agreement compared eye height only, so a timing error would pass.
+     - Serious
+     - The lane compares the LA output's zero crossings against ck_i with the model's at the same code.
+     - lane bench, row model_timing (at most 20 ps)
+   * - S11
+     - Windows ended when a count equalled its last value, so a smaller value written late let it wrap.
+     - Serious
+     - Every window and time-out in cdr, seq and offset_cal ends by greater-or-equal.
+     - logic bench case window_writes (LOCK_CFG, SETTLE_CFG and CAL_CFG written smaller mid-window)
+   * - S13
+     - The sampler resolved slowly at small inputs, worst at ss and -40 C, and the model had no
+       metastability.
+     - Serious
+     - The sampler_time bench measures the decision time at 20 to 0.2 mV, and the model takes that table,
+       counts a decision after its deadline as a wrong bit or vote and prints the rate. The latch pairs are lvt
+       (regeneration time 109 to 38 ps at ss, -40 C).
+     - sampler_time bench (stretch row sampler_decide_1mv at every corner, -40 and 85 C), model bench
+       (late_data_rate, late_edge_rate)
    * - S12
      - CI's clean-clone run took 185.0 CPU-minutes and 42 minutes on 8 cores.
      - Serious
@@ -239,3 +280,11 @@ row names the pending item that holds it open.
        flops they drive, rx_logic's power from the routed block, M1 common-centroid and MB in A B B A order,
        end dummies on every sink row, a 2 um met4 strip over the dummy MIM, the antenna ratios in the README.
      - pi bench and block measurements, flow bench (power_mw), datasheet energy table, tests/test_layout.py
+   * - S minor 2
+     - A stale 2.53 mV trim step in the logic bench's listed misses, cells derated and nets not, a reset bench
+       with a power-up reset only, ERRORS's clearing unstated, old check counts, untested -3 dB searches, the
+       trim budget's misses unlisted.
+     - Minor
+     - Listed misses from the parameter file, 5 % net derate in the SDC, soft and pin resets mid-run, the
+       ERRORS row, counts from this run, a known-answer test, pending item trim_budget.
+     - logic and reset benches, flow bench, tests/test_bandwidth_search.py, pending item trim_budget

@@ -589,6 +589,10 @@ Sampler
     trim. It costs about 22 uW per sampler at tt, and the decision time (163, 209 and 123 ps) and kickback
     hold.
 
+- **The latch pairs are now lvt, with 6 always-on units.** The regeneration at ss, -40 C was too slow for the
+  edge samplers (below, under Sampler decision time), and the lvt latch took the trim's reach down to about
+  +-43 mV, so the always-on units went from 14 to 6 a node.
+
 - **Bench: loop variables lost between runs.** Each transient opens a new plot, so vectors made with ``let``
   disappear. The search state is kept in control variables.
 
@@ -914,6 +918,563 @@ Block measurements for the model
 - **.noise after other analyses.** ``$&onoise_total`` and ``setplot noise2`` failed after an operating point
   and an .ac in the same run. The total is copied with ``let`` right after ``noise``.
 
+Lock, loss of lock and windows
+------------------------------
+
+Lock now needs an open eye as well as balanced votes. An edge sample that falls between two equal data bits
+sits on a flat part of an open eye and agrees with them, while on noise about half of these samples disagree
+although the votes still balance. cdr.sv counts, over each lock window, the edge samples between equal bits
+(quiet samples) and those of them that differ from the data. A window is good when the vote total is within
+the threshold, at least half of its words hold a transition, and the disagreeing samples are at most the
+quiet samples shifted right by LOCK_QUAL's share field (1 in 16 at reset). Lock is set after two good windows
+in a row. It is cleared at the end of a window whose votes pass twice the threshold or whose eye check fails,
+and at once after a run of LOCK_QUAL's quiet count of words without a transition (32 at reset). The counts
+are registered and added from four-bit tables, so they start and end at flops. No divider or multiplier is
+used.
+
+The sequencer leaves TRACK for ACQUIRE when lock drops, with ACQUIRE's own time-out ending in FAIL_ACQUIRE.
+The loop filter keeps its state. STATUS holds a lock_lost bit from the loss until TRACK is reached again and
+a count of losses held at 255, both cleared by a soft reset or the pin reset.
+
+Every window and time-out in cdr.sv, seq.sv and offset_cal.sv now ends once its count reaches or passes its
+last value, so a shorter value written while a window runs ends it at the next word. A calibration trial cut
+short in this way is judged against the new half count, so a calibration during which CAL_CFG is written
+should be repeated.
+
+Register rows for the datasheet, replacing the STATUS row and adding LOCK_QUAL:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 14 7 70
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x08
+     - STATUS
+     - RO
+     - [3:0] state, [4] lock, [5] cal_done, [6] cal_fail, [7] lock_lost (TRACK left on a loss, until TRACK
+       again), [11:8] cal_fail_mask {e1, e0, d1, d0}, [12] prbs_sync, [15:13] retries, [23:16] losses of lock
+       since reset or soft reset, saturating
+   * - 0x4C
+     - LOCK_QUAL
+     - RW
+     - [3:0] share: lock needs at most 2^-share of the edge samples between equal data bits to differ from
+       them; [15:8] words without a transition that clear lock, 0 turns the check off; reset 4 and 32
+
+The training code writes LOCK_QUAL with its reset values. During the PRBS count it reads STATUS at every poll
+(at most 1024 words apart) and takes lock as lost when lock is low, the state is not TRACK, or the loss count
+has moved. It then waits for TRACK with lock for up to T_ACQ plus 512 words, clears the counters, waits for
+sync and starts the count again for the whole target, so ERRORS and BITS cover the words from the last relock
+on. The relocks are logged and printed as ``relocks``. A fifth loss, or no relock in time, ends training with
+TRAIN_ERR_RELOCK (9). A rescan that finds lock lost hands back to the count in the same way, while the first
+scan still fails with TRAIN_ERR_SCAN.
+
+- **The old rule locked on noise.** With the old cdr.sv, seq.sv and offset_cal.sv and the new bench cases,
+  no_light (1 pA) reached TRACK with lock 257 words into ACQUIRE, and light_loss held lock and TRACK through
+  the dark interval (logic bench in Icarus with the model, scratch run ``oldrtl_logs``). With the
+  new rule no_light never sets lock and ends in FAIL_ACQUIRE after 1001 words of ACQUIRE against its
+  1000-word time-out (scratch run ``run2``).
+- **Eye margin in lock.** At 20 uApp and +300 ppm (seed 11) and at 500 uApp and -300 ppm (seed 14), every
+  128-word window in TRACK held 1014 to 1021 quiet samples and 0 disagreeing ones, against the 63 that the
+  reset share allows (logic bench trace, model, scratch run ``trace``). In the cdr.sv unit bench,
+  random data and random edge samples set no lock in 20,000 words at three seeds, where the review's bench
+  locked after 254 words.
+- **Loss and relock.** In light_loss (20 uApp, light off from 10 to 13 us, model) lock fell 36 words after the
+  light went, by the quiet-word rule, because the mean photocurrent's step drives the samplers to all zeros
+  until the offset loop recovers. TRACK was left one word later and the slice was back in TRACK with lock 261
+  words after the light returned (scratch run ``run2``). The case allows 260 words for the loss
+  (two windows and the pipeline, the bound of the eye rule) and 800 words for the relock. In the cdr.sv unit
+  bench, random edge samples on random data dropped lock 46 words after they started, and zeros dropped it
+  after 33 words.
+- **Windows ended by equality wrapped.** With equality restored in one file at a time, window_writes caught
+  each: the 16-word density window written 43 words into a 64-word window ran to the SETTLE time-out (old
+  RTL), a 32-word trial written 200 words into a 2000-word trial ran on, and a 32-word lock window written 60
+  words into a 128-word window reached a count of 1065 and gave no lock in 1000 words (runs
+  scratch run ``oldrtl_logs`` and scratch run ``mut_logs``). With greater-or-equal the case
+  passes: calibration ends 249 words after its write and lock is set 66 words after the lock window's write
+  (scratch run ``run1``).
+- **Cost.** Yosys's generic synthesis of rx_logic grows from 6,136 to 6,923 cells. The flow was not run.
+- **Training code on the model.** ``signoff sim signoff/klarit.toml model --corner tt`` with the new lock rule
+  and training code gave 0 errors in 2,030,592 bits, lock at 6.608 us, a narrowest scan width of 23 codes (26
+  at +300 ppm) and no relock in either run (model, scratch run ``model_tt``, built by ``make
+  model`` from the shared tree with the other model changes of that time).
+- **The planted vote fault is still caught.** tests/faults/cdr_vote_sense.patch was regenerated against the
+  new cdr.sv with the same slip. Applied to a copy of the tree, the logic bench ended with failures = 20
+  (scratch run ``faulty_logs``).
+- **Trim step in the listed misses.** The logic bench quoted a 2.53 mV trim step for cal_fail_80mv. The case
+  is now listed only when 32 trim steps of the parameter file reach 80 mV, with the text taken from the file.
+  At the present step of 1.66 mV (53 mV reach) it is not listed and passes.
+- **Reset bench.** reset_tb now drives PRBS7 data with the edge samples of a dithering loop, brings the
+  sequencer to TRACK with lock on manual trims, and applies a soft reset and then a pin reset between clock
+  edges, each with data flowing and lock held, relocking after each. No output bit was unknown
+  (``python3 tools/reset_test.py``, unknown_outputs = 0). A run that never held lock before a reset fails
+  unless unknown outputs already fail it.
+- **What the eye check cannot see.** A pattern with no equal neighbours (1010) gives no quiet samples, so the
+  eye check passes and lock rests on the votes alone. A nearly constant input with sparse random flips (2 to
+  6 % of samples, by hand) keeps transitions in half the words, balanced votes and a disagreeing share under
+  1 in 16, so it could lock. Neither was simulated.
+- **Dark interval in the model.** ``+dark_from_us`` and ``+dark_to_us`` in model/channel.sv set every bit in
+  the interval to a 1 pA swing and pass the fall and rise of the mean photocurrent through the channel's step
+  response. The front end keeps its lit mean, so its offset loop sees the loss as that step. Without the
+  plusargs the channel takes its old path unchanged.
+- **Logic bench cost.** Run back to back on the same loaded machine, the bench took 530 CPU-seconds before
+  these changes (4:57 wall, scratch run ``orig2_bench.err``) and 584 after (5:29 wall, run
+  scratch run ``full2.err``), both at ``-j 2`` and both with failures = 0. no_light cuts its
+  acquisition time-out to 1000 words to keep that cost down.
+- **With the newer model.** The whole logic bench against the shared tree's model files as they stood at
+  17:08 UTC, with the parameter file that the tt model run measured (noise to 6 GHz, 18.8 mV rms), also ended
+  with failures = 0 in 199 checks. light_loss dropped lock 36 words after the light went and relocked 253
+  words after it returned (model, scratch run ``main2_logs``).
+- **The APB read path met setup by 2.7 ps.** With the lock rework and the 5 % derate on nets as well as cells,
+  the routed block's worst setup path ran from paddr through the hold buffer the flow puts on it (0.93 ns at
+  slow), the read decode and prdata to the host, 0.0027 ns inside its 8 ns (flow run of the tree before this
+  fix, slow library). Read data is now taken into a register at the end of the setup phase and held through
+  the access phase, so the address ends at a flop. An access before the block's reset synchroniser lets go
+  then reads zero, and the first model run read ID as 0 and stopped, so the training code waits four words
+  after reset before its first access.
+- **Ones counted from a table in three places.** The quiet and disagreeing edge samples are counted with the
+  same four-bit table as the checker's errors and the samplers' ones, so the table is one module (ones4).
+
+
+Model: supply step, noise band, late decisions, crossings and error estimate
+----------------------------------------------------------------------------
+
+Figures are from the model, in scratch runs. ``model_tt_final``, ``model_slow_final`` and
+``model_fast_final`` are ``signoff sim signoff/klarit.toml model --corner C`` on the working tree of 88767a2
+at 16:52 to 16:59, with the lock rework in rtl/ and fw/, the new block decks, the noise band and the decision
+table in ``tools/block_params.py``, and the sampler as it then stood. ``model_tt``, ``model_slow`` and
+``model_fast`` are the same an hour earlier, before the lock rework and the sampler change. ``bench_*`` ran the
+model part of the bench (``bench.py``, the same ``model_bench()``) on hand-extended copies of the clean-clone CI
+parameter files (``tt.params``, ``slow.params``, ``fast.params``), with the decision table filled in from the
+design review's sampler figures and noise_v scaled by the review's 20 GHz figures. ``before_tt`` ran the model
+bench's runs of the tree before these changes on the CI's tt parameter file, for CPU time.
+
+- **The supply step landed in the first eye scan.** The step was placed at 150 us and the temperature ramp ran
+  over 500 us of time from reset, while the count only starts after training and the first scan (200 to
+  219 us). The bench now watches the logic's count clear. The ramp follows the bits counted since then, from
+  the first counted bit to the last, and the step comes once 45 % of the run's bits are counted
+  (``+step_at_count=0.45``, ``STEP_SHARE`` in ``tools/lane.py``). The rescans come every 16384 words after the
+  last one ends and words between their bursts are counted, so the first rescan in the count ends near 31 % of
+  it and the next starts near 58 %. For eight words after the step the checker must be in sync and count
+  16 bits a word with no burst freezing the loop, or the model asserts. In the six runs of ``model_*_final``
+  the step landed 450,000 bits into each count, 6398 to 9318 words after the last burst ended and 7155 to
+  10073 words before the next began (7631 to 9351 and 7089 to 8808 in ``model_*``). ``+step_at_us=150`` fails
+  with "lands in 8 words that are not counted" (``tests/test_model.py``).
+- **A first placement at a third of the count was close to a rescan.** With ``+step_at_count=0.3333`` the step
+  came 333,344 bits in, 1477 words after the second rescan's last burst (``bench_tt``, +300 ppm). The count
+  goes on between a rescan's bursts, so the rescan ends later in the count than its word numbers suggest. 45 %
+  sits near the middle of the span.
+- **The count can start again.** The training code in progress for the lock rework clears the counters again
+  after a relock. The bench then starts the ramp again and removes and re-arms a step placed by share, so the
+  count reported holds both, and prints "the count starts again". Checked with that code's rtl/ and fw/ as they
+  stood at about 16:45 (``integ``): a normal 200,000-bit run passed with the step 90,000 bits in, and a run with
+  0.5 UIpp of 500 kHz sinusoidal jitter lost lock five times, started the count again four times and ended in
+  training error 9.
+- **The count cleared on the same word.** The first version took the bit count in the word of the count clear,
+  which still held the old count (356,480 bits), so the step came at once. The counters clear on that edge, so
+  the bench now takes zero there.
+- **Noise band.** Each run prints noise_band_hz and noise_v, and both names are in the parameter check. At
+  tt, slow and fast noise_v is 18.76, 26.12 and 37.74 mV up to 6.00, 4.83 and 7.47 GHz (``model_*``).
+- **Supply-induced jitter.** The rail ripple on vdd_ck that the lane measured in the clean-clone run of 8cb3b78
+  (2.690, 3.065 and 2.897 mVpp at tt, slow and fast) sits in ``model/assumptions.svh``. Times the clock path's
+  supply sensitivity it gives 0.206, 0.301 and 0.162 ps rms as a random-phase sinusoid, added in quadrature
+  with the 1 ps bench clock jitter (1.021 ps at tt). We chose the random form over a deterministic 1 or 2 GHz
+  delay because it is a fifth of the bench jitter.
+- **Late decisions.** Each sampler takes its decision time from the table, linear in ln|v| between levels,
+  and below 0.2 mV grows by regen_tau_ps per e-fold. The deadline is the earlier of the clock's fall (500 ps)
+  and the retiming edge, less 30 ps of flop set-up, from the model's clock edges. A late decision gives the SR
+  latch's last decision. The counts and the rate estimate cover counted words only. The check of decide_ps
+  against ck_qb to ck_i has gone.
+
+  =========  ==========  ==========  ==============  ==============  ============
+  corner     late data   late edge   late_data_rate  late_edge_rate  regen_tau_ps
+  =========  ==========  ==========  ==============  ==============  ============
+  tt         0           3           1.7e-23         2.4e-6          25.7
+  slow       0           406         5.3e-24         2.3e-4          36.9
+  fast       0           0           8.2e-27         1.2e-9          18.6
+  =========  ==========  ==========  ==============  ==============  ============
+
+  Counts are over both runs of 10^6 bits, rates the higher of the two (``model_*_final``). In ``model_*``,
+  with the sampler before its change, the counts were 84, 1704 and 1 late edge decisions and no late data
+  decision. The rate is the mean over decisions of P(|x + n| < a), with x the noise-free input plus threshold,
+  n Gaussian of noise_v and the sampler noise, and a the level that just meets the deadline (470 ps at most).
+  The slow parameter file is at 85 C, so the cold corner of the design review is not in these figures.
+- **Timing agreement.** ``eye_tb`` prints crossing_rise_ps and crossing_fall_ps, the circular mean of
+  (t_crossing - t_last_ck_i) modulo 500 ps of the noise-free LA output over the lane's window (16 to 154 ns,
+  the lane's pattern and start phase). Crossings are found by a 10 ps search and a 1 ps grid with linear
+  interpolation. With the test parameters they move by the code's ck_i step to within 0.05 ps.
+- **Error estimate.** At the code and trims of a hand-off run (0 ppm, the lane's start phase, nominal
+  offsets), ``eye_tb`` writes the noise-free linear output, its slope and each sampler's threshold at two PRBS7
+  periods of data instants, for every code offset. ``tools/sensitivity.py`` takes BER as the mean over bits of
+  Q(margin / sigma), the margin from the threshold moved through the tanh, less the late level a, and sigma
+  from noise_v, 0.5 mV of sampler noise and the clock and data jitter through the local slope.
+
+  =========  ===============  ========  =============
+  corner     sensitivity      q_20uapp  hand-off code
+  =========  ===============  ========  =============
+  tt         15.17 uApp       9.22      13
+  slow       14.27 uApp       9.80      12
+  fast       15.01 uApp       9.32      14
+  =========  ===============  ========  =============
+
+  These are from ``model_*_final``. ``model_*`` gave 15.20, 14.29 and 15.01 uApp. The estimate reaches 1e-12
+  near 15 uApp at every corner, against the 20 uApp limit of the sensitivity row.
+
+  ``doc/img/bathtub.png`` is drawn from ``model_tt_final``. In ``model_tt`` the scan's first failing bursts lay
+  at -12 to -13 and +12 to +14 codes at +-300 ppm, where the estimate at 0 ppm reads 1e-4 to 1e-2, and the
+  estimate reaches 1e-12 at -8.4 and +10.9 codes (log-interpolated).
+- **Jitter tolerance.** ``tools/jtol.py`` (``make jtol``) puts sinusoidal jitter on the bench clock from the
+  count clear, at +300 ppm and 20 uApp, and finds the largest amplitude at which 200,000 bits are counted with
+  no error, by doubling from 0.25 UIpp and five bisection steps. It also finds where lock stops holding. A run
+  whose training code gives up counts as a failure.
+
+  ================  ==============  ==============  ==============
+  frequency         ``jtol_tt``     ``jtol_main``   ``jtol_final``
+  ================  ==============  ==============  ==============
+  100 kHz           4.75 (1.78)     5.00 (1.56)     1.81
+  200 kHz           1.09 (0.85)     1.03 (0.87)     0.86
+  500 kHz           0.59 (0.37)     0.59 (0.35)     0.37
+  1 MHz             0.53            0.50            0.52
+  2 MHz             0.66            0.67            0.66
+  5 MHz             0.61            0.67            0.66
+  10 MHz            0.66            0.67            0.70
+  20 MHz            0.66            0.70            0.67
+  50 MHz            0.66            0.67            0.66
+  ================  ==============  ==============  ==============
+
+  Figures are UIpp, with the amplitude to which lock held in parentheses where it is lower. ``jtol_tt`` used
+  the hand-extended tt parameters and ``jtol_main`` the parameters of ``model_tt``, both with the logic of
+  88767a2, where a lost lock changes nothing. ``jtol_final`` used the parameters of ``model_tt_final`` and the
+  lock rework (``doc/img/jtol.png``). There every failure below 1 MHz is a loss of lock with no bit error:
+  at 0.375 UIpp and 500 kHz lock was lost five times with 0 errors, the count started again four times, and
+  the training code gave up (training error 9). The lock detector now sets the tolerance below 1 MHz, 1.81 UIpp at 100 kHz against
+  5.00 with the old logic. ``make jtol`` took 75 to 94 model runs of 2 to 3 CPU-s each.
+- **CPU time.** The model runs of the bench took 12.6 CPU-s before (two 10^6-bit runs and two eye runs,
+  ``before_tt``) and 12.6 CPU-s after with the hand-off run and the eye run at its code added (Verilator's own
+  figures in ``model_tt``), plus 0.5 s of Python for the estimate. The whole ``signoff sim ... model`` at tt
+  took 191 CPU-s with two block decks reused from ``build/block_runs``.
+- **Logic bench with the new model.** ``tools/logic_bench.py -j 2`` on a copy of the tree with the model of
+  this change and the tt parameter file of ``model_tt`` in place of ``tests/cases/model_tt.params`` ended with
+  165 checks and 0 failures (``logic``, 7.9 CPU-minutes). The committed ``tests/cases/model_tt.params`` still
+  has the old names and is rejected by the model until it is generated again.
+
+
+Block measurement decks
+-----------------------
+
+The model's block measurements now run plain ngspice decks, one a block, in ``benches/blocks/`` (front end,
+LA, sampler, clock path, deserialiser), and the sampler's timing deck ``benches/sampler_time.sp``. Each deck
+holds a ``.lib`` line for the kit, its cells by ``.include`` and defaults for the values the script sets, so it
+runs by hand from the project's root. ``tools/block_params.py`` drops those lines for the corner's header and
+netlist, sets the values as ``.param`` lines and reads the figures each deck prints as ``name = number``. The
+lane runs ``tools/block_params.py`` as a process, and the corner set-up and the subcircuit helpers that both
+used live in ``tools/corner.py``.
+
+- **The same decks give the same parameters.** Block measurements at tt, slow and fast from the new decks
+  (scratch run ``p_tt2``, ``p_slow``, ``p_fast``, run with the clean-clone run's headers and cell
+  netlists of commit 8cb3b78, extracted TIA) match that run's ``model.params`` in every entry except the new
+  and changed parameters below. swing_v differs in its ninth digit at tt and fast (0.194046898 against
+  0.194046899), because the LA deck's common mode now comes through a parameter.
+- **setplot noise1 found no plot.** ngspice numbers a noise analysis' two plots after the analyses before it,
+  so in the front-end deck the densities sit in noise3 after two ac runs. The deck takes the totals first and
+  then steps back one plot with ``setplot previous`` before it writes the density.
+- **The density's own peak ended the band at 3.7 GHz.** The output noise density peaks at 447 kHz
+  (1.42 uV/rtHz at tt), where the offset loop's peaking and the devices' flicker noise sit, and 20 dB below
+  that peak was reached at 3.71 GHz while the density was still at a third of its 376 nV/rtHz plateau. The
+  integral there was 18.35 mV against 18.80 mV over the whole sweep (scratch run ``p_tt``, extracted
+  TIA). The band now ends where the density has fallen 20 dB below its peak above 100 MHz, the frequency
+  below which the pulse response already leaves the loop's part to the model.
+- **Noise over the band.** noise_v is the output noise integrated from 100 kHz to noise_band_hz, each interval
+  as a power law as ngspice integrates it (to 2 GHz this gives 14.867 mV at tt against ngspice's 14.861 mV).
+  Block measurements with the extracted TIA, runs as above:
+
+  ====== ================ ================ ======== ===============
+  corner noise_v to 2 GHz noise_v, band    band end total to 28 GHz
+  ====== ================ ================ ======== ===============
+  tt     14.86 mV         18.76 mV         6.00 GHz 18.80 mV
+  slow   23.12 mV         26.12 mV         4.83 GHz 26.18 mV
+  fast   26.30 mV         37.74 mV         7.47 GHz 37.80 mV
+  ====== ================ ================ ======== ===============
+
+- **Decision time against level.** decide_mv and decide_ps come from ``benches/sampler_time.sp`` at the
+  corner, and the scalar decide_ps (20 mV only) is gone. Block measurements, runs as above, schematic sampler:
+
+  ====== ==== ==== ==== ==== ====== ====== ============
+  corner 20   5    2    1    0.5    0.2    regen_tau_ps
+  ====== ==== ==== ==== ==== ====== ====== ============
+  tt     177  216  246  269  293    326    34.8
+  slow   226  275  314  345  378    424    47.8
+  fast   136  165  185  201  217    239    23.4
+  ====== ==== ==== ==== ==== ====== ====== ============
+
+  The 20 mV entry reads 177, 226 and 136 ps, where the old block deck's 20 mV figure read 163, 208.75 and
+  122.9 ps in the clean-clone run. The two decks set up the decision differently, and the difference was not
+  traced further.
+- **The run key followed a library's section names as files.** Outside signoff the header reads the kit with
+  ``.lib .../sky130.lib.spice tt``, and the run key's digest took each ``.lib tt`` line inside the library for
+  an include, so ``make params`` stopped with "No such file or directory: .../combined/tt". Only ``.lib`` lines
+  with a file and a section are now followed.
+- **Model bench and lane share every block run.** ``signoff sim signoff/klarit.toml model --corner tt``
+  (scratch run ``model_tt``) and the lane at tt (scratch run ``lane_tt``) ran the block decks
+  once: the lane's run holds a ``.reused`` file for all six decks, and its 10 uApp point reuses the four that
+  do not depend on the photocurrent. The model bench's parameter file equals the one from the emulated run
+  above in all 1360 entries.
+
+Timing against the model
+------------------------
+
+The lane prints the mean phase of the LA output's rising and falling zero crossings over the compared window,
+each taken from the last ck_i rising edge at vdd/2 modulo 500 ps, and averaged on the circle as the model's eye
+run does. timing_error_ps is the larger of the two differences from the model's eye run at the handed code,
+taken on the same circle. lane_margin_ps is the smallest distance from any crossing to a ck_i or ck_ib rising
+edge, and lane_margin_codes the same in codes of 15.625 ps.
+
+- **Offline check on the clean-clone run's waveforms.** From ``analog.txt`` of the clean-clone lane runs of
+  commit 8cb3b78 (extracted TIA): tt (code 13) rising 254.68 ps, falling 254.64 ps, margin 240.1 ps
+  (15.37 codes); slow (code 12) 256.86 and 258.96 ps, 229.3 ps (14.67 codes); fast (code 14) 256.15 and
+  253.08 ps, 240.5 ps (15.39 codes), against a model margin of 15 codes at each.
+- **Lane runs with the timing row.** ``signoff sim signoff/klarit.toml lane --corner C -j 2`` on the shared
+  tree as it stood at each run, with the extracted TIA and the other blocks' schematics. The model and the
+  sampler were being changed by other work at the same time. The tt run's block measurements match the
+  committed cells, and the slow run's sampler was already a changed one (trim_step_mv 1.372 against 1.523
+  from the committed cells at slow).
+
+  ============= ==== ====== ====== ========= ======= ======= ========== ========== ======== ====== ============
+  run           code errors eye mV model eye rise ps fall ps model rise model fall error ps margin model margin
+  ============= ==== ====== ====== ========= ======= ======= ========== ========== ======== ====== ============
+  tt, 20 uApp   13   0/272  267.19 274.27    254.68  254.64  247.95     247.94     6.73     15.37  15
+  tt, 10 uApp   13   0/272  142.59 160.75    256.22  254.71  247.89     247.88     8.33     14.96  15
+  slow, 20 uApp 12   0/272  353.10 350.89    256.85  258.94  253.50     253.54     5.40     14.67  15
+  slow, 10 uApp 12   0/272  215.92 226.41    259.14  261.45  253.46     253.50     7.95     13.52  15
+  fast, 20 uApp 14   0/280  322.08 331.87    256.00  253.33  250.92     250.92     5.08     15.39  15
+  fast, 10 uApp 14   0/280  255.87 263.16    261.01  253.32  250.89     250.88     10.12    14.85  15
+  ============= ==== ====== ====== ========= ======= ======= ========== ========== ======== ====== ============
+
+  Margins are in codes, the lane's from its crossings and the model's from its eye run. Runs:
+  scratch run ``lane_tt``, ``lane_slow`` and ``lane_fast``. model_timing (at most 20 ps) is met in
+  each. With the changed sampler the lane runs' block measurements gave decision times of 223, 268, 301, 326,
+  351 and 386 ps at slow (regen_tau_ps 36.9) and 132, 156, 172, 184, 197 and 215 ps at fast (18.7), and
+  noise_v of 26.12 mV (band 4.83 GHz) and 37.74 mV (7.47 GHz).
+- **Cost.** In the emulated tt run (scratch run ``p_tt``, one thread each) the block decks took 35.1 s
+  (front end, noise now to 30 GHz), 11.3 s (LA), 15.7 s (sampler, without its old 20 mV timing run), 146.2 s
+  (clock path, which now always runs its -40 and 85 C steps and ignores the one at the corner's own
+  temperature) and 41.8 s (deserialiser), and the sampler's timing deck 54.9 s (``p_tt2``).
+- **Parameter file of the logic bench.** ``tests/cases/model_tt.params`` was written again with
+  ``tools/block_params.py --out`` outside signoff (kit ``.lib`` header, extracted TIA) from the shared tree at
+  17:25, whose sampler schematic was being changed by other work. It holds the new names and reads back in the
+  model's eye bench (code 13: eye 274.28 mV, margin 15 codes, crossings 247.95 and 247.94 ps). It should be
+  written again once the sampler is settled.
+
+
+Sampler decision time
+---------------------
+
+``benches/sampler_time.sp`` times the StrongARM and its SR latch against input level. The sampler sees the
+LA output as 200 ohm sources at vdd - 0.1 V with 40 ps edges, a 1 GHz clock through 100 ohm with 40 ps
+edges, trims at code 0 and the flop-input load on q, as in the sampler bench. Each level (20, 5, 2, 1, 0.5
+and 0.2 mV) is applied above and below its threshold after a decision 20 mV the other way. The figure is the
+slower polarity's time from the clock's 50 % crossing to the later of q and qb crossing vdd/2. A level that
+has not flipped both outputs before the clock falls is run again with a 2.5 ns high phase, and the bench
+says so. ``regen_tau_ps`` is the least-squares slope of time against ln(level) over 2 to 0.2 mV. One run
+took 54 CPU-s at tt, 27 C (``signoff sim`` with one temperature, scratch run ``try4``).
+
+- **alter passes six digits.** A value handed to ``alter`` as text through ``$&`` keeps only six significant
+  digits unless ``numdgt`` is raised, so 0.2 mV added to a 1.7 V source would move in 10 uV steps. The level
+  sits in its own small source in series with the common-mode source.
+- **The sampler remembers its last decision.** A threshold found after a decision one way and levels applied
+  about it gave polarities that differed by 43 ps at 0.2 mV (tt, scratch run). The threshold after a 1 minus
+  the one after a 0 (``memory_mv``) is 0.25 to 2.7 mV at tt and fast, where the sampler leans towards the
+  other decision, near zero at ss, 85 C and -1.2 to -1.7 mV at ss, -40 C. The bench therefore searches
+  both thresholds, to 10 uV, and times each polarity against its own. The polarities then agree within
+  10 ps at every level. The offset bench's 0.31 mV search resolution and its alternating input lie inside
+  this memory.
+- **Thresholds from the regenerating nodes.** Near the threshold the SR latch flips late or not at all, so
+  the search reads the sign of latchp - latchn 40 ps before the clock falls. A 1 ps step ceiling instead of
+  2 ps moved no threshold and no time (tt, scratch run).
+- **Long-phase window.** The first long-phase run still ended its window at 820 ps after its start, so
+  0.2 mV at ss, -40 C was reported as unresolved. The window now ends where the long phase ends.
+- **Earlier 0.2 mV figure.** The design review quotes 1,341 ps at 0.2 mV at tt. With both thresholds found to
+  10 uV the same level takes 326 ps at tt, 27 C, and 2 to 0.2 mV follow t0 + tau ln(V0/v) with tau = 35 ps.
+  That older bench was not rerun. A threshold search that stops at 0.31 mV, coarser than the level, would
+  explain the difference.
+
+Decision times before the change below, schematic, standard-threshold latch pairs (``signoff sim`` of
+``sampler_time``, scratch runs ``{tt27,tt,slow,fast}``, ps):
+
+======  ======  =====  ====  ====  ====  ======  ======  ==========  ==============
+Corner  Temp    20 mV  5 mV  2 mV  1 mV  0.5 mV  0.2 mV  tau (ps)    memory (mV)
+======  ======  =====  ====  ====  ====  ======  ======  ==========  ==============
+tt      27 C    177    216   246   269   293     326     34.8        0.69
+tt      -40 C   163    206   241   270   300     340     43.0        0.25
+tt      85 C    186    222   249   270   292     324     32.6        1.21
+slow    -40 C   207    267   330   392   466     581 *   109.4       -1.50
+slow    85 C    226    275   314   345   378     424     47.8        -0.02
+fast    -40 C   136    165   185   201   217     239     23.4        1.03
+fast    85 C    163    194   218   238   259     288     30.4        2.11
+======  ======  =====  ====  ====  ====  ======  ======  ==========  ==============
+
+\* measured with the 2.5 ns high phase, because both outputs flipped only after the 1 GHz clock fell.
+Slow is ss, 1.71 V, and fast is ff, 1.89 V. The corner temperatures of slow and fast are 85 C and -40 C, so
+those two runs are the corner-temperature runs as well (seven distinct runs for the nine points).
+
+Late decisions at ss, -40 C
+---------------------------
+
+Every sampler's deadline is taken as the earlier of its clock's fall (500 ps after its edge, where the
+StrongARM resets and the SR latch holds) and the edge that retimes it (d0 1000 ps, e0 and e1 750 ps, d1
+500 ps), less a flop set-up of about 30 ps, so it is 470 ps for all four samplers. Interpolating the table in
+ln(level), the standard-threshold sampler misses 470 ps below 0.48 mV at ss, -40 C, below 0.080 mV at ss,
+85 C, and below 0.011 mV at every tt and fast point.
+
+A data sample is ±A plus Gaussian noise of sigma, and it decides late when its magnitude is below that level
+(v), so the rate is about 2 v φ(A/sigma)/sigma, which is 2 v A/sigma² times the noise-limited error rate. We
+took A as half the lane's eye at the sampling phase at 20 uApp (353.0 mV at slow, CI lane run, 85 C; no lane
+eye exists at -40 C) and sigma as the model's noise_v at slow (23.1 mV, 2 GHz band) or 14 % higher (26.4 mV)
+for the whole output band after the design review's S9:
+
+- Standard pairs at ss, -40 C: late decisions at 3.7e-15 (2 GHz band) and 2.7e-12 (whole band), which is 25
+  to 33 % of the noise-limited rate at the same conditions (1.1e-14 and 1.1e-11). That is not negligible
+  against 1e-12, so the regeneration was made faster.
+- The edge samplers see inputs near zero at every transition, so their late votes are far more common (of
+  the order of 2 v/(sigma √(2π)), about 1.5 % of transition votes at 0.48 mV for an assumed 25 mV
+  spread). They are counted as wrong votes, not as bit errors.
+
+The estimate above takes the limited eye as the signal. The model adds its noise before the LA's tanh,
+where the signal is not yet limited, and its own estimate gives a Q of 9.8 at 20 uApp at slow (model bench,
+below), which puts the late data decisions of the standard pairs below 1e-20. The faster latch is kept for
+the edge samplers, whose late votes at ss, -40 C fell from about 1.5 % of transition votes, and for the
+margin at cold.
+
+Attempts at ss, 1.71 V, -40 C, each a full ``sampler_time`` deck on a copy of the sampler with one change
+(scratch runs ``partb/NAME``, schematic):
+
+===========================================  =====  ======  ======  =======  ===========
+Change                                       20 mV  0.5 mV  0.2 mV  tau      memory
+===========================================  =====  ======  ======  =======  ===========
+none (``base``)                              207    466     581 *   109 ps   -1.5 mV
+NMOS latch pair 5 to 8 um (``latn8``)        214    523     658 *   129 ps   -8.4 mV
+PMOS latch pair 2 to 4 um (``latp4``)        214    455     557 *   98 ps    -3.5 mV
+NAND set pfet 4 to 2 um (``pset2``)          237    450     545 *   91 ps    -0.5 mV
+lvt NMOS latch pair (``latnlvt``)            191    364     427     64 ps    -1.3 mV
+lvt PMOS latch pair, L 0.35 (``latplvt``)    209    362     409     49 ps    -2.0 mV
+both pairs lvt (``bothlvt``)                 194    312     347     37 ps    -1.7 mV
+lvt PMOS pair 4 um, L 0.35 (``latplvt4``)    217    348     385     39 ps    -5.5 mV
+===========================================  =====  ======  ======  =======  ===========
+
+\* long phase. Wider standard devices add as much capacitance to the latch nodes as gm, and the PMOS pair
+turns on only after the latch nodes have fallen by a cold ss threshold. Both pairs as lvt devices (nfet
+5/0.15, pfet 2/0.35, the kit's shortest lvt pfet) is the change kept in ``spice/sampler.sp``.
+
+- **The lvt latch cut the trim's reach.** With both pairs lvt the latch starts earlier in the integration,
+  where the PMOS trim units weigh less. The trim moved the threshold by +43.1/-44.6 mV at codes 31 and -32 at
+  tt (standard pairs +48.1/-49.6 mV), +40.3/-41.6 mV at slow and +41.5/-43.7 mV at fast, with steps of 1.50,
+  1.38 and 1.50 mV over codes -8 to 8. Fewer always-on load units on the integrating nodes restore it:
+
+  =============  ==========================  ==========================  ==========================
+  Load units     tt (27 C)                   slow (ss, 1.71 V, 85 C)     fast (ff, 1.89 V, -40 C)
+  =============  ==========================  ==========================  ==========================
+  14, standard   1.69 mV, +48.1/-49.6 mV     1.53 mV, +44.5/-46.0 mV     1.67 mV, +47.5/-48.8 mV
+  14, lvt        1.50 mV, +43.1/-44.6 mV     1.38 mV, +40.3/-41.6 mV     1.50 mV, +41.5/-43.7 mV
+  10, lvt        1.57 mV, +45.5/-47.1 mV     1.51 mV, +43.0/-44.6 mV     not run
+  8, lvt         1.62 mV, +46.8/-48.5 mV     1.59 mV, +45.0/-46.5 mV     1.67 mV, +46.6/-48.1 mV
+  6, lvt (kept)  1.68 mV, +48.3/-50.0 mV     1.67 mV, +46.9/-48.5 mV     1.62 mV, +47.4/-49.1 mV
+  =============  ==========================  ==========================  ==========================
+
+  Each entry is the step over codes -8 to 8 and the shift at codes 31 and -32, from a copy of the block
+  measurement's bisection (13 steps over +-160 mV, 40 ps step ceiling, schematic) at each code, runs in
+  scratch run ``trim``. With 6 units the lvt latch kept its speed at ss, -40 C (350 ps at 0.2 mV,
+  tau 38 ps, ``partb/lvtload6``; 349 ps with 8 units).
+
+Bandwidth searches
+------------------
+
+``tests/test_bandwidth_search.py`` takes the control lines of the tia and frontend benches from their
+section comments (``* TRANSIMPEDANCE AT 100 MHZ`` and ``* TRANSIMPEDANCE AND BANDWIDTH`` up to ``* NOISE``)
+and runs them on decks of known answer in ``tests/cases``: one real pole between tiap and tian for the tia
+search, and two equal buffered poles to laoutp beside one pole at the TIA output for the frontend search.
+The expected frequency is where the response is 3.0 dB below its level at 100 MHz, and the test allows 5 %.
+Both searches land within 0.05 % (tia: 0.810, 2.000 and 5.987 GHz for poles at 0.8, 2 and 6 GHz; frontend:
+1.610 and 0.653 GHz for two poles at 2.5 and 1 GHz, 3.993 and 1.503 GHz at the TIA output). No comment
+line was added to either bench. pytest ran the five cases in 0.2 s.
+
+Trim budget
+-----------
+
+The architecture's block table asks for a trim of +-50 mV in 1.6 mV steps. The code is 6-bit two's
+complement, -32 to +31, so a linear trim reaches +31 and -32 steps. A positive reach of 50 mV needs a step of
+at least 50/31 = 1.613 mV, and a 1.6 mV step reaches only +49.6 mV, so the two figures cannot both hold
+for a linear 6-bit trim. Either the step is read as about 1.6 mV, or the reach as +49.6/-51.2 mV. The trim's
+codes, units and drivers are unchanged. Only its always-on load was cut, to hold the step and reach of the
+standard latch with the lvt latch (above).
+
+Figures on record for the shipped trim with standard latch pairs:
+
+- The block measurement's step over codes -8 to 8 in the last clean-clone CI run: 1.704, 1.523 and 1.724 mV
+  at tt, slow and fast (``trim_step_mv`` in the model bench's parameter files).
+- The design notes give 1.66, 1.56 and 1.80 mV and a reach of -48 to +49 mV at tt.
+- A copy of the block bisection at codes 31 and -32 (scratch run ``trim/std_*``): +48.1/-49.6 mV at
+  tt, +44.5/-46.0 mV at slow (85 C) and +47.5/-48.8 mV at fast (-40 C), with steps of 1.69, 1.53 and
+  1.67 mV. The end codes average 1.55, 1.43 and 1.53 mV per code, below the local step, because the upper
+  bits weigh a little less than binary.
+- The sampler bench's 30 mismatch samples in that CI run used codes -7 to 8 and left at most 3.28, 3.59 and
+  4.53 mV at tt, slow and fast, with raw offsets up to 13.6 mV, so they never reach the ends of the trim.
+
+Sampler as changed
+------------------
+
+``spice/sampler.sp`` now has lvt devices in both cross-coupled pairs (nfet 5/0.15, pfet 2/0.35) and 6
+always-on load units on each integrating node instead of 14.
+
+Decision times, schematic (``signoff sim`` of ``sampler_time``, runs in
+scratch run ``final/time_{tt27,tt,slow,fast}``, ps):
+
+======  ======  =====  ====  ====  ====  ======  ======  ==========  ==============
+Corner  Temp    20 mV  5 mV  2 mV  1 mV  0.5 mV  0.2 mV  tau (ps)    memory (mV)
+======  ======  =====  ====  ====  ====  ======  ======  ==========  ==============
+tt      27 C    173    207   230   247   265     290     26.1        1.00
+tt      -40 C   156    188   211   228   245     267     24.3        0.37
+tt      85 C    184    220   245   266   287     316     30.8        1.69
+slow    -40 C   193    232   263   289   315     350     37.8        -1.21
+slow    85 C    222    268   301   326   351     386     36.9        0.18
+fast    -40 C   132    156   172   184   197     215     18.7        1.30
+fast    85 C    158    190   215   233   253     278     27.5        2.73
+======  ======  =====  ====  ====  ====  ======  ======  ==========  ==============
+
+Every level resolved within the 500 ps high phase. The stretch row sampler_decide_1mv (at most 500 ps) reads
+228 to 326 ps over the six -40 and 85 C points.
+
+The 470 ps deadline is now missed below 0.0086 mV at ss, -40 C and 0.022 mV at ss, 85 C, which is now the
+worst point, and below 0.002 mV elsewhere. With the same eye and noise as above the late data decisions come
+to 6.6e-17 (2 GHz band) and 4.8e-14 (whole band) at ss, -40 C and 1.7e-16 and 1.2e-13 at ss, 85 C, at most
+1.5 % of the noise-limited rate at the same conditions, so they are negligible against 1e-12. Late edge
+votes fall to about 0.07 % of transitions at ss, 85 C.
+
+Sampler bench, 30 mismatch samples at each corner (``signoff sim`` of ``sampler`` with ``-j 2``, runs in
+scratch run ``final/offset_*``, schematic), against the last clean-clone CI run on the standard pairs:
+
+=========================  ======================  ======================  ======================
+Figure (range over 30)     tt                      slow                    fast
+=========================  ======================  ======================  ======================
+offset_mv after trim       0.16 to 3.59 (3.28)     0.16 to 2.97 (3.59)     0.16 to 3.91 (4.53)
+offset_raw_mv              0.16 to 14.53 (13.59)   0.16 to 13.91 (13.59)   0.16 to 14.84 (13.59)
+trim_code                  -7 to 8 (-7 to 7)       -6 to 8 (-7 to 8)       -6 to 8 (-7 to 7)
+t_decide_ps, mean          157.4 (162.4)           203.4 (208.8)           119.8 (123.1)
+power_uw, mean             411.9 (427.3)           372.4 (386.9)           450.9 (466.7)
+kick_common_mv, mean       35.4 (33.8)             26.7 (25.5)             49.8 (47.6)
+clk_cap_ff, mean           19.41 (19.37)           19.02 (18.94)           19.71 (19.69)
+=========================  ======================  ======================  ======================
+
+CI figures in parentheses. The sampler_offset row (at most 12 mV) holds at every corner. Each corner took
+about 6 CPU-minutes (342 to 372 s user time).
+
+The planted fault that narrows one input device to 7 um still leaves an offset beyond the trim's reach, with
+less margin. In the block bisection on the changed sampler its threshold at code 0 is -62.9, -55.6 and
+-92.7 mV at tt, slow and fast, and code -32 leaves -8.7, -5.0 and -39.6 mV, so calibration still ends at an
+end code with the sign unchanged. On the standard pairs at tt the same fault gave -69.4 mV and left -16.3 mV
+(scratch run ``trim/fault_*``, ``stdfault_tt``). The fault check itself was not run.
+
 Planted faults
 --------------
 
@@ -1128,7 +1689,7 @@ all block measurements), the deserialiser 14.5 and the three faults about 20.
   case on its 120 s hang guard while two flow experiments loaded the machine (load above 12). The guards on
   ngspice, vvp and the training-code images are now 30 minutes, which only a hung run reaches.
 - **Flow settings saved less than their cost.** We ran the stock flow with run-time copies of
-  ``flow/config.mk`` (runs under ``/work/runs/flow_cpu`` and ``/work/runs/lead/flow``, routed block). At 30 %
+  ``flow/config.mk`` (scratch runs, routed block). At 30 %
   utilisation and a density of 0.45 the router started from 2681 violations instead of 3397, and with one
   site of padding each side of every cell pin access fell by a third. The run on 4 cores took 47.4
   CPU-minutes against 51.0, on a core of 174,013 um2 against 129,980 and at 22.48 mW against 20.98, so it was

@@ -25,6 +25,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # DERATE
 set_timing_derate -early 0.95 -cell_delay
 set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
 
 # LOADS AND DRIVES
 set data_inputs [get_ports {rxd[*] rxe[*] psel penable pwrite paddr[*] pwdata[*]}]

@@ -31,7 +31,8 @@ enum train_error {
   TRAIN_ERR_TRACK   = 5,  /* no lock after the gain change */
   TRAIN_ERR_STUCK   = 6,  /* sequencer reached no end state in time */
   TRAIN_ERR_COUNT   = 7,  /* PRBS counters do not advance */
-  TRAIN_ERR_SCAN    = 8   /* eye scan lost lock, sync or its code */
+  TRAIN_ERR_SCAN    = 8,  /* eye scan lost lock, sync or its code */
+  TRAIN_ERR_RELOCK  = 9   /* lock lost during the count and not regained */
 };
 
 struct fw_config {

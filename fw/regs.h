@@ -23,6 +23,7 @@
 #define REG_SETTLE_CFG   0x40u
 #define REG_SCAN_ERRORS  0x44u
 #define REG_MEAN         0x48u
+#define REG_LOCK_QUAL    0x4Cu
 
 #define ID_VALUE         0x4B4C0001u
 
@@ -41,9 +42,11 @@
 #define STATUS_LOCK              (1u << 4)
 #define STATUS_CAL_DONE          (1u << 5)
 #define STATUS_CAL_FAIL          (1u << 6)
+#define STATUS_LOCK_LOST         (1u << 7)   /* TRACK left on a loss, until TRACK again */
 #define STATUS_CAL_FAIL_MASK(v)  (((v) >> 8) & 0xFu)  /* {e1, e0, d1, d0} */
 #define STATUS_PRBS_SYNC         (1u << 12)
 #define STATUS_RETRIES(v)        (((v) >> 13) & 0x7u)
+#define STATUS_LOCK_LOSSES(v)    (((v) >> 16) & 0xFFu)  /* held at 255 */
 
 /* SEQUENCER STATES */
 #define STATE_IDLE          0u
@@ -77,6 +80,12 @@
 #define LOCK_CFG_THRESHOLD(v)    ((v) & 0xFFu)
 #define LOCK_CFG_LOG2_WINDOW(v)  (((v) >> 8) & 0xFu)
 
+/* LOCK_QUAL, disagreeing share at most 2^-log2_share, lock lost after quiet_words without a transition */
+#define LOCK_QUAL(log2_share, quiet_words) \
+  (((uint32_t)(log2_share) & 0xFu) | (((uint32_t)(quiet_words) & 0xFFu) << 8))
+#define LOCK_QUAL_LOG2_SHARE(v)  ((v) & 0xFu)
+#define LOCK_QUAL_QUIET(v)       (((v) >> 8) & 0xFFu)
+
 /* CAL_CFG */
 #define CAL_CFG(count, settle) \
   (((uint32_t)(count) & 0xFFFu) | (((uint32_t)(settle) & 0xFFu) << 12))
@@ -95,6 +104,7 @@
 #define T_CAL_RESET       4000u
 #define T_ACQ_RESET       4000u
 #define LOCK_CFG_RESET    LOCK_CFG(32, 7)
+#define LOCK_QUAL_RESET   LOCK_QUAL(4, 32)
 #define CAL_CFG_RESET     CAL_CFG(32, 8)
 #define SETTLE_CFG_RESET  SETTLE_CFG(64, 48)
 

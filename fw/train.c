@@ -24,12 +24,18 @@
    lock is first seen on 64-word windows, and lock then dropped at -300 ppm. */
 #define LOCK_THRESHOLD       32u
 #define LOCK_LOG2_WINDOW     7u
+#define LOCK_LOG2_SHARE      4u     /* at most 1 in 16 edge samples between equal bits may disagree */
+#define LOCK_QUIET_WORDS     32u
 #define MEAN_WAIT_WORDS      512u   /* MEAN is latched every 256 words, so one whole window follows lock */
 #define RELOCK_WINDOWS       16u
 
 #define SYNC_LIMIT_WORDS     256u
 #define COUNT_POLL_WORDS     1024u
+#define RELOCK_LIMIT_WORDS   (T_ACQ_WORDS + POLL_MARGIN_WORDS)
+#define RELOCK_MAX           4u
+#define LOCK_GONE            (-1)   /* internal, lock lost under the count or a rescan */
 #define HANDOFF_WORDS        2048u
+#define RESET_SYNC_WORDS     4u     /* the register block leaves reset two word clocks after rst_n */
 
 /* Eye scan bursts. At 16 codes out the data samplers sit where the edge samplers found the crossing. */
 #define SCAN_LIMIT           16
@@ -72,6 +78,8 @@ static struct eye_edges edges;
 static int narrowest_width;
 static uint64_t next_rescan;
 static unsigned scans;
+static unsigned relocks;
+static uint32_t losses_seen;
 
 /* HELPERS */
 static void control_write(uint32_t value)
@@ -105,6 +113,12 @@ static int locked(uint32_t status)
   return STATUS_STATE(status) == STATE_TRACK && (status & STATUS_LOCK);
 }
 
+/* A loss counted since the last look means lock was lost, even when the sequencer has locked again. */
+static int lock_held(uint32_t status)
+{
+  return locked(status) && STATUS_LOCK_LOSSES(status) == losses_seen;
+}
+
 static uint32_t lock_window(void)
 {
   return 1u << LOCK_CFG_LOG2_WINDOW(reg_read(REG_LOCK_CFG));
@@ -120,6 +134,7 @@ static void configure(void)
   reg_write(REG_GAINS, GAINS(ACQUIRE_KP, ACQUIRE_KI));
   reg_write(REG_CAL_CFG, CAL_CFG(CAL_COUNT, CAL_SETTLE));
   reg_write(REG_LOCK_CFG, LOCK_CFG(LOCK_THRESHOLD, LOCK_LOG2_WINDOW));
+  reg_write(REG_LOCK_QUAL, LOCK_QUAL(LOCK_LOG2_SHARE, LOCK_QUIET_WORDS));
 }
 
 /* Runs from IDLE until TRACK with lock or a failure state, and returns the last STATUS. */
@@ -165,8 +180,10 @@ static int bring_up(void)
       fw_log("sequencer stuck in state %u", STATUS_STATE(status));
       return TRAIN_ERR_STUCK;
     }
-    if (locked(status))
+    if (locked(status)) {
+      losses_seen = STATUS_LOCK_LOSSES(status);
       return TRAIN_OK;
+    }
 
     switch (STATUS_STATE(status)) {
     case STATE_FAIL_SETTLE:
@@ -288,8 +305,12 @@ static int burst(int offset, uint32_t *errors)
 
   wait_words(SCAN_MEAN_WORDS);
   status = reg_read(REG_STATUS);
-  if (!locked(status) || !(status & STATUS_PRBS_SYNC)) {
-    fw_log("scan needs lock and PRBS sync, status 0x%04x", status);
+  if (!lock_held(status)) {
+    fw_log("lock lost before scan point %d, status 0x%05x", offset, status);
+    return LOCK_GONE;
+  }
+  if (!(status & STATUS_PRBS_SYNC)) {
+    fw_log("scan needs PRBS sync, status 0x%04x", status);
     return TRAIN_ERR_SCAN;
   }
   code = CODE_APPLIED(reg_read(REG_CODE));
@@ -420,6 +441,8 @@ static int eye_scan(void)
   scans = 0;
   before = long_mean();
   error = scan_eye(1);
+  if (error == LOCK_GONE)
+    return TRAIN_ERR_SCAN;
   if (error != TRAIN_OK)
     return error;
   after = long_mean();
@@ -471,6 +494,37 @@ static int clear_counters(void)
   return wait_sync();
 }
 
+/* Waits for the sequencer to reach TRACK with lock again on its own, within its acquisition time-out. */
+static int relock(void)
+{
+  uint32_t elapsed;
+  uint32_t status = 0;
+
+  relocks++;
+  if (relocks > RELOCK_MAX) {
+    fw_log("lock lost %u times, giving up", relocks);
+    return TRAIN_ERR_RELOCK;
+  }
+  if (control & CTRL_FREEZE) {
+    reg_write(REG_SCAN, 0);
+    control_write(control & ~CTRL_FREEZE);
+  }
+  for (elapsed = 0; elapsed < RELOCK_LIMIT_WORDS; elapsed += POLL_WORDS) {
+    status = poll_status();
+    if (locked(status)) {
+      losses_seen = STATUS_LOCK_LOSSES(status);
+      fw_log("relock %u after %u words, %u losses", relocks, elapsed, losses_seen);
+      return TRAIN_OK;
+    }
+    if (STATUS_STATE(status) >= STATE_FAIL_SETTLE)
+      break;
+  }
+  fw_log("no relock within %u words, status 0x%05x", elapsed, status);
+  return TRAIN_ERR_RELOCK;
+}
+
+/* A loss of lock spoils the count, so after the relock the counters are cleared and the count starts
+   again for the whole target. ERRORS and BITS then cover the words from the last relock on. */
 static int count_bits(uint32_t target)
 {
   uint32_t limit = 2u * (target / 16u) + 4u * COUNT_POLL_WORDS;
@@ -490,8 +544,16 @@ static int count_bits(uint32_t target)
       step = COUNT_POLL_WORDS;
     wait_words(step - 2u);
     bits = reg_read(REG_BITS);
-    elapsed += step;
-    error = drift_hook();
+    elapsed += step + 2u;
+    error = lock_held(reg_read(REG_STATUS)) ? drift_hook() : LOCK_GONE;
+    if (error == LOCK_GONE) {
+      fw_log("lock lost with %u errors in %u bits, the count starts again", reg_read(REG_ERRORS), bits);
+      error = relock();
+      if (error == TRAIN_OK)
+        error = clear_counters();
+      bits = 0;
+      elapsed = 0;
+    }
     if (error != TRAIN_OK)
       return error;
   }
@@ -502,6 +564,7 @@ static int count_bits(uint32_t target)
   fw_figure("bits", bits);
   fw_figure("scans", scans);
   fw_figure("scan_width_codes", narrowest_width);
+  fw_figure("relocks", relocks);
   return TRAIN_OK;
 }
 
@@ -537,7 +600,11 @@ int train_main(const struct fw_config *config)
   gain_tier = 0;
   scans = 0;
   narrowest_width = 0;
+  relocks = 0;
+  losses_seen = 0;
 
+  /* Read data is registered, so an access before the block's reset synchroniser lets go reads zero. */
+  wait_words(RESET_SYNC_WORDS);
   id = reg_read(REG_ID);
   if (id != ID_VALUE) {
     fw_log("ID reads 0x%08x", id);

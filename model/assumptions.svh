@@ -6,7 +6,34 @@ localparam real SAMPLER_OFFSET_SIGMA_MV = 5.6;  // raw sampler offset, drawn off
 // The loop amplifier's offset is drawn at the sigma of its mismatch bench at the typical corner, not at its
 // 0.5 mV design target, which is not met.
 localparam real LOOP_OFFSET_SIGMA_MV = 3.24;  // offset-loop amplifier, drawn offsets only
-// The front-end noise is noise_v from the parameter file.
+// The front-end noise is noise_v from the parameter file, integrated up to noise_band_hz.
+
+// Ripple on vdd_ck in the transistor lane at 20 uApp, peak-to-peak by corner (tt, ss, ff), from the clean-clone
+// sign-off run of commit 8cb3b78. It moves the clock path's delay by clock_delay_vdd_ps_per_v, and is taken as a
+// sinusoid of random phase, so its rms is the peak-to-peak over 2 sqrt 2.
+function automatic real vdd_ck_ripple_mv(input int corner);
+  case (corner)
+    0:       return 2.690;
+    1:       return 3.065;
+    default: return 2.897;
+  endcase
+endfunction
+
+// StrongARM set-up before the flop that retimes it, and the clock's high time at 1 GHz
+localparam real RETIME_SETUP_PS = 30.0;
+localparam real CLOCK_HIGH_PS   = 500.0;
+
+// GAUSSIAN TAIL
+// Q(x) = erfc(x / sqrt 2) / 2 by the Chebyshev fit of Numerical Recipes (erfcc), whose fractional error stays
+// under 1.2e-7 far into the tail, where the rates of interest lie.
+function automatic real gauss_tail(input real x);
+  real z, t, value;
+  z = (x < 0.0 ? -x : x) / 1.4142135623730951;
+  t = 1.0 / (1.0 + 0.5 * z);
+  value = t * $exp(-z * z - 1.26551223 + t * (1.00002368 + t * (0.37409196 + t * (0.09678418 + t * (-0.18628806
+          + t * (0.27886807 + t * (-1.13520398 + t * (1.48851587 + t * (-0.82215223 + t * 0.17087277)))))))));
+  return x >= 0.0 ? 0.5 * value : 1.0 - 0.5 * value;
+endfunction
 
 // RANDOM NUMBERS
 // xorshift64 seeded through splitmix64, Gaussian by Box-Muller. Every block keeps its own

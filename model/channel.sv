@@ -10,6 +10,7 @@ module channel;
   localparam real RAMP_PS       = 75.0;
   localparam real LEAD_PS       = 4000.0;      // mean photocurrent before the first bit
   localparam real EXTINCTION_DB = 9.0;
+  localparam real DARK_A        = 1.0e-12;     // photocurrent swing while the light is off
 
   // PARAMETERS
   real pulse_step_ps;
@@ -20,6 +21,9 @@ module channel;
   int  seed;
   bit  jitter_on;
   bit  lane_phase;
+  bit  dark_on;
+  real dark_from_ps;
+  real dark_to_ps;
 
   function automatic bit take_param(input string name, input int index, input real value);
     if (name == "pulse_step_ps")
@@ -64,6 +68,11 @@ module channel;
     seed       = int_arg("seed", 1);
     jitter_on  = int_arg("jitter", 1) != 0;
     lane_phase = int_arg("lane_phase", 1) != 0;
+    dark_from_ps = real_arg("dark_from_us", -1.0) * 1.0e6;
+    dark_to_ps   = real_arg("dark_to_us", -1.0) * 1.0e6;
+    dark_on      = dark_from_ps >= 0.0 || dark_to_ps >= 0.0;
+    if (dark_on && (dark_from_ps < 0.0 || dark_to_ps <= dark_from_ps))
+      $fatal(1, "model: the dark interval needs 0 <= +dark_from_us < +dark_to_us");
     if (pulse_step_ps <= 0.0 || pulse_length < 2)
       $fatal(1, "model: the pulse table is empty");
     if (ipp_a <= 0.0)
@@ -172,6 +181,13 @@ module channel;
     return longint'($floor((t - start_ps - cross_ps) / ui_ps));
   endfunction
 
+  // photocurrent swing of bit k
+  function automatic real swing_a(input longint k);
+    if (dark_on && edge_ps(k) >= dark_from_ps && edge_ps(k) < dark_to_ps)
+      return DARK_A;
+    return ipp_a;
+  endfunction
+
   // y(t) = ipp x sum over k of (b[k] - b[k-1]) x step(t - t[k]), bits before 0 at the mean
   function automatic real linear_v(input real t);
     longint k;
@@ -182,6 +198,8 @@ module channel;
     make_bits(k);
     if (bits_made - k > longint'(RING) - 64)
       $fatal(1, "model: channel asked for %0.1f ps, too far behind", t);
+    if (dark_on)
+      return dark_linear_v(t, k);
     while (k >= 0 && edge_ps(k) > t)
       k--;
     sum = 0.0;
@@ -191,6 +209,29 @@ module channel;
     end
     sum += (level(k) - 0.5) * final_v;
     return ipp_a * sum;
+  endfunction
+
+  // The same sum with each bit at its own swing, and the fall and rise of the mean photocurrent at the
+  // ends of the dark interval. The front end's mean stays at its lit value, so the offset loop sees the
+  // loss of light as this step.
+  function automatic real dark_linear_v(input real t, input longint newest);
+    longint k;
+    real    sum;
+    real    dark_mean_a;
+    k = newest;
+    while (k >= 0 && edge_ps(k) > t)
+      k--;
+    sum = 0.0;
+    while (k >= 0 && t - edge_ps(k) < span_ps) begin
+      sum += (swing_a(k) * (level(k) - 0.5) - (k > 0 ? swing_a(k - 1) * (level(k - 1) - 0.5) : 0.0))
+             * step_at(t - edge_ps(k));
+      k--;
+    end
+    if (k >= 0)
+      sum += swing_a(k) * (level(k) - 0.5) * final_v;
+    dark_mean_a = mean_a * DARK_A / ipp_a;
+    sum -= (mean_a - dark_mean_a) * (step_at(t - dark_from_ps) - step_at(t - dark_to_ps));
+    return sum;
   endfunction
 
 endmodule

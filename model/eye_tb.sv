@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 module eye_tb;
 
+  `include "assumptions.svh"
+
   localparam real FIRST_PS = 16000.0;          // the lane compares from 16 ns
   localparam real LAST_PS  = 154000.0;         // to the end of its 300 bits
 
@@ -179,6 +181,88 @@ module eye_tb;
       end
   endfunction
 
+  // ZERO CROSSINGS
+  // The LA output's zero crossings over the compared window, on a 1 ps grid with linear interpolation, each
+  // taken against the last ck_i edge modulo 500 ps. A 10 ps search finds each crossing first, which gives
+  // the same result, as two crossings never lie within 10 ps. The phase is averaged on the circle.
+  localparam real GRID_PS   = 1.0;
+  localparam real SEARCH_PS = 10.0;
+
+  real crossing_ps [2];                          // rising, falling
+
+  function automatic real output_at(input real t);
+    return model.front.quiet_v(model.channel.linear_v(t));
+  endfunction
+
+  function automatic void measure_crossings();
+    real x [2], y [2], t, v, last_v, fine, fine_before, at, phase, angle;
+    int  count [2], rising;
+    x = '{0.0, 0.0};
+    y = '{0.0, 0.0};
+    count = '{0, 0};
+    last_v = output_at(FIRST_PS);
+    for (t = FIRST_PS + SEARCH_PS; t <= LAST_PS; t += SEARCH_PS) begin
+      v = output_at(t);
+      if ((last_v < 0.0) != (v < 0.0)) begin
+        fine_before = output_at(t - SEARCH_PS);
+        for (real u = t - SEARCH_PS + GRID_PS; u <= t + 0.5 * GRID_PS; u += GRID_PS) begin
+          fine = output_at(u);
+          if ((fine_before < 0.0) != (fine < 0.0)) begin
+            at     = u - GRID_PS + GRID_PS * fine_before / (fine_before - fine);
+            rising = fine > fine_before ? 0 : 1;
+            phase  = at - model.clocks.phase_ps[0];
+            phase  = phase - 500.0 * $floor(phase / 500.0);
+            angle  = 6.283185307179586 * phase / 500.0;
+            x[rising] += $cos(angle);
+            y[rising] += $sin(angle);
+            count[rising]++;
+            break;
+          end
+          fine_before = fine;
+        end
+      end
+      last_v = v;
+    end
+    for (int side = 0; side < 2; side++) begin
+      if (count[side] == 0)
+        $fatal(1, "eye_tb: no %s crossing in the window", side == 0 ? "rising" : "falling");
+      phase = $atan2(y[side], x[side]) * 500.0 / 6.283185307179586;
+      crossing_ps[side] = phase - 500.0 * $floor(phase / 500.0);
+    end
+  endfunction
+
+  // DATA SAMPLES FOR THE ERROR ESTIMATE
+  // Two PRBS7 periods of data samples at every code from the chosen one, noise-free and before compression:
+  // the sent bit, the linear output, its slope by a 1 ps central difference, the sampler's threshold, and the
+  // level below which it resolves too late (d1 is retimed on the next ck_i, d0 a whole period on).
+  localparam int PERIODS = 2;
+
+  function automatic void write_samples(input string path);
+    int     file, clock;
+    real    chosen, t, linear, slope, threshold, gap, late_mv [2];
+    longint first;
+    file = $fopen(path, "w");
+    if (file == 0)
+      $fatal(1, "eye_tb: cannot write %s", path);
+    gap = model.clocks.wrap_period(model.clocks.ck_i_ps[code] - model.clocks.ck_ib_ps[code]);
+    late_mv[0] = model.d0.late_level_mv(CLOCK_HIGH_PS - RETIME_SETUP_PS);
+    late_mv[1] = model.d1.late_level_mv((gap < CLOCK_HIGH_PS ? gap : CLOCK_HIGH_PS) - RETIME_SETUP_PS);
+    $fdisplay(file, "# steps clock time_ps sent linear_v slope_v_per_ps threshold_mv late_mv");
+    first = longint'($ceil((FIRST_PS - model.clocks.ck_i_ps[code]) / 500.0));
+    for (int steps = -32; steps < 32; steps++)
+      for (longint k = first; k < first + 127 * PERIODS; k++) begin
+        clock  = int'(k % 2);
+        chosen = (k / 2) * 1000.0 + ((clock == 0) ? model.clocks.ck_i_ps[code] : model.clocks.ck_ib_ps[code]);
+        t      = chosen + moved_ps(clock == 1, steps);
+        linear = model.channel.linear_v(t);
+        slope  = (model.channel.linear_v(t + 1.0) - model.channel.linear_v(t - 1.0)) / 2.0;
+        threshold = (clock == 0) ? model.d0.threshold_mv() : model.d1.threshold_mv();
+        $fdisplay(file, "%0d %0d %.3f %0d %.9e %.9e %.6f %.6g", steps, clock, t,
+                  model.channel.sent_bit(model.channel.bit_at(chosen)), linear, slope, threshold, late_mv[clock]);
+      end
+    $fclose(file);
+  endfunction
+
   // RUN
   initial begin
     int  noise, jitter, settled, below, above, clean_below, clean_above;
@@ -235,6 +319,19 @@ module eye_tb;
     $display("clean_below_codes = %0d", wrong[32] == 0 ? clean_below : -1);
     $display("clean_above_codes = %0d", wrong[32] == 0 ? clean_above : -1);
     $display("fe_delay_ps = %.1f", model.channel.peak_ps - 37.5);
+
+    measure_crossings();
+    $display("crossing_rise_ps = %.2f", crossing_ps[0]);
+    $display("crossing_fall_ps = %.2f", crossing_ps[1]);
+
+    if ($test$plusargs("samples")) begin
+      string path;
+      void'($value$plusargs("samples=%s", path));
+      write_samples(path);
+      $display("swing_v = %.6g", model.front.swing_v);
+      $display("sampler_noise_mv = %.3f", SAMPLER_NOISE_MV);
+      $display("data_jitter_ps = %.3f", DATA_JITTER_PS);
+    end
 
     if ($test$plusargs("burst_ppm")) begin
       real burst_ppm;

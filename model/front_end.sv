@@ -14,6 +14,7 @@ module front_end (
   real zt_ohm;
   real swing_v;
   real noise_v;
+  real noise_band_hz;
   real loop_corner_hz;
   real loop_fast_ratio;
   real sink_max_a;
@@ -28,6 +29,8 @@ module front_end (
       swing_v = value;
     else if (name == "noise_v")
       noise_v = value;
+    else if (name == "noise_band_hz")
+      noise_band_hz = value;
     else if (name == "loop_corner_hz")
       loop_corner_hz = value;
     else if (name == "loop_fast_ratio")
@@ -44,6 +47,7 @@ module front_end (
   real sink_a;
   real loop_offset_v;
   real last_out_v;
+  real last_quiet_v;               // the last output's linear value before noise and compression
   real last_time_ps;
 
   task automatic setup(input real photocurrent_mean_a);
@@ -55,9 +59,11 @@ module front_end (
     settled  = int_arg("settled", 1) != 0;
     seed     = int_arg("seed", 1);
     offsets  = text_arg("offsets", "nominal");
-    if (zt_ohm <= 0.0 || swing_v <= 0.0 || noise_v < 0.0 || loop_corner_hz <= 0.0
+    if (zt_ohm <= 0.0 || swing_v <= 0.0 || noise_v < 0.0 || noise_band_hz <= 0.0 || loop_corner_hz <= 0.0
         || loop_fast_ratio <= 0.0 || sink_max_a <= 0.0)
       $fatal(1, "model: front-end parameters out of range");
+    $display("noise_band_hz = %.4g", noise_band_hz);
+    $display("noise_v = %.6g", noise_v);
 
     // loop amplifier offset, drawn only with the sampler offsets unless forced
     random_start(seed, 23);
@@ -68,6 +74,7 @@ module front_end (
     mean_a       = photocurrent_mean_a;
     sink_a       = settled ? mean_a : DARK_SINK_A;
     last_out_v   = 0.0;
+    last_quiet_v = 0.0;
     last_time_ps = 0.0;
   endtask
 
@@ -76,6 +83,7 @@ module front_end (
     real y, out;
     integrate(t);
     y = linear_v + zt_ohm * (mean_a - sink_a);
+    last_quiet_v = y;
     if (noise_on)
       y += noise_v * random_gauss();
     out = swing_v * $tanh(y / swing_v);

@@ -17,13 +17,18 @@ module interpolator (
   real clock_delay_vdd_ps_per_v;
   real clock_delay_temp_ps [3];
   real temp_c;
+  int  corner;
   real step_at_ps;
   real step_v;
   real temp_from;
   real temp_to;
-  real run_ps;
+  real progress;                   // share of the count done, set by the bench, 0 before the count
   bit  ramp_on;
   bit  jitter_on;
+  real jitter_ps;
+  real sj_ps;                      // sinusoidal jitter, peak
+  real sj_hz;
+  real sj_from_ps;
   int  seed;
 
   function automatic bit take_param(input string name, input int index, input real value);
@@ -37,6 +42,8 @@ module interpolator (
       clock_delay_vdd_ps_per_v = value;
     else if (name == "temp_c")
       temp_c = value;
+    else if (name == "corner")
+      corner = int'(value);
     else
       return 1'b0;
     return 1'b1;
@@ -48,28 +55,43 @@ module interpolator (
   real phase_ps      [4];          // unwrapped, so that 63 to 0 is one step and not a period
 
   task automatic setup();
-    int code;
+    int  code;
+    real supply_ps;
 
     read_params(1'b0);
     jitter_on  = int_arg("jitter", 1) != 0;
     seed       = int_arg("seed", 1);
     step_at_ps = real_arg("step_at_us", -1.0) * 1.0e6;
     step_v     = real_arg("step_v", 0.0);
-    if (step_at_ps >= 0.0 && !$test$plusargs("step_v"))
-      $fatal(1, "model: +step_at_us needs +step_v");
+    if ((step_at_ps >= 0.0 || $test$plusargs("step_at_count")) && !$test$plusargs("step_v"))
+      $fatal(1, "model: a supply step needs +step_v");
 
-    // The ramp spans +run_us, or by default the bits that the bench counts (+bits).
-    ramp_on = $test$plusargs("temp_from");
+    // The ramp follows the share of the count that the bench reports, from the first counted bit to the last.
+    ramp_on  = $test$plusargs("temp_from");
+    progress = 0.0;
     if (ramp_on) begin
       if (!$test$plusargs("temp_to"))
         $fatal(1, "model: +temp_from needs +temp_to");
       temp_from = real_arg("temp_from", 0.0);
       temp_to   = real_arg("temp_to", 0.0);
-      run_ps    = real_arg("run_us", int_arg("bits", 0) * 500.0e-6) * 1.0e6;
-      if (run_ps <= 0.0)
-        $fatal(1, "model: a temperature ramp needs the run length, give +run_us or +bits");
-      $display("model: temperature %0.1f C to %0.1f C over %0.1f us", temp_from, temp_to, run_ps * 1.0e-6);
+      $display("model: temperature %0.1f C to %0.1f C over the count", temp_from, temp_to);
     end
+
+    // bench clock jitter with the supply ripple's share in quadrature
+    if (corner < 0 || corner > 2)
+      $fatal(1, "model: corner %0d is none of tt, ss and ff", corner);
+    supply_ps = clock_delay_vdd_ps_per_v * vdd_ck_ripple_mv(corner) * 1.0e-3 / (2.0 * $sqrt(2.0));
+    supply_ps = supply_ps < 0.0 ? -supply_ps : supply_ps;
+    jitter_ps = $sqrt(CLOCK_JITTER_PS * CLOCK_JITTER_PS + supply_ps * supply_ps);
+    $display("supply_jitter_ps = %.4f", supply_ps);
+    $display("clock_jitter_ps = %.4f", jitter_ps);
+
+    // Sinusoidal jitter, +sj_ui peak-to-peak in 500 ps UI at +sj_hz, starts when the bench calls start_sj().
+    sj_ps      = 0.5 * real_arg("sj_ui", 0.0) * 500.0;
+    sj_hz      = real_arg("sj_hz", 0.0);
+    sj_from_ps = -1.0;
+    if (sj_ps < 0.0 || (sj_ps > 0.0 && sj_hz <= 0.0))
+      $fatal(1, "model: sinusoidal jitter needs +sj_ui >= 0 and +sj_hz > 0");
     random_start(seed, 53);
 
     // first edges of cycle 0, each clock a fraction of a period after ck_i
@@ -132,18 +154,30 @@ module interpolator (
          + clock_delay_temp_ps[2] * (temp - x0) * (temp - x1) / ((x2 - x0) * (x2 - x1));
   endfunction
 
-  function automatic real temperature(input real t);
+  function automatic real temperature();
     if (!ramp_on)
       return temp_c;
-    return temp_from + (temp_to - temp_from) * ((t < run_ps) ? t / run_ps : 1.0);
+    return temp_from + (temp_to - temp_from) * progress;
   endfunction
 
   function automatic real drift_ps(input real t);
     real drift;
     drift = (step_at_ps >= 0.0 && t >= step_at_ps) ? clock_delay_vdd_ps_per_v * step_v : 0.0;
     if (ramp_on)
-      drift += temp_delay_ps(temperature(t)) - temp_delay_ps(temp_c);
+      drift += temp_delay_ps(temperature()) - temp_delay_ps(temp_c);
+    if (sj_from_ps >= 0.0 && t >= sj_from_ps)
+      drift += sj_ps * $sin(6.283185307179586 * sj_hz * (t - sj_from_ps) * 1.0e-12);
     return drift;
+  endfunction
+
+  // The bench places the step, or removes it with a negative time, and starts the sinusoidal jitter at the count.
+  function automatic void place_step(input real t);
+    step_at_ps = t;
+  endfunction
+
+  function automatic void start_sj(input real t);
+    if (sj_ps > 0.0)
+      sj_from_ps = t;
   endfunction
 
   // EDGES
@@ -158,7 +192,14 @@ module interpolator (
       applied_index[clock] = index;
     end
     nominal = n * PERIOD_PS + phase_ps[clock];
-    return nominal + drift_ps(nominal) + (jitter_on ? CLOCK_JITTER_PS * random_gauss() : 0.0);
+    return nominal + drift_ps(nominal) + (jitter_on ? jitter_ps * random_gauss() : 0.0);
+  endfunction
+
+  // edge n of a clock at the code now applied, without jitter
+  function automatic real quiet_edge(input int clock, input longint n);
+    real nominal;
+    nominal = n * PERIOD_PS + phase_ps[clock];
+    return nominal + drift_ps(nominal);
   endfunction
 
 endmodule

@@ -74,9 +74,9 @@ module model_tb;
       $fatal(1, "handoff needs +lane_phase=1");
     if ($value$plusargs("ppm=%f", value) && value != 0.0)
       $fatal(1, "handoff runs at 0 ppm");
-    if ($test$plusargs("step_at_us") || $test$plusargs("step_v") ||
-        $test$plusargs("temp_from") || $test$plusargs("temp_to"))
-      $fatal(1, "handoff runs with no supply step or temperature ramp");
+    if ($test$plusargs("step_at_us") || $test$plusargs("step_at_count") || $test$plusargs("step_v") ||
+        $test$plusargs("temp_from") || $test$plusargs("temp_to") || $test$plusargs("sj_ui"))
+      $fatal(1, "handoff runs with no supply step, temperature ramp or sinusoidal jitter");
     if ($value$plusargs("offsets=%s", text) && text != "nominal")
       $fatal(1, "handoff needs +offsets=nominal");
     if ($value$plusargs("settled=%f", value) && value != 1.0)
@@ -228,10 +228,91 @@ module model_tb;
     return (mean % 64 + 64) % 64;
   endfunction
 
+  // COUNT
+  // The count starts at the word where the training code clears the PRBS counters. The temperature ramp
+  // follows the bits counted since, and the supply step comes at +step_at_count of them (a share of +bits),
+  // or at +step_at_us from reset. The step must land in counted words: for STEP_CHECK_WORDS after it, which
+  // covers the samples' way through the deserialiser and the checker, the checker must be in sync and count,
+  // and no eye-scan burst may freeze the loop. The training code starts the count again after a loss of lock,
+  // and the ramp and a step placed by share then start again with it, so that the count reported holds both.
+  localparam int STEP_CHECK_WORDS = 8;
+
+  bit      counting = 1'b0;
+  real     count_us = -1.0;
+  real     step_share;
+  longint  step_bits;
+  real     step_at_ps = -1.0;
+  real     step_us = -1.0;
+  int      step_check_left = 0;
+  int      step_misses = 0;
+  longint  bits_before;
+
+  initial begin
+    step_share = $test$plusargs("step_at_count") ? 0.0 : -1.0;
+    void'($value$plusargs("step_at_count=%f", step_share));
+    if ($test$plusargs("step_at_count") && (step_share <= 0.0 || step_share >= 1.0))
+      $fatal(1, "+step_at_count must be a share of the count between 0 and 1");
+  end
+
+  always @(posedge clk_word) begin
+    longint bits_now;
+    if (rst_n) begin
+      bits_now = longint'(u_logic.bits);
+      // the counters clear on this edge, so the old count is still on the bus
+      if (u_logic.count_clear) begin
+        bits_now = 0;
+        if (counting) begin
+          $display("model: the count starts again at %.3f us", ($realtime - release_time) * 1e-6);
+          if (step_share > 0.0) begin
+            u_model.clocks.place_step(-1.0);
+            step_at_ps      = -1.0;
+            step_us         = -1.0;
+            step_check_left = 0;
+            step_misses     = 0;
+          end
+        end
+        counting = 1'b1;
+        count_us = ($realtime - release_time) * 1e-6;
+        u_model.clocks.start_sj($realtime);
+        step_bits = longint'(step_share * real'(bits_target));
+      end
+      u_model.count_late(counting && !u_logic.freeze && u_logic.prbs_sync);
+      if (counting)
+        u_model.clocks.progress = bits_now >= longint'(bits_target) ? 1.0 : real'(bits_now) / real'(bits_target);
+
+      if (step_share > 0.0 && counting && step_at_ps < 0.0 && bits_now >= step_bits) begin
+        u_model.clocks.place_step($realtime);
+        step_at_ps = $realtime;
+      end else if (step_share < 0.0 && step_at_ps < 0.0 && u_model.clocks.step_at_ps >= 0.0 &&
+                   $realtime >= u_model.clocks.step_at_ps)
+        step_at_ps = u_model.clocks.step_at_ps;
+
+      if (step_at_ps >= 0.0 && step_us < 0.0) begin
+        step_us = (step_at_ps - release_time) * 1e-6;
+        step_check_left = STEP_CHECK_WORDS;
+        $display("model: supply step at %.3f us, %0d bits into the count", step_us, counting ? bits_now : -1);
+      end else if (step_check_left > 0) begin
+        if (!counting || u_logic.freeze || !u_logic.prbs_sync || bits_now != bits_before + 16)
+          step_misses++;
+        step_check_left--;
+        if (step_check_left == 0 && step_misses > 0)
+          u_model.model_assert($sformatf("the supply step at %.3f us lands in %0d words that are not counted",
+                                         step_us, step_misses));
+      end
+      bits_before = bits_now;
+    end
+  end
+
+  function automatic real late_rate(input real first, input real second);
+    return (first + second) / 2.0;
+  endfunction
+
   // RESULTS
   task automatic finish_run(input int result);
     int asserts;
 
+    if (mode == MODE_RUN && (step_share > 0.0 || $test$plusargs("step_at_us")) && step_us < 0.0)
+      u_model.model_assert("the supply step never came");
     asserts = u_model.model_assert_count;
     if (trace_file != 0)
       $fclose(trace_file);
@@ -251,8 +332,18 @@ module model_tb;
         $fatal(1, "fewer than %0d words for the code mean", MEAN_WORDS);
       $display("code = %0d", circular_mean_code());
     end
+    if (mode == MODE_RUN) begin
+      $display("count_us = %.3f", count_us);
+      if (step_us >= 0.0)
+        $display("step_us = %.3f", step_us);
+      $display("late_data = %0d", u_model.d0.late + u_model.d1.late);
+      $display("late_edge = %0d", u_model.e0.late + u_model.e1.late);
+      $display("late_data_rate = %.3e", late_rate(u_model.d0.late_rate(), u_model.d1.late_rate()));
+      $display("late_edge_rate = %.3e", late_rate(u_model.e0.late_rate(), u_model.e1.late_rate()));
+    end
     $display("model_asserts = %0d", asserts);
     $display("masked_lock_drops = %0d", u_model.masked_lock_drops);
+    $display("lock_drops = %0d", u_model.lock_drops);
     if (asserts != 0)
       $fatal(1, "%0d model assertions", asserts);
     $finish;

@@ -19,6 +19,7 @@ module rx_model (
   output logic [7:0]  rxe
 );
 
+  `include "assumptions.svh"
   `include "params.svh"
 
   // BLOCKS
@@ -33,7 +34,7 @@ module rx_model (
 
   // PARAMETER CHECK
   // Every name must be known, every array entry in range and present exactly once.
-  localparam int NAMES = 20;
+  localparam int NAMES = 23;
   localparam int PULSE = 4;                    // the one array of open length
 
   string name_table [NAMES];
@@ -41,15 +42,14 @@ module rx_model (
 
   task automatic fill_tables();
     name_table = '{"corner", "vdd_v", "temp_c", "pulse_step_ps", "pulse_v", "zt_ohm", "swing_v",
-                   "noise_v", "loop_corner_hz", "loop_fast_ratio", "sink_max_a", "sampler_offset_mv",
-                   "trim_step_mv", "decide_ps", "ck_i_ps", "ck_ib_ps", "clock_delay_vdd_ps_per_v",
-                   "clock_delay_temp_ps", "clk_div_delay_ps", "ipp_a"};
-    size_table = '{1, 1, 1, 1, 4096, 1, 1, 1, 1, 1, 1, 1, 1, 1, 64, 64, 1, 3, 1, 1};
+                   "noise_v", "noise_band_hz", "loop_corner_hz", "loop_fast_ratio", "sink_max_a",
+                   "sampler_offset_mv", "trim_step_mv", "decide_mv", "decide_ps", "regen_tau_ps", "ck_i_ps",
+                   "ck_ib_ps", "clock_delay_vdd_ps_per_v", "clock_delay_temp_ps", "clk_div_delay_ps", "ipp_a"};
+    size_table = '{1, 1, 1, 1, 4096, 1, 1, 1, 1, 1, 1, 1, 1, 1, 6, 6, 1, 64, 64, 1, 3, 1, 1};
   endtask
 
   int  seen [NAMES];
   int  highest [NAMES];
-  real decide_ps;
 
   function automatic bit take_param(input string name, input int index, input real value);
     for (int i = 0; i < NAMES; i++)
@@ -59,8 +59,6 @@ module rx_model (
         seen[i]++;
         if (index > highest[i])
           highest[i] = index;
-        if (name == "decide_ps")
-          decide_ps = value;
         return 1'b1;
       end
     return 1'b0;
@@ -85,6 +83,7 @@ module rx_model (
   // ASSERTIONS
   int  model_assert_count = 0;
   int  masked_lock_drops = 0;
+  int  lock_drops = 0;                         // outside the mask, asserted unless lock may drop
   bit  lock_may_drop;
   bit  lock_seen = 1'b0;
   int  word_code = -1;
@@ -115,17 +114,32 @@ module rx_model (
       lock_seen = 1'b1;
     else if (lock_seen && lock_mask)
       masked_lock_drops++;
-    else if (lock_seen && !lock_may_drop)
-      model_assert("lock drops after it was high");
+    else if (lock_seen) begin
+      lock_drops++;
+      if (!lock_may_drop)
+        model_assert("lock drops after it was high");
+    end
   end
+
+  // LATE DECISIONS
+  // Gathered while the bench says that words are counted.
+  function automatic void count_late(input bit on);
+    d0.counting = on;
+    d1.counting = on;
+    e0.counting = on;
+    e1.counting = on;
+  endfunction
 
   // SAMPLING
   /* verilator lint_off ZERODLY */
-  // Each edge is placed with the code applied at the edge before it.
+  // Each edge is placed with the code applied at the edge before it. A sampler must resolve before its clock
+  // falls and before the edge that retimes it (d0, e0 and d1 on the next ck_i, e1 on the next ck_ib), less the
+  // flop's set-up.
   longint cycle = 0;
   real    sample_time_ps;
   real    sample_v;
-  real    window_ps;
+  real    retime_ps;
+  real    deadline_ps;
 
   initial begin
     check_params();
@@ -142,11 +156,6 @@ module rx_model (
     #1;
     clocks.setup();
 
-    // e1 is retimed on the next ck_i edge, so its decision must be complete by then
-    window_ps = clocks.phase_ps[0] + 1000.0 - clocks.phase_ps[3];
-    if (decide_ps >= window_ps)
-      model_assert($sformatf("decision time %0.1f ps exceeds the %0.1f ps from ck_qb to ck_i", decide_ps, window_ps));
-
     forever begin
       for (int clock = 0; clock < 4; clock++) begin
         sample_time_ps = clocks.edge_time(clock, cycle);
@@ -155,12 +164,27 @@ module rx_model (
                                  clock, cycle, sample_time_ps / 1000.0));
         else
           #(sample_time_ps - $realtime);
-        sample_v = front.output_v(sample_time_ps, channel.linear_v(sample_time_ps));
+        sample_v    = front.output_v(sample_time_ps, channel.linear_v(sample_time_ps));
+        retime_ps   = clocks.quiet_edge(clock == 3 ? 2 : 0, cycle + 1);
+        deadline_ps = ((retime_ps - sample_time_ps < CLOCK_HIGH_PS) ? retime_ps - sample_time_ps : CLOCK_HIGH_PS)
+                      - RETIME_SETUP_PS;
         case (clock)
-          0:       deser.take(clock, cycle, d0.decide(sample_v));
-          1:       deser.take(clock, cycle, e0.decide(sample_v));
-          2:       deser.take(clock, cycle, d1.decide(sample_v));
-          default: deser.take(clock, cycle, e1.decide(sample_v));
+          0: begin
+            deser.take(clock, cycle, d0.decide(sample_v, deadline_ps));
+            d0.add_late_rate(front.last_quiet_v, deadline_ps);
+          end
+          1: begin
+            deser.take(clock, cycle, e0.decide(sample_v, deadline_ps));
+            e0.add_late_rate(front.last_quiet_v, deadline_ps);
+          end
+          2: begin
+            deser.take(clock, cycle, d1.decide(sample_v, deadline_ps));
+            d1.add_late_rate(front.last_quiet_v, deadline_ps);
+          end
+          default: begin
+            deser.take(clock, cycle, e1.decide(sample_v, deadline_ps));
+            e1.add_late_rate(front.last_quiet_v, deadline_ps);
+          end
         endcase
       end
       cycle++;

@@ -15,6 +15,8 @@ module cdr (
   input  logic [5:0]         scan,
   input  logic [7:0]         lock_threshold,
   input  logic [3:0]         lock_window_log2,
+  input  logic [3:0]         eye_share_log2,
+  input  logic [7:0]         quiet_limit,
   output logic [5:0]         target,
   output logic               lock,
   output logic signed [13:0] integrator,
@@ -184,6 +186,42 @@ module cdr (
     end
   end
 
+  // EYE QUALIFIER
+  // An edge sample between two equal data bits sits on a flat part of an open eye and must agree with them.
+  // On noise about half of these disagree, although the votes balance. Each word's places are registered
+  // and counted one clock later from tables, so the count starts and ends at flops.
+  logic [15:0] quiet_places, disagree_places;
+  logic [4:0]  quiet_word, disagree_word;
+  logic [2:0]  quiet_groups [4];
+  logic [2:0]  disagree_groups [4];
+  logic [4:0]  quiet_count, disagree_count;
+
+  for (genvar n = 0; n < 4; n++) begin : g_groups
+    ones4 u_quiet    (.value(quiet_places[4*n +: 4]),    .count(quiet_groups[n]));
+    ones4 u_disagree (.value(disagree_places[4*n +: 4]), .count(disagree_groups[n]));
+  end
+
+  assign quiet_count    = {1'b0, {1'b0, quiet_groups[0]} + {1'b0, quiet_groups[1]}}
+                        + {1'b0, {1'b0, quiet_groups[2]} + {1'b0, quiet_groups[3]}};
+  assign disagree_count = {1'b0, {1'b0, disagree_groups[0]} + {1'b0, disagree_groups[1]}}
+                        + {1'b0, {1'b0, disagree_groups[2]} + {1'b0, disagree_groups[3]}};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      quiet_places    <= 16'd0;
+      disagree_places <= 16'd0;
+      quiet_word      <= 5'd0;
+      disagree_word   <= 5'd0;
+    end else begin
+      for (int n = 0; n < 16; n++) begin
+        quiet_places[n]    <= data_bits[n] == data_bits[n+1];
+        disagree_places[n] <= data_bits[n] == data_bits[n+1] && edge_bits[n] != data_bits[n];
+      end
+      quiet_word    <= quiet_count;
+      disagree_word <= disagree_count;
+    end
+  end
+
   // LOCK DETECTOR
   logic        [15:0] window_size;
   logic        [15:0] window_count;
@@ -195,12 +233,21 @@ module cdr (
   logic signed [16:0] vote_total_next;
   logic signed [16:0] good_limit, bad_limit;
   logic        [15:0] transition_next;
+  logic        [19:0] quiet_total, disagree_total;  // 16 places in up to 2^15 words
+  logic        [19:0] quiet_share;
+  logic        [7:0]  quiet_run;      // words in a row without a transition, held at its top
+  logic               window_end;
   logic               window_passed;  // previous window met the lock rule
   logic               window_good;
   logic               window_bad;
+  logic               eye_good;
+  logic               signal_gone;
 
   assign window_size     = 16'd1 << lock_window_log2;
   assign window_last     = ~(16'hffff << lock_window_log2);  // window_size - 1, with no subtraction
+  // A window ends once its count reaches the last word, so a smaller window written while a longer one
+  // runs ends it at the next word instead of letting the count wrap.
+  assign window_end      = window_count >= window_last;
   // The total's neighbours are kept in their own registers, so the vote only selects and no add lies between
   // it and the window rule.
   assign vote_total_next = vote_up ? vote_total_up : vote_down ? vote_total_down : vote_total;
@@ -209,9 +256,22 @@ module cdr (
   // The vote total is held to signed limits directly, with no magnitude, to shorten the path into lock.
   assign good_limit  = $signed({9'd0, lock_threshold});
   assign bad_limit   = $signed({8'd0, lock_threshold, 1'b0});
+  // The eye counts lag the votes by two words and are judged from their registers.
+  assign quiet_share = quiet_total >> eye_share_log2;
+  assign eye_good    = disagree_total <= quiet_share;
   assign window_good = vote_total_next <= good_limit && vote_total_next >= -good_limit
-                       && {transition_next, 1'b0} >= {1'b0, window_size};
-  assign window_bad  = vote_total_next > bad_limit || vote_total_next < -bad_limit;
+                       && {transition_next, 1'b0} >= {1'b0, window_size} && eye_good;
+  assign window_bad  = vote_total_next > bad_limit || vote_total_next < -bad_limit || !eye_good;
+  assign signal_gone = quiet_limit != 8'd0 && quiet_run >= quiet_limit;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      quiet_run <= 8'd0;
+    else if (transition)
+      quiet_run <= 8'd0;
+    else if (quiet_run != 8'hff)
+      quiet_run <= quiet_run + 8'd1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -220,6 +280,8 @@ module cdr (
       vote_total       <= 17'sd0;
       vote_total_up    <= 17'sd1;
       vote_total_down  <= -17'sd1;
+      quiet_total      <= 20'd0;
+      disagree_total   <= 20'd0;
       window_passed    <= 1'b0;
       lock             <= 1'b0;
     end else if (clear || !enable) begin
@@ -228,6 +290,8 @@ module cdr (
       vote_total       <= 17'sd0;
       vote_total_up    <= 17'sd1;
       vote_total_down  <= -17'sd1;
+      quiet_total      <= 20'd0;
+      disagree_total   <= 20'd0;
       window_passed    <= 1'b0;
       lock             <= 1'b0;
     end else if (freeze) begin
@@ -236,13 +300,27 @@ module cdr (
       vote_total       <= 17'sd0;
       vote_total_up    <= 17'sd1;
       vote_total_down  <= -17'sd1;
+      quiet_total      <= 20'd0;
+      disagree_total   <= 20'd0;
       window_passed    <= 1'b0;
-    end else if (window_count == window_last) begin
+    end else if (signal_gone) begin
       window_count     <= 16'd0;
       transition_words <= 16'd0;
       vote_total       <= 17'sd0;
       vote_total_up    <= 17'sd1;
       vote_total_down  <= -17'sd1;
+      quiet_total      <= 20'd0;
+      disagree_total   <= 20'd0;
+      window_passed    <= 1'b0;
+      lock             <= 1'b0;
+    end else if (window_end) begin
+      window_count     <= 16'd0;
+      transition_words <= 16'd0;
+      vote_total       <= 17'sd0;
+      vote_total_up    <= 17'sd1;
+      vote_total_down  <= -17'sd1;
+      quiet_total      <= {15'd0, quiet_word};
+      disagree_total   <= {15'd0, disagree_word};
       window_passed    <= window_good;
       if (window_good && window_passed)
         lock <= 1'b1;
@@ -254,6 +332,8 @@ module cdr (
       vote_total       <= vote_total_next;
       vote_total_up    <= vote_total_next + 17'sd1;
       vote_total_down  <= vote_total_next - 17'sd1;
+      quiet_total      <= quiet_total + {15'd0, quiet_word};
+      disagree_total   <= disagree_total + {15'd0, disagree_word};
     end
   end
 

@@ -39,7 +39,9 @@ module offset_cal (
 
   assign half      = {1'b0, count_words, 2'b00};
   assign checking  = bit_index == 3'd7;
-  assign last_word = word_count == count_words - 12'd1;
+  // A trial ends once its count reaches the last word, so a shorter count written during a trial ends it at
+  // the next word and the sums never pass their width. That trial is judged against the new half.
+  assign last_word = {1'b0, word_count} + 13'd1 >= {1'b0, count_words};
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n) begin
@@ -84,7 +86,7 @@ module offset_cal (
         COUNT: begin
           for (int s = 0; s < 4; s++)
             ones[s] <= ones[s] + {11'd0, word_ones[s]};
-          if (last_word || count_words == 12'd0) begin
+          if (last_word) begin
             if (checking)
               step <= FINISHED;
             else
@@ -101,7 +103,7 @@ module offset_cal (
       endcase
 
       // Decide on the ones counted up to and including this word.
-      if (step == COUNT && (last_word || count_words == 12'd0)) begin
+      if (step == COUNT && last_word) begin
         for (int s = 0; s < 4; s++) begin
           if (checking) begin
             out_of_range[s] <= (base[s] == 6'd63 && ones[s] + {11'd0, word_ones[s]} < half)

@@ -39,19 +39,15 @@ module prbs7_check (
 
   assign mismatch = word_d ^ expected[22:7];
 
-  // Groups of four are counted from a table, because a chained sum maps onto the library's full-adder
-  // cells, which are too slow for one word at the slow corner.
-  function automatic logic [2:0] ones4(input logic [3:0] value);
-    logic two;  // two or more
-    two = (value[0] & value[1]) | (value[0] & value[2]) | (value[0] & value[3]) | (value[1] & value[2])
-          | (value[1] & value[3]) | (value[2] & value[3]);
-    ones4 = {&value, two & ~(&value), ^value};
-  endfunction
-
+  logic [2:0] groups [4];
   logic [3:0] lower_errors, upper_errors;
 
-  assign lower_errors = {1'b0, ones4(mismatch[3:0])} + {1'b0, ones4(mismatch[7:4])};
-  assign upper_errors = {1'b0, ones4(mismatch[11:8])} + {1'b0, ones4(mismatch[15:12])};
+  for (genvar n = 0; n < 4; n++) begin : g_groups
+    ones4 u_ones (.value(mismatch[4*n +: 4]), .count(groups[n]));
+  end
+
+  assign lower_errors = {1'b0, groups[0]} + {1'b0, groups[1]};
+  assign upper_errors = {1'b0, groups[2]} + {1'b0, groups[3]};
   assign word_errors  = {1'b0, lower_errors} + {1'b0, upper_errors};
 
   // SYNC

@@ -32,6 +32,8 @@ module regs (
   output logic [15:0] acquire_timeout,
   output logic [7:0]  lock_threshold,
   output logic [3:0]  lock_window_log2,
+  output logic [3:0]  eye_share_log2,
+  output logic [7:0]  quiet_limit,
   output logic [11:0] cal_count_words,
   output logic [7:0]  cal_settle_words,
   output logic [11:0] density_words,
@@ -40,6 +42,8 @@ module regs (
   // STATUS
   input  logic [3:0]  state,
   input  logic        lock,
+  input  logic        lock_lost,
+  input  logic [7:0]  lock_losses,
   input  logic        cal_done,
   input  logic        cal_fail,
   input  logic [3:0]  cal_fail_mask,
@@ -74,6 +78,7 @@ module regs (
   localparam logic [7:0] SETTLE_CFG  = 8'h40;
   localparam logic [7:0] SCAN_ERRORS = 8'h44;
   localparam logic [7:0] MEAN        = 8'h48;
+  localparam logic [7:0] LOCK_QUAL   = 8'h4C;
 
   logic write;
 
@@ -104,6 +109,8 @@ module regs (
       acquire_timeout  <= 16'd4000;
       lock_threshold   <= 8'd32;
       lock_window_log2 <= 4'd7;
+      eye_share_log2   <= 4'd4;
+      quiet_limit      <= 8'd32;
       cal_count_words  <= 12'd32;
       cal_settle_words <= 8'd8;
       density_words    <= 12'd64;
@@ -137,6 +144,10 @@ module regs (
             lock_threshold   <= pwdata[7:0];
             lock_window_log2 <= pwdata[11:8];
           end
+          LOCK_QUAL: begin
+            eye_share_log2 <= pwdata[3:0];
+            quiet_limit    <= pwdata[15:8];
+          end
           CAL_CFG: begin
             cal_count_words  <= pwdata[11:0];
             cal_settle_words <= pwdata[19:12];
@@ -153,35 +164,47 @@ module regs (
 
   // READS
   logic [31:0] trim_word, integrator_word, mean_word;
+  logic [31:0] read_word;
 
   assign trim_word       = {2'b00, trims[23:18], 2'b00, trims[17:12], 2'b00, trims[11:6], 2'b00, trims[5:0]};
   assign integrator_word = {{18{integrator[13]}}, integrator};
   assign mean_word       = {{18{mean[13]}}, mean};
 
   always_comb begin
-    prdata = 32'd0;
+    read_word = 32'd0;
     case (paddr)
-      ID:          prdata = 32'h4B4C0001;
-      CTRL:        prdata = {24'd0, manual_trim, 2'b00, freeze, override_en, retry_en, 1'b0, start};
-      STATUS:      prdata = {16'd0, retries, prbs_sync, cal_fail_mask, 1'b0, cal_fail, cal_done, lock, state};
-      GAINS:       prdata = {16'd0, ki, kp};
-      OVERRIDE:    prdata = {26'd0, override_code};
-      SCAN:        prdata = {26'd0, scan};
-      TRIM:        prdata = trim_word;
-      T_SETTLE:    prdata = {16'd0, settle_timeout};
-      T_CAL:       prdata = {16'd0, cal_timeout};
-      T_ACQ:       prdata = {16'd0, acquire_timeout};
-      ERRORS:      prdata = errors;
-      BITS:        prdata = bits;
-      CODE:        prdata = {18'd0, target, 2'b00, code};
-      INTEG:       prdata = integrator_word;
-      LOCK_CFG:    prdata = {20'd0, lock_window_log2, lock_threshold};
-      CAL_CFG:     prdata = {12'd0, cal_settle_words, cal_count_words};
-      SETTLE_CFG:  prdata = {8'd0, density_distance, density_words};
-      SCAN_ERRORS: prdata = {16'd0, scan_errors};
-      MEAN:        prdata = mean_word;
-      default:     prdata = 32'd0;
+      ID:          read_word = 32'h4B4C0001;
+      CTRL:        read_word = {24'd0, manual_trim, 2'b00, freeze, override_en, retry_en, 1'b0, start};
+      STATUS:      read_word = {8'd0, lock_losses, retries, prbs_sync, cal_fail_mask, lock_lost, cal_fail,
+                                cal_done, lock, state};
+      GAINS:       read_word = {16'd0, ki, kp};
+      OVERRIDE:    read_word = {26'd0, override_code};
+      SCAN:        read_word = {26'd0, scan};
+      TRIM:        read_word = trim_word;
+      T_SETTLE:    read_word = {16'd0, settle_timeout};
+      T_CAL:       read_word = {16'd0, cal_timeout};
+      T_ACQ:       read_word = {16'd0, acquire_timeout};
+      ERRORS:      read_word = errors;
+      BITS:        read_word = bits;
+      CODE:        read_word = {18'd0, target, 2'b00, code};
+      INTEG:       read_word = integrator_word;
+      LOCK_CFG:    read_word = {20'd0, lock_window_log2, lock_threshold};
+      CAL_CFG:     read_word = {12'd0, cal_settle_words, cal_count_words};
+      SETTLE_CFG:  read_word = {8'd0, density_distance, density_words};
+      SCAN_ERRORS: read_word = {16'd0, scan_errors};
+      MEAN:        read_word = mean_word;
+      LOCK_QUAL:   read_word = {16'd0, quiet_limit, 4'd0, eye_share_log2};
+      default:     read_word = 32'd0;
     endcase
+  end
+
+  // Read data is taken at the end of the setup phase and held through the access phase, so the host's
+  // address ends at a flop instead of running through the decode to prdata within one word.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      prdata <= 32'd0;
+    else if (psel && !penable)
+      prdata <= read_word;
   end
 
 endmodule

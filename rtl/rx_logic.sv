@@ -60,6 +60,8 @@ module rx_logic (
   logic [15:0] settle_timeout, cal_timeout, acquire_timeout;
   logic [7:0]  lock_threshold;
   logic [3:0]  lock_window_log2;
+  logic [3:0]  eye_share_log2;
+  logic [7:0]  quiet_limit;
   logic [11:0] cal_count_words;
   logic [7:0]  cal_settle_words;
   logic [11:0] density_words, density_distance;
@@ -67,6 +69,8 @@ module rx_logic (
   logic        cal_done, cal_fail, cal_finished;
   logic [3:0]  cal_fail_mask, out_of_range;
   logic [2:0]  retries;
+  logic        lock_lost;
+  logic [7:0]  lock_losses;
   logic        prbs_sync;
   logic [31:0] errors, bits;
   logic [15:0] scan_errors;
@@ -79,9 +83,9 @@ module rx_logic (
     .start, .soft_reset, .retry_en, .override_en, .freeze, .load_mean, .count_clear, .manual_trim,
     .kp, .ki, .override_code, .scan, .trim_load, .trim_value,
     .settle_timeout, .cal_timeout, .acquire_timeout,
-    .lock_threshold, .lock_window_log2, .cal_count_words, .cal_settle_words,
+    .lock_threshold, .lock_window_log2, .eye_share_log2, .quiet_limit, .cal_count_words, .cal_settle_words,
     .density_words, .density_distance,
-    .state, .lock, .cal_done, .cal_fail, .cal_fail_mask, .prbs_sync, .retries,
+    .state, .lock, .lock_lost, .lock_losses, .cal_done, .cal_fail, .cal_fail_mask, .prbs_sync, .retries,
     .trims({trim_e1, trim_e0, trim_d1, trim_d0}),
     .errors, .bits, .code, .target, .integrator, .scan_errors, .mean
   );
@@ -119,7 +123,7 @@ module rx_logic (
     .settle_timeout, .cal_timeout, .acquire_timeout,
     .cal_finished, .out_of_range, .lock,
     .state, .fast, .cal, .hold, .cdr_enable, .cdr_clear,
-    .cal_done, .cal_fail, .cal_fail_mask, .retries
+    .cal_done, .cal_fail, .cal_fail_mask, .retries, .lock_lost, .lock_losses
   );
 
   // OFFSET CALIBRATION
@@ -137,7 +141,7 @@ module rx_logic (
     .clk(clk_word), .rst_n(word_rst_n), .clear(cdr_clear), .enable(cdr_enable),
     .freeze, .load_mean, .word_d, .word_e, .kp, .ki,
     .override_en, .override_code, .scan,
-    .lock_threshold, .lock_window_log2,
+    .lock_threshold, .lock_window_log2, .eye_share_log2, .quiet_limit,
     .target, .lock, .integrator, .mean
   );
 

@@ -24,7 +24,9 @@ module seq (
   output logic        cal_done,
   output logic        cal_fail,
   output logic [3:0]  cal_fail_mask,
-  output logic [2:0]  retries
+  output logic [2:0]  retries,
+  output logic        lock_lost,      // TRACK left on a loss of lock, until TRACK is reached again
+  output logic [7:0]  lock_losses     // held at 255
 );
 
   localparam logic [3:0] IDLE         = 4'd0;
@@ -50,8 +52,10 @@ module seq (
   logic        density_good;
   logic        window_passed;  // previous window was balanced
 
+  // A window ends once its count reaches the last word, so a shorter window written while a longer one runs
+  // ends it at the next word. A window of 0 words ends at every word, as one of 1.
   assign half       = {1'b0, density_words, 2'b00};
-  assign window_end = density_count == density_words - 12'd1;
+  assign window_end = {1'b0, density_count} + 13'd1 >= {1'b0, density_words};
 
   // A count is within the distance of half when it lies between these bounds. They are registered, which
   // leaves no subtraction on the path into the state and makes a new distance or window count apply one
@@ -101,7 +105,7 @@ module seq (
         if (lock) next_state = TRACK;
         else if (timer >= acquire_timeout) next_state = FAIL_ACQUIRE;
       TRACK:
-        next_state = TRACK;
+        if (!lock) next_state = ACQUIRE;
       FAIL_SETTLE, FAIL_CAL, FAIL_ACQUIRE:
         if (retry) next_state = SETTLE;
       default:
@@ -122,6 +126,8 @@ module seq (
       cal_fail      <= 1'b0;
       cal_fail_mask <= 4'd0;
       retries       <= 3'd0;
+      lock_lost     <= 1'b0;
+      lock_losses   <= 8'd0;
     end else if (soft_reset) begin
       state         <= IDLE;
       cdr_enable    <= 1'b0;
@@ -134,6 +140,8 @@ module seq (
       cal_fail      <= 1'b0;
       cal_fail_mask <= 4'd0;
       retries       <= 3'd0;
+      lock_lost     <= 1'b0;
+      lock_losses   <= 8'd0;
     end else begin
       state <= next_state;
       // cdr_enable is decoded from the next state into a flop, so the loop filter sees no state decode.
@@ -161,6 +169,14 @@ module seq (
         retries <= 3'd0;
       else if (retry)
         retries <= retries + 3'd1;
+
+      // A loss sends the loop back to ACQUIRE with its own time-out, and the loop filter keeps its state.
+      if (state == TRACK && !lock) begin
+        lock_lost   <= 1'b1;
+        lock_losses <= lock_losses + {7'd0, lock_losses != 8'hff};
+      end else if (next_state == TRACK) begin
+        lock_lost <= 1'b0;
+      end
     end
   end
 

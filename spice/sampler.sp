@@ -15,10 +15,13 @@ xvcmcap vss vcm vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 10 fF of gate keeps the clock load under 20 fF with the precharge
 xinp intp gatep tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ W*L 1.5 um2 for 5.6 mV pair sigma, minimum L for speed at 1.6 V common mode
 xinn intn gaten tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ W*L 1.5 um2 for 5.6 mV pair sigma, minimum L for speed at 1.6 V common mode
-xlatnp latchp latchn intp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ regeneration gm, offset divided by the integration gain
-xlatnn latchn latchp intn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ regeneration gm, offset divided by the integration gain
-xlatpp latchp latchn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores the losing side to vdd within the latch time
-xlatpn latchn latchp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores the losing side to vdd within the latch time
+* Both cross-coupled pairs are low-threshold devices. With standard ones the regeneration time constant at
+* ss, 1.71 V, -40 C was 109 ps, and an input of 0.5 mV missed the 470 ps retiming deadline. The latch then
+* starts earlier in the integration, so the trim's always-on load below was cut to keep its step and reach.
+xlatnp latchp latchn intp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ regeneration gm, offset divided by the integration gain
+xlatnn latchn latchp intn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ regeneration gm, offset divided by the integration gain
+xlatpp latchp latchn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the kit's shortest lvt pfet, turns on early at cold
+xlatpn latchn latchp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the kit's shortest lvt pfet, turns on early at cold
 
 * PRECHARGE
 xpreop latchp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ resets 10 fF within the 500 ps low phase
@@ -36,8 +39,8 @@ xequint intp clk intn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * magnitude: a positive code loads the inn side, a negative code loads the inp side with the complement of its
 * low bits plus one extra unit. Every side carries 32 units, so the off state is balanced.
 * Each bit's driver is scaled by its weight. With one size for every bit the sources of the upper bits followed
-* the node, and code 16 sat 4 mV below code 15. Each node also carries 14 NMOS units that are always on, which
-* bring the step from 2.2 to 1.6 mV at typical.
+* the node, and code 16 sat 4 mV below code 15. Each node also carries 6 NMOS units that are always on, which
+* bring the step down to 1.68 mV at typical with the low-threshold latch.
 xsignb signb trim5 vdd vss sampler_buffer
 xsign sign signb vdd vss sampler_buffer
 xinvert0 trimb0 trim0 vdd vss sampler_buffer
@@ -67,8 +70,8 @@ xcapp4 selectp4 intp selectp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061
 xcapn4 selectn4 intn selectn4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=16 mult=16  $ 16 units
 xcappx sign intp sign vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ the unit added when negating
 xcapnx vss intn vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71  $ dummy, never selected, balances the extra unit
-xloadp vss intp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=14 mult=14  $ 14 units always on, bring the step down to 1.6 mV
-xloadn vss intn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=14 mult=14  $ 14 units always on, bring the step down to 1.6 mV
+xloadp vss intp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=6 mult=6  $ 6 units always on, bring the step down to 1.7 mV
+xloadn vss intn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71 m=6 mult=6  $ 6 units always on, bring the step down to 1.7 mV
 
 * SR LATCH
 * A NAND input loads its latch node by a different capacitance when its output is high than when it is low,

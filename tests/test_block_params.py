@@ -1,9 +1,13 @@
+import os
 import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import block_params
+import corner
 from block_params import MeasurementError
 
 UI = 500e-12
@@ -90,12 +94,18 @@ def test_missing_output_fails(tmp_path):
         block_params.read_table(tmp_path, "clock_steps.txt", 2, "clock")
 
 
-def test_missing_result_fails(tmp_path):
-    text = "result tia_cm_v 1.31\nresult noise_v nan\n"
-    with pytest.raises(MeasurementError, match="noise_v"):
-        block_params.results(tmp_path, text, ["tia_cm_v", "noise_v"], "frontend")
+def test_missing_figure_fails(tmp_path):
+    text = "tia_cm_v = 1.31\nnoise_30ghz_v = nan\nones                =  8.9e-01 from=  1.5e-09 to=  3.5e-09\n"
+    with pytest.raises(MeasurementError, match="noise_30ghz_v"):
+        block_params.figures(tmp_path, text, ["tia_cm_v", "noise_30ghz_v"], "frontend")
     with pytest.raises(MeasurementError, match="sink_max_a.*frontend.log"):
-        block_params.results(tmp_path, text.replace("nan", "0.01"), ["sink_max_a"], "frontend")
+        block_params.figures(tmp_path, text, ["sink_max_a"], "frontend")
+    assert block_params.figures(tmp_path, text, ["tia_cm_v"], "frontend") == {"tia_cm_v": 1.31}
+
+
+def test_a_figure_printed_twice_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="twice"):
+        block_params.figures(tmp_path, "decide_1mv_ps = 260\ndecide_1mv_ps = 270\n", ["decide_1mv_ps"], "sampler_time")
 
 
 def test_log_failures_are_found():
@@ -109,7 +119,8 @@ def test_log_failures_are_found():
 def sample_values():
     values = {name: 1.0 for name in block_params.SCALARS}
     values |= {"pulse_v": np.linspace(0, 1, 10), "ck_i_ps": np.arange(64.0), "ck_ib_ps": np.arange(64.0) + 500,
-               "clock_delay_temp_ps": np.array([20.0, 0.0, -9.0])}
+               "clock_delay_temp_ps": np.array([20.0, 0.0, -9.0]), "decide_mv": np.array([20, 5, 2, 1, 0.5, 0.2]),
+               "decide_ps": np.array([180.0, 220, 240, 260, 300, 1341])}
     return values
 
 
@@ -120,6 +131,9 @@ def test_parameter_file_round_trip(tmp_path):
     back = block_params.read_params(path)
     assert back["ck_ib_ps"][63] == 563.0
     assert back["clock_delay_temp_ps"].tolist() == [20.0, 0.0, -9.0]
+    assert back["decide_mv"].tolist() == [20, 5, 2, 1, 0.5, 0.2]
+    assert back["decide_ps"][5] == 1341.0
+    assert "decide_ps 0 180" in path.read_text() and "noise_band_hz 0 1" in path.read_text()
 
 
 def test_parameter_file_rejects_gaps_and_unknown_names(tmp_path):
@@ -169,7 +183,7 @@ def test_clock_load_holds_the_deserialiser_flops():
 
 
 def test_phase_table_has_no_ideal_load():
-    deck = block_params.clock_deck("header.spice", "", 1.8, 27)
+    deck = block_params.fill_deck(block_params.DECKS / "clock.sp", "header.spice", "")
     assert "clock_load" in deck
     assert not re.search(r"(?m)^c\w* ck_i", deck)
 
@@ -207,7 +221,7 @@ def divider(tmp_path, volts=1.8):
 
 
 def test_unused_subcircuits_are_dropped(tmp_path):
-    deck = block_params.used_subcircuits(divider(tmp_path))
+    deck = corner.used_subcircuits(divider(tmp_path))
     assert ".subckt half" in deck and ".subckt trim" in deck
     assert ".subckt unused" not in deck
 
@@ -261,6 +275,17 @@ def test_comments_and_the_header_path_do_not_decide_a_run(tmp_path, monkeypatch)
     assert block_params.run_key(deck, folder) == block_params.run_key(moved, folder)
 
 
+def test_a_library_header_is_followed_into_its_sections(tmp_path, monkeypatch):
+    monkeypatch.setattr(block_params, "DIGESTS", {})
+    (tmp_path / "models.spice").write_text(".lib tt\n.include fet.spice\n.endl tt\n.lib ss\n.include fet.spice\n.endl ss\n")
+    (tmp_path / "fet.spice").write_text(".param unit=1\n")
+    (tmp_path / "header.spice").write_text(f".lib {tmp_path / 'models.spice'} tt\n.temp 27\n")
+    first = block_params.file_digest(tmp_path / "header.spice")
+    (tmp_path / "fet.spice").write_text(".param unit=2\n")
+    monkeypatch.setattr(block_params, "DIGESTS", {})
+    assert block_params.file_digest(tmp_path / "header.spice") != first
+
+
 def test_block_header_leaves_out_the_photocurrent(tmp_path):
     header = tmp_path / "corner.spice"
     header.write_text("* tt ipp=1e-05\n.temp 27\n.param vdd=1.8\n.param ipp=1e-05\n")
@@ -269,3 +294,113 @@ def test_block_header_leaves_out_the_photocurrent(tmp_path):
     with open(block_params.block_header(folder, header)) as written:
         text = written.read()
     assert ".param vdd=1.8" in text and ".param ipp" not in text
+
+
+# BLOCK DECKS
+BLOCK_DECKS = ["frontend", "la", "sampler", "clock", "deser"]
+
+
+@pytest.mark.parametrize("name", BLOCK_DECKS)
+def test_every_block_has_a_plain_deck(name):
+    path = block_params.DECKS / f"{name}.sp"
+    lines = path.read_text().splitlines()
+    assert lines[0] and lines[0][0] not in "*.+"
+    assert "set num_threads=1" in lines and lines[-1] == ".end"
+    for line in lines:
+        found = re.match(r"(?i)\.(include|lib)\s+(\S+)", line)
+        if found:
+            assert Path(os.path.expandvars(found[2])).is_absolute() or (block_params.ROOT / found[2]).is_file()
+            assert Path(os.path.expandvars(found[2])).is_file() or (block_params.ROOT / found[2]).is_file()
+
+
+def kit_header(path):
+    """The kit's typical section with absolute paths, which each deck's .lib line reads."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    section = re.search(r"(?ms)^\.lib tt\n(.*?)^\.endl", library.read_text())[1]
+    path.write_text(re.sub(r"(?m)^\.include (\S+)", lambda match: f".include {library.parent / match[1]}", section))
+
+
+def test_block_decks_parse_as_written(tmp_path):
+    """Each deck as a designer runs it from the project's root, its analyses left out."""
+    kit_header(tmp_path / "kit.spice")
+    for name in BLOCK_DECKS:
+        text = (block_params.DECKS / f"{name}.sp").read_text()
+        text = re.sub(r"(?m)^\.lib .*$", f".include {tmp_path / 'kit.spice'}", text)
+        text = re.sub(r"(?s)\.control.*?\.endc\n", ".control\nquit\n.endc\n", text)
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=block_params.ROOT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+        problem = block_params.log_failure(done.stdout + done.stderr)
+        assert done.returncode == 0 and problem is None, f"{name}: {problem}"
+
+
+def test_fill_deck_takes_the_corner_and_the_values(tmp_path):
+    deck = tmp_path / "block.sp"
+    deck.write_text("block title\n.lib $PDK_ROOT/x.lib tt\n.include spice/la.sp\n.include benches/lib/quad_clock.sp\n"
+                    ".param vdd=1.8\n.temp 27\n.param gain=1\n.include benches/blocks/clock_codes.sp\nr1 a 0 {gain}\n.end\n")
+    text = block_params.fill_deck(deck, "/corner/header.spice", "* cells", {"gain": "2.5"})
+    lines = text.splitlines()
+    assert lines[:3] == ["block title", ".include /corner/header.spice", "* cells"]
+    assert ".param gain=2.5" in lines and f".include {block_params.DECKS / 'clock_codes.sp'}" in lines
+    assert not any(line.startswith((".lib", ".temp", ".param vdd", ".include spice", ".include benches/lib")) for line in lines)
+    with pytest.raises(MeasurementError, match="offset"):
+        block_params.fill_deck(deck, "header.spice", "", {"offset": "1"})
+
+
+def test_clock_code_drivers_are_current():
+    path = block_params.DECKS / "clock_codes.sp"
+    assert path.read_text().splitlines()[1:] == block_params.code_drivers().splitlines()
+
+
+def test_block_decks_need_every_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
+    models = tmp_path / "models.spice"
+    models.write_text(".param vdd=1.8\n")
+    levels = {"20mv": 180, "5mv": 220, "2mv": 240, "1mv": 260, "0p5mv": 300, "0p2mv": 1341}
+    echoes = "\n".join(f'echo "decide_{name}_ps = {value}"' for name, value in levels.items())
+    deck = tmp_path / "sampler_time.sp"
+    deck.write_text(f"timing\n.include spice/sampler.sp\nvsupply vdd 0 {{vdd}}\nr1 vdd 0 1k\n.control\nop\n{echoes}\n"
+                    'echo "regen_tau_ps = 41.5"\n.endc\n.end\n')
+    monkeypatch.setattr(block_params, "SAMPLER_TIME", deck)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    values, _ = block_params.measure_sampler_time(folder, models, "")
+    assert values["decide_mv"].tolist() == [20, 5, 2, 1, 0.5, 0.2]
+    assert values["decide_ps"].tolist() == list(levels.values()) and values["regen_tau_ps"] == 41.5
+    deck.write_text(deck.read_text().replace('echo "regen_tau_ps = 41.5"\n', ""))
+    with pytest.raises(MeasurementError, match="regen_tau_ps"):
+        block_params.measure_sampler_time(tmp_path / "run", models, "")
+
+
+# NOISE BAND
+def two_pole(frequency, corner, level):
+    return level / (1 + (frequency / corner) ** 2)
+
+
+def test_noise_band_of_a_known_spectrum():
+    # The density falls 20 dB at three times the corner, and its power integrates to arctan there.
+    frequency = np.logspace(5, np.log10(30e9), 111)
+    corner, level = 2e9, 400e-9
+    noise, band = block_params.noise_band(frequency, two_pole(frequency, corner, level))
+    expected = level * np.sqrt(corner * (3 / 20 + np.arctan(3) / 2))
+    assert band == pytest.approx(3 * corner, rel=0.01)
+    assert noise == pytest.approx(expected, rel=0.005)
+
+
+def test_noise_band_looks_past_the_loop_peaking():
+    frequency = np.logspace(5, np.log10(30e9), 111)
+    density = two_pole(frequency, 2e9, 400e-9) + 1.2e-6 * np.exp(-np.log(frequency / 4e5) ** 2)
+    _, band = block_params.noise_band(frequency, density)
+    assert band == pytest.approx(6e9, rel=0.02)
+
+
+def test_noise_band_must_end_inside_the_sweep():
+    frequency = np.logspace(5, np.log10(3e9), 60)
+    with pytest.raises(ValueError, match="20 dB"):
+        block_params.noise_band(frequency, two_pole(frequency, 2e9, 400e-9))
+
+
+def test_noise_integral_of_a_flat_density():
+    frequency = np.array([1e5, 1e6, 1e7, 1e8])
+    assert block_params.noise_integral(frequency, np.full(4, 1e-8)) == pytest.approx(1e-8 * np.sqrt(1e8 - 1e5))

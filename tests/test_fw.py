@@ -9,6 +9,7 @@ FW = Path(__file__).resolve().parents[1] / "fw"
 
 TRAIN_ERR_CAL = 3
 TRAIN_ERR_SCAN = 8
+TRAIN_ERR_RELOCK = 9
 
 # A training routine that records the word count around each call.
 PROBE = r"""
@@ -89,6 +90,8 @@ static int32_t mean = -3;
 static int eye_lower = -32, eye_upper = 31;
 static const char *fault = "none";
 static int lock_lost;
+static uint32_t losses;
+static int dropped, counting;
 
 static int scan_offset(void)
 {
@@ -108,8 +111,10 @@ static void write_reg(uint32_t address, uint32_t value)
       state = STATE_IDLE;
       fail_mask = 0;
     }
-    if (value & CTRL_COUNT_CLEAR)
+    if (value & CTRL_COUNT_CLEAR) {
       bits = 0;
+      counting = 1;
+    }
     value &= ~(CTRL_SOFT_RESET | CTRL_LOAD_MEAN | CTRL_COUNT_CLEAR);
   }
   if (address == REG_GAINS)
@@ -125,7 +130,7 @@ static uint32_t read_reg(uint32_t address)
     int frozen = (regs[REG_CTRL / 4] & CTRL_FREEZE) != 0;
     uint32_t lock = state == STATE_TRACK && !lock_lost ? STATUS_LOCK : 0;
     uint32_t sync = state == STATE_TRACK && !(frozen && strcmp(fault, "nosync") == 0) ? STATUS_PRBS_SYNC : 0;
-    return state | lock | sync | (fail_mask ? STATUS_CAL_FAIL : 0) | (fail_mask << 8);
+    return state | lock | sync | (fail_mask ? STATUS_CAL_FAIL : 0) | (fail_mask << 8) | (losses << 16);
   }
   case REG_SCAN_ERRORS: return scan_errors & 0xFFFFu;
   case REG_CODE: {
@@ -171,6 +176,13 @@ static void sequencer(void)
   case STATE_TRACK:
     if (!(regs[REG_CTRL / 4] & CTRL_FREEZE))
       bits += 16;
+    /* Lock drops once in the count, and the sequencer relocks on its own or fails. */
+    if (counting && bits > 50000 && !dropped && (strcmp(fault, "droplock") == 0 || strcmp(fault, "nolight") == 0)) {
+      dropped = 1;
+      losses++;
+      state = strcmp(fault, "nolight") == 0 ? STATE_FAIL_ACQUIRE : STATE_ACQUIRE;
+      timer = 0;
+    }
     break;
   }
 
@@ -310,6 +322,23 @@ def test_training_counts_bits(stub_image):
     assert bits and errors
     assert int(bits.group(1)) >= 100000
     assert int(errors.group(1)) == 0
+
+
+def test_lost_lock_relocks_and_restarts_the_count(stub_image):
+    output = run(stub_image, "lock", "-3", "-32", "31", "droplock")
+    assert re.search(r"^done 0 ", output, re.M)
+    assert re.search(r"lock lost with \d+ errors in \d+ bits, the count starts again", output)
+    assert re.search(r"relock 1 after \d+ words, 1 losses", output)
+    figures = scan_figures(output)
+    assert figures["bits"] >= 100000 and figures["errors"] == 0
+    assert re.search(r"^relocks = 1$", output, re.M)
+
+
+def test_lock_not_regained_ends_training(stub_image):
+    output = run(stub_image, "lock", "-3", "-32", "31", "nolight")
+    done = re.search(r"^done (-?\d+)", output, re.M)
+    assert done and int(done.group(1)) == TRAIN_ERR_RELOCK
+    assert "bits =" not in output
 
 
 @pytest.mark.parametrize("mean, kp, ki", [(-3, 64, 2), (40, 128, 2), (-155, 192, 4)])

@@ -1,8 +1,13 @@
+import ast
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import lane
 import plot_scan
+import stimulus
 
 FAILED_LOG = """Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
@@ -249,3 +254,73 @@ def test_peak_to_peak_of_a_garbled_rail_fails():
         lane.peak_to_peak(time, np.zeros(10), 0, 1e-9)
     with pytest.raises(SystemExit):
         lane.peak_to_peak(time, np.zeros(11), 0, 2e-9)
+
+
+# TIMING AGAINST THE MODEL
+def synthetic_lane(rise_phase, fall_phase, skew=0.0):
+    """A ck_i and ck_ib pair and an LA output that crosses zero at known phases from ck_i's rising edges."""
+    time = np.arange(0, 40e-9, 1e-12)
+    ck_i = 0.9 + 0.9 * np.tanh(np.sin(2 * np.pi * (time - 0.2e-9 - skew) / 1e-9) * 10)
+    ck_ib = 0.9 + 0.9 * np.tanh(np.sin(2 * np.pi * (time - 0.7e-9 - skew) / 1e-9) * 10)
+    # Bits toggle every UI, with rising crossings at rise_phase after a ck_i edge and falling ones at fall_phase
+    # after a ck_ib edge.
+    eye = np.zeros_like(time)
+    for start in np.arange(0.2e-9 + skew, 40e-9, 1e-9):
+        eye += np.tanh((time - start - rise_phase) / 10e-12) - np.tanh((time - start - 0.5e-9 - fall_phase) / 10e-12)
+    return time, eye - 1.0, ck_i, ck_ib
+
+
+def test_crossing_phases_on_a_synthetic_lane():
+    time, eye, ck_i, ck_ib = synthetic_lane(240e-12, 265e-12, skew=0.13e-9)
+    phases = lane.crossing_phases(time, eye, ck_i, 0.9, 16e-9)
+    assert np.mean(phases["rise"]) == pytest.approx(240e-12, abs=1e-12)
+    assert np.mean(phases["fall"]) == pytest.approx(265e-12, abs=1e-12)
+    assert phases["rise"].size >= 20 and phases["fall"].size >= 20
+    assert lane.crossing_margin(time, eye, (ck_i, ck_ib), 0.9, 16e-9) == pytest.approx(235e-12, abs=1e-12)
+
+
+def test_crossing_phase_wraps_at_the_ui():
+    # A crossing 480 ps after ck_i is 20 ps before ck_ib, and one 520 ps after it is 20 ps past ck_ib.
+    time, eye, ck_i, _ = synthetic_lane(480e-12, 20e-12)
+    phases = lane.crossing_phases(time, eye, ck_i, 0.9, 16e-9)
+    assert np.mean(phases["rise"]) == pytest.approx(480e-12, abs=1e-12)
+    assert np.mean(phases["fall"]) == pytest.approx(20e-12, abs=1e-12)
+
+
+def test_phase_mean_is_taken_on_the_circle():
+    assert lane.phase_mean(np.array([250e-12, 260e-12])) == pytest.approx(255e-12, abs=1e-15)
+    assert lane.phase_mean(np.array([490e-12, 10e-12])) in (pytest.approx(0.0, abs=1e-15), pytest.approx(500e-12, abs=1e-15))
+    assert lane.phase_mean(np.array([480e-12, 500e-12 - 1e-15, 5e-12])) == pytest.approx(495e-12, abs=0.1e-12)
+
+
+def test_a_flat_output_has_no_crossing():
+    time, _, ck_i, _ = synthetic_lane(240e-12, 265e-12)
+    with pytest.raises(SystemExit):
+        lane.crossing_phases(time, np.full(time.size, 0.2), ck_i, 0.9, 16e-9)
+
+
+# MODULES
+def imported(path):
+    tree = ast.parse(path.read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            names |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            names.add(node.module)
+    return names
+
+
+def test_lane_and_block_params_do_not_import_each_other():
+    tools = Path(lane.__file__).parent
+    assert "block_params" not in imported(tools / "lane.py")
+    assert "lane" not in imported(tools / "block_params.py")
+
+
+def test_bench_sources_live_once():
+    tools = Path(lane.__file__).parent
+    defined = [path.name for path in sorted(tools.glob("*.py")) if re.search(r"(?m)^def driven\(", path.read_text())]
+    assert defined == ["stimulus.py"]
+    assert stimulus.driven({"hold": 0}) == "v_hold hold_drive 0 0.0000\nr_hold hold_drive hold 1k"
+    subcircuit_helpers = [path.name for path in sorted(tools.glob("*.py")) if re.search(r"(?m)^def (drop_|used_)?subcircuits\(", path.read_text())]
+    assert subcircuit_helpers == ["corner.py"]

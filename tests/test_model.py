@@ -8,12 +8,15 @@ import numpy as np
 import pytest
 
 import logic_bench
+import sensitivity
 
 MODEL = Path(__file__).resolve().parents[1] / "model"
 BLOCKS = ["rx_model.sv", "channel.sv", "front_end.sv", "sampler.sv", "interpolator.sv", "deserialiser.sv"]
 SWING_V = 0.2
 CENTRED_CODE = 20
 CROSSING_CODE = 35
+DECIDE_MV = (20, 5, 2, 1, 0.5, 0.2)
+DECIDE_PS = (180, 215, 240, 260, 300, 380)
 
 PROBE = """
 `timescale 1ps/1fs
@@ -79,8 +82,10 @@ def write_params(path, drop=None, extra=""):
     lines = [f"{name} 0 {value}" for name, value in {
         "corner": 0, "vdd_v": 1.8, "temp_c": 27, "pulse_step_ps": step, "zt_ohm": zt, "swing_v": SWING_V,
         "noise_v": 0.012, "loop_corner_hz": 1e6, "loop_fast_ratio": 11, "sink_max_a": 400e-6,
-        "sampler_offset_mv": 1.0, "trim_step_mv": 2.0, "decide_ps": 150, "clock_delay_vdd_ps_per_v": -300,
-        "clk_div_delay_ps": 850, "ipp_a": 20e-6}.items()]
+        "sampler_offset_mv": 1.0, "trim_step_mv": 2.0, "regen_tau_ps": 40, "noise_band_hz": 2e10,
+        "clock_delay_vdd_ps_per_v": -300, "clk_div_delay_ps": 850, "ipp_a": 20e-6}.items()]
+    lines += [f"decide_mv {n} {value}" for n, value in enumerate(DECIDE_MV)]
+    lines += [f"decide_ps {n} {value}" for n, value in enumerate(DECIDE_PS)]
     lines += [f"pulse_v {n} {value:.9g}" for n, value in enumerate(pulse)]
     lines += [f"ck_i_ps {n} {value:.6f}" for n, value in enumerate((300 + phase) % 1000)]
     lines += [f"ck_ib_ps {n} {value:.6f}" for n, value in enumerate((803 + phase) % 1000)]
@@ -182,6 +187,9 @@ GARBLED = {
     "missing entry": dict(drop=r"ck_ib_ps 17 ", message="entries of ck_ib_ps"),
     "index out of range": dict(extra="ck_i_ps 64 3.0\n", message="ck_i_ps index 64 is out of range"),
     "repeated entry": dict(extra="zt_ohm 0 1000\n", message="entries of zt_ohm"),
+    "missing table entry": dict(drop=r"decide_ps 3 ", message="entries of decide_ps"),
+    "missing noise band": dict(drop=r"noise_band_hz ", message="has no noise_band_hz"),
+    "table out of range": dict(extra="decide_mv 6 0.1\n", message="decide_mv index 6 is out of range"),
     "bad value": dict(extra="decide_ps 0 1.5.2\n", message="bad value '1.5.2'"),
     "bad index": dict(extra="decide_ps x 150\n", message="bad index 'x'"),
     "extra word": dict(extra="decide_ps 0 150 ps\n", message="is not `name index value`"),
@@ -206,22 +214,132 @@ def test_reader_needs_a_file(eye, folder):
 
 
 # EYE MODE
-def test_centred_code_has_the_larger_eye(eye, params):
+@pytest.fixture(scope="module")
+def eye_runs(eye, params):
     results = {}
     for code in (CENTRED_CODE, CROSSING_CODE):
         done = run(eye, f"+params={params}", f"+code={code}", "+noise=0", "+jitter=0", "+lane_phase=1")
         results[code] = figures(done.stdout)
-    centred, crossing = results[CENTRED_CODE], results[CROSSING_CODE]
+    return results
+
+
+def test_centred_code_has_the_larger_eye(eye_runs):
+    centred, crossing = eye_runs[CENTRED_CODE], eye_runs[CROSSING_CODE]
     assert centred["eye_height_mv"] > 2 * crossing["eye_height_mv"]
     assert centred["margin_codes"] > crossing["margin_codes"]
     assert centred["model_asserts"] == 0
     assert 0 < centred["fe_delay_ps"] < 2000
 
 
+def ck_i_phase(code):
+    """ck_i of the test parameters, unwrapped from code 0."""
+    return 300 + code * 1000 / 64 + 20 * math.sin(2 * math.pi * code / 16)
+
+
+def test_crossings_follow_the_sampling_clock(eye_runs):
+    """The data and its crossings stay put while ck_i moves with the code, so the phase moves the other way."""
+    moved = ck_i_phase(CROSSING_CODE) - ck_i_phase(CENTRED_CODE)
+    for edge in ("rise", "fall"):
+        centred = eye_runs[CENTRED_CODE][f"crossing_{edge}_ps"]
+        crossing = eye_runs[CROSSING_CODE][f"crossing_{edge}_ps"]
+        assert 0 <= centred < 500 and 0 <= crossing < 500
+        assert (centred - moved - crossing + 250) % 500 - 250 == pytest.approx(0, abs=0.05)
+    # a linear front end with a symmetric pulse crosses at the same mean phase either way
+    centred = eye_runs[CENTRED_CODE]
+    assert centred["crossing_rise_ps"] == pytest.approx(centred["crossing_fall_ps"], abs=2)
+
+
 def test_eye_needs_noise_and_jitter_off(eye, params):
     done = run(eye, f"+params={params}", f"+code={CENTRED_CODE}", check=False)
     assert done.returncode != 0
     assert "eye_height_mv" not in done.stdout
+
+
+# DECISION TIME
+DECIDE_PROBE = """
+`timescale 1ps/1fs
+module decide_probe;
+  logic [5:0] trim = 6'd0;
+  logic clk_div, clk_word;
+  logic [7:0] rxd, rxe;
+
+  rx_model model (.th(16'hffff), .si(1'b1), .sq(1'b1), .trim_d0(trim), .trim_d1(trim), .trim_e0(trim),
+                  .trim_e1(trim), .cal(1'b0), .hold(1'b1), .fast(1'b0),
+                  .clk_div(clk_div), .clk_word(clk_word), .rxd(rxd), .rxe(rxe));
+
+  real levels [9] = '{40.0, 20.0, 10.0, 3.0, 1.0, 0.7, 0.2, 0.1, -1.5};
+  real deadlines [4] = '{150.0, 250.0, 300.0, 470.0};
+
+  initial begin
+    #2;
+    foreach (levels[i])
+      $display("time %.3f %.6f", levels[i], model.d0.decide_time_ps(levels[i]));
+    foreach (deadlines[i])
+      $display("late %.1f %.9f", deadlines[i], model.d0.late_level_mv(deadlines[i]));
+    $finish;
+  end
+endmodule
+"""
+REGEN_TAU_PS = 40
+
+
+def decide_time(level):
+    """The decision time of the test table, interpolated in ln|v| and extrapolated with its time constant."""
+    level = abs(level)
+    if level >= DECIDE_MV[0]:
+        return DECIDE_PS[0]
+    if level < DECIDE_MV[-1]:
+        return DECIDE_PS[-1] + REGEN_TAU_PS * math.log(DECIDE_MV[-1] / level)
+    return float(np.interp(-math.log(level), [-math.log(v) for v in DECIDE_MV], DECIDE_PS))
+
+
+def test_decision_time_from_the_table(folder, params):
+    image = compile_bench(folder, DECIDE_PROBE, "decide_probe")
+    done = run(image, f"+params={params}", "+settled=1", "+noise=0")
+    times = {float(a): float(b) for a, b in re.findall(r"(?m)^time (\S+) (\S+)$", done.stdout)}
+    assert len(times) == 9
+    for level, time in times.items():
+        assert time == pytest.approx(decide_time(level), abs=1e-3)
+    # 1 mV halfway in ln|v| from 1 mV to 0.5 mV, and the extrapolation below 0.2 mV
+    assert times[0.7] == pytest.approx(260 + 40 * math.log(1 / 0.7) / math.log(2), abs=1e-3)
+    assert times[0.1] == pytest.approx(380 + 40 * math.log(2), abs=1e-3)
+    late = {float(a): float(b) for a, b in re.findall(r"(?m)^late (\S+) (\S+)$", done.stdout)}
+    assert late[150.0] < 0
+    for deadline in (250.0, 300.0, 470.0):
+        assert decide_time(late[deadline]) == pytest.approx(deadline, abs=1e-3)
+    assert late[470.0] == pytest.approx(0.2 * math.exp(-90 / 40), rel=1e-6)
+
+
+# SUPPLY STEP IN THE COUNT
+MODEL_SIM = Path(__file__).resolve().parents[1] / "build" / "model_sim"
+
+
+def model_run(folder, params, *plusargs):
+    binary = MODEL_SIM / "Vmodel_tb"
+    if not binary.is_file():
+        pytest.fail(f"{binary} is missing; make model builds it")
+    return subprocess.run([str(binary), "+mode=run", f"+params={params}", "+ppm=300", "+bits=20000", "+settled=0",
+                           "+offsets=drawn", "+seed=1", "+step_v=-0.09", *plusargs], capture_output=True, text=True,
+                          cwd=folder, timeout=600)
+
+
+def test_step_lands_in_the_count(folder, params):
+    done = model_run(folder, params, "+step_at_count=0.45", "+temp_from=-40", "+temp_to=85")
+    assert done.returncode == 0, done.stdout[-2000:]
+    values = figures(done.stdout)
+    assert values["errors"] == 0 and values["bits"] >= 20000 and values["model_asserts"] == 0
+    # 45 % of 20000 bits is 562 words of 8 ns after the clear, give or take the checker's pipeline
+    assert values["step_us"] - values["count_us"] == pytest.approx(0.45 * 20000 / 16 * 0.008, abs=0.1)
+    assert re.search(r"(?m)^model: supply step at \S+ us, 90\d\d bits into the count$", done.stdout)
+    for name in ("late_data", "late_edge", "late_data_rate", "late_edge_rate", "noise_band_hz", "noise_v"):
+        assert name in values
+
+
+def test_step_outside_the_count_fails(folder, params):
+    """At 150 us the step meets the first eye scan, before the counters are cleared."""
+    done = model_run(folder, params, "+step_at_us=150")
+    assert done.returncode != 0
+    assert "lands in 8 words that are not counted" in done.stdout
 
 
 # EYE SCAN BURSTS
@@ -275,3 +393,44 @@ def test_scan_case_fails_on_a_missing_figure():
 def test_printed_figures_skip_log_lines():
     figures = logic_bench.printed_figures("fw word 3: scan point 0 errors 0\nscan_upper_codes = 13\nscan_mean_before = -157.38\n")
     assert figures == {"scan_upper_codes": 13.0, "scan_mean_before": -157.38}
+
+
+# ERROR ESTIMATE
+def synthetic_samples(margins_mv, slopes=None, threshold_mv=0.0, late_mv=0.0):
+    margins = np.asarray(margins_mv, float)
+    count = margins.size
+    sent = (np.arange(count) % 2).astype(float)
+    return {"steps": np.zeros(count), "clock": np.zeros(count), "time_ps": np.arange(count) * 500.0, "sent": sent,
+            "linear_v": (2 * sent - 1) * margins * 1e-3, "slope_v_per_ps": np.zeros(count) if slopes is None
+            else np.asarray(slopes, float), "threshold_mv": np.full(count, threshold_mv),
+            "late_mv": np.full(count, late_mv)}
+
+
+def test_rate_of_one_margin_is_its_tail():
+    samples = synthetic_samples([60.0, 60.0])
+    expected = 0.5 * math.erfc(6.0 / math.sqrt(2))
+    assert math.exp(sensitivity.log_ber(samples, 1.0, 10.0, 0.0, 0.0, 0.2)) == pytest.approx(expected, rel=1e-9)
+    # noise, sampler noise and jitter through the slope add in quadrature: 6, 0 and 8 mV make 10 mV
+    samples = synthetic_samples([60.0, 60.0], slopes=[4e-3, -4e-3])
+    assert math.exp(sensitivity.log_ber(samples, 1.0, 6.0, 0.0, 2.0, 0.2)) == pytest.approx(expected, rel=1e-9)
+    # the late level comes off the margin
+    samples = synthetic_samples([61.0, 61.0], late_mv=1.0)
+    assert math.exp(sensitivity.log_ber(samples, 1.0, 10.0, 0.0, 0.0, 0.2)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_rate_is_the_mean_over_bits():
+    samples = synthetic_samples([30.0, 50.0])
+    expected = 0.5 * (0.5 * math.erfc(3.0 / math.sqrt(2)) + 0.5 * math.erfc(5.0 / math.sqrt(2)))
+    assert math.exp(sensitivity.log_ber(samples, 1.0, 10.0, 0.0, 0.0, 0.2)) == pytest.approx(expected, rel=1e-9)
+    # far tails stay finite in the log
+    assert sensitivity.log_ber(synthetic_samples([500.0]), 1.0, 10.0, 0.0, 0.0, 0.2) == pytest.approx(
+        -0.5 * 50 ** 2 - math.log(50 * math.sqrt(2 * math.pi)), abs=1e-3)
+
+
+def test_sensitivity_of_a_linear_eye():
+    """A margin of 7.0345 sigma gives 1e-12, so 100 mV at 20 uApp against 10 mV reaches it at 14.07 uApp."""
+    samples = synthetic_samples([100.0, 100.0])
+    assert sensitivity.q_inverse(1e-12) == pytest.approx(7.0345, abs=1e-3)
+    found = sensitivity.sensitivity(samples, 20e-6, 10.0, 0.0, 0.0, 0.2)
+    assert found == pytest.approx(20 * 7.0345 / 10, rel=1e-3)
+    assert sensitivity.q_inverse(0.5 * math.erfc(9.0 / math.sqrt(2))) == pytest.approx(9.0, abs=1e-6)

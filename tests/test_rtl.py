@@ -14,9 +14,10 @@ def images(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rtl_units")
     built = {}
     helpers = {"offset_cal": [str(RTL / "sampler_ones.sv")]}
+    counter = str(RTL / "ones4.sv")
     for module in ("prbs7_check", "cdr", "offset_cal"):
         image = folder / f"{module}.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL / f"{module}.sv"), *helpers.get(module, []),
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL / f"{module}.sv"), counter, *helpers.get(module, []),
                         str(BENCHES / f"{module}_tb.sv")], check=True)
         built[module] = image
     return built
@@ -100,6 +101,33 @@ def test_balanced_votes_lock(images):
     assert figures["lock"] == "1"
     assert 120 <= int(figures["lock_word"]) <= 135
     assert abs(int(figures["integrator"])) <= 4
+
+
+def test_open_eye_locks_on_random_data(images):
+    figures = run(images["cdr"], "+mode=eye", "+words=2000")
+    assert figures["lock"] == "1" and figures["drop_word"] == "-1"
+    assert 120 <= int(figures["lock_word"]) <= 200
+
+
+# Votes balance on noise, so only the eye qualifier keeps it from locking.
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_noise_never_locks(images, seed):
+    figures = run(images["cdr"], "+mode=noise", "+words=20000", f"+seed={seed}")
+    assert figures["lock_word"] == "-1"
+
+
+# Noise keeps transitions, so here the eye qualifier drops lock, within two 64-word windows and the pipeline.
+def test_eye_closing_drops_lock(images):
+    figures = run(images["cdr"], "+mode=eye", "+words=3000", "+noise_from=2000")
+    assert figures["lock"] == "0" and 0 <= int(figures["lock_word"]) < 2000
+    assert 2000 < int(figures["drop_word"]) <= 2000 + 2 * 64 + 4
+
+
+# The loss is set by quiet_limit (32 words in the bench) plus the pipeline of the transition flag.
+def test_zeros_drop_lock(images):
+    figures = run(images["cdr"], "+mode=zeros", "+words=22000", "+zeros_from=2000")
+    assert figures["lock"] == "0" and 0 <= int(figures["lock_word"]) < 2000
+    assert 2000 + 32 <= int(figures["drop_word"]) <= 2000 + 40
 
 
 # OFFSET CALIBRATION

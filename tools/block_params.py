@@ -14,7 +14,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/block_runs"
+DECKS = ROOT / "benches/blocks"
+SAMPLER_TIME = ROOT / "benches/sampler_time.sp"
 sys.path.insert(0, str(ROOT / "tools"))
+import corner  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -32,10 +35,14 @@ PULSE_STEP = 5e-12
 PULSE_LENGTH = 6e-9
 FLAT_BELOW = 100e6
 AREA_TOLERANCE = 0.03
-LA_SPAN = 0.04
-LA_RAMP = 80e-9
 SINK_LIMIT = 30e-3
-SINK_STEPS = 12
+
+# NOISE BAND
+# The output noise is integrated up to where its density has fallen this far below its peak above FLAT_BELOW.
+NOISE_DROP_DB = 20.0
+
+# DECISION TIME
+DECIDE_LEVELS = {"20mv": 20.0, "5mv": 5.0, "2mv": 2.0, "1mv": 1.0, "0p5mv": 0.5, "0p2mv": 0.2}
 
 # CLOCK STEPS
 # The edge at code 0 moves by less than 0.2 ps between 10 and 20 ns after the start, with the lane's clock load.
@@ -44,13 +51,12 @@ CLOCK_SETTLE = 10.37e-9
 CLOCK_DWELL = 3e-9
 CLOCK_SETTLED = 1e-9
 CLOCK_EDGE = 50e-12
-CLOCK_STEP = 20e-12
 
 # PARAMETER FILE
-SCALARS = ["corner", "vdd_v", "temp_c", "pulse_step_ps", "zt_ohm", "swing_v", "noise_v", "loop_corner_hz",
-           "loop_fast_ratio", "sink_max_a", "sampler_offset_mv", "trim_step_mv", "decide_ps",
+SCALARS = ["corner", "vdd_v", "temp_c", "pulse_step_ps", "zt_ohm", "swing_v", "noise_v", "noise_band_hz", "loop_corner_hz",
+           "loop_fast_ratio", "sink_max_a", "sampler_offset_mv", "trim_step_mv", "regen_tau_ps",
            "clock_delay_vdd_ps_per_v", "clk_div_delay_ps", "ipp_a"]
-ARRAYS = {"pulse_v": None, "ck_i_ps": 64, "ck_ib_ps": 64, "clock_delay_temp_ps": 3}
+ARRAYS = {"pulse_v": None, "ck_i_ps": 64, "ck_ib_ps": 64, "clock_delay_temp_ps": 3, "decide_mv": 6, "decide_ps": 6}
 
 CPU_SECONDS = {}
 CHECKS = {}
@@ -61,19 +67,6 @@ class MeasurementError(RuntimeError):
 
 
 # SETUP
-def corner_setup():
-    """Header, netlist text, supply, temperature and photocurrent at the signoff corner, or at tt by default."""
-    import lane
-    if "SIGNOFF_DIR" not in os.environ:
-        os.environ["SIGNOFF_DIR"] = str(ROOT / "build/params")
-    standalone = "SIGNOFF_HEADER" not in os.environ
-    folder, header, netlist, vdd, ipp = lane.corner_setup([])
-    if standalone:
-        # ngspice reads this from its working folder, as signoff's own start-up file does for its runs.
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    return folder, header, netlist, vdd, float(os.environ.get("SIGNOFF_TEMP", 27)), ipp
-
-
 def corner_index(header):
     text = Path(header).read_text()
     found = re.search(r"parameters_fet_(\w\w)\.spice", text) or re.search(r"sky130\.lib\.spice\s+(\w\w)\b", text)
@@ -108,7 +101,7 @@ def run_deck(folder, name, deck):
     wait for the first.
     """
     folder = Path(folder)
-    deck = used_subcircuits(deck)
+    deck = corner.used_subcircuits(deck)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -159,7 +152,9 @@ def file_digest(path):
     if path not in DIGESTS:
         text = path.read_text(errors="replace")
         digest = hashlib.sha256("".join(line for line in text.splitlines(True) if not line.lstrip().startswith("*")).encode())
-        for included in re.findall(r"(?im)^\s*\.(?:include|lib)\s+[\"']?([^\s\"']+)", text):
+        # A library's own section lines (.lib tt) name no file.
+        for included in re.findall(r"(?im)^[ \t]*\.(?:include[ \t]+[\"']?([^\s\"']+)|lib[ \t]+[\"']?([^\s\"']+)[\"']?[ \t]+\w+)", text):
+            included = included[0] or included[1]
             digest.update(file_digest(path.parent / included).encode())
         DIGESTS[path] = digest.hexdigest()
     return DIGESTS[path]
@@ -188,44 +183,17 @@ def run_key(deck, folder):
     return digest.hexdigest()[:32]
 
 
-def used_subcircuits(deck):
-    """The deck without the subcircuits that nothing in it instantiates."""
-    blocks = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", deck)}
-    outside = deck
-    for body in blocks.values():
-        outside = outside.replace(body, "")
-
-    def instantiated(text):
-        names = set()
-        for line in re.sub(r"\n\+", " ", text).splitlines():
-            words = re.split(r"\s\$", line, maxsplit=1)[0].split()
-            if words and words[0][0] in "xX":
-                words = [word for word in words[1:] if "=" not in word]
-                if words:
-                    names.add(words[-1].lower())
-        return names
-
-    wanted, queue = set(), list(instantiated(outside))
-    while queue:
-        name = queue.pop()
-        if name in blocks and name not in wanted:
-            wanted.add(name)
-            queue += instantiated(blocks[name])
-    for name, body in blocks.items():
-        if name not in wanted:
-            deck = deck.replace(body, "")
-    return deck
-
-
 def failure(folder, deck, reason):
     folder = Path(folder)
     return MeasurementError(f"block_params: deck {folder / deck}.sp: {reason}; see {folder / deck}.log")
 
 
-def results(folder, text, names, deck):
-    """Values that a deck echoed as `result NAME VALUE`, each present once and finite."""
+def figures(folder, text, names, deck):
+    """Figures that a deck printed as `name = number`, each of the names once and finite."""
     found = {}
-    for name, value in re.findall(r"(?m)^result (\w+) (\S+)\s*$", text):
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", text):
+        if name not in names:
+            continue
         if name in found:
             raise failure(folder, deck, f"{name} given twice")
         try:
@@ -352,150 +320,88 @@ def settled_edge(times, clock, level, start, end, period=PERIOD):
     return float(inside[-1] % period), float(inside[-1] - previous - period)
 
 
-# BENCH PIECES
-def driven(levels):
-    lines = []
-    for node, value in levels.items():
-        lines.append(f"v_{node} {node}_drive 0 {value}")
-        lines.append(f"r_{node} {node}_drive {node} 1k")
-    return "\n".join(lines)
+# DECKS
+# A deck's own models, cells, supply and temperature give way to the corner's header and netlist.
+OWN_LINES = re.compile(r"(?i)^\s*(\.lib\s|\.temp\s|\.include\s+[\"']?(spice|benches/lib)/|\.param\s+vdd\s*=)")
 
 
-SUPPLY = """vsupply vdd 0 {vdd}
-iref vdd iref 50u
-xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias
-cw_vbn_tia vbn_tia 0 10f  $ 100 um met2
-cw_vbn_la vbn_la 0 10f  $ 100 um met2
-cw_vbn_loop vbn_loop 0 10f  $ 100 um met2
-cw_vcm vcm 0 10f  $ 100 um met2 to four samplers"""
+def fill_deck(path, header, netlist, params=None):
+    """A deck file as a block run at the corner, with the script's values for the parameters that it names.
 
-SAMPLER_LOADS = driven({"clock": 0, "cal": 0, "trim": 0}) + "\n" + "\n".join(
-    f"xload{n} laoutp laoutn clock cal vcm trim trim trim trim trim trim q{n} qb{n} vdd 0 sampler" for n in range(4)) + """
-cw_laoutp laoutp 0 20f  $ 200 um met2 to four samplers and the loop
-cw_laoutn laoutn 0 20f  $ 200 um met2 to four samplers and the loop"""
+    Other files that the deck includes by a path from the project's root are included by absolute path, so that
+    the deck runs in its run folder and each included file counts in the run's key.
+    """
+    lines = Path(path).read_text().splitlines()
+    params = dict(params or {})
+    body = []
+    for line in lines[1:]:
+        if OWN_LINES.match(line):
+            continue
+        value = re.match(r"(?i)\s*\.param\s+(\w+)\s*=\s*\S+\s*$", line)
+        include = re.match(r"(?i)(\s*\.include\s+)[\"']?([^\s\"']+)[\"']?\s*$", line)
+        if value and value[1] in params:
+            line = f".param {value[1]}={params.pop(value[1])}"
+        elif include and not Path(include[2]).is_absolute():
+            line = f"{include[1]}{ROOT / include[2]}"
+        body.append(line)
+    if params:
+        raise MeasurementError(f"block_params: {path} has no .param line for {', '.join(sorted(params))}")
+    return "\n".join([lines[0], f".include {header}", netlist, *body]) + "\n"
 
 
 # FRONT END
-def frontend_deck(header, netlist, mean):
-    points = int(round(AC_STOP / AC_STEP))
-    return f"""* block_params front end
-.include {header}
-{netlist}
+def noise_integral(frequency, density):
+    """rms of a density (per root hertz) over its sweep, each interval integrated as a power law, as ngspice does."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    total = 0.0
+    for f0, f1, p0, p1 in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
+        ratio = f1 / f0
+        if p0 <= 0 or p1 <= 0:
+            total += 0.5 * (p0 + p1) * (f1 - f0)
+            continue
+        exponent = math.log(p1 / p0) / math.log(ratio)
+        if abs(exponent + 1) < 1e-9:
+            total += p0 * f0 * math.log(ratio)
+        else:
+            total += p0 * f0 / (exponent + 1) * (ratio ** (exponent + 1) - 1)
+    return math.sqrt(total)
 
-* SUPPLY AND BIAS
-{SUPPLY}
 
-* PHOTOCURRENT
-ipd 0 iph dc {mean:.6e} ac 1
+def noise_band(frequency, density, drop_db=NOISE_DROP_DB, above=FLAT_BELOW):
+    """Output noise up to where the density has fallen drop_db below its peak, and that frequency.
 
-* FRONT END
-xchannel iph pad channel
-xpad pad core vdd 0 pad_esd
-xpadd dummy_pad dummy vdd 0 pad_esd
-xfilter vdd 0 vdd_tia supply_filter
-xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
-xla tiap tian laoutp laoutn vbn_la vdd 0 la
-xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd 0 offset_loop
-{driven({"fast": 0, "hold": 0})}
-cw_core core 0 2f  $ 20 um met3, pad to the TIA edge
-cw_dummy dummy 0 2f  $ 20 um met3, dummy protection to the TIA edge
-cw_tiap tiap 0 2f  $ 20 um met2, TIA edge to the LA
-cw_tian tian 0 2f  $ 20 um met2, TIA edge to the LA
-cw_ctlp ctlp 0 4f  $ 40 um met2, loop to the TIA edge
-cw_ctln ctln 0 4f  $ 40 um met2, loop to the TIA edge
-v_force ctlp_force 0 0
-r_force ctlp_force ctlp 1T  $ open until the sink range is measured
-
-* SAMPLER LOAD
-* Clocks are held low, so each sampler shows its tracking input load.
-{SAMPLER_LOADS}
-
-.control
-set num_threads=1
-* Sparse, because KLU breaks .noise.
-option sparse
-
-* OPERATING POINT
-op
-let tia_cm = (v(tiap) + v(tian))/2
-let supply_level = v(vdd)
-echo "result tia_cm_v $&tia_cm"
-set supply = "$&supply_level"
-
-* PULSE GRID
-ac lin {points} {AC_STEP:g} {AC_STOP:g}
-let response_re = real(v(laoutp) - v(laoutn))
-let response_im = imag(v(laoutp) - v(laoutn))
-wrdata fe_grid.txt response_re response_im
-
-* LOOP CORNER
-ac dec 40 1k 100meg
-let response_mag = mag(v(laoutp) - v(laoutn))
-wrdata fe_loop.txt response_mag
-
-* NOISE
-noise v(laoutp,laoutn) ipd dec 20 1e5 2e9
-let noise_total = onoise_total
-echo "result noise_v $&noise_total"
-
-* FAST ACQUIRE
-alter v_fast dc = $supply
-op
-ac dec 40 1k 100meg
-let response_mag = mag(v(laoutp) - v(laoutn))
-wrdata fe_loop_fast.txt response_mag
-
-* SINK RANGE
-* Every operating point of this circuit takes gmin stepping, so a DC sweep is slow. The control is held
-* where the loop saturates, and a bisection finds the photocurrent at which the LA output crosses zero.
-alter ipd dc = {SINK_LIMIT:g}
-op
-let control_level = v(ctlp)
-echo "result ctlp_max_v $&control_level"
-set control = "$&control_level"
-alter v_force dc = $control
-alter r_force = 1m
-op
-let output = v(laoutp) - v(laoutn)
-echo "result sink_high_v $&output"
-alter ipd dc = 0
-op
-let output = v(laoutp) - v(laoutn)
-echo "result sink_low_v $&output"
-set low_output = "$&output"
-set low = 0
-set high = {SINK_LIMIT:g}
-set step = 0
-while $step lt {SINK_STEPS}
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alter ipd dc = $middle
-  op
-  let output = (v(laoutp) - v(laoutn))*$low_output
-  if output > 0
-    set low = $middle
-  else
-    set high = $middle
-  end
-  let step = $step + 1
-  set step = "$&step"
-end
-let sink = ($low + $high)/2
-echo "result sink_max_a $&sink"
-.endc
-.end
-"""
+    The peak is the highest density at or above the frequency given as above. Below it the density holds the
+    offset loop's peaking and the devices' flicker noise, whose peak would end the band near the plateau.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or not np.all(np.isfinite(density)) or not np.all(density >= 0):
+        raise ValueError("the noise density is empty or not finite")
+    if not frequency[-1] > above:
+        raise ValueError(f"the noise sweep ends below {above:.3g} Hz")
+    peak = int(np.argmax(np.where(frequency >= above, density, -1.0)))
+    limit = density[peak] * 10 ** (-drop_db / 20)
+    below = np.nonzero(density[peak:] <= limit)[0]
+    if below.size == 0:
+        raise ValueError(f"the noise density stays within {drop_db:g} dB of its peak up to {frequency[-1]:.3g} Hz")
+    index = peak + int(below[0])
+    f0, f1 = np.log(frequency[index - 1]), np.log(frequency[index])
+    d0, d1 = np.log(density[index - 1]), np.log(max(density[index], 1e-30))
+    band = float(np.exp(f0 + (np.log(limit) - d0) * (f1 - f0) / (d1 - d0)))
+    inside = np.append(frequency[:index], band)
+    return noise_integral(inside, np.append(density[:index], limit)), band
 
 
 def measure_frontend(folder, header, netlist, ipp):
     _, _, mean = stimulus.photocurrent_levels(ipp)
-    text = run_deck(folder, "frontend", frontend_deck(header, netlist, mean))
-    found = results(folder, text, ["tia_cm_v", "noise_v", "ctlp_max_v", "sink_low_v", "sink_high_v", "sink_max_a"], "frontend")
+    text = run_deck(folder, "frontend", fill_deck(DECKS / "frontend.sp", header, netlist, {"ipd_mean": f"{mean:.6e}"}))
+    found = figures(folder, text, ["tia_cm_v", "noise_30ghz_v", "ctlp_max_v", "sink_low_v", "sink_high_v", "sink_max_a"], "frontend")
 
     frequency, (real, imaginary) = read_table(folder, "fe_grid.txt", 2, "frontend")
     response = real + 1j * imaginary
-    if not np.allclose(frequency, AC_STEP * np.arange(1, frequency.size + 1), rtol=1e-6):
-        raise failure(folder, "frontend", "the pulse grid is not uniform")
+    if not np.allclose(frequency, AC_STEP * np.arange(1, frequency.size + 1), rtol=1e-6) or frequency[-1] < 0.999 * AC_STOP:
+        raise failure(folder, "frontend", "the pulse grid is not uniform up to its end")
     midband = int(round(100e6 / AC_STEP)) - 1
     try:
         pulse, _ = pulse_from_response(frequency, response)
@@ -503,7 +409,12 @@ def measure_frontend(folder, header, netlist, ipp):
     except ValueError as error:
         raise failure(folder, "frontend", str(error)) from None
 
-    values = {"pulse_v": pulse, "zt_ohm": float(abs(response[midband])), "noise_v": found["noise_v"]}
+    spectrum, (density,) = read_table(folder, "fe_noise.txt", 1, "frontend")
+    try:
+        noise, band = noise_band(spectrum, density)
+    except ValueError as error:
+        raise failure(folder, "frontend", f"fe_noise.txt: {error}") from None
+    values = {"pulse_v": pulse, "zt_ohm": float(abs(response[midband])), "noise_v": noise, "noise_band_hz": band}
     corners = []
     for file_name in ("fe_loop.txt", "fe_loop_fast.txt"):
         sweep, (magnitude,) = read_table(folder, file_name, 1, "frontend")
@@ -520,45 +431,14 @@ def measure_frontend(folder, header, netlist, ipp):
     if low * high >= 0 or min(abs(low), abs(high)) < 0.05:
         raise failure(folder, "frontend", f"the sink's limit lies outside 0 to {SINK_LIMIT * 1e3:g} mA")
     values["sink_max_a"] = found["sink_max_a"]
-    return values, {"tia_cm_v": found["tia_cm_v"], "ctlp_max_v": found["ctlp_max_v"], "pulse_area_ratio": area_ratio}
+    below = spectrum <= 2e9 * (1 + 1e-9)
+    return values, {"tia_cm_v": found["tia_cm_v"], "ctlp_max_v": found["ctlp_max_v"], "pulse_area_ratio": area_ratio,
+                    "noise_2ghz_v": noise_integral(spectrum[below], density[below]), "noise_30ghz_v": found["noise_30ghz_v"]}
 
 
 # LIMITING AMPLIFIER
-def la_deck(header, netlist, common):
-    return f"""* block_params LA transfer
-.include {header}
-{netlist}
-
-* SUPPLY AND BIAS
-{SUPPLY}
-
-* INPUT
-* Every operating point here takes gmin stepping, so a DC sweep is slow. A triangle of {LA_SPAN * 2e3:g} mV over
-* {2 * LA_RAMP * 1e9:g} ns is quasi-static for the LA, and its lag is the same up and down.
-vcommon common 0 {common:.6f}
-vdiff diff 0 pwl(0 {-LA_SPAN} {LA_RAMP:g} {LA_SPAN} {2 * LA_RAMP:g} {-LA_SPAN})
-einp inp common diff 0 0.5
-einn inn common diff 0 -0.5
-xla inp inn laoutp laoutn vbn_la vdd 0 la
-
-* SAMPLER LOAD
-{SAMPLER_LOADS}
-
-.options klu
-
-.control
-set num_threads=1
-save v(diff) v(laoutp) v(laoutn)
-tran 0.1n {2 * LA_RAMP:g} 0 0.2n
-let output = v(laoutp) - v(laoutn)
-wrdata la_transfer.txt v(diff) output
-.endc
-.end
-"""
-
-
 def measure_la(folder, header, netlist, common):
-    run_deck(folder, "la", la_deck(header, netlist, common))
+    run_deck(folder, "la", fill_deck(DECKS / "la.sp", header, netlist, {"tia_cm": f"{common:.6f}"}))
     _, (x, y) = read_table(folder, "la_transfer.txt", 2, "la")
     try:
         swing, gain, shift, rms = tanh_fit(x, y)
@@ -570,136 +450,30 @@ def measure_la(folder, header, netlist, common):
 
 
 # SAMPLER
-def trim_bits(code):
-    """Six-bit two's complement, bit 5 first."""
-    return [((code & 63) >> bit) & 1 for bit in range(5, -1, -1)]
-
-
-# The search reaches well past the trim's +-50 mV, so a sampler that calibration cannot trim is still measured.
-# Each search run steps at up to 40 ps, as in the sampler bench.
-BISECTION = """set low = -0.16
-set high = 0.16
-set step = 0
-while $step lt 12
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam vid = $middle
-  reset
-  tran 10p 3.6n 0 40p
-  meas tran ones avg v(q) from=1.55n to=3.55n
-  meas tran zeros avg v(qb) from=1.55n to=3.55n
-  if ones > zeros
-    set high = $middle
-  else
-    set low = $middle
-  end
-  let step = $step + 1
-  set step = "$&step"
-end
-let threshold = ($low + $high)/2"""
-
-
-def sampler_deck(header, netlist):
-    searches = []
-    for name, code in (("threshold_0", 0), ("threshold_down", -8), ("threshold_up", 8)):
-        bits = "\n".join(f"alterparam t{5 - n} = {bit}" for n, bit in enumerate(trim_bits(code)))
-        searches.append(f"* TRIM {code}\n{bits}\n{BISECTION}\necho \"result {name} $&threshold\"\nset {name} = \"$&threshold\"")
-    zero = "\n".join(f"alterparam t{bit} = 0" for bit in range(6))
-    searches = "\n\n".join(searches)
-    return f"""* block_params sampler
-.include {header}
-{netlist}
-.param vid=0 swing=0
-.param t5=0 t4=0 t3=0 t2=0 t1=0 t0=0
-
-* SUPPLY
-vsupply vdd 0 {{vdd}}
-
-* LIMITING AMPLIFIER OUTPUT
-vbasep basep 0 {{vdd - 0.1 + vid/2}}
-vstepp srcp basep pulse({{swing/2}} {{-swing/2}} 0.82n 40p 40p 0.96n 2n)
-rsourcep srcp inp 200
-vbasen basen 0 {{vdd - 0.1 - vid/2}}
-vstepn srcn basen pulse({{-swing/2}} {{swing/2}} 0.82n 40p 40p 0.96n 2n)
-rsourcen srcn inn 200
-cw_inp inp 0 20f  $ 200 um met2, LA to four samplers and the loop
-cw_inn inn 0 20f  $ 200 um met2, LA to four samplers and the loop
-
-* COMMON-MODE REPLICA
-vreplica vcmsrc 0 {{vdd - 0.1}}
-rreplica vcmsrc vcm 2k
-cw_vcm vcm 0 10f  $ 100 um met2 from the bias block
-
-* CLOCK
-vclock clksrc 0 pulse(0 {{vdd}} 0.3n 40p 40p 460p 1n)
-rclock clksrc clk 100
-cw_clk clk 0 5f  $ 50 um met2 from the clock buffer
-
-* CONTROLS
-vcal cal 0 0
-{chr(10).join(f"vtrim{bit} trimsrc{bit} 0 {{t{bit}*vdd}}{chr(10)}rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(5, -1, -1))}
-
-* SAMPLER
-xdut inp inn clk cal vcm trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 sampler
-xflop flopout q vdd 0 flop_input
-cw_q q 0 3f  $ 30 um met1 to the deserialiser
-cw_qb qb 0 1f  $ 10 um met1 stub
-
-.subckt flop_input out in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-.ends
-
-.control
-set num_threads=1
-* Control variables carry the search from run to run, because every run opens a new plot.
-
-{searches}
-
-* DECISION TIME AT 20 MV
-* The input toggles 20 mV either side of the threshold, so q rises after the 2.3 ns edge and falls after 3.3 ns.
-{zero}
-alterparam vid = $threshold_0
-alterparam swing = 0.04
-reset
-tran 1p 4.3n
-let half = v(vdd)/2
-let clocklow = v(clk) lt half
-let qlow = v(q) lt half
-let qhigh = v(q) gt half
-let qblow = v(qb) lt half
-let qbhigh = v(qb) gt half
-meas tran clockrise integ clocklow from=2.3n to=2.6n
-meas tran qrise integ qlow from=2.3n to=2.9n
-meas tran qbfall integ qbhigh from=2.3n to=2.9n
-meas tran clockrise3 integ clocklow from=3.3n to=3.6n
-meas tran qfall integ qhigh from=3.3n to=3.9n
-meas tran qbrise integ qblow from=3.3n to=3.9n
-let first = (qrise + qbfall + abs(qrise - qbfall))/2 - clockrise
-let second = (qfall + qbrise + abs(qfall - qbrise))/2 - clockrise3
-let slowest = (first + second + abs(first - second))/2
-let swing_end = v(q)[length(v(q)) - 1]
-echo "result decide_s $&slowest"
-echo "result q_end_v $&swing_end"
-.endc
-.end
-"""
-
-
-def measure_sampler(folder, header, netlist, vdd):
-    text = run_deck(folder, "sampler", sampler_deck(header, netlist))
-    found = results(folder, text, ["threshold_0", "threshold_down", "threshold_up", "decide_s", "q_end_v"], "sampler")
-    for name in ("threshold_0", "threshold_down", "threshold_up"):
-        if abs(found[name]) > 0.159:
+def measure_sampler(folder, header, netlist):
+    text = run_deck(folder, "sampler", fill_deck(DECKS / "sampler.sp", header, netlist))
+    found = figures(folder, text, ["threshold_0_v", "threshold_down_v", "threshold_up_v"], "sampler")
+    for name, value in found.items():
+        if abs(value) > 0.159:
             raise failure(folder, "sampler", f"{name} ran to the end of the +-160 mV search")
-    # q must have toggled twice and ended low, or the integrals above measured no decision.
-    if found["q_end_v"] > 0.2 * vdd or not 0 < found["decide_s"] < 0.6e-9:
-        raise failure(folder, "sampler", "no decision at 20 mV")
-    step = (found["threshold_down"] - found["threshold_up"]) / 16
+    step = (found["threshold_down_v"] - found["threshold_up_v"]) / 16
     if not step > 0:
         raise failure(folder, "sampler", "a larger trim code did not lower the threshold")
-    return {"sampler_offset_mv": -found["threshold_0"] * 1e3, "trim_step_mv": step * 1e3,
-            "decide_ps": found["decide_s"] * 1e12}, {}
+    return {"sampler_offset_mv": -found["threshold_0_v"] * 1e3, "trim_step_mv": step * 1e3}, {}
+
+
+def measure_sampler_time(folder, header, netlist):
+    """Decision time against input level and the regeneration time constant, from the sampler's timing deck."""
+    if not SAMPLER_TIME.is_file():
+        raise MeasurementError(f"block_params: {SAMPLER_TIME} is missing")
+    names = [f"decide_{level}_ps" for level in DECIDE_LEVELS] + ["regen_tau_ps"]
+    text = run_deck(folder, "sampler_time", fill_deck(SAMPLER_TIME, header, netlist))
+    found = figures(folder, text, names, "sampler_time")
+    if not all(value > 0 for value in found.values()):
+        raise failure(folder, "sampler_time", "a decision time or the time constant is not positive")
+    return {"decide_mv": np.array(list(DECIDE_LEVELS.values())),
+            "decide_ps": np.array([found[f"decide_{level}_ps"] for level in DECIDE_LEVELS]),
+            "regen_tau_ps": found["regen_tau_ps"]}, {}
 
 
 # INTERPOLATOR AND CLOCK BUFFER
@@ -736,62 +510,8 @@ def code_drivers():
     return "\n".join(lines)
 
 
-def clock_deck(header, netlist, vdd, temp):
-    stop = CLOCK_SETTLE + 64 * CLOCK_DWELL
-    thermometer = " ".join(f"th{j}" for j in range(15, -1, -1))
-    short = f"tran 5p {CLOCK_SETTLE:.5e} 0 {CLOCK_STEP:g}"
-    variants = [f"alterparam vdd = {vdd * 1.05:.6f}\nreset\n{short}\nwrdata clock_vdd_high.txt v(ck_i)",
-                f"alterparam vdd = {vdd * 0.95:.6f}\nreset\n{short}\nwrdata clock_vdd_low.txt v(ck_i)",
-                f"alterparam vdd = {vdd:.6f}"]
-    for name, level in (("cold", -40), ("hot", 85)):
-        if level != temp:
-            variants.append(f"reset\noption temp = {level}\n{short}\nwrdata clock_{name}.txt v(ck_i)")
-    variants = "\n".join(variants)
-    return f"""* block_params interpolator and clock buffer
-.include {header}
-{netlist}
-
-* SUPPLY AND BIAS
-vsupply vdd 0 {{vdd}}
-iref vdd iref 50u
-xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias
-
-* QUADRATURE CLOCK
-xclock ip in qp qn quad_clock
-cw_ip ip 0 20f  $ 200 um met2
-cw_in in 0 20f  $ 200 um met2
-cw_qp qp 0 20f  $ 200 um met2
-cw_qn qn 0 20f  $ 200 um met2
-
-* CODE LINES
-{code_drivers()}
-
-* INTERPOLATOR AND BUFFER
-xpi ip in qp qn {thermometer} si sq pio pin vbn_pi vdd 0 pi
-cw_pio pio 0 5f  $ 50 um met2
-cw_pin pin 0 5f  $ 50 um met2
-xbuffer pio pin ck_i ck_ib vbn_ck vdd 0 clkbuf
-xload ck_i ck_ib vdd 0 clock_load
-
-.options klu
-
-.control
-set num_threads=1
-save v(ck_i) v(ck_ib)
-tran 5p {stop:.5e} 0 {CLOCK_STEP:g}
-wrdata clock_steps.txt v(ck_i) v(ck_ib)
-
-* SUPPLY AND TEMPERATURE
-* The header holds the corner's supply as the parameter vdd and its temperature as .temp. alterparam and
-* reset move the supply. A reset also restores the header's temperature, so option temp comes after it.
-{variants}
-.endc
-.end
-"""
-
-
 def measure_clock(folder, header, netlist, vdd, temp):
-    run_deck(folder, "clock", clock_deck(header, netlist, vdd, temp))
+    run_deck(folder, "clock", fill_deck(DECKS / "clock.sp", header, netlist))
     times, (ck_i, ck_ib) = read_table(folder, "clock_steps.txt", 2, "clock")
     table_i, table_ib, drift = [None] * 64, [None] * 64, []
     try:
@@ -820,47 +540,6 @@ def measure_clock(folder, header, netlist, vdd, temp):
 
 
 # DESERIALISER
-def deser_deck(header, netlist):
-    clocks = []
-    for name, start in (("ck_i", 1.00), ("ck_q", 1.25), ("ck_ib", 1.50), ("ck_qb", 1.75)):
-        clocks.append(f"v{name} {name}_source 0 pulse(0 {{vdd}} {{{start:.2f}n-20p}} 40p 40p 460p 1n)")
-        clocks.append(f"r{name} {name}_source {name} 200")
-        clocks.append(f"cw_{name} {name} 0 15f  $ 150 um met2 from the clock buffer")
-    words = " ".join(f"rxd{n}" for n in range(7, -1, -1)) + " " + " ".join(f"rxe{n}" for n in range(7, -1, -1))
-    loads = "\n".join(f"cw_{name} {name} 0 22f  $ 200 um met2 and a flop input" for name in words.split())
-    return f"""* block_params deserialiser clock
-.include {header}
-{netlist}
-
-* SUPPLY AND CLOCKS
-vsupply vdd 0 {{vdd}}
-{chr(10).join(clocks)}
-
-* SAMPLER OUTPUTS
-{driven({"d0": 0, "d1": 0, "e0": 0, "e1": 0})}
-
-* RESET
-vrstb rstb_source 0 pwl(0 0 2n 0 2.04n {{vdd}})
-rrstb rstb_source rstb 1k
-
-* DESERIALISER
-xdut d0 d1 e0 e1 ck_i ck_ib ck_q ck_qb rstb {words} clk_div clk_word vdd 0 deser
-{loads}
-cw_clk_div clk_div 0 35f  $ 300 um met2 and the logic clock input
-cw_clk_word clk_word 0 35f  $ 300 um met2 and the logic clock input
-
-.options klu
-
-.control
-set num_threads=1
-save v(ck_q) v(xdut.half) v(xdut.quarter) v(xdut.word_load) v(clk_div)
-tran 10p 22n 0 10p
-wrdata deser_clocks.txt v(ck_q) v(xdut.half) v(xdut.quarter) v(xdut.word_load) v(clk_div)
-.endc
-.end
-"""
-
-
 def loading_edges(times, chain, level, start):
     """For each clk_div rising edge after start, the ck_q edge that loaded its word, followed back along the chain."""
     rises = [measure.crossings(times, wave, level, +1) for wave in chain]
@@ -877,7 +556,7 @@ def loading_edges(times, chain, level, start):
 
 
 def measure_deser(folder, header, netlist, vdd):
-    run_deck(folder, "deser", deser_deck(header, netlist))
+    run_deck(folder, "deser", fill_deck(DECKS / "deser.sp", header, netlist))
     times, chain = read_table(folder, "deser_clocks.txt", 5, "deser")
     try:
         delays = loading_edges(times, chain, vdd / 2, 7e-9)
@@ -909,8 +588,9 @@ def measure_all(folder, header, netlist, vdd, temp, ipp):
     header = block_header(folder, header)
     found, checks = measure_frontend(folder, header, netlist, ipp)
     values |= found
-    for part in (measure_la(folder, header, netlist, checks["tia_cm_v"]), measure_sampler(folder, header, netlist, vdd),
-                 measure_clock(folder, header, netlist, vdd, temp), measure_deser(folder, header, netlist, vdd)):
+    for part in (measure_la(folder, header, netlist, checks["tia_cm_v"]), measure_sampler(folder, header, netlist),
+                 measure_sampler_time(folder, header, netlist), measure_clock(folder, header, netlist, vdd, temp),
+                 measure_deser(folder, header, netlist, vdd)):
         values |= part[0]
         checks |= part[1]
     check_values(values)
@@ -968,9 +648,24 @@ def read_params(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block measurements at one corner, written as the model's parameter file")
-    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--out", help="parameter file to write")
+    parser.add_argument("--folder", help="folder for the block runs, instead of the corner's own")
+    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins, or 'all'")
+    parser.add_argument("--codes", help="write the clock deck's code drivers to this file, and measure nothing")
     args = parser.parse_args(argv)
-    folder, header, netlist, vdd, temp, ipp = corner_setup()
+    if args.codes:
+        Path(args.codes).write_text(f"* Generated by tools/block_params.py --codes; do not edit.\n{code_drivers()}\n")
+        return 0
+    if not args.out:
+        parser.error("--out is needed")
+
+    os.environ.setdefault("SIGNOFF_DIR", str(ROOT / "build/params"))
+    folder, header, netlist, vdd, ipp = corner.corner_setup([name for name in args.standin.split(",") if name])
+    if args.folder:
+        folder = Path(args.folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        corner.write_start_up(folder)
+    temp = float(os.environ.get("SIGNOFF_TEMP", 27))
     try:
         values = measure_all(folder, header, netlist, vdd, temp, ipp)
     except MeasurementError as error:

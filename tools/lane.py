@@ -11,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import corner  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -19,67 +20,7 @@ PERIOD = 1e-9
 LEAD = 4e-9
 BITS_SENT = 300
 COMPARE_START = 16e-9
-LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf", "dff", "dff_sync", "div2", "bias", "decap", "supply_filter", "rail_clamp"]
-PARENTS = ["spice/la.sp", "spice/deser.sp", "spice/rx_slice.sp"]
-BENCH_MODELS = ["spice/channel.sp", "benches/lib/quad_clock.sp"]
-STANDIN = ROOT / "benches/standin/blocks.sp"
-DRAWN = {"tia": "build/extracted/tia.spice"}
-
-
-# SETUP
-def corner_setup(standin):
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/lane")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.8))
-    ipp = float(os.environ.get("SIGNOFF_IPP", 20e-6))
-    if not header:
-        corner = os.environ.get("LANE_PROCESS", "tt")
-        header_file = folder / "header.spice"
-        header_file.write_text(
-            f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}\n"
-            f".temp {os.environ.get('SIGNOFF_TEMP', 27)}\n.param vdd={vdd}\n")
-        header = str(header_file)
-        # ngspice reads this from its working folder, as it reads signoff's own start-up file in a sign-off run.
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    blocks = subcircuits(STANDIN.read_text()) if standin else {}
-    chosen = set(blocks) if standin == ["all"] else set(standin)
-    if unknown := chosen - set(blocks):
-        raise SystemExit(f"lane: no stand-in for {sorted(unknown)}")
-    if netlist:
-        cells = Path(netlist).read_text()
-    else:
-        cells = "\n".join(leaf_netlist(cell) for cell in LEAVES if cell not in chosen)
-    parents = [(ROOT / path).read_text() for path in PARENTS if Path(path).stem not in chosen]
-    cells = drop_subcircuits(cells, chosen) + "\n" + "\n".join(blocks[name] for name in sorted(chosen))
-    parents = [drop_subcircuits(text, chosen) for text in parents]
-    models = "\n".join((ROOT / path).read_text() for path in BENCH_MODELS)
-    return folder, header, cells + "\n" + "\n".join(parents) + "\n" + models, vdd, ipp
-
-
-def leaf_netlist(cell):
-    """A leaf's netlist outside signoff: the extracted layout where the block is drawn."""
-    if cell in DRAWN:
-        path = ROOT / DRAWN[cell]
-        if not path.is_file():
-            raise SystemExit(f"lane: {path} is missing; make extract writes it from the layout")
-        return path.read_text()
-    return (ROOT / f"spice/{cell}.sp").read_text()
-
-
-def subcircuits(text):
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
-        found[match[1].lower()] = match[0]
-    return found
-
-
-def drop_subcircuits(text, names):
-    for name, body in subcircuits(text).items():
-        if name in names:
-            text = text.replace(body, "")
-    return text
+CODE_PS = 1000 / 64
 
 
 def run_ngspice(folder, name, deck):
@@ -125,14 +66,6 @@ def read_columns(path, names):
 
 
 # BENCH SOURCES
-def driven(levels):
-    lines = []
-    for node, value in levels.items():
-        lines.append(f"v_{node} {node}_drive 0 {value:.4f}")
-        lines.append(f"r_{node} {node}_drive {node} 1k")
-    return "\n".join(lines)
-
-
 def photocurrent(bits, ipp):
     zero, one, mean = stimulus.photocurrent_levels(ipp)
     points, edge = [(0.0, mean), (LEAD - UI, mean)], 60e-12 / 0.8
@@ -189,7 +122,7 @@ vip vdd 0 {{vdd}}
 iref vdd iref_pin 50u
 ipd 0 iph dc {mean:.6e}
 xchannel iph pad channel
-{driven({"cal": 0, "fast": 0, "hold": 0})}
+{stimulus.driven({"cal": 0, "fast": 0, "hold": 0})}
 {FRONT_END}
 {SAMPLER_LOADS}
 .options klu
@@ -272,7 +205,7 @@ iref board_vdd_fe iref_pin 50u
 xchannel iph pad channel
 xclock ckip ckin ckqp ckqn quad_clock
 {CODE_DRIVERS}
-{driven(controls)}
+{stimulus.driven(controls)}
 {trim_drive}
 v_rstb rstb_drive 0 pwl(0 0 3n 0 3.05n {{vdd}})
 r_rstb rstb_drive rstb 1k
@@ -431,16 +364,20 @@ def need(figures, name, run):
     return figures[name]
 
 
-def measure_blocks(folder, header, netlist, vdd, temp, ipp):
-    import block_params
+def measure_blocks(folder, standin):
+    """The model's parameter file from the block decks at the corner, measured by tools/block_params.py."""
     blocks = folder / "blocks"
     blocks.mkdir(exist_ok=True)
-    try:
-        values = block_params.measure_all(blocks, header, netlist, vdd, temp, ipp)
-    except block_params.MeasurementError as error:
-        raise SystemExit(f"lane: block measurement failed: {error}")
     path = folder / "model.params"
-    block_params.write_params(path, values)
+    log = blocks / "block_params.log"
+    command = [sys.executable, str(ROOT / "tools/block_params.py"), "--out", str(path), "--folder", str(blocks)]
+    if standin:
+        command += ["--standin", ",".join(standin)]
+    with open(log, "w") as output:
+        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    if done.returncode != 0:
+        lines = log.read_text(errors="replace").strip().splitlines() or ["no output"]
+        raise SystemExit(f"lane: block measurement failed: {lines[-1]}")
     return path
 
 
@@ -493,17 +430,26 @@ def scanned_width(widths):
     return min(widths.values())
 
 
+# The supply step comes once 45 % of each run's bits are counted. The rescans come every 16384 words after the
+# last one ends and words between their bursts are counted, so at 10^6 bits the first rescan after the clear ends
+# near 31 % of the count and the next starts near 58 %, and 45 % lies some 7000 words from both. The model fails
+# when the step meets a word that is not counted.
+STEP_SHARE = 0.45
+
+
 def model_bench(folder, params, vdd, ipp):
     binary = model_binary("Vmodel_tb")
     errors = bits = 0
     lock = []
     widths = {}
     failed = []
+    late = {"late_data": 0, "late_edge": 0}
+    rates = {"late_data_rate": 0.0, "late_edge_rate": 0.0}
     for (name, ppm, temps), step in zip((("plus", 300, (-40, 85)), ("minus", -300, (85, -40))), supply_steps(vdd)):
         figures = run_model(folder, f"model_{name}", binary, {
             "mode": "run", "params": params, "ipp": ipp, "ppm": ppm, "bits": BITS_PER_MODEL_RUN,
             "settled": 0, "offsets": "drawn", "seed": 1 if ppm > 0 else 2,
-            "step_at_us": 150, "step_v": step, "temp_from": temps[0], "temp_to": temps[1],
+            "step_at_count": f"{STEP_SHARE:.6f}", "step_v": step, "temp_from": temps[0], "temp_to": temps[1],
             "trace": folder / f"trace_{name}.txt"}, training_may_fail=True)
         if "train_error" in figures:
             print(f"{name}_train_error = {figures['train_error']:.0f}")
@@ -515,9 +461,18 @@ def model_bench(folder, params, vdd, ipp):
         lock.append(need(figures, "lock_us", name))
         widths[name] = need(figures, "scan_width_codes", name)
         print(f"{name}_errors = {need(figures, 'errors', name):.0f}")
+        print(f"{name}_bits = {need(figures, 'bits', name):.0f}")
         print(f"{name}_lock_us = {lock[-1]:.3f}")
         print(f"{name}_scan_width_codes = {widths[name]:.0f}")
         print(f"{name}_scans = {need(figures, 'scans', name):.0f}")
+        print(f"{name}_count_us = {need(figures, 'count_us', name):.3f}")
+        print(f"{name}_step_us = {need(figures, 'step_us', name):.3f}")
+        for key in late:
+            late[key] += need(figures, key, name)
+            print(f"{name}_{key} = {need(figures, key, name):.0f}")
+        for key in rates:
+            rates[key] = max(rates[key], need(figures, key, name))
+            print(f"{name}_{key} = {need(figures, key, name):.3e}")
     # A run whose training gave up checked no bit, and its errors, lock time and scan are unknown, so the
     # bits of the other run alone are printed and the other figures are left out.
     print(f"bits = {bits:.0f}")
@@ -527,7 +482,12 @@ def model_bench(folder, params, vdd, ipp):
     print(f"errors = {errors:.0f}")
     print(f"lock_us = {max(lock):.3f}")
     print(f"scan_width_codes = {scanned_width(widths):.0f}")
+    for key, value in late.items():
+        print(f"{key} = {value:.0f}")
+    for key, value in rates.items():
+        print(f"{key} = {value:.3e}")
     eye_edges(folder, params, ipp)
+    error_estimate(folder, params, ipp)
 
 
 def eye_edges(folder, params, ipp):
@@ -538,6 +498,39 @@ def eye_edges(folder, params, ipp):
             "params": params, "ipp": ipp, "code": 0, "lane_phase": 1, "noise": 0, "jitter": 0, "burst_ppm": ppm})
         lines.append(name + " " + " ".join(f"{need(eye, edge, 'eye'):.0f}" for edge in BURST_EDGES))
     (folder / "scan_eye.txt").write_text("\n".join(lines) + "\n")
+
+
+def error_estimate(folder, params, ipp):
+    """Sensitivity at 1e-12 and the Q at 20 uApp from the noise-free data samples at the hand-off code.
+
+    The code and trims are those that the logic and training code settle on at the lane's conditions (0 ppm,
+    the lane's start phase, nominal offsets). The rate against code at the bench's photocurrent goes to
+    ber_by_code.txt for the bathtub plot.
+    """
+    import sensitivity
+    figures = run_model(folder, "model_lock", model_binary("Vmodel_tb"), {
+        "mode": "handoff", "params": params, "ipp": ipp, "ppm": 0, "lane_phase": 1, "offsets": "nominal",
+        "settled": 1})
+    code = int(round(need(figures, "code", "lock")))
+    trims = {f"trim_{sampler}": int(round(need(figures, f"trim_{sampler}", "lock"))) for sampler in SAMPLERS}
+    samples = folder / "samples.txt"
+    eye = run_model(folder, "eye_lock", model_binary("Veye_tb"), {
+        "params": params, "ipp": ipp, "code": code, "lane_phase": 1, "noise": 0, "jitter": 0, "samples": samples,
+        **trims})
+    names = ["noise_v", "noise_band_hz", "swing_v", "clock_jitter_ps", "data_jitter_ps", "sampler_noise_mv"]
+    values = {name: need(eye, name, "eye") for name in names}
+    try:
+        result = sensitivity.estimate(sensitivity.read_samples(samples), ipp, values)
+    except ValueError as error:
+        raise SystemExit(f"lane: error estimate failed: {error}")
+    sensitivity.write_by_code(folder / "ber_by_code.txt", result["by_code"], ipp)
+    print(f"noise_band_hz = {values['noise_band_hz']:.4g}")
+    print(f"noise_v = {values['noise_v']:.6g}")
+    print(f"estimate_code = {code}")
+    for uapp, ber in result["curve"].items():
+        print(f"ber_{uapp}uapp = {ber:.3e}")
+    print(f"sensitivity_uapp = {result['sensitivity_uapp']:.2f}")
+    print(f"q_20uapp = {result['q_20uapp']:.3f}")
 
 
 def handoff(folder, params, ipp):
@@ -598,11 +591,10 @@ def main():
     parser.add_argument("--code", type=int, help="interpolator code, instead of the model's hand-off (trims then zero)")
     args = parser.parse_args()
     standin = [name for name in args.standin.split(",") if name]
-    folder, header, netlist, vdd, ipp = corner_setup(standin)
-    temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+    folder, header, netlist, vdd, ipp = corner.corner_setup(standin)
 
     if args.code is None:
-        params = measure_blocks(folder, header, netlist, vdd, temp, ipp)
+        params = measure_blocks(folder, standin)
         if args.model:
             model_bench(folder, params, vdd, ipp)
             return
@@ -666,6 +658,24 @@ def main():
     if model_height is not None:
         print(f"eye_error_pct = {abs(model_height - height * 1e3) / (height * 1e3) * 100:.2f}")
 
+    # TIMING AGAINST THE MODEL
+    phases = crossing_phases(analog["time"], analog["eye"], analog["ck_i"], vdd / 2, COMPARE_START)
+    margin = crossing_margin(analog["time"], analog["eye"], (analog["ck_i"], analog["ck_ib"]), vdd / 2, COMPARE_START)
+    lane_crossings = {name: phase_mean(values) * 1e12 for name, values in phases.items()}
+    print(f"crossing_rise_ps = {lane_crossings['rise']:.2f}")
+    print(f"crossing_fall_ps = {lane_crossings['fall']:.2f}")
+    print(f"lane_margin_ps = {margin * 1e12:.2f}")
+    print(f"lane_margin_codes = {margin * 1e12 / CODE_PS:.2f}")
+    if model_height is None:
+        return
+    # An eye run that prints no crossings fails here, after the lane's own figures.
+    model_crossings = {name: need(eye, f"crossing_{name}_ps", "eye") for name in ("rise", "fall")}
+    print(f"model_crossing_rise_ps = {model_crossings['rise']:.2f}")
+    print(f"model_crossing_fall_ps = {model_crossings['fall']:.2f}")
+    # Differences are taken on the circle of one UI, as the means are.
+    differences = [(model_crossings[name] - lane_crossings[name] + UI * 0.5e12) % (UI * 1e12) - UI * 0.5e12 for name in ("rise", "fall")]
+    print(f"timing_error_ps = {max(abs(value) for value in differences):.2f}")
+
 
 def peak_to_peak(time, values, start, stop):
     """Peak-to-peak of a waveform over a window, the samples at its ends interpolated."""
@@ -677,6 +687,42 @@ def peak_to_peak(time, values, start, stop):
     inside = (time > start) & (time < stop)
     window = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
     return float(window.max() - window.min())
+
+
+def crossing_phases(time, eye, ck_i, level, start):
+    """Rising and falling zero crossings of the LA output after start, each as its phase on the data-sampling grid.
+
+    The phase is the time from the last ck_i rising edge before the crossing, modulo the UI, so ck_ib's edges
+    sit at 0 as well.
+    """
+    edges = measure.crossings(time, ck_i, level, +1)
+    phases = {}
+    for name, sign in (("rise", +1), ("fall", -1)):
+        found = measure.crossings(time, eye, 0.0, sign)
+        found = found[found > max(start, edges[0] if edges.size else np.inf)]
+        if found.size == 0:
+            raise SystemExit(f"lane: the LA output has no {name} crossing after a ck_i edge in the compared window")
+        last = edges[np.searchsorted(edges, found, side="right") - 1]
+        phases[name] = (found - last) % UI
+    return phases
+
+
+def phase_mean(phases, period=UI):
+    """Mean of phases on the circle of one period, so a spread across the wrap averages to the wrap."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases) / period)))
+    return float(angle / (2 * np.pi) * period % period)
+
+
+def crossing_margin(time, eye, clocks, level, start):
+    """Smallest distance from any zero crossing of the LA output after start to the nearest data-sampling instant."""
+    instants = np.sort(np.concatenate([measure.crossings(time, clock, level, +1) for clock in clocks]))
+    found = measure.crossings(time, eye, 0.0)
+    found = found[found > start]
+    if instants.size == 0 or found.size == 0:
+        raise SystemExit("lane: no crossing or no sampling instant in the compared window")
+    after = np.clip(np.searchsorted(instants, found), 1, instants.size - 1)
+    distance = np.minimum(np.abs(found - instants[after - 1]), np.abs(instants[after] - found))
+    return float(distance.min())
 
 
 def lead_offset(time, eye):

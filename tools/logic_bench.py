@@ -28,6 +28,9 @@ CASES = [
     ("override_scan", "override_scan", ["+ipp=20e-6"]),
     ("vote_delay", "vote_delay", ["+ipp=20e-6", "+noise=0", "+jitter=0"]),
     ("retry_slew", "retry_slew", ["+ipp=20e-6"]),
+    ("no_light", "no_light", ["+ipp=1e-12"]),
+    ("light_loss", "light_loss", ["+ipp=20e-6", "+dark_from_us=10", "+dark_to_us=13", "+lock_may_drop=1"]),
+    ("window_writes", "window_writes", ["+ipp=20e-6", "+settled=0"]),
 ]
 
 # Eye scan cases run the training code itself, so they run the Verilator model (tools/model_build.sh) and
@@ -44,11 +47,15 @@ SCAN_MEAN_LSB = 2.0
 SCAN_CLEAN_BITS = 100000
 
 # Cases that fail and stay in the bench, each with its reason. They are printed and counted apart, so they
-# don't fail CI.
-LISTED_MISSES = {
-    "cal_fail_80mv": "80 mV lies inside the trim reach of about 81 mV at the typical corner (trim step 2.53 mV), "
-                     "so calibration succeeds and the case's premise does not hold there",
-}
+# don't fail CI. An entry holds only where the parameter file's trim step makes it true.
+def listed_misses(step_mv):
+    reach_mv = 32 * step_mv
+    misses = {}
+    if reach_mv >= 80.0:
+        misses["cal_fail_80mv"] = (f"80 mV lies inside the trim reach of {reach_mv:.1f} mV (trim step "
+                                   f"{step_mv:.2f} mV in the parameter file), so calibration succeeds and the "
+                                   "case's premise does not hold")
+    return misses
 
 
 def trim_step_mv(params):
@@ -200,10 +207,12 @@ def main():
         return 1
     # The offset beyond the range sits 20 mV past the most negative trim of the file's own step.
     try:
-        beyond_mv = 32 * trim_step_mv(params) + 20.0
+        step_mv = trim_step_mv(params)
     except (RuntimeError, ValueError) as failure:
         print(f"logic_bench: {failure}", file=sys.stderr)
         return 1
+    beyond_mv = 32 * step_mv + 20.0
+    listed_reasons = listed_misses(step_mv)
     chosen = [(label, case, [argument.format(beyond_mv=f"{beyond_mv:.3f}") for argument in plusargs])
               for label, case, plusargs in CASES if not options.cases or label in options.cases]
     scans = [(label, plusargs) for label, plusargs in SCAN_CASES if not options.cases or label in options.cases]
@@ -224,8 +233,8 @@ def main():
                                      scans))
 
     checks = sum(result[1] for result in results)
-    failures = sum(result[2] for result in results if result[0] not in LISTED_MISSES)
-    listed = [result[0] for result in results if result[0] in LISTED_MISSES and result[2]]
+    failures = sum(result[2] for result in results if result[0] not in listed_reasons)
+    listed = [result[0] for result in results if result[0] in listed_reasons and result[2]]
     complete = all(result[4] for result in results)
     if options.logs:
         options.logs.mkdir(parents=True, exist_ok=True)
@@ -235,7 +244,7 @@ def main():
         for miss in result[3]:
             print(miss)
     for label in listed:
-        print(f"listed miss: {label}: {LISTED_MISSES[label]}")
+        print(f"listed miss: {label}: {listed_reasons[label]}")
     print(f"listed_misses = {len(listed)}")
     print(f"failures = {failures}")
     print(f"checks = {checks}")

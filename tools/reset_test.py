@@ -38,6 +38,11 @@ def run(rtl=ROOT / "rtl", bench=BENCH):
     names = [line.split(None, 1)[1] for line in done.stdout.splitlines() if line.startswith("unknown: ")]
     if len(names) != unknown:
         raise RuntimeError(f"{len(names)} unknown bits listed against a count of {unknown}")
+    # The resets in the middle of the run count only when lock was held before them. Unknown outputs keep
+    # the loop from locking, so a missing lock fails the run only when every output was known.
+    missed = [line for line in done.stdout.splitlines() if line.startswith("nolock: ")]
+    if missed and unknown == 0:
+        raise RuntimeError("\n".join(missed))
     return unknown, names, done.stdout
 
 

@@ -34,6 +34,15 @@ def photocurrent_levels(ipp, er_db=EXTINCTION_DB):
     return i_zero, i_one, 0.5 * (i_zero + i_one)
 
 
+def driven(levels):
+    """A source behind 1 kOhm for each node, at its level in volts, as a logic output drives it."""
+    lines = []
+    for node, value in levels.items():
+        lines.append(f"v_{node} {node}_drive 0 {value:.4f}")
+        lines.append(f"r_{node} {node}_drive {node} 1k")
+    return "\n".join(lines)
+
+
 def write_pwl(path, bits, ui, i_zero, i_one, edge, lead=0.0, lead_level=None):
     """Write the current as ngspice PWL continuation lines and return the end time.
 

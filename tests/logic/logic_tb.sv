@@ -22,6 +22,7 @@ module logic_tb;
   localparam logic [7:0] SETTLE_CFG  = 8'h40;
   localparam logic [7:0] SCAN_ERRORS = 8'h44;
   localparam logic [7:0] MEAN        = 8'h48;
+  localparam logic [7:0] LOCK_QUAL   = 8'h4C;
 
   localparam logic [31:0] START       = 32'h01;
   localparam logic [31:0] SOFT_RESET  = 32'h02;
@@ -73,6 +74,11 @@ module logic_tb;
   int    retry_count = 0;
   int    last_code = -1;
   logic [3:0] last_state = IDLE;
+  logic  last_lock = 1'b0;
+  int    lock_rises = 0;
+  int    lock_falls = 0;
+  int    acquire_from = -1;   // word of the last entry into ACQUIRE
+  int    acquire_words = 0;   // length of the last stay in ACQUIRE
 
   task automatic check(input bit good, input string reason);
     checks++;
@@ -91,7 +97,16 @@ module logic_tb;
       last_code = code;
       if (last_state[3] && state == SETTLE)
         retry_count++;
+      if (state == ACQUIRE && last_state != ACQUIRE)
+        acquire_from = words;
+      if (state != ACQUIRE && last_state == ACQUIRE)
+        acquire_words = words - acquire_from;
       last_state = state;
+      if (lock && !last_lock)
+        lock_rises++;
+      if (!lock && last_lock)
+        lock_falls++;
+      last_lock = lock;
     end
   end
 
@@ -103,9 +118,10 @@ module logic_tb;
 
   always @(posedge clk_word)
     if (rst_n && trace_words > 0 && (words + 1) % trace_words == 0)
-      #700 $display("trace: word %0d state %0d code %0d target %0d integrator %0d lock %b early %0d late %0d",
-                    words, state, code, dut.target, dut.integrator, lock, dut.recovery.early_count,
-                    dut.recovery.late_count);
+      #700 $display({"trace: word %0d state %0d code %0d target %0d integrator %0d lock %b early %0d late %0d",
+                     " quiet %0d disagree %0d"}, words, state, code, dut.target, dut.integrator, lock,
+                    dut.recovery.early_count, dut.recovery.late_count, dut.recovery.quiet_total,
+                    dut.recovery.disagree_total);
 
   // APB
   task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
@@ -292,12 +308,12 @@ module logic_tb;
     case_timeout(T_ACQ, FAIL_ACQUIRE);
   endtask
 
-  logic [7:0]  writable [10] = '{GAINS, OVERRIDE, SCAN, TRIM, T_SETTLE, T_CAL, T_ACQ, LOCK_CFG, CAL_CFG,
-                                 SETTLE_CFG};
-  logic [31:0] masks [10] = '{32'hffff, 32'h3f, 32'h3f, 32'h3f3f3f3f, 32'hffff, 32'hffff, 32'hffff, 32'hfff,
-                              32'hfffff, 32'hffffff};
-  logic [31:0] resets [10] = '{32'h0480, 32'h0, 32'h0, 32'h0, 32'd2000, 32'd4000, 32'd4000, 32'h720, 32'h08020,
-                               32'h030040};
+  logic [7:0]  writable [11] = '{GAINS, OVERRIDE, SCAN, TRIM, T_SETTLE, T_CAL, T_ACQ, LOCK_CFG, CAL_CFG,
+                                 SETTLE_CFG, LOCK_QUAL};
+  logic [31:0] masks [11] = '{32'hffff, 32'h3f, 32'h3f, 32'h3f3f3f3f, 32'hffff, 32'hffff, 32'hffff, 32'hfff,
+                              32'hfffff, 32'hffffff, 32'hff0f};
+  logic [31:0] resets [11] = '{32'h0480, 32'h0, 32'h0, 32'h0, 32'd2000, 32'd4000, 32'd4000, 32'h720, 32'h08020,
+                               32'h030040, 32'h2004};
   logic [7:0]  read_only [8] = '{ID, STATUS, ERRORS, BITS, CODE, INTEG, SCAN_ERRORS, MEAN};
   logic [31:0] patterns [2] = '{32'h5a5a5a5a, 32'ha5a5a5a5};
 
@@ -515,6 +531,183 @@ module logic_tb;
     check(bad_steps == start_steps, $sformatf("%0d code moves of more than one step", bad_steps - start_steps));
   endtask
 
+  // LOCK WITHOUT LIGHT
+  // At 1 pA the samplers see noise, on which the votes balance but the eye qualifier fails, so the
+  // sequencer must end in FAIL_ACQUIRE on its time-out and lock must never be set. The acquisition time-out
+  // is cut to 1000 words to save run time; the old lock rule locked on noise within 260 words.
+  localparam int TIMEOUT_MARGIN_WORDS = 4;
+
+  task automatic case_no_light();
+    logic [31:0] status;
+    bit          reached;
+    apb_write(T_ACQ, 32'd1000);
+    apb_write(CTRL, START);
+    wait_state(states(TRACK, FAIL_SETTLE, FAIL_CAL, FAIL_ACQUIRE), 2000 + 4000 + 1000 + 500, reached);
+    check(reached && state == FAIL_ACQUIRE, $sformatf("ends in state %0d, not FAIL_ACQUIRE", state));
+    check(lock_rises == 0, $sformatf("lock set %0d times without light", lock_rises));
+    check(acquire_words >= 1000 && acquire_words <= 1000 + TIMEOUT_MARGIN_WORDS,
+          $sformatf("ACQUIRE lasts %0d words against its time-out of 1000", acquire_words));
+    apb_read(STATUS, status);
+    check(!status[4] && !status[7] && status[23:16] == 8'd0, $sformatf("STATUS %h after a failed acquisition",
+                                                                      status));
+    $display("info: %s FAIL_ACQUIRE at word %0d after %0d words in ACQUIRE", case_name, words, acquire_words);
+  endtask
+
+  // LOSS OF LIGHT
+  // The photocurrent falls to 1 pA between +dark_from_us and +dark_to_us, in the middle of a PRBS count.
+  // Lock falls at the latest two 128-word windows and the pipeline after the eye closes. Relock takes the
+  // offset loop's recovery, the loop's pull-in and two windows.
+  localparam int LOSS_WORDS   = 260;  // light off to lock low and TRACK left
+  localparam int RELOCK_WORDS = 800;  // light on to TRACK with lock
+
+  task automatic case_light_loss();
+    logic [31:0] status, errors, bits;
+    bit          locked, synced, reached;
+    real         dark_from_us = 0.0, dark_to_us = 0.0;
+    int          dark_word, drop_word, leave_word, light_word, relock_word;
+    void'($value$plusargs("dark_from_us=%f", dark_from_us));
+    void'($value$plusargs("dark_to_us=%f", dark_to_us));
+    bring_up(12000, locked);
+    if (!locked)
+      return;
+    wait_sync(400, synced);
+    check(synced, "PRBS checker never syncs after lock");
+    apb_write(CTRL, START | COUNT_CLEAR);
+    check($realtime < dark_from_us * 1.0e6 - 200 * 8000.0,
+          $sformatf("the count starts at %0.2f us, less than 200 words before the light goes", $realtime * 1.0e-6));
+    while ($realtime < dark_from_us * 1.0e6)
+      @(posedge clk_word);
+    dark_word = words;
+    check(state == TRACK && lock, "TRACK or lock lost before the light goes");
+
+    drop_word = -1;
+    leave_word = -1;
+    while ((drop_word < 0 || leave_word < 0) && words - dark_word < LOSS_WORDS) begin
+      @(posedge clk_word);
+      #600;
+      if (!lock && drop_word < 0)
+        drop_word = words;
+      if (state != TRACK && leave_word < 0)
+        leave_word = words;
+    end
+    check(drop_word >= 0, $sformatf("lock held %0d words after the light goes", LOSS_WORDS));
+    check(leave_word >= 0 && state == ACQUIRE, $sformatf("state %0d %0d words after the light goes, not ACQUIRE",
+                                                         state, LOSS_WORDS));
+    apb_read(STATUS, status);
+    check(status[7] && status[23:16] == 8'd1, $sformatf("STATUS %h after the loss, expected lock_lost and one loss",
+                                                        status));
+    $display("info: %s light off at word %0d, lock low %0d words and ACQUIRE %0d words later", case_name,
+             dark_word, drop_word - dark_word, leave_word - dark_word);
+
+    while ($realtime < dark_to_us * 1.0e6)
+      @(posedge clk_word);
+    light_word = words;
+    check(state == ACQUIRE, $sformatf("state %0d when the light returns, expected ACQUIRE", state));
+    wait_state(states(TRACK, FAIL_ACQUIRE, FAIL_ACQUIRE, FAIL_ACQUIRE), RELOCK_WORDS, reached);
+    relock_word = words;
+    check(reached && state == TRACK && lock, $sformatf("no TRACK with lock %0d words after the light returns",
+                                                       RELOCK_WORDS));
+    apb_read(STATUS, status);
+    check(!status[7] && status[23:16] == 8'd1, $sformatf("STATUS %h after the relock", status));
+    $display("info: %s light on at word %0d, TRACK with lock %0d words later", case_name, light_word,
+             relock_word - light_word);
+
+    wait_sync(400, synced);
+    check(synced, "PRBS checker never syncs after the relock");
+    apb_write(CTRL, START | COUNT_CLEAR);
+    wait_words(313);
+    apb_read(BITS, bits);
+    apb_read(ERRORS, errors);
+    check(bits >= 5000 && errors == 0, $sformatf("%0d errors in %0d bits after the relock", errors, bits));
+    check(lock_falls == 1, $sformatf("lock falls %0d times, expected once", lock_falls));
+  endtask
+
+  // SHORTER WINDOWS WRITTEN WHILE THEY RUN
+  // Each window is shortened while its count is past the new length. The window must end at the next word,
+  // its count must stay within the new length, and the step it belongs to must end within its bound.
+  int calibration_wraps = 0;
+  int window_peak = 0;      // highest lock window count since window_watch was set
+  int density_peak = 0;     // highest density count since density_watch was set
+  bit window_watch = 1'b0;
+  bit density_watch = 1'b0;
+  logic [14:0] ones_before [4];
+
+  always @(posedge clk_word) begin
+    for (int s = 0; s < 4; s++)
+      ones_before[s] = dut.calibration.ones[s];
+    #600;
+    for (int s = 0; s < 4; s++)
+      if (dut.calibration.ones[s] < ones_before[s] && dut.calibration.ones[s] != 15'd0)
+        calibration_wraps++;
+    if (window_watch && dut.recovery.window_count > window_peak)
+      window_peak = dut.recovery.window_count;
+    if (density_watch && dut.sequencer.density_count > density_peak)
+      density_peak = dut.sequencer.density_count;
+  end
+
+  task automatic case_window_writes();
+    bit reached;
+    int settle_from, write_word, cal_words, lock_from;
+    apb_write(CAL_CFG, 32'd2000 | (32'd8 << 12));
+    apb_write(T_CAL, 32'd20000);
+    apb_write(CTRL, START);
+
+    // SETTLE_CFG from 64 to 16 words
+    wait_state(states(SETTLE, SETTLE, SETTLE, SETTLE), 20, reached);
+    settle_from = words;
+    while (state == SETTLE && dut.sequencer.density_count != 12'd40)
+      @(posedge clk_word);
+    if (state != SETTLE) begin
+      check(1'b0, "SETTLE ends before its first window is 40 words long");
+      return;
+    end
+    apb_write(SETTLE_CFG, 32'd16 | (32'd12 << 12));
+    write_word = words;
+    wait_words(2);
+    density_peak = 0;
+    density_watch = 1'b1;
+    wait_state(states(CALIBRATE, FAIL_SETTLE, FAIL_SETTLE, FAIL_SETTLE), 2000 + TIMEOUT_MARGIN_WORDS, reached);
+    density_watch = 1'b0;
+    check(reached && words - settle_from <= 2000 + TIMEOUT_MARGIN_WORDS,
+          $sformatf("SETTLE lasts %0d words against its time-out of 2000", words - settle_from));
+    check(density_peak <= 15, $sformatf("density count reaches %0d in 16-word windows", density_peak));
+
+    // CAL_CFG from 2000 to 32 words a trial, 200 words into the first trial
+    while (state == CALIBRATE && !(dut.calibration.step == 2'd2 && dut.calibration.word_count >= 12'd200))
+      @(posedge clk_word);
+    if (state != CALIBRATE) begin
+      check(1'b0, $sformatf("calibration ends in state %0d before its first trial is 200 words long", state));
+      return;
+    end
+    apb_write(CAL_CFG, 32'd32 | (32'd8 << 12));
+    write_word = words;
+    wait_words(2);
+    check(dut.calibration.step != 2'd2 || dut.calibration.word_count < 12'd32,
+          $sformatf("the trial runs on at word %0d after a count of 32 is written", dut.calibration.word_count));
+    wait_state(states(ACQUIRE, FAIL_CAL, TRACK, TRACK), 400, reached);
+    cal_words = words - write_word;
+    check(reached && state == ACQUIRE, $sformatf("calibration ends in state %0d, %0d words after the write", state,
+                                                 cal_words));
+    check(calibration_wraps == 0, $sformatf("%0d counts of ones wrap", calibration_wraps));
+
+    // LOCK_CFG from 128 to 32 words a window, 60 words into a window
+    lock_from = words;
+    while (state == ACQUIRE && dut.recovery.window_count < 16'd60)
+      @(posedge clk_word);
+    apb_write(LOCK_CFG, 32'd32 | (32'd5 << 8));
+    write_word = words;
+    wait_words(2);
+    window_peak = 0;
+    window_watch = 1'b1;
+    wait_state(states(TRACK, FAIL_ACQUIRE, FAIL_ACQUIRE, FAIL_ACQUIRE), 1000, reached);
+    window_watch = 1'b0;
+    check(reached && state == TRACK && lock,
+          $sformatf("no TRACK with lock 1000 words after a 32-word window is written (state %0d)", state));
+    check(window_peak <= 31, $sformatf("lock window count reaches %0d in 32-word windows", window_peak));
+    $display("info: %s calibration ends %0d words after its write, lock %0d words after its write", case_name,
+             cal_words, words - write_word);
+  endtask
+
   // RUN
   initial begin
     string label;
@@ -546,6 +739,12 @@ module logic_tb;
         case_vote_delay();
       else if (chosen == "retry_slew")
         case_retry_slew();
+      else if (chosen == "no_light")
+        case_no_light();
+      else if (chosen == "light_loss")
+        case_light_loss();
+      else if (chosen == "window_writes")
+        case_window_writes();
       else
         $fatal(1, "logic_tb: unknown case %s", chosen);
     end

@@ -22,13 +22,29 @@ module reset_tb;
   logic [7:0]  paddr = 8'h00;
   logic [31:0] pwdata = 32'd0;
   logic [6:0]  lfsr = 7'h7f;
+  bit          newer = 1'b0;
 
-  // The deserialiser changes its outputs 150 ps after clk_div rises.
+  // PRBS7 data with the edge samples of a loop dithering on an open eye: an edge sample between equal
+  // bits takes their value, one on a transition takes the older and the newer bit in turn from load to
+  // load. rxe[k] sits between rxd[k] and the bit after it. The deserialiser changes its outputs 150 ps
+  // after clk_div rises.
   always @(posedge clk_div) begin
+    logic [8:0] stream;
+    logic [6:0] shift;
+    logic [7:0] edges;
+    shift = lfsr;
+    for (int n = 0; n < 9; n++) begin
+      stream[n] = shift[6] ^ shift[5];
+      shift = {shift[5:0], stream[n]};
+      if (n == 7)
+        lfsr = shift;
+    end
+    for (int n = 0; n < 8; n++)
+      edges[n] = stream[n] == stream[n+1] || !newer ? stream[n] : stream[n+1];
+    newer = !newer;
     #150;
-    rxd  <= {lfsr, lfsr[6] ^ lfsr[5]};
-    rxe  <= {lfsr[3:0], lfsr[6:3]};
-    lfsr <= {lfsr[5:0], lfsr[6] ^ lfsr[5]};
+    rxd <= stream[7:0];
+    rxe <= edges;
   end
 
   // DUT
@@ -115,6 +131,31 @@ module reset_tb;
     pwrite = 1'b0;
   endtask
 
+  localparam logic [31:0] START       = 32'h01;
+  localparam logic [31:0] SOFT_RESET  = 32'h02;
+  localparam logic [31:0] MANUAL_TRIM = 32'h80;
+  localparam int          LOCK_WORDS  = 4000;
+
+  // The trims stay at their reset value, because the stimulus does not follow them.
+  task automatic run_to_lock(input string coming);
+    int waited;
+    apb_write(8'h04, START | MANUAL_TRIM);
+    waited = 0;
+    while (!(state == 4'd4 && lock === 1'b1) && waited < LOCK_WORDS) begin
+      @(posedge clk_word);
+      waited++;
+    end
+    if (state == 4'd4 && lock === 1'b1)
+      repeat (100) @(posedge clk_word);
+    if (!(state == 4'd4 && lock === 1'b1))
+      $display("nolock: no TRACK with lock before %s", coming);
+  endtask
+
+  task automatic read_map();
+    for (int address = 0; address <= 8'h4C; address += 4)
+      apb_read(8'(address));
+  endtask
+
   // SEQUENCE
   initial begin
     // Assert the pin reset before the second word clock, so the x state of power-up never reaches the
@@ -127,13 +168,26 @@ module reset_tb;
     #2500 rst_n = 1'b1;
     repeat (40) @(posedge clk_word);
 
-    // Read the whole map, then run the sequencer a little.
-    for (int address = 0; address <= 8'h48; address += 4)
-      apb_read(8'(address));
-    apb_write(8'h04, 32'h1);
-    repeat (200) @(posedge clk_word);
-    for (int address = 0; address <= 8'h48; address += 4)
-      apb_read(8'(address));
+    // Read the whole map, then run to lock.
+    read_map();
+    run_to_lock("the soft reset");
+    read_map();
+
+    // Soft reset with data flowing and lock held
+    apb_write(8'h04, SOFT_RESET | MANUAL_TRIM);
+    repeat (40) @(posedge clk_word);
+    read_map();
+    run_to_lock("the pin reset");
+
+    // Pin reset with data flowing and lock held, asserted between clock edges
+    @(posedge clk_div);
+    #700 rst_n = 1'b0;
+    repeat (4) @(posedge clk_word);
+    #3300 rst_n = 1'b1;
+    repeat (40) @(posedge clk_word);
+    read_map();
+    run_to_lock("the end");
+    read_map();
 
     report();
     $finish;
