@@ -68,6 +68,8 @@ set rail = "$&rail"
 * Each search run decides at 0.32 ns 20 mV to one side of the trial level, then at 1.32 ns on the trial level.
 * The sign of the regenerating nodes just before the clock falls gives the decision even where the SR latch
 * has not flipped yet. A search stops within 10 uV and is run again over a wider window if it ends at an edge.
+* The first search widens to +-160 mV, as the offset search does, so a sampler beyond the trim's reach is still
+* timed.
 set center = 0
 set stuck = 0
 foreach history -1 1
@@ -78,7 +80,7 @@ foreach history -1 1
   if $history lt 0
     set width = 0.02
     set count = 12
-    set widest = 0.08
+    set widest = 0.16
   else
     set width = 0.002
     set count = 9

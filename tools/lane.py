@@ -439,7 +439,8 @@ STEP_SHARE = 0.45
 
 def model_bench(folder, params, vdd, ipp):
     binary = model_binary("Vmodel_tb")
-    errors = bits = 0
+    errors = 0
+    bits = {}
     lock = []
     widths = {}
     failed = []
@@ -454,10 +455,11 @@ def model_bench(folder, params, vdd, ipp):
         if "train_error" in figures:
             print(f"{name}_train_error = {figures['train_error']:.0f}")
             failed.append(name)
+            bits[name] = 0
             continue
         write_scan(folder / f"scan_{name}.txt", scan_points((folder / f"model_{name}.log").read_text()))
         errors += need(figures, "errors", name)
-        bits += need(figures, "bits", name)
+        bits[name] = need(figures, "bits", name)
         lock.append(need(figures, "lock_us", name))
         widths[name] = need(figures, "scan_width_codes", name)
         print(f"{name}_errors = {need(figures, 'errors', name):.0f}")
@@ -473,9 +475,10 @@ def model_bench(folder, params, vdd, ipp):
         for key in rates:
             rates[key] = max(rates[key], need(figures, key, name))
             print(f"{name}_{key} = {need(figures, key, name):.3e}")
-    # A run whose training gave up checked no bit, and its errors, lock time and scan are unknown, so the
-    # bits of the other run alone are printed and the other figures are left out.
-    print(f"bits = {bits:.0f}")
+    # Each run must count its own 10^6 bits, so bits is the smaller count of the two, and a run whose training
+    # gave up counts none. Its errors, lock time and scan are unknown, so those figures are left out.
+    print(f"bits = {min(bits.values()):.0f}")
+    print(f"bits_total = {sum(bits.values()):.0f}")
     if failed:
         print(f"note: training failed in the {' and '.join(failed)} run; errors, lock time and scan width are not printed")
         return

@@ -163,8 +163,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run whose only fai
 unmet budgets, before the sign-off run, and its own CPU time at the end. `make layout` writes the TIA's GDS, and `make extract`
 its extracted netlist for the block measurements that `make params` runs outside signoff. Longer sweeps are
 make targets outside CI: `make crossed` runs each block's shortest bench at the crossed corners, `make logic`
-the logic bench alone, `make flow` the logic's OpenROAD flow alone (about 13 minutes on 4 cores), and `make
-loop-offset` the offset loop amplifier's mismatch bench.
+the logic bench alone, `make flow` the logic's OpenROAD flow alone (about 25 minutes on 4 cores), `make
+loop-offset` the offset loop amplifier's mismatch bench, and `make jtol` the model's jitter tolerance at tt.
 
 ## Logic
 
@@ -178,12 +178,20 @@ data and 16 edge bits a word into a proportional path and an integrator, and a p
 bits and 10 fraction bits. The PRBS7 checker synchronises on the data and then compares against a free-running
 reference, so one bit error counts once.
 
+Lock needs an open eye as well as balanced votes. Over each lock window the CDR counts the edge samples that
+fall between two equal data bits and those of them that differ from the data, near none in lock and near half
+on noise, and a window is good only when at most 1 in 16 differ (LOCK_QUAL). Lock is cleared by a bad window
+or after 32 words without a transition, and the sequencer then leaves TRACK for ACQUIRE and counts the loss.
+The training code reads STATUS throughout the count and relocks. Every window and time-out ends once its count
+reaches or passes its last value, so a shorter value written during a window cannot let the count wrap. Read
+data on the APB port is registered at the end of the setup phase.
+
 `flow/run.sh` takes rx_logic through the stock OpenROAD flow on sky130hd (`flow/config.mk`,
 `flow/constraint.sdc`) to a routed block in its run folder, with the slow (ss, 1.60 V, 100 C) and fast (ff,
 1.95 V, -40 C) libraries, which bound the slice's own corners. The SDC holds clk_div at 250 MHz and clk_word as
 its divide-by-2, takes the deserialiser bench's earliest (0.040 ns, fast) and latest (0.133 ns, slow) word
 change after clk_div rises as the rxd and rxe input delays, times APB from flops of the same library on
-clk_word, and derates every cell by 5 % at both corners. The routed database is then timed by OpenSTA one
+clk_word, and derates every cell and net by 5 % at both corners. The routed database is then timed by OpenSTA one
 corner at a time, and `tools/flow_report.py` prints the violations and the worst slacks.
 
 The register map, the ports and the operating conditions are in the datasheet (`doc/datasheet.rst`).
@@ -194,7 +202,10 @@ The real-number model under `model/` has one module per block and the channel. I
 computes the LA output at the exact sampling instants from the front end's measured pulse response, a tanh
 with the LA's fitted swing, the offset loop's corner and fast-acquire gain, each sampler's offset, trim step
 and decision time, the 64-code phase table measured after clkbuf, the bench clock's frequency offset and
-jitter, and the clock-path delay against supply and temperature. It delivers each 8-bit load at the clk_div
+jitter, and the clock-path delay against supply and temperature. Each sampler takes its decision time
+against input level from the sampler_time bench at the corner, and a decision later than 30 ps before the
+earlier of its clock's fall and its retiming edge keeps the SR latch's last value, so the model counts late
+data decisions as bit errors and late edge decisions as wrong votes, and prints an estimate of both rates. It delivers each 8-bit load at the clk_div
 edge with the samples that the transistor deserialiser holds then, through the real RTL gearbox. Its parameters
 are measured by `tools/block_params.py` at the corner of each run. It assumes the following, stated once in
 `model/assumptions.svh`:
@@ -204,7 +215,8 @@ are measured by `tools/block_params.py` at the corner of each run. It assumes th
 | Bench clock random jitter | 1 ps rms per edge |
 | Photocurrent edge random jitter | 2 ps rms |
 | Sampler input noise | 0.5 mV rms |
-| Front-end noise | the LA output noise of the corner's .noise, integrated to 2 GHz |
+| Front-end noise | the LA output noise of the corner's .noise, from 100 kHz to where its density above 100 MHz has fallen 20 dB (6.0, 4.8 and 7.5 GHz at tt, slow and fast) |
+| Supply-induced clock jitter | the clock path's delay per volt times the lane's vdd_ck ripple, 0.16 to 0.30 ps rms, in quadrature with the bench clock's |
 | Raw sampler offset (drawn runs) | 5.6 mV sigma |
 | Offset-loop amplifier offset (drawn runs) | 3.24 mV sigma |
 
@@ -214,7 +226,9 @@ retries a failed calibration once with a longer count before giving up, and afte
 gains from the integrator's mean. It then scans the eye in bursts: before each burst the integrator is loaded
 with its mean over a whole 256-word window, both vote inputs are frozen while the integrator's value keeps
 moving the code, the code slews to the point, and errors are counted over 128 words in SCAN_ERRORS before the
-code slews back and the loop relocks. The 10^6-bit count starts after the scan. During the count the code
+code slews back and the loop relocks. The 10^6-bit count starts after the scan, and the model ramps the
+temperature across it and steps the supply by 5 % once 45 % of its bits are counted, failing if the step meets
+a word that is not counted. During the count the code
 re-picks the gains when the integrator's mean moves into another tier, and rescans around the last edges every
 16,384 words while the model moves supply and temperature. Because pi_e is exactly code + 16, the running loop
 holds the data samplers 16 codes from the crossing, so the scanned centre can only move a static code, the one
@@ -225,11 +239,11 @@ handed to the transistor lane, and it does so where the model's noise-free eye g
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file; `rx_slice.sp`, `la.sp` and `deser.sp` are the parents, `channel.sp` the bench's channel model |
-| benches/ | ngspice decks of the block benches; `standin/` holds the behavioural stand-ins the lane was first closed on |
+| benches/ | ngspice decks of the block benches; `blocks/` holds the decks that measure the model's parameters, `standin/` the behavioural stand-ins the lane was first closed on |
 | rtl/ | synthesisable SystemVerilog of the logic, top `rx_logic` |
 | model/ | the real-number model, its Verilator bench with the training code (`model_tb.sv`) and the eye bench |
 | fw/ | the C training code and its DPI binding |
-| tools/ | the model and lane command, block measurements, logic and reset benches, the flow's report reader, measurement, stimulus and plot scripts |
+| tools/ | the model and lane command, block measurements, the error estimate, logic and reset benches, jitter tolerance, the flow's report reader, measurement, stimulus and plot scripts |
 | tests/ | pytest tests; `cases/` holds generated inputs, `logic/` and `reset/` the Icarus benches, `faults/` the planted bugs |
 | layout/ | the TIA's layout script |
 | flow/ | the logic's OpenROAD flow script, its settings and constraints |
