@@ -345,7 +345,9 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/klarit.toml`` and ``signoff run signoff/tia.toml`` in the
-clean-clone ``make test`` that the README names. No release run was made of this version. The lane,
+clean-clone ``make test`` that the README names. A release run (``signoff run --release``) runs the same
+benches and planted faults under the release bars, where no item may stay open, and it runs no pytest. No
+release run was made of this version. The lane,
 front-end, LA-eye, supply, ESD and model benches simulate the TIA from the netlist that Magic extracts from its
 layout, with wiring capacitance, and every other block from its schematic with junction areas and estimated
 wire loads. A lane run is a transient of the whole transistor slice from the photodiode to the deserialiser,
@@ -378,12 +380,12 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - lane, extracted TIA
    * - Energy per bit (energy)
      - at most 40 pJ/bit
-     - 11.75 pJ/bit (10.01 slow, 13.78 fast)
+     - 11.71 pJ/bit (9.98 slow, 13.73 fast)
      - tt
      - lane, extracted TIA
    * - Model eye height against the lane (model_agreement)
      - at most 20 %
-     - 3.10 % (0.59 slow, 2.65 tt)
+     - 3.03 % (0.61 slow, 2.60 tt)
      - fast
      - model eye bench against the lane
    * - PRBS7 errors at 10 uApp, stretch (prbs_10ua)
@@ -391,6 +393,11 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - 0 in 272 bits
      - tt
      - lane, extracted TIA
+   * - Zero crossings against ck_i, model against the lane (model_timing, project)
+     - at most 20 ps
+     - 6.80 ps, from 5.18
+     - tt
+     - lane and model eye bench at the handed code
    * - Rail ripple on the bond-wire supply (supply_ripple, project)
      - at most 10 mV
      - 3.07 mV (vdd_fe 0.47 mV)
@@ -433,12 +440,12 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - la_eye, extracted TIA
    * - Sampler offset after trim (sampler_offset)
      - at most 12 mV
-     - 4.53 mV, worst of 90 samples
+     - 3.91 mV, worst of 90 samples
      - fast
      - sampler, schematic, mismatch
    * - Sampler offset before trim, stretch (sampler_offset_raw)
      - none
-     - up to 13.6 mV of 90 samples
+     - up to 14.8 mV of 90 samples
      - every corner
      - sampler, schematic, mismatch
    * - Interpolator codes per period (pi_codes)
@@ -458,22 +465,27 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - pi, schematic
    * - Model errors at +-300 ppm with the supply step and drift (model_errors)
      - 0
-     - 0 in 2,000,320 bits a corner
+     - 0 in 2,000,448 to 2,002,544 bits a corner
      - every corner
      - model estimate
-   * - Bits checked in the model run (model_bits)
+   * - Bits checked in the model run, the fewer of its two runs (model_bits)
      - at least 10^6
-     - 2,000,320
+     - 1,000,224
      - every corner
      - model
+   * - Sensitivity at an estimated 1e-12 (sensitivity, project)
+     - at most 20 uApp
+     - 15.17 uApp (14.27 slow, 15.01 fast), Q 9.22 at 20 uApp
+     - tt
+     - model estimate at the hand-off code
    * - Reset to lock, stretch (lock_time)
      - at most 20 us
-     - 6.59 us
+     - 6.64 us
      - every corner
      - model with the training code
    * - Logic bench failures (logic_bench)
      - 0
-     - 0 in 165 checks
+     - 0 in 199 checks
      - RTL
      - Icarus and Verilator, logic around the model at tt
    * - Outputs unknown after reset (logic_reset)
@@ -488,12 +500,12 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - OpenROAD flow on sky130hd
    * - Worst setup slack, 5 % derate (flow_setup)
      - at least 0 ns
-     - 0.133 ns
+     - 0.087 ns
      - slow library
      - OpenSTA on the routed block
    * - Worst hold slack, 5 % derate (flow_hold)
      - at least 0 ns
-     - 0.094 ns
+     - 0.106 ns
      - fast library
      - OpenSTA on the routed block
    * - TIA alone, -3 dB bandwidth (tia_bandwidth)
@@ -503,23 +515,29 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - tia bench, extracted TIA (signoff/tia.toml)
 
 The project adds rows of its own, all met in the same run: no edge sample between two equal data bits differs
-from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 0.847 mV of zero
+from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 0.878 mV of zero
 (lead_offset, at most 5 mV), the deserialiser passes its four streams with no error (deser_words), its
 flip-flop and divider take 144.2 and 170.9 ps from clock to q at slow (at most 200 ps), and the training code's
-eye scan finds at least 23 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes;
-24 at slow). The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match,
+eye scan finds at least 22 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes;
+24 at tt, 25 at slow). The sampler resolves 1 mV in 184 to 326 ps at the three corners at -40 and 85 C, worst
+at slow, 85 C (sampler_decide_1mv, stretch, at most 500 ps), and 0.2 mV in 215 to 386 ps. The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match,
 on a cell of 6,344 um2.
 
 The model handed codes 13, 12 and 14 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
-codes of margin on the smaller side at each. The lane's eye at the sampler input was 267.2, 353.0 and 321.9 mV
-(model 274.3, 350.9 and 331.9 mV), and 142.6 mV at 10 uApp (model 160.8 mV). The model carries no supply
-ripple. On the supply network the lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and 2.69 to 3.07 mV
-(vdd_ck), and the joined grounds moved 1.0 to 1.2 mV against the bench ground.
+codes of margin on the smaller side at each, where the lane's own crossings left 15.37, 14.68 and 15.38 codes.
+The lane's eye at the sampler input was 267.3, 353.0 and 322.1 mV (model 274.3, 350.9 and 331.9 mV), and
+143.3 mV at 10 uApp (model 160.8 mV). Its zero crossings sat 254.6 to 258.8 ps after ck_i, modulo the UI, and
+the model's 247.9 to 253.5 ps. On the supply network the lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and
+2.68 to 3.07 mV (vdd_ck), and the joined grounds moved 1.0 to 1.2 mV against the bench ground. The model
+takes that ripple only as clock jitter through the clock path's delay per volt.
+
+In the model runs no data decision came late, and 5, 467 and 0 edge decisions did at tt, slow and fast in
+2 x 10^6 bits. The estimated rates are at most 2.5e-23 for data decisions and 2.3e-4 for edge decisions (slow).
 
 Energy by block
 ---------------
 
-The lane's supplies give 11.75 pJ/bit at tt, 23.5 mW at 2 Gb/s. The block benches of the same run, each on an
+The lane's supplies give 11.71 pJ/bit at tt, 23.4 mW at 2 Gb/s. The block benches of the same run, each on an
 ideal supply at tt and 27 C, split it as follows. Their sum is 3 % above the lane's. Each bench drives its block
 on its own, and the difference was not traced further.
 
@@ -549,7 +567,7 @@ on its own, and the difference was not traced further.
      - pi (i_clkbuf_ma)
    * - Four samplers at 1 GHz
      -
-     - 1.71 mW
+     - 1.65 mW
      - sampler (power_uw, mean of 30 samples)
    * - Deserialiser
      - 0.61 mA
@@ -557,7 +575,7 @@ on its own, and the difference was not traced further.
      - deser (deser_idd_ua)
    * - Sum
      -
-     - 24.3 mW (12.1 pJ/bit)
+     - 24.2 mW (12.1 pJ/bit)
      -
 
 The frontend figure is from ``signoff sim signoff/klarit.toml frontend --corner tt --at temp=27``, because the
@@ -576,23 +594,23 @@ bench (``power_mw``), a vectorless estimate by OpenSTA at the kit's typical Libe
      - Energy
      - Source
    * - Transistor slice (lane, tt)
-     - 23.5 mW
-     - 11.75 pJ/bit
+     - 23.4 mW
+     - 11.71 pJ/bit
      - lane bench on its supply network
    * - rx_logic, routed (tt Liberty)
-     - 21.07 mW
-     - 10.53 pJ/bit
+     - 25.04 mW
+     - 12.52 pJ/bit
      - flow bench, vectorless
    * - Sum
-     - 44.6 mW
-     - 22.3 pJ/bit
+     - 48.5 mW
+     - 24.2 pJ/bit
      -
 
 The logic's estimate assumes rxd and rxe toggle half a word each (0.125 transitions per ns, duty 0.5), APB is
 idle and reset is held high. It is neither a bound nor the operating point. OpenSTA starts a register toggling
-only from its D input, so 605 of the 766 flops stay quiet (the sequencer, the loop filter, the vote totals and
+only from its D input, so in the run of 8cb3b78, before the lock rule grew the CDR, 605 of the 766 flops stayed quiet (the sequencer, the loop filter, the vote totals and
 the timers), while the adder and XOR trees of the data path are overcounted. With the data quiet the block
-draws 8.84 mW (clock tree and flop clock pins), a floor that no activity changes. A figure from a simulation
+drew 8.84 mW (clock tree and flop clock pins), a floor that no activity changes. A figure from a simulation
 of the routed netlist in TRACK was not made. The specification's 40 pJ/bit is held by the slice's row.
 
 Plots
@@ -607,13 +625,16 @@ Each plot is made by ``make plots`` from the last sign-off run.
 - ``doc/img/training.png``: the model's bring-up at tt and +300 ppm, state, code, integrator and lock.
 - ``doc/img/eye_scan.png``: the training code's scanned bathtub at tt, errors per 2048 bits against the code
   offset, with the model's noise-free eye edges.
+- ``doc/img/bathtub.png``: the model's bit error rate against the code offset at tt, the scan's bursts at
+  +-300 ppm and the estimate at the hand-off code.
+- ``doc/img/jtol.png``: the model's jitter tolerance at tt and +300 ppm from ``make jtol``, outside CI.
 - ``doc/img/tia_layout.png``: the TIA's GDS from ``make layout``.
 
 Open items
 ----------
 
-Every row of the specification is met. Five budgets of the plan are not, each after three recorded design
-attempts, and they stay in ``signoff/pending`` with their best figures:
+Every row of the specification is met. Six budgets of the plan are not, each after three recorded design
+attempts or shown out of reach, and they stay in ``signoff/pending`` with their best figures:
 
 - The clock buffer takes 275 ps from the interpolator to ck at slow against 150 ps, loaded with the samplers
   and flops it drives. An FO4 inverter takes 88 ps at slow here. The interpolator's INL is measured after the
@@ -626,6 +647,8 @@ attempts, and they stay in ``signoff/pending`` with their best figures:
 - The pad reads 168 to 228 fF over the corners against 200 fF +-10 %, because the whole pad is now junction
   capacitance of the protection diodes, which follows the capacitance corner and the temperature together. The
   dummy input carries the same pad, so the spread is common to both inputs.
+- The sampler trim reaches +46.9 to +48.3 mV and -48.5 to -50.0 mV in steps of 1.62 to 1.68 mV, against
+  +-50 mV in 1.6 mV steps. A 6-bit two's complement trim reaches +31 steps, so the two cannot both hold.
 
 The ESD row rests on an estimated series resistance of the protection diodes (0.5 ohm each), which the kit's
 models leave out. With the kit's own ESD-diode figure of 1.11 ohm the gate peak would be 4.2 to 4.3 V, above

@@ -269,8 +269,9 @@ row names the pending item that holds it open.
        about 22 CPU-minutes, which clkbuf's real load spent again. The lane and the model bench share each
        block measurement deck, the deserialiser's flops have 12 transistors instead of 20, and pytest runs
        beside the sign-off.
-     - ``make test`` prints its CPU time. Open: 233.4 CPU-minutes and 51 minutes in the clean-clone run of
-       8cb3b78 (206.3 and 46 in that of 044926f, 232.5 and 48 in that of d7da597), pending item ci_time
+     - ``make test`` prints its CPU time. Open: 252.8 CPU-minutes and 52 minutes in the clean-clone run of
+       497d81d, after the lock rule grew the flow (233.4 and 51 in that of 8cb3b78, 206.3 and 46 in that of
+       044926f), pending item ci_time
    * - S minor
      - No wire load on the vbn lines or the clock inputs, an ideal 165 fF on clkbuf in the clock benches, the
        energy figure without rx_logic, M1 and MB interdigitated rather than common-centroid, no end dummies on

@@ -1478,6 +1478,15 @@ end code with the sign unchanged. On the standard pairs at tt the same fault gav
 Planted faults
 --------------
 
+- **The input-pair fault stopped a block measurement instead of failing model_bits.** In the clean-clone run
+  of b9c0527 the fault put the sampler's threshold at -92.7 mV at fast, outside the first threshold search of
+  sampler_time, which widened only to +-80 mV. The block measurement stopped, the model bench printed no bits
+  at fast, and the faults check counted an error, not a failure. At slow the threshold sat only 7 mV past the
+  trim's reach, the -300 ppm run's drawn offsets brought calibration through, and that run alone counted
+  1,000,224 bits, which met model_bits as the sum of both runs. The first search now widens to +-160 mV, as the
+  offset search does, and model_bits is the smaller count of the two runs, so each run must reach 10^6 bits,
+  as the model run's own rule says. With the fault the sampler_time deck at fast now finds -100.7 mV at
+  -40 C and times every level (scratch run of ``signoff sim`` on a patched copy).
 - **An interpolator slip could not fail a model row.** A slip of one unit (its outputs crossed, its I and Q
   crossed, or its Q inputs crossed) moved the phase table by 20 to 26 ps and gave no model error, and the Q
   amplitude cut to 0.28 of nominal still gave none. The Q pair's gates crossed in every slice made the measured
@@ -1708,6 +1717,23 @@ all block measurements), the deserialiser 14.5 and the three faults about 20.
   gives clk_word 15.1 ps of source latency at the least instead of 15.6 ps, took 233.4 CPU-minutes and 51 minutes. Its flow alone took 73.6 CPU-minutes and 27 minutes (setup slack
   0.133 ns, hold 0.094 ns, 21.07 mW): the 0.5 ps moved the timing repair, the routes and the router's work, so
   the flow's CPU time moves by 20 CPU-minutes or more with any netlist change.
+
+Bench run time with the lock rule and the error estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **The run grew by 14 CPU-minutes, most of it in the flow.** The clean-clone run of b9c0527 took 247.8
+  CPU-minutes and 57 minutes. Its flow took 80.0 CPU-minutes and 30 minutes on its 4 threads from 11 minutes
+  into the run, and the sign-off's spec check ended with it. The lock rule, the losses count and the registered
+  read data grow rx_logic from 6,136 to 6,919 generic cells (Yosys), and the 5 % net derate keeps the timing
+  repair busier. The block decks add sampler_time at each corner (about 1 CPU-minute), a noise sweep to 30 GHz
+  and both temperature steps of the clock deck at every corner, the sign-off adds sampler_time's six runs
+  (about 6 CPU-minutes), and the logic bench grew from 8.8 to 10.6 CPU-minutes with its three new cases. The
+  model bench's own model runs stayed at 12.6 CPU-seconds with the hand-off and sample runs of the error
+  estimate added.
+- **The run of 497d81d** took 252.8 CPU-minutes and 52 minutes, both configurations in SIGNOFF PASS. Its flow
+  took 76.3 CPU-minutes and 29 minutes from 12 minutes in, and the planted faults 10.7 minutes after it, the
+  input-pair fault now failing model_bits with 0 bits at every corner. The budget stays open in ``signoff/pending``
+  (ci_time).
 
 Crossed corners
 ---------------

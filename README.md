@@ -35,8 +35,8 @@ common to both. The lane runs with every supply and ground pin behind its own bo
 ## Results
 
 Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
-clean-clone `make test` of commit 8cb3b78, in which both ended in `SIGNOFF PASS`. Only documents changed after
-that commit. No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic extracts from its layout, with
+clean-clone `make test` of commit 497d81d, in which both ended in `SIGNOFF PASS`. Only documents and plots
+changed after that commit. No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic extracts from its layout, with
 wiring capacitance, in every bench of both runs. The other blocks are schematic netlists with junction areas and
 estimated wire loads, so signoff marks the rows of the lane and front end "met on the schematic" and names those
 blocks in its notes, and the TIA is not among them. Rows on the model say so. The lane is a transient of the
@@ -51,30 +51,33 @@ and the energy by block.
 | PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | lane, extracted TIA, code and trims from the model |
 | PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | lane, extracted TIA |
 | Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | lane, extracted TIA |
-| Energy per bit (energy) | at most 40 pJ/bit | 11.75 pJ/bit (10.01 slow, 13.78 fast) | tt | lane, extracted TIA |
+| Energy per bit (energy) | at most 40 pJ/bit | 11.71 pJ/bit (9.98 slow, 13.73 fast) | tt | lane, extracted TIA |
 | PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | lane, extracted TIA |
-| Model eye height against the lane (model_agreement) | at most 20 % | 3.10 % worst (0.59 slow, 2.65 tt) | fast | model eye bench against the lane, extracted TIA |
-| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.847 mV worst | tt | lane, extracted TIA |
-| Rail ripple, each rail, project row (supply_ripple) | at most 10 mV | 3.065 mV worst (vdd_ck; vdd_fe 0.47 mV) | slow | lane, extracted TIA |
+| Model eye height against the lane (model_agreement) | at most 20 % | 3.03 % worst (0.61 slow, 2.60 tt) | fast | model eye bench against the lane, extracted TIA |
+| Zero crossings against ck_i, model against the lane, project row (model_timing) | at most 20 ps | 6.80 ps worst, from 5.18 | tt | model eye bench against the lane, extracted TIA |
+| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.878 mV worst | slow | lane, extracted TIA |
+| Rail ripple, each rail, project row (supply_ripple) | at most 10 mV | 3.067 mV worst (vdd_ck; vdd_fe 0.47 mV) | slow | lane, extracted TIA |
 | Input current per volt of rail ripple, project row (supply_rejection) | at most 200 uA/V | 92.2 uA/V worst, from 40.1 | slow, 85 C | supply bench, extracted TIA |
 | Peak on a thin-oxide input gate in a 2 kV HBM zap, project row (esd_gate) | at most 4 V | 3.51 V worst, from 3.41 | slow | esd bench, extracted TIA, estimated diode resistance |
-| Model errors at +-300 ppm, supply step, -40 to 85 C drift (model_errors) | 0 | 0 in 2,000,320 bits | every corner | model estimate, assumed jitter and noise below |
-| Bits checked in the model run (model_bits) | at least 10^6 | 2,000,320 | every corner | model |
-| Reset to lock, stretch (lock_time) | at most 20 us | 6.59 us | every corner | model with the training code |
-| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 23 codes (24 at slow) | tt, fast | model with the training code's eye scan |
-| Logic bench failures (logic_bench) | 0 | 0 in 165 checks | RTL | Icarus and Verilator, logic around the model at tt |
+| Model errors at +-300 ppm, supply step and -40 to 85 C drift inside the count (model_errors) | 0 | 0 in 2,000,448 to 2,002,544 bits | every corner | model estimate, assumed jitter and noise below |
+| Bits checked in each of the model's two runs (model_bits) | at least 10^6 | 1,000,224 | every corner | model |
+| Photocurrent at an estimated 1e-12, project row (sensitivity) | at most 20 uApp | 15.17 uApp worst (14.27 slow, 15.01 fast); Q 9.22 at 20 uApp | tt | model estimate at the hand-off code |
+| Reset to lock, stretch (lock_time) | at most 20 us | 6.64 us | every corner | model with the training code |
+| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 22 codes (24 tt, 25 slow) | fast | model with the training code's eye scan |
+| Logic bench failures (logic_bench) | 0 | 0 in 199 checks | RTL | Icarus and Verilator, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
 | Flow violations, routing DRC and antenna (flow_violations) | 0 | 0 | routed block | OpenROAD flow on sky130hd |
-| Worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 0.133 ns | slow library | OpenSTA on the routed block |
-| Worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.094 ns | fast library | OpenSTA on the routed block |
+| Worst setup slack, slow and fast, 5 % derate on cells and nets (flow_setup) | at least 0 ns | 0.087 ns | slow library | OpenSTA on the routed block |
+| Worst hold slack, slow and fast, 5 % derate on cells and nets (flow_hold) | at least 0 ns | 0.106 ns | fast library | OpenSTA on the routed block |
 | Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
 | Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.09 dBOhm worst, up to 90.86 | fast, 85 C | frontend, extracted TIA |
 | -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.454 GHz worst, up to 2.590 | slow, 85 C | frontend, extracted TIA |
 | Input-referred noise (noise) | at most 1.2 uA | 0.980 uA worst (0.907 slow) | fast, 85 C | frontend, extracted TIA |
 | TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 2.020 GHz worst, up to 3.690 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
 | LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.979 UI worst | slow, -40 C | la_eye, extracted TIA |
-| Sampler offset after trim (sampler_offset) | at most 12 mV | 4.53 mV worst of 90 samples | fast | schematic, mismatch |
-| Sampler offset before trim, stretch (sampler_offset_raw) | none | up to 13.6 mV of 90 samples | every corner | schematic, mismatch |
+| Sampler offset after trim (sampler_offset) | at most 12 mV | 3.91 mV worst of 90 samples | fast | schematic, mismatch |
+| Sampler offset before trim, stretch (sampler_offset_raw) | none | up to 14.8 mV of 90 samples | every corner | schematic, mismatch |
+| Sampler decision time at 1 mV, stretch (sampler_decide_1mv) | at most 500 ps | 326 ps worst, from 184 | slow, 85 C | sampler_time, schematic |
 | Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
 | Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
 | Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.9 ps worst | fast, -40 C | schematic pi, clkbuf loaded with the samplers and flops it drives |
@@ -83,12 +86,24 @@ The deserialiser bench passes its streams with 0 errors at every corner (deser_w
 to q of 144.2 ps and a divider clock to q of 170.9 ps at slow, against 200 ps (dff_clock_to_q,
 div2_clock_to_q), and no edge sample between two equal data bits differs from them in the lane (edge_samples, 0
 of 135 to 141). The model handed codes 13, 12 and 14 to the lane at tt, slow and fast, with trims of 0 or -1,
-and predicted 15 codes of margin on the smaller side at each. The lane's eye at the sampler input was 267.2,
-353.0 and 321.9 mV (model 274.3, 350.9 and 331.9 mV). At 10 uApp it was 142.6 mV against the model's 160.8 mV
-(12.7 %, printed and not judged, because the agreement row is taken at 20 uApp). The model carries no supply
-ripple, and at 10 uApp the lane's limiting stages no longer hide the few millivolts that the supply network
-leaves. On the supply network the lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and 2.69 to 3.07 mV (vdd_ck),
-and the joined grounds moved 1.0 to 1.2 mV against the bench ground that the photodiode returns to.
+and predicted 15 codes of margin on the smaller side at each, where the lane's own zero crossings left 15.37,
+14.68 and 15.38 codes. The lane's crossings sat 2 to 7 ps later against ck_i than the model's (model_timing).
+The lane's eye at the sampler input was 267.3, 353.0 and 322.1 mV (model 274.3, 350.9 and 331.9 mV). At
+10 uApp it was 143.3 mV against the model's 160.8 mV (12.1 %, printed and not judged, because the agreement
+row is taken at 20 uApp). The model takes supply ripple only as clock jitter, and at 10 uApp the lane's
+limiting stages no longer hide the few millivolts that the supply network leaves. On the supply network the
+lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and 2.68 to 3.07 mV (vdd_ck), and the joined grounds moved 1.0
+to 1.2 mV against the bench ground that the photodiode returns to.
+
+The model's error counts prove a rate of no lower than about 3e-6, so the sensitivity is an estimate. At the
+hand-off code and trims the model's noise-free samples over two PRBS7 periods are given Gaussian noise (the
+front end's output noise over 4.8 to 7.5 GHz, 18.8 to 37.7 mV, and 0.5 mV at the sampler) and the stated
+jitter through the waveform's slope, and the bit error rate reaches 1e-12 at 14.27 to 15.17 uApp. The
+sampler_time bench times the sampler from 20 down to 0.2 mV, and the model counts a decision that comes after
+its deadline as a wrong bit or vote. No data decision came late in the model runs, with an estimated rate
+below 3e-23, and 0 to 467 edge decisions in 2 x 10^6 bits did, worst at slow.
+
+![Bathtub](doc/img/bathtub.png)
 
 The TIA's run has no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match by Magic and
 Netgen, and the row tia_bandwidth on the extracted netlist at every corner and at -40 and 85 C, on a cell of
@@ -102,28 +117,31 @@ The ESD row rests on an estimated diode resistance (0.5 ohm a diode at 200 ohm u
 diode models leave out. With none the gate peak is 2.8 V, and with the kit's own ESD-diode figure of 1.11 ohm
 it would be 4.2 to 4.3 V, above the row. How far the models hold at these currents is in `doc/notes.rst`.
 
-Five budgets of the plan stay unmet after three recorded attempts each and are listed in `signoff/pending`
-with their best figures: the clock buffer's delay at slow (275 ps against 150), the offset loop amplifier's
+Six budgets of the plan stay unmet, after three recorded attempts each or shown out of reach, and are listed
+in `signoff/pending` with their best figures: the clock buffer's delay at slow (275 ps against 150), the offset loop amplifier's
 offset (3.24 mV sigma against 0.5), the noise design target (0.91 to 0.98 uA against 0.9 at 85 C), the
-offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2) and the pad capacitance over the corners
-(168 to 228 fF against 200 fF +-10 %, now that the whole pad is protection diodes). The attempts are in
-`doc/notes.rst`.
+offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2), the pad capacitance over the corners
+(168 to 228 fF against 200 fF +-10 %, now that the whole pad is protection diodes), and the sampler trim's
+reach and step (+46.9 to -50.0 mV in 1.62 to 1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear
+6-bit trim cannot both meet). The attempts are in `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The run of 8cb3b78 took 233.4 CPU-minutes and 51 minutes on 8
-cores, the run of 044926f (whose SDC gave clk_word 0.5 ps more source latency) 206.3 and 46, and that of d7da597
-before this work 232.5 and 48. All miss the 180 CPU-minutes and about 30 minutes that the project allows, and
-the miss stays open in `signoff/pending` (ci_time) with the attempts in `doc/notes.rst`. The lane and the model
-bench now share each block measurement deck through `build/block_runs` (the model bench's three runs took 0.6
-minutes in all, against 17.7), the deserialiser's flops have 12 transistors instead of 20, and pytest runs
-beside the sign-off. The flow took 73.6 CPU-minutes and 27 minutes on its 4 threads in the run of 8cb3b78 and
-60 and 23 in that of 044926f, because its routes and its router's work change with any netlist change. Its
-rows come last in the sign-off's order, so it starts about 11 minutes into the run, and the planted faults run
-after it for another 10. The plots below are made by `make plots` from the run of 044926f, whose slice figures
-are the same.
+`make test` prints its own CPU time at its end. The run of 497d81d took 252.8 CPU-minutes and 52 minutes on 8
+cores (247.8 and 57 for b9c0527 before it, 233.4 and 51 for 8cb3b78 before this work). Both miss the 180
+CPU-minutes and about 30 minutes that the project allows, and the miss stays open in `signoff/pending`
+(ci_time) with the attempts in `doc/notes.rst`. The flow took 76.3 CPU-minutes and 29 minutes on its 4 threads
+from 12 minutes into the run, and the sign-off's spec check waits for it. It grew with the lock rule and the
+registered read data (6,919 generic cells against 6,136) and the 5 % net derate, and its time moves by
+20 CPU-minutes or more with any netlist change. The planted faults then run for 11 minutes. The lane and the
+model bench share each block measurement deck through `build/block_runs`, and pytest runs beside the
+sign-off. The plots below are made by `make plots` from the run of 497d81d (`channel_loss.png`,
+`frontend.png`, `la_eye.png` and `tia_layout.png` from that of 044926f, whose figures for them are the same),
+and `jtol.png` by `make jtol` at 497d81d with the tt parameters of that run.
 
 The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
-training code's scanned bathtub at tt) and `tia_layout.png` (the GDS that `make layout` writes).
+training code's scanned bathtub at tt), `bathtub.png` (the scan's bursts and the error estimate at tt),
+`jtol.png` (the model's jitter tolerance from `make jtol`) and `tia_layout.png` (the GDS that `make layout`
+writes).
 
 ![Eye scan](doc/img/eye_scan.png)
 
