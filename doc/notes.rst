@@ -1151,6 +1151,11 @@ bench's runs of the tree before these changes on the CI's tt parameter file, for
   at 0.375 UIpp and 500 kHz lock was lost five times with 0 errors, the count started again four times, and
   the training code gave up (training error 9). The lock detector now sets the tolerance below 1 MHz, 1.81 UIpp at 100 kHz against
   5.00 with the old logic. ``make jtol`` took 75 to 94 model runs of 2 to 3 CPU-s each.
+- **Jitter tolerance at 497d81d.** ``make jtol`` with the tt parameter file of the clean-clone run of 497d81d
+  (``doc/img/jtol.png``, model) tolerated 2.00, 0.88, 0.36, 0.53, 0.56, 0.67, 0.67, 0.72 and 0.66 UIpp without
+  an error in 200,000 bits at 0.1, 0.2, 0.5, 1, 2, 5, 10, 20 and 50 MHz, and lock held to 0.34 UIpp at
+  500 kHz. The dip at 500 kHz is a loss of lock with no bit error, where the votes of a loop tracking a fast
+  phase ramp fail the lock rule's balance and the relock restarts the count. It is recorded and not changed.
 - **CPU time.** The model runs of the bench took 12.6 CPU-s before (two 10^6-bit runs and two eye runs,
   ``before_tt``) and 12.6 CPU-s after with the hand-off run and the eye run at its code added (Verilator's own
   figures in ``model_tt``), plus 0.5 s of Python for the estimate. The whole ``signoff sim ... model`` at tt
