@@ -608,10 +608,11 @@ bench (``power_mw``), a vectorless estimate by OpenSTA at the kit's typical Libe
 
 The logic's estimate assumes rxd and rxe toggle half a word each (0.125 transitions per ns, duty 0.5), APB is
 idle and reset is held high. It is neither a bound nor the operating point. OpenSTA starts a register toggling
-only from its D input, so in the run of 8cb3b78, before the lock rule grew the CDR, 605 of the 766 flops stayed quiet (the sequencer, the loop filter, the vote totals and
-the timers), while the adder and XOR trees of the data path are overcounted. With the data quiet the block
-drew 8.84 mW (clock tree and flop clock pins), a floor that no activity changes. A figure from a simulation
-of the routed netlist in TRACK was not made. The specification's 40 pJ/bit is held by the slice's row.
+only from its D input, so in the run of 8cb3b78, before the lock rule grew the CDR, 605 of the 766 flops stayed
+quiet (the sequencer, the loop filter, the vote totals and the timers), while the adder and XOR trees of the
+data path are overcounted. With the data quiet the block drew 8.84 mW (clock tree and flop clock pins), a floor
+that no activity changes. A figure from a simulation of the routed netlist in TRACK was not made. The
+specification's 40 pJ/bit is held by the slice's row.
 
 Plots
 -----

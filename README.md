@@ -126,7 +126,7 @@ reach and step (+46.9 to -50.0 mV in 1.62 to 1.68 mV steps against +-50 mV in 1.
 6-bit trim cannot both meet). The attempts are in `doc/notes.rst`.
 
 `make test` prints its own CPU time at its end. The run of 497d81d took 252.8 CPU-minutes and 52 minutes on 8
-cores (247.8 and 57 for b9c0527 before it, 233.4 and 51 for 8cb3b78 before this work). Both miss the 180
+cores (247.8 and 57 for b9c0527 before it, 233.4 and 51 for 8cb3b78 before this work). All three miss the 180
 CPU-minutes and about 30 minutes that the project allows, and the miss stays open in `signoff/pending`
 (ci_time) with the attempts in `doc/notes.rst`. The flow took 76.3 CPU-minutes and 29 minutes on its 4 threads
 from 12 minutes into the run, and the sign-off's spec check waits for it. It grew with the lock rule and the
