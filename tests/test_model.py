@@ -18,9 +18,11 @@ CROSSING_CODE = 35
 DECIDE_MV = (20, 5, 2, 1, 0.5, 0.2)
 DECIDE_PS = (180, 215, 240, 260, 300, 380)
 
-PROBE = """
+def model_probe(name, body):
+    """A bench that holds the model at a fixed code with the loop held and runs body after 2 ps."""
+    return f"""
 `timescale 1ps/1fs
-module probe;
+module {name};
   logic [5:0] trim = 6'd0;
   logic clk_div, clk_word;
   logic [7:0] rxd, rxe;
@@ -28,14 +30,17 @@ module probe;
   rx_model model (.th(16'hffff), .si(1'b1), .sq(1'b1), .trim_d0(trim), .trim_d1(trim), .trim_e0(trim),
                   .trim_e1(trim), .cal(1'b0), .hold(1'b1), .fast(1'b0),
                   .clk_div(clk_div), .clk_word(clk_word), .rxd(rxd), .rxe(rxe));
+{body}
+endmodule
+"""
 
+
+PROBE = model_probe("probe", """
   initial begin
     #2;
     $display("limited %.9f %.9f %.9f", model.front.quiet_v(0.1), model.front.quiet_v(0.2), model.front.quiet_v(-1.0));
     $finish;
-  end
-endmodule
-"""
+  end""")
 
 RANDOM = """
 module draws;
@@ -256,17 +261,7 @@ def test_eye_needs_noise_and_jitter_off(eye, params):
 
 
 # DECISION TIME
-DECIDE_PROBE = """
-`timescale 1ps/1fs
-module decide_probe;
-  logic [5:0] trim = 6'd0;
-  logic clk_div, clk_word;
-  logic [7:0] rxd, rxe;
-
-  rx_model model (.th(16'hffff), .si(1'b1), .sq(1'b1), .trim_d0(trim), .trim_d1(trim), .trim_e0(trim),
-                  .trim_e1(trim), .cal(1'b0), .hold(1'b1), .fast(1'b0),
-                  .clk_div(clk_div), .clk_word(clk_word), .rxd(rxd), .rxe(rxe));
-
+DECIDE_PROBE = model_probe("decide_probe", """
   real levels [9] = '{40.0, 20.0, 10.0, 3.0, 1.0, 0.7, 0.2, 0.1, -1.5};
   real deadlines [4] = '{150.0, 250.0, 300.0, 470.0};
 
@@ -277,9 +272,7 @@ module decide_probe;
     foreach (deadlines[i])
       $display("late %.1f %.9f", deadlines[i], model.d0.late_level_mv(deadlines[i]));
     $finish;
-  end
-endmodule
-"""
+  end""")
 REGEN_TAU_PS = 40
 
 
