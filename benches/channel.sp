@@ -6,7 +6,7 @@ channel bench, package trace S21 in 50 ohm and pad capacitance
 * TRACE IN 50 OHM
 vport1 port1 0 dc 0 ac 1
 rport1 port1 near 50
-xtrace near far trace
+xtrace near far 0 trace
 rport2 far 0 50
 
 * PAD AT ITS OPERATING POINT

@@ -22,7 +22,7 @@ ipd 0 iph pwl
 .include tests/cases/la_eye_500u.pwl
 
 * FRONT END
-xchannel iph pad channel
+xchannel iph pad 0 0 channel
 xpad pad core vdd 0 pad_esd
 xpadd dummy_pad dummy vdd 0 pad_esd
 xfilter vdd 0 vdd_tia supply_filter

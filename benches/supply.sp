@@ -23,7 +23,7 @@ xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd_fe 0 bias
 ipd 0 iph dc 12.9u ac 1
 
 * FRONT END
-xchannel iph pad channel
+xchannel iph pad 0 0 channel
 xpad pad core vdd_fe 0 pad_esd
 xpadd dummy_pad dummy vdd_fe 0 pad_esd
 xfilter vdd_fe 0 vdd_tia supply_filter

@@ -19,7 +19,7 @@ xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias
 ipd 0 iph dc 12.9u ac 1
 
 * FRONT END
-xchannel iph pad channel
+xchannel iph pad 0 0 channel
 xpad pad core vdd 0 pad_esd
 * The dummy pad is bonded to nothing, so only its diodes load it.
 xpadd dummy_pad dummy vdd 0 pad_esd

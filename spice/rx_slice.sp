@@ -1,8 +1,10 @@
-.subckt rx_slice pad ckip ckin ckqp ckqn iref th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 cal fast hold rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd_fe vss_fe vdd_ck vss_ck
+.subckt rx_slice pad ckip ckin ckqp ckqn iref th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 si sq trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 cal fast hold rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd_fe vss_fe vdd_ck vss_ck pd_bias dummy_return quiet_ground vdd_dig vss_dig
 
 * FRONT END
 xpad pad core vdd_fe vss_fe pad_esd
 xpadd dummy_pad dummy vdd_fe vss_fe pad_esd  $ the same protection on the dummy input keeps supply coupling common
+xmatch dummy_pad dummy_return quiet_ground pd_match
+xpdbias vdd_fe vss_fe pd_bias pd_filter
 xfilter vdd_fe vss_fe vdd_tia supply_filter
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia vss_fe tia
 xla tiap tian laoutp laoutn vbn_la vdd_fe vss_fe la
@@ -30,6 +32,11 @@ xdecap_fe vdd_fe vss_fe decap bare=630 damped=1260  $ 600 pF
 xdecap_ck vdd_ck vss_ck decap bare=630 damped=1260  $ 600 pF
 xclamp_fe vdd_fe vss_fe rail_clamp
 xclamp_ck vdd_ck vss_ck rail_clamp
+xdecap_dig vdd_dig vss_dig decap bare=630 damped=1260  $ 600 pF beside rx_logic
+xclamp_dig vdd_dig vss_dig rail_clamp
+* The logic's ground meets the clock path's through diodes only, so its switching current returns by its own
+* bond wire while a zap between the two grounds still has a path.
+xtie_dig vss_dig vss_ck ground_tie
 * The grounds meet at one strap, so signal and kickback currents that cross between the domains return on
 * chip. Left to the bond wires, they moved vss_fe by 38 mV against the photodiode's ground.
 rground vss_fe vss_ck sky130_fd_pr__res_generic_m3 w=10 l=40  $ 0.19 ohm, 4 squares of met3

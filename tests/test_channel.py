@@ -18,7 +18,7 @@ DECK = """trace pulse response
 .include {root}/spice/channel.sp
 vsource source 0 dc 0 ac 1 pulse(0 1 {delay} {edge} {edge} {flat} 1)
 rsource source near 50
-xtrace near far trace
+xtrace near far 0 trace
 rload far 0 50
 .control
 set num_threads=1

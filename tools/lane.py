@@ -121,7 +121,7 @@ def frontend_operating_point(folder, header, netlist, ipp):
 vip vdd 0 {{vdd}}
 iref vdd iref_pin 50u
 ipd 0 iph dc {mean:.6e}
-xchannel iph pad channel
+xchannel iph pad 0 0 channel
 {stimulus.driven({"cal": 0, "fast": 0, "hold": 0})}
 {FRONT_END}
 {SAMPLER_LOADS}
@@ -202,7 +202,7 @@ def lane_deck(header, netlist, code, trims, bits, ipp, stop, starts, analysis=No
 {SUPPLY_NETWORK}
 iref board_vdd_fe iref_pin 50u
 {photocurrent(bits, ipp)}
-xchannel iph pad channel
+xchannel iph pad 0 0 channel
 xclock ckip ckin ckqp ckqn quad_clock
 {CODE_DRIVERS}
 {stimulus.driven(controls)}

@@ -17,7 +17,7 @@ DECK = """trace S21 for the loss plot
 .include {root}/spice/channel.sp
 vport1 port1 0 dc 0 ac 1
 rport1 port1 near 50
-xtrace near far trace
+xtrace near far 0 trace
 rport2 far 0 50
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ cw_vcm vcm 0 10f  $ 100 um met2 to four samplers
 ipd 0 iph dc {ipd_mean} ac 1
 
 * FRONT END
-xchannel iph pad channel
+xchannel iph pad 0 0 channel
 xpad pad core vdd 0 pad_esd
 xpadd dummy_pad dummy vdd 0 pad_esd
 xfilter vdd 0 vdd_tia supply_filter
