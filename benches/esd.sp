@@ -1,30 +1,41 @@
-esd bench, 2 kV human-body-model zaps into the unpowered front end
+esd bench, 2 kV human-body-model zaps into the unpowered slice's input and supply pins
 .include spice/pad_esd.sp
 .include spice/tia.sp
 .include spice/supply_filter.sp
 .include spice/rail_clamp.sp
 .include spice/decap.sp
+.include spice/la_stage.sp
+.include spice/ground_tie.sp
 .param vdd=1.8
-.param zap_vss=1 zap_vdd=0
 
 * ZAP
-* A 2 kV human-body-model pulse, 1.33 A after a 10 ns rise and a 150 ns decay, into the pad. vss_fe is the
-* reference node, and no supply source is present. For a zap against vdd_fe the current returns into vdd_fe,
-* so vss_fe then floats with the rest of the slice exactly as in a zap against a grounded vdd_fe.
+* A 2 kV human-body-model pulse, 1.33 A after a 10 ns rise and a 150 ns decay. vss_fe is the reference node,
+* and no supply source is present. For a zap into the pad against vdd_fe the current returns into vdd_fe, so
+* vss_fe then floats with the rest of the slice exactly as in a zap against a grounded vdd_fe. Every other pin
+* is zapped against vss_fe. zap selects the case, and each source takes +1, -1 or 0 from it.
+.param zap=1
+.param pad_vss={(zap==1)-(zap==2)} pad_vdd={(zap==3)-(zap==4)}
+.param vdd_ck_vss={(zap==5)-(zap==6)} vss_ck_vss={(zap==7)-(zap==8)}
+.param vdd_dig_vss={(zap==9)-(zap==10)} vss_dig_vss={(zap==11)-(zap==12)}
 vhbm hbm 0 pwl(0n 0 2n 0.266 5n 0.75 10n 1.33 15n 1.286 20n 1.244 30n 1.164 40n 1.089 60n 0.953 80n 0.834
 + 100n 0.7299 130n 0.5976 160n 0.4893 200n 0.3748 250n 0.2685 300n 0.1924 400n 0.09878 500n 0.05072 600n 0.02604)
-bzap_vss vss_fe pad i={zap_vss}*v(hbm)
-bzap_vdd vdd_fe pad i={zap_vdd}*v(hbm)
+bzap_pad_vss vss_fe pad i={pad_vss}*v(hbm)
+bzap_pad_vdd vdd_fe pad i={pad_vdd}*v(hbm)
+bzap_vdd_ck vss_fe vdd_ck i={vdd_ck_vss}*v(hbm)
+bzap_vss_ck vss_fe vss_ck i={vss_ck_vss}*v(hbm)
+bzap_vdd_dig vss_fe vdd_dig i={vdd_dig_vss}*v(hbm)
+bzap_vss_dig vss_fe vss_dig i={vss_dig_vss}*v(hbm)
 vreference vss_fe 0 0
 
 * FRONT END
-* The diodes' series resistance at ESD currents is an estimate of 200 ohm um of perimeter.
-xpad pad core vdd_fe vss_fe pad_esd well_ohm=0.5
-xpadd dummy_pad dummy vdd_fe vss_fe pad_esd well_ohm=0.5
+* Every diode's series resistance at ESD currents is the kit's: sky130_fd_pr__diode_pw2nd_05v5_esd and
+* sky130_fd_pr__diode_pd2nw_05v5_esd hold 1.1101 ohm in series with the junction (SKY130 combined models,
+* continuous/models_diodes.spice, converted from xesd_ndiode_h_100). It is taken for a diode of 408 um of
+* perimeter (8 fingers of 0.5 x 25 um), and pad_esd and ground_tie scale it for each diode by perimeter.
+xpad pad core vdd_fe vss_fe pad_esd well_ohm=1.11
+xpadd dummy_pad dummy vdd_fe vss_fe pad_esd well_ohm=1.11
 xfilter vdd_fe vss_fe vdd_tia supply_filter
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia vss_fe tia
-xclamp vdd_fe vss_fe rail_clamp
-xdecap vdd_fe vss_fe decap bare=630 damped=1260
 
 * LOOP AND BIAS
 * The unpowered offset loop stalled the time step in the negative zap at slow, so it is replaced by its
@@ -32,8 +43,59 @@ xdecap vdd_fe vss_fe decap bare=630 damped=1260
 * case for the sink gates, whose drains are on the inputs. The bias is replaced by its unit reference device.
 rloop_ctlp ctlp integrator 500  $ integrator zero resistor
 cloop_ctlp integrator vss_fe 40p  $ integrator capacitor
+rloop_leak integrator vss_fe 1g  $ gives ctlp a path at dc for the tie's sweep, 40 ms with the capacitor
 rloop_ctln ctln vss_fe 10k  $ diode-connected dummy reference at low current
 rbias_vbn vbn_tia vss_fe 10k  $ diode-connected unit reference at low current
+rbias_vbn_la vbn_la vss_fe 10k  $ diode-connected unit reference at low current
+
+* SUPPLY NETWORK
+* As the slice builds it: decoupling and a rail clamp on each pair, the met3 strap between vss_fe and vss_ck,
+* and the ground tie between vss_dig and vss_ck. The blocks' own paths between the rails are left out, because
+* they would only lower the rail peaks.
+xdecap_fe vdd_fe vss_fe decap bare=630 damped=1260
+xdecap_ck vdd_ck vss_ck decap bare=630 damped=1260
+xdecap_dig vdd_dig vss_dig decap bare=630 damped=1260
+xclamp_fe vdd_fe vss_fe rail_clamp
+xclamp_ck vdd_ck vss_ck rail_clamp
+xclamp_dig vdd_dig vss_dig rail_clamp
+xtie_dig vss_dig vss_ck ground_tie well_ohm=1.11
+rground vss_fe vss_ck sky130_fd_pr__res_generic_m3 w=10 l=40
+
+* GROUND TIE IN OPERATION
+* A second tie with its operating series resistance, swept over the grounds' movement once the zaps have run.
+xtie_probe tie_probe 0 ground_tie
+vtie_probe tie_probe 0 0
+
+* SAMPLER INPUTS
+* The LA's last stage drives the four samplers' input devices, whose sources and bulk are on vss_ck. The
+* series switch between them is left out, which puts the LA output straight on the gates. The stage before is
+* unpowered and holds the last stage's inputs at its load resistors.
+rla_s5p s5p vdd_fe 2.4k  $ fifth stage's load, 1.7 x 1.41 um of res_high_po
+rla_s5n s5n vdd_fe 2.4k  $ fifth stage's load
+xla_out s5p s5n laoutp laoutn vbn_la vdd_fe vss_fe la_stage pair_width=10 pair_count=2 tail_units=16 load_length=0.95 load_width=2.85
+xsampler intp laoutp vss_ck vss_ck sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 m=4  $ the four samplers' input devices
+xprecharge intp clock vdd_ck vdd_ck sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=4  $ their precharge devices
+rclock clock vss_ck 10k  $ unpowered clock buffer holds the clock low
+cw_laoutp laoutp vss_fe 20f  $ 200 um met2 to four samplers and the loop
+cw_laoutn laoutn vss_fe 20f  $ 200 um met2 to four samplers and the loop
+
+* LOGIC INPUTS
+* Two of the deserialiser's output inverters, on vdd_ck and vss_ck, drive a word bit high and low into the
+* D input of one of rx_logic's flip-flops on vdd_dig and vss_dig.
+rword_high word_high_in vss_ck 10k  $ unpowered stage before, output high
+rword_low word_low_in vdd_ck 10k  $ unpowered stage before, output low
+xword_high_n word_high word_high_in vss_ck vss_ck sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the deserialiser's output nfet
+xword_high_p word_high word_high_in vdd_ck vdd_ck sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ the deserialiser's output pfet
+xword_low_n word_low word_low_in vss_ck vss_ck sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the deserialiser's output nfet
+xword_low_p word_low word_low_in vdd_ck vdd_ck sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ the deserialiser's output pfet
+xlogic_high_n logic_high word_high vss_dig vss_dig sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
+xlogic_high_p logic_high word_high vdd_dig vdd_dig sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
+xlogic_low_n logic_low word_low vss_dig vss_dig sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
+xlogic_low_p logic_low word_low vdd_dig vdd_dig sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
+cw_word_high word_high vss_ck 5f  $ word bit's route to rx_logic, as in the lane
+cw_word_low word_low vss_ck 5f  $ word bit's route to rx_logic, as in the lane
+cw_logic_high logic_high vss_dig 1f  $ the flip-flop's internal node
+cw_logic_low logic_low vss_dig 1f  $ the flip-flop's internal node
 
 * WIRE LOADS
 cw_core core vss_fe 2f  $ 20 um met3, pad to the TIA edge
@@ -44,32 +106,34 @@ cw_tian tian vss_fe 2f  $ 20 um met2, TIA edge to the LA
 cw_ctlp ctlp vss_fe 4f  $ 40 um met2, loop to the TIA edge
 cw_ctln ctln vss_fe 4f  $ 40 um met2, loop to the TIA edge
 cw_vbn_tia vbn_tia vss_fe 10f  $ 100 um met2, bias to the TIA
+cw_vbn_la vbn_la vss_fe 15f  $ 150 um met2 along six LA stages
 
 .control
 set num_threads=1
+
+* TIE CURRENT AT 50 MV
+* A dc sweep that fails leaves the last transient's plot in place, so the sweep's length is checked.
+dc vtie_probe -0.05 0.05 0.01
+let points = length(i(vtie_probe))
+if points <> 11
+  echo "esd: the tie's sweep did not run"
+  quit 1
+end
+let tie_leak = vecmax(abs(i(vtie_probe)))*1e9
+set tie_leak = "$&tie_leak"
+
+* TWELVE CASES
 * Counts and figures are kept in variables, because every transient opens a plot of its own.
 set cases = 0
 set gate_peak = 0
-
-* FOUR CASES
-foreach case pos_vss neg_vss pos_vdd neg_vdd
+foreach case pos_vss neg_vss pos_vdd neg_vdd pos_vdd_ck neg_vdd_ck pos_vss_ck neg_vss_ck pos_vdd_dig neg_vdd_dig pos_vss_dig neg_vss_dig
   let count = $cases + 1
   set cases = "$&count"
-  if count = 1
-    alterparam zap_vss=1
-    alterparam zap_vdd=0
-  end
-  if count = 2
-    alterparam zap_vss=-1
-  end
-  if count = 3
-    alterparam zap_vss=0
-    alterparam zap_vdd=1
-  end
-  if count = 4
-    alterparam zap_vdd=-1
-  end
+  alterparam zap = $cases
   reset
+  * The resistor currents are saved after every reset. Saved once before the loop, they read 1.8 mA where the
+  * resistor's own voltage gives 65 mA.
+  save all @r.xpad.xseries.rsky130_fd_pr__res_generic_po[i] @r.xpadd.xseries.rsky130_fd_pr__res_generic_po[i]
   tran 0.1n 600n 0 1n uic
 
   * A transient that stopped early voids the run.
@@ -79,15 +143,31 @@ foreach case pos_vss neg_vss pos_vdd neg_vdd
     quit 1
   end
 
-  * PAD AND RAIL
-  * The return is vss_fe in the first two cases and vdd_fe in the last two.
+  * PIN AND RAILS
+  * The pin is the pad in the first four cases, with vdd_fe as the return in the third and fourth, and then
+  * vdd_ck, vss_ck, vdd_dig and vss_dig in pairs.
   let count = $cases
-  if count <= 2
-    let pad = vecmax(abs(v(pad)-v(vss_fe)))
-  else
-    let pad = vecmax(abs(v(pad)-v(vdd_fe)))
+  let pin = vecmax(abs(v(pad)-v(vss_fe)))
+  if count > 2
+    let pin = vecmax(abs(v(pad)-v(vdd_fe)))
+  end
+  if count > 4
+    let pin = vecmax(abs(v(vdd_ck)-v(vss_fe)))
+  end
+  if count > 6
+    let pin = vecmax(abs(v(vss_ck)-v(vss_fe)))
+  end
+  if count > 8
+    let pin = vecmax(abs(v(vdd_dig)-v(vss_fe)))
+  end
+  if count > 10
+    let pin = vecmax(abs(v(vss_dig)-v(vss_fe)))
   end
   let rail = vecmax(abs(v(vdd_fe)-v(vss_fe)))
+  let rail_ck = vecmax(abs(v(vdd_ck)-v(vss_ck)))
+  let rail_dig = vecmax(abs(v(vdd_dig)-v(vss_dig)))
+  let tie = vecmax(abs(v(vss_dig)-v(vss_ck)))
+  let series = max(vecmax(abs(@r.xpad.xseries.rsky130_fd_pr__res_generic_po[i])), vecmax(abs(@r.xpadd.xseries.rsky130_fd_pr__res_generic_po[i])))*1000
 
   * GATES ON THE INPUTS
   * Gate to source, drain and bulk of every thin-oxide device with its gate, source or drain on in or
@@ -104,54 +184,198 @@ foreach case pos_vss neg_vss pos_vdd neg_vdd
   let m1 = max(m1, m1d)
   let sink = max(sink, sinkd)
   let ctl = max(ctl, ctld)
-  let gate = max(max(mb, m1), max(sink, ctl))
+
+  * GATES BETWEEN DOMAINS
+  * The sampler's gate against its source and bulk on vss_ck and its drain, and the flip-flop inputs against
+  * vss_dig, vdd_dig and their drains.
+  let sampler = max(vecmax(abs(v(laoutp)-v(vss_ck))), vecmax(abs(v(laoutp)-v(intp))))
+  let logic_n = max(max(vecmax(abs(v(word_high)-v(vss_dig))), vecmax(abs(v(word_low)-v(vss_dig)))), max(vecmax(abs(v(word_high)-v(logic_high))), vecmax(abs(v(word_low)-v(logic_low)))))
+  let logic_p = max(vecmax(abs(v(word_high)-v(vdd_dig))), vecmax(abs(v(word_low)-v(vdd_dig))))
+  let logic = max(logic_n, logic_p)
+
+  let gate = max(max(max(mb, m1), max(sink, ctl)), max(sampler, logic))
   let worst = max($gate_peak, gate)
   set gate_peak = "$&worst"
 
-  set {$case}_pad = "$&pad"
+  set {$case}_pin = "$&pin"
   set {$case}_rail = "$&rail"
+  set {$case}_rail_ck = "$&rail_ck"
+  set {$case}_rail_dig = "$&rail_dig"
+  set {$case}_tie = "$&tie"
+  set {$case}_series = "$&series"
   set {$case}_mb = "$&mb"
   set {$case}_m1 = "$&m1"
   set {$case}_sink = "$&sink"
   set {$case}_ctl = "$&ctl"
+  set {$case}_sampler = "$&sampler"
+  set {$case}_logic = "$&logic"
   set {$case}_gate = "$&gate"
 end
 
 * FIGURES
-* Printed only once all four cases have run.
+* Printed only once all twelve cases have run.
 let count = $cases
-if count < 4
-  echo "esd: $cases of four cases ran"
+if count < 12
+  echo "esd: $cases of twelve cases ran"
   quit 1
 end
-echo "pos_vss_pad_v = $pos_vss_pad"
+echo "pos_vss_pin_v = $pos_vss_pin"
 echo "pos_vss_rail_v = $pos_vss_rail"
+echo "pos_vss_rail_ck_v = $pos_vss_rail_ck"
+echo "pos_vss_rail_dig_v = $pos_vss_rail_dig"
+echo "pos_vss_tie_v = $pos_vss_tie"
+echo "pos_vss_series_ma = $pos_vss_series"
 echo "pos_vss_mb_v = $pos_vss_mb"
 echo "pos_vss_m1_v = $pos_vss_m1"
 echo "pos_vss_sink_v = $pos_vss_sink"
 echo "pos_vss_ctl_v = $pos_vss_ctl"
+echo "pos_vss_sampler_v = $pos_vss_sampler"
+echo "pos_vss_logic_v = $pos_vss_logic"
 echo "pos_vss_gate_v = $pos_vss_gate"
-echo "neg_vss_pad_v = $neg_vss_pad"
+echo "neg_vss_pin_v = $neg_vss_pin"
 echo "neg_vss_rail_v = $neg_vss_rail"
+echo "neg_vss_rail_ck_v = $neg_vss_rail_ck"
+echo "neg_vss_rail_dig_v = $neg_vss_rail_dig"
+echo "neg_vss_tie_v = $neg_vss_tie"
+echo "neg_vss_series_ma = $neg_vss_series"
 echo "neg_vss_mb_v = $neg_vss_mb"
 echo "neg_vss_m1_v = $neg_vss_m1"
 echo "neg_vss_sink_v = $neg_vss_sink"
 echo "neg_vss_ctl_v = $neg_vss_ctl"
+echo "neg_vss_sampler_v = $neg_vss_sampler"
+echo "neg_vss_logic_v = $neg_vss_logic"
 echo "neg_vss_gate_v = $neg_vss_gate"
-echo "pos_vdd_pad_v = $pos_vdd_pad"
+echo "pos_vdd_pin_v = $pos_vdd_pin"
 echo "pos_vdd_rail_v = $pos_vdd_rail"
+echo "pos_vdd_rail_ck_v = $pos_vdd_rail_ck"
+echo "pos_vdd_rail_dig_v = $pos_vdd_rail_dig"
+echo "pos_vdd_tie_v = $pos_vdd_tie"
+echo "pos_vdd_series_ma = $pos_vdd_series"
 echo "pos_vdd_mb_v = $pos_vdd_mb"
 echo "pos_vdd_m1_v = $pos_vdd_m1"
 echo "pos_vdd_sink_v = $pos_vdd_sink"
 echo "pos_vdd_ctl_v = $pos_vdd_ctl"
+echo "pos_vdd_sampler_v = $pos_vdd_sampler"
+echo "pos_vdd_logic_v = $pos_vdd_logic"
 echo "pos_vdd_gate_v = $pos_vdd_gate"
-echo "neg_vdd_pad_v = $neg_vdd_pad"
+echo "neg_vdd_pin_v = $neg_vdd_pin"
 echo "neg_vdd_rail_v = $neg_vdd_rail"
+echo "neg_vdd_rail_ck_v = $neg_vdd_rail_ck"
+echo "neg_vdd_rail_dig_v = $neg_vdd_rail_dig"
+echo "neg_vdd_tie_v = $neg_vdd_tie"
+echo "neg_vdd_series_ma = $neg_vdd_series"
 echo "neg_vdd_mb_v = $neg_vdd_mb"
 echo "neg_vdd_m1_v = $neg_vdd_m1"
 echo "neg_vdd_sink_v = $neg_vdd_sink"
 echo "neg_vdd_ctl_v = $neg_vdd_ctl"
+echo "neg_vdd_sampler_v = $neg_vdd_sampler"
+echo "neg_vdd_logic_v = $neg_vdd_logic"
 echo "neg_vdd_gate_v = $neg_vdd_gate"
+echo "pos_vdd_ck_pin_v = $pos_vdd_ck_pin"
+echo "pos_vdd_ck_rail_v = $pos_vdd_ck_rail"
+echo "pos_vdd_ck_rail_ck_v = $pos_vdd_ck_rail_ck"
+echo "pos_vdd_ck_rail_dig_v = $pos_vdd_ck_rail_dig"
+echo "pos_vdd_ck_tie_v = $pos_vdd_ck_tie"
+echo "pos_vdd_ck_series_ma = $pos_vdd_ck_series"
+echo "pos_vdd_ck_mb_v = $pos_vdd_ck_mb"
+echo "pos_vdd_ck_m1_v = $pos_vdd_ck_m1"
+echo "pos_vdd_ck_sink_v = $pos_vdd_ck_sink"
+echo "pos_vdd_ck_ctl_v = $pos_vdd_ck_ctl"
+echo "pos_vdd_ck_sampler_v = $pos_vdd_ck_sampler"
+echo "pos_vdd_ck_logic_v = $pos_vdd_ck_logic"
+echo "pos_vdd_ck_gate_v = $pos_vdd_ck_gate"
+echo "neg_vdd_ck_pin_v = $neg_vdd_ck_pin"
+echo "neg_vdd_ck_rail_v = $neg_vdd_ck_rail"
+echo "neg_vdd_ck_rail_ck_v = $neg_vdd_ck_rail_ck"
+echo "neg_vdd_ck_rail_dig_v = $neg_vdd_ck_rail_dig"
+echo "neg_vdd_ck_tie_v = $neg_vdd_ck_tie"
+echo "neg_vdd_ck_series_ma = $neg_vdd_ck_series"
+echo "neg_vdd_ck_mb_v = $neg_vdd_ck_mb"
+echo "neg_vdd_ck_m1_v = $neg_vdd_ck_m1"
+echo "neg_vdd_ck_sink_v = $neg_vdd_ck_sink"
+echo "neg_vdd_ck_ctl_v = $neg_vdd_ck_ctl"
+echo "neg_vdd_ck_sampler_v = $neg_vdd_ck_sampler"
+echo "neg_vdd_ck_logic_v = $neg_vdd_ck_logic"
+echo "neg_vdd_ck_gate_v = $neg_vdd_ck_gate"
+echo "pos_vss_ck_pin_v = $pos_vss_ck_pin"
+echo "pos_vss_ck_rail_v = $pos_vss_ck_rail"
+echo "pos_vss_ck_rail_ck_v = $pos_vss_ck_rail_ck"
+echo "pos_vss_ck_rail_dig_v = $pos_vss_ck_rail_dig"
+echo "pos_vss_ck_tie_v = $pos_vss_ck_tie"
+echo "pos_vss_ck_series_ma = $pos_vss_ck_series"
+echo "pos_vss_ck_mb_v = $pos_vss_ck_mb"
+echo "pos_vss_ck_m1_v = $pos_vss_ck_m1"
+echo "pos_vss_ck_sink_v = $pos_vss_ck_sink"
+echo "pos_vss_ck_ctl_v = $pos_vss_ck_ctl"
+echo "pos_vss_ck_sampler_v = $pos_vss_ck_sampler"
+echo "pos_vss_ck_logic_v = $pos_vss_ck_logic"
+echo "pos_vss_ck_gate_v = $pos_vss_ck_gate"
+echo "neg_vss_ck_pin_v = $neg_vss_ck_pin"
+echo "neg_vss_ck_rail_v = $neg_vss_ck_rail"
+echo "neg_vss_ck_rail_ck_v = $neg_vss_ck_rail_ck"
+echo "neg_vss_ck_rail_dig_v = $neg_vss_ck_rail_dig"
+echo "neg_vss_ck_tie_v = $neg_vss_ck_tie"
+echo "neg_vss_ck_series_ma = $neg_vss_ck_series"
+echo "neg_vss_ck_mb_v = $neg_vss_ck_mb"
+echo "neg_vss_ck_m1_v = $neg_vss_ck_m1"
+echo "neg_vss_ck_sink_v = $neg_vss_ck_sink"
+echo "neg_vss_ck_ctl_v = $neg_vss_ck_ctl"
+echo "neg_vss_ck_sampler_v = $neg_vss_ck_sampler"
+echo "neg_vss_ck_logic_v = $neg_vss_ck_logic"
+echo "neg_vss_ck_gate_v = $neg_vss_ck_gate"
+echo "pos_vdd_dig_pin_v = $pos_vdd_dig_pin"
+echo "pos_vdd_dig_rail_v = $pos_vdd_dig_rail"
+echo "pos_vdd_dig_rail_ck_v = $pos_vdd_dig_rail_ck"
+echo "pos_vdd_dig_rail_dig_v = $pos_vdd_dig_rail_dig"
+echo "pos_vdd_dig_tie_v = $pos_vdd_dig_tie"
+echo "pos_vdd_dig_series_ma = $pos_vdd_dig_series"
+echo "pos_vdd_dig_mb_v = $pos_vdd_dig_mb"
+echo "pos_vdd_dig_m1_v = $pos_vdd_dig_m1"
+echo "pos_vdd_dig_sink_v = $pos_vdd_dig_sink"
+echo "pos_vdd_dig_ctl_v = $pos_vdd_dig_ctl"
+echo "pos_vdd_dig_sampler_v = $pos_vdd_dig_sampler"
+echo "pos_vdd_dig_logic_v = $pos_vdd_dig_logic"
+echo "pos_vdd_dig_gate_v = $pos_vdd_dig_gate"
+echo "neg_vdd_dig_pin_v = $neg_vdd_dig_pin"
+echo "neg_vdd_dig_rail_v = $neg_vdd_dig_rail"
+echo "neg_vdd_dig_rail_ck_v = $neg_vdd_dig_rail_ck"
+echo "neg_vdd_dig_rail_dig_v = $neg_vdd_dig_rail_dig"
+echo "neg_vdd_dig_tie_v = $neg_vdd_dig_tie"
+echo "neg_vdd_dig_series_ma = $neg_vdd_dig_series"
+echo "neg_vdd_dig_mb_v = $neg_vdd_dig_mb"
+echo "neg_vdd_dig_m1_v = $neg_vdd_dig_m1"
+echo "neg_vdd_dig_sink_v = $neg_vdd_dig_sink"
+echo "neg_vdd_dig_ctl_v = $neg_vdd_dig_ctl"
+echo "neg_vdd_dig_sampler_v = $neg_vdd_dig_sampler"
+echo "neg_vdd_dig_logic_v = $neg_vdd_dig_logic"
+echo "neg_vdd_dig_gate_v = $neg_vdd_dig_gate"
+echo "pos_vss_dig_pin_v = $pos_vss_dig_pin"
+echo "pos_vss_dig_rail_v = $pos_vss_dig_rail"
+echo "pos_vss_dig_rail_ck_v = $pos_vss_dig_rail_ck"
+echo "pos_vss_dig_rail_dig_v = $pos_vss_dig_rail_dig"
+echo "pos_vss_dig_tie_v = $pos_vss_dig_tie"
+echo "pos_vss_dig_series_ma = $pos_vss_dig_series"
+echo "pos_vss_dig_mb_v = $pos_vss_dig_mb"
+echo "pos_vss_dig_m1_v = $pos_vss_dig_m1"
+echo "pos_vss_dig_sink_v = $pos_vss_dig_sink"
+echo "pos_vss_dig_ctl_v = $pos_vss_dig_ctl"
+echo "pos_vss_dig_sampler_v = $pos_vss_dig_sampler"
+echo "pos_vss_dig_logic_v = $pos_vss_dig_logic"
+echo "pos_vss_dig_gate_v = $pos_vss_dig_gate"
+echo "neg_vss_dig_pin_v = $neg_vss_dig_pin"
+echo "neg_vss_dig_rail_v = $neg_vss_dig_rail"
+echo "neg_vss_dig_rail_ck_v = $neg_vss_dig_rail_ck"
+echo "neg_vss_dig_rail_dig_v = $neg_vss_dig_rail_dig"
+echo "neg_vss_dig_tie_v = $neg_vss_dig_tie"
+echo "neg_vss_dig_series_ma = $neg_vss_dig_series"
+echo "neg_vss_dig_mb_v = $neg_vss_dig_mb"
+echo "neg_vss_dig_m1_v = $neg_vss_dig_m1"
+echo "neg_vss_dig_sink_v = $neg_vss_dig_sink"
+echo "neg_vss_dig_ctl_v = $neg_vss_dig_ctl"
+echo "neg_vss_dig_sampler_v = $neg_vss_dig_sampler"
+echo "neg_vss_dig_logic_v = $neg_vss_dig_logic"
+echo "neg_vss_dig_gate_v = $neg_vss_dig_gate"
 echo "gate_peak_v = $gate_peak"
+echo "tie_50mv_na = $tie_leak"
 .endc
 .end
