@@ -1,6 +1,7 @@
 frontend bench, photodiode to LA output with the offset loop closed and four samplers as load
 .include spice/channel.sp
 .include spice/pad_esd.sp
+.include spice/pd_match.sp
 .include spice/tia.sp
 .include spice/supply_filter.sp
 .include spice/la_stage.sp
@@ -25,6 +26,7 @@ ipd 0 iph dc 12.9u ac 1
 xchannel iph pad 0 0 channel
 xpad pad core vdd 0 pad_esd
 xpadd dummy_pad dummy vdd 0 pad_esd
+xmatch dummy_pad 0 0 pd_match  $ no bond wires here, so both returns sit on the bench ground with the land
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
 xloop laoutp laoutn ctlp ctln fast hold vbn_loop vdd 0 offset_loop

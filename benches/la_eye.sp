@@ -1,6 +1,7 @@
 la_eye bench, PRBS7 at 500 uApp through channel, TIA, LA and offset loop into four samplers
 .include spice/channel.sp
 .include spice/pad_esd.sp
+.include spice/pd_match.sp
 .include spice/tia.sp
 .include spice/supply_filter.sp
 .include spice/la_stage.sp
@@ -25,6 +26,7 @@ ipd 0 iph pwl
 xchannel iph pad 0 0 channel
 xpad pad core vdd 0 pad_esd
 xpadd dummy_pad dummy vdd 0 pad_esd
+xmatch dummy_pad 0 0 pd_match  $ no bond wires here, so both returns sit on the bench ground with the land
 xfilter vdd 0 vdd_tia supply_filter
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la

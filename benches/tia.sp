@@ -1,6 +1,7 @@
 tia bench, photodiode through channel and pad to the TIA output, first LA stage as load
 .include spice/channel.sp
 .include spice/pad_esd.sp
+.include spice/pd_match.sp
 .include spice/tia.sp
 .include spice/la_stage.sp
 .include spice/la.sp
@@ -21,8 +22,8 @@ ipd 0 iph dc 12.9u ac 1
 * FRONT END
 xchannel iph pad 0 0 channel
 xpad pad core vdd 0 pad_esd
-* The dummy pad is bonded to nothing, so only its diodes load it.
 xpadd dummy_pad dummy vdd 0 pad_esd
+xmatch dummy_pad 0 0 pd_match  $ no bond wires here, so both returns sit on the bench ground with the land
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 
 * LA AND OFFSET LOOP

@@ -313,12 +313,11 @@ def units_row(d, x0, y0, units, w, l, gap=0.6):
 # interleaved in the MB and M1 rows and can't have a ring each. A second ring runs round the cell.
 
 SPINE = 12.0        # input spines, clear of every diffusion
-EDGE = 13.7         # left edge of the cell and near edge of the dummy MIM
+EDGE = 13.7         # sides of the core, where the input pins sit
 STRAP = (5.6, 9.2)  # vss straps on both sides, met3 and met4
 GATE_RISER = (9.6, 10.8)
 LEG_RISER = (10.0, 10.6)
 GUARD = 11.7        # inner edge of the guard ring's upright sides
-MIM_SIDE = 19.18    # dummy MIM, 0.75 pF
 
 
 def build(layout):
@@ -338,8 +337,7 @@ def build(layout):
         d.via(lower, "met3", Box(d.x(STRAP[0] + 0.3), y1, d.x(STRAP[1] - 0.3), y2))
 
     # VSS STRAP AND REFERENCE HOLD CAPACITOR
-    mim_x = EDGE + 0.2
-    both.rect("met3", -EDGE, 0, mim_x + MIM_SIDE + 0.2, 3.0)
+    both.rect("met3", -EDGE, 0, EDGE, 3.0)
     cr_top = mim(both, -5.0, 3.6, 10.0, 10.0, "sink")
 
     # REFERENCE PMOS
@@ -586,7 +584,7 @@ def build(layout):
         d.rect("met4", STRAP[0], 0, STRAP[1], y_m + 4.0)
         d.via("met3", "met4", Box(d.x(6.4), 0, d.x(STRAP[1]), y_m + 4.0))
         d.via("met3", "met4", Box(d.x(STRAP[1] + 0.4), 0, d.x(EDGE), 3.0))
-    both.rect("met4", -EDGE, 0, mim_x + MIM_SIDE + 0.2, 3.0)
+    both.rect("met4", -EDGE, 0, EDGE, 3.0)
     both.rect("met3", -STRAP[0], 0, STRAP[0], 13.8)
 
     # LOADS RB AND RD
@@ -628,19 +626,13 @@ def build(layout):
     both.rect("met4", -0.1, 19.2, 0.7, vdd.y2 - 0.2)
     both.via("met3", "met4", Box(-0.1, vdd.y1 + 0.5, 0.7, vdd.y2 - 0.5))
 
-    # INPUTS AND DUMMY CAPACITOR
-    # The dummy MIM's met4 is a strip along its near edge, because Magic reads met4 over the plate as
-    # 43 fF more to vss that the plate screens in silicon.
+    # INPUTS
     y_in = 63.0
     for d in sides:
         d.rect("met4", SPINE - 0.5, y_c + 4.5, SPINE + 0.5, y_m + 3.2)
-        d.rect("met4", SPINE - 0.5, y_in - 0.5, EDGE + 0.6, y_in + 0.5)
+        d.rect("met4", SPINE - 0.5, y_in - 0.5, EDGE, y_in + 0.5)
     both.label("met4", "in", Box(-EDGE, y_in - 0.5, -EDGE + 0.5, y_in + 0.5))
     both.label("met4", "dummy", Box(EDGE - 0.5, y_in - 0.5, EDGE, y_in + 0.5))
-    half = MIM_SIDE / 2 + 0.2
-    both.rect("met3", mim_x - 0.2, y_in - half, mim_x + MIM_SIDE + 0.2, y_in + half)
-    both.rect("met3", mim_x + 7.8, 0, mim_x + 13.8, y_in - half)
-    mim(both, mim_x, y_in - MIM_SIDE / 2, MIM_SIDE, MIM_SIDE, "dummy", strip=2.0)
     both.label("met4", "vss", Box(-0.5, 0, 0.5, 3.0))
 
     # CELL RING

@@ -43,7 +43,7 @@ def test_every_port_is_labelled_on_metal(layout):
 
 @pytest.mark.parametrize("name", ["diff", "poly", "lvtn", "rpm", "licon"])
 def test_sides_are_mirror_images(layout, name):
-    # The shared reference devices stand on the axis, and the dummy MIM is beyond the core.
+    # The shared reference devices stand on the axis.
     drawn, script = layout
     shapes = region(drawn, name, script)
     core = db.Region(db.DBox(-script.EDGE, 0, script.EDGE, 200).to_itype(drawn.dbu))
@@ -51,6 +51,15 @@ def test_sides_are_mirror_images(layout, name):
     side_parts = (shapes & core) - axis
     mirrored = side_parts.transformed(db.Trans(db.Trans.M90))
     assert (side_parts ^ mirrored).is_empty()
+
+
+def test_hold_capacitor_is_the_only_mim(layout):
+    # The dummy input's matching capacitance lives outside the TIA, so nothing but CR may load it.
+    drawn, script = layout
+    plates = list(region(drawn, "capm", script).merged().each())
+    assert len(plates) == 1
+    box = plates[0].bbox()
+    assert box.left == -box.right
 
 
 # GUARD RINGS
