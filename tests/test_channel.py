@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 import subprocess
 
@@ -80,3 +82,47 @@ def test_pulse_settles_inside_the_window(run):
     folder, _ = run
     time, (far,) = measure.read_wrdata(folder / "tran.txt")
     assert np.abs(far[time > WINDOW - 2e-9]).max() < 1e-4
+
+
+# DUMMY INPUT'S SOURCE
+
+MATCH_DECK = """dummy source against the channel at 1 MHz
+.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {root}/spice/channel.sp
+.include {root}/spice/pd_match.sp
+vpad pad 0 dc 0
+vdummy dummy 0 dc 0
+vland land 0 dc 0 ac {land}
+vpackage package 0 dc 0 ac {package}
+xchannel iph pad land package channel
+xmatch dummy land package pd_match
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let signal_ff = abs(imag(i(vpad)))/(2*pi*1e6)*1e15
+let dummy_ff = abs(imag(i(vdummy)))/(2*pi*1e6)*1e15
+print signal_ff dummy_ff
+.endc
+.end
+"""
+
+
+def source_capacitance(folder, land, package):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed")
+    deck = MATCH_DECK.format(pdk=os.environ["PDK_ROOT"], root=ROOT, land=land, package=package)
+    (folder / "match.sp").write_text(deck)
+    result = subprocess.run([ngspice, "-b", "match.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    values = dict(re.findall(r"(?m)^(signal_ff|dummy_ff)\s*=\s*(\S+)", result.stdout))
+    if result.returncode != 0 or len(values) != 2:
+        pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return float(values["signal_ff"]), float(values["dummy_ff"])
+
+
+@pytest.mark.parametrize("land, package, expected", [(1, 0, 250.0), (0, 1, 500.0)])
+def test_dummy_source_matches_each_return(tmp_path, land, package, expected):
+    # The land carries the photodiode's share and the package ground the trace's, each within 1 % at tt.
+    signal, dummy = source_capacitance(tmp_path, land, package)
+    assert signal == pytest.approx(expected, rel=0.01)
+    assert dummy == pytest.approx(signal, rel=0.01)
