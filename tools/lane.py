@@ -76,7 +76,7 @@ def photocurrent(bits, ipp):
         if target != level or index == 0:
             points += [(start - edge / 2, level), (start + edge / 2, target)]
         level = target
-    return "ipd 0 iph pwl(" + " ".join(f"{time:.5e} {value:.5e}" for time, value in points) + ")"
+    return "ipd land iph pwl(" + " ".join(f"{time:.5e} {value:.5e}" for time, value in points) + ")"
 
 
 FRONT_END = """xpad pad core vdd 0 pad_esd
@@ -200,9 +200,10 @@ def lane_deck(header, netlist, code, trims, bits, ipp, stop, starts, analysis=No
 
 * BENCH
 {SUPPLY_NETWORK}
+{RETURNS}
 iref board_vdd_fe iref_pin 50u
 {photocurrent(bits, ipp)}
-xchannel iph pad 0 0 channel
+xchannel iph pad land 0 channel
 xclock ckip ckin ckqp ckqn quad_clock
 {CODE_DRIVERS}
 {stimulus.driven(controls)}
@@ -211,11 +212,15 @@ v_rstb rstb_drive 0 pwl(0 0 3n 0 3.05n {{vdd}})
 r_rstb rstb_drive rstb 1k
 
 * SLICE
-xrx pad ckip ckin ckqp ckqn iref_pin {THERMOMETER} si sq {trim_ports} cal fast hold rstb {words} clk_div clk_word vdd_fe vss_fe vdd_ck vss_ck rx_slice
-* rx_logic sits on the same die and shares the clock path's ground, so its inputs load the words there.
-cw_clk_div clk_div vss_ck 20f
-cw_clk_word clk_word vss_ck 20f
-{chr(10).join(f"cw_rxd{n} rxd{n} vss_ck 5f{chr(10)}cw_rxe{n} rxe{n} vss_ck 5f" for n in range(8))}
+xrx pad ckip ckin ckqp ckqn iref_pin {THERMOMETER} si sq {trim_ports} cal fast hold rstb {words} clk_div clk_word vdd_fe vss_fe vdd_ck vss_ck pd_bias dummy_return quiet_ground vdd_dig vss_dig rx_slice
+
+* LOGIC
+* rx_logic sits on the same die on its own rails. Its inputs load the words there, and it draws its supply
+* current at the word clock's edges.
+cw_clk_div clk_div vss_dig 20f
+cw_clk_word clk_word vss_dig 20f
+{chr(10).join(f"cw_rxd{n} rxd{n} vss_dig 5f{chr(10)}cw_rxe{n} rxe{n} vss_dig 5f" for n in range(8))}
+xlogic clk_word vdd_dig vss_dig logic_load supply={{vdd}}
 
 * START
 {starts}
@@ -227,13 +232,23 @@ cw_clk_word clk_word vss_ck 20f
 
 
 # Every supply and ground pin of the slice reaches the bench's source through its own bond wire, as the
-# photodiode does, so the slice's grounds move against the bench ground that the photodiode returns to.
-RAILS = ("fe", "ck")
+# photodiode does, so the slice's grounds move against the bench ground that the photodiode returns to. The
+# logic's rails are the third pair.
+RAILS = ("fe", "ck", "dig")
+ANALOG_RAILS = ("fe", "ck")
 SUPPLY_NETWORK = "\n".join(f"""vsupply_{rail} board_vdd_{rail} 0 {{vdd}}
 lbond_vdd_{rail} board_vdd_{rail} bond_vdd_{rail} 1n
 rbond_vdd_{rail} bond_vdd_{rail} vdd_{rail} 0.1
 lbond_vss_{rail} vss_{rail} bond_vss_{rail} 1n
 rbond_vss_{rail} bond_vss_{rail} 0 0.1""" for rail in RAILS)
+# The photodiode's land is biased from pd_bias and the dummy's land capacitor returns to it, each by its own bond
+# wire. The trace's return and the quiet-ground bond meet at the package ground, which is the bench ground here.
+RETURNS = """lbond_pd_bias pd_bias bond_pd_bias 1n
+rbond_pd_bias bond_pd_bias land 0.1
+lbond_dummy_return dummy_return bond_dummy_return 1n
+rbond_dummy_return bond_dummy_return land 0.1
+lbond_quiet_ground quiet_ground bond_quiet_ground 1n
+rbond_quiet_ground bond_quiet_ground 0 0.1"""
 RAIL_VECTORS = " ".join(f"i(vsupply_{rail}) v(vdd_{rail})-v(vss_{rail}) v(vss_{rail})" for rail in RAILS)
 
 TRANSIENT = """.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) """ + \
@@ -635,8 +650,7 @@ def main():
     analog = read_columns(folder / "analog.txt", ["eye", "ck_i", "ck_ib"] +
                           [f"{name}_{rail}" for rail in RAILS for name in ("current", "rail", "ground")])
     window = (COMPARE_START, analog["time"][-1])
-    drawn = -sum(analog[f"current_{rail}"] for rail in RAILS)
-    energy = measure.energy_pj(analog["time"], drawn, vdd, 1 / UI, *window)
+    energy = {rail: measure.energy_pj(analog["time"], -analog[f"current_{rail}"], vdd, 1 / UI, *window) for rail in RAILS}
     ripple = {rail: peak_to_peak(analog["time"], analog[f"rail_{rail}"], *window) for rail in RAILS}
     bounce = {rail: peak_to_peak(analog["time"], analog[f"ground_{rail}"], *window) for rail in RAILS}
     instants = np.sort(np.concatenate([measure.crossings(analog["time"], analog[name], vdd / 2, +1) for name in ("ck_i", "ck_ib")]))
@@ -651,13 +665,17 @@ def main():
     print(f"bits = {count}")
     print(f"edge_errors = {edge_errors}")
     print(f"edge_bits = {edge_count}")
-    print(f"energy_pj = {energy:.3f}")
+    print(f"energy_pj = {sum(energy.values()):.3f}")
+    print(f"energy_slice_pj = {sum(energy[rail] for rail in ANALOG_RAILS):.3f}")
+    print(f"energy_logic_pj = {energy['dig']:.3f}")
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"lead_offset_mv = {abs(lead) * 1e3:.3f}")
     for rail in RAILS:
         print(f"ripple_{rail}_mv = {ripple[rail] * 1e3:.3f}")
         print(f"ground_bounce_{rail}_mv = {bounce[rail] * 1e3:.3f}")
-    print(f"supply_ripple_mv = {max(ripple.values()) * 1e3:.3f}")
+    # The logic's rails feed no analog circuit, so the analog rows leave them out.
+    print(f"supply_ripple_mv = {max(ripple[rail] for rail in ANALOG_RAILS) * 1e3:.3f}")
+    print(f"ground_bounce_mv = {max(bounce[rail] for rail in ANALOG_RAILS) * 1e3:.3f}")
     if model_height is not None:
         print(f"eye_error_pct = {abs(model_height - height * 1e3) / (height * 1e3) * 100:.2f}")
 
