@@ -7,7 +7,6 @@ import numpy as np
 import pytest
 
 import block_params
-import corner
 from block_params import MeasurementError
 
 UI = 500e-12
@@ -188,26 +187,19 @@ def test_phase_table_has_no_ideal_load():
     assert not re.search(r"(?m)^c\w* ck_i", deck)
 
 
-# RUNS SHARED BETWEEN BENCHES
+# DECK RUNS
 DIVIDER = """* divider
 .include {models}
 .subckt half top bottom
 r1 top middle 1k
 r2 middle bottom 1k
-xload middle bottom trim
 .ends half
-.subckt trim a b
-r1 a b 1meg
-.ends trim
-.subckt unused a b
-r1 a b 1
-.ends unused
 vsupply top 0 {volts}
 xdivider top 0 half
 .control
 op
 wrdata divider.txt v(xdivider.middle)
-echo "result middle_v $&v(xdivider.middle)"
+echo "result middle_v = $&v(xdivider.middle)"
 .endc
 .end
 """
@@ -220,80 +212,33 @@ def divider(tmp_path, volts=1.8):
     return DIVIDER.format(models=models, volts=volts)
 
 
-def test_unused_subcircuits_are_dropped(tmp_path):
-    deck = corner.used_subcircuits(divider(tmp_path))
-    assert ".subckt half" in deck and ".subckt trim" in deck
-    assert ".subckt unused" not in deck
-
-
-def test_a_run_is_reused_only_for_the_same_deck(tmp_path, monkeypatch):
-    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
-    first, second, third = (tmp_path / name for name in ("first", "second", "third"))
-    for folder in (first, second, third):
-        folder.mkdir()
-    text = block_params.run_deck(first, "divider", divider(tmp_path))
-    assert "result middle_v" in text and not (first / "divider.reused").exists()
-    assert block_params.run_deck(second, "divider", divider(tmp_path)) == text
-    assert (second / "divider.reused").exists()
-    assert (second / "divider.txt").read_text() == (first / "divider.txt").read_text()
-    block_params.run_deck(third, "divider", divider(tmp_path, volts=1.6))
-    assert not (third / "divider.reused").exists()
-
-
-def test_a_changed_model_file_is_run_again(tmp_path, monkeypatch):
-    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
-    monkeypatch.setattr(block_params, "DIGESTS", {})
+def test_every_run_simulates_in_its_own_folder(tmp_path):
     first, second = tmp_path / "first", tmp_path / "second"
-    first.mkdir()
-    second.mkdir()
-    block_params.run_deck(first, "divider", divider(tmp_path))
-    (tmp_path / "models.spice").write_text(".param unit=2\n")
-    monkeypatch.setattr(block_params, "DIGESTS", {})
-    block_params.run_deck(second, "divider", divider(tmp_path))
-    assert not (second / "divider.reused").exists()
+    for folder in (first, second):
+        folder.mkdir()
+    for folder, volts in ((first, 1.8), (second, 1.8), (second, 1.2)):
+        block_params.CPU_SECONDS.pop("divider", None)
+        text = block_params.run_deck(folder, "divider", divider(tmp_path, volts))
+        assert float(re.search(r"result middle_v = (\S+)", text)[1]) == pytest.approx(volts / 2, rel=1e-6)
+        assert "divider" in block_params.CPU_SECONDS
+        assert sorted(path.name for path in folder.iterdir()) == ["divider.log", "divider.sp", "divider.txt"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["first", "models.spice", "second"]
 
 
-def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
-    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
+def test_a_failed_deck_raises(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
     broken = divider(tmp_path).replace("xdivider top 0 half", "xdivider top 0 missing")
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="divider.sp failed"):
         block_params.run_deck(folder, "divider", broken)
-    assert not any(path.is_dir() for path in (tmp_path / "runs").iterdir())
 
 
-def test_comments_and_the_header_path_do_not_decide_a_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
+def test_a_missing_data_file_raises(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    other = tmp_path / "other"
-    other.mkdir()
-    (other / "models.spice").write_text(".param unit=1\n")
-    deck = divider(tmp_path)
-    moved = deck.replace(str(tmp_path / "models.spice"), str(other / "models.spice")).replace("* divider", "* divider, lane")
-    assert block_params.run_key(deck, folder) == block_params.run_key(moved, folder)
-
-
-def test_a_library_header_is_followed_into_its_sections(tmp_path, monkeypatch):
-    monkeypatch.setattr(block_params, "DIGESTS", {})
-    (tmp_path / "models.spice").write_text(".lib tt\n.include fet.spice\n.endl tt\n.lib ss\n.include fet.spice\n.endl ss\n")
-    (tmp_path / "fet.spice").write_text(".param unit=1\n")
-    (tmp_path / "header.spice").write_text(f".lib {tmp_path / 'models.spice'} tt\n.temp 27\n")
-    first = block_params.file_digest(tmp_path / "header.spice")
-    (tmp_path / "fet.spice").write_text(".param unit=2\n")
-    monkeypatch.setattr(block_params, "DIGESTS", {})
-    assert block_params.file_digest(tmp_path / "header.spice") != first
-
-
-def test_block_header_leaves_out_the_photocurrent(tmp_path):
-    header = tmp_path / "corner.spice"
-    header.write_text("* tt ipp=1e-05\n.temp 27\n.param vdd=1.8\n.param ipp=1e-05\n")
-    folder = tmp_path / "blocks"
-    folder.mkdir()
-    with open(block_params.block_header(folder, header)) as written:
-        text = written.read()
-    assert ".param vdd=1.8" in text and ".param ipp" not in text
+    deck = divider(tmp_path).replace("op\n", "op\nif 0\n  wrdata other.txt v(top)\nend\n")
+    with pytest.raises(MeasurementError, match="wrote no other.txt"):
+        block_params.run_deck(folder, "divider", deck)
 
 
 # BLOCK DECKS
@@ -354,7 +299,6 @@ def test_clock_code_drivers_are_current():
 
 
 def test_block_decks_need_every_figure(tmp_path, monkeypatch):
-    monkeypatch.setattr(block_params, "RUNS", tmp_path / "runs")
     models = tmp_path / "models.spice"
     models.write_text(".param vdd=1.8\n")
     levels = {"20mv": 180, "5mv": 220, "2mv": 240, "1mv": 260, "0p5mv": 300, "0p2mv": 1341}

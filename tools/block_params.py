@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -13,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/block_runs"
 DECKS = ROOT / "benches/blocks"
 SAMPLER_TIME = ROOT / "benches/sampler_time.sp"
 sys.path.insert(0, str(ROOT / "tools"))
@@ -93,94 +90,25 @@ def log_failure(text):
 
 
 def run_deck(folder, name, deck):
-    """Run one deck in the folder, one thread, and return its log. Fails on any error line of the log.
-
-    A deck that another bench already ran with the same text, models and start-up file is not run again. Its
-    log and data files are copied from build/block_runs, and NAME.reused names the run they came from. The
-    lane and the model bench measure the same blocks at each corner, and a lock on each run makes the second
-    wait for the first.
-    """
+    """Run one deck in the folder, one thread, and return its log. Fails on an error line or a missing data file."""
     folder = Path(folder)
-    deck = corner.used_subcircuits(deck)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    outputs = re.findall(r"(?m)^\s*wrdata\s+(\S+)", deck)
-    key = run_key(deck, folder)
-    stored = RUNS / key
-    RUNS.mkdir(parents=True, exist_ok=True)
-    with open(RUNS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (stored / "complete").is_file():
-            for file_name in [log.name, *outputs]:
-                (folder / file_name).write_bytes((stored / file_name).read_bytes())
-            (folder / f"{name}.reused").write_text(f"{stored}\n")
-            CPU_SECONDS[name] = 0.0
-            return log.read_text(errors="replace")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder, env=environment)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        CPU_SECONDS[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-        text = log.read_text(errors="replace")
-        problem = log_failure(text)
-        if done.returncode != 0 or problem:
-            raise MeasurementError(f"block_params: deck {path} failed ({problem or 'exit ' + str(done.returncode)}); see {log}")
-        missing = [file_name for file_name in outputs if not (folder / file_name).is_file()]
-        if missing:
-            raise MeasurementError(f"block_params: deck {path} wrote no {', '.join(missing)}; see {log}")
-        partial = RUNS / f"{key}.partial"
-        partial.mkdir(exist_ok=True)
-        for file_name in [log.name, *outputs]:
-            (partial / file_name).write_bytes((folder / file_name).read_bytes())
-        (partial / "deck.sp").write_text(deck)
-        (partial / "complete").write_text(f"{folder}\n")
-        if stored.exists():
-            raise MeasurementError(f"block_params: {stored} holds an unfinished run; remove it")
-        partial.rename(stored)
-        return text
-
-
-# RUN KEYS
-DIGESTS = {}
-
-
-def file_digest(path):
-    """Digest of a model file and of every file that it includes, each by its lines other than comments."""
-    path = Path(path).resolve()
-    if path not in DIGESTS:
-        text = path.read_text(errors="replace")
-        digest = hashlib.sha256("".join(line for line in text.splitlines(True) if not line.lstrip().startswith("*")).encode())
-        # A library's own section lines (.lib tt) name no file.
-        for included in re.findall(r"(?im)^[ \t]*\.(?:include[ \t]+[\"']?([^\s\"']+)|lib[ \t]+[\"']?([^\s\"']+)[\"']?[ \t]+\w+)", text):
-            included = included[0] or included[1]
-            digest.update(file_digest(path.parent / included).encode())
-        DIGESTS[path] = digest.hexdigest()
-    return DIGESTS[path]
-
-
-def run_key(deck, folder):
-    """Digest of what decides a deck's results: its lines with each included file's digest, ngspice and its start-up file.
-
-    Comment lines are left out, because the netlist that signoff writes names the bench that it was written for,
-    and so is the start-up file's source path, which differs in each copy of the project. The decks include
-    files by absolute path only, and each included file counts by its content.
-    """
-    digest = hashlib.sha256()
-    if "ngspice" not in DIGESTS:
-        DIGESTS["ngspice"] = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    digest.update(DIGESTS["ngspice"].encode())
-    for start in [os.environ.get("SPICE_USERINIT_DIR"), folder]:
-        if start and (Path(start) / ".spiceinit").is_file():
-            lines = (Path(start) / ".spiceinit").read_text().splitlines()
-            digest.update("\n".join(line for line in lines if not line.startswith("setcs sourcepath")).encode())
-    for line in deck.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        found = re.match(r"(?i)\s*\.include\s+[\"']?([^\s\"']+)", line)
-        digest.update((file_digest(folder / found[1]) if found else line).encode() + b"\n")
-    return digest.hexdigest()[:32]
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder, env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    text = log.read_text(errors="replace")
+    problem = log_failure(text)
+    if done.returncode != 0 or problem:
+        raise MeasurementError(f"block_params: deck {path} failed ({problem or 'exit ' + str(done.returncode)}); see {log}")
+    missing = [file_name for file_name in re.findall(r"(?m)^\s*wrdata\s+(\S+)", deck) if not (folder / file_name).is_file()]
+    if missing:
+        raise MeasurementError(f"block_params: deck {path} wrote no {', '.join(missing)}; see {log}")
+    return text
 
 
 def failure(folder, deck, reason):
@@ -328,8 +256,8 @@ OWN_LINES = re.compile(r"(?i)^\s*(\.lib\s|\.temp\s|\.include\s+[\"']?(spice|benc
 def fill_deck(path, header, netlist, params=None):
     """A deck file as a block run at the corner, with the script's values for the parameters that it names.
 
-    Other files that the deck includes by a path from the project's root are included by absolute path, so that
-    the deck runs in its run folder and each included file counts in the run's key.
+    Other files that the deck includes by a path from the project's root are included by absolute path, because
+    the deck runs in its run folder.
     """
     lines = Path(path).read_text().splitlines()
     params = dict(params or {})
@@ -568,24 +496,11 @@ def measure_deser(folder, header, netlist, vdd):
 
 
 # ALL BLOCKS
-def block_header(folder, header):
-    """The corner's header without a photocurrent parameter of the bench's.
-
-    The decks take the photocurrent from the script, so the runs at another photocurrent share every deck that
-    does not depend on it.
-    """
-    lines = Path(header).read_text().splitlines()
-    path = Path(folder) / "header.spice"
-    path.write_text("".join(f"{line}\n" for line in lines if not re.match(r"(?i)\s*\.param\s+ipp\s*=", line)))
-    return str(path)
-
-
 def measure_all(folder, header, netlist, vdd, temp, ipp):
     """Every parameter of the model's file at one corner. Raises MeasurementError when any deck fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     values = {"corner": corner_index(header), "vdd_v": vdd, "temp_c": temp, "pulse_step_ps": PULSE_STEP * 1e12, "ipp_a": ipp}
-    header = block_header(folder, header)
     found, checks = measure_frontend(folder, header, netlist, ipp)
     values |= found
     for part in (measure_la(folder, header, netlist, checks["tia_cm_v"]), measure_sampler(folder, header, netlist),
