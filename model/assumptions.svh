@@ -8,16 +8,11 @@ localparam real SAMPLER_OFFSET_SIGMA_MV = 5.6;  // raw sampler offset, drawn off
 localparam real LOOP_OFFSET_SIGMA_MV = 3.24;  // offset-loop amplifier, drawn offsets only
 // The front-end noise is noise_v from the parameter file, integrated up to noise_band_hz.
 
-// Ripple on vdd_ck in the transistor lane at 20 uApp, peak-to-peak by corner (tt, ss, ff), from the clean-clone
-// sign-off run of commit 8cb3b78. It moves the clock path's delay by clock_delay_vdd_ps_per_v, and is taken as a
-// sinusoid of random phase, so its rms is the peak-to-peak over 2 sqrt 2.
-function automatic real vdd_ck_ripple_mv(input int corner);
-  case (corner)
-    0:       return 2.690;
-    1:       return 3.065;
-    default: return 2.897;
-  endcase
-endfunction
+// Ripple on vdd_ck, peak-to-peak at every corner. We take the 10 mV that the supply_ripple row allows, because
+// every lane that passes stays inside it and the model bench simulates no supply network of its own. It moves the
+// clock path's delay by clock_delay_vdd_ps_per_v and is taken as a sinusoid of random phase, so its rms is the
+// peak-to-peak over 2 sqrt 2.
+localparam real VDD_CK_RIPPLE_MV = 10.0;
 
 // StrongARM set-up before the flop that retimes it, and the clock's high time at 1 GHz
 localparam real RETIME_SETUP_PS = 30.0;

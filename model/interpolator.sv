@@ -17,7 +17,6 @@ module interpolator (
   real clock_delay_vdd_ps_per_v;
   real clock_delay_temp_ps [3];
   real temp_c;
-  int  corner;
   real step_at_ps;
   real step_v;
   real temp_from;
@@ -42,8 +41,6 @@ module interpolator (
       clock_delay_vdd_ps_per_v = value;
     else if (name == "temp_c")
       temp_c = value;
-    else if (name == "corner")
-      corner = int'(value);
     else
       return 1'b0;
     return 1'b1;
@@ -78,9 +75,7 @@ module interpolator (
     end
 
     // bench clock jitter with the supply ripple's share in quadrature
-    if (corner < 0 || corner > 2)
-      $fatal(1, "model: corner %0d is none of tt, ss and ff", corner);
-    supply_ps = clock_delay_vdd_ps_per_v * vdd_ck_ripple_mv(corner) * 1.0e-3 / (2.0 * $sqrt(2.0));
+    supply_ps = clock_delay_vdd_ps_per_v * VDD_CK_RIPPLE_MV * 1.0e-3 / (2.0 * $sqrt(2.0));
     supply_ps = supply_ps < 0.0 ? -supply_ps : supply_ps;
     jitter_ps = $sqrt(CLOCK_JITTER_PS * CLOCK_JITTER_PS + supply_ps * supply_ps);
     $display("supply_jitter_ps = %.4f", supply_ps);

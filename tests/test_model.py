@@ -151,6 +151,18 @@ def test_tanh_compression(folder, params):
     assert values[1] == pytest.approx(0.15232, abs=1e-5)
 
 
+# SUPPLY-INDUCED JITTER
+@pytest.mark.parametrize("corner, per_volt", [(0, -300), (1, 300)])
+def test_supply_jitter_from_the_stated_ripple(folder, corner, per_volt):
+    """10 mVpp on vdd_ck as a sinusoid is 3.536 mV rms, whatever the corner and the sign of the sensitivity."""
+    params = write_params(folder / f"supply_{corner}.params", drop=r"(corner|clock_delay_vdd_ps_per_v) ",
+                          extra=f"corner 0 {corner}\nclock_delay_vdd_ps_per_v 0 {per_volt}\n")
+    image = compile_bench(folder, PROBE, "probe")
+    values = figures(run(image, f"+params={params}", "+settled=1", "+noise=0").stdout)
+    assert values["supply_jitter_ps"] == pytest.approx(1.0607, abs=1e-4)
+    assert values["clock_jitter_ps"] == pytest.approx(math.sqrt(1 + 1.0607 ** 2), abs=1e-4)
+
+
 # RANDOM NUMBERS
 def draw(folder, simulator):
     source = folder / "draws.sv"
@@ -194,6 +206,7 @@ GARBLED = {
     "repeated entry": dict(extra="zt_ohm 0 1000\n", message="entries of zt_ohm"),
     "missing table entry": dict(drop=r"decide_ps 3 ", message="entries of decide_ps"),
     "missing noise band": dict(drop=r"noise_band_hz ", message="has no noise_band_hz"),
+    "missing supply sensitivity": dict(drop=r"clock_delay_vdd_ps_per_v ", message="has no clock_delay_vdd_ps_per_v"),
     "table out of range": dict(extra="decide_mv 6 0.1\n", message="decide_mv index 6 is out of range"),
     "bad value": dict(extra="decide_ps 0 1.5.2\n", message="bad value '1.5.2'"),
     "bad index": dict(extra="decide_ps x 150\n", message="bad index 'x'"),
