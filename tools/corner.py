@@ -70,30 +70,3 @@ def drop_subcircuits(text, names):
         if name in names:
             text = text.replace(body, "")
     return text
-
-
-def instantiated(text):
-    """Names of the subcircuits that the instance lines of a text call."""
-    names = set()
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = re.split(r"\s\$", line, maxsplit=1)[0].split()
-        if words and words[0][0] in "xX":
-            words = [word for word in words[1:] if "=" not in word]
-            if words:
-                names.add(words[-1].lower())
-    return names
-
-
-def used_subcircuits(deck):
-    """The deck without the subcircuits that nothing in it instantiates."""
-    blocks = subcircuits(deck)
-    outside = deck
-    for body in blocks.values():
-        outside = outside.replace(body, "")
-    wanted, queue = set(), list(instantiated(outside))
-    while queue:
-        name = queue.pop()
-        if name in blocks and name not in wanted:
-            wanted.add(name)
-            queue += instantiated(blocks[name])
-    return drop_subcircuits(deck, set(blocks) - wanted)
