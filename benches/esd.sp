@@ -1,4 +1,4 @@
-esd bench, 2 kV human-body-model zaps into the unpowered slice's input and supply pins
+esd bench, 2 kV human-body-model zaps into the unpowered slice's input, return and supply pins
 .include spice/pad_esd.sp
 .include spice/tia.sp
 .include spice/supply_filter.sp
@@ -6,17 +6,24 @@ esd bench, 2 kV human-body-model zaps into the unpowered slice's input and suppl
 .include spice/decap.sp
 .include spice/la_stage.sp
 .include spice/ground_tie.sp
+.include spice/pd_match.sp
+.include spice/pd_filter.sp
+.include spice/pin_esd.sp
 .param vdd=1.8
 
 * ZAP
 * A 2 kV human-body-model pulse, 1.33 A after a 10 ns rise and a 150 ns decay. vss_fe is the reference node,
-* and no supply source is present. For a zap into the pad against vdd_fe the current returns into vdd_fe, so
-* vss_fe then floats with the rest of the slice exactly as in a zap against a grounded vdd_fe. Every other pin
-* is zapped against vss_fe. zap selects the case, and each source takes +1, -1 or 0 from it.
+* and no supply source is present. For a zap against vdd_fe the current returns into vdd_fe, so vss_fe then
+* floats with the rest of the slice exactly as in a zap against a grounded vdd_fe. The pad, pd_bias,
+* dummy_return and quiet_ground are zapped against vss_fe and vdd_fe, and the other supply pins against vss_fe.
+* zap selects the case, and each source takes +1, -1 or 0 from it.
 .param zap=1
 .param pad_vss={(zap==1)-(zap==2)} pad_vdd={(zap==3)-(zap==4)}
 .param vdd_ck_vss={(zap==5)-(zap==6)} vss_ck_vss={(zap==7)-(zap==8)}
 .param vdd_dig_vss={(zap==9)-(zap==10)} vss_dig_vss={(zap==11)-(zap==12)}
+.param bias_vss={(zap==13)-(zap==14)} bias_vdd={(zap==15)-(zap==16)}
+.param return_vss={(zap==17)-(zap==18)} return_vdd={(zap==19)-(zap==20)}
+.param quiet_vss={(zap==21)-(zap==22)} quiet_vdd={(zap==23)-(zap==24)}
 vhbm hbm 0 pwl(0n 0 2n 0.266 5n 0.75 10n 1.33 15n 1.286 20n 1.244 30n 1.164 40n 1.089 60n 0.953 80n 0.834
 + 100n 0.7299 130n 0.5976 160n 0.4893 200n 0.3748 250n 0.2685 300n 0.1924 400n 0.09878 500n 0.05072 600n 0.02604)
 bzap_pad_vss vss_fe pad i={pad_vss}*v(hbm)
@@ -25,15 +32,26 @@ bzap_vdd_ck vss_fe vdd_ck i={vdd_ck_vss}*v(hbm)
 bzap_vss_ck vss_fe vss_ck i={vss_ck_vss}*v(hbm)
 bzap_vdd_dig vss_fe vdd_dig i={vdd_dig_vss}*v(hbm)
 bzap_vss_dig vss_fe vss_dig i={vss_dig_vss}*v(hbm)
+bzap_bias_vss vss_fe pd_bias i={bias_vss}*v(hbm)
+bzap_bias_vdd vdd_fe pd_bias i={bias_vdd}*v(hbm)
+bzap_return_vss vss_fe dummy_return i={return_vss}*v(hbm)
+bzap_return_vdd vdd_fe dummy_return i={return_vdd}*v(hbm)
+bzap_quiet_vss vss_fe quiet_ground i={quiet_vss}*v(hbm)
+bzap_quiet_vdd vdd_fe quiet_ground i={quiet_vdd}*v(hbm)
 vreference vss_fe 0 0
 
 * FRONT END
 * Every diode's series resistance at ESD currents is the kit's: sky130_fd_pr__diode_pw2nd_05v5_esd and
 * sky130_fd_pr__diode_pd2nw_05v5_esd hold 1.1101 ohm in series with the junction (SKY130 combined models,
 * continuous/models_diodes.spice, converted from xesd_ndiode_h_100). It is taken for a diode of 408 um of
-* perimeter (8 fingers of 0.5 x 25 um), and pad_esd and ground_tie scale it for each diode by perimeter.
+* perimeter (8 fingers of 0.5 x 25 um), and pad_esd, pin_esd and ground_tie scale it for each diode by perimeter.
 xpad pad core vdd_fe vss_fe pad_esd well_ohm=1.11
 xpadd dummy_pad dummy vdd_fe vss_fe pad_esd well_ohm=1.11
+xmatch dummy_pad dummy_return quiet_ground pd_match
+xpdbias vdd_fe vss_fe pd_bias pd_filter
+xbias_esd pd_bias vdd_fe vss_fe pin_esd fingers=12 well_ohm=1.11  $ 0.74 ohm keeps the filter's gate under 4 V at slow
+xreturn_esd dummy_return vdd_fe vss_fe pin_esd fingers=6 well_ohm=1.11  $ six fingers as the pad's primaries, which carry the same 1.33 A
+xquiet_esd quiet_ground vdd_fe vss_fe pin_esd fingers=6 well_ohm=1.11  $ six fingers as the pad's primaries, which carry the same 1.33 A
 xfilter vdd_fe vss_fe vdd_tia supply_filter
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia vss_fe tia
 
@@ -100,7 +118,10 @@ cw_logic_low logic_low vss_dig 1f  $ the flip-flop's internal node
 * WIRE LOADS
 cw_core core vss_fe 2f  $ 20 um met3, pad to the TIA edge
 cw_dummy dummy vss_fe 2f  $ 20 um met3, dummy protection to the TIA edge
-cw_dummy_pad dummy_pad vss_fe 20f  $ dummy protection's outer node, no bond pad
+cw_dummy_pad dummy_pad vss_fe 20f  $ dummy protection's outer node to pd_match, no bond pad
+cw_pd_bias pd_bias vss_fe 10f  $ 100 um met3, pin to the filter
+cw_dummy_return dummy_return vss_fe 10f  $ 100 um met3, pin to pd_match
+cw_quiet_ground quiet_ground vss_fe 10f  $ 100 um met3, pin to pd_match
 cw_tiap tiap vss_fe 2f  $ 20 um met2, TIA edge to the LA
 cw_tian tian vss_fe 2f  $ 20 um met2, TIA edge to the LA
 cw_ctlp ctlp vss_fe 4f  $ 40 um met2, loop to the TIA edge
@@ -122,11 +143,11 @@ end
 let tie_leak = vecmax(abs(i(vtie_probe)))*1e9
 set tie_leak = "$&tie_leak"
 
-* TWELVE CASES
-* Counts and figures are kept in variables, because every transient opens a plot of its own.
+* TWENTY-FOUR CASES
+* Counts and the worst gate are kept in variables, because every transient opens a plot of its own.
 set cases = 0
 set gate_peak = 0
-foreach case pos_vss neg_vss pos_vdd neg_vdd pos_vdd_ck neg_vdd_ck pos_vss_ck neg_vss_ck pos_vdd_dig neg_vdd_dig pos_vss_dig neg_vss_dig
+foreach case pos_vss neg_vss pos_vdd neg_vdd pos_vdd_ck neg_vdd_ck pos_vss_ck neg_vss_ck pos_vdd_dig neg_vdd_dig pos_vss_dig neg_vss_dig pos_bias_vss neg_bias_vss pos_bias_vdd neg_bias_vdd pos_return_vss neg_return_vss pos_return_vdd neg_return_vdd pos_quiet_vss neg_quiet_vss pos_quiet_vdd neg_quiet_vdd
   let count = $cases + 1
   set cases = "$&count"
   alterparam zap = $cases
@@ -145,7 +166,8 @@ foreach case pos_vss neg_vss pos_vdd neg_vdd pos_vdd_ck neg_vdd_ck pos_vss_ck ne
 
   * PIN AND RAILS
   * The pin is the pad in the first four cases, with vdd_fe as the return in the third and fourth, and then
-  * vdd_ck, vss_ck, vdd_dig and vss_dig in pairs.
+  * vdd_ck, vss_ck, vdd_dig and vss_dig in pairs, and last pd_bias, dummy_return and quiet_ground, each against
+  * vss_fe and then vdd_fe.
   let count = $cases
   let pin = vecmax(abs(v(pad)-v(vss_fe)))
   if count > 2
@@ -162,6 +184,24 @@ foreach case pos_vss neg_vss pos_vdd neg_vdd pos_vdd_ck neg_vdd_ck pos_vss_ck ne
   end
   if count > 10
     let pin = vecmax(abs(v(vss_dig)-v(vss_fe)))
+  end
+  if count > 12
+    let pin = vecmax(abs(v(pd_bias)-v(vss_fe)))
+  end
+  if count > 14
+    let pin = vecmax(abs(v(pd_bias)-v(vdd_fe)))
+  end
+  if count > 16
+    let pin = vecmax(abs(v(dummy_return)-v(vss_fe)))
+  end
+  if count > 18
+    let pin = vecmax(abs(v(dummy_return)-v(vdd_fe)))
+  end
+  if count > 20
+    let pin = vecmax(abs(v(quiet_ground)-v(vss_fe)))
+  end
+  if count > 22
+    let pin = vecmax(abs(v(quiet_ground)-v(vdd_fe)))
   end
   let rail = vecmax(abs(v(vdd_fe)-v(vss_fe)))
   let rail_ck = vecmax(abs(v(vdd_ck)-v(vss_ck)))
@@ -193,188 +233,40 @@ foreach case pos_vss neg_vss pos_vdd neg_vdd pos_vdd_ck neg_vdd_ck pos_vss_ck ne
   let logic_p = max(vecmax(abs(v(word_high)-v(vdd_dig))), vecmax(abs(v(word_low)-v(vdd_dig))))
   let logic = max(logic_n, logic_p)
 
-  let gate = max(max(max(mb, m1), max(sink, ctl)), max(sampler, logic))
+  * FILTER AND MATCHING CAPACITORS
+  * The filter's gate capacitor has source, drain and bulk on vss_fe. The MIMs of pd_match hold no thin oxide,
+  * and their peaks are printed for reference.
+  let filter = vecmax(abs(v(xpdbias.hold)-v(vss_fe)))
+  let mim = max(vecmax(abs(v(dummy_return)-v(dummy_pad))), vecmax(abs(v(quiet_ground)-v(dummy_pad))))
+
+  let gate = max(max(max(mb, m1), max(sink, ctl)), max(max(sampler, logic), filter))
   let worst = max($gate_peak, gate)
   set gate_peak = "$&worst"
 
-  set {$case}_pin = "$&pin"
-  set {$case}_rail = "$&rail"
-  set {$case}_rail_ck = "$&rail_ck"
-  set {$case}_rail_dig = "$&rail_dig"
-  set {$case}_tie = "$&tie"
-  set {$case}_series = "$&series"
-  set {$case}_mb = "$&mb"
-  set {$case}_m1 = "$&m1"
-  set {$case}_sink = "$&sink"
-  set {$case}_ctl = "$&ctl"
-  set {$case}_sampler = "$&sampler"
-  set {$case}_logic = "$&logic"
-  set {$case}_gate = "$&gate"
+  echo "{$case}_pin_v = $&pin"
+  echo "{$case}_rail_v = $&rail"
+  echo "{$case}_rail_ck_v = $&rail_ck"
+  echo "{$case}_rail_dig_v = $&rail_dig"
+  echo "{$case}_tie_v = $&tie"
+  echo "{$case}_series_ma = $&series"
+  echo "{$case}_mb_v = $&mb"
+  echo "{$case}_m1_v = $&m1"
+  echo "{$case}_sink_v = $&sink"
+  echo "{$case}_ctl_v = $&ctl"
+  echo "{$case}_sampler_v = $&sampler"
+  echo "{$case}_logic_v = $&logic"
+  echo "{$case}_filter_v = $&filter"
+  echo "{$case}_mim_v = $&mim"
+  echo "{$case}_gate_v = $&gate"
 end
 
-* FIGURES
-* Printed only once all twelve cases have run.
+* VERDICT
+* The judged figure is printed only once every case has run.
 let count = $cases
-if count < 12
-  echo "esd: $cases of twelve cases ran"
+if count < 24
+  echo "esd: $cases of twenty-four cases ran"
   quit 1
 end
-echo "pos_vss_pin_v = $pos_vss_pin"
-echo "pos_vss_rail_v = $pos_vss_rail"
-echo "pos_vss_rail_ck_v = $pos_vss_rail_ck"
-echo "pos_vss_rail_dig_v = $pos_vss_rail_dig"
-echo "pos_vss_tie_v = $pos_vss_tie"
-echo "pos_vss_series_ma = $pos_vss_series"
-echo "pos_vss_mb_v = $pos_vss_mb"
-echo "pos_vss_m1_v = $pos_vss_m1"
-echo "pos_vss_sink_v = $pos_vss_sink"
-echo "pos_vss_ctl_v = $pos_vss_ctl"
-echo "pos_vss_sampler_v = $pos_vss_sampler"
-echo "pos_vss_logic_v = $pos_vss_logic"
-echo "pos_vss_gate_v = $pos_vss_gate"
-echo "neg_vss_pin_v = $neg_vss_pin"
-echo "neg_vss_rail_v = $neg_vss_rail"
-echo "neg_vss_rail_ck_v = $neg_vss_rail_ck"
-echo "neg_vss_rail_dig_v = $neg_vss_rail_dig"
-echo "neg_vss_tie_v = $neg_vss_tie"
-echo "neg_vss_series_ma = $neg_vss_series"
-echo "neg_vss_mb_v = $neg_vss_mb"
-echo "neg_vss_m1_v = $neg_vss_m1"
-echo "neg_vss_sink_v = $neg_vss_sink"
-echo "neg_vss_ctl_v = $neg_vss_ctl"
-echo "neg_vss_sampler_v = $neg_vss_sampler"
-echo "neg_vss_logic_v = $neg_vss_logic"
-echo "neg_vss_gate_v = $neg_vss_gate"
-echo "pos_vdd_pin_v = $pos_vdd_pin"
-echo "pos_vdd_rail_v = $pos_vdd_rail"
-echo "pos_vdd_rail_ck_v = $pos_vdd_rail_ck"
-echo "pos_vdd_rail_dig_v = $pos_vdd_rail_dig"
-echo "pos_vdd_tie_v = $pos_vdd_tie"
-echo "pos_vdd_series_ma = $pos_vdd_series"
-echo "pos_vdd_mb_v = $pos_vdd_mb"
-echo "pos_vdd_m1_v = $pos_vdd_m1"
-echo "pos_vdd_sink_v = $pos_vdd_sink"
-echo "pos_vdd_ctl_v = $pos_vdd_ctl"
-echo "pos_vdd_sampler_v = $pos_vdd_sampler"
-echo "pos_vdd_logic_v = $pos_vdd_logic"
-echo "pos_vdd_gate_v = $pos_vdd_gate"
-echo "neg_vdd_pin_v = $neg_vdd_pin"
-echo "neg_vdd_rail_v = $neg_vdd_rail"
-echo "neg_vdd_rail_ck_v = $neg_vdd_rail_ck"
-echo "neg_vdd_rail_dig_v = $neg_vdd_rail_dig"
-echo "neg_vdd_tie_v = $neg_vdd_tie"
-echo "neg_vdd_series_ma = $neg_vdd_series"
-echo "neg_vdd_mb_v = $neg_vdd_mb"
-echo "neg_vdd_m1_v = $neg_vdd_m1"
-echo "neg_vdd_sink_v = $neg_vdd_sink"
-echo "neg_vdd_ctl_v = $neg_vdd_ctl"
-echo "neg_vdd_sampler_v = $neg_vdd_sampler"
-echo "neg_vdd_logic_v = $neg_vdd_logic"
-echo "neg_vdd_gate_v = $neg_vdd_gate"
-echo "pos_vdd_ck_pin_v = $pos_vdd_ck_pin"
-echo "pos_vdd_ck_rail_v = $pos_vdd_ck_rail"
-echo "pos_vdd_ck_rail_ck_v = $pos_vdd_ck_rail_ck"
-echo "pos_vdd_ck_rail_dig_v = $pos_vdd_ck_rail_dig"
-echo "pos_vdd_ck_tie_v = $pos_vdd_ck_tie"
-echo "pos_vdd_ck_series_ma = $pos_vdd_ck_series"
-echo "pos_vdd_ck_mb_v = $pos_vdd_ck_mb"
-echo "pos_vdd_ck_m1_v = $pos_vdd_ck_m1"
-echo "pos_vdd_ck_sink_v = $pos_vdd_ck_sink"
-echo "pos_vdd_ck_ctl_v = $pos_vdd_ck_ctl"
-echo "pos_vdd_ck_sampler_v = $pos_vdd_ck_sampler"
-echo "pos_vdd_ck_logic_v = $pos_vdd_ck_logic"
-echo "pos_vdd_ck_gate_v = $pos_vdd_ck_gate"
-echo "neg_vdd_ck_pin_v = $neg_vdd_ck_pin"
-echo "neg_vdd_ck_rail_v = $neg_vdd_ck_rail"
-echo "neg_vdd_ck_rail_ck_v = $neg_vdd_ck_rail_ck"
-echo "neg_vdd_ck_rail_dig_v = $neg_vdd_ck_rail_dig"
-echo "neg_vdd_ck_tie_v = $neg_vdd_ck_tie"
-echo "neg_vdd_ck_series_ma = $neg_vdd_ck_series"
-echo "neg_vdd_ck_mb_v = $neg_vdd_ck_mb"
-echo "neg_vdd_ck_m1_v = $neg_vdd_ck_m1"
-echo "neg_vdd_ck_sink_v = $neg_vdd_ck_sink"
-echo "neg_vdd_ck_ctl_v = $neg_vdd_ck_ctl"
-echo "neg_vdd_ck_sampler_v = $neg_vdd_ck_sampler"
-echo "neg_vdd_ck_logic_v = $neg_vdd_ck_logic"
-echo "neg_vdd_ck_gate_v = $neg_vdd_ck_gate"
-echo "pos_vss_ck_pin_v = $pos_vss_ck_pin"
-echo "pos_vss_ck_rail_v = $pos_vss_ck_rail"
-echo "pos_vss_ck_rail_ck_v = $pos_vss_ck_rail_ck"
-echo "pos_vss_ck_rail_dig_v = $pos_vss_ck_rail_dig"
-echo "pos_vss_ck_tie_v = $pos_vss_ck_tie"
-echo "pos_vss_ck_series_ma = $pos_vss_ck_series"
-echo "pos_vss_ck_mb_v = $pos_vss_ck_mb"
-echo "pos_vss_ck_m1_v = $pos_vss_ck_m1"
-echo "pos_vss_ck_sink_v = $pos_vss_ck_sink"
-echo "pos_vss_ck_ctl_v = $pos_vss_ck_ctl"
-echo "pos_vss_ck_sampler_v = $pos_vss_ck_sampler"
-echo "pos_vss_ck_logic_v = $pos_vss_ck_logic"
-echo "pos_vss_ck_gate_v = $pos_vss_ck_gate"
-echo "neg_vss_ck_pin_v = $neg_vss_ck_pin"
-echo "neg_vss_ck_rail_v = $neg_vss_ck_rail"
-echo "neg_vss_ck_rail_ck_v = $neg_vss_ck_rail_ck"
-echo "neg_vss_ck_rail_dig_v = $neg_vss_ck_rail_dig"
-echo "neg_vss_ck_tie_v = $neg_vss_ck_tie"
-echo "neg_vss_ck_series_ma = $neg_vss_ck_series"
-echo "neg_vss_ck_mb_v = $neg_vss_ck_mb"
-echo "neg_vss_ck_m1_v = $neg_vss_ck_m1"
-echo "neg_vss_ck_sink_v = $neg_vss_ck_sink"
-echo "neg_vss_ck_ctl_v = $neg_vss_ck_ctl"
-echo "neg_vss_ck_sampler_v = $neg_vss_ck_sampler"
-echo "neg_vss_ck_logic_v = $neg_vss_ck_logic"
-echo "neg_vss_ck_gate_v = $neg_vss_ck_gate"
-echo "pos_vdd_dig_pin_v = $pos_vdd_dig_pin"
-echo "pos_vdd_dig_rail_v = $pos_vdd_dig_rail"
-echo "pos_vdd_dig_rail_ck_v = $pos_vdd_dig_rail_ck"
-echo "pos_vdd_dig_rail_dig_v = $pos_vdd_dig_rail_dig"
-echo "pos_vdd_dig_tie_v = $pos_vdd_dig_tie"
-echo "pos_vdd_dig_series_ma = $pos_vdd_dig_series"
-echo "pos_vdd_dig_mb_v = $pos_vdd_dig_mb"
-echo "pos_vdd_dig_m1_v = $pos_vdd_dig_m1"
-echo "pos_vdd_dig_sink_v = $pos_vdd_dig_sink"
-echo "pos_vdd_dig_ctl_v = $pos_vdd_dig_ctl"
-echo "pos_vdd_dig_sampler_v = $pos_vdd_dig_sampler"
-echo "pos_vdd_dig_logic_v = $pos_vdd_dig_logic"
-echo "pos_vdd_dig_gate_v = $pos_vdd_dig_gate"
-echo "neg_vdd_dig_pin_v = $neg_vdd_dig_pin"
-echo "neg_vdd_dig_rail_v = $neg_vdd_dig_rail"
-echo "neg_vdd_dig_rail_ck_v = $neg_vdd_dig_rail_ck"
-echo "neg_vdd_dig_rail_dig_v = $neg_vdd_dig_rail_dig"
-echo "neg_vdd_dig_tie_v = $neg_vdd_dig_tie"
-echo "neg_vdd_dig_series_ma = $neg_vdd_dig_series"
-echo "neg_vdd_dig_mb_v = $neg_vdd_dig_mb"
-echo "neg_vdd_dig_m1_v = $neg_vdd_dig_m1"
-echo "neg_vdd_dig_sink_v = $neg_vdd_dig_sink"
-echo "neg_vdd_dig_ctl_v = $neg_vdd_dig_ctl"
-echo "neg_vdd_dig_sampler_v = $neg_vdd_dig_sampler"
-echo "neg_vdd_dig_logic_v = $neg_vdd_dig_logic"
-echo "neg_vdd_dig_gate_v = $neg_vdd_dig_gate"
-echo "pos_vss_dig_pin_v = $pos_vss_dig_pin"
-echo "pos_vss_dig_rail_v = $pos_vss_dig_rail"
-echo "pos_vss_dig_rail_ck_v = $pos_vss_dig_rail_ck"
-echo "pos_vss_dig_rail_dig_v = $pos_vss_dig_rail_dig"
-echo "pos_vss_dig_tie_v = $pos_vss_dig_tie"
-echo "pos_vss_dig_series_ma = $pos_vss_dig_series"
-echo "pos_vss_dig_mb_v = $pos_vss_dig_mb"
-echo "pos_vss_dig_m1_v = $pos_vss_dig_m1"
-echo "pos_vss_dig_sink_v = $pos_vss_dig_sink"
-echo "pos_vss_dig_ctl_v = $pos_vss_dig_ctl"
-echo "pos_vss_dig_sampler_v = $pos_vss_dig_sampler"
-echo "pos_vss_dig_logic_v = $pos_vss_dig_logic"
-echo "pos_vss_dig_gate_v = $pos_vss_dig_gate"
-echo "neg_vss_dig_pin_v = $neg_vss_dig_pin"
-echo "neg_vss_dig_rail_v = $neg_vss_dig_rail"
-echo "neg_vss_dig_rail_ck_v = $neg_vss_dig_rail_ck"
-echo "neg_vss_dig_rail_dig_v = $neg_vss_dig_rail_dig"
-echo "neg_vss_dig_tie_v = $neg_vss_dig_tie"
-echo "neg_vss_dig_series_ma = $neg_vss_dig_series"
-echo "neg_vss_dig_mb_v = $neg_vss_dig_mb"
-echo "neg_vss_dig_m1_v = $neg_vss_dig_m1"
-echo "neg_vss_dig_sink_v = $neg_vss_dig_sink"
-echo "neg_vss_dig_ctl_v = $neg_vss_dig_ctl"
-echo "neg_vss_dig_sampler_v = $neg_vss_dig_sampler"
-echo "neg_vss_dig_logic_v = $neg_vss_dig_logic"
-echo "neg_vss_dig_gate_v = $neg_vss_dig_gate"
 echo "gate_peak_v = $gate_peak"
 echo "tie_50mv_na = $tie_leak"
 .endc
