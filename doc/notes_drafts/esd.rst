@@ -121,3 +121,78 @@ ESD failures and attempts
   bench, the sweep failed to converge, and the figure of 1135 nA came from the last transient. ctlp's integrator
   now has 1 Gohm to vss_fe, the sweep runs before the zaps, and the bench quits unless it holds 11 points. Run
   after the zaps it read 252 uA, which we did not trace further.
+
+Protection of the bias and return pins
+--------------------------------------
+
+pd_bias, dummy_return and quiet_ground each carry ``spice/pin_esd.sp``, a diode_pw2nd_05v5 to vss_fe and a
+diode_pd2nw_05v5 to vdd_fe with no second stage. A finger is 0.5 x 25 um, as in pad_esd, and every diode has
+rs_int=0 in operation. The ESD bench passes ``well_ohm=1.11``, scaled by perimeter as in pad_esd.
+
+============  =======  ==========================  =================================================
+Pin           Fingers  Resistance at ESD currents  Sized by
+============  =======  ==========================  =================================================
+pd_bias       12       0.74 ohm                    the filter's gate capacitor, 3.81 V at slow
+dummy_return  6        1.48 ohm                    a whole zap at the pad primaries' current density
+quiet_ground  6        1.48 ohm                    a whole zap at the pad primaries' current density
+============  =======  ==========================  =================================================
+
+The filter's gate capacitor sits behind only 12 ohm of met1, so pd_bias must clamp as low as the TIA's inputs
+do. The return pins hold no gate, and a zap into either reaches the dummy input only across its MIM. We kept
+their diodes at the size of the pad's primaries, which carry the same 1.33 A. The kit gives no failure current
+for these diodes, so we did not go below a size that the project already uses for a whole zap.
+
+The diodes add this capacitance to each pin (scratch .ac deck of pin_esd at 1 MHz, schematic, each pin at
+its operating voltage):
+
+====================================  =======  =======  =======
+Pin                                   tt       slow     fast
+====================================  =======  =======  =======
+quiet_ground, at 0 V                  172 fF   200 fF   142 fF
+dummy_return, 0.2 V under vdd_fe      148 fF   169 fF   125 fF
+pd_bias, 0.2 V under vdd_fe           296 fF   338 fF   251 fF
+====================================  =======  =======  =======
+
+This capacitance sits on the return side of pd_match, in parallel with the 1 nH bond wire to the land or the
+package ground, so the dummy input still sees its MIMs. Against that bond wire it shifts the return by about
+2.4 % at 2 GHz (omega^2 LC with 150 fF, by hand). On pd_bias it adds no peak to the node's impedance with the
+pd_bias bond wire, the land's 1 nF and a 322 uA load: 17.6 ohm at 8 GHz at slow, 85 C, against 17.5 ohm at
+20 GHz without it (scratch AC deck of pd_filter and pin_esd, schematic). Reverse leakage at slow, 85 C is
+0.24 nA for six fingers and 0.48 nA for twelve.
+
+ESD bench with the new dummy side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/esd.sp now carries pd_match on dummy_pad with each return on its own pin, pd_filter on pd_bias and
+the three pin_esd instances. It zaps pd_bias, dummy_return and quiet_ground against vss_fe and vdd_fe,
+positive and negative, after the twelve earlier cases. gate_peak_v now also holds the filter's gate capacitor
+(hold against vss_fe), and every case prints the peak across either MIM of pd_match for reference. The
+figures are printed inside the loop, and gate_peak_v only after all 24 cases have run.
+
+ESD bench, the blocks as schematics and the TIA from its extracted layout:
+
+=================================================  ========  ========  ========
+Figure                                             tt        slow      fast
+=================================================  ========  ========  ========
+pad, MB, positive against vss_fe                   3.74 V    3.71 V    3.79 V
+pd_bias, positive against vss_fe                   3.74 V    3.81 V    3.71 V
+filter gate, positive pd_bias against vss_fe       3.74 V    3.81 V    3.71 V
+filter gate, pd_bias against vdd_fe                1.94 V    1.92 V    1.97 V
+dummy_return, positive against vss_fe              4.75 V    4.81 V    4.71 V
+quiet_ground, positive against vss_fe              4.75 V    4.81 V    4.71 V
+TIA inputs' devices, return pin zaps               1.90 V    2.03 V    1.80 V
+pd_match MIM, worst across its plates              3.63 V    3.63 V    3.63 V
+gate_peak_v                                        3.74 V    3.81 V    3.79 V
+=================================================  ========  ========  ========
+
+The dummy side's worst case is a positive zap into quiet_ground against vss_fe, which lifts dummy_pad across
+the 0.5 pF MIM until its primary diode to vdd_fe conducts. A corner takes 16.3 to 16.9 s of CPU time, against
+8.9 to 9.3 s for the twelve cases before (one ngspice thread, the machine shared).
+
+- **A stale TIA layout left the bench without probes.** build/layout/tia.gds still held the dummy MIM that the
+  TIA had lost, so the layout no longer matched the schematic, signoff gave the TIA's inner nets no schematic
+  names and every probe of xtia.gatep failed (ESD bench at tt, before any change here). ``make layout`` rebuilt
+  it, and the unchanged bench then read 3.74, 3.72 and 3.79 V at tt, slow and fast.
+- **Pad-sized diodes let a pd_bias zap through to the filter's gate.** The gate capacitor follows pd_bias, whose
+  positive zap against vss_fe clamps at the rail plus the diode's drop. Eight fingers put 4.31 V on the gate at
+  slow and 4.21 V at fast, and ten fingers 4.01 V and 3.91 V (ESD bench). Twelve fingers give 3.81 V at slow.
