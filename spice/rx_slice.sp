@@ -5,6 +5,9 @@ xpad pad core vdd_fe vss_fe pad_esd
 xpadd dummy_pad dummy vdd_fe vss_fe pad_esd  $ the same protection on the dummy input keeps supply coupling common
 xmatch dummy_pad dummy_return quiet_ground pd_match
 xpdbias vdd_fe vss_fe pd_bias pd_filter
+xbias_esd pd_bias vdd_fe vss_fe pin_esd fingers=12  $ 0.74 ohm at ESD currents keeps the filter's gate under 4 V at slow
+xreturn_esd dummy_return vdd_fe vss_fe pin_esd fingers=6  $ six fingers as the pad's primaries, which carry the same 1.33 A
+xquiet_esd quiet_ground vdd_fe vss_fe pin_esd fingers=6  $ six fingers as the pad's primaries, which carry the same 1.33 A
 xfilter vdd_fe vss_fe vdd_tia supply_filter
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia vss_fe tia
 xla tiap tian laoutp laoutn vbn_la vdd_fe vss_fe la
@@ -46,6 +49,9 @@ rground vss_fe vss_ck sky130_fd_pr__res_generic_m3 w=10 l=40  $ 0.19 ohm, 4 squa
 * pad, the LA and the loop. The other estimates stay until those blocks are drawn.
 cw_core core vss_fe 2f  $ 20 um met3, pad to the TIA edge
 cw_dummy dummy vss_fe 2f  $ 20 um met3, dummy protection to the TIA edge
+cw_pd_bias pd_bias vss_fe 10f  $ 100 um met3, pin to the filter
+cw_dummy_return dummy_return vss_fe 10f  $ 100 um met3, pin to pd_match
+cw_quiet_ground quiet_ground vss_fe 10f  $ 100 um met3, pin to pd_match
 cw_tiap tiap vss_fe 2f  $ 20 um met2, TIA edge to the LA
 cw_tian tian vss_fe 2f  $ 20 um met2, TIA edge to the LA
 cw_laoutp laoutp vss_fe 20f  $ 200 um met2 to four samplers and the loop

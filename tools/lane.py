@@ -81,6 +81,7 @@ def photocurrent(bits, ipp):
 
 FRONT_END = """xpad pad core vdd 0 pad_esd
 xpadd dummy_pad dummy vdd 0 pad_esd
+xmatch dummy_pad 0 0 pd_match
 xfilter vdd 0 vdd_tia supply_filter
 xtia core dummy tiap tian ctlp ctln vbn_tia vdd_tia 0 tia
 xla tiap tian laoutp laoutn vbn_la vdd 0 la
