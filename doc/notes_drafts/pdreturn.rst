@@ -60,3 +60,70 @@ do not move with the die. At tt the low-frequency match is near exact. Above a f
 dummy's lumped capacitors behind 1 nH no longer follow the distributed trace and the photodiode's 20 ohm
 and 1 nH, so the figure passes 200 uA/V from about 300 MHz at slow and 650 MHz at tt. No row judges this case
 yet.
+
+Matching the package ground at high frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply_rejection row holds the package-ground case to 200 uA/V referred to the input from 1 MHz to 2 GHz.
+Seen from the pad, the trace and photodiode look like 0.75 pF behind about 1.5 nH and 14 to 20 ohm of loss
+that rises with frequency. That needs 2.44 mS of conductance at 2 GHz, where the photocurrent reaches the pad
+with a gain of 1.32 (passive deck of the channel, pd_filter and the dummy with both pads held, tt, 27 C,
+schematic). The dummy as drawn has 0.1 ohm of loss in each bond wire and nothing else. All figures below come
+from the package-ground scratch deck (extracted TIA, schematic elsewhere) in uA/V at 12.9 uA mean photocurrent.
+
+==========================================  ======  =======  =======  =====  =====  =====
+Dummy's source, corner                      10 MHz  100 MHz  500 MHz  1 GHz  2 GHz  worst
+==========================================  ======  =======  =======  =====  =====  =====
+1. 20 ohm ahead of the land MIM, slow 85    6.1     62       331      701    1364   1364
+1. same, tt 27                              0.0     4.8      102      419    1725   1725
+1. same, fast -40                           5.7     57       310      754    2205   2205
+1. same, fast 85                            5.7     57       306      746    2184   2184
+2. all on the land, MIM, slow 85            7.1     71       382      732    733    855
+2. same, tt 27                              1.4     9.7      66       121    273    273
+2. same, fast -40                           5.0     49       245      504    1149   1149
+2. same with wire loads, fast 85            4.8     46       222      455    1018   1018
+3. all but 63 fF on the land, MOS, slow 85  2.1     20       115      195    19     197
+3. same, tt 27                              2.3     22       121      208    258    258
+3. same, fast -40                           2.4     22       122      234    517    517
+3. same, fast 85                            2.3     21       120      208    344    344
+==========================================  ======  =======  =======  =====  =====  =====
+
+- **A resistor for the photodiode's 20 ohm alone does little.** Attempt 1 puts 20 ohm of res_generic_po
+  (w = 4 um, l = 1.64 um) ahead of the land's 0.250 pF and keeps the 0.500 pF on the quiet ground. The
+  conductance it adds is 20 ohm times the square of a quarter of the capacitance, while most of the signal's
+  loss sits ahead of the trace's 0.5 pF, so 2 GHz falls only from 1890 to 1725 at tt.
+- **Two 1 nH bonds carry less inductive rise than the trace.** With 0.25 pF on one bond and 0.5 pF on the other
+  the dummy's capacitance rises by 1 nH times the sum of the squares of the shares, which is 20 % short of what
+  the trace and photodiode give. One bond carrying everything covers it, and a resistor ladder then sets the
+  loss. A fit at tt over 1 MHz to 2 GHz put 0.707 pF behind 19.7 ohm and 0.068 pF behind a further 41.6 ohm,
+  all on the land, with 3.3 % more capacitance than the signal's 750 fF because the rise is still short.
+  Attempt 2 is that ladder in MIM and res_generic_po. It reads 273 at tt but 855 at slow and 1149 at fast,
+  because the MIM moves +13 % and -12.7 % and the poly -20 % to +21 % over the corners and temperatures.
+- **A MOS gate moves far less than the MIM.** A pfet_01v8_lvt (w = 5 um, l = 0.5 um) with its gate on the
+  dummy input and its well on the land, at the 1.07 to 1.22 V that the land leaves across it at 12.9 uA, reads
+  191.1 to 200.3 fF against 197.3 fF at tt, 27 C over the three corners at -40 and 85 C (AC deck of one unit,
+  schematic), so -3.1 % to +1.5 %. Attempt 3 puts 30 and 7 such units on the two rungs of the ladder
+  (22.4 and 11.4 ohm, fitted for the least worst case over slow 85 C, tt and fast -40 C) and 63 fF of MIM on
+  the quiet ground. It reads 197 at slow, 85 C, but 258 at tt and 517 at fast, -40 C.
+- **No passive match removes the corner spread at 2 GHz.** For any network of resistors and capacitors whose
+  resistors track, a fractional change of every resistor moves the admittance by the network's conductance times
+  that fraction. The kit's poly moves -20 % to +21 %, which gives 0.2 x 2.44 mS / 1.32, about 370 uA/V at
+  2 GHz and 68 uA/V at 1 GHz, whatever the ladder. The MIM's 13 % alone gives about 0.13 x 2 pi f x 0.75 pF,
+  which passes 200 uA/V near 330 MHz. The least worst case the passive deck finds over slow 85 C, tt and
+  fast -40 C is about 345 uA/V with MOS capacitors and about 1180 uA/V with MIM.
+- **The MOS match is not taken.** Its capacitance follows the land's voltage (165.7 fF per unit with 0.9 V
+  across it at slow, -40 C, the land's level at 322 uA mean), so the match moves with the signal. In every bench
+  without bond wires the land return sits on the bench ground, where the gate sits above its well and reads 32
+  to 68 fF per unit (the same AC deck with 0.9 to 1.22 V the other way), so those benches would need the land return held at the land's voltage. A thin
+  gate between two pads would also need primary protection on the dummy return pad. pd_match therefore keeps
+  attempt 2 with 3 and 1 fF of estimated wire load on its plates. With those it reads 7.3, 74, 394, 756 and
+  759 at slow, 85 C (worst 883 at 1.42 GHz), 1.5, 12, 78, 145 and 275 at tt, 27 C, and 4.8, 46, 222, 455 and
+  1018 at fast, 85 C. Against the returns as drawn it is better from about 300 MHz up at tt and at 2 GHz at
+  slow, and worse at slow below 1 GHz (394 against 338 at 500 MHz).
+  The frontend bench with it reads 88.13 dBOhm, 1.458 GHz and 0.897 uA at slow, 85 C and 82.09 dBOhm,
+  2.259 GHz and 0.981 uA at fast, 85 C (schematic of the blocks around the TIA).
+- **A trim or a matching trace is what remains.** A trim that the logic sets would need a switched MIM bank of
+  about +-0.1 pF in steps of 8 fF on the land capacitor and the ladder's resistors in steps of about 3 % over
+  +-20 %, a calibration that drives or measures the package ground, and switches whose on-resistance is counted
+  in the ladder. A dummy trace on the module, built like the signal's and ending in a capacitor of the
+  photodiode's size on the land, would follow the trace's loss and delay without a trim.
