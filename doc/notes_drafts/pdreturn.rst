@@ -117,8 +117,8 @@ Dummy's source, corner                      10 MHz  100 MHz  500 MHz  1 GHz  2 G
   to 68 fF per unit (the same AC deck with 0.9 to 1.22 V the other way), so those benches would need the land return held at the land's voltage. A thin
   gate between two pads would also need primary protection on the dummy return pad. pd_match therefore keeps
   attempt 2 with 3 and 1 fF of estimated wire load on its plates. With those it reads 7.3, 74, 394, 756 and
-  759 at slow, 85 C (worst 883 at 1.42 GHz), 1.5, 12, 78, 145 and 275 at tt, 27 C, and 4.8, 46, 222, 455 and
-  1018 at fast, 85 C. Against the returns as drawn it is better from about 300 MHz up at tt and at 2 GHz at
+  759 at slow, 85 C (worst 883 at 1.42 GHz), 1.5, 12, 78, 145 and 275 at tt, 27 C, 4.8, 46, 233, 480 and 1113 at
+  fast, -40 C, and 4.8, 46, 222, 455 and 1018 at fast, 85 C. Against the returns as drawn it is better from about 300 MHz up at tt and at 2 GHz at
   slow, and worse at slow below 1 GHz (394 against 338 at 500 MHz).
   The frontend bench with it reads 88.13 dBOhm, 1.458 GHz and 0.897 uA at slow, 85 C and 82.09 dBOhm,
   2.259 GHz and 0.981 uA at fast, 85 C (schematic of the blocks around the TIA).
