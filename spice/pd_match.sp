@@ -1,14 +1,22 @@
 * DUMMY INPUT'S SOURCE
-* The whole matching capacitance returns to the photodiode's land by its own pad and bond wire, because the
-* signal's trace and photodiode look like about 1.5 nH ahead of 0.75 pF from the pad and one 1 nH bond carries
-* more of that rise than two. The quiet-ground pin is kept and carries nothing.
-* Each bottom plate is on the land side, so its parasitic to the substrate loads the return pin and not the
-* dummy input. The resistors stand for the trace's skin loss and the photodiode's 20 ohm.
+* The photodiode's share returns to the land by its own pad and bond wire, and the trace's share returns to the
+* quiet-ground pin, which is bonded beside the trace's return. Every bottom plate is on its return pin, so its
+* parasitic to the substrate loads that pin and not the dummy input.
+* The sizes come from a fit of the package ground's input current over slow 85 C, tt 27 C and fast -40 C
+* (Design notes, Matching the package ground at high frequency). It wants the trace's share 10 % above the
+* trace's 0.5 pF and behind more than the trace's own loss.
 .subckt pd_match in land quiet
-xrfront in plate_main sky130_fd_pr__res_generic_po w=4 l=1.61  $ 19.7 ohm at tt, the loss ahead of the trace's capacitance
-xcmain plate_main land sky130_fd_pr__cap_mim_m3_1 w=18.65 l=18.65  $ 0.707 pF
-xrback plate_main plate_back sky130_fd_pr__res_generic_po w=4 l=3.40  $ 41.6 ohm at tt, the photodiode's share sits further back
-xcback plate_back land sky130_fd_pr__cap_mim_m3_1 w=5.68 l=5.68  $ 0.068 pF
-cw_main plate_main land 3f  $ poly and met1 over an n-well tied to the land return, estimate
-cw_back plate_back land 1f  $ poly and met1 over an n-well tied to the land return, estimate
+
+* PHOTODIODE'S SHARE
+xrdiode in plate_diode sky130_fd_pr__res_generic_po w=4 l=1.64  $ 20 ohm at tt, the photodiode's series resistance
+xcdiode plate_diode land sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31  $ 0.2625 pF, the junction's 0.25 pF plus 5 %
+cw_diode plate_diode land 2f  $ poly and met1 over an n-well tied to the land return, estimate
+
+* TRACE'S SHARE
+xrfront in plate_front sky130_fd_pr__res_generic_po w=4 l=3.76  $ 46.0 ohm at tt, fitted loss ahead of the trace's capacitance
+xcfront plate_front quiet sky130_fd_pr__cap_mim_m3_1 w=15.55 l=15.55  $ 0.493 pF
+xrback plate_front plate_back sky130_fd_pr__res_generic_po w=4 l=0.93  $ 11.4 ohm at tt, the far end's delay
+xcback plate_back quiet sky130_fd_pr__cap_mim_m3_1 w=5.17 l=5.17  $ 0.057 pF
+cw_front plate_front quiet 3f  $ poly and met1 over an n-well tied to the quiet return, estimate
+cw_back plate_back quiet 1f  $ poly and met1 over an n-well tied to the quiet return, estimate
 .ends pd_match

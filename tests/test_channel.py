@@ -121,9 +121,11 @@ def source_capacitance(folder, land, package):
 
 
 @pytest.mark.parametrize("land, package, signal_expected, dummy_expected",
-                         [(1, 1, 750.0, 775.0), (1, 0, 250.0, 775.0), (0, 1, 500.0, 0.0)])
-def test_dummy_source_returns_to_the_land(tmp_path, land, package, signal_expected, dummy_expected):
-    # The whole dummy returns to the land, 3.3 % above the signal's 750 fF because the fit at 2 GHz wants it.
+                         [(1, 1, 750.0, 818.0), (1, 0, 250.0, 265.0), (0, 1, 500.0, 554.0)])
+def test_dummy_source_splits_between_land_and_quiet_ground(tmp_path, land, package, signal_expected,
+                                                            dummy_expected):
+    # Each share is above the signal's own (5 % on the land, 10 % on the quiet ground), because the fit at 2 GHz
+    # wants it.
     signal, dummy = source_capacitance(tmp_path, land, package)
     assert signal == pytest.approx(signal_expected, rel=0.01)
-    assert dummy == pytest.approx(dummy_expected, rel=0.01, abs=1.0)
+    assert dummy == pytest.approx(dummy_expected, rel=0.01)
