@@ -2,10 +2,11 @@ Photodiode return and the dummy's source
 ----------------------------------------
 
 The photodiode's cathode sits on a land of the module, decoupled by 1 nF to the package ground and biased from
-the pd_bias pin through ``spice/pd_filter.sp``. The dummy input's source is ``spice/pd_match.sp``: a 0.250 pF
-MIM returned by its own pad and bond wire (dummy_return) to the land, and a 0.500 pF MIM returned to the
-quiet-ground pin, which is bonded beside the trace's return. Each MIM has its top plate on the dummy input and
-its bottom plate on the return pin, so the bottom plate's parasitic loads the pin and not the TIA. The TIA no
+the pd_bias pin through ``spice/pd_filter.sp``. The dummy input's source is ``spice/pd_match.sp``. A 0.2625 pF
+MIM behind 20 ohm of poly returns by its own pad and bond wire (dummy_return) to the land, and a ladder of
+0.493 and 0.057 pF of MIM behind 46.0 and a further 11.4 ohm of poly returns to the quiet-ground pin, which is
+bonded beside the trace's return. Each MIM has its top plate on the dummy input's side and its bottom plate on
+the return pin, so the bottom plate's parasitic loads the pin and not the TIA. The TIA no
 longer holds a capacitor of its own on the dummy input. In the benches without bond wires both returns, the
 land and the package ground all sit on the bench ground.
 
@@ -22,9 +23,7 @@ end with its bond wires at slow, 85 C and 322 uA holds the pad at 0.628 V and th
   layout, and the cell is 3795 um2.
 - **pd_match's plates faced the wrong way.** The first cut put the bottom plate of both MIMs on the dummy
   input, where its parasitic to the substrate adds to the TIA's input and not to the signal side. The plates
-  are now turned. The sizes follow the kit's 2 fF/um2 on (w + 0.15 um)^2, 11.03 and 15.66 um a side, and at
-  tt the dummy matches the channel's 250 fF to the land and 500 fF to the package ground at 1 MHz within 1 %
-  (the channel test).
+  are now turned. Every MIM is sized from the kit's 2 fF/um2 on (w + 0.15 um)^2.
 - **The bias node rang with the bond wire.** The filter's bare 20 pF gate capacitor, the 1 nH pd_bias bond wire
   and the land's 1 nF form a series loop with about 7 ohm of surge impedance, and the 500 ohm filter resistor
   hardly damps it. The on-chip node read a 156 ohm peak at 1.15 GHz at slow, 85 C (scratch AC deck, schematic).
@@ -47,19 +46,19 @@ frequency, at 12.9 uA mean photocurrent.
 ===================================  =======  ========  ========  =======  =======
 uA/V at                              10 MHz   100 MHz   500 MHz   1 GHz    2 GHz
 ===================================  =======  ========  ========  =======  =======
-slow, 85 C, dummy returned as now    6.1      62        338       752      1551
+slow, 85 C, first split, no loss     6.1      62        338       752      1551
 slow, 85 C, dummy on chip to vss_fe  47       470       2332      4496     7729
 slow, 85 C, land share on pd_bias    29       293       1382      2762     5630
-tt, 27 C, dummy returned as now      0.05     5.3       114       468      1890
+tt, 27 C, first split, no loss       0.05     5.3       114       468      1890
 tt, 27 C, dummy on chip to vss_fe    47       470       2351      4502     7413
 ===================================  =======  ========  ========  =======  =======
 
-The returns as drawn cut the package ground's input current 4 to 8 times at slow, 85 C. The residual there
-below 100 MHz is the MIM's capacitance corner, about 13 % high at slow, against a photodiode and a trace that
-do not move with the die. At tt the low-frequency match is near exact. Above a few hundred megahertz the
-dummy's lumped capacitors behind 1 nH no longer follow the distributed trace and the photodiode's 20 ohm
-and 1 nH, so the figure passes 200 uA/V from about 300 MHz at slow and 650 MHz at tt. No row judges this case
-yet.
+The first split (0.250 pF to the land and 0.500 pF to the quiet ground, no resistors) cut the package ground's
+input current 4 to 8 times at slow, 85 C. The residual there below 100 MHz is the MIM's capacitance corner, about
+13 % high at slow, against a photodiode and a trace that do not move with the die. At tt the low-frequency match
+is near exact. Above a few hundred megahertz the dummy's lumped capacitors behind 1 nH no longer follow the
+distributed trace and the photodiode's 20 ohm and 1 nH, so the figure passes 200 uA/V from about 300 MHz at slow
+and 650 MHz at tt. No row judges this case yet.
 
 Matching the package ground at high frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -68,7 +67,7 @@ The supply_rejection row holds the package-ground case to 200 uA/V referred to t
 Seen from the pad, the trace and photodiode look like 0.75 pF behind about 1.5 nH and 14 to 20 ohm of loss
 that rises with frequency. That needs 2.44 mS of conductance at 2 GHz, where the photocurrent reaches the pad
 with a gain of 1.32 (passive deck of the channel, pd_filter and the dummy with both pads held, tt, 27 C,
-schematic). The dummy as drawn has 0.1 ohm of loss in each bond wire and nothing else. All figures below come
+schematic). The first split has 0.1 ohm of loss in each bond wire and nothing else. All figures below come
 from the package-ground scratch deck (extracted TIA, schematic elsewhere) in uA/V at 12.9 uA mean photocurrent.
 
 ==========================================  ======  =======  =======  =====  =====  =====
@@ -86,6 +85,10 @@ Dummy's source, corner                      10 MHz  100 MHz  500 MHz  1 GHz  2 G
 3. same, tt 27                              2.3     22       121      208    258    258
 3. same, fast -40                           2.4     22       122      234    517    517
 3. same, fast 85                            2.3     21       120      208    344    344
+4. split with loss, slow 85                 11.0    110      547      939    622    991
+4. same, tt 27                              4.3     43       214      320    107    320
+4. same, fast -40                           2.0     20       106      303    1080   1080
+4. same, fast 85                            2.0     20       105      299    1015   1015
 ==========================================  ======  =======  =======  =====  =====  =====
 
 - **A resistor for the photodiode's 20 ohm alone does little.** Attempt 1 puts 20 ohm of res_generic_po
@@ -111,17 +114,34 @@ Dummy's source, corner                      10 MHz  100 MHz  500 MHz  1 GHz  2 G
   2 GHz and 68 uA/V at 1 GHz, whatever the ladder. The MIM's 13 % alone gives about 0.13 x 2 pi f x 0.75 pF,
   which passes 200 uA/V near 330 MHz. The least worst case the passive deck finds over slow 85 C, tt and
   fast -40 C is about 345 uA/V with MOS capacitors and about 1180 uA/V with MIM.
-- **The MOS match is not taken.** Its capacitance follows the land's voltage (165.7 fF per unit with 0.9 V
-  across it at slow, -40 C, the land's level at 322 uA mean), so the match moves with the signal. In every bench
-  without bond wires the land return sits on the bench ground, where the gate sits above its well and reads 32
-  to 68 fF per unit (the same AC deck with 0.9 to 1.22 V the other way), so those benches would need the land return held at the land's voltage. A thin
-  gate between two pads would also need primary protection on the dummy return pad. pd_match therefore keeps
-  attempt 2 with 3 and 1 fF of estimated wire load on its plates. With those it reads 7.3, 74, 394, 756 and
-  759 at slow, 85 C (worst 883 at 1.42 GHz), 1.5, 12, 78, 145 and 275 at tt, 27 C, 4.8, 46, 233, 480 and 1113 at
-  fast, -40 C, and 4.8, 46, 222, 455 and 1018 at fast, 85 C. Against the returns as drawn it is better from about 300 MHz up at tt and at 2 GHz at
-  slow, and worse at slow below 1 GHz (394 against 338 at 500 MHz).
-  The frontend bench with it reads 88.13 dBOhm, 1.458 GHz and 0.897 uA at slow, 85 C and 82.09 dBOhm,
-  2.259 GHz and 0.981 uA at fast, 85 C (schematic of the blocks around the TIA).
+- **The MOS match is not taken.** Its capacitance follows the land's voltage (165.7 fF per unit with 0.9 V across
+  it at slow, -40 C, the land's level at 322 uA mean), so the match moves with the signal. In every bench without
+  bond wires the land return sits on the bench ground, where the gate sits above its well and reads 32 to 68 fF
+  per unit (the same AC deck with 0.9 to 1.22 V the other way), so those benches would need the land return held
+  at the land's voltage. A thin gate between two pads would also need primary protection on the dummy return pad.
+  pd_match therefore kept attempt 2 with 3 and 1 fF of estimated wire load on its plates. With those it read 7.3,
+  74, 394, 756 and 759 at slow, 85 C (worst 883 at 1.42 GHz), 1.5, 12, 78, 145 and 275 at tt, 27 C, 4.8, 46, 233,
+  480 and 1113 at fast, -40 C, and 4.8, 46, 222, 455 and 1018 at fast, 85 C. Against the first split it was
+  better from about 300 MHz up at tt and at 2 GHz at slow, and worse at slow below 1 GHz (394 against 338 at 500
+  MHz). The frontend bench with it read 88.13 dBOhm, 1.458 GHz and 0.897 uA at slow, 85 C and 82.09 dBOhm, 2.259
+  GHz and 0.981 uA at fast, 85 C (schematic of the blocks around the TIA).
+- **The split works once the trace's share carries loss of its own.** Attempt 4 keeps the planned split. The
+  photodiode's share is 0.2625 pF of MIM behind 20 ohm of res_generic_po (w = 4 um, l = 1.64 um) on the land.
+  The trace's share is a ladder on the quiet ground, 0.493 pF behind 46.0 ohm (l = 3.76 um) and 0.057 pF
+  behind a further 11.4 ohm (l = 0.93 um). The plates carry 2, 3 and 1 fF of estimated wire load. The sizes
+  come from a fit on the passive deck's data over slow 85 C, tt and fast -40 C, with the land's share held
+  between 0.25 and 0.2625 pF and the quiet ground's between 0.45 and 0.55 pF, and both shares end at the top of
+  their ranges. In the package-ground scratch deck it reads 1080 at worst (fast, -40 C, 2 GHz) against 1113 for
+  attempt 2 with its wire loads. It is worse than attempt 2 below 1 GHz at slow and tt (547 against 394 at
+  500 MHz at slow, 214 against 78 at tt) and better at 2 GHz at slow and fast (622 against 759 at slow).
+  pd_match now holds attempt 4, because it keeps the planned returns at no cost in the worst case. At tt and
+  1 MHz the dummy reads 265 fF to the land and 554 fF to the quiet ground against the channel's 250 and 500 fF
+  (the channel test). The frontend bench with it reads 88.13 dBOhm, 1.459 GHz and 0.899 uA at slow, 85 C and
+  82.09 dBOhm, 2.260 GHz and 0.985 uA at fast, 85 C (schematic of the blocks around the TIA).
+- **More capacitance on the land only moves the worst case.** Letting the land's share reach 0.275 pF, the fit
+  puts 0.274 pF there and 0.499 and 0.052 pF behind 41.4 and 11.1 ohm on the quiet ground. The scratch deck
+  reads 1078 at slow, 85 C (1.26 GHz), 391 at tt, 1038 at fast, -40 C and 950 at fast, 85 C. The worst is the
+  same as attempt 4's and the land's share sits further from the photodiode's, so it is not taken.
 - **A trim or a matching trace is what remains.** A trim that the logic sets would need a switched MIM bank of
   about +-0.1 pF in steps of 8 fF on the land capacitor and the ladder's resistors in steps of about 3 % over
   +-20 %, a calibration that drives or measures the package ground, and switches whose on-resistance is counted
