@@ -120,9 +120,12 @@ def source_capacitance(folder, land, package):
     return float(values["signal_ff"]), float(values["dummy_ff"])
 
 
-@pytest.mark.parametrize("land, package, expected", [(1, 0, 250.0), (0, 1, 500.0)])
-def test_dummy_source_matches_each_return(tmp_path, land, package, expected):
-    # The land carries the photodiode's share and the package ground the trace's, each within 1 % at tt.
+@pytest.mark.parametrize("land, package, signal_expected, dummy_expected",
+                         [(1, 1, 750.0, 818.0), (1, 0, 250.0, 265.0), (0, 1, 500.0, 554.0)])
+def test_dummy_source_splits_between_land_and_quiet_ground(tmp_path, land, package, signal_expected,
+                                                            dummy_expected):
+    # Each share is above the signal's own (5 % on the land, 10 % on the quiet ground), because the fit at 2 GHz
+    # wants it.
     signal, dummy = source_capacitance(tmp_path, land, package)
-    assert signal == pytest.approx(expected, rel=0.01)
-    assert dummy == pytest.approx(signal, rel=0.01)
+    assert signal == pytest.approx(signal_expected, rel=0.01)
+    assert dummy == pytest.approx(dummy_expected, rel=0.01)
