@@ -27,7 +27,28 @@ xse0 laoutp laoutn ck_q cal vcm trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_
 xse1 laoutp laoutn ck_qb cal vcm trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 e1 e1b vdd_ck vss_ck sampler
 
 * DESERIALISER
-xdes d0 d1 e0 e1 ck_i ck_ib ck_q ck_qb rstb rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 rxe7 rxe6 rxe5 rxe4 rxe3 rxe2 rxe1 rxe0 clk_div clk_word vdd_ck vss_ck deser
+xdes d0 d1 e0 e1 ck_i ck_ib ck_q ck_qb rstb rxd7_ck rxd6_ck rxd5_ck rxd4_ck rxd3_ck rxd2_ck rxd1_ck rxd0_ck rxe7_ck rxe6_ck rxe5_ck rxe4_ck rxe3_ck rxe2_ck rxe1_ck rxe0_ck clk_div_ck clk_word_ck vdd_ck vss_ck deser
+
+* WORD BUFFERS
+* The words and clocks cross into the logic's domain here, so their edge currents return on vss_dig.
+xbuf_rxd7 rxd7_ck rxd7 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxd6 rxd6_ck rxd6 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxd5 rxd5_ck rxd5 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxd4 rxd4_ck rxd4 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxd3 rxd3_ck rxd3 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxd2 rxd2_ck rxd2 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxd1 rxd1_ck rxd1 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxd0 rxd0_ck rxd0 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe7 rxe7_ck rxe7 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe6 rxe6_ck rxe6 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe5 rxe5_ck rxe5 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe4 rxe4_ck rxe4 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe3 rxe3_ck rxe3 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe2 rxe2_ck rxe2 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe1 rxe1_ck rxe1 vdd_dig vss_dig word_buffer drive=1
+xbuf_rxe0 rxe0_ck rxe0 vdd_dig vss_dig word_buffer drive=1
+xbuf_clk_div clk_div_ck clk_div vdd_dig vss_dig word_buffer drive=4  $ four times the drive for the logic's clock pins, the same fan-out and delay as the bits
+xbuf_clk_word clk_word_ck clk_word vdd_dig vss_dig word_buffer drive=4
 
 * SUPPLY
 * The front end and the clock path have their own pins, so the clock edges' current stays off the TIA's rail.
@@ -35,11 +56,14 @@ xdecap_fe vdd_fe vss_fe decap bare=630 damped=1260  $ 600 pF
 xdecap_ck vdd_ck vss_ck decap bare=630 damped=1260  $ 600 pF
 xclamp_fe vdd_fe vss_fe rail_clamp
 xclamp_ck vdd_ck vss_ck rail_clamp
-xdecap_dig vdd_dig vss_dig decap bare=630 damped=1260  $ 600 pF beside rx_logic
+xdecap_dig vdd_dig vss_dig decap bare=1890 damped=3780  $ 1.8 nF beside rx_logic, for its 14 mA drawn at the word clock's edges
 xclamp_dig vdd_dig vss_dig rail_clamp
 * The logic's ground meets the clock path's through diodes only, so its switching current returns by its own
 * bond wire while a zap between the two grounds still has a path.
 xtie_dig vss_dig vss_ck ground_tie
+* The buffers' inputs still cross between the domains, and their edge current needs a local return. 3 pF of MIM
+* gives it one, while more brings the logic's own ground bounce in (10 pF moved vss_ck by 8 mV, 3 pF by 4.9 mV).
+xcross vss_ck vss_dig sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 3 pF
 * The grounds meet at one strap, so signal and kickback currents that cross between the domains return on
 * chip. Left to the bond wires, they moved vss_fe by 38 mV against the photodiode's ground.
 rground vss_fe vss_ck sky130_fd_pr__res_generic_m3 w=10 l=40  $ 0.19 ohm, 4 squares of met3
@@ -81,4 +105,22 @@ cw_d0 d0 vss_ck 5f  $ 50 um met2
 cw_d1 d1 vss_ck 5f  $ 50 um met2
 cw_e0 e0 vss_ck 5f  $ 50 um met2
 cw_e1 e1 vss_ck 5f  $ 50 um met2
+cw_rxd7_ck rxd7_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxd6_ck rxd6_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxd5_ck rxd5_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxd4_ck rxd4_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxd3_ck rxd3_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxd2_ck rxd2_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxd1_ck rxd1_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxd0_ck rxd0_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe7_ck rxe7_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe6_ck rxe6_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe5_ck rxe5_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe4_ck rxe4_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe3_ck rxe3_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe2_ck rxe2_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe1_ck rxe1_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_rxe0_ck rxe0_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_clk_div_ck clk_div_ck vss_ck 1f  $ 10 um met2 to the word buffer
+cw_clk_word_ck clk_word_ck vss_ck 1f  $ 10 um met2 to the word buffer
 .ends
