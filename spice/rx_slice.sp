@@ -63,7 +63,9 @@ xclamp_dig vdd_dig vss_dig rail_clamp
 xtie_dig vss_dig vss_ck ground_tie
 * The buffers' inputs still cross between the domains, and their edge current needs a local return. 3 pF of MIM
 * gives it one, while more brings the logic's own ground bounce in (10 pF moved vss_ck by 8 mV, 3 pF by 4.9 mV).
-xcross vss_ck vss_dig sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 3 pF
+* Bare, it rang with the two domains' bond wires near 2.7 GHz, so it sits behind about their surge impedance.
+xcross vss_ck cross sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 3 pF
+xrcross cross vss_dig sky130_fd_pr__res_generic_po w=4 l=1.23  $ about 15 ohm, sqrt(0.75 nH / 4 pF)
 * The grounds meet at one strap, so signal and kickback currents that cross between the domains return on
 * chip. Left to the bond wires, they moved vss_fe by 38 mV against the photodiode's ground.
 rground vss_fe vss_ck sky130_fd_pr__res_generic_m3 w=10 l=40  $ 0.19 ohm, 4 squares of met3
