@@ -7,8 +7,10 @@ four samplers, locks the clock recovery and counts PRBS7 errors, driven by C tra
 register block.
 
 The front end is a regulated common-gate TIA whose input device is held by a local booster loop, so the
-photodiode, package and pad capacitance no longer set the bandwidth. A dummy side with an on-chip MIM equal to
-the input's low-frequency capacitance makes it pseudo-differential. Six resistively loaded CML stages follow,
+photodiode, package and pad capacitance no longer set the bandwidth. A dummy side makes it pseudo-differential.
+Its source capacitance matches the signal input's, and each share returns where the signal's does, by pads and
+bond wires of its own: the photodiode's share to the photodiode's land, the trace's to a quiet-ground pin
+beside the trace's return. Six resistively loaded CML stages follow,
 with an integrating DC-offset loop that takes the mean photocurrent out at the TIA input through a current sink.
 Four StrongARM samplers with SR latches take data and edge on half-rate I and Q clocks from two current-mode
 interpolators that share one 6-bit code, the edge interpolator exactly 16 codes ahead. Transistor flops and a
@@ -22,8 +24,9 @@ Block diagram
 
    photodiode  bond   package   ESD pad                       offset_loop (gm-C, res_high_po + cap_mim_m3_1)
    0.7 A/W    wire    trace     200 fF    +------------------------------------------------+
-   0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> rxd, rxe
-                                            dummy cap --> tia (dummy side)       ^d0 ^d1 ^e0 ^e1        clk_div, clk_word
+   0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> word_buffer --> rxd, rxe
+   (cathode on the land, biased from pd_bias)      pd_match --[pad_esd]--> tia (dummy side)    clk_div, clk_word
+   (returns: dummy_return to the land, quiet_ground to the package ground)
    bench I,Q 1 GHz ==> pi_d (code)    ==> clkbuf ==> ck_i, ck_ib -----------------+----+   |   |              |
                    ==> pi_e (code+16) ==> clkbuf ==> ck_q, ck_qb ---------------------------+---+              v
    bench iref ----> bias (constant-gm core on res_high_po for TIA and LA, mirrors for the rest)    rx_logic: gearbox, cdr,
@@ -44,10 +47,9 @@ Operating conditions
    * - Quantity
      - Range
      - Note
-   * - Supplies vdd_fe and vdd_ck
+   * - Supplies vdd_fe, vdd_ck and vdd_dig
      - 1.71 to 1.89 V
-     - the front end and the clock path each on its own pins, each pin behind its own bond wire; the logic has
-       its own supply
+     - the front end, the clock path and the logic each on its own pins, each pin behind its own bond wire
    * - Junction temperature
      - -40 to 85 C
      -
@@ -117,6 +119,23 @@ The analog slice is the subcircuit ``rx_slice`` (``spice/rx_slice.sp``).
      - supply
      - interpolators, clock buffers, samplers and deserialiser, 1.8 V and ground, with 600 pF of decoupling and a
        rail clamp on chip
+   * - vdd_dig, vss_dig
+     - supply
+     - rx_logic and the word buffers that take the words and clocks into its domain, 1.8 V and ground, with
+       1.8 nF of decoupling and a rail clamp on chip; vss_dig meets vss_ck only through the anti-parallel diodes
+       of ground_tie and 3 pF of MIM
+   * - pd_bias
+     - out
+     - bias of the photodiode's cathode land on the module, filtered on chip from vdd_fe (about 500 ohm, 20 pF);
+       0.85 V of reverse bias is left at 500 uApp and 1.71 V (slow, 85 C)
+   * - dummy_return
+     - return
+     - the dummy input's photodiode-matching capacitance (0.26 pF behind 20 ohm), bonded to the same land as the
+       photodiode's cathode
+   * - quiet_ground
+     - return
+     - the dummy input's trace-matching capacitance (0.55 pF as a two-section ladder), bonded to the package
+       ground beside the trace's return
 
 The logic is the module ``rx_logic`` (``rtl/rx_logic.sv``). Its ports toward the slice are the ones above,
 plus the APB port and a few status outputs.

@@ -1740,6 +1740,457 @@ Bench run time with the lock rule and the error estimate
   input-pair fault now failing model_bits with 0 bits at every corner. The budget stays open in ``signoff/pending``
   (ci_time).
 
+Bench run time without shared block runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **The block run store is removed.** ``run_deck`` in ``tools/block_params.py`` no longer keeps finished runs
+  in ``build/block_runs`` and no longer copies a log or data file into a later bench. The digests, the locks,
+  the ``NAME.reused`` files and the header written without ``ipp`` went with it, together with their tests.
+  Benches share no results and write no cache (design review, R3 in "Review of the supply, protection and lock
+  work"), because a copied run reports figures that its bench never simulated and books them at 0 CPU-s. Every
+  bench now simulates each block deck in its own run folder. The lane's model parameters therefore come from
+  the lane's own block runs, and a second sign-off in the same tree simulates every deck again. A deck that
+  fails or leaves out one of its data files still stops the bench.
+- **Decks keep every subcircuit.** Dropping the subcircuits that a deck does not instantiate served only to
+  keep a fault in one block out of the other decks' digests. The LA deck with all 32 subcircuits (951 lines)
+  and with its own 8 (249 lines) took 3.52 and 3.48 CPU-s, and 3.33 and 3.36 CPU-s in a second pair of runs
+  (tt, ``wt_store_parse``), so each deck is now written with the whole netlist.
+- **Supply-induced jitter from a stated ripple.** The model took its vdd_ck ripple from the lane of the
+  clean-clone run of 8cb3b78 (2.690, 3.065 and 2.897 mVpp at tt, slow and fast), a figure of another run typed
+  into the model. ``model/assumptions.svh`` now states 10 mVpp at every corner, the most that the supply_ripple
+  row allows. We chose this bound over a measurement because the model bench simulates the blocks alone and has
+  no supply network to measure, while every lane that passes stays inside the bound. The supply share of the
+  clock jitter grows from 0.206 to 0.765 ps rms at tt (1.021 to 1.259 ps with the bench clock), and reads
+  0.983 ps at slow and 0.553 ps at fast (1.402 and 1.143 ps with the bench clock).
+- **The model rows still hold.** ``signoff sim signoff/klarit.toml model`` after the change, with the TIA's
+  extracted layout and the other blocks from the schematic (``wt_store_model_*_after``), against tt before it
+  (``wt_store_model_tt_before``):
+
+  ============  ======  =========  =========  ==========  ===========
+  run           errors  bits       lock_time  scan_width  sensitivity
+  ============  ======  =========  =========  ==========  ===========
+  tt, before    0       1,000,224  6.64 us    24 codes    15.17 uApp
+  tt            0       1,000,224  6.64 us    22 codes    15.17 uApp
+  slow          0       1,000,224  6.64 us    23 codes    14.27 uApp
+  fast          0       1,000,224  6.64 us    22 codes    15.01 uApp
+  ============  ======  =========  =========  ==========  ===========
+
+  The scan at tt narrows by two codes in its -300 ppm run. The sensitivity does not move, because the estimate
+  is taken at the hand-off code, where the data's slope and so the jitter's share of the noise are near zero.
+- **What the removal costs.** Before the change the model bench at tt took 138.6 CPU-s (user and system of
+  ``signoff sim``) with an empty store (``wt_store_model_tt_before``) and 10.7 CPU-s when run again with all six
+  decks copied from the store (``wt_store_model_tt_before_reuse``). After it the bench takes 147.1, 145.3 and
+  133.5 CPU-s at tt, slow and fast, of which the block decks take 137.2, 136.3 and 124.7. The clock deck is
+  about half of that (60 to 68 CPU-s), then sampler_time (21 to 28), deser (16 to 19), frontend (12 to 16),
+  sampler (10 to 12) and la (4 to 5). The tt run does the same work as the first run before the change, and
+  the 6 % between them is the machine, which carried a load of about 8 on its 8 cores throughout.
+- In ``make test`` the store skipped the decks of whichever of the model and lane benches came second at each
+  corner, and the four decks of the lane's 10 uApp run that do not depend on the photocurrent. From the runs
+  above these come to about 515 CPU-s, or 8.6 CPU-minutes a run, measured beside other work. The planted faults
+  run in a copy of the project and are left out of this figure. ci_time stays open in ``signoff/pending``.
+
+Photodiode return and the dummy's source
+----------------------------------------
+
+The photodiode's cathode sits on a land of the module, decoupled by 1 nF to the package ground and biased from
+the pd_bias pin through ``spice/pd_filter.sp``. The dummy input's source is ``spice/pd_match.sp``. A 0.2625 pF
+MIM behind 20 ohm of poly returns by its own pad and bond wire (dummy_return) to the land, and a ladder of
+0.493 and 0.057 pF of MIM behind 46.0 and a further 11.4 ohm of poly returns to the quiet-ground pin, which is
+bonded beside the trace's return. Each MIM has its top plate on the dummy input's side and its bottom plate on
+the return pin, so the bottom plate's parasitic loads the pin and not the TIA. The TIA no
+longer holds a capacitor of its own on the dummy input. In the benches without bond wires both returns, the
+land and the package ground all sit on the bench ground.
+
+The photodiode's reverse bias at 500 uApp (mean 322 uA) with vdd_fe at 1.71 V is 0.85 V at slow, 85 C
+(xrf reads 562 ohm) with the pad at 0.68 V, and 0.90 V with the pad at 0.63 V. At tt xrf reads 497 ohm
+(scratch deck of pd_filter, the 1 nH bond wire, the land's 1 nF and a 322 uA load, schematic). The whole front
+end with its bond wires at slow, 85 C and 322 uA holds the pad at 0.628 V and the land at 1.528 V, which is
+0.90 V of reverse bias (package-ground scratch deck, extracted TIA).
+
+- **The dummy side was counted twice.** The TIA still carried its 0.75 pF dummy MIM (xcd) to vss while the
+  slice had gained pd_match, so the dummy input would have seen 1.5 pF against the signal input's 0.75 pF.
+  xcd and its MIM, its met3 plate and the strap extension that reached it are gone from the TIA and its
+  layout. ``signoff run signoff/tia.toml`` passes DRC, LVS, the tia bench and the planted fault on the new
+  layout, and the cell is 3795 um2.
+- **pd_match's plates faced the wrong way.** The first cut put the bottom plate of both MIMs on the dummy
+  input, where its parasitic to the substrate adds to the TIA's input and not to the signal side. The plates
+  are now turned. Every MIM is sized from the kit's 2 fF/um2 on (w + 0.15 um)^2.
+- **The bias node rang with the bond wire.** The filter's bare 20 pF gate capacitor, the 1 nH pd_bias bond wire
+  and the land's 1 nF form a series loop with about 7 ohm of surge impedance, and the 500 ohm filter resistor
+  hardly damps it. The on-chip node read a 156 ohm peak at 1.15 GHz at slow, 85 C (scratch AC deck, schematic).
+  The capacitor now sits behind rdamp, 100 squares of met1 (about 12 ohm), and the node's impedance rises
+  without a peak from 30 MHz to the value of rdamp at 20 GHz at slow, tt and fast, 85 C. At fast and tt,
+  -40 C a flat maximum of 9.7 and 10.2 ohm remains near 1.6 and 2.8 GHz.
+- **The first filter resistor left too little bias.** About 1 kohm (l = 7 um) left 0.68 V of reverse bias at
+  slow, 85 C with the pad at 0.68 V (scratch deck). l = 3 um gives 0.85 V.
+
+Package ground against the bench reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch deck drives the package ground (trace return, the land's decoupling and the far end of the
+quiet-ground bond together) against the bench reference, to which the slice's supply and ground bond wires
+(1 nH and 0.1 ohm each) return. It holds the channel, both pad_esd, pd_match, pd_filter, the supply filter,
+the extracted TIA, the LA, the offset loop, the bias, both rail decaps and clamps, the ground strap and four
+samplers on the clock rails. The figure is the differential LA output over the transimpedance at the same
+frequency, at 12.9 uA mean photocurrent.
+
+===================================  =======  ========  ========  =======  =======
+uA/V at                              10 MHz   100 MHz   500 MHz   1 GHz    2 GHz
+===================================  =======  ========  ========  =======  =======
+slow, 85 C, first split, no loss     6.1      62        338       752      1551
+slow, 85 C, dummy on chip to vss_fe  47       470       2332      4496     7729
+slow, 85 C, land share on pd_bias    29       293       1382      2762     5630
+tt, 27 C, first split, no loss       0.05     5.3       114       468      1890
+tt, 27 C, dummy on chip to vss_fe    47       470       2351      4502     7413
+===================================  =======  ========  ========  =======  =======
+
+The first split (0.250 pF to the land and 0.500 pF to the quiet ground, no resistors) cut the package ground's
+input current 4 to 8 times at slow, 85 C. The residual there below 100 MHz is the MIM's capacitance corner, about
+13 % high at slow, against a photodiode and a trace that do not move with the die. At tt the low-frequency match
+is near exact. Above a few hundred megahertz the dummy's lumped capacitors behind 1 nH no longer follow the
+distributed trace and the photodiode's 20 ohm and 1 nH, so the figure passes 200 uA/V from about 300 MHz at slow
+and 650 MHz at tt. No row judges this case yet.
+
+Matching the package ground at high frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply_rejection row holds the package-ground case to 200 uA/V referred to the input from 1 MHz to 2 GHz.
+Seen from the pad, the trace and photodiode look like 0.75 pF behind about 1.5 nH and 14 to 20 ohm of loss
+that rises with frequency. That needs 2.44 mS of conductance at 2 GHz, where the photocurrent reaches the pad
+with a gain of 1.32 (passive deck of the channel, pd_filter and the dummy with both pads held, tt, 27 C,
+schematic). The first split has 0.1 ohm of loss in each bond wire and nothing else. All figures below come
+from the package-ground scratch deck (extracted TIA, schematic elsewhere) in uA/V at 12.9 uA mean photocurrent.
+
+==========================================  ======  =======  =======  =====  =====  =====
+Dummy's source, corner                      10 MHz  100 MHz  500 MHz  1 GHz  2 GHz  worst
+==========================================  ======  =======  =======  =====  =====  =====
+1. 20 ohm ahead of the land MIM, slow 85    6.1     62       331      701    1364   1364
+1. same, tt 27                              0.0     4.8      102      419    1725   1725
+1. same, fast -40                           5.7     57       310      754    2205   2205
+1. same, fast 85                            5.7     57       306      746    2184   2184
+2. all on the land, MIM, slow 85            7.1     71       382      732    733    855
+2. same, tt 27                              1.4     9.7      66       121    273    273
+2. same, fast -40                           5.0     49       245      504    1149   1149
+2. same with wire loads, fast 85            4.8     46       222      455    1018   1018
+3. all but 63 fF on the land, MOS, slow 85  2.1     20       115      195    19     197
+3. same, tt 27                              2.3     22       121      208    258    258
+3. same, fast -40                           2.4     22       122      234    517    517
+3. same, fast 85                            2.3     21       120      208    344    344
+4. split with loss, slow 85                 11.0    110      547      939    622    991
+4. same, tt 27                              4.3     43       214      320    107    320
+4. same, fast -40                           2.0     20       106      303    1080   1080
+4. same, fast 85                            2.0     20       105      299    1015   1015
+==========================================  ======  =======  =======  =====  =====  =====
+
+- **A resistor for the photodiode's 20 ohm alone does little.** Attempt 1 puts 20 ohm of res_generic_po
+  (w = 4 um, l = 1.64 um) ahead of the land's 0.250 pF and keeps the 0.500 pF on the quiet ground. The
+  conductance it adds is 20 ohm times the square of a quarter of the capacitance, while most of the signal's
+  loss sits ahead of the trace's 0.5 pF, so 2 GHz falls only from 1890 to 1725 at tt.
+- **Two 1 nH bonds carry less inductive rise than the trace.** With 0.25 pF on one bond and 0.5 pF on the other
+  the dummy's capacitance rises by 1 nH times the sum of the squares of the shares, which is 20 % short of what
+  the trace and photodiode give. One bond carrying everything covers it, and a resistor ladder then sets the
+  loss. A fit at tt over 1 MHz to 2 GHz put 0.707 pF behind 19.7 ohm and 0.068 pF behind a further 41.6 ohm,
+  all on the land, with 3.3 % more capacitance than the signal's 750 fF because the rise is still short.
+  Attempt 2 is that ladder in MIM and res_generic_po. It reads 273 at tt but 855 at slow and 1149 at fast,
+  because the MIM moves +13 % and -12.7 % and the poly -20 % to +21 % over the corners and temperatures.
+- **A MOS gate moves far less than the MIM.** A pfet_01v8_lvt (w = 5 um, l = 0.5 um) with its gate on the
+  dummy input and its well on the land, at the 1.07 to 1.22 V that the land leaves across it at 12.9 uA, reads
+  191.1 to 200.3 fF against 197.3 fF at tt, 27 C over the three corners at -40 and 85 C (AC deck of one unit,
+  schematic), so -3.1 % to +1.5 %. Attempt 3 puts 30 and 7 such units on the two rungs of the ladder
+  (22.4 and 11.4 ohm, fitted for the least worst case over slow 85 C, tt and fast -40 C) and 63 fF of MIM on
+  the quiet ground. It reads 197 at slow, 85 C, but 258 at tt and 517 at fast, -40 C.
+- **No passive match removes the corner spread at 2 GHz.** For any network of resistors and capacitors whose
+  resistors track, a fractional change of every resistor moves the admittance by the network's conductance times
+  that fraction. The kit's poly moves -20 % to +21 %, which gives 0.2 x 2.44 mS / 1.32, about 370 uA/V at
+  2 GHz and 68 uA/V at 1 GHz, whatever the ladder. The MIM's 13 % alone gives about 0.13 x 2 pi f x 0.75 pF,
+  which passes 200 uA/V near 330 MHz. The least worst case the passive deck finds over slow 85 C, tt and
+  fast -40 C is about 345 uA/V with MOS capacitors and about 1180 uA/V with MIM.
+- **The MOS match is not taken.** Its capacitance follows the land's voltage (165.7 fF per unit with 0.9 V across
+  it at slow, -40 C, the land's level at 322 uA mean), so the match moves with the signal. In every bench without
+  bond wires the land return sits on the bench ground, where the gate sits above its well and reads 32 to 68 fF
+  per unit (the same AC deck with 0.9 to 1.22 V the other way), so those benches would need the land return held
+  at the land's voltage. A thin gate between two pads would also need primary protection on the dummy return pad.
+  pd_match therefore kept attempt 2 with 3 and 1 fF of estimated wire load on its plates. With those it read 7.3,
+  74, 394, 756 and 759 at slow, 85 C (worst 883 at 1.42 GHz), 1.5, 12, 78, 145 and 275 at tt, 27 C, 4.8, 46, 233,
+  480 and 1113 at fast, -40 C, and 4.8, 46, 222, 455 and 1018 at fast, 85 C. Against the first split it was
+  better from about 300 MHz up at tt and at 2 GHz at slow, and worse at slow below 1 GHz (394 against 338 at 500
+  MHz). The frontend bench with it read 88.13 dBOhm, 1.458 GHz and 0.897 uA at slow, 85 C and 82.09 dBOhm, 2.259
+  GHz and 0.981 uA at fast, 85 C (schematic of the blocks around the TIA).
+- **The split works once the trace's share carries loss of its own.** Attempt 4 keeps the planned split. The
+  photodiode's share is 0.2625 pF of MIM behind 20 ohm of res_generic_po (w = 4 um, l = 1.64 um) on the land.
+  The trace's share is a ladder on the quiet ground, 0.493 pF behind 46.0 ohm (l = 3.76 um) and 0.057 pF
+  behind a further 11.4 ohm (l = 0.93 um). The plates carry 2, 3 and 1 fF of estimated wire load. The sizes
+  come from a fit on the passive deck's data over slow 85 C, tt and fast -40 C, with the land's share held
+  between 0.25 and 0.2625 pF and the quiet ground's between 0.45 and 0.55 pF, and both shares end at the top of
+  their ranges. In the package-ground scratch deck it reads 1080 at worst (fast, -40 C, 2 GHz) against 1113 for
+  attempt 2 with its wire loads. It is worse than attempt 2 below 1 GHz at slow and tt (547 against 394 at
+  500 MHz at slow, 214 against 78 at tt) and better at 2 GHz at slow and fast (622 against 759 at slow).
+  pd_match now holds attempt 4, because it keeps the planned returns at no cost in the worst case. At tt and
+  1 MHz the dummy reads 265 fF to the land and 554 fF to the quiet ground against the channel's 250 and 500 fF
+  (the channel test). The frontend bench with it reads 88.13 dBOhm, 1.459 GHz and 0.899 uA at slow, 85 C and
+  82.09 dBOhm, 2.260 GHz and 0.985 uA at fast, 85 C (schematic of the blocks around the TIA).
+- **More capacitance on the land only moves the worst case.** Letting the land's share reach 0.275 pF, the fit
+  puts 0.274 pF there and 0.499 and 0.052 pF behind 41.4 and 11.1 ohm on the quiet ground. The scratch deck
+  reads 1078 at slow, 85 C (1.26 GHz), 391 at tt, 1038 at fast, -40 C and 950 at fast, 85 C. The worst is the
+  same as attempt 4's and the land's share sits further from the photodiode's, so it is not taken.
+- **A trim or a matching trace is what remains.** A trim that the logic sets would need a switched MIM bank of
+  about +-0.1 pF in steps of 8 fF on the land capacitor and the ladder's resistors in steps of about 3 % over
+  +-20 %, a calibration that drives or measures the package ground, and switches whose on-resistance is counted
+  in the ladder. A dummy trace on the module, built like the signal's and ending in a capacitor of the
+  photodiode's size on the land, would follow the trace's loss and delay without a trim.
+
+Second protection stage and ground tie
+--------------------------------------
+
+pad_esd now has two stages. The primary diodes (a diode_pw2nd_05v5 to vss and a diode_pd2nw_05v5 to vdd,
+each of 6 fingers of 0.5 x 25 um, 306 um of perimeter) sit on the pad. A res_generic_po of w=32, l=6.6
+(9.96, 11.50 and 8.69 ohm at tt, slow and fast) runs from the pad to core, and a secondary pair of one finger
+of 0.5 x 20 um each (41 um of perimeter) sits at core. Every diode has rs_int=0 in operation. The signal
+input and the dummy input carry the same network. The resistor's poly over field is estimated at 26 fF and
+booked half on each side.
+
+Every diode is judged with the kit's own ESD-diode resistance. The kit's sky130_fd_pr__diode_pw2nd_05v5_esd
+and diode_pd2nw_05v5_esd put 1.1101 ohm in series with the junction (SKY130 combined models, diode models,
+converted from xesd_ndiode_h_100). We take it for a diode of 408 um of perimeter, the primaries' former size,
+and scale it by perimeter. This gives 1.48 ohm for each primary, 11.0 ohm for each secondary and 0.28 ohm for
+each diode of the ground tie. The ESD bench passes ``well_ohm=1.11`` to both pad_esd instances and to the tie.
+
+ground_tie joins vss_dig to vss_ck. A diode_pd2nw_05v5 (p+ on vss_dig, n-well on vss_ck) conducts when the
+logic's ground rises, and a diode_pw2nd_05v5 (n+ on vss_dig, substrate on vss_ck) when it falls. Each has 32
+fingers of 0.5 x 25 um (1632 um of perimeter). At 50 mV between the grounds the tie draws at most 3.6 nA (ESD
+bench at slow, 85 C), so the logic's current stays on its own bond wire. It adds 1.07 pF between the two
+grounds at 0 V (tt, a single .ac point on the tie alone), which the lane has not yet seen.
+
+ESD bench
+~~~~~~~~~
+
+benches/esd.sp now holds the slice's whole supply network as rx_slice builds it: decoupling and a rail clamp
+on each of the three rail pairs, the met3 strap between vss_fe and vss_ck, and the ground tie. It zaps the pad
+against vss_fe and vdd_fe as before, and then vdd_ck, vss_ck, vdd_dig and vss_dig against vss_fe, positive and
+negative, twelve cases in all. Two groups of gates between domains are added to the judged devices:
+
+- the samplers' input devices (four of w=10, nf=2), gate on the output of the LA's last stage, source and bulk
+  on vss_ck, drain on their precharge devices to vdd_ck. The series switch is left out, so the LA output sits
+  straight on the gates;
+- the D input of an rx_logic flip-flop (nfet_01v8 and pfet_01v8_hvt of 0.42 um, as in sky130_fd_sc_hd__dfxtp_1)
+  on vdd_dig and vss_dig, driven high and low by two copies of the deserialiser's output inverter on vdd_ck and
+  vss_ck.
+
+For every case the bench prints the pin's peak against its return, each rail pair's peak, the peak across the
+tie, the peak current in either series resistor, and the peak across each group of gates. gate_peak_v is the
+worst of all. Before the zaps it sweeps a second tie over +-50 mV and prints ``tie_50mv_na``. A corner takes
+about 10 s.
+
+ESD figures
+~~~~~~~~~~~
+
+ESD bench, pad_esd, ground_tie and the supply network as schematics, TIA from its extracted layout, the kit's
+ESD-diode resistance:
+
+==============================================  ========  ========  ========
+Figure                                          tt        slow      fast
+==============================================  ========  ========  ========
+pad, positive against vss_fe                    4.62 V    4.69 V    4.57 V
+MB, positive against vss_fe                     3.74 V    3.72 V    3.79 V
+M1, positive against vss_fe                     3.69 V    3.66 V    3.75 V
+sinks, positive against vss_fe                  3.51 V    3.50 V    3.54 V
+control lines, positive against vss_fe          3.74 V    3.71 V    3.79 V
+MB and M1, negative against vdd_fe              2.84 V    2.93 V    2.79 V
+series resistor peak current                    160 mA    139 mA    182 mA
+vdd_fe rail, pad zaps                           1.75 V    1.93 V    1.59 V
+vdd_ck rail, positive zap into vdd_ck           1.75 V    1.93 V    1.60 V
+vdd_dig rail, positive zap into vdd_dig         1.75 V    1.93 V    1.60 V
+tie, zaps into vdd_dig and vss_dig              1.36 V    1.27 V    1.49 V
+sampler gates, worst case (positive vdd_ck)     1.99 V    2.27 V    1.75 V
+rx_logic gates, worst case (positive vdd_dig)   2.83 V    2.91 V    2.78 V
+gate_peak_v                                     3.74 V    3.72 V    3.79 V
+tie current at 50 mV                            0.004 nA  3.6 nA    0.0001 nA
+==============================================  ========  ========  ========
+
+The zap into vss_ck only moves it 0.25, 0.34 and 0.16 V across the met3 strap, and the sampler gates see that
+figure.
+
+Cost in the front end
+~~~~~~~~~~~~~~~~~~~~~
+
+Frontend bench, extracted TIA, before and after the second stage:
+
+=========  ==========  ==================  ==================  ====================
+Corner     Temp        Bandwidth before    Bandwidth after     Noise before, after
+=========  ==========  ==================  ==================  ====================
+tt         -40 C       2.063 GHz           1.933 GHz
+tt         85 C        1.799 GHz           1.691 GHz           0.947, 0.939 uA
+slow       -40 C       1.651 GHz           1.555 GHz
+slow       85 C        1.454 GHz           1.372 GHz           0.907, 0.897 uA
+fast       -40 C       2.590 GHz           2.418 GHz
+fast       85 C        2.254 GHz           2.110 GHz           0.980, 0.975 uA
+=========  ==========  ==================  ==================  ====================
+
+The transimpedance does not move (85.65 to 88.13 dBOhm at slow, 82.09 dBOhm at fast and 85 C). The input
+noise falls by 0.005 to 0.010 uA, with the resistor's thermal noise inside these figures. We take the fall to
+come from the narrower band, over which the TIA's own noise rises with frequency. The
+LA eye at slow reads 0.976 UI at -40 C and 0.987 UI at 85 C (la_eye bench, extracted TIA).
+
+Pad capacitance (channel bench, pad at 0.65 V) is 195.2, 219.5 and 168.6 fF at tt, slow and fast, against
+199.1, 227.6 and 167.7 fF before. Fast stays 15.7 % under the budget.
+
+ESD failures and attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **The pad failed the ESD row with the kit's diode resistance.** With 1.11 ohm on each diode and the strap
+  of the single-stage pad, a positive zap against vss_fe put 4.31 V across MB, 4.25 V across M1, 4.08 V across
+  the sinks and 4.31 V across the control lines (ESD bench at slow, extracted TIA). The primaries clamp near
+  their forward drop plus 1.5 V of series drop above the rail, and every device on core saw it. The series
+  resistor with secondary diodes at core brings the worst gate to 3.72 V at slow.
+- **The secondary stage pushed the pad capacitance out of its budget.** With the primaries at 8 fingers and a
+  resistor of w=16, pad_ff read 227.0 fF at tt (channel bench). Seven fingers gave 208.1 fF with w=22 and
+  220.1 fF with w=32 at tt (247.96 fF at slow). Six fingers give 195.2 fF at tt. Each finger removed raises the
+  primaries' resistance by the same ratio, so gate_peak_v went from 3.65 V to 3.79 V at fast.
+- **The series resistor carried more current than first sized for.** At w=16 the peak was 108 mA at slow
+  (6.8 mA per um), and the fast corner's lower resistance raised it to 182 mA with the six-finger primaries.
+  The resistor is now 32 um wide (5.7 mA per um). The kit gives no failure current for poly, so this width
+  rests on our own margin and should be confirmed when the pad is drawn.
+- **The ground tie's first cut relied on a diode without resistance.** Two pw2nd diodes of 25 um2 and 20 um of
+  perimeter held the tie to 1.0 V at 1.33 A only because rs_int was 0. Scaled from the kit's figure they would
+  hold 22.6 ohm. The tie now has 32 fingers a side (0.28 ohm), and the tie reads 1.24 to 1.49 V over the
+  corners, which puts at most 2.91 V across rx_logic's inputs.
+- **A resistor current saved before the loop read wrong.** A ``save`` of the resistor's current given once
+  before the zap loop gave 1.76 mA in the positive zap against vss_fe, where the resistor's own voltage gives
+  about 65 mA. The bench now saves it after every ``reset``, which reads 62 mA in the same case with the first
+  pad of this stage (ESD bench at slow).
+- **The tie's dc sweep failed and left a transient's plot in place.** ctlp has no path at dc in the unpowered
+  bench, the sweep failed to converge, and the figure of 1135 nA came from the last transient. ctlp's integrator
+  now has 1 Gohm to vss_fe, the sweep runs before the zaps, and the bench quits unless it holds 11 points. Run
+  after the zaps it read 252 uA, which we did not trace further.
+
+Protection of the bias and return pins
+--------------------------------------
+
+pd_bias, dummy_return and quiet_ground each carry ``spice/pin_esd.sp``, a diode_pw2nd_05v5 to vss_fe and a
+diode_pd2nw_05v5 to vdd_fe with no second stage. A finger is 0.5 x 25 um, as in pad_esd, and every diode has
+rs_int=0 in operation. The ESD bench passes ``well_ohm=1.11``, scaled by perimeter as in pad_esd.
+
+============  =======  ==========================  =================================================
+Pin           Fingers  Resistance at ESD currents  Sized by
+============  =======  ==========================  =================================================
+pd_bias       12       0.74 ohm                    the filter's gate capacitor, 3.81 V at slow
+dummy_return  6        1.48 ohm                    a whole zap at the pad primaries' current density
+quiet_ground  6        1.48 ohm                    a whole zap at the pad primaries' current density
+============  =======  ==========================  =================================================
+
+The filter's gate capacitor sits behind only 12 ohm of met1, so pd_bias must clamp as low as the TIA's inputs
+do. The return pins hold no gate, and a zap into either reaches the dummy input only across its MIM. We kept
+their diodes at the size of the pad's primaries, which carry the same 1.33 A. The kit gives no failure current
+for these diodes, so we did not go below a size that the project already uses for a whole zap.
+
+The diodes add this capacitance to each pin (scratch .ac deck of pin_esd at 1 MHz, schematic, each pin at
+its operating voltage):
+
+====================================  =======  =======  =======
+Pin                                   tt       slow     fast
+====================================  =======  =======  =======
+quiet_ground, at 0 V                  172 fF   200 fF   142 fF
+dummy_return, 0.2 V under vdd_fe      148 fF   169 fF   125 fF
+pd_bias, 0.2 V under vdd_fe           296 fF   338 fF   251 fF
+====================================  =======  =======  =======
+
+This capacitance sits on the return side of pd_match, in parallel with the 1 nH bond wire to the land or the
+package ground, so the dummy input still sees its MIMs. Against that bond wire it shifts the return by about
+2.4 % at 2 GHz (omega^2 LC with 150 fF, by hand). On pd_bias it adds no peak to the node's impedance with the
+pd_bias bond wire, the land's 1 nF and a 322 uA load: 17.6 ohm at 8 GHz at slow, 85 C, against 17.5 ohm at
+20 GHz without it (scratch AC deck of pd_filter and pin_esd, schematic). Reverse leakage at slow, 85 C is
+0.24 nA for six fingers and 0.48 nA for twelve.
+
+ESD bench with the new dummy side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/esd.sp now carries pd_match on dummy_pad with each return on its own pin, pd_filter on pd_bias and
+the three pin_esd instances. It zaps pd_bias, dummy_return and quiet_ground against vss_fe and vdd_fe,
+positive and negative, after the twelve earlier cases. gate_peak_v now also holds the filter's gate capacitor
+(hold against vss_fe), and every case prints the peak across either MIM of pd_match for reference. The
+figures are printed inside the loop, and gate_peak_v only after all 24 cases have run.
+
+ESD bench, the blocks as schematics and the TIA from its extracted layout:
+
+=================================================  ========  ========  ========
+Figure                                             tt        slow      fast
+=================================================  ========  ========  ========
+pad, MB, positive against vss_fe                   3.74 V    3.71 V    3.79 V
+pd_bias, positive against vss_fe                   3.74 V    3.81 V    3.71 V
+filter gate, positive pd_bias against vss_fe       3.74 V    3.81 V    3.71 V
+filter gate, pd_bias against vdd_fe                1.94 V    1.92 V    1.97 V
+dummy_return, positive against vss_fe              4.75 V    4.81 V    4.71 V
+quiet_ground, positive against vss_fe              4.75 V    4.81 V    4.71 V
+TIA inputs' devices, return pin zaps               1.90 V    2.03 V    1.80 V
+pd_match MIM, worst across its plates              3.63 V    3.63 V    3.63 V
+gate_peak_v                                        3.74 V    3.81 V    3.79 V
+=================================================  ========  ========  ========
+
+The dummy side's worst case is a positive zap into quiet_ground against vss_fe, which lifts dummy_pad across
+the 0.5 pF MIM until its primary diode to vdd_fe conducts. A corner takes 16.3 to 16.9 s of CPU time, against
+8.9 to 9.3 s for the twelve cases before (one ngspice thread, the machine shared).
+
+- **A stale TIA layout left the bench without probes.** build/layout/tia.gds still held the dummy MIM that the
+  TIA had lost, so the layout no longer matched the schematic, signoff gave the TIA's inner nets no schematic
+  names and every probe of xtia.gatep failed (ESD bench at tt, before any change here). ``make layout`` rebuilt
+  it, and the unchanged bench then read 3.74, 3.72 and 3.79 V at tt, slow and fast.
+- **Pad-sized diodes let a pd_bias zap through to the filter's gate.** The gate capacitor follows pd_bias, whose
+  positive zap against vss_fe clamps at the rail plus the diode's drop. Eight fingers put 4.31 V on the gate at
+  slow and 4.21 V at fast, and ten fingers 4.01 V and 3.91 V (ESD bench). Twelve fingers give 3.81 V at slow.
+
+The logic's rails and the lane's grounds
+----------------------------------------
+
+rx_logic has its own pins, vdd_dig and vss_dig, each behind its own bond wire in the lane, with 1.8 nF of
+damped decoupling and a rail clamp on chip. The lane draws the logic's supply current there from a bench model
+of the routed block (``benches/lib/logic_load.sp``): 39.3 pC a word for the clock floor at both edges of
+clk_word and 72 pC a word for the data after each rising edge, from the routed block's 8.84 mW with the data
+quiet and 25.04 mW in all at the typical Liberty. vss_dig meets vss_ck only through the diodes of ground_tie
+and 3 pF of MIM, and the words and clocks leave the clock path's domain through word buffers on the logic's
+rails. The figures below are from 40 ns pieces of the tt lane deck (code 13, extracted TIA, the other blocks
+from the schematic), peak-to-peak after 16 ns.
+
+- **Ringing from the logic's current source.** The first logic model drew its pulses as a behavioural source
+  of ``ddt()`` of a shaped clock, and the lane's grounds moved 68 mV. The same deck with the logic's source
+  removed moved them 38 mV, so the source was not the cause. The model now takes each pulse from the current of
+  a shaping capacitor, which the integration controls, and reads the same (38.4 against 38.3 mV).
+- **The words' edge current crossed between the domains.** With the deserialiser driving rxd, rxe, clk_div and
+  clk_word straight into the logic's input loads on vss_dig, the charge of each edge returned through the bond
+  wires of both domains, and vss_fe and vss_ck moved 23.6 mV against the bench's reference (vss_dig 121 mV).
+  The same deck with those loads on vss_ck read 4.3 mV.
+- **Attempts at the analog grounds' bounce** (ground_bounce, at most 5 mV):
+
+  ================================================================  ==========  ==========
+  Deck                                                              vss_ck      vss_dig
+  ================================================================  ==========  ==========
+  loads on vss_dig, 600 pF on the logic's rails                     23.6 mV     121 mV
+  the same with 1.8 nF                                              22.0 mV     78 mV
+  wire loads split between the two grounds, 1.8 nF                  12.4 mV     64 mV
+  as above with two bond wires for each logic pin                   12.5 mV     58 mV
+  20 pF of MIM between the grounds, 600 pF                          31.9 mV     153 mV
+  word buffers on the logic's rails, 600 pF                         6.0 mV      110 mV
+  word buffers, 1.8 nF                                              5.2 mV      58 mV
+  word buffers, 1.8 nF, no ground tie                               13.6 mV     93 mV
+  word buffers, 1.8 nF, two bond wires for each logic pin           6.8 mV      60 mV
+  word buffers, 1.8 nF, 3 pF between the grounds                   4.9 mV      56 mV
+  word buffers, 1.8 nF, 10 pF between the grounds                   8.1 mV      57 mV
+  word buffers, 1.8 nF, 3 pF behind 15 ohm (shipped)                2.6 mV      55 mV
+  word buffers, 1.8 nF, 6 pF behind 10 ohm                          2.7 mV      54 mV
+  ================================================================  ==========  ==========
+
+  The buffers leave only their first gate across the domains, and a few picofarads between the grounds give
+  that gate's edge current a local return. More capacitance there brings the logic's own ground bounce onto
+  vss_ck.
+- **The tie between the grounds rang.** Over the whole window of the lane at slow the bare 3 pF left
+  vss_ck moving 6.2 mV (6.4 to 6.8 mV at tt and fast), most of it a ring near 2.5 to 2.75 GHz that repeats
+  every word: the two domains' bond wires (about 0.75 nH between them) against the 3 pF and the tie diodes'
+  1 pF. The capacitor now sits behind about 15 ohm of poly, near sqrt(0.75 nH / 4 pF), which halves the
+  bounce in the tt piece.
+- **The logic's own ground is not held to 5 mV.** vss_dig moves about 56 mV against the bench's reference,
+  because the logic's 14 mA is drawn in pulses at 125 MHz through 1 nH. Its rails feed no analog circuit, so
+  the ground_bounce and supply_ripple rows judge the analog grounds and rails, and the lane prints the logic's
+  (ripple_dig_mv, ground_bounce_dig_mv).
+
 Crossed corners
 ---------------
 

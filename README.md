@@ -11,18 +11,24 @@ under `spice/`. Synthesisable logic gears the words up to 16 bits and holds the 
 calibration, the bring-up sequencer, a PRBS7 checker and an APB register block. C training code drives the
 registers against a real-number SystemVerilog model whose parameters come from block benches at each corner.
 The TIA with its dummy side is drawn by a script on the kit's layers, signed off with DRC and LVS, and every
-bench of the lane simulates the netlist extracted from it. The front end and the clock path each have their
-own supply and ground pins with 600 pF of damped on-chip decoupling and an RC-triggered rail clamp, the TIA
-takes its supply through a filter, and both TIA inputs carry the same pad protection, so supply coupling stays
-common to both. The lane runs with every supply and ground pin behind its own bond wire.
+bench of the lane simulates the netlist extracted from it. The front end, the clock path and the logic each
+have their own supply and ground pins with damped on-chip decoupling and an RC-triggered rail clamp, the TIA
+takes its supply through a filter, and both TIA inputs carry the same two-stage pad protection, so supply
+coupling stays common to both. The photodiode's cathode sits on a land of the module that the slice biases from
+its pd_bias pin, and the dummy input's source capacitance returns to that land and to a quiet-ground pin
+through pads and bond wires of its own, as the signal input's returns. The words cross into the logic's domain
+through buffers on its rails. The lane runs with every supply, ground and return pin behind its own bond wire,
+and draws the logic's supply current on its pins.
 
 ```
- vdd_fe, vss_fe: pad_esd x2, supply_filter -> tia, la, offset_loop, bias, decap, rail_clamp     (own pins)
- vdd_ck, vss_ck: pi x2, clkbuf x2, sampler x4, deser, decap, rail_clamp                         (own pins)
- photodiode  bond   package   ESD pad                        offset_loop (gm-C, res_high_po + cap_mim_m3_1)
- 0.7 A/W    wire    trace     200 fF    +------------------------------------------------+
- 0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> rxd, rxe
-                           [pad_esd]--dummy MIM--> tia (dummy side)       ^d0 ^d1 ^e0 ^e1        clk_div, clk_word
+ vdd_fe, vss_fe:   pad_esd x2, pd_match, pd_filter, pin_esd x3, supply_filter -> tia, la, offset_loop, bias, decap, rail_clamp
+ vdd_ck, vss_ck:   pi x2, clkbuf x2, sampler x4, deser, decap, rail_clamp     (vss_fe and vss_ck strapped on chip)
+ vdd_dig, vss_dig: word_buffer x18, decap, rail_clamp, rx_logic              (vss_dig to vss_ck by ground_tie and 3 pF only)
+ module land <--bond-- pd_bias (pd_filter from vdd_fe)          offset_loop (gm-C, res_high_po + cap_mim_m3_1)
+   |  photodiode  bond   package   ESD pad      +------------------------------------------------+
+   +- 0.25 pF ---(L)---[RLGC]---+--[pad_esd]--+--> tia (RGC) ==> la (6 x la_stage) ==> sampler x4 --> deser --> word_buffer --> rxd, rxe
+   +--bond-- dummy_return --+   (trace returns to the package ground)                ^d0 ^d1 ^e0 ^e1      clk_div, clk_word
+ package ground --bond-- quiet_ground --+-- pd_match --[pad_esd]--> tia (dummy side)
  bench I,Q 1 GHz ==> pi_d (code)    ==> clkbuf ==> ck_i, ck_ib -----------------+----+   |   |              |
                  ==> pi_e (code+16) ==> clkbuf ==> ck_q, ck_qb ---------------------------+---+              v
  bench iref ----> bias (constant-gm core on res_high_po for TIA and LA, mirrors for the rest)    rx_logic: gearbox, cdr,
