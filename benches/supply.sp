@@ -1,31 +1,8 @@
 supply bench, input-referred current per volt on every supply and ground pin of the slice
-.include spice/channel.sp
-.include spice/pad_esd.sp
-.include spice/pd_match.sp
-.include spice/pd_filter.sp
-.include spice/tia.sp
-.include spice/supply_filter.sp
-.include spice/la_stage.sp
-.include spice/la.sp
-.include spice/offset_loop.sp
-.include spice/bias.sp
-.include spice/pi.sp
-.include spice/clkbuf.sp
-.include spice/sampler.sp
-.include spice/dff.sp
-.include spice/dff_sync.sp
-.include spice/div2.sp
-.include spice/deser.sp
-.include spice/decap.sp
-.include spice/rail_clamp.sp
-.include spice/ground_tie.sp
-.include spice/rx_slice.sp
-.param vdd=1.8
-.param first_start=6n first_stop=30n second_start=34n second_stop=58n window=24n
-.csparam first_start={first_start}
-.csparam first_stop={first_stop}
-.csparam second_start={second_start}
-.csparam second_stop={second_stop}
+.param start=6n stop=46n window=40n
+.csparam start={start}
+.csparam stop={stop}
+* tools/supply.py adds the models, the blocks, the node sets and the analyses.
 
 * PINS
 * Every supply and ground pin reaches its own source through a bond wire of 1 nH and 0.1 ohm, as the photodiode
@@ -38,11 +15,11 @@ lbond_vss_fe board_vss_fe bond_vss_fe 1n
 rbond_vss_fe bond_vss_fe vss_fe 0.1
 
 vvdd_ck board_vdd_ck tone_vdd_ck dc {vdd} ac 0
-etone_vdd_ck tone_vdd_ck 0 tones_first 0 1
+etone_vdd_ck tone_vdd_ck 0 tones_vdd_ck 0 1
 lbond_vdd_ck board_vdd_ck bond_vdd_ck 1n
 rbond_vdd_ck bond_vdd_ck vdd_ck 0.1
 vvss_ck board_vss_ck tone_vss_ck dc 0 ac 0
-etone_vss_ck tone_vss_ck 0 tones_second 0 1
+etone_vss_ck tone_vss_ck 0 tones_vss_ck 0 1
 lbond_vss_ck board_vss_ck bond_vss_ck 1n
 rbond_vss_ck bond_vss_ck vss_ck 0.1
 
@@ -66,16 +43,17 @@ rbond_dummy bond_dummy dummy_return 0.1
 
 * TONES WITH THE SAMPLERS CLOCKED
 * The .ac sees the clock buffers at their self-biased trip point, so the transient adds the path through
-* running samplers: four tones of 10 mV, first on vdd_ck and then on vss_ck. The tones sit on the grid of the
-* 24 ns window, which also holds whole periods of the 125 MHz word clock, and no two of them differ or add up
-* to a multiple of 500 MHz, so the clocks' mixing products miss the other tones. Each set ramps over 2 ns and
-* settles 2 ns before its window.
-venvelope_first envelope_first 0 pwl(0 0 {first_start-4n} 0 {first_start-2n} 1 {first_stop} 1 {first_stop+2n} 0)
-venvelope_second envelope_second 0 pwl(0 0 {second_start-4n} 0 {second_start-2n} 1)
-btones_first tones_first 0 v = 10m*v(envelope_first)*(sin(2*pi*{5/window}*time) + sin(2*pi*{14/window}*time)
-+ + sin(2*pi*{28/window}*time) + sin(2*pi*{47/window}*time))
-btones_second tones_second 0 v = 10m*v(envelope_second)*(sin(2*pi*{5/window}*time) + sin(2*pi*{14/window}*time)
-+ + sin(2*pi*{28/window}*time) + sin(2*pi*{47/window}*time))
+* running samplers: four tones of 5 mV on vdd_ck and four others on vss_ck, together. Each tone holds whole
+* periods of the 40 ns window, as do the 125 MHz word clock and its harmonics. No tone lies on a multiple of
+* 125 MHz, and no two tones differ or add up to a multiple of 500 MHz, so the clocks' mixing products of one tone
+* miss every other. The tones ramp over 2 ns and settle 2 ns before the window.
+* The eight tones together peak at 40 mV, as four of 10 mV did. Eight of 10 mV read 6 to 8 % low from
+* compression (slow, 85 C).
+venvelope envelope 0 pwl(0 0 {start-4n} 0 {start-2n} 1)
+btones_vdd_ck tones_vdd_ck 0 v = 5m*v(envelope)*(sin(2*pi*{8/window}*time) + sin(2*pi*{23/window}*time)
++ + sin(2*pi*{47/window}*time) + sin(2*pi*{78/window}*time))
+btones_vss_ck tones_vss_ck 0 v = 5m*v(envelope)*(sin(2*pi*{9/window}*time) + sin(2*pi*{24/window}*time)
++ + sin(2*pi*{46/window}*time) + sin(2*pi*{79/window}*time))
 
 * PHOTODIODE
 * 12.9 uA is the mean of 20 uApp at a 9 dB extinction ratio.
@@ -154,35 +132,4 @@ cw_rxe2 rxe2 vss_dig 5f  $ same
 cw_rxe1 rxe1 vss_dig 5f  $ same
 cw_rxe0 rxe0 vss_dig 5f  $ same
 
-.save v(xrx.laoutp) v(xrx.laoutn) v(tone_vdd_ck) v(tone_vss_ck) v(xrx.ck_i) v(pd_bias) v(land)
-.options klu
-.control
-set num_threads=1
-op
-print v(xrx.ck_i) v(xrx.laoutp)-v(xrx.laoutn) v(pd_bias) v(land)
-
-* TRANSIMPEDANCE
-alter @ipd[acmag] = 1
-ac dec 40 1e6 2e9
-let zt = abs(v(xrx.laoutp)-v(xrx.laoutn))
-wrdata supply_zt.txt zt
-alter @ipd[acmag] = 0
-
-* PINS IN TURN
-foreach case vdd_fe vss_fe vdd_ck vss_ck vdd_dig vss_dig package
-  alter @v{$case}[acmag] = 1
-  ac dec 40 1e6 2e9
-  let response = abs(v(xrx.laoutp)-v(xrx.laoutn))
-  wrdata supply_ac_{$case}.txt response
-  alter @v{$case}[acmag] = 0
-end
-
-* CLOCKED
-tran 10p $&second_stop 4n
-let response = v(xrx.laoutp)-v(xrx.laoutn)
-wrdata supply_tran.txt response v(tone_vdd_ck) v(tone_vss_ck)
-echo "vdd_ck $&first_start $&first_stop" > supply_windows.txt
-echo "vss_ck $&second_start $&second_stop" >> supply_windows.txt
-rusage totalcputime
-.endc
 .end

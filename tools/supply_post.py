@@ -70,15 +70,30 @@ def transimpedance_at(zt_frequency, zt, frequency):
     return float(np.exp(np.interp(np.log(frequency), np.log(zt_frequency), np.log(zt))))
 
 
-def tone_rejection(time, response, disturbance, start, stop, zt_frequency, zt):
-    """Input-referred current per volt in uA/V at each tone of one window, as (frequencies, values)."""
+def tone_rejection(time, response, disturbances, start, stop, zt_frequency, zt):
+    """Input-referred current per volt in uA/V at each tone of each case, all read in one window.
+
+    The response is fitted on every case's tones at once, so each case keeps only its own lines.
+    Returns {case: (frequencies, values)}.
+    """
     grid, response = uniform(time, response, start, stop)
-    _, disturbance = uniform(time, disturbance, start, stop)
-    frequencies = tones(disturbance)
-    applied = amplitudes(grid, disturbance, frequencies)
-    seen = amplitudes(grid, response, frequencies)
-    values = [seen[k] / applied[k] / transimpedance_at(zt_frequency, zt, f) * 1e6 for k, f in enumerate(frequencies)]
-    return frequencies, np.array(values)
+    lines, applied = {}, {}
+    for case, disturbance in disturbances.items():
+        _, disturbance = uniform(time, disturbance, start, stop)
+        lines[case] = tones(disturbance)
+        applied[case] = amplitudes(grid, disturbance, lines[case])
+    every = np.concatenate(list(lines.values()))
+    bins = np.round(every * (grid[-1] - grid[0] + STEP)).astype(int)
+    if len(set(bins)) < len(bins):
+        raise ValueError("two cases share a tone, so the lock-in can't separate them")
+    seen = amplitudes(grid, response, every)
+    results, first = {}, 0
+    for case, frequencies in lines.items():
+        part = seen[first:first + len(frequencies)]
+        first += len(frequencies)
+        values = [part[k] / applied[case][k] / transimpedance_at(zt_frequency, zt, f) * 1e6 for k, f in enumerate(frequencies)]
+        results[case] = (frequencies, np.array(values))
+    return results
 
 
 def read_windows(path):
@@ -114,10 +129,10 @@ def operating_point_converged(text):
     return last != "failed"
 
 
-def figures(folder):
+def figures(folder, log_name="supply.log"):
     """Every printed figure of the bench, as (name, value, format) in print order."""
     folder = Path(folder)
-    log = folder / "run.log"
+    log = folder / log_name
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
@@ -134,9 +149,12 @@ def figures(folder):
     time, columns = measure.read_wrdata(folder / "supply_tran.txt")
     windows = read_windows(folder / "supply_windows.txt")
     if len(columns) != 1 + len(windows):
-        raise ValueError(f"supply_tran.txt holds {len(columns)} vectors for {len(windows)} windows")
-    for (case, (start, stop)), disturbance in zip(windows.items(), columns[1:]):
-        frequencies, values = tone_rejection(time, columns[0], disturbance, start, stop, zt_frequency, zt)
+        raise ValueError(f"supply_tran.txt holds {len(columns)} vectors for {len(windows)} cases")
+    if len(set(windows.values())) != 1:
+        raise ValueError("the clocked cases do not share one window")
+    (start, stop), = set(windows.values())
+    clocked = tone_rejection(time, columns[0], dict(zip(windows, columns[1:])), start, stop, zt_frequency, zt)
+    for case, (frequencies, values) in clocked.items():
         cases[f"clocked_{case}"] = worst(frequencies, values)
 
     for name, (value, frequency) in cases.items():
