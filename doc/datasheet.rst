@@ -670,6 +670,8 @@ attempts or shown out of reach, and they stay in ``signoff/pending`` with their 
 - The sampler trim reaches +46.9 to +48.3 mV and -48.5 to -50.0 mV in steps of 1.62 to 1.68 mV, against
   +-50 mV in 1.6 mV steps. A 6-bit two's complement trim reaches +31 steps, so the two cannot both hold.
 
-The ESD row rests on an estimated series resistance of the protection diodes (0.5 ohm each), which the kit's
-models leave out. With the kit's own ESD-diode figure of 1.11 ohm the gate peak would be 4.2 to 4.3 V, above
-the row's 4 V, so the margin holds only once the drawn diode's resistance is known.
+The ESD row judges every protection diode with the kit's own ESD-diode resistance (1.11 ohm for 408 um of
+perimeter, from the kit's _esd diode models, scaled by each diode's perimeter). The pad's second stage (about
+10 ohm of poly and small diodes at the TIA's input) holds every gate on the input node under the row's 4 V. The
+kit gives no failure current for the poly resistor or the diodes, so their widths rest on the project's own
+margin until the pad is drawn.

@@ -289,3 +289,42 @@ row names the pending item that holds it open.
      - Listed misses from the parameter file, 5 % net derate in the SDC, soft and pin resets mid-run, the
        ERRORS row, counts from this run, a known-answer test, pending item trim_budget.
      - logic and reset benches, flow bench, tests/test_bandwidth_search.py, pending item trim_budget
+   * - R1
+     - Nothing held the chip's ground against the photodiode's return: driving it read 4,536 uA/V at 1 GHz
+       (slow, 85 C), and the lane left out the logic's 25 mW while rx_logic's inputs loaded vss_ck.
+     - Serious
+     - The photodiode's cathode sits on a module land biased from a pd_bias pin (pd_filter, damped). The
+       dummy's source (pd_match) returns its photodiode share to the land by its own pad and bond wire and its
+       trace share to a quiet-ground pin. rx_logic has its own vdd_dig and vss_dig with 1.8 nF, a clamp, a
+       diode tie and 3 pF behind 15 ohm to vss_ck, and the words cross through buffers on its rails. The lane
+       draws the logic's current from the routed block's power on those pins. The supply bench drives every
+       supply and ground pin and the package ground in turn.
+     - supply bench (row supply_rejection, pending: the package ground and, at slow, every front-end and
+       clock pin miss 200 uA/V, attempts in the notes), lane (row ground_bounce at every corner, energy with
+       the logic's current), tests/test_channel.py (the dummy's match at 1 MHz), tests/test_supply.py and
+       tests/test_supply_post.py
+   * - R2
+     - The ESD row passed on 0.5 ohm per pad diode, and with the kit's 1.11 ohm a positive zap put 4.31 V on
+       MB's gate at slow.
+     - Serious
+     - A second stage in pad_esd (about 10 ohm of poly and small secondary diodes at the TIA's input) on both
+       inputs, every diode at the kit's ESD-diode resistance scaled by perimeter, pin_esd on pd_bias,
+       dummy_return and quiet_ground, and zaps into the new pins and into the clock path's and the logic's
+       supply pins against vss_fe.
+     - esd bench (row esd_gate at every corner), frontend bench (bandwidth and noise with the resistor in the
+       netlist)
+   * - R3
+     - The lane and the model bench copied each other's block runs from build/block_runs, and the model typed
+       the lane's vdd_ck ripple from an older run.
+     - Serious
+     - The store went. Every bench runs its own decks in its own run folder, and the model states its vdd_ck
+       ripple as the 10 mVpp that the supply_ripple row allows.
+     - tests/test_block_params.py (each run in its own folder), tests/test_model.py (supply jitter from the
+       stated ripple), the model and lane benches
+   * - R minor
+     - The ripple row at the corners' own temperatures only, vdd_ck's rejection with the samplers' clocks held
+       low, no zaps against the clock domain's pins.
+     - Minor
+     - supply_ripple at -40 and 85 C as well, eight tones on vdd_ck and vss_ck with the samplers clocked by the
+       slice's own interpolators and clock buffers, zaps into vdd_ck, vss_ck, vdd_dig and vss_dig.
+     - lane (row supply_ripple at every corner, -40 and 85 C), supply bench, esd bench

@@ -7,6 +7,7 @@ import pytest
 
 import lane
 import plot_scan
+import spice_run
 import stimulus
 
 FAILED_LOG = """Note: Starting dynamic gmin stepping
@@ -20,25 +21,25 @@ Warning: source stepping failed
 
 # OPERATING POINT
 def test_every_stepping_failed():
-    assert not lane.operating_point_converged(FAILED_LOG)
+    assert not spice_run.operating_point_converged(FAILED_LOG)
 
 
 def test_transient_op_after_every_failure_fails():
-    assert not lane.operating_point_converged(FAILED_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert not spice_run.operating_point_converged(FAILED_LOG + "Note: Transient op started\nNote: Transient op finished successfully\n")
 
 
 def test_a_later_method_completed():
     log = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
-    assert lane.operating_point_converged(log)
+    assert spice_run.operating_point_converged(log)
 
 
 def test_no_stepping_needed():
-    assert lane.operating_point_converged("Circuit: lane\nNo. of Data Rows : 100\n")
+    assert spice_run.operating_point_converged("Circuit: lane\nNo. of Data Rows : 100\n")
 
 
 def test_a_second_failure_after_success_fails():
     log = "Note: Dynamic gmin stepping completed\nWarning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
-    assert not lane.operating_point_converged(log)
+    assert not spice_run.operating_point_converged(log)
 
 
 def test_operating_point_file(tmp_path):

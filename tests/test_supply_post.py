@@ -6,7 +6,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import numpy as np
 import pytest
 
-import supply_post
 from supply_post import AC_CASES, main, tone_rejection, worst
 
 WINDOW = 40e-9

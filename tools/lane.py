@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import corner  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
+import spice_run  # noqa: E402
 
 UI = 500e-12
 PERIOD = 1e-9
@@ -24,35 +25,7 @@ CODE_PS = 1000 / 64
 
 
 def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder, env=environment)
-    text = log.read_text(errors="replace")
-    fatal = re.search(r"(?im)^.*(error|simulation\(s\) aborted|timestep too small|unable to open|doAnalyses).*$", text)
-    if done.returncode != 0 or fatal and not re.search(r"(?i)no error", fatal[0]):
-        raise SystemExit(f"lane: ngspice run {name} failed: {fatal[0].strip() if fatal else 'exit ' + str(done.returncode)}; see {log}")
-    if not operating_point_converged(text):
-        raise SystemExit(f"lane: ngspice run {name} started from an operating point that did not converge; see {log}")
-    return text
-
-
-def operating_point_converged(text):
-    """False when the last stepping method that ngspice tried for an operating point gave up.
-
-    After dynamic gmin, true gmin and source stepping have all failed, ngspice takes the end of a short
-    transient from zero as the operating point and goes on with no error. That state is not settled (the
-    offset loop's integrator is far from its operating point), so it counts as a failure here.
-    """
-    last = None
-    for line in text.splitlines():
-        if re.search(r"(?i)stepping failed", line):
-            last = "failed"
-        elif re.search(r"(?i)stepping completed", line):
-            last = "completed"
-    return last != "failed"
+    return spice_run.run_ngspice(folder, name, deck, "lane")
 
 
 def read_columns(path, names):
@@ -141,18 +114,7 @@ quit
 
 
 def read_operating_point(path):
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise SystemExit(f"lane: {path} is not an ngspice ASCII raw file")
-    names = [line.split()[1] for line in lines[names_at:names_at + count]]
-    values = [float(line.split()[-1]) for line in lines[values_at:values_at + count]]
-    if len(values) != count or not all(np.isfinite(values)):
-        raise SystemExit(f"lane: {path} holds {len(values)} values for {count} variables")
-    return dict(zip(names, values))
+    return spice_run.read_operating_point(path, "lane")
 
 
 def nodesets(voltages):

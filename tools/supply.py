@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import corner  # noqa: E402
+import spice_run  # noqa: E402
 import supply_post  # noqa: E402
 
 BENCH = ROOT / "benches/supply.sp"
@@ -89,21 +88,7 @@ def deck(header, netlist, circuit, starts, control):
 
 # OPERATING POINT
 def read_operating_point(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise SystemExit(f"supply: cannot read {path}: {error}") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-        names = [line.split()[1] for line in lines[names_at:names_at + count]]
-        values = [float(line.split()[-1]) for line in lines[values_at:values_at + count]]
-    except (StopIteration, ValueError, IndexError):
-        raise SystemExit(f"supply: {path} is not an ngspice ASCII raw file") from None
-    if len(names) != count or len(values) != count or not all(map(math.isfinite, values)):
-        raise SystemExit(f"supply: {path} holds {len(values)} values for {count} variables")
-    return dict(zip(names, values))
+    return spice_run.read_operating_point(path, "supply")
 
 
 def nodesets(voltages):
@@ -117,18 +102,7 @@ def nodesets(voltages):
 
 # RUNS
 def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log_text = log.read_text(errors="replace")
-    fatal = re.search(r"(?im)^.*(error|simulation\(s\) aborted|timestep too small|unable to open|doAnalyses).*$", log_text)
-    if done.returncode != 0 or fatal and not re.search(r"(?i)no error", fatal[0]):
-        raise SystemExit(f"supply: ngspice run {name} failed: {fatal[0].strip() if fatal else 'exit ' + str(done.returncode)}; see {log}")
-    if not supply_post.operating_point_converged(log_text):
-        raise SystemExit(f"supply: an operating point of {name} did not converge; see {log}")
+    spice_run.run_ngspice(folder, name, text, "supply")
 
 
 def main():

@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+from spice_run import operating_point_converged  # noqa: E402
 
 AC_CASES = ("vdd_fe", "vss_fe", "vdd_ck", "vss_ck", "vdd_dig", "vss_dig", "package")
 LOWEST_HZ = 1e6
@@ -116,17 +116,6 @@ def read_windows(path):
     if not windows:
         raise ValueError(f"{path} names no window")
     return windows
-
-
-def operating_point_converged(text):
-    """False when the last stepping method that ngspice tried for an operating point gave up."""
-    last = None
-    for line in text.splitlines():
-        if re.search(r"(?i)stepping failed", line):
-            last = "failed"
-        elif re.search(r"(?i)stepping completed", line):
-            last = "completed"
-    return last != "failed"
 
 
 def figures(folder, log_name="supply.log"):

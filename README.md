@@ -240,7 +240,7 @@ are measured by `tools/block_params.py` at the corner of each run. It assumes th
 | Photocurrent edge random jitter | 2 ps rms |
 | Sampler input noise | 0.5 mV rms |
 | Front-end noise | the LA output noise of the corner's .noise, from 100 kHz to where its density above 100 MHz has fallen 20 dB (6.0, 4.8 and 7.5 GHz at tt, slow and fast) |
-| Supply-induced clock jitter | the clock path's delay per volt times the lane's vdd_ck ripple, 0.16 to 0.30 ps rms, in quadrature with the bench clock's |
+| Supply-induced clock jitter | the clock path's delay per volt times 10 mVpp of vdd_ck ripple, the most that the supply_ripple row allows (0.55 to 0.98 ps rms), in quadrature with the bench clock's |
 | Raw sampler offset (drawn runs) | 5.6 mV sigma |
 | Offset-loop amplifier offset (drawn runs) | 3.24 mV sigma |
 
