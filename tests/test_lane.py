@@ -111,6 +111,16 @@ def test_all_nodesets_skip_device_nodes():
     assert all("#" not in line and line.startswith(".nodeset v(n") for line in lines)
 
 
+def test_all_nodesets_skip_bench_supplies_and_the_logic_model():
+    voltages = {f"v(n{index})": 0.5 for index in range(120)}
+    voltages["v(board_vdd_fe)"] = 1.8
+    voltages["v(xlogic.clock_return)"] = 0.0
+    voltages["v(xrx.xlogic_like)"] = 0.3
+    lines = lane.all_nodesets(voltages).splitlines()
+    assert len(lines) == 121
+    assert not any("board_" in line or "(xlogic." in line for line in lines)
+
+
 def test_all_nodesets_need_a_whole_lane():
     with pytest.raises(SystemExit):
         lane.all_nodesets({"v(a)": 1.0})

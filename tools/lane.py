@@ -264,9 +264,11 @@ TEMPERATURE_STEP = 10.0
 
 def all_nodesets(voltages):
     """Node sets for every node of a converged operating point of the same deck."""
-    # A bench supply node touches only its source and a bond wire, so it has no diagonal entry for KLU.
+    # A bench supply node touches only its source and a bond wire, so it has no diagonal entry for KLU, and the
+    # logic's current model holds nodes that only ideal sources and capacitors touch. With node sets there the
+    # start of the transient at tt, 85 C failed dynamic and true gmin stepping and took source stepping.
     lines = [f".nodeset {name}={value:.6f}" for name, value in sorted(voltages.items())
-             if re.fullmatch(r"v\([^()#]+\)", name) and not name.startswith("v(board_")]
+             if re.fullmatch(r"v\([^()#]+\)", name) and not name.startswith(("v(board_", "v(xlogic."))]
     if len(lines) < 100:
         raise SystemExit(f"lane: the lane's operating point holds only {len(lines)} node voltages")
     return "\n".join(lines)
