@@ -86,7 +86,7 @@ The analog slice is the subcircuit ``rx_slice`` (``spice/rx_slice.sp``).
      - Function
    * - pad
      - in
-     - photodiode input, behind pad_esd
+     - photodiode input, behind the two stages of pad_esd
    * - ckip, ckin, ckqp, ckqn
      - in
      - 1 GHz quadrature reference clock, CML levels
@@ -338,8 +338,8 @@ training code. It assumes the following jitter and noise, and a rate it gives is
      - the LA output noise of the corner's .noise, integrated from 100 kHz to where its density above 100 MHz
        has fallen 20 dB below its peak (6.0, 4.8 and 7.5 GHz at tt, slow and fast)
    * - Supply-induced clock jitter
-     - the clock path's measured delay per volt times the vdd_ck ripple of the lane (2.69, 3.07 and 2.90 mVpp
-       at tt, slow and fast), as a sinusoid of random phase, added in quadrature to the reference jitter
+     - the clock path's measured delay per volt times 10 mVpp of vdd_ck ripple, the most that the
+       supply_ripple row allows, as a sinusoid of random phase, added in quadrature to the reference jitter
    * - Sampler decision time
      - measured at 20, 5, 2, 1, 0.5 and 0.2 mV at the corner, interpolated in ln|v| and extended below
        0.2 mV by the fitted regeneration time; a decision later than 30 ps before the earlier of its clock's
@@ -369,8 +369,9 @@ benches and planted faults under the release bars, where no item may stay open, 
 release run was made of this version. The lane,
 front-end, LA-eye, supply, ESD and model benches simulate the TIA from the netlist that Magic extracts from its
 layout, with wiring capacitance, and every other block from its schematic with junction areas and estimated
-wire loads. A lane run is a transient of the whole transistor slice from the photodiode to the deserialiser,
-with every supply and ground pin behind its own bond wire, so its bit count proves no low error rate, and
+wire loads. A lane run is a transient of the whole transistor slice from the photodiode to the word buffers,
+with every supply, ground and return pin behind its own bond wire and the logic's supply current drawn on its
+own pins, so its bit count proves no low error rate, and
 ngspice's devices are silent in transient. Rows on the model are estimates under the jitter and noise above.
 
 .. list-table::
@@ -399,12 +400,12 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - lane, extracted TIA
    * - Energy per bit (energy)
      - at most 40 pJ/bit
-     - 11.71 pJ/bit (9.98 slow, 13.73 fast)
+     - 24.58 pJ/bit, of which 11.71 the slice's transistors and 12.87 the logic
      - tt
-     - lane, extracted TIA
+     - lane, extracted TIA, the logic's current from the routed block's power
    * - Model eye height against the lane (model_agreement)
      - at most 20 %
-     - 3.03 % (0.61 slow, 2.60 tt)
+     - 3.18 % (0.73 tt, 0.89 slow)
      - fast
      - model eye bench against the lane
    * - PRBS7 errors at 10 uApp, stretch (prbs_10ua)
@@ -414,24 +415,29 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - lane, extracted TIA
    * - Zero crossings against ck_i, model against the lane (model_timing, project)
      - at most 20 ps
-     - 6.80 ps, from 5.18
+     - 7.52 ps, from 3.19
      - tt
      - lane and model eye bench at the handed code
-   * - Rail ripple on the bond-wire supply (supply_ripple, project)
+   * - Ripple of each analog rail on the bond-wire supply (supply_ripple, project)
      - at most 10 mV
-     - 3.07 mV (vdd_fe 0.47 mV)
-     - slow
+     - 3.02 mV (vdd_fe 0.33 to 0.55 mV)
+     - fast, 85 C
+     - lane at every corner, -40 and 85 C, extracted TIA
+   * - Bounce of each analog ground against the bench's reference (ground_bounce, project)
+     - at most 5 mV
+     - 4.995 mV, from 4.45
+     - fast
      - lane, extracted TIA
-   * - Input current per volt of rail ripple (supply_rejection, project)
+   * - Input current per volt on every supply, ground and the package ground (supply_rejection, project)
      - at most 200 uA/V
-     - 92.2 uA/V, from 40.1
-     - slow, 85 C
+     - missed: 1013 uA/V (package ground), from 339; pending
+     - slow, -40 C
      - supply bench, extracted TIA
-   * - Thin-oxide input gate in a 2 kV HBM zap (esd_gate, project)
+   * - Thin-oxide gate in a 2 kV HBM zap, every pin (esd_gate, project)
      - at most 4 V
-     - 3.51 V, from 3.41
+     - 3.81 V, from 3.74
      - slow
-     - esd bench, extracted TIA
+     - esd bench, extracted TIA, the kit's ESD-diode resistance
    * - Package trace loss at 1 GHz (channel_loss)
      - 1.95 to 2.05 dB
      - 2.00 dB
@@ -444,17 +450,17 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - frontend, extracted TIA
    * - -3 dB bandwidth (bandwidth)
      - at least 1.3 GHz
-     - 1.454 GHz, up to 2.590
+     - 1.379 GHz, up to 2.428
      - slow, 85 C
      - frontend, extracted TIA
    * - Input-referred noise (noise)
      - at most 1.2 uA
-     - 0.980 uA (0.907 slow)
+     - 0.978 uA (0.879 slow, 0.933 tt)
      - fast, 85 C
      - frontend, extracted TIA
    * - LA output eye width at 500 uApp (la_eye)
      - at least 0.6 UI
-     - 0.979 UI
+     - 0.976 UI
      - slow, -40 C
      - la_eye, extracted TIA
    * - Sampler offset after trim (sampler_offset)
@@ -484,7 +490,7 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - pi, schematic
    * - Model errors at +-300 ppm with the supply step and drift (model_errors)
      - 0
-     - 0 in 2,000,448 to 2,002,544 bits a corner
+     - 0 in 2,000,448 bits a corner
      - every corner
      - model estimate
    * - Bits checked in the model run, the fewer of its two runs (model_bits)
@@ -494,7 +500,7 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - model
    * - Sensitivity at an estimated 1e-12 (sensitivity, project)
      - at most 20 uApp
-     - 15.17 uApp (14.27 slow, 15.01 fast), Q 9.22 at 20 uApp
+     - 14.64 uApp (13.70 slow, 14.61 fast), Q 9.55 at 20 uApp
      - tt
      - model estimate at the hand-off code
    * - Reset to lock, stretch (lock_time)
@@ -529,35 +535,46 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - OpenSTA on the routed block
    * - TIA alone, -3 dB bandwidth (tia_bandwidth)
      - at least 1.8 GHz
-     - 2.020 GHz worst, up to 3.690
+     - 1.891 GHz worst, up to 3.433
      - slow, 85 C
      - tia bench, extracted TIA (signoff/tia.toml)
 
 The project adds rows of its own, all met in the same run: no edge sample between two equal data bits differs
-from them (edge_samples, 0 of 135 to 141), the mean LA output over the lead stays within 0.878 mV of zero
+from them (edge_samples), the mean LA output over the lead stays within 0.153 mV of zero
 (lead_offset, at most 5 mV), the deserialiser passes its four streams with no error (deser_words), its
 flip-flop and divider take 144.2 and 170.9 ps from clock to q at slow (at most 200 ps), and the training code's
-eye scan finds at least 22 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes;
-24 at tt, 25 at slow). The sampler resolves 1 mV in 184 to 326 ps at the three corners at -40 and 85 C, worst
+eye scan finds at least 23 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes;
+24 at tt and fast). The sampler resolves 1 mV in 184 to 326 ps at the three corners at -40 and 85 C, worst
 at slow, 85 C (sampler_decide_1mv, stretch, at most 500 ps), and 0.2 mV in 215 to 386 ps. The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match,
-on a cell of 6,344 um2.
+on a cell of 3,795 um2.
 
-The model handed codes 13, 12 and 14 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
-codes of margin on the smaller side at each, where the lane's own crossings left 15.37, 14.68 and 15.38 codes.
-The lane's eye at the sampler input was 267.3, 353.0 and 322.1 mV (model 274.3, 350.9 and 331.9 mV), and
-143.3 mV at 10 uApp (model 160.8 mV). Its zero crossings sat 254.6 to 258.8 ps after ck_i, modulo the UI, and
-the model's 247.9 to 253.5 ps. On the supply network the lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and
-2.68 to 3.07 mV (vdd_ck), and the joined grounds moved 1.0 to 1.2 mV against the bench ground. The model
-takes that ripple only as clock jitter through the clock path's delay per volt.
+The model handed codes 14, 13 and 15 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
+codes of margin on the smaller side at each, where the lane's own crossings left 15.78, 15.20 and 14.96 codes.
+The lane's eye at the sampler input was 276.2, 354.1 and 321.7 mV (model 274.2, 351.0 and 331.9 mV), and
+155.7 mV at 10 uApp (model 160.6 mV). On the supply network the analog rails rippled 0.33 to 0.55 mV (vdd_fe)
+and 2.3 to 3.0 mV (vdd_ck) over the corners and temperatures, and vss_fe and vss_ck moved 4.4 to 5.0 mV
+against the bench's reference. The logic's rails rippled 75 to 125 mV and its ground moved 46 to 70 mV, because
+its 14 mA is drawn in pulses at the word clock through 1 nH. They feed no analog circuit. The model takes
+supply ripple only as clock jitter, through the clock path's delay per volt at the stated 10 mVpp.
 
-In the model runs no data decision came late, and 5, 467 and 0 edge decisions did at tt, slow and fast in
-2 x 10^6 bits. The estimated rates are at most 2.5e-23 for data decisions and 2.3e-4 for edge decisions (slow).
+In the model runs no data decision came late, and 8, 498 and 0 edge decisions did at tt, slow and fast in
+2 x 10^6 bits. The estimated rates are at most 2e-24 for data decisions and 2.4e-4 for edge decisions (slow).
+
+The supply bench drives every supply and ground pin and the package ground in turn, each behind its own
+bond wire, from 1 MHz to 2 GHz, and eight tones on vdd_ck and vss_ck with the samplers clocked by the slice's
+own interpolators. The logic's pins read at most 86 uA/V at slow. The package ground's case reads 339 to
+347 uA/V at tt and 827 to 1013 uA/V at fast and slow, and at slow every front-end and clock pin reads 258 to
+277 uA/V through the same path, the chip moving against the package, against the project row's 200 uA/V. The
+dummy input's source matches the photodiode and trace within 1 % at 1 MHz at tt, but its MIM and poly move
+over the corners while the photodiode and trace do not, so the row stays open (``signoff/pending``).
 
 Energy by block
 ---------------
 
-The lane's supplies give 11.71 pJ/bit at tt, 23.4 mW at 2 Gb/s. The block benches of the same run, each on an
-ideal supply at tt and 27 C, split it as follows. Their sum is 3 % above the lane's. Each bench drives its block
+The lane's analog supplies give 11.71 pJ/bit at tt, 23.4 mW at 2 Gb/s, and its logic pins 12.87 pJ/bit, the
+current that the lane draws there from the routed block's power (the energy row holds the sum, 24.58 pJ/bit).
+The block benches of an earlier run (497d81d), each on an ideal supply at tt and 27 C, split the analog part as
+follows. Their sum is 3 % above the lane's. Each bench drives its block
 on its own, and the difference was not traced further.
 
 .. list-table::
@@ -601,7 +618,7 @@ The frontend figure is from ``signoff sim signoff/klarit.toml frontend --corner 
 sign-off runs the front end at -40 and 85 C only. The rail clamps leak 0.04 uA each at tt (clamp deck), and the
 decoupling and the supply filter draw no DC current.
 
-The logic is a separate block on its own supply. Its power comes from the routed block's report of the flow
+The logic is a separate block on its own supply, vdd_dig and vss_dig. Its power comes from the routed block's report of the flow
 bench (``power_mw``), a vectorless estimate by OpenSTA at the kit's typical Liberty with the SPEF.
 
 .. list-table::
@@ -660,11 +677,11 @@ attempts or shown out of reach, and they stay in ``signoff/pending`` with their 
   and flops it drives. An FO4 inverter takes 88 ps at slow here. The interpolator's INL is measured after the
   buffer, so its delay is part of the phase table the training code sees.
 - The offset loop amplifier's offset is 3.24 mV sigma against 0.5 mV. The model draws it at that sigma.
-- Input-referred noise is 0.91 to 0.98 uA at 85 C against the 0.9 uA design target. The specification's 1.2 uA
+- Input-referred noise is 0.88 to 0.98 uA at 85 C against the 0.9 uA design target. The specification's 1.2 uA
   is met.
 - From reset at 500 uApp the offset loop settles in 9.8 to 16.6 us with fast-acquire held on, against 2 us.
   Bring-ups at 500 uApp still lock in 6.1 to 8.6 us on the model.
-- The pad reads 168 to 228 fF over the corners against 200 fF +-10 %, because the whole pad is now junction
+- The pad reads 169 to 220 fF over the corners against 200 fF +-10 %, because the whole pad is now junction
   capacitance of the protection diodes, which follows the capacitance corner and the temperature together. The
   dummy input carries the same pad, so the spread is common to both inputs.
 - The sampler trim reaches +46.9 to +48.3 mV and -48.5 to -50.0 mV in steps of 1.62 to 1.68 mV, against

@@ -266,12 +266,14 @@ row names the pending item that holds it open.
      - CI's clean-clone run took 185.0 CPU-minutes and 42 minutes on 8 cores.
      - Serious
      - Faster benches, never fewer corners, samples, temperatures or bits. Step ceilings and settling saved
-       about 22 CPU-minutes, which clkbuf's real load spent again. The lane and the model bench share each
-       block measurement deck, the deserialiser's flops have 12 transistors instead of 20, and pytest runs
-       beside the sign-off.
-     - ``make test`` prints its CPU time. Open: 252.8 CPU-minutes and 52 minutes in the clean-clone run of
-       497d81d, after the lock rule grew the flow (233.4 and 51 in that of 8cb3b78, 206.3 and 46 in that of
-       044926f), pending item ci_time
+       about 22 CPU-minutes, which clkbuf's real load spent again. The deserialiser's flops have 12
+       transistors instead of 20, pytest runs beside the sign-off, the supply bench solves its operating point
+       once, and the lane's transient starts without node sets on the logic model's source-only nodes. The
+       block runs that the lane and the model bench once shared went with R3.
+     - ``make test`` prints its CPU time. Open: 192.1 CPU-minutes and 28.5 minutes in the clean-clone run of
+       3a0c257 with nothing else on the machine, with the lane at ten points and every bench running its own
+       block decks (earlier runs of 233 to 253 CPU-minutes were measured beside other work), pending item
+       ci_time
    * - S minor
      - No wire load on the vbn lines or the clock inputs, an ideal 165 fF on clkbuf in the clock benches, the
        energy figure without rx_logic, M1 and MB interdigitated rather than common-centroid, no end dummies on

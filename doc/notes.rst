@@ -1789,6 +1789,26 @@ Bench run time without shared block runs
   above these come to about 515 CPU-s, or 8.6 CPU-minutes a run, measured beside other work. The planted faults
   run in a copy of the project and are left out of this figure. ci_time stays open in ``signoff/pending``.
 
+Bench run time with the supply network on every pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **The transient's start took source stepping at 85 C.** In the clean-clone run of 77afc27 the lane at tt,
+  85 C took 25.6 minutes and at fast, 85 C 18.0, against 8.8 to 13.4 for every other lane. Its own operating
+  point had converged directly, but the transient's start, from node sets of every node of it, failed dynamic
+  and true gmin stepping and went on by source stepping (tt) or true gmin stepping (fast). The node sets on the
+  logic current model's nodes, which only its ideal sources and shaping capacitors touch, were the cause: the
+  same start without them converged directly in 1.8 s (scratch op of the tt, 85 C lane deck). The lane now
+  leaves those nodes out, as it does the bench's supply nodes, and every lane's transient starts directly
+  (``signoff sim`` of the lane at tt and fast, same figures as the clean-clone run).
+- **CI's time.** The clean-clone run of 3a0c257, with nothing else on the machine, took 192.1
+  CPU-minutes and 28.5 minutes on 8 cores, both configurations ending as the README gives, against 180
+  CPU-minutes and about 30 minutes (77afc27: 216.3 and 38.9, with the slow start above). Its run folders hold
+  about 103 minutes of lane runs (ten points, four before this work, two of them repeated by signoff at slow,
+  85 C and fast, -40 C, whose own temperatures the ripple row also names), 17 of the supply bench at nine
+  points, after the command bench cut it from about 4.5 to 1.9 minutes a point (Supply bench, above), and
+  15.5 minutes of the flow on its 4 threads. Every bench now runs its own block decks, about 8.6 CPU-minutes a
+  run more than with the store. ci_time stays open in ``signoff/pending``; the wall time is within budget.
+
 Photodiode return and the dummy's source
 ----------------------------------------
 

@@ -41,13 +41,16 @@ and draws the logic's supply current on its pins.
 ## Results
 
 Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
-clean-clone `make test` of commit 497d81d, in which both ended in `SIGNOFF PASS`. Only documents and plots
-changed after that commit. No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic extracts from its layout, with
-wiring capacitance, in every bench of both runs. The other blocks are schematic netlists with junction areas and
-estimated wire loads, so signoff marks the rows of the lane and front end "met on the schematic" and names those
-blocks in its notes, and the TIA is not among them. Rows on the model say so. The lane is a transient of the
-whole transistor slice from the photodiode to the deserialiser, with every supply and ground pin behind its own
-1 nH, 0.1 ohm bond wire, so its bit counts prove no low error rate, and ngspice's devices are silent in
+clean-clone `make test` of commit 3a0c257. The TIA's configuration ended in `SIGNOFF PASS`. The slice's ended
+in `SIGNOFF OPEN`, because its open items are all in `signoff/pending`: the VCSEL driver slice's rows, which
+are not built yet, and supply_rejection, which the package ground's case misses after recorded attempts (below).
+No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic
+extracts from its layout, with wiring capacitance, in every bench of both runs. The other blocks are schematic
+netlists with junction areas and estimated wire loads, so signoff marks the rows of the lane and front end "met
+on the schematic" and names those blocks in its notes, and the TIA is not among them. Rows on the model say so.
+The lane is a transient of the whole transistor slice from the photodiode to the deserialiser's word buffers,
+with every supply, ground and return pin behind its own 1 nH, 0.1 ohm bond wire and the logic's supply current
+drawn on its own pins, so its bit counts prove no low error rate, and ngspice's devices are silent in
 transient. Its interpolator code and trims are handed over by the logic and the training code running on the
 model at the same corner. The datasheet (`doc/datasheet.rst`) gives the ports, registers, operating conditions
 and the energy by block.
@@ -57,19 +60,20 @@ and the energy by block.
 | PRBS7 errors, 20 uApp, typical (prbs_tt) | 0 | 0 in 272 bits | tt | lane, extracted TIA, code and trims from the model |
 | PRBS7 errors, 20 uApp, every corner (prbs) | 0 | 0 in 272, 272 and 280 bits | tt, slow, fast | lane, extracted TIA |
 | Bits compared (prbs_bits) | at least 254 | 272 to 280 | every corner | lane, extracted TIA |
-| Energy per bit (energy) | at most 40 pJ/bit | 11.71 pJ/bit (9.98 slow, 13.73 fast) | tt | lane, extracted TIA |
+| Energy per bit (energy) | at most 40 pJ/bit | 24.58 pJ/bit: 11.71 the slice's transistors, 12.87 the logic | tt | lane, extracted TIA, the logic's current from the routed block's power |
 | PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | lane, extracted TIA |
-| Model eye height against the lane (model_agreement) | at most 20 % | 3.03 % worst (0.61 slow, 2.60 tt) | fast | model eye bench against the lane, extracted TIA |
-| Zero crossings against ck_i, model against the lane, project row (model_timing) | at most 20 ps | 6.80 ps worst, from 5.18 | tt | model eye bench against the lane, extracted TIA |
-| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.878 mV worst | slow | lane, extracted TIA |
-| Rail ripple, each rail, project row (supply_ripple) | at most 10 mV | 3.067 mV worst (vdd_ck; vdd_fe 0.47 mV) | slow | lane, extracted TIA |
-| Input current per volt of rail ripple, project row (supply_rejection) | at most 200 uA/V | 92.2 uA/V worst, from 40.1 | slow, 85 C | supply bench, extracted TIA |
-| Peak on a thin-oxide input gate in a 2 kV HBM zap, project row (esd_gate) | at most 4 V | 3.51 V worst, from 3.41 | slow | esd bench, extracted TIA, estimated diode resistance |
-| Model errors at +-300 ppm, supply step and -40 to 85 C drift inside the count (model_errors) | 0 | 0 in 2,000,448 to 2,002,544 bits | every corner | model estimate, assumed jitter and noise below |
+| Model eye height against the lane (model_agreement) | at most 20 % | 3.18 % worst (0.73 tt, 0.89 slow) | fast | model eye bench against the lane, extracted TIA |
+| Zero crossings against ck_i, model against the lane, project row (model_timing) | at most 20 ps | 7.52 ps worst, from 3.19 | tt | model eye bench against the lane, extracted TIA |
+| Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.153 mV worst | slow | lane, extracted TIA |
+| Ripple of each analog rail, project row (supply_ripple) | at most 10 mV | 3.022 mV worst (vdd_ck; vdd_fe 0.33 to 0.55 mV), from 2.337 | fast, 85 C | lane at every corner, -40 and 85 C, extracted TIA |
+| Bounce of each analog ground against the bench's reference, project row (ground_bounce) | at most 5 mV | 4.995 mV worst, from 4.452 | fast | lane, extracted TIA |
+| Input current per volt on every supply, ground and the package ground, project row (supply_rejection) | at most 200 uA/V | missed: 1013 uA/V worst (package ground), from 339.2 | slow, -40 C | supply bench, extracted TIA; pending with its attempts |
+| Peak on a thin-oxide gate in a 2 kV HBM zap, project row (esd_gate) | at most 4 V | 3.81 V worst, from 3.74 | slow | esd bench, extracted TIA, the kit's ESD-diode resistance |
+| Model errors at +-300 ppm, supply step and -40 to 85 C drift inside the count (model_errors) | 0 | 0 in 2,000,448 bits | every corner | model estimate, assumed jitter and noise below |
 | Bits checked in each of the model's two runs (model_bits) | at least 10^6 | 1,000,224 | every corner | model |
-| Photocurrent at an estimated 1e-12, project row (sensitivity) | at most 20 uApp | 15.17 uApp worst (14.27 slow, 15.01 fast); Q 9.22 at 20 uApp | tt | model estimate at the hand-off code |
+| Photocurrent at an estimated 1e-12, project row (sensitivity) | at most 20 uApp | 14.64 uApp worst (13.70 slow, 14.61 fast); Q 9.55 at 20 uApp | tt | model estimate at the hand-off code |
 | Reset to lock, stretch (lock_time) | at most 20 us | 6.64 us | every corner | model with the training code |
-| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 22 codes (24 tt, 25 slow) | fast | model with the training code's eye scan |
+| Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 23 codes (24 tt and fast) | slow | model with the training code's eye scan |
 | Logic bench failures (logic_bench) | 0 | 0 in 199 checks | RTL | Icarus and Verilator, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
 | Flow violations, routing DRC and antenna (flow_violations) | 0 | 0 | routed block | OpenROAD flow on sky130hd |
@@ -77,10 +81,10 @@ and the energy by block.
 | Worst hold slack, slow and fast, 5 % derate on cells and nets (flow_hold) | at least 0 ns | 0.106 ns | fast library | OpenSTA on the routed block |
 | Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
 | Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.09 dBOhm worst, up to 90.86 | fast, 85 C | frontend, extracted TIA |
-| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.454 GHz worst, up to 2.590 | slow, 85 C | frontend, extracted TIA |
-| Input-referred noise (noise) | at most 1.2 uA | 0.980 uA worst (0.907 slow) | fast, 85 C | frontend, extracted TIA |
-| TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 2.020 GHz worst, up to 3.690 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
-| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.979 UI worst | slow, -40 C | la_eye, extracted TIA |
+| -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.379 GHz worst, up to 2.428 | slow, 85 C | frontend, extracted TIA |
+| Input-referred noise (noise) | at most 1.2 uA | 0.978 uA worst (0.879 slow, 0.933 tt) | fast, 85 C | frontend, extracted TIA |
+| TIA alone, -3 dB bandwidth (tia_bandwidth) | at least 1.8 GHz | 1.891 GHz worst, up to 3.433 | slow, 85 C | tia bench, extracted TIA (signoff/tia.toml) |
+| LA eye width at 500 uApp (la_eye) | at least 0.6 UI | 0.976 UI worst | slow, -40 C | la_eye, extracted TIA |
 | Sampler offset after trim (sampler_offset) | at most 12 mV | 3.91 mV worst of 90 samples | fast | schematic, mismatch |
 | Sampler offset before trim, stretch (sampler_offset_raw) | none | up to 14.8 mV of 90 samples | every corner | schematic, mismatch |
 | Sampler decision time at 1 mV, stretch (sampler_decide_1mv) | at most 500 ps | 326 ps worst, from 184 | slow, 85 C | sampler_time, schematic |
@@ -88,66 +92,81 @@ and the energy by block.
 | Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
 | Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.9 ps worst | fast, -40 C | schematic pi, clkbuf loaded with the samplers and flops it drives |
 
+The VCSEL driver slice's nine rows (tx_prbs to tx_compliance) are in the locked limits and stand in
+`signoff/pending` until it is built, as do the drawn limiting amplifier's and sampler's own configurations.
+
 The deserialiser bench passes its streams with 0 errors at every corner (deser_words), with a flip-flop clock
 to q of 144.2 ps and a divider clock to q of 170.9 ps at slow, against 200 ps (dff_clock_to_q,
-div2_clock_to_q), and no edge sample between two equal data bits differs from them in the lane (edge_samples, 0
-of 135 to 141). The model handed codes 13, 12 and 14 to the lane at tt, slow and fast, with trims of 0 or -1,
-and predicted 15 codes of margin on the smaller side at each, where the lane's own zero crossings left 15.37,
-14.68 and 15.38 codes. The lane's crossings sat 2 to 7 ps later against ck_i than the model's (model_timing).
-The lane's eye at the sampler input was 267.3, 353.0 and 322.1 mV (model 274.3, 350.9 and 331.9 mV). At
-10 uApp it was 143.3 mV against the model's 160.8 mV (12.1 %, printed and not judged, because the agreement
-row is taken at 20 uApp). The model takes supply ripple only as clock jitter, and at 10 uApp the lane's
-limiting stages no longer hide the few millivolts that the supply network leaves. On the supply network the
-lane's rails rippled 0.38 to 0.47 mV (vdd_fe) and 2.68 to 3.07 mV (vdd_ck), and the joined grounds moved 1.0
-to 1.2 mV against the bench ground that the photodiode returns to.
+div2_clock_to_q), and no edge sample between two equal data bits differs from them in the lane (edge_samples).
+The model handed codes 14, 13 and 15 to the lane at tt, slow and fast, with trims of 0 or -1, and predicted 15
+codes of margin on the smaller side at each, where the lane's own zero crossings left 15.78, 15.20 and 14.96
+codes. The lane's crossings sat 0.5 to 7.5 ps later against ck_i than the model's (model_timing). The lane's
+eye at the sampler input was 276.2, 354.1 and 321.7 mV (model 274.2, 351.0 and 331.9 mV), and at 10 uApp
+155.7 mV against the model's 160.6 mV (3.2 %, printed and not judged). On the supply network the analog rails
+rippled 0.33 to 0.55 mV (vdd_fe) and 2.3 to 3.0 mV (vdd_ck) over the corners and temperatures, and vss_fe and
+vss_ck moved 4.4 to 5.0 mV against the bench's reference. The logic's own rails, which feed no analog circuit,
+rippled 75 to 125 mV and its ground moved 46 to 70 mV, because its 14 mA is drawn in pulses at the word clock
+through 1 nH; the analog rows leave them out (`doc/notes.rst`, "The logic's rails and the lane's grounds").
+
+The supply bench drives every supply and ground pin and the package ground in turn, with the samplers clocked by
+the slice's own interpolators in a transient of eight tones. The package ground's case misses 200 uA/V
+everywhere (339 to 347 uA/V at tt, 907 to 1013 at fast and slow), and at slow the front end's and the clock
+path's pins reach 258 to 277 uA/V through the same path, the chip moving against the package. The dummy input's
+source matches the photodiode and trace at 1 MHz within 1 % at tt, but the kit's MIM moves 13 % and its poly
+20 % over the corners while the photodiode and trace do not, which leaves a floor near 345 uA/V at 2 GHz. The
+attempts are in `doc/notes.rst` ("Photodiode return and the dummy's source", "Supply bench") and the row is
+pending.
 
 The model's error counts prove a rate of no lower than about 3e-6, so the sensitivity is an estimate. At the
 hand-off code and trims the model's noise-free samples over two PRBS7 periods are given Gaussian noise (the
-front end's output noise over 4.8 to 7.5 GHz, 18.8 to 37.7 mV, and 0.5 mV at the sampler) and the stated
-jitter through the waveform's slope, and the bit error rate reaches 1e-12 at 14.27 to 15.17 uApp. The
-sampler_time bench times the sampler from 20 down to 0.2 mV, and the model counts a decision that comes after
-its deadline as a wrong bit or vote. No data decision came late in the model runs, with an estimated rate
-below 3e-23, and 0 to 467 edge decisions in 2 x 10^6 bits did, worst at slow.
+front end's output noise over 4.9 to 7.5 GHz and 0.5 mV at the sampler) and the stated jitter through the
+waveform's slope, and the bit error rate reaches 1e-12 at 13.70 to 14.64 uApp. The sampler_time bench times the
+sampler from 20 down to 0.2 mV, and the model counts a decision that comes after its deadline as a wrong bit or
+vote. No data decision came late in the model runs, with an estimated rate below 2e-24, and 0 to 498 edge
+decisions in 2 x 10^6 bits did, worst at slow.
 
 ![Bathtub](doc/img/bathtub.png)
 
 The TIA's run has no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match by Magic and
 Netgen, and the row tia_bandwidth on the extracted netlist at every corner and at -40 and 85 C, on a cell of
-6,344 um2. Four faults are planted, and the sign-off requires each to fail its own check: the layout fault
-`tests/faults/tia_leg_via.patch` LVS, the logic fault `tests/faults/cdr_vote_sense.patch` the logic bench, a
-crossed LA stage (`tests/faults/la_crossed_stage.patch`) the transimpedance row, and a sampler input pair drawn
-at the wrong width (`tests/faults/sampler_pair_width.patch`) the model row model_bits, because the model's
-calibration can no longer trim the offset and the training code gives up.
+3,795 um2 now that the dummy's matching capacitance lives in pd_match. Four faults are planted, and the
+sign-off requires each to fail its own check: the layout fault `tests/faults/tia_leg_via.patch` LVS, the logic
+fault `tests/faults/cdr_vote_sense.patch` the logic bench, a crossed LA stage
+(`tests/faults/la_crossed_stage.patch`) the transimpedance row, and a sampler input pair drawn at the wrong
+width (`tests/faults/sampler_pair_width.patch`) the model row model_bits, because the model's calibration can
+no longer trim the offset and the training code gives up.
 
-The ESD row rests on an estimated diode resistance (0.5 ohm a diode at 200 ohm um of perimeter), which the kit's
-diode models leave out. With none the gate peak is 2.8 V, and with the kit's own ESD-diode figure of 1.11 ohm
-it would be 4.2 to 4.3 V, above the row. How far the models hold at these currents is in `doc/notes.rst`.
+The ESD row judges every protection diode with the kit's own ESD-diode resistance (1.11 ohm for 408 um of
+perimeter from its _esd diode models, scaled by perimeter). The pad's second stage, about 10 ohm of poly with
+small diodes at the TIA's input on both inputs, holds every gate on the input node to 3.74 to 3.81 V, and the
+bench also zaps pd_bias, dummy_return, quiet_ground and the clock path's and the logic's supply pins. The stage
+costs 0.08 GHz of bandwidth at slow, 85 C.
 
-Six budgets of the plan stay unmet, after three recorded attempts each or shown out of reach, and are listed
-in `signoff/pending` with their best figures: the clock buffer's delay at slow (275 ps against 150), the offset loop amplifier's
-offset (3.24 mV sigma against 0.5), the noise design target (0.91 to 0.98 uA against 0.9 at 85 C), the
-offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2), the pad capacitance over the corners
-(168 to 228 fF against 200 fF +-10 %, now that the whole pad is protection diodes), and the sampler trim's
-reach and step (+46.9 to -50.0 mV in 1.62 to 1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear
-6-bit trim cannot both meet). The attempts are in `doc/notes.rst`.
+Budgets of the plan that stay unmet, after three recorded attempts each or shown out of reach, are listed in
+`signoff/pending` with their best figures: the clock buffer's delay at slow (275 ps against 150), the offset
+loop amplifier's offset (3.24 mV sigma against 0.5), the noise design target (0.88 to 0.98 uA against 0.9 at
+85 C), the offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2), the pad capacitance over the
+corners (169 to 220 fF against 200 fF +-10 %), the sampler trim's reach and step (+46.9 to -50.0 mV in 1.62 to
+1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear 6-bit trim cannot both meet) and CI's time. The
+attempts are in `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The run of 497d81d took 252.8 CPU-minutes and 52 minutes on 8
-cores (247.8 and 57 for b9c0527 before it, 233.4 and 51 for 8cb3b78 before this work). All three miss the 180
-CPU-minutes and about 30 minutes that the project allows, and the miss stays open in `signoff/pending`
-(ci_time) with the attempts in `doc/notes.rst`. The flow took 76.3 CPU-minutes and 29 minutes on its 4 threads
-from 12 minutes into the run, and the sign-off's spec check waits for it. It grew with the lock rule and the
-registered read data (6,919 generic cells against 6,136) and the 5 % net derate, and its time moves by
-20 CPU-minutes or more with any netlist change. The planted faults then run for 11 minutes. The lane and the
-model bench share each block measurement deck through `build/block_runs`, and pytest runs beside the
-sign-off. The plots below are made by `make plots` from the run of 497d81d (`channel_loss.png`,
-`frontend.png`, `la_eye.png` and `tia_layout.png` from that of 044926f, whose figures for them are the same),
-and `jtol.png` by `make jtol` at 497d81d with the tt parameters of that run.
+`make test` prints its own CPU time at its end. The clean-clone run of 3a0c257, with nothing else on the
+machine, took 192.1 CPU-minutes and 28.5 minutes on 8 cores, against the 180 CPU-minutes and about 30 minutes
+that the project allows, so the CPU budget stays open in `signoff/pending` (ci_time) with its attempts in
+`doc/notes.rst`. The lane now runs at ten points (the three corners, each also at -40 and 85 C for the ripple
+row, and 10 uApp at tt), about 103 minutes of run time together, and signoff runs it twice at slow, 85 C and at
+fast, -40 C, once for the corner and once for the ripple row's temperature. Every bench simulates its own block
+decks, the supply bench takes about 17 minutes of run time over its nine points, and the flow 15.5 minutes on
+its 4 threads. The clean-clone run of 77afc27 before it took 216.3 CPU-minutes and 38.9 minutes, because its
+lane at tt, 85 C started its transient only by source stepping (fixed in 3a0c257, same figures). pytest runs
+beside the sign-off.
 
 The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
 training code's scanned bathtub at tt), `bathtub.png` (the scan's bursts and the error estimate at tt),
 `jtol.png` (the model's jitter tolerance from `make jtol`) and `tia_layout.png` (the GDS that `make layout`
-writes).
+writes). They were made by `make plots` and `make jtol` from the runs of 497d81d and 044926f, before the work
+on the photodiode's return, the protection and the logic's rails, and were not made again.
 
 ![Eye scan](doc/img/eye_scan.png)
 
@@ -183,8 +202,9 @@ installs the Python packages and, where missing, ngspice, Icarus, Verilator, gcc
     make test     # everything CI runs: unit tests, then signoff run on signoff/tia.toml and signoff/klarit.toml
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run whose only failures are listed in
-`signoff/pending` ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, which now holds only the plan's
-unmet budgets, before the sign-off run, and its own CPU time at the end. `make layout` writes the TIA's GDS, and `make extract`
+`signoff/pending` ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, which holds the plan's
+unmet budgets, the supply_rejection row and the parts not built yet (the VCSEL driver slice and the drawn LA and
+sampler), before the sign-off run, and its own CPU time at the end. `make layout` writes the TIA's GDS, and `make extract`
 its extracted netlist for the block measurements that `make params` runs outside signoff. Longer sweeps are
 make targets outside CI: `make crossed` runs each block's shortest bench at the crossed corners, `make logic`
 the logic bench alone, `make flow` the logic's OpenROAD flow alone (about 25 minutes on 4 cores), `make
