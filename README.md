@@ -165,8 +165,9 @@ The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
 training code's scanned bathtub at tt), `bathtub.png` (the scan's bursts and the error estimate at tt),
 `jtol.png` (the model's jitter tolerance from `make jtol`) and `tia_layout.png` (the GDS that `make layout`
-writes). They were made by `make plots` and `make jtol` from the runs of 497d81d and 044926f, before the work
-on the photodiode's return, the protection and the logic's rails, and were not made again.
+writes). `make plots` made them from the clean-clone run of 3a0c257, except `jtol.png`, which `make jtol`
+made at 497d81d, before the work on the photodiode's return, the protection and the logic's rails, and which
+was not made again.
 
 ![Eye scan](doc/img/eye_scan.png)
 
