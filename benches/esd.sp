@@ -68,15 +68,17 @@ rbias_vbn_la vbn_la vss_fe 10k  $ diode-connected unit reference at low current
 
 * SUPPLY NETWORK
 * As the slice builds it: decoupling and a rail clamp on each pair, the met3 strap between vss_fe and vss_ck,
-* and the ground tie between vss_dig and vss_ck. The blocks' own paths between the rails are left out, because
+* and the ground tie and the damped 3 pF between vss_dig and vss_ck. The blocks' own paths between the rails are left out, because
 * they would only lower the rail peaks.
 xdecap_fe vdd_fe vss_fe decap bare=630 damped=1260
 xdecap_ck vdd_ck vss_ck decap bare=630 damped=1260
-xdecap_dig vdd_dig vss_dig decap bare=630 damped=1260
+xdecap_dig vdd_dig vss_dig decap bare=1890 damped=3780
 xclamp_fe vdd_fe vss_fe rail_clamp
 xclamp_ck vdd_ck vss_ck rail_clamp
 xclamp_dig vdd_dig vss_dig rail_clamp
 xtie_dig vss_dig vss_ck ground_tie well_ohm=1.11
+xcross vss_ck cross sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xrcross cross vss_dig sky130_fd_pr__res_generic_po w=4 l=1.23
 rground vss_fe vss_ck sky130_fd_pr__res_generic_m3 w=10 l=40
 
 * GROUND TIE IN OPERATION
@@ -99,21 +101,21 @@ cw_laoutn laoutn vss_fe 20f  $ 200 um met2 to four samplers and the loop
 
 * LOGIC INPUTS
 * Two of the deserialiser's output inverters, on vdd_ck and vss_ck, drive a word bit high and low into the
-* D input of one of rx_logic's flip-flops on vdd_dig and vss_dig.
+* first gate of a word buffer on vdd_dig and vss_dig.
 rword_high word_high_in vss_ck 10k  $ unpowered stage before, output high
 rword_low word_low_in vdd_ck 10k  $ unpowered stage before, output low
 xword_high_n word_high word_high_in vss_ck vss_ck sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the deserialiser's output nfet
 xword_high_p word_high word_high_in vdd_ck vdd_ck sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ the deserialiser's output pfet
 xword_low_n word_low word_low_in vss_ck vss_ck sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the deserialiser's output nfet
 xword_low_p word_low word_low_in vdd_ck vdd_ck sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ the deserialiser's output pfet
-xlogic_high_n logic_high word_high vss_dig vss_dig sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
-xlogic_high_p logic_high word_high vdd_dig vdd_dig sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
-xlogic_low_n logic_low word_low vss_dig vss_dig sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
-xlogic_low_p logic_low word_low vdd_dig vdd_dig sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ D input of sky130_fd_sc_hd__dfxtp_1
-cw_word_high word_high vss_ck 5f  $ word bit's route to rx_logic, as in the lane
-cw_word_low word_low vss_ck 5f  $ word bit's route to rx_logic, as in the lane
-cw_logic_high logic_high vss_dig 1f  $ the flip-flop's internal node
-cw_logic_low logic_low vss_dig 1f  $ the flip-flop's internal node
+xlogic_high_n logic_high word_high vss_dig vss_dig sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ word buffer's first nfet
+xlogic_high_p logic_high word_high vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ word buffer's first pfet
+xlogic_low_n logic_low word_low vss_dig vss_dig sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ word buffer's first nfet
+xlogic_low_p logic_low word_low vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ word buffer's first pfet
+cw_word_high word_high vss_ck 1f  $ 10 um met2 to the word buffer, as in the slice
+cw_word_low word_low vss_ck 1f  $ 10 um met2 to the word buffer, as in the slice
+cw_logic_high logic_high vss_dig 1f  $ the buffer's middle node
+cw_logic_low logic_low vss_dig 1f  $ the buffer's middle node
 
 * WIRE LOADS
 cw_core core vss_fe 2f  $ 20 um met3, pad to the TIA edge
@@ -226,7 +228,7 @@ foreach case pos_vss neg_vss pos_vdd neg_vdd pos_vdd_ck neg_vdd_ck pos_vss_ck ne
   let ctl = max(ctl, ctld)
 
   * GATES BETWEEN DOMAINS
-  * The sampler's gate against its source and bulk on vss_ck and its drain, and the flip-flop inputs against
+  * The sampler's gate against its source and bulk on vss_ck and its drain, and the word buffer's inputs against
   * vss_dig, vdd_dig and their drains.
   let sampler = max(vecmax(abs(v(laoutp)-v(vss_ck))), vecmax(abs(v(laoutp)-v(intp))))
   let logic_n = max(max(vecmax(abs(v(word_high)-v(vss_dig))), vecmax(abs(v(word_low)-v(vss_dig)))), max(vecmax(abs(v(word_high)-v(logic_high))), vecmax(abs(v(word_low)-v(logic_low)))))

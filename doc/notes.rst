@@ -2083,6 +2083,13 @@ ESD failures and attempts
   now has 1 Gohm to vss_fe, the sweep runs before the zaps, and the bench quits unless it holds 11 points. Run
   after the zaps it read 252 uA, which we did not trace further.
 
+- **The bench's supply network fell behind the slice.** After the word buffers, the logic's 1.8 nF and the
+  damped 3 pF between vss_ck and vss_dig went into rx_slice, the ESD bench still held 600 pF on the logic's
+  rails, no capacitor between the grounds, and an rx_logic flip-flop's input as the gate that the words
+  reach. It now holds the slice's network and the word buffer's first gate (nfet 0.42 um, pfet 0.84 um).
+  gate_peak_v is unchanged (3.74, 3.81 and 3.79 V at tt, slow and fast, ``signoff sim`` of the ESD bench), and
+  the gate across the domains peaks at 2.72, 2.84 and 2.62 V (positive zap into vdd_dig).
+
 Protection of the bias and return pins
 --------------------------------------
 
