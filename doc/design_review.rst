@@ -270,8 +270,8 @@ row names the pending item that holds it open.
        transistors instead of 20, pytest runs beside the sign-off, the supply bench solves its operating point
        once, and the lane's transient starts without node sets on the logic model's source-only nodes. The
        block runs that the lane and the model bench once shared went with R3.
-     - ``make test`` prints its CPU time. Open: 192.1 CPU-minutes and 28.5 minutes in the clean-clone run of
-       3a0c257 with nothing else on the machine, with the lane at ten points and every bench running its own
+     - ``make test`` prints its CPU time. Open: 189.5 CPU-minutes and 28.1 minutes in the clean-clone run of
+       885189c with nothing else on the machine, with the lane at ten points and every bench running its own
        block decks (earlier runs of 233 to 253 CPU-minutes were measured beside other work), pending item
        ci_time
    * - S minor

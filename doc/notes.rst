@@ -1800,8 +1800,8 @@ Bench run time with the supply network on every pin
   same start without them converged directly in 1.8 s (scratch op of the tt, 85 C lane deck). The lane now
   leaves those nodes out, as it does the bench's supply nodes, and every lane's transient starts directly
   (``signoff sim`` of the lane at tt and fast, same figures as the clean-clone run).
-- **CI's time.** The clean-clone run of 3a0c257, with nothing else on the machine, took 192.1
-  CPU-minutes and 28.5 minutes on 8 cores, both configurations ending as the README gives, against 180
+- **CI's time.** The clean-clone run of 885189c, with nothing else on the machine, took 189.5
+  CPU-minutes and 28.1 minutes on 8 cores (3a0c257: 192.1 and 28.5), both configurations ending as the README gives, against 180
   CPU-minutes and about 30 minutes (77afc27: 216.3 and 38.9, with the slow start above). Its run folders hold
   about 103 minutes of lane runs (ten points, four before this work, two of them repeated by signoff at slow,
   85 C and fast, -40 C, whose own temperatures the ripple row also names), 17 of the supply bench at nine

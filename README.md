@@ -41,7 +41,8 @@ and draws the logic's supply current on its pins.
 ## Results
 
 Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
-clean-clone `make test` of commit 3a0c257. The TIA's configuration ended in `SIGNOFF PASS`. The slice's ended
+clean-clone `make test` of commit 3a0c257, and the run of 885189c, whose ESD bench holds the slice's new
+supply network, gave the same figures. The TIA's configuration ended in `SIGNOFF PASS`. The slice's ended
 in `SIGNOFF OPEN`, because its open items are all in `signoff/pending`: the VCSEL driver slice's rows, which
 are not built yet, and supply_rejection, which the package ground's case misses after recorded attempts (below).
 No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic
@@ -150,8 +151,8 @@ corners (169 to 220 fF against 200 fF +-10 %), the sampler trim's reach and step
 1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear 6-bit trim cannot both meet) and CI's time. The
 attempts are in `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The clean-clone run of 3a0c257, with nothing else on the
-machine, took 192.1 CPU-minutes and 28.5 minutes on 8 cores, against the 180 CPU-minutes and about 30 minutes
+`make test` prints its own CPU time at its end. The clean-clone run of 885189c, with nothing else on the
+machine, took 189.5 CPU-minutes and 28.1 minutes on 8 cores (3a0c257: 192.1 and 28.5, with the same figures), against the 180 CPU-minutes and about 30 minutes
 that the project allows, so the CPU budget stays open in `signoff/pending` (ci_time) with its attempts in
 `doc/notes.rst`. The lane now runs at ten points (the three corners, each also at -40 and 85 C for the ripple
 row, and 10 uApp at tt), about 103 minutes of run time together, and signoff runs it twice at slow, 85 C and at
