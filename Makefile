@@ -85,6 +85,15 @@ loop-offset: setup
 flow: rtl
 	$(SIGNOFF) sim $(CONFIG) flow --out build/flow_run
 
+# The logic's power from a gate-level TRACK window of the routed netlist, beside the flow's vectorless figure,
+# outside CI (about 2 minutes). Without a routed result in build/flow_run, make flow runs first.
+ROUTED_RUN ?= build/flow_run
+.PHONY: logic-power
+logic-power: rtl
+	@find $(ROUTED_RUN) -path '*/orfs/results/sky130hd/klarit/base/6_final.odb' 2>/dev/null | grep -q . || \
+	  { test "$(ROUTED_RUN)" != build/flow_run || $(MAKE) --no-print-directory flow; }
+	flow/logic_power.sh $(ROUTED_RUN) build/logic_power
+
 # Jitter tolerance of the model at tt against the frequency of sinusoidal jitter, outside CI (about 4 CPU-minutes).
 jtol: rtl model
 	$(PYTHON) tools/jtol.py -j 2

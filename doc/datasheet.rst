@@ -650,6 +650,69 @@ data path are overcounted. With the data quiet the block drew 8.84 mW (clock tre
 that no activity changes. A figure from a simulation of the routed netlist in TRACK was not made. The
 specification's 40 pJ/bit is held by the slice's row.
 
+Logic power in TRACK
+~~~~~~~~~~~~~~~~~~~~
+
+We also take the logic's power from a simulation of the routed netlist. The routed result of the clean-clone CI
+run of 885189c (netlist, database and SPEF) runs in Icarus on the kit's functional cell models, driven by the
+real-number model as the logic bench drives rx_logic in its bring-up at 20 uApp and +300 ppm (seed 11, drawn
+offsets). After lock and 5000 error-free bits, 4000 words of TRACK (31.99 us) with APB idle are dumped, and
+OpenSTA reads the dump into the flow's own typical session (tt Liberty, the run's SPEF and SDC), which gives
+the flow bench's vectorless figure unchanged. The RTL runs beside the netlist on the same inputs, and no output
+differed in the run. ``make logic-power`` repeats it in
+about 2 minutes. It is not part of ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Simulated TRACK
+     - Simulated flops, propagated gates
+     - Vectorless (flow bench)
+   * - Total
+     - 12.13 mW
+     - 18.41 mW
+     - 25.04 mW
+   * - Energy
+     - 6.06 pJ/bit
+     - 9.21 pJ/bit
+     - 12.52 pJ/bit
+   * - Clock tree (share)
+     - 5.03 mW (41.5 %)
+     - 5.03 mW (27.3 %)
+     - 5.03 mW (20.1 %)
+   * - Flops
+     - 5.36 mW
+     - 5.48 mW
+     - 5.89 mW
+   * - Gates
+     - 1.74 mW
+     - 7.90 mW
+     - 14.12 mW
+   * - Internal, switching, leakage
+     - 8.69 mW, 3.44 mW, 32 nW
+     - 11.74 mW, 6.67 mW, 32 nW
+     - 14.68 mW, 10.36 mW, 32 nW
+   * - Quiet flops of 909
+     - 596
+     - 596
+     - 699
+
+The clock tree is the same in all three, because OpenSTA takes the clock nets' activity from the SDC. The flops
+differ little, since their clock pins carry most of their power. Nearly all of the difference is in the gates.
+The vectorless estimate starts rxd and rxe at random and carries that activity through the adder and XOR trees
+of the ones counts and the PRBS checker as if every input were independent, and it leaves other flops quiet than
+the simulation does. In TRACK the CDR's loop filter, mean and vote totals run (101 of 258 recovery flops quiet,
+against 209 vectorless) and the phase decoder follows the code (none of its 24 flops quiet, against all of
+them), while the PRBS checker's error count stays at zero (80 of 107 quiet, against 42). Calibration (108 flops)
+and the registers (184) are quiet in both, and the gearbox (64) is busy in both.
+
+The functional models switch a gate at most once an edge, so the simulated figure holds no glitches. Keeping
+the simulated flops and ports and letting OpenSTA propagate every gate pin gives the middle column, which
+counts each gate's inputs as independent. We take the two as the range of the logic's power in TRACK, 12.1 to
+18.4 mW (6.1 to 9.2 pJ/bit). The same run at -300 ppm gave 12.08 mW and 18.31 mW.
+
 Plots
 -----
 
