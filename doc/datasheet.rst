@@ -647,7 +647,7 @@ idle and reset is held high. It is neither a bound nor the operating point. Open
 only from its D input, so in the run of 8cb3b78, before the lock rule grew the CDR, 605 of the 766 flops stayed
 quiet (the sequencer, the loop filter, the vote totals and the timers), while the adder and XOR trees of the
 data path are overcounted. With the data quiet the block drew 8.84 mW (clock tree and flop clock pins), a floor
-that no activity changes. A figure from a simulation of the routed netlist in TRACK was not made. The
+that no activity changes. The simulated figure in TRACK follows. The
 specification's 40 pJ/bit is held by the slice's row.
 
 Logic power in TRACK
