@@ -197,7 +197,8 @@ rst_n rises, and an access before then reads zero and writes nothing.
    * - 0x04
      - CTRL
      - RW
-     - [0] start, [1] soft_reset (self-clearing), [2] retry_en, [3] override_en, [4] freeze, [5] load_mean
+     - [0] start, [1] soft_reset (self-clearing), [2] retry_en, [3] override_en, [4] freeze (holds lock
+       for at most 512 words, after which lock is cleared until freeze is released), [5] load_mean
        (self-clearing), [6] count_clear (self-clearing), [7] manual_trim
    * - 0x08
      - STATUS
@@ -276,7 +277,8 @@ rst_n rises, and an access before then reads zero and writes nothing.
      - LOCK_QUAL
      - RW
      - [3:0] share: lock needs at most 2^-share of the edge samples between two equal data bits to differ
-       from them, [15:8] words without a transition that clear lock (0 turns the check off); reset 4 and 32
+       from them, [15:8] words without a transition that clear lock, also while freeze is set (a write of 0
+       sets 32); reset 4 and 32
 
 Sequencer states are 0 IDLE, 1 SETTLE, 2 CALIBRATE, 3 ACQUIRE, 4 TRACK, 9 FAIL_SETTLE, 10 FAIL_CAL and
 11 FAIL_ACQUIRE.

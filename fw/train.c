@@ -290,6 +290,15 @@ static int wait_code(uint32_t travel)
   return TRAIN_ERR_SCAN;
 }
 
+/* A burst that fails sends the code back to the lock point and releases the loop, so that no freeze
+   outlasts the training code. */
+static int abandon_burst(int error)
+{
+  reg_write(REG_SCAN, 0);
+  control_write(control & ~CTRL_FREEZE);
+  return error;
+}
+
 /* One burst at an offset from the lock point. The integrator is loaded with its mean over a whole
    window that starts after the last burst, and both vote inputs are frozen while the integrator's
    value keeps moving the code, so the point keeps its place against the data. */
@@ -319,7 +328,7 @@ static int burst(int offset, uint32_t *errors)
   reg_write(REG_SCAN, (uint32_t)offset & 0x3Fu);
   error = wait_code(travel);
   if (error != TRAIN_OK)
-    return error;
+    return abandon_burst(error);
   wait_words(SCAN_PIPELINE_WORDS);
 
   /* The two reads sample SCAN_ERRORS exactly SCAN_COUNT_WORDS words apart. */
@@ -331,7 +340,7 @@ static int burst(int offset, uint32_t *errors)
   reg_write(REG_SCAN, 0);
   error = wait_code(travel);
   if (error != TRAIN_OK)
-    return error;
+    return abandon_burst(error);
   wait_words(SCAN_PIPELINE_WORDS);
   control_write(control & ~CTRL_FREEZE);
   wait_words(SCAN_RELOCK_WORDS);

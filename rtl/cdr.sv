@@ -262,7 +262,27 @@ module cdr (
   assign window_good = vote_total_next <= good_limit && vote_total_next >= -good_limit
                        && {transition_next, 1'b0} >= {1'b0, window_size} && eye_good;
   assign window_bad  = vote_total_next > bad_limit || vote_total_next < -bad_limit || !eye_good;
-  assign signal_gone = quiet_limit != 8'd0 && quiet_run >= quiet_limit;
+  assign signal_gone = quiet_run >= quiet_limit;
+
+  // FREEZE LIMIT
+  // Lock is held through a freeze of up to 512 words and cleared after it, so a freeze left set cannot keep
+  // TRACK. A scan burst 16 codes out holds freeze for 190 words in the training code's unit test, and for at
+  // most 230 when both slews use all of their polls. The no-signal check runs through a freeze as well.
+  localparam int FREEZE_LIMIT_LOG2 = 9;
+
+  logic [FREEZE_LIMIT_LOG2:0] freeze_words;  // held at the limit
+  logic                       freeze_expired;
+
+  assign freeze_expired = freeze_words[FREEZE_LIMIT_LOG2];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      freeze_words <= '0;
+    else if (!freeze)
+      freeze_words <= '0;
+    else if (!freeze_expired)
+      freeze_words <= freeze_words + 1'b1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
@@ -294,16 +314,7 @@ module cdr (
       disagree_total   <= 20'd0;
       window_passed    <= 1'b0;
       lock             <= 1'b0;
-    end else if (freeze) begin
-      window_count     <= 16'd0;
-      transition_words <= 16'd0;
-      vote_total       <= 17'sd0;
-      vote_total_up    <= 17'sd1;
-      vote_total_down  <= -17'sd1;
-      quiet_total      <= 20'd0;
-      disagree_total   <= 20'd0;
-      window_passed    <= 1'b0;
-    end else if (signal_gone) begin
+    end else if (signal_gone || freeze_expired) begin
       window_count     <= 16'd0;
       transition_words <= 16'd0;
       vote_total       <= 17'sd0;
@@ -313,6 +324,15 @@ module cdr (
       disagree_total   <= 20'd0;
       window_passed    <= 1'b0;
       lock             <= 1'b0;
+    end else if (freeze) begin
+      window_count     <= 16'd0;
+      transition_words <= 16'd0;
+      vote_total       <= 17'sd0;
+      vote_total_up    <= 17'sd1;
+      vote_total_down  <= -17'sd1;
+      quiet_total      <= 20'd0;
+      disagree_total   <= 20'd0;
+      window_passed    <= 1'b0;
     end else if (window_end) begin
       window_count     <= 16'd0;
       transition_words <= 16'd0;

@@ -144,9 +144,11 @@ module regs (
             lock_threshold   <= pwdata[7:0];
             lock_window_log2 <= pwdata[11:8];
           end
+          // A quiet limit of 0 would leave TRACK no exit on a signal without transitions, so it is taken
+          // as the reset value and reads back as such.
           LOCK_QUAL: begin
             eye_share_log2 <= pwdata[3:0];
-            quiet_limit    <= pwdata[15:8];
+            quiet_limit    <= pwdata[15:8] == 8'd0 ? 8'd32 : pwdata[15:8];
           end
           CAL_CFG: begin
             cal_count_words  <= pwdata[11:0];

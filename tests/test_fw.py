@@ -92,6 +92,8 @@ static const char *fault = "none";
 static int lock_lost;
 static uint32_t losses;
 static int dropped, counting;
+static long long ticks, freeze_from, longest_freeze;
+static int applied = 20, pipeline[3] = {20, 20, 20};
 
 static int scan_offset(void)
 {
@@ -103,8 +105,12 @@ static int scan_offset(void)
 static void write_reg(uint32_t address, uint32_t value)
 {
   if (address == REG_CTRL) {
-    if ((value & CTRL_FREEZE) && !(regs[REG_CTRL / 4] & CTRL_FREEZE))
+    if ((value & CTRL_FREEZE) && !(regs[REG_CTRL / 4] & CTRL_FREEZE)) {
       bursts++;
+      freeze_from = ticks;
+    }
+    if (!(value & CTRL_FREEZE) && (regs[REG_CTRL / 4] & CTRL_FREEZE) && ticks - freeze_from > longest_freeze)
+      longest_freeze = ticks - freeze_from;
     if (!(value & CTRL_FREEZE) && (regs[REG_CTRL / 4] & CTRL_FREEZE) && strcmp(fault, "nolock") == 0)
       lock_lost = 1;
     if (value & CTRL_SOFT_RESET) {
@@ -135,6 +141,8 @@ static uint32_t read_reg(uint32_t address)
   case REG_SCAN_ERRORS: return scan_errors & 0xFFFFu;
   case REG_CODE: {
     uint32_t code = (uint32_t)(20 + scan_offset()) & 0x3Fu;
+    if (strcmp(fault, "slew") == 0)
+      return code << 8 | (uint32_t)applied;
     return strcmp(fault, "stuck") == 0 ? code << 8 | ((code + 1u) & 0x3Fu) : code << 8 | code;
   }
   case REG_BITS: return bits;
@@ -150,6 +158,12 @@ static void sequencer(void)
 {
   uint32_t cal = regs[REG_CAL_CFG / 4];
 
+  /* The applied code follows the target one step a word behind a 3-word pipeline, as in the logic. */
+  ticks++;
+  applied += pipeline[2] > applied ? 1 : pipeline[2] < applied ? -1 : 0;
+  pipeline[2] = pipeline[1];
+  pipeline[1] = pipeline[0];
+  pipeline[0] = 20 + scan_offset();
   timer++;
   switch (state) {
   case STATE_IDLE:
@@ -230,7 +244,8 @@ int main(int argc, char **argv)
       write_value = (uint32_t)data;
       pending_write = tick + 2;
     } else if (op == FW_OP_DONE) {
-      printf("done %d starts %u ticks %lld bursts %u\n", data, starts, tick, bursts);
+      printf("done %d starts %u ticks %lld bursts %u longest_freeze %lld freeze %d\n", data, starts, tick, bursts,
+             longest_freeze, (regs[REG_CTRL / 4] & CTRL_FREEZE) != 0);
       return 0;
     }
   }
@@ -385,6 +400,23 @@ def test_scan_fails_without_sync_lock_or_code(stub_image, fault):
     done = re.search(r"^done (-?\d+)", output, re.M)
     assert done and int(done.group(1)) == TRAIN_ERR_SCAN
     assert "scan_width_codes" not in output
+    assert re.search(r" freeze 0$", output, re.M)
+
+
+def freeze_limit_words():
+    text = (FW.parent / "rtl" / "cdr.sv").read_text()
+    return 2 ** int(re.search(r"localparam int FREEZE_LIMIT_LOG2 = (\d+);", text)[1])
+
+
+# The logic clears lock after its freeze limit, so every burst of a scan out to 16 codes must end well inside it.
+def test_longest_burst_stays_inside_the_freeze_limit(stub_image):
+    output = run(stub_image, "lock", "-150", "-16", "15", "slew")
+    done = re.search(r"^done (-?\d+) .* longest_freeze (\d+) freeze (\d)$", output, re.M)
+    assert done and int(done[1]) == 0 and done[3] == "0"
+    figures = scan_figures(output)
+    assert figures["scan_lower_codes"] == -16 and figures["scan_upper_codes"] == 15
+    print(f"longest freeze {done[2]} words")
+    assert 128 + 2 * 16 < int(done[2]) <= freeze_limit_words() // 2
 
 
 @pytest.mark.parametrize("fault, width", [("narrow", 8), ("widen", 13)])

@@ -3,6 +3,7 @@ import subprocess
 
 import pytest
 
+import logic_bench
 from reset_test import ROOT
 
 RTL = ROOT / "rtl"
@@ -165,3 +166,15 @@ def test_offset_beyond_the_trim_range_is_flagged(images):
     assert trims[:3] == [-32, 31, -31]
     assert flags == [True, True, False, False]
     assert [expected_trim(value)[1] for value in offsets] == flags
+
+
+# LOGIC BENCH
+@pytest.mark.parametrize("relocks, passed", [(0, True), (1, False), (4, False)])
+def test_scan_case_fails_on_a_relock(relocks, passed):
+    result = logic_bench.relock_check({"errors": 0, "relocks": relocks})
+    assert result[0] is passed
+    assert f"lost {relocks} times" in result[1]
+
+
+def test_scan_case_fails_without_a_relock_figure():
+    assert logic_bench.relock_check({"errors": 0}) == (False, "no relocks printed")

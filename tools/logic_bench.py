@@ -26,11 +26,17 @@ CASES = [
     ("registers", "registers", ["+ipp=20e-6"]),
     ("prbs_errors", "prbs_errors", ["+ipp=20e-6"]),
     ("override_scan", "override_scan", ["+ipp=20e-6"]),
-    ("vote_delay", "vote_delay", ["+ipp=20e-6", "+noise=0", "+jitter=0"]),
+    # The code is held under freeze for longer than the freeze limit, after which lock drops.
+    ("vote_delay", "vote_delay", ["+ipp=20e-6", "+noise=0", "+jitter=0", "+lock_may_drop=1"]),
     ("retry_slew", "retry_slew", ["+ipp=20e-6"]),
     ("no_light", "no_light", ["+ipp=1e-12"]),
     ("light_loss", "light_loss", ["+ipp=20e-6", "+dark_from_us=10", "+dark_to_us=13", "+lock_may_drop=1"]),
     ("window_writes", "window_writes", ["+ipp=20e-6", "+settled=0"]),
+    ("quiet_zero", "quiet_zero", ["+ipp=20e-6", "+noise=0", "+jitter=0", "+dark_from_us=12", "+dark_to_us=40",
+                                  "+lock_may_drop=1"]),
+    ("freeze_dark", "freeze_dark", ["+ipp=20e-6", "+noise=0", "+jitter=0", "+dark_from_us=12", "+dark_to_us=24",
+                                    "+lock_may_drop=1"]),
+    ("freeze_limit", "freeze_limit", ["+ipp=20e-6", "+lock_may_drop=1"]),
 ]
 
 # Eye scan cases run the training code itself, so they run the Verilator model (tools/model_build.sh) and
@@ -135,6 +141,13 @@ def scan_checks(run, eye, ppm):
     return checks
 
 
+def relock_check(run):
+    """The scan case's check that lock held through the scan and the count, as (passed, reason)."""
+    if "relocks" not in run:
+        return False, "no relocks printed"
+    return run["relocks"] == 0, f"lock lost {run['relocks']:.0f} times after the scan"
+
+
 def run_scan_case(images, params, label, plusargs, limit_s):
     """The training code's eye scan at one frequency offset against eye_tb's bursts at the same offset."""
     model, eye = images
@@ -161,7 +174,8 @@ def run_scan_case(images, params, label, plusargs, limit_s):
     log += reference.stdout + reference.stderr
     if reference.returncode != 0:
         return label, 0, 1, [f"miss: {label} eye_tb failed with exit {reference.returncode}"], False, log
-    checks = scan_checks(printed_figures(done.stdout), printed_figures(reference.stdout), ppm)
+    run = printed_figures(done.stdout)
+    checks = scan_checks(run, printed_figures(reference.stdout), ppm) + [relock_check(run)]
     misses = [f"miss: {label} {reason}" for passed, reason in checks if not passed]
     print(f"case {label}: {len(checks)} checks, {len(misses)} failures, {time.monotonic() - started:.1f} s",
           file=sys.stderr)

@@ -29,6 +29,7 @@ module logic_tb;
   localparam logic [31:0] RETRY_EN    = 32'h04;
   localparam logic [31:0] OVERRIDE_EN = 32'h08;
   localparam logic [31:0] FREEZE      = 32'h10;
+  localparam logic [31:0] LOAD_MEAN   = 32'h20;
   localparam logic [31:0] COUNT_CLEAR = 32'h40;
 
   localparam logic [3:0] IDLE         = 4'd0;
@@ -708,6 +709,189 @@ module logic_tb;
              cal_words, words - write_word);
   endtask
 
+  // LOCK HELD WITHOUT A SIGNAL
+  // With noise off, a dark input gives data without transitions, which only the no-signal check notices. The
+  // loss is counted from the last word with a transition, as the front end's tail and the offset loop's
+  // recovery can still move the data once after the light goes.
+  localparam int QUIET_DEFAULT_WORDS = 32;
+  localparam int QUIET_PIPELINE_WORDS = 4;   // transition flag, lock register and state
+  localparam int DARK_WAIT_WORDS = 1500;     // light off to giving up on the loss
+  localparam int FREEZE_LIMIT_WORDS = 512;
+  localparam int LONGEST_BURST_WORDS = 230;  // the training code's longest scan burst
+
+  localparam int FREEZE_HOLD_WORDS = 2000;
+  localparam int DARK_LEAD_WORDS = 100;      // freeze to light off
+
+  int last_transition = -1;   // word of the last transition flag
+  int freeze_from = -1;       // word at which freeze last rose
+
+  always @(posedge clk_word) begin
+    #600;
+    if (dut.recovery.transition)
+      last_transition = words;
+    if (dut.freeze && freeze_from < 0)
+      freeze_from = words;
+    if (!dut.freeze)
+      freeze_from = -1;
+  end
+
+  // Waits from the light going until lock is low and TRACK is left, and returns both words.
+  task automatic wait_loss(input int limit, output int drop_word, output int leave_word);
+    int start;
+    start = words;
+    drop_word = -1;
+    leave_word = -1;
+    while ((drop_word < 0 || leave_word < 0) && words - start < limit) begin
+      @(posedge clk_word);
+      #700;
+      if (!lock && drop_word < 0)
+        drop_word = words;
+      if (state != TRACK && leave_word < 0)
+        leave_word = words;
+    end
+  endtask
+
+  // Waits until a number of words before the light goes.
+  task automatic wait_dark(input int lead, output int dark_word);
+    real dark_from_us = 0.0;
+    void'($value$plusargs("dark_from_us=%f", dark_from_us));
+    check($realtime < dark_from_us * 1.0e6 - (lead + 100) * 8000.0,
+          $sformatf("ready at %0.2f us, less than %0d words before the light goes", $realtime * 1.0e-6, lead + 100));
+    while ($realtime < dark_from_us * 1.0e6 - lead * 8000.0)
+      @(posedge clk_word);
+    dark_word = words + lead;
+  endtask
+
+  // A quiet limit of 0 is taken as 32, which LOCK_QUAL reads back.
+  task automatic case_quiet_zero();
+    logic [31:0] value;
+    bit          locked;
+    int          dark_word, drop_word, leave_word;
+    bring_up(12000, locked);
+    if (!locked)
+      return;
+    apb_write(LOCK_QUAL, 32'h0004);
+    apb_read(LOCK_QUAL, value);
+    check(value == 32'h2004, $sformatf("LOCK_QUAL reads %h after a quiet limit of 0 is written", value));
+    wait_dark(0, dark_word);
+    check(state == TRACK && lock, "TRACK or lock lost before the light goes");
+
+    wait_loss(DARK_WAIT_WORDS, drop_word, leave_word);
+    check(drop_word >= 0 && leave_word >= 0, $sformatf("lock %b in state %0d %0d words after the light goes", lock,
+                                                       state, DARK_WAIT_WORDS));
+    if (leave_word < 0)
+      return;
+    check(leave_word - last_transition <= QUIET_DEFAULT_WORDS + QUIET_PIPELINE_WORDS,
+          $sformatf("TRACK left %0d words after the last transition", leave_word - last_transition));
+    check(state == ACQUIRE, $sformatf("state %0d after the loss, not ACQUIRE", state));
+    $display("info: %s light off at word %0d, last transition %0d words later, lock low %0d and ACQUIRE %0d words later",
+             case_name, dark_word, last_transition - dark_word, drop_word - dark_word, leave_word - dark_word);
+  endtask
+
+  // Holds freeze until FREEZE_HOLD_WORDS after it rose, and checks that lock stays low in ACQUIRE.
+  task automatic hold_freeze(input int hold_from);
+    int relocked;
+    relocked = -1;
+    while (words - hold_from < FREEZE_HOLD_WORDS) begin
+      @(posedge clk_word);
+      #700 if ((lock || state != ACQUIRE) && relocked < 0)
+        relocked = words;
+    end
+    check(relocked < 0, $sformatf("lock %b in state %0d %0d words into the held freeze", lock, state,
+                                  relocked - hold_from));
+  endtask
+
+  // Freeze held far past a scan burst with the light removed. The no-signal check must drop lock within its
+  // limit, before the freeze limit, and lock must stay low while freeze is held. With the light back and
+  // freeze released the sequencer must lock again.
+
+  task automatic case_freeze_dark();
+    logic [31:0] status;
+    bit          locked, reached;
+    int          dark_word, drop_word, leave_word, hold_from, release_word;
+    real         dark_to_us = 0.0;
+    void'($value$plusargs("dark_to_us=%f", dark_to_us));
+    bring_up(12000, locked);
+    if (!locked)
+      return;
+    wait_dark(DARK_LEAD_WORDS, dark_word);
+    apb_write(CTRL, START | FREEZE | LOAD_MEAN);
+    hold_from = freeze_from;
+    while (words < dark_word)
+      @(posedge clk_word);
+    check(state == TRACK && lock, "TRACK or lock lost before the light goes");
+
+    wait_loss(DARK_WAIT_WORDS, drop_word, leave_word);
+    check(drop_word >= 0 && leave_word >= 0, $sformatf("lock %b in state %0d %0d words after the light goes", lock,
+                                                       state, DARK_WAIT_WORDS));
+    if (leave_word < 0)
+      return;
+    check(leave_word - last_transition <= QUIET_DEFAULT_WORDS + QUIET_PIPELINE_WORDS,
+          $sformatf("TRACK left %0d words after the last transition", leave_word - last_transition));
+    check(drop_word - hold_from < FREEZE_LIMIT_WORDS,
+          $sformatf("lock drops %0d words into the freeze, not before the freeze limit", drop_word - hold_from));
+    $display("info: %s freeze at word %0d, light off at %0d, last transition %0d words later, lock low %0d and ACQUIRE %0d words later",
+             case_name, hold_from, dark_word, last_transition - dark_word, drop_word - dark_word,
+             leave_word - dark_word);
+
+    hold_freeze(hold_from);
+
+    check($realtime > dark_to_us * 1.0e6, $sformatf("freeze released at %0.2f us, before the light returns",
+                                                    $realtime * 1.0e-6));
+    apb_write(CTRL, START);
+    release_word = words;
+    wait_state(states(TRACK, FAIL_ACQUIRE, FAIL_ACQUIRE, FAIL_ACQUIRE), RELOCK_WORDS, reached);
+    check(reached && state == TRACK && lock, $sformatf("no TRACK with lock %0d words after freeze is released",
+                                                       RELOCK_WORDS));
+    apb_read(STATUS, status);
+    check(status[23:16] == 8'd1, $sformatf("STATUS %h, expected one loss", status));
+    $display("info: %s freeze released at word %0d after the light returns, TRACK with lock %0d words later",
+             case_name, release_word, words - release_word);
+  endtask
+
+  // Freeze held with the light on. Lock must hold through the longest scan burst and drop at the freeze
+  // limit, stay low while freeze is held, and return once freeze is released.
+  task automatic case_freeze_limit();
+    logic [31:0] status;
+    bit          locked, reached;
+    int          drop_word, leave_word, hold_from, release_word;
+    bring_up(12000, locked);
+    if (!locked)
+      return;
+    apb_write(CTRL, START | FREEZE | LOAD_MEAN);
+    hold_from = freeze_from;
+    while (words - hold_from < LONGEST_BURST_WORDS) begin
+      @(posedge clk_word);
+      #700 if (!lock || state != TRACK)
+        break;
+    end
+    check(lock && state == TRACK, $sformatf("lock %b in state %0d %0d words into the freeze", lock, state,
+                                            words - hold_from));
+
+    wait_loss(FREEZE_HOLD_WORDS, drop_word, leave_word);
+    check(drop_word >= 0 && leave_word >= 0, $sformatf("lock %b in state %0d %0d words into the freeze", lock,
+                                                       state, words - hold_from));
+    if (leave_word < 0)
+      return;
+    check(drop_word - hold_from >= FREEZE_LIMIT_WORDS && drop_word - hold_from <= FREEZE_LIMIT_WORDS + 2,
+          $sformatf("lock drops %0d words into the freeze", drop_word - hold_from));
+    check(leave_word - drop_word <= 1, $sformatf("TRACK left %0d words after lock drops", leave_word - drop_word));
+    $display("info: %s freeze at word %0d, lock low %0d and ACQUIRE %0d words later", case_name, hold_from,
+             drop_word - hold_from, leave_word - hold_from);
+
+    hold_freeze(hold_from);
+
+    apb_write(CTRL, START);
+    release_word = words;
+    wait_state(states(TRACK, FAIL_ACQUIRE, FAIL_ACQUIRE, FAIL_ACQUIRE), RELOCK_WORDS, reached);
+    check(reached && state == TRACK && lock, $sformatf("no TRACK with lock %0d words after freeze is released",
+                                                       RELOCK_WORDS));
+    apb_read(STATUS, status);
+    check(status[23:16] == 8'd1, $sformatf("STATUS %h, expected one loss", status));
+    $display("info: %s freeze released at word %0d, TRACK with lock %0d words later", case_name, release_word,
+             words - release_word);
+  endtask
+
   // RUN
   initial begin
     string label;
@@ -745,6 +929,12 @@ module logic_tb;
         case_light_loss();
       else if (chosen == "window_writes")
         case_window_writes();
+      else if (chosen == "quiet_zero")
+        case_quiet_zero();
+      else if (chosen == "freeze_dark")
+        case_freeze_dark();
+      else if (chosen == "freeze_limit")
+        case_freeze_limit();
       else
         $fatal(1, "logic_tb: unknown case %s", chosen);
     end
