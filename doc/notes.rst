@@ -961,7 +961,7 @@ Register rows for the datasheet, replacing the STATUS row and adding LOCK_QUAL:
      - LOCK_QUAL
      - RW
      - [3:0] share: lock needs at most 2^-share of the edge samples between equal data bits to differ from
-       them; [15:8] words without a transition that clear lock, 0 turns the check off; reset 4 and 32
+       them; [15:8] words without a transition that clear lock, a write of 0 sets 32; reset 4 and 32
 
 The training code writes LOCK_QUAL with its reset values. During the PRBS count it reads STATUS at every poll
 (at most 1024 words apart) and takes lock as lost when lock is low, the state is not TRACK, or the loss count
