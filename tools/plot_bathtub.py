@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -9,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import plot_commit  # noqa: E402
+
 RUNS = {"plus": ("+300 ppm", "tab:blue"), "minus": ("-300 ppm", "tab:red")}
 FLOOR = 1e-16  # lowest rate drawn
 
@@ -26,8 +30,9 @@ def read_table(path, columns):
 def main():
     parser = argparse.ArgumentParser(description="bathtub of the model bench: scanned bursts and the error estimate")
     parser.add_argument("folder", nargs="?", default="build/signoff/klarit/spec/model/tt")
-    parser.add_argument("--run", required=True, help="the run that made the folder, named in the title")
+    parser.add_argument("--run", help="which run made the folder, named in the title beside its commit")
     parser.add_argument("--out", default=str(ROOT / "doc/img/bathtub.png"))
+    plot_commit.add_argument(parser)
     args = parser.parse_args()
     folder = ROOT / args.folder
 
@@ -62,7 +67,9 @@ def main():
     axis.set_xlim(-20, 20)
     axis.set_xlabel("interpolator codes from the lock point (15.6 ps a code)")
     axis.set_ylabel("bit error rate")
-    axis.set_title(f"Bathtub of the model at tt, {uapp} uApp\n{args.run}", fontsize=9)
+    commit = plot_commit.commit(args)
+    source = f"{args.run}, commit {commit}" if args.run else f"run of {commit}"
+    axis.set_title(f"Bathtub of the model at tt, {uapp} uApp\n{source}", fontsize=9)
     axis.grid(True, which="major", alpha=0.3)
     axis.legend(fontsize=7, loc="center")
     figure.tight_layout()

@@ -12,6 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+import plot_commit  # noqa: E402
 
 DECK = """trace S21 for the loss plot
 .include {root}/spice/channel.sp
@@ -47,6 +48,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/plot_channel", help="run folder, relative to the project root")
     parser.add_argument("--reuse", action="store_true", help="read s21.txt already in the run folder")
     parser.add_argument("--output", default="doc/img/channel_loss.png")
+    plot_commit.add_argument(parser)
     args = parser.parse_args(argv)
 
     folder = (ROOT / args.run).resolve()
@@ -67,7 +69,7 @@ def main(argv=None):
     axes.grid(True, which="both", linewidth=0.3)
     version_file = folder / "version.txt"
     version = version_file.read_text().strip() if version_file.exists() else "ngspice"
-    axes.set_title(f"Package trace in 50 ohm, run {folder.name} ({version})", fontsize=9)
+    axes.set_title(f"Package trace in 50 ohm, run of {plot_commit.commit(args)} ({version})", fontsize=9)
     figure.tight_layout()
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+import plot_commit  # noqa: E402
 
 MIDBAND_HZ = 100e6
 
@@ -40,6 +41,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the frontend's transimpedance and input-referred noise.")
     parser.add_argument("runs", nargs="+", help="run folders of the frontend bench (spec/frontend/CORNER_temp_T)")
     parser.add_argument("--output", default="doc/img/frontend.png")
+    plot_commit.add_argument(parser)
     args = parser.parse_args(argv)
 
     folders = [Path(run).resolve() for run in args.runs]
@@ -59,8 +61,8 @@ def main(argv=None):
     noise_axes.set_ylabel("input noise (pA/rtHz)")
     noise_axes.set_xlim(1e-3, 10)
     noise_axes.grid(True, which="both", linewidth=0.3)
-    runs = sorted({folder.parents[2].name for folder in folders})
-    figure.suptitle(f"Frontend, photodiode to LA output, extracted TIA, run {', '.join(runs)}", fontsize=9)
+    figure.suptitle(f"Frontend, photodiode to LA output, extracted TIA, run of {plot_commit.commit(args)}",
+                    fontsize=9)
     figure.tight_layout()
     output = ROOT / args.output
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
+import plot_commit  # noqa: E402
 from la_eye_post import START, UI, eye_figures  # noqa: E402
 
 
@@ -29,6 +30,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Fold the LA output of la_eye runs into eye diagrams.")
     parser.add_argument("runs", nargs="+", help="run folders of the la_eye bench (spec/la_eye/CORNER_temp_T)")
     parser.add_argument("--output", default="doc/img/la_eye.png")
+    plot_commit.add_argument(parser)
     args = parser.parse_args(argv)
 
     folders = [Path(run).resolve() for run in args.runs]
@@ -53,8 +55,7 @@ def main(argv=None):
         panel.set_xlabel("time from crossing (ps)")
         panel.grid(True, linewidth=0.3)
     axes[0][0].set_ylabel("LA outp - outn (mV)")
-    runs = sorted({folder.parents[2].name for folder in folders})
-    figure.suptitle(f"LA output at 500 uApp, extracted TIA, run {', '.join(runs)}", fontsize=9)
+    figure.suptitle(f"LA output at 500 uApp, extracted TIA, run of {plot_commit.commit(args)}", fontsize=9)
     figure.tight_layout()
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)

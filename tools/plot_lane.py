@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import plot_commit  # noqa: E402
+
 UI = 500e-12
 
 
@@ -17,6 +20,7 @@ def main():
     parser = argparse.ArgumentParser(description="lane eye at the sampler input, folded on the data clock")
     parser.add_argument("run", nargs="?", default="build/signoff/klarit/spec/lane/tt", help="folder of a lane run")
     parser.add_argument("--out", default=str(ROOT / "doc/img/lane_eye.png"))
+    plot_commit.add_argument(parser)
     args = parser.parse_args()
     folder = ROOT / args.run
     path = folder / "analog.txt"
@@ -42,7 +46,7 @@ def main():
     axes.axvline(UI * 1e12, color="k", linewidth=0.8, linestyle="--")
     axes.set_xlabel("time from ck_i rising (ps)")
     axes.set_ylabel("sampler input (mV, differential)")
-    axes.set_title(f"Lane eye at 20 uApp, extracted TIA, run {args.run}", fontsize=8)
+    axes.set_title(f"Lane eye at 20 uApp, extracted TIA, run of {plot_commit.commit(args)}", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.out)

@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import plot_commit  # noqa: E402
+
 STATES = {0: "IDLE", 1: "SETTLE", 2: "CALIBRATE", 3: "ACQUIRE", 4: "TRACK", 9: "FAIL_SETTLE", 10: "FAIL_CAL",
           11: "FAIL_ACQUIRE"}
 
@@ -30,6 +33,7 @@ def main():
     parser.add_argument("trace", nargs="?", default="build/signoff/klarit/spec/model/tt/trace_plus.txt")
     parser.add_argument("--until-us", type=float, default=40.0, help="end of the plotted span")
     parser.add_argument("--out", default=str(ROOT / "doc/img/training.png"))
+    plot_commit.add_argument(parser)
     args = parser.parse_args()
     time, state, code, integrator, lock = read_trace(ROOT / args.trace)
     shown = time <= args.until_us
@@ -47,7 +51,7 @@ def main():
     axes[3].step(time[shown], lock[shown], where="post")
     axes[3].set_ylabel("lock")
     axes[3].set_xlabel("time from reset (us)")
-    figure.suptitle(f"Training on the model, typical corner, +300 ppm ({args.trace})", fontsize=9)
+    figure.suptitle(f"Training on the model, typical corner, +300 ppm, run of {plot_commit.commit(args)}", fontsize=9)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
