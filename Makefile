@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 MODEL_SOURCES = $(wildcard model/*.sv model/*.svh rtl/*.sv fw/*.c fw/*.h)
 
-.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset flow crossed loop-offset jtol plots standin clean
+.PHONY: all setup rtl lint layout extract model params lane test pytest pending signoff logic reset flow crossed loop-offset jtol plots standin area clean
 
 all: rtl model layout
 
@@ -92,6 +92,13 @@ jtol: rtl model
 # Each block's shortest bench at the crossed corners, outside CI.
 crossed: rtl
 	$(PYTHON) tools/crossed.py -j 2
+
+# AREA BY BLOCK
+# The logic's core area is read from a flow run, the sign-off's by default (AREA_FLOW=build/flow_run/spec/flow/tt
+# after make flow).
+AREA_FLOW ?= build/signoff/klarit/spec/flow/tt
+area: layout
+	$(KLAYOUT_PYTHON) tools/area.py --flow $(AREA_FLOW)
 
 # TESTS AND SIGN-OFF
 pytest: rtl model
