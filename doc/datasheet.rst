@@ -650,6 +650,151 @@ data path are overcounted. With the data quiet the block drew 8.84 mW (clock tre
 that no activity changes. A figure from a simulation of the routed netlist in TRACK was not made. The
 specification's 40 pJ/bit is held by the slice's row.
 
+Area by block
+-------------
+
+The slice's blocks take 0.521 mm2 and the logic's core 0.150 mm2. The decoupling is 83 % of the slice. The
+figures are printed by ``make area`` (``tools/area.py``), which reads the netlists of 05fdfe8 and flattens every
+instance with its multiplier.
+
+A block's area is found in one of three ways.
+
+- The TIA is drawn, and its area is the bounding box of its cell in the GDS of ``make layout`` (layout/tia.py
+  as of 3232487).
+- The pad and pin protection, the filters, the decoupling and the clamps are arrays of large devices, and their
+  area is the sum of their kit devices' drawn areas: W x L with the source and drain areas for a MOS device or
+  MOS capacitor (W is the width over all fingers), W x L for a MIM plate, W x L with 2.08 um of head at each end
+  for res_high_po and res_xhigh_po (0.33 um for res_generic_po), W x L for a metal resistor and the area of a
+  diode.
+- Every other block is not drawn yet, and its area is estimated as its device area times 3.66, the TIA's own
+  ratio of cell area to device area. MIM plates are left out of that ratio and added at their own area, because
+  a plate needs no diffusion spacing, contacts or wiring channels within it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 17 17 16
+
+   * - Block
+     - Count
+     - Devices (um2)
+     - Area (um2)
+     - Basis
+   * - Pad protection, signal and dummy (pad_esd)
+     - 2
+     - 828
+     - 828
+     - devices
+   * - Pin protection of pd_bias, dummy_return and quiet_ground (pin_esd)
+     - 3
+     - 642
+     - 642
+     - devices
+   * - Dummy input's source (pd_match)
+     - 1
+     - 430
+     - 430
+     - devices
+   * - Photodiode bias filter (pd_filter)
+     - 1
+     - 3,006
+     - 3,006
+     - devices
+   * - TIA supply filter (supply_filter)
+     - 1
+     - 15,067
+     - 15,067
+     - devices
+   * - TIA
+     - 1
+     - 1,110
+     - 3,795
+     - layout
+   * - LA
+     - 1
+     - 914
+     - 3,345
+     - estimate
+   * - Offset loop, 19,881 of it the 40 pF MIM
+     - 1
+     - 20,370
+     - 21,669
+     - estimate
+   * - Bias
+     - 1
+     - 936
+     - 2,139
+     - estimate
+   * - Interpolators (pi)
+     - 2
+     - 684
+     - 2,236
+     - estimate
+   * - Clock buffers (clkbuf)
+     - 2
+     - 722
+     - 1,838
+     - estimate
+   * - Samplers
+     - 4
+     - 1,286
+     - 4,706
+     - estimate
+   * - Deserialiser
+     - 1
+     - 528
+     - 1,932
+     - estimate
+   * - Word buffers
+     - 18
+     - 69
+     - 253
+     - estimate
+   * - Decoupling of vdd_fe, vdd_ck (600 pF each) and vdd_dig (1.8 nF)
+     - 3
+     - 433,002
+     - 433,002
+     - devices
+   * - Rail clamps
+     - 3
+     - 23,621
+     - 23,621
+     - devices
+   * - Ground tie between vss_dig and vss_ck
+     - 1
+     - 856
+     - 856
+     - devices
+   * - rx_slice's own 3 pF MIM, its resistor and the ground strap
+     - 3
+     - 1,905
+     - 1,905
+     - devices
+   * - Slice
+     -
+     - 505,977
+     - 521,270
+     -
+   * - rx_logic, routed
+     - 1
+     -
+     - 149,954
+     - flow core
+   * - Sum
+     -
+     -
+     - 671,224
+     -
+
+The logic's figure is the core area in the final report of the flow bench (``signoff sim signoff/klarit.toml
+flow``, with rtl/ and flow/ as of b9c0527), floorplanned at 40 % utilisation and 47 % once routed. The sum leaves
+out the bond pads, the wiring between blocks and the space around them.
+
+The TIA is a matched cell with a guard ring and dummy devices, so its ratio likely overstates the blocks that
+are built like logic. The deserialiser's 41 flops with their clock buffers and load-balancing dummies come to
+47 um2 a flop, against 20 um2 for the kit's sky130_fd_sc_hd__dfxtp_1. The metal resistors (the ground strap, the
+supply filter's and the damping resistors of the decoupling) are counted as if they took their own area, and
+every pw2nd diode carries its sidewall as area, about 14 % above its drawing.
+
 Plots
 -----
 

@@ -115,7 +115,7 @@ def read_netlists(paths):
             if card == ".subckt":
                 if current is not None:
                     raise AreaError(f"{where}: .subckt inside {current.name}")
-                positional, params = split_params(words[1:], where)
+                positional, params = split_params([word for word in words[1:] if word.lower() != "params:"], where)
                 if not positional:
                     raise AreaError(f"{where}: .subckt without a name")
                 current = Subckt(positional[0].lower(), positional[1:], params)
@@ -293,7 +293,7 @@ def core_area(run):
     """The routed logic's core area in um2 from the flow's final report."""
     path = Path(run) / "orfs/logs/sky130hd/klarit/base/6_report.json"
     if not path.is_file():
-        raise AreaError(f"{path}: missing, run make flow first or name the flow's run folder")
+        raise AreaError(f"{path}: missing, so no flow has finished in that run folder")
     try:
         metrics = json.loads(path.read_text())
     except json.JSONDecodeError as error:
@@ -370,6 +370,7 @@ def main(argv=None):
         shown = f"{devices:12.0f}" if devices is not None else f"{'':12}"
         print(f"{name:<18} {count:6.0f} {shown} {area:10.0f}  {basis}")
     analog = sum(area for name, _, _, area, _ in rows if name != "rx_logic")
+    print(f"analog_devices_um2 = {sum(block.devices for block in blocks.values()):.0f}")
     print(f"analog_area_um2 = {analog:.0f}")
     if logic is not None:
         print(f"logic_core_um2 = {logic:.0f}")
