@@ -116,3 +116,10 @@ def test_netlists_outside_git_fail(tmp_path):
     deck.write_text(".subckt rx_slice a b\n.ends\n")
     with pytest.raises(AreaError, match="no git commit"):
         commit([deck])
+
+
+def test_every_block_of_the_slice_has_a_rule():
+    blocks = block_areas(read_netlists(sorted((ROOT / "spice").glob("*.sp"))))
+    rows, factor = table(blocks, 3795.0)
+    assert factor > 1
+    assert {name for name, *_ in rows} >= {"tia", "la", "sampler", "decap"}
