@@ -87,6 +87,10 @@ def test_gds_bounding_box(tmp_path):
         cell_area(gds, "la")
     with pytest.raises(AreaError, match="missing"):
         cell_area(tmp_path / "absent.gds", "tia")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(gds.read_bytes()[:100])
+    with pytest.raises(AreaError):
+        cell_area(garbled, "tia")
 
 
 def flow_report(folder, text):

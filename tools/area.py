@@ -279,7 +279,10 @@ def cell_area(gds, cell):
     import klayout.db as db
 
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise AreaError(f"{gds}: {error}") from None
     found = layout.cell(cell)
     if found is None:
         raise AreaError(f"{gds}: no cell {cell}")
