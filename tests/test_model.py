@@ -437,6 +437,51 @@ def test_sensitivity_of_a_linear_eye():
     """A margin of 7.0345 sigma gives 1e-12, so 100 mV at 20 uApp against 10 mV reaches it at 14.07 uApp."""
     samples = synthetic_samples([100.0, 100.0])
     assert sensitivity.q_inverse(1e-12) == pytest.approx(7.0345, abs=1e-3)
-    found = sensitivity.sensitivity(samples, 20e-6, 10.0, 0.0, 0.0, 0.2)
+    found = sensitivity.sensitivity(samples, 20e-6, noise_mv=10.0, sampler_noise_mv=0.0, jitter_ps=0.0, swing_v=0.2)
     assert found == pytest.approx(20 * 7.0345 / 10, rel=1e-3)
     assert sensitivity.q_inverse(0.5 * math.erfc(9.0 / math.sqrt(2))) == pytest.approx(9.0, abs=1e-6)
+
+
+LINEAR = dict(noise_mv=10.0, sampler_noise_mv=0.0, jitter_ps=0.0, swing_v=0.2)
+
+
+def test_interference_comes_off_every_margin():
+    """12 mV of interference on a 100 mV eye at 20 uApp: 70.345 + 12 mV of signal, so 16.47 uApp."""
+    samples = synthetic_samples([100.0, 100.0])
+    found = sensitivity.sensitivity(samples, 20e-6, interference_mv=12.0, **LINEAR)
+    assert found == pytest.approx(20 * (70.345 + 12.0) / 100, rel=1e-3)
+
+
+def test_offset_takes_the_worse_side():
+    """An offset helps one polarity and hurts the other, so the rate is never below the centred one."""
+    samples = synthetic_samples([60.0, 60.0])
+    centred = sensitivity.log_ber(samples, 1.0, **LINEAR)
+    moved = sensitivity.log_ber(samples, 1.0, offset_mv=5.0, **LINEAR)
+    # 5 mV at the sampler is 5.02 mV in the linear output through the 200 mV tanh
+    linear = 200.0 * math.atanh(5.0 / 200.0)
+    expected = 0.5 * (0.5 * math.erfc((60.0 - linear) / 10.0 / math.sqrt(2)) + 0.5 * math.erfc((60.0 + linear) / 10.0 / math.sqrt(2)))
+    assert math.exp(moved) == pytest.approx(expected, rel=1e-6)
+    assert moved > centred
+    # the sign of the samples' own threshold does not change the worse side
+    shifted = synthetic_samples([60.0, 60.0], threshold_mv=2.0)
+    mirrored = synthetic_samples([60.0, 60.0], threshold_mv=-2.0)
+    assert sensitivity.log_ber(shifted, 1.0, offset_mv=5.0, **LINEAR) == pytest.approx(
+        sensitivity.log_ber(mirrored, 1.0, offset_mv=5.0, **LINEAR), rel=1e-9)
+
+
+def test_dither_averages_the_rate_over_the_codes():
+    """Codes -1, 0 and +1 with margins 40, 60 and 50 mV: the mean of their three rates."""
+    parts = []
+    for steps, margin in ((-1, 40.0), (0, 60.0), (1, 50.0)):
+        part = synthetic_samples([margin, margin])
+        part["steps"] = np.full(2, float(steps))
+        parts.append(part)
+    samples = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+    expected = np.mean([0.5 * math.erfc(margin / 10.0 / math.sqrt(2)) for margin in (40.0, 60.0, 50.0)])
+    assert math.exp(sensitivity.log_ber_dithered(samples, 1, 1.0, **LINEAR)) == pytest.approx(expected, rel=1e-9)
+    # no dither reads the chosen code alone
+    assert math.exp(sensitivity.log_ber_dithered(samples, 0, 1.0, **LINEAR)) == pytest.approx(
+        0.5 * math.erfc(6.0 / math.sqrt(2)), rel=1e-9)
+    # a dither wider than the samples fails
+    with pytest.raises(ValueError):
+        sensitivity.log_ber_dithered(samples, 2, 1.0, **LINEAR)

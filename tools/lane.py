@@ -12,7 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import corner  # noqa: E402
+import interference  # noqa: E402
 import measure  # noqa: E402
+import sensitivity  # noqa: E402
 import stimulus  # noqa: E402
 import spice_run  # noqa: E402
 
@@ -22,6 +24,12 @@ LEAD = 4e-9
 BITS_SENT = 300
 COMPARE_START = 16e-9
 CODE_PS = 1000 / 64
+WORD = 8e-9
+# Deterministic terms of the error estimate. The residual offset after trim is the sampler_offset row's limit,
+# which every mismatch sample of the sampler bench must hold at every corner, since this bench runs no mismatch.
+# The CDR dithers by a code between bursts in lock, and the estimate averages over twice that.
+RESIDUAL_OFFSET_MV = 12.0
+DITHER_CODES = 2
 
 
 def run_ngspice(folder, name, deck):
@@ -164,6 +172,7 @@ def lane_deck(header, netlist, code, trims, bits, ipp, stop, starts, analysis=No
 * BENCH
 {SUPPLY_NETWORK}
 {RETURNS}
+{PIN_PROBES}
 iref board_vdd_fe iref_pin 50u
 {photocurrent(bits, ipp)}
 xchannel iph pad land 0 channel
@@ -212,6 +221,13 @@ lbond_dummy_return dummy_return bond_dummy_return 1n
 rbond_dummy_return bond_dummy_return land 0.1
 lbond_quiet_ground quiet_ground bond_quiet_ground 1n
 rbond_quiet_ground bond_quiet_ground 0 0.1"""
+# Current sources at the pins, zero but for the .ac runs, which drive them in turn.
+PIN_PROBES = "\n".join(f"iac_{pin} 0 {pin} dc 0 ac 0" for pin in interference.PINS)
+PIN_VECTORS = " ".join(f"v({pin})" for pin in interference.PINS)
+PIN_CASES = "\n".join(f"""alter @iac_{pin}[acmag] = 1
+ac dec 20 1e6 1e10
+wrdata lane_ac_{pin}.txt v(xrx.laoutp)-v(xrx.laoutn) {PIN_VECTORS}
+alter @iac_{pin}[acmag] = 0""" for pin in interference.PINS)
 RAIL_VECTORS = " ".join(f"i(vsupply_{rail}) v(vdd_{rail})-v(vss_{rail}) v(vss_{rail})" for rail in RAILS)
 
 TRANSIENT = """.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) """ + \
@@ -219,6 +235,7 @@ TRANSIENT = """.save v(clk_div) {saved} v(xrx.laoutp) v(xrx.laoutn) v(xrx.ck_i) 
 .tran 20p {stop}
 .control
 set num_threads=1
+""" + PIN_CASES + """
 run
 wrdata words.txt v(clk_div) {saved}
 wrdata analog.txt v(xrx.laoutp)-v(xrx.laoutn) v(xrx.ck_i) v(xrx.ck_ib) """ + RAIL_VECTORS + """
@@ -470,7 +487,6 @@ def model_bench(folder, params, vdd, ipp):
     for key, value in rates.items():
         print(f"{key} = {value:.3e}")
     eye_edges(folder, params, ipp)
-    error_estimate(folder, params, ipp)
 
 
 def eye_edges(folder, params, ipp):
@@ -483,37 +499,79 @@ def eye_edges(folder, params, ipp):
     (folder / "scan_eye.txt").write_text("\n".join(lines) + "\n")
 
 
-def error_estimate(folder, params, ipp):
-    """Sensitivity at 1e-12 and the Q at 20 uApp from the noise-free data samples at the hand-off code.
+def error_estimate(folder, eye, samples, ipp, terms):
+    """Sensitivity at 1e-12 and the Q at 20 uApp from the model's noise-free data samples at the lane's code.
 
-    The code and trims are those that the logic and training code settle on at the lane's conditions (0 ppm,
-    the lane's start phase, nominal offsets). The rate against code at the bench's photocurrent goes to
-    ber_by_code.txt for the bathtub plot.
+    The samples, noise and jitter are the model's at the code and trims that the lane runs. The rate against
+    code at the bench's photocurrent goes to ber_by_code.txt for the bathtub plot.
     """
-    import sensitivity
-    figures = run_model(folder, "model_lock", model_binary("Vmodel_tb"), {
-        "mode": "handoff", "params": params, "ipp": ipp, "ppm": 0, "lane_phase": 1, "offsets": "nominal",
-        "settled": 1})
-    code = int(round(need(figures, "code", "lock")))
-    trims = {f"trim_{sampler}": int(round(need(figures, f"trim_{sampler}", "lock"))) for sampler in SAMPLERS}
-    samples = folder / "samples.txt"
-    eye = run_model(folder, "eye_lock", model_binary("Veye_tb"), {
-        "params": params, "ipp": ipp, "code": code, "lane_phase": 1, "noise": 0, "jitter": 0, "samples": samples,
-        **trims})
     names = ["noise_v", "noise_band_hz", "swing_v", "clock_jitter_ps", "data_jitter_ps", "sampler_noise_mv"]
     values = {name: need(eye, name, "eye") for name in names}
     try:
-        result = sensitivity.estimate(sensitivity.read_samples(samples), ipp, values)
+        table = sensitivity.read_samples(samples)
+        bare = sensitivity.estimate(table, ipp, values)
+        result = sensitivity.estimate(table, ipp, values, terms)
     except ValueError as error:
         raise SystemExit(f"lane: error estimate failed: {error}")
     sensitivity.write_by_code(folder / "ber_by_code.txt", result["by_code"], ipp)
     print(f"noise_band_hz = {values['noise_band_hz']:.4g}")
     print(f"noise_v = {values['noise_v']:.6g}")
-    print(f"estimate_code = {code}")
+    for name, value in terms.items():
+        print(f"estimate_{name} = {value:.4g}")
     for uapp, ber in result["curve"].items():
         print(f"ber_{uapp}uapp = {ber:.3e}")
+    print(f"sensitivity_noise_only_uapp = {bare['sensitivity_uapp']:.2f}")
     print(f"sensitivity_uapp = {result['sensitivity_uapp']:.2f}")
     print(f"q_20uapp = {result['q_20uapp']:.3f}")
+
+
+def model_param(path, name):
+    """A scalar of the model's parameter file, whose lines are name, index and value."""
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == name and fields[1] == "0":
+            try:
+                return float(fields[2])
+            except ValueError:
+                break
+    raise SystemExit(f"lane: {path} holds no number for {name}")
+
+
+def pin_transfers(folder):
+    """LA output per volt on each pin, from the lane's .ac runs that drive the pins in turn."""
+    output, nodes, frequency = [], [], None
+    try:
+        for pin in interference.PINS:
+            found, vectors = interference.read_complex(folder / f"lane_ac_{pin}.txt", 1 + len(interference.PINS))
+            if frequency is not None and not np.allclose(found, frequency, rtol=1e-9):
+                raise ValueError(f"lane_ac_{pin}.txt has other frequencies")
+            frequency = found
+            output.append(vectors[0])
+            nodes.append(vectors[1:])
+        return frequency, interference.pin_transfers(output, nodes)
+    except ValueError as error:
+        raise SystemExit(f"lane: pin transfers: {error}") from None
+
+
+def pin_interference(folder, analog, instants, zt):
+    """Interference in the LA's linear output from the pins' movement over whole words of the window, at its
+    largest over the data-sampling instants."""
+    frequency, transfers = pin_transfers(folder)
+    stop = COMPARE_START + np.floor((analog["time"][-1] - COMPARE_START) / WORD) * WORD
+    waveforms = {}
+    for rail in RAILS:
+        waveforms[f"vss_{rail}"] = analog[f"ground_{rail}"]
+        waveforms[f"vdd_{rail}"] = analog[f"ground_{rail}"] + analog[f"rail_{rail}"]
+    try:
+        grid, total, peaks = interference.interference(analog["time"], waveforms, frequency, transfers, COMPARE_START, stop)
+        sampled = interference.peak_at(grid, total, instants)
+    except ValueError as error:
+        raise SystemExit(f"lane: interference: {error}") from None
+    for pin, value in peaks.items():
+        print(f"interference_{pin}_ua = {value / zt * 1e6:.4f}")
+    print(f"interference_peak_ua = {np.abs(total).max() / zt * 1e6:.4f}")
+    print(f"interference_ua = {sampled / zt * 1e6:.4f}")
+    return sampled
 
 
 def handoff(folder, params, ipp):
@@ -530,7 +588,7 @@ def handoff(folder, params, ipp):
     for name, at in (("lock", lock_code), ("centre", (lock_code + shift) % 64)):
         eyes[name] = run_model(folder, f"model_eye_{name}", model_binary("Veye_tb"), {
             "params": params, "ipp": ipp, "code": at, "lane_phase": 1, "noise": 0, "jitter": 0,
-            **{f"trim_{sampler}": trims[sampler] for sampler in SAMPLERS}})
+            "samples": folder / f"samples_{name}.txt", **{f"trim_{sampler}": trims[sampler] for sampler in SAMPLERS}})
     margins = {name: need(eye, "margin_codes", "eye") for name, eye in eyes.items()}
     # The scanned centre comes from the noisy model, while the lane's devices are silent, so the code moves
     # only where the noise-free eye of the model agrees that the centre has more margin.
@@ -540,7 +598,8 @@ def handoff(folder, params, ipp):
     print(f"lock_margin_codes = {margins['lock']:.0f}")
     print(f"centre_margin_codes = {margins['centre']:.0f}")
     print(f"code_moved = {int(moved)}")
-    return (lock_code + shift) % 64 if moved else lock_code, trims, eyes["centre" if moved else "lock"]
+    chosen = "centre" if moved else "lock"
+    return (lock_code + shift) % 64 if moved else lock_code, trims, eyes[chosen], folder / f"samples_{chosen}.txt"
 
 
 def centre_shift(rows, lock_code):
@@ -581,7 +640,7 @@ def main():
         if args.model:
             model_bench(folder, params, vdd, ipp)
             return
-        code, trims, eye = handoff(folder, params, ipp)
+        code, trims, eye, sample_file = handoff(folder, params, ipp)
         model_height = need(eye, "eye_height_mv", "eye")
         print(f"model_eye_height_mv = {model_height:.2f}")
         print(f"model_margin_codes = {need(eye, 'margin_codes', 'eye'):.0f}")
@@ -661,6 +720,11 @@ def main():
     # Differences are taken on the circle of one UI, as the means are.
     differences = [(model_crossings[name] - lane_crossings[name] + UI * 0.5e12) % (UI * 1e12) - UI * 0.5e12 for name in ("rise", "fall")]
     print(f"timing_error_ps = {max(abs(value) for value in differences):.2f}")
+
+    # ERROR ESTIMATE
+    interference_v = pin_interference(folder, analog, instants, model_param(params, "zt_ohm"))
+    error_estimate(folder, eye, sample_file, ipp, {"offset_mv": RESIDUAL_OFFSET_MV, "interference_mv": interference_v * 1e3,
+                                               "dither_codes": DITHER_CODES})
 
 
 def peak_to_peak(time, values, start, stop):

@@ -44,22 +44,35 @@ def q_inverse(ber):
     return 0.5 * (low + high)
 
 
-def log_ber(samples, scale, noise_mv, sampler_noise_mv, jitter_ps, swing_v):
+def log_ber(samples, scale, noise_mv, sampler_noise_mv, jitter_ps, swing_v, offset_mv=0.0, interference_mv=0.0):
     """ln of the mean over the samples of Q(margin / sigma).
 
     The margin is taken in the linear output before compression, from the sampler's threshold moved through
     the tanh, less the level below which the sampler resolves too late, so that a late decision counts as a
-    wrong one. Noise and jitter are Gaussian, the jitter turned into voltage through the local slope.
+    wrong one. Noise and jitter are Gaussian, the jitter turned into voltage through the local slope. A
+    residual offset moves the threshold either way and the worse side is kept; interference in the linear
+    output takes its peak off every margin.
     """
     sign = 2.0 * samples["sent"] - 1.0
     linear_mv = samples["linear_v"] * scale * 1e3
-    threshold_mv = -swing_v * 1e3 * np.arctanh(np.clip(samples["threshold_mv"] / (swing_v * 1e3), -0.999, 0.999))
-    margin_mv = sign * (linear_mv - threshold_mv) - samples["late_mv"]
     slope_mv = samples["slope_v_per_ps"] * scale * 1e3 * jitter_ps
     sigma_mv = np.sqrt(noise_mv ** 2 + sampler_noise_mv ** 2 + slope_mv ** 2)
-    terms = log_q(margin_mv / sigma_mv)
-    top = terms.max()
-    return float(top + math.log(np.exp(terms - top).mean()))
+    worst = -np.inf
+    for side in ((1.0, -1.0) if offset_mv else (0.0,)):
+        level = np.clip((samples["threshold_mv"] + side * offset_mv) / (swing_v * 1e3), -0.999, 0.999)
+        threshold_mv = -swing_v * 1e3 * np.arctanh(level)
+        margin_mv = sign * (linear_mv - threshold_mv) - samples["late_mv"] - interference_mv
+        terms = log_q(margin_mv / sigma_mv)
+        top = terms.max()
+        worst = max(worst, float(top + math.log(np.exp(terms - top).mean())))
+    return worst
+
+
+def log_ber_dithered(samples, dither_codes, scale, **common):
+    """ln of the rate averaged over the codes from -dither_codes to +dither_codes about the chosen one."""
+    rates = [log_ber(at_steps(samples, steps), scale, **common) for steps in range(-dither_codes, dither_codes + 1)]
+    top = max(rates)
+    return float(top + math.log(np.mean(np.exp(np.array(rates) - top))))
 
 
 def at_steps(samples, steps):
@@ -69,10 +82,10 @@ def at_steps(samples, steps):
     return {name: column[chosen] for name, column in samples.items()}
 
 
-def sensitivity(samples, ipp_run, noise_mv, sampler_noise_mv, jitter_ps, swing_v):
+def sensitivity(samples, ipp_run, dither_codes=0, **common):
     """Photocurrent in uApp at which the estimate reaches 1e-12, found by bisection on ln BER in ln ipp."""
     def gap(uapp):
-        return log_ber(samples, uapp * 1e-6 / ipp_run, noise_mv, sampler_noise_mv, jitter_ps, swing_v) - math.log(TARGET_BER)
+        return log_ber_dithered(samples, dither_codes, uapp * 1e-6 / ipp_run, **common) - math.log(TARGET_BER)
 
     low, high = SEARCH_UAPP
     if gap(high) > 0.0:
@@ -88,20 +101,25 @@ def sensitivity(samples, ipp_run, noise_mv, sampler_noise_mv, jitter_ps, swing_v
     return math.sqrt(low * high)
 
 
-def estimate(samples, ipp_run, figures, points_uapp=(8, 10, 12, 15, 20, 25, 30)):
-    """Sensitivity, Q at 20 uApp, the rate at a few photocurrents, and the rate against code at the run's own."""
+def estimate(samples, ipp_run, figures, terms=None, points_uapp=(8, 10, 12, 15, 20, 25, 30)):
+    """Sensitivity, Q at 20 uApp, the rate at a few photocurrents, and the rate against code at the run's own.
+
+    terms holds the deterministic ones: residual offset after trim (offset_mv, at the sampler), interference
+    in the linear output (interference_mv) and the CDR's dither (dither_codes, the rate averaged over them).
+    """
+    terms = dict(terms or {})
+    dither = int(terms.pop("dither_codes", 0))
     noise_mv = figures["noise_v"] * 1e3
     jitter_ps = math.hypot(figures["clock_jitter_ps"], figures["data_jitter_ps"])
     common = dict(noise_mv=noise_mv, sampler_noise_mv=figures["sampler_noise_mv"], jitter_ps=jitter_ps,
-                  swing_v=figures["swing_v"])
-    locked = at_steps(samples, 0)
-    curve = {uapp: math.exp(log_ber(locked, uapp * 1e-6 / ipp_run, **common)) for uapp in points_uapp}
+                  swing_v=figures["swing_v"], **terms)
+    curve = {uapp: math.exp(log_ber_dithered(samples, dither, uapp * 1e-6 / ipp_run, **common)) for uapp in points_uapp}
     by_code = {}
     for steps in sorted(set(int(value) for value in samples["steps"])):
         by_code[steps] = math.exp(log_ber(at_steps(samples, steps), 1.0, **common))
     return {
-        "sensitivity_uapp": sensitivity(locked, ipp_run, **common),
-        "q_20uapp": q_inverse(max(math.exp(log_ber(locked, 20e-6 / ipp_run, **common)), 1e-300)),
+        "sensitivity_uapp": sensitivity(samples, ipp_run, dither, **common),
+        "q_20uapp": q_inverse(max(math.exp(log_ber_dithered(samples, dither, 20e-6 / ipp_run, **common)), 1e-300)),
         "curve": curve,
         "by_code": by_code,
     }
