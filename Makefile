@@ -140,7 +140,7 @@ plots: rtl layout
 	$(PYTHON) tools/plot_lane.py $(RUNS)/lane/tt
 	$(PYTHON) tools/plot_training.py $(RUNS)/model/tt/trace_plus.txt
 	$(PYTHON) tools/plot_scan.py $(RUNS)/model/tt --out doc/img/eye_scan.png
-	$(PYTHON) tools/plot_bathtub.py $(RUNS)/model/tt --run "$(PLOT_RUN)"
+	$(PYTHON) tools/plot_bathtub.py $(RUNS)/model/tt --estimate $(RUNS)/lane/tt/ber_by_code.txt --run "$(PLOT_RUN)"
 	klayout -zz -r tools/plot_layout.py -rd gds=build/layout/tia.gds -rd png=doc/img/tia_layout.png \
 	  -rd title="TIA, GDS of make layout"
 

@@ -30,6 +30,7 @@ def read_table(path, columns):
 def main():
     parser = argparse.ArgumentParser(description="bathtub of the model bench: scanned bursts and the error estimate")
     parser.add_argument("folder", nargs="?", default="build/signoff/klarit/spec/model/tt")
+    parser.add_argument("--estimate", help="ber_by_code.txt of the lane at the same corner (default: in the folder)")
     parser.add_argument("--run", help="which run made the folder, named in the title beside its commit")
     parser.add_argument("--out", default=str(ROOT / "doc/img/bathtub.png"))
     plot_commit.add_argument(parser)
@@ -53,13 +54,14 @@ def main():
                   label=f"model scan {label}, no error (below 1/bits)")
 
     # ESTIMATE
-    estimate = read_table(folder / "ber_by_code.txt", 2)
-    words = (folder / "ber_by_code.txt").read_text().split("\n", 1)[0].split()
+    estimate_path = ROOT / args.estimate if args.estimate else folder / "ber_by_code.txt"
+    estimate = read_table(estimate_path, 2)
+    words = estimate_path.read_text().split("\n", 1)[0].split()
     uapp = words[words.index("uApp") - 1] if "uApp" in words else "?"
     steps, ber = estimate[:, 0], np.maximum(estimate[:, 1], FLOOR)
     inside = np.abs(steps) <= 20
     axis.plot(steps[inside], ber[inside], "-", color="black", linewidth=1.2,
-              label="estimate at the hand-off code, 0 ppm")
+              label="estimate at the lane's code, 0 ppm, with offset and interference")
     axis.axhline(1e-12, color="grey", linestyle=":", linewidth=1)
 
     axis.set_yscale("log")
