@@ -352,7 +352,11 @@ training code. It assumes the following jitter and noise, and a rate it gives is
 Each model run at a corner checks 10^6 bits at +300 ppm and 10^6 at -300 ppm, from reset and dark. The count
 starts where the training code clears the PRBS counters, the temperature is ramped across -40 to 85 C over the
 bits counted, and the 5 % supply step comes once 45 % of them are counted. The model fails unless the step
-lands in words that are counted with the loop unfrozen.
+lands in words that are counted with the loop unfrozen. At that instant the step moves the clock path's delay
+by its measured delay per volt and adds the front end's supply current to the input, which the offset loop then
+removes like any slow offset. That current is the step times the worst LA output per volt of supply from 1 to
+500 MHz over the midband transimpedance, measured by the front-end block deck at the corner, and its sign is
+taken against the photocurrent's response at 1 MHz.
 
 The error counts prove a rate of no lower than about 3e-6. The sensitivity is therefore estimated at the
 hand-off code and trims: the model's noise-free sample voltages over two PRBS7 periods, with the samplers'

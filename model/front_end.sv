@@ -18,6 +18,7 @@ module front_end (
   real loop_corner_hz;
   real loop_fast_ratio;
   real sink_max_a;
+  real supply_a_per_v;             // input-referred, positive where a supply rise adds to the photocurrent
   bit  noise_on;
   bit  settled;
   int  seed;
@@ -37,6 +38,8 @@ module front_end (
       loop_fast_ratio = value;
     else if (name == "sink_max_a")
       sink_max_a = value;
+    else if (name == "fe_supply_a_per_v")
+      supply_a_per_v = value;
     else
       return 1'b0;
     return 1'b1;
@@ -49,6 +52,7 @@ module front_end (
   real last_out_v;
   real last_quiet_v;               // the last output's linear value before noise and compression
   real last_time_ps;
+  real supply_a;                   // input current that the supply step adds
 
   task automatic setup(input real photocurrent_mean_a);
     string offsets;
@@ -76,13 +80,16 @@ module front_end (
     last_out_v   = 0.0;
     last_quiet_v = 0.0;
     last_time_ps = 0.0;
+    supply_a     = 0.0;
   endtask
 
-  // out = swing x tanh(y / swing), y = linear + zt (i_mean - i_sink) + N(0, noise_v)
-  function automatic real output_v(input real t, input real linear_v);
+  // out = swing x tanh(y / swing), y = linear + zt (i_mean + i_supply - i_sink) + N(0, noise_v)
+  // The supply step's current enters as a slow photocurrent change would, and the loop removes it the same way.
+  function automatic real output_v(input real t, input real linear_v, input real supply_step_v);
     real y, out;
     integrate(t);
-    y = linear_v + zt_ohm * (mean_a - sink_a);
+    supply_a = supply_a_per_v * supply_step_v;
+    y = linear_v + zt_ohm * (mean_a + supply_a - sink_a);
     last_quiet_v = y;
     if (noise_on)
       y += noise_v * random_gauss();
@@ -108,7 +115,7 @@ module front_end (
 
   // noise-free output with the loop left alone, for the eye
   function automatic real quiet_v(input real linear_v);
-    return swing_v * $tanh((linear_v + zt_ohm * (mean_a - sink_a)) / swing_v);
+    return swing_v * $tanh((linear_v + zt_ohm * (mean_a + supply_a - sink_a)) / swing_v);
   endfunction
 
 endmodule

@@ -155,9 +155,14 @@ module interpolator (
     return temp_from + (temp_to - temp_from) * progress;
   endfunction
 
+  // supply step, read by the front end too
+  function automatic real supply_step_v(input real t);
+    return (step_at_ps >= 0.0 && t >= step_at_ps) ? step_v : 0.0;
+  endfunction
+
   function automatic real drift_ps(input real t);
     real drift;
-    drift = (step_at_ps >= 0.0 && t >= step_at_ps) ? clock_delay_vdd_ps_per_v * step_v : 0.0;
+    drift = clock_delay_vdd_ps_per_v * supply_step_v(t);
     if (ramp_on)
       drift += temp_delay_ps(temperature()) - temp_delay_ps(temp_c);
     if (sj_from_ps >= 0.0 && t >= sj_from_ps)

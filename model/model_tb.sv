@@ -290,7 +290,8 @@ module model_tb;
       if (step_at_ps >= 0.0 && step_us < 0.0) begin
         step_us = (step_at_ps - release_time) * 1e-6;
         step_check_left = STEP_CHECK_WORDS;
-        $display("model: supply step at %.3f us, %0d bits into the count", step_us, counting ? bits_now : -1);
+        $display("model: supply step at %.3f us, %0d bits into the count, %.4f uA at the input", step_us,
+                 counting ? bits_now : -1, u_model.front.supply_a_per_v * u_model.clocks.step_v * 1.0e6);
       end else if (step_check_left > 0) begin
         if (!counting || u_logic.freeze || !u_logic.prbs_sync || bits_now != bits_before + 16)
           step_misses++;
@@ -334,8 +335,10 @@ module model_tb;
     end
     if (mode == MODE_RUN) begin
       $display("count_us = %.3f", count_us);
-      if (step_us >= 0.0)
+      if (step_us >= 0.0) begin
         $display("step_us = %.3f", step_us);
+        $display("step_input_ua = %.4f", u_model.front.supply_a_per_v * u_model.clocks.step_v * 1.0e6);
+      end
       $display("late_data = %0d", u_model.d0.late + u_model.d1.late);
       $display("late_edge = %0d", u_model.e0.late + u_model.e1.late);
       $display("late_data_rate = %.3e", late_rate(u_model.d0.late_rate(), u_model.d1.late_rate()));

@@ -34,7 +34,7 @@ module rx_model (
 
   // PARAMETER CHECK
   // Every name must be known, every array entry in range and present exactly once.
-  localparam int NAMES = 23;
+  localparam int NAMES = 24;
   localparam int PULSE = 4;                    // the one array of open length
 
   string name_table [NAMES];
@@ -43,9 +43,10 @@ module rx_model (
   task automatic fill_tables();
     name_table = '{"corner", "vdd_v", "temp_c", "pulse_step_ps", "pulse_v", "zt_ohm", "swing_v",
                    "noise_v", "noise_band_hz", "loop_corner_hz", "loop_fast_ratio", "sink_max_a",
-                   "sampler_offset_mv", "trim_step_mv", "decide_mv", "decide_ps", "regen_tau_ps", "ck_i_ps",
-                   "ck_ib_ps", "clock_delay_vdd_ps_per_v", "clock_delay_temp_ps", "clk_div_delay_ps", "ipp_a"};
-    size_table = '{1, 1, 1, 1, 4096, 1, 1, 1, 1, 1, 1, 1, 1, 1, 6, 6, 1, 64, 64, 1, 3, 1, 1};
+                   "fe_supply_a_per_v", "sampler_offset_mv", "trim_step_mv", "decide_mv", "decide_ps",
+                   "regen_tau_ps", "ck_i_ps", "ck_ib_ps", "clock_delay_vdd_ps_per_v", "clock_delay_temp_ps",
+                   "clk_div_delay_ps", "ipp_a"};
+    size_table = '{1, 1, 1, 1, 4096, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 6, 6, 1, 64, 64, 1, 3, 1, 1};
   endtask
 
   int  seen [NAMES];
@@ -164,7 +165,8 @@ module rx_model (
                                  clock, cycle, sample_time_ps / 1000.0));
         else
           #(sample_time_ps - $realtime);
-        sample_v    = front.output_v(sample_time_ps, channel.linear_v(sample_time_ps));
+        sample_v    = front.output_v(sample_time_ps, channel.linear_v(sample_time_ps),
+                                     clocks.supply_step_v(sample_time_ps));
         retime_ps   = clocks.quiet_edge(clock == 3 ? 2 : 0, cycle + 1);
         deadline_ps = ((retime_ps - sample_time_ps < CLOCK_HIGH_PS) ? retime_ps - sample_time_ps : CLOCK_HIGH_PS)
                       - RETIME_SETUP_PS;

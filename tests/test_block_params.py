@@ -348,3 +348,79 @@ def test_noise_band_must_end_inside_the_sweep():
 def test_noise_integral_of_a_flat_density():
     frequency = np.array([1e5, 1e6, 1e7, 1e8])
     assert block_params.noise_integral(frequency, np.full(4, 1e-8)) == pytest.approx(1e-8 * np.sqrt(1e8 - 1e5))
+
+
+# SUPPLY REJECTION
+def supply_sweep():
+    """The front-end deck's supply sweep, which ngspice spreads evenly over 1 to 500 MHz at 20 a decade."""
+    return np.geomspace(1e6, 500e6, 54)
+
+
+def resonant(frequency, low, peak, at):
+    """Response that sits at low far from at and rises to peak there (Q of 2)."""
+    x = frequency / at
+    return low + (peak - low) * 1j * x / 2 / (1 - x ** 2 + 1j * x / 2)
+
+
+def test_supply_current_of_a_known_response():
+    frequency = supply_sweep()
+    signal = np.full(frequency.size, 12500.0 + 0j)
+    # 0.25 V/V at 200 MHz over 12.5 kohm is 20 uA/V, in phase with the photocurrent
+    per_volt, worst_hz, phase = block_params.supply_current(frequency, resonant(frequency, 0.03, 0.25, 200e6),
+                                                            signal, 12500.0)
+    assert per_volt == pytest.approx(20e-6, rel=0.01)
+    assert worst_hz == pytest.approx(200e6, rel=0.06)
+    assert abs(phase) < 5
+    # against the photocurrent the same response is a negative current
+    per_volt, _, phase = block_params.supply_current(frequency, -resonant(frequency, 0.03, 0.25, 200e6), signal,
+                                                     12500.0)
+    assert per_volt == pytest.approx(-20e-6, rel=0.01) and abs(phase) > 175
+    # an inverting signal path turns the sign back
+    per_volt, _, _ = block_params.supply_current(frequency, -resonant(frequency, 0.03, 0.25, 200e6), -signal,
+                                                 12500.0)
+    assert per_volt == pytest.approx(20e-6, rel=0.01)
+
+
+def test_supply_current_takes_the_worst_end():
+    frequency = supply_sweep()
+    signal = np.full(frequency.size, 12500.0 + 0j)
+    rising = 0.05 + 0.2 * (np.log10(frequency) - 6) / (np.log10(500e6) - 6)
+    for response, worst in ((rising, 500e6), (rising[::-1], 1e6)):
+        per_volt, worst_hz, _ = block_params.supply_current(frequency, response + 0j, signal, 12500.0)
+        assert per_volt == pytest.approx(0.25 / 12500.0, rel=1e-6)
+        assert worst_hz == pytest.approx(worst, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda f, s, g: (f[5:], s[5:], g[5:]), "does not reach"),
+    (lambda f, s, g: (f[:-3], s[:-3], g[:-3]), "does not reach"),
+    (lambda f, s, g: (f, np.where(f > 1e8, np.nan, s), g), "not finite"),
+    (lambda f, s, g: (f, s, g[:-1]), "do not match"),
+    (lambda f, s, g: (f, 1j * s, g), "degrees from the signal"),
+    (lambda f, s, g: (f, s, 0 * g), "no transimpedance")])
+def test_supply_current_refuses_a_bad_sweep(change, words):
+    frequency = supply_sweep()
+    sweep = change(frequency, np.full(frequency.size, 0.1 + 0j), np.full(frequency.size, 12500.0 + 0j))
+    with pytest.raises(ValueError, match=words):
+        block_params.supply_current(*sweep, 12500.0)
+
+
+def write_sweep(path, frequency, response):
+    rows = [f"{f:.6e} {value.real:.9e} {f:.6e} {value.imag:.9e}" for f, value in zip(frequency, response)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_supply_current_from_the_deck_files(tmp_path):
+    frequency = supply_sweep()
+    write_sweep(tmp_path / "fe_supply.txt", frequency, -resonant(frequency, 0.03, 0.25, 200e6))
+    write_sweep(tmp_path / "fe_supply_signal.txt", frequency, np.full(frequency.size, 12000.0 + 300j))
+    values, checks = block_params.measure_supply(tmp_path, 12500.0)
+    assert values["fe_supply_a_per_v"] == pytest.approx(-20e-6, rel=0.01)
+    assert checks["fe_supply_worst_hz"] == pytest.approx(200e6, rel=0.06)
+
+    (tmp_path / "fe_supply.txt").write_text((tmp_path / "fe_supply.txt").read_text().replace("e-", "x-", 1))
+    with pytest.raises(MeasurementError, match="frontend"):
+        block_params.measure_supply(tmp_path, 12500.0)
+    (tmp_path / "fe_supply.txt").unlink()
+    with pytest.raises(MeasurementError, match="frontend"):
+        block_params.measure_supply(tmp_path, 12500.0)

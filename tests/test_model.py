@@ -86,7 +86,7 @@ def write_params(path, drop=None, extra=""):
     phase = codes * 1000 / 64 + 20 * np.sin(2 * np.pi * codes / 16)
     lines = [f"{name} 0 {value}" for name, value in {
         "corner": 0, "vdd_v": 1.8, "temp_c": 27, "pulse_step_ps": step, "zt_ohm": zt, "swing_v": SWING_V,
-        "noise_v": 0.012, "loop_corner_hz": 1e6, "loop_fast_ratio": 11, "sink_max_a": 400e-6,
+        "noise_v": 0.012, "loop_corner_hz": 1e6, "loop_fast_ratio": 11, "sink_max_a": 400e-6, "fe_supply_a_per_v": 10e-6,
         "sampler_offset_mv": 1.0, "trim_step_mv": 2.0, "regen_tau_ps": 40, "noise_band_hz": 2e10,
         "clock_delay_vdd_ps_per_v": -300, "clk_div_delay_ps": 850, "ipp_a": 20e-6}.items()]
     lines += [f"decide_mv {n} {value}" for n, value in enumerate(DECIDE_MV)]
@@ -207,6 +207,7 @@ GARBLED = {
     "missing table entry": dict(drop=r"decide_ps 3 ", message="entries of decide_ps"),
     "missing noise band": dict(drop=r"noise_band_hz ", message="has no noise_band_hz"),
     "missing supply sensitivity": dict(drop=r"clock_delay_vdd_ps_per_v ", message="has no clock_delay_vdd_ps_per_v"),
+    "missing supply current": dict(drop=r"fe_supply_a_per_v ", message="has no fe_supply_a_per_v"),
     "table out of range": dict(extra="decide_mv 6 0.1\n", message="decide_mv index 6 is out of range"),
     "bad value": dict(extra="decide_ps 0 1.5.2\n", message="bad value '1.5.2'"),
     "bad index": dict(extra="decide_ps x 150\n", message="bad index 'x'"),
@@ -336,9 +337,40 @@ def test_step_lands_in_the_count(folder, params):
     assert values["errors"] == 0 and values["bits"] >= 20000 and values["model_asserts"] == 0
     # 45 % of 20000 bits is 562 words of 8 ns after the clear, give or take the checker's pipeline
     assert values["step_us"] - values["count_us"] == pytest.approx(0.45 * 20000 / 16 * 0.008, abs=0.1)
-    assert re.search(r"(?m)^model: supply step at \S+ us, 90\d\d bits into the count$", done.stdout)
+    assert re.search(r"(?m)^model: supply step at \S+ us, 90\d\d bits into the count, -0.9000 uA at the input$",
+                     done.stdout)
+    # 10 uA/V of the test parameters times the -90 mV step
+    assert values["step_input_ua"] == pytest.approx(-0.9, abs=1e-4)
     for name in ("late_data", "late_edge", "late_data_rate", "late_edge_rate", "noise_band_hz", "noise_v"):
         assert name in values
+
+
+STEP_PROBE = model_probe("step_probe", """
+  initial begin
+    #2;
+    model.clocks.place_step(5000.0);
+    #4000;
+    $display("before %.6f %.9f %.9f", model.clocks.supply_step_v(4999.0), model.front.supply_a * 1e6,
+             model.front.quiet_v(0.0));
+    #4000;
+    $display("after %.6f %.9f %.9f", model.clocks.supply_step_v(5000.0), model.front.supply_a * 1e6,
+             model.front.quiet_v(0.0));
+    $finish;
+  end""")
+
+
+@pytest.mark.parametrize("step_v", [-0.09, 0.09])
+def test_step_moves_the_input_current_with_the_clock(folder, params, step_v):
+    """The loop is held, so the step's current stays at the input as an offset of zt times the current."""
+    image = compile_bench(folder, STEP_PROBE, "step_probe")
+    done = run(image, f"+params={params}", "+settled=1", "+noise=0", f"+step_v={step_v}")
+    before = [float(word) for word in re.search(r"before (\S+) (\S+) (\S+)", done.stdout).groups()]
+    after = [float(word) for word in re.search(r"after (\S+) (\S+) (\S+)", done.stdout).groups()]
+    assert before == pytest.approx([0.0, 0.0, 0.0], abs=1e-9)
+    current = 10e-6 * step_v
+    assert after[0] == pytest.approx(step_v, abs=1e-9)
+    assert after[1] == pytest.approx(current * 1e6, abs=1e-6)
+    assert after[2] == pytest.approx(SWING_V * math.tanh(10 ** (82 / 20) * current / SWING_V), abs=1e-9)
 
 
 def test_step_outside_the_count_fails(folder, params):

@@ -51,7 +51,7 @@ CLOCK_EDGE = 50e-12
 
 # PARAMETER FILE
 SCALARS = ["corner", "vdd_v", "temp_c", "pulse_step_ps", "zt_ohm", "swing_v", "noise_v", "noise_band_hz", "loop_corner_hz",
-           "loop_fast_ratio", "sink_max_a", "sampler_offset_mv", "trim_step_mv", "regen_tau_ps",
+           "loop_fast_ratio", "sink_max_a", "fe_supply_a_per_v", "sampler_offset_mv", "trim_step_mv", "regen_tau_ps",
            "clock_delay_vdd_ps_per_v", "clk_div_delay_ps", "ipp_a"]
 ARRAYS = {"pulse_v": None, "ck_i_ps": 64, "ck_ib_ps": 64, "clock_delay_temp_ps": 3, "decide_mv": 6, "decide_ps": 6}
 
@@ -321,6 +321,55 @@ def noise_band(frequency, density, drop_db=NOISE_DROP_DB, above=FLAT_BELOW):
     return noise_integral(inside, np.append(density[:index], limit)), band
 
 
+# SUPPLY REJECTION
+# A low-end phase within QUADRATURE_DEG of 90 degrees from the photocurrent's leaves the current without a sign.
+SUPPLY_LOW = 1e6
+SUPPLY_HIGH = 500e6
+QUADRATURE_DEG = 30.0
+
+
+def supply_current(frequency, supply, signal, zt, low=SUPPLY_LOW, high=SUPPLY_HIGH):
+    """Input-referred current per volt of supply from the LA output's responses to the supply and the photocurrent.
+
+    The magnitude is the worst of |supply| / zt from low to high, and its sign is that of the supply response
+    against the photocurrent's at the sweep's lowest frequency. Returns it with the worst frequency and that phase
+    in degrees.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    supply = np.asarray(supply, dtype=complex)
+    signal = np.asarray(signal, dtype=complex)
+    if frequency.size < 2 or supply.shape != frequency.shape or signal.shape != frequency.shape:
+        raise ValueError("the supply and signal sweeps do not match")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(supply)) and np.all(np.isfinite(signal))):
+        raise ValueError("the supply sweep is not finite")
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise ValueError(f"the supply sweep does not reach from {low:.3g} to {high:.3g} Hz")
+    if not zt > 0 or not abs(signal[0]) > 0:
+        raise ValueError("no transimpedance to refer the supply response to")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    magnitude = np.where(inside, np.abs(supply) / zt, -1.0)
+    worst = int(np.argmax(magnitude))
+    phase = float(np.degrees(np.angle(supply[0] / signal[0])))
+    if abs(abs(phase) - 90.0) < QUADRATURE_DEG:
+        raise ValueError(f"the supply response at {frequency[0]:.3g} Hz lies {phase:.0f} degrees from the signal's")
+    sign = 1.0 if abs(phase) < 90.0 else -1.0
+    return sign * float(magnitude[worst]), float(frequency[worst]), phase
+
+
+def measure_supply(folder, zt):
+    """fe_supply_a_per_v and its checks from the front-end deck's supply and signal sweeps."""
+    frequency, (real, imaginary) = read_table(folder, "fe_supply.txt", 2, "frontend")
+    sweep, (signal_real, signal_imaginary) = read_table(folder, "fe_supply_signal.txt", 2, "frontend")
+    if sweep.shape != frequency.shape or not np.allclose(sweep, frequency, rtol=1e-9):
+        raise failure(folder, "frontend", "the supply and signal sweeps differ")
+    try:
+        per_volt, worst_hz, phase = supply_current(frequency, real + 1j * imaginary,
+                                                   signal_real + 1j * signal_imaginary, zt)
+    except ValueError as error:
+        raise failure(folder, "frontend", f"fe_supply.txt: {error}") from None
+    return {"fe_supply_a_per_v": per_volt}, {"fe_supply_worst_hz": worst_hz, "fe_supply_phase_deg": phase}
+
+
 def measure_frontend(folder, header, netlist, ipp):
     _, _, mean = stimulus.photocurrent_levels(ipp)
     text = run_deck(folder, "frontend", fill_deck(DECKS / "frontend.sp", header, netlist, {"ipd_mean": f"{mean:.6e}"}))
@@ -359,9 +408,12 @@ def measure_frontend(folder, header, netlist, ipp):
     if low * high >= 0 or min(abs(low), abs(high)) < 0.05:
         raise failure(folder, "frontend", f"the sink's limit lies outside 0 to {SINK_LIMIT * 1e3:g} mA")
     values["sink_max_a"] = found["sink_max_a"]
+    supply, supply_checks = measure_supply(folder, values["zt_ohm"])
+    values |= supply
     below = spectrum <= 2e9 * (1 + 1e-9)
     return values, {"tia_cm_v": found["tia_cm_v"], "ctlp_max_v": found["ctlp_max_v"], "pulse_area_ratio": area_ratio,
-                    "noise_2ghz_v": noise_integral(spectrum[below], density[below]), "noise_30ghz_v": found["noise_30ghz_v"]}
+                    "noise_2ghz_v": noise_integral(spectrum[below], density[below]), "noise_30ghz_v": found["noise_30ghz_v"],
+                    **supply_checks}
 
 
 # LIMITING AMPLIFIER

@@ -1,4 +1,4 @@
-block measurement, front end: pulse grid, loop corner, noise density and sink range
+block measurement, front end: pulse grid, loop corner, noise density, supply rejection and sink range
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/channel.sp
 .include spice/pad_esd.sp
@@ -15,7 +15,7 @@ block measurement, front end: pulse grid, loop corner, noise density and sink ra
 .param ipd_mean=12.9u
 
 * SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {vdd} ac 0
 iref vdd iref 50u
 xbias iref vbn_tia vbn_la vbn_loop vbn_pi vbn_ck vcm vdd 0 bias
 cw_vbn_tia vbn_tia 0 10f  $ 100 um met2
@@ -96,6 +96,21 @@ echo "noise_30ghz_v = $&noise_total"
 * The densities are in the plot before the totals, whose number follows the earlier analyses.
 setplot previous
 wrdata fe_noise.txt onoise_spectrum
+
+* SUPPLY REJECTION
+* The photocurrent's response at the same points gives the sign of the supply's share at the low end.
+ac dec 20 1meg 500meg
+let response_re = real(v(laoutp) - v(laoutn))
+let response_im = imag(v(laoutp) - v(laoutn))
+wrdata fe_supply_signal.txt response_re response_im
+alter ipd acmag = 0
+alter vsupply acmag = 1
+ac dec 20 1meg 500meg
+let response_re = real(v(laoutp) - v(laoutn))
+let response_im = imag(v(laoutp) - v(laoutn))
+wrdata fe_supply.txt response_re response_im
+alter vsupply acmag = 0
+alter ipd acmag = 1
 
 * FAST ACQUIRE
 alter v_fast dc = $supply
