@@ -466,6 +466,7 @@ def model_bench(folder, params, vdd, ipp):
         print(f"{name}_scans = {need(figures, 'scans', name):.0f}")
         print(f"{name}_count_us = {need(figures, 'count_us', name):.3f}")
         print(f"{name}_step_us = {need(figures, 'step_us', name):.3f}")
+        print(f"{name}_step_input_ua = {need(figures, 'step_input_ua', name):.3f}")
         for key in late:
             late[key] += need(figures, key, name)
             print(f"{name}_{key} = {need(figures, key, name):.0f}")
