@@ -330,3 +330,31 @@ row names the pending item that holds it open.
      - supply_ripple at -40 and 85 C as well, eight tones on vdd_ck and vss_ck with the samplers clocked by the
        slice's own interpolators and clock buffers, zaps into vdd_ck, vss_ck, vdd_dig and vss_dig.
      - lane (row supply_ripple at every corner, -40 and 85 C), supply bench, esd bench
+   * - R4
+     - The sensitivity was estimated at each corner's own temperature only, at the hand-off code, with nominal
+       offsets and no supply or ground interference, while the model's eye at 10 uApp read 12 % high.
+     - Serious
+     - The estimate moved to the lane, which runs at -40 and 85 C at every corner. It averages the rate over
+       +-2 codes of CDR dither, takes 12 mV of residual offset (the sampler_offset row's limit) on the worse
+       side, and takes off every margin the interference that the lane's own pin waveforms give through its
+       .ac of each pin, at the sampling instants. Each term is printed. The model's eye is judged against the
+       lane's at 10 uApp.
+     - lane (row sensitivity at -40 and 85 C at every corner, pending at the fast corner: three attempts in
+       the notes; row model_agreement_10ua), tests/test_interference.py, tests/test_model.py
+   * - R5
+     - CI's time was quoted from runs made beside other work.
+     - Minor
+     - CI's time is measured on a clean clone with nothing else on the machine and quoted with its commit in
+       the README.
+     - ``make test`` prints its CPU time at its end; pending item ci_time while it misses 180 CPU-minutes
+   * - R minor 2
+     - A quiet limit of 0 removed the exit from TRACK, lock was held through any freeze, the model's supply
+       step left the front end's input current out, the plots named a run folder, and the datasheet had no
+       area by block or simulated logic power.
+     - Minor
+     - A write of 0 sets the quiet limit to 32, the no-signal check runs during freeze and freeze is limited
+       to 512 words, the step adds the front end's measured low-frequency supply current, the plots name their
+       commit, ``make area`` gives the area by block and ``make logic-power`` the routed logic's power in
+       TRACK.
+     - logic bench (cases quiet_zero, freeze_dark, freeze_limit), model bench (step_input_ua),
+       tests/test_block_params.py, tests/test_area.py, tests/test_logic_power.py
