@@ -34,7 +34,8 @@ Where the violations come from:
 
 The kit's example designs on sky130hd of a few thousand cells keep the platform's PDN (met1 rails, met4 and
 met5 straps), tap cells every 14 um, routing layers (met1 to met5, the clock from met3) and router settings.
-They differ from rx_logic only in the floorplan, placement density and layer adjustment:
+In the floorplan, placement and routing they differ from rx_logic only in utilisation, placement density and
+layer adjustment:
 
 .. list-table::
    :header-rows: 1
