@@ -24,6 +24,10 @@ export SYNTH_ARGS = -noabc
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
+# One free site each side of every cell. Without it the router starts from thousands of met1 shorts between the
+# pins of abutting small cells, and pin access and repair take most of its time.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # TIMING REPAIR
 # Repair after the tree runs in POST_CTS_TCL, where the SDC's port budgets see the built tree.
