@@ -1098,7 +1098,7 @@ bench's runs of the tree before these changes on the CI's tt parameter file, for
 
   Counts are over both runs of 10^6 bits, rates the higher of the two (``model_*_final``). In ``model_*``,
   with the sampler before its change, the counts were 84, 1704 and 1 late edge decisions and no late data
-  decision. The rate is the mean over decisions of P(|x + n| < a), with x the noise-free input plus threshold,
+  decision. The rate is the mean over decisions of P(abs(x + n) < a), with x the noise-free input plus threshold,
   n Gaussian of noise_v and the sampler noise, and a the level that just meets the deadline (470 ps at most).
   The slow parameter file is at 85 C, so the cold corner of the design review is not in these figures.
 - **Timing agreement.** ``eye_tb`` prints crossing_rise_ps and crossing_fall_ps, the circular mean of
@@ -2322,23 +2322,23 @@ from the schematic), peak-to-peak after 16 ns.
   The same deck with those loads on vss_ck read 4.3 mV.
 - **Attempts at the analog grounds' bounce** (ground_bounce, at most 5 mV):
 
-  ================================================================  ==========  ==========
-  Deck                                                              vss_ck      vss_dig
-  ================================================================  ==========  ==========
-  loads on vss_dig, 600 pF on the logic's rails                     23.6 mV     121 mV
-  the same with 1.8 nF                                              22.0 mV     78 mV
-  wire loads split between the two grounds, 1.8 nF                  12.4 mV     64 mV
-  as above with two bond wires for each logic pin                   12.5 mV     58 mV
-  20 pF of MIM between the grounds, 600 pF                          31.9 mV     153 mV
-  word buffers on the logic's rails, 600 pF                         6.0 mV      110 mV
-  word buffers, 1.8 nF                                              5.2 mV      58 mV
-  word buffers, 1.8 nF, no ground tie                               13.6 mV     93 mV
-  word buffers, 1.8 nF, two bond wires for each logic pin           6.8 mV      60 mV
-  word buffers, 1.8 nF, 3 pF between the grounds                   4.9 mV      56 mV
-  word buffers, 1.8 nF, 10 pF between the grounds                   8.1 mV      57 mV
-  word buffers, 1.8 nF, 3 pF behind 15 ohm (shipped)                2.6 mV      55 mV
-  word buffers, 1.8 nF, 6 pF behind 10 ohm                          2.7 mV      54 mV
-  ================================================================  ==========  ==========
+  ==================================================================  ==========  ==========
+  Deck                                                                vss_ck      vss_dig
+  ==================================================================  ==========  ==========
+  loads on vss_dig, 600 pF on the logic's rails                       23.6 mV     121 mV
+  the same with 1.8 nF                                                22.0 mV     78 mV
+  wire loads split between the two grounds, 1.8 nF                    12.4 mV     64 mV
+  as above with two bond wires for each logic pin                     12.5 mV     58 mV
+  20 pF of MIM between the grounds, 600 pF                            31.9 mV     153 mV
+  word buffers on the logic's rails, 600 pF                           6.0 mV      110 mV
+  word buffers, 1.8 nF                                                5.2 mV      58 mV
+  word buffers, 1.8 nF, no ground tie                                 13.6 mV     93 mV
+  word buffers, 1.8 nF, two bond wires for each logic pin             6.8 mV      60 mV
+  word buffers, 1.8 nF, 3 pF between the grounds                    4.9 mV      56 mV
+  word buffers, 1.8 nF, 10 pF between the grounds                     8.1 mV      57 mV
+  word buffers, 1.8 nF, 3 pF behind 15 ohm (shipped)                  2.6 mV      55 mV
+  word buffers, 1.8 nF, 6 pF behind 10 ohm                            2.7 mV      54 mV
+  ==================================================================  ==========  ==========
 
   The buffers leave only their first gate across the domains, and a few picofarads between the grounds give
   that gate's edge current a local return. More capacitance there brings the logic's own ground bounce onto
@@ -2417,3 +2417,331 @@ lie within 2.4 fF of ck_i's (ss, -40 C, high R and C, where ck_ib reads 68.9 fF 
 - **The 10 uApp lane at slow** (``signoff sim signoff/klarit.toml lane --corner slow --at ipp=10e-6``) gave 0
   errors in 272 bits with an eye height of 229.8 mV against the model's 227.2 mV, code 10 and trims 0, -1, -1
   and -1 from the model's hand-off, and a lead offset of 0.26 mV (schematic lane).
+
+Sensitivity over temperature
+----------------------------
+
+The sensitivity row is now judged on the lane bench at -40 and 85 C at every corner, because the lane is the
+one bench that holds everything the estimate needs at the same point: the model's parameters from its own block
+decks, the code and trims that it runs, and the movement of every supply and ground pin. The estimate takes the
+model's noise-free data samples at the lane's code (``samples_lock.txt`` or ``samples_centre.txt``) and adds three
+deterministic terms, each printed by the lane:
+
+- **Residual offset after trim.** 12 mV at the sampler, the sampler_offset row's limit, on the worse side. The
+  lane runs no mismatch, and every mismatch sample of the sampler bench must hold that limit at every corner,
+  so the limit bounds the residual without the lane reading the sampler bench's results.
+- **CDR dither.** The rate is averaged over the codes from -2 to +2 about the lane's code. The loop dithers by
+  one code between bursts in lock.
+- **Supply and ground interference.** The lane drives a zero-valued current source on each of its six supply
+  and ground pins in turn with an .ac from 1 MHz to 10 GHz on its own deck, before its transient. Solving the
+  six cases together gives the LA output per volt on each pin's node with the other nodes held, so pins that
+  move each other on the die are not counted twice. Each pin's waveform from the transient (17 words of the
+  compared window, taken as one period) goes through its transfer, the six responses are summed, and the
+  largest magnitude at the data-sampling instants comes off every margin in the LA's linear output.
+  ``interference_ua`` prints it over the model's midband transimpedance.
+
+The model bench no longer prints an estimate, and the bathtub plot takes the lane's rate against code.
+
+- **The fast corner at 85 C misses 20 uApp.** The lane at fast, 85 C (scratch run ``s21_fast85``, extracted
+  TIA) estimates 22.12 uApp. Without the terms it is 18.19 uApp, with the offset alone 19.83, with the
+  interference alone (1.15 uA at the sampling instants, 14.6 mV in the linear output) 20.48, and with the
+  dither alone 18.19. The noise is the larger part. The front end's output noise density at fast, 85 C rises
+  from 226 nV/rtHz at 0.5 GHz to 309 at 2 GHz, where the transfer is 2.5 dB down, and 40 % of the noise power
+  lies above 2 GHz (12.5 mV to 2 GHz, 16.7 mV to the model's 7.2 GHz band). The specification's noise row
+  integrates to 2 GHz and reads 0.98 uA there, while the band that reaches the sampler gives 1.31 uA.
+- **The interference comes through vss_fe.** Of the six pins, vss_fe carries almost all of it (1.27 uA of its
+  own peak at fast, 85 C). The chip's grounds move 5.5 mV against the package at fast, 85 C, and the input and
+  dummy sides differ in their capacitance to the package by about 50 fF at 2.5 GHz (about 750 uA/V on vss_fe's
+  node from 2 to 3 GHz), the mismatch that keeps supply_rejection pending.
+- **At tt the row holds.** The lane at 10 uApp (scratch run ``s21_tt10``) estimates 16.79, 15.09 and 17.48 uApp
+  at 27, -40 and 85 C, with 0.47, 0.66 and 0.34 uA of interference. The model's eye at 10 uApp is 160.66 mV
+  against the lane's 155.74 mV, 3.16 %, which the new row model_agreement_10ua holds to 20 %.
+
+Three attempts at fast, 85 C, each a lane run from the same header and netlist (scratch runs ``att1`` to
+``att3``):
+
+- **1 pF between the clock path's and the logic's grounds instead of 3 pF.** The analog grounds moved 9.0 mV
+  instead of 5.5 mV, the interference rose to 1.94 uA and the estimate to 23.70 uApp. The word buffers' edge
+  current then returns through the bond wires.
+- **No capacitor between the two grounds.** The grounds moved 15.7 mV, the interference was 2.18 uA at the
+  sampling instants and the estimate 24.18 uApp.
+- **The logic's current at its simulated TRACK bound.** With the data share of the logic current model at
+  9.57 mW (18.41 mW in all, the propagated figure of the routed netlist in TRACK) instead of 16.2 mW, the
+  logic's ground moved 42.7 mV instead of 57.6 mV, but the analog grounds still moved 5.5 mV, and the estimate
+  read 22.10 uApp. The lane keeps the vectorless figure.
+
+A fixed pole that narrows the fast corner's noise band also narrows the slow corner's signal band: a pole at
+3 GHz at fast lies near 2.2 GHz at slow, where the poly's +20 % and the capacitors' +13 % move it, and takes
+the slow corner's bandwidth from 1.379 to about 1.17 GHz, under the 1.3 GHz row. The remaining routes are a
+bandwidth trim set at start-up, so the fast corner runs near the slow corner's band, and a dummy capacitance
+trimmed by the logic against the photodiode's, which would also close supply_rejection. The row stays in
+``signoff/pending`` with its best figure.
+
+Model: the front end's share of the supply step
+------------------------------------------------
+
+Figures are from ``signoff sim signoff/klarit.toml model --corner C`` at tt, slow and fast, block parameters
+from the schematic of every block except the TIA, which is its extracted layout (C only). ``before_C`` ran the
+tree at 6e283c6 and ``model_C`` the tree with the changes below, both in their own run folders.
+
+- **The supply step moved only the clock.** The 5 % step inside the count shifted the clock path's delay by
+  clock_delay_vdd_ps_per_v, while the front end also turns its supply into an input-referred current that the
+  model left out. The front-end block deck now runs an .ac from 1 to 500 MHz with the source on its supply,
+  and the photocurrent's response at the same points. The worst magnitude over the deck's midband
+  transimpedance is the new parameter fe_supply_a_per_v, signed against the photocurrent at 1 MHz. At the step
+  the model adds that current times the step to the front end's input, where the offset loop removes it as it
+  removes any slow offset, and prints it as step_input_ua.
+
+  ====== ================= ============= =================== ===================
+  corner fe_supply_a_per_v worst at      phase at 1 MHz      step_input_ua
+  ====== ================= ============= =================== ===================
+  tt     9.90 uA/V         500 MHz       -4.5 degrees        -0.89 (+300 ppm),
+                                                             +0.89 (-300 ppm)
+  slow   35.0 uA/V         395 MHz       -5.6 degrees        +3.15 (both runs)
+  fast   22.2 uA/V         500 MHz       -3.8 degrees        -2.00 (both runs)
+  ====== ================= ============= =================== ===================
+
+  Both runs at every corner still count 0 errors in 1,000,224 bits each, with lock at 6.64 us and the same
+  scanned width (24, 23 and 24 codes). The tt -300 ppm run's narrowest scan went from 24 to 25 codes, and the
+  slow corner's estimated late-data rate rose from 1.0e-25 to 3.9e-18.
+- **The supply's share turns in phase inside the sweep.** At slow it falls from 5.2 uA/V at 1 MHz to
+  1.4 uA/V near 17 MHz, turns through about 78 degrees against the photocurrent and rises to 35 uA/V at
+  395 MHz, back within 7 degrees of the low end's phase (tt behaves alike, 5.6 uA/V at 1 MHz). The step takes
+  the worst magnitude with the low end's sign. A low-end phase within 30 degrees of quadrature fails the
+  measurement, because it gives no sign.
+- **The block deck reads more than the supply bench.** The review's 2.5 to 19 uA/V comes from the supply bench,
+  where vdd_fe has its decoupling and bond wires. The block deck drives the whole front end from an ideal
+  source, so its 35 uA/V at slow is the larger and safer figure for the model.
+- **The logic bench's parameter file predates the current decks.** ``tests/cases/model_tt.params`` holds
+  noise_v 18.76 mV and zt_ohm 17164.1 ohm, where ``make params`` on this tree writes 18.10 mV and
+  17161.7 ohm. Only the new fe_supply_a_per_v line (9.90 uA/V, the same in both runs) was added to it, so the
+  logic bench's other inputs are unchanged.
+
+Quiet limit and freeze in the lock detector
+-------------------------------------------
+
+The lock detector has two exits from lock besides a bad window. The no-signal check clears lock after
+LOCK_QUAL's count of words without a transition, and it now runs during freeze as well. A freeze is held for
+at most 512 words. After that lock is cleared, and it stays clear until freeze is released, so the sequencer
+leaves TRACK for ACQUIRE and a freeze that is never released ends in FAIL_ACQUIRE. A write of 0 to LOCK_QUAL's
+quiet count is taken as 32 and reads back as 32.
+
+A scan burst 16 codes out holds freeze for 190 words in the training code's unit test, with a code that slews
+one step a word behind a 3-word pipeline. Its waits and polls allow at most 230 words when both slews use all
+of their polls, so the limit leaves more than twice the longest burst. A burst whose code does not reach its
+target now sends the code back to the lock point and releases freeze before training returns its error.
+
+- **A quiet count of 0 left TRACK without an exit.** With noise off, a dark input gives data without
+  transitions, on which the votes are silent and the eye check passes, so only the no-signal check can clear
+  lock. With the previous cdr.sv and regs.sv, quiet_zero (20 uApp, light off at 12 us, noise and jitter off)
+  still held lock in TRACK 1500 words after the light went, and LOCK_QUAL read back 0 (logic bench in Icarus
+  with the model, scratch run with the previous RTL). The write now sets 32. In the same case lock fell 35
+  words after the light went and TRACK was left one word later, with the last transition one word after the
+  light went (logic bench, ``build/wt_logic_bench/full``).
+- **Lock was held for as long as freeze stayed set.** The freeze branch of the lock register came ahead of
+  the no-signal check. With the previous RTL, freeze_dark (freeze set 100 words before the light goes) held
+  lock in TRACK 1500 words after the light went, and freeze_limit (light on) held lock 2230 words into the
+  freeze (scratch run with the previous RTL). Now freeze_dark drops lock 35 words after the light goes, lock
+  stays low in ACQUIRE for the rest of a 2000-word freeze, and the slice is back in TRACK with lock 261 words
+  after freeze is released. freeze_limit holds lock through the longest burst, drops it 513 words into the
+  freeze and leaves TRACK one word later, and locks again 261 words after the release (logic bench,
+  ``build/wt_logic_bench/full``).
+- **vote_delay holds freeze past the limit.** The case holds the code under override and freeze for about
+  660 words to time the votes, so lock now drops in it and the case runs with the model's lock assertion
+  allowing a drop.
+- **Normal scans keep lock.** The two eye-scan cases now also fail on any relock after the scan, and both
+  passed with no relock and scanned widths of 28 and 26 codes (logic bench, ``build/wt_logic_bench/full``,
+  241 checks, 0 failures, 5.5 CPU-minutes in 3.6 minutes with two jobs). The model bench at tt compared
+  1,000,224 bits with 0 errors in each of its two runs, locked in 6.638 us, scanned 24 codes and masked no
+  lock drop (model, schematic parameters, ``build/wt_logic_model``).
+
+Logic power
+-----------
+
+The logic's power in TRACK comes from a gate-level run of the routed netlist of the clean-clone CI run of
+885189c (``make logic-power``, Icarus on the kit's functional cell models, the bring-up at 20 uApp and +300 ppm
+of the logic bench, 4000 words dumped), read into OpenSTA at the typical Liberty with the run's SPEF.
+
+- **The vectorless figure is twice the TRACK figure.** The flow bench gives 25.04 mW and the simulated TRACK
+  window 12.13 mW, with the clock tree at 5.03 mW in both. The gates make 12.4 mW of the 12.9 mW difference
+  (14.12 against 1.74 mW), because the propagation carries random rxd and rxe through the ones counts' adder
+  trees and the PRBS checker as independent inputs. It also counts 699 of 909 flops quiet where the run has
+  596, and not the same ones (the CDR's vote totals, mean and loop filter run in TRACK, the PRBS error count
+  does not). The datasheet now gives both figures. The lane's logic current is still taken from the vectorless
+  figure, so the current it draws on the logic's rails is about twice the simulated one.
+- **The simulated figure has no glitches.** The kit's functional models give gates no delay, so a gate switches
+  at most once an edge. With the simulated flop outputs and ports kept and every gate pin left to OpenSTA's
+  propagation the block reads 18.41 mW (gates 7.90 mW). The datasheet quotes 12.1 to 18.4 mW as the range.
+  A timed run with the kit's SDF would close the range, and was not made.
+- **A zero-delay netlist can race its own clock tree.** Flops behind more clock buffers than their drivers
+  would take new data in a zero-delay run. The functional models put their unit delay on the flops only, so
+  the run sets it to 0.1 ns and the tree's buffers stay at zero. The RTL runs beside the netlist on the same
+  inputs, and the two agreed at every clk_div edge of the run (5138 words).
+- **$dumpoff would count as activity.** OpenSTA's VCD reader reads every value after $dumpvars, and the x that
+  $dumpoff writes on every net counts as half a transition. The dump therefore starts at the window and the run
+  ends with it, and a flag outside the block time-stamps the end.
+
+Area
+----
+
+We take the slice's area by block with ``tools/area.py`` (``make area``). The TIA's figure is its drawn cell,
+the protection, filters, decoupling and clamps are the sum of their devices' drawn areas, and the blocks that
+are not drawn are their device area times the TIA's ratio of cell to device area, 3.66 with MIM plates left
+out. On the netlists of 05fdfe8 the slice comes to 0.521 mm2.
+
+- **The decoupling is most of the slice.** The three decap arrays (600 pF on vdd_fe and on vdd_ck, 1.8 nF on
+  vdd_dig) take 433,002 um2 of the 521,270 um2, 83 %, and the 1.8 nF beside the logic alone 259,750 um2. They
+  are thin-oxide gates of 10 x 4 um at about 7.9 fF/um2 of gate. No change was made here. A MIM stacked over the
+  gates would add capacitance in the same area once the arrays are drawn.
+- **The TIA's ratio overstates the blocks built like logic.** The estimate gives the deserialiser 1,932 um2,
+  47 um2 for each of its 41 flops with their clock buffers and load-balancing dummies, against 20 um2 for the
+  kit's sky130_fd_sc_hd__dfxtp_1. The TIA is a matched cell with a guard ring and dummy devices, so its ratio
+  of 3.66 is taken as an upper figure for the deserialiser and the word buffers, and the datasheet says so.
+- **The plots named a folder of the machine.** The titles of the lane eye, front end, LA eye, channel and
+  training plots printed the run folder or its path (for example ``build/signoff/klarit/spec/lane/tt``), which
+  names no design state. Each plot now names the run by its commit, ``git rev-parse --short HEAD`` of the tree
+  or ``--commit``. The bathtub keeps its ``--run`` text beside the commit.
+
+Flow run time
+-------------
+
+Router start
+~~~~~~~~~~~~
+
+The detailed router starts rx_logic from 3,633 violations and needs five optimisation iterations to reach zero,
+then routes again after the antenna repair. We read the clean-clone CI run of 885189c and repeated it with
+``flow/run.sh`` on the same netlist (NUM_CORES 4, OR_SEED 7), which gave the same counts, slacks and power. The
+block has 6,391 cells after synthesis, 909 of them flops (875 on clk_word), on a 388 by 386 um core at 40 %
+utilisation, placed at a target density of 0.60.
+
+Where the violations come from:
+
+- **Not from a lack of tracks.** Global routing ends with no overflow. met1 and met2 use 39 % of their derated
+  capacity, met3 5.8 %, met4 7.3 % and met5 none, with the platform's layer adjustment of 0.20 on met1 to met5.
+  Signals may use met1 to met5 and the clock met3 to met5, and li1 is left to the cells' pins.
+- **Iteration 0 is met1.** Of its 3,633 markers, 3,091 are on met1 (2,044 shorts and 677 spacing), 486 on met2
+  and 24 on met3 and met4.
+- **Pin access between abutting small cells.** The router writes its markers from iteration 1 on, so we ran it
+  alone on the base run's global route up to there (1,870 markers) and placed every marker on the cell under it.
+  86 % lie over small combinational cells, which hold 42 % of the cell area, 5 % over flops (34 % of the area)
+  and 2 % over clock buffers. Per cell, a222oi_1 carries 11.8 markers (154 on 13 cells), a22oi_1 1.4, nand3_1
+  0.7, nor2_1 and inv_1 0.24 and dfrtp_1 0.08. 62 % of the met1 markers lie within 1.5 sites of a cell edge, and
+  39 % of neighbouring cells in a row abut. Every pin of the kit's cells is on li1 and reaches met1 through an
+  mcon, so the pins of two abutting cells compete for the same few met1 tracks.
+- **Not the local density.** Counted in 39 um bins, the markers stay at 23 to 28 a bin for cell utilisation
+  from 30 % to 65 %, and the seven bins above 65 % hold 14 each.
+- **Little from the power straps or the clock.** 3 % of the markers involve VDD or VSS, and 16 % lie within
+  1.5 um of a met4 strap's centre, where 11 % would by area. 5 % involve one of the 108 clock nets.
+- **Pin access is a third of the CPU time.** It is computed three times (global route, detailed route, and again
+  after the antenna diodes) at 3.9 to 4.7 CPU-minutes each, 12.9 of the run's 35.1 CPU-minutes, while the
+  router's iterations take 15.4. 10 of the 24,440 cell pins have no access point.
+- **Two antenna violations cost a second routing pass.** After detailed routing two nets still break the
+  antenna rule, so the flow inserts two diodes and routes again. The second pin access and its iterations
+  take 6.2 CPU-minutes. Every run below made this second pass.
+
+The kit's example designs on sky130hd of a few thousand cells keep the platform's PDN (met1 rails, met4 and
+met5 straps), tap cells every 14 um, routing layers (met1 to met5, the clock from met3) and router settings.
+In the floorplan, placement and routing they differ from rx_logic only in utilisation, placement density and
+layer adjustment:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Design
+     - CORE_UTILIZATION
+     - Placement density
+     - Layer adjustment
+   * - gcd
+     - 40
+     - 0.60 (platform)
+     - 0.20 (platform)
+   * - ibex
+     - 45
+     - PLACE_DENSITY_LB_ADDON 0.20
+     - 0.25
+   * - jpeg
+     - 50
+     - PLACE_DENSITY_LB_ADDON 0.15
+     - 0.22
+   * - riscv32i
+     - 45
+     - PLACE_DENSITY_LB_ADDON 0.20
+     - 0.20 (platform)
+   * - aes
+     - 20
+     - 0.65
+     - 0.20 or 0.40 (versions differ)
+
+All set TNS_END_PERCENT to 100 where they set it, as rx_logic does. We ran the flow with ibex's placement and
+routing settings, and with one free site on each side of every cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and
+CELL_PAD_IN_SITES_DETAIL_PLACEMENT at 1), which no sky130hd example sets. Both used a run-time copy of
+``flow/config.mk`` named by FLOW_CONFIG, one run at a time. CPU time is user and system from
+``/usr/bin/time -v`` around ``flow/run.sh`` (from the times that it writes for the CI run), the router's from
+its own log, and slack and violations are the run's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 11 11 11 11 11 11 10
+
+   * - Run
+     - Start
+     - Iterations
+     - Router CPU
+     - Flow CPU
+     - Setup
+     - Hold
+     - Wire
+   * - CI, clean clone of 885189c
+     - 3,633
+     - 5 + 3
+     - 23.9 min
+     - 36.4 min
+     - 0.0866 ns
+     - 0.1060 ns
+     - 193 mm
+   * - Same netlist, repeated
+     - 3,633
+     - 5 + 3
+     - 24.9 min
+     - 35.1 min
+     - 0.0866 ns
+     - 0.1060 ns
+     - 193 mm
+   * - LB_ADDON 0.20, adjustment 0.25
+     - 3,070
+     - 5 + 3
+     - 25.5 min
+     - 36.6 min
+     - 0.1750 ns
+     - 0.1132 ns
+     - 190 mm
+   * - One site of padding
+     - 2,376
+     - 5 + 3
+     - 15.3 min
+     - 22.9 min
+     - 0.1856 ns
+     - 0.1105 ns
+     - 210 mm
+
+Start is the violations after iteration 0, iterations are those of the first and the second routing pass, and
+router CPU is the detailed-route step with both passes. Every run ended with 0 violations and 0 antenna
+violations.
+
+- **The kit's settings start lower and end no sooner.** A density of 0.57 (0.45 lower bound plus the 0.20
+  add-on) and an adjustment of 0.25 cut the start by 15 %, but the router still took five iterations and one
+  more guide pass, and the run took 1.6 CPU-minutes more.
+- **Padding removes a third of the CPU time.** With a site between cells the start fell by 35 % (met1 shorts
+  from 2,044 to 1,173), the iterations from 15.4 to 10.5 CPU-minutes and pin access from 12.9 to 6.5, because
+  cells no longer share their neighbours' access tracks. The flow took 22.9 CPU-minutes against 35.1. The cost
+  is 8.4 % more wire, 1.4 % more cell area after repair (71,559 against 70,543 um2) and 0.88 mW more at tt
+  (25.92 against 25.04 mW, vectorless estimate of the routed block).
+- **Slack moved with the placement.** Setup slack rose from 0.087 to 0.186 ns with padding and to 0.175 ns
+  with the kit's settings. A new placement moves it by about 0.1 ns either way, so neither gain can be counted on.
+
+``flow/config.mk`` now sets CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT to 1 and
+keeps the density and layer adjustment as they were. The two-diode second pass (6.2
+CPU-minutes in the base run) would go if the global route's antenna repair left a margin, which the flow has no
+setting for. Padding together with the kit's density, a222oi_1 as a don't-use cell and a larger adjustment on
+met1 alone were not run.
