@@ -2334,7 +2334,7 @@ from the schematic), peak-to-peak after 16 ns.
   word buffers, 1.8 nF                                                5.2 mV      58 mV
   word buffers, 1.8 nF, no ground tie                                 13.6 mV     93 mV
   word buffers, 1.8 nF, two bond wires for each logic pin             6.8 mV      60 mV
-  word buffers, 1.8 nF, 3 pF between the grounds                    4.9 mV      56 mV
+  word buffers, 1.8 nF, 3 pF between the grounds                      4.9 mV      56 mV
   word buffers, 1.8 nF, 10 pF between the grounds                     8.1 mV      57 mV
   word buffers, 1.8 nF, 3 pF behind 15 ohm (shipped)                  2.6 mV      55 mV
   word buffers, 1.8 nF, 6 pF behind 10 ohm                            2.7 mV      54 mV
