@@ -123,13 +123,9 @@ def close(value, reference, tolerance=1e-3):
     return abs(value - reference) <= tolerance * abs(reference) + 1e-12
 
 
-def total_power_mw(text):
-    """Total power (mW) in the typical corner's report_power table, after checking the table adds up."""
-    lines = text.splitlines()
-    corners = [match.group(1) for match in map(CORNER.match, lines) if match]
-    if corners != ["typical"]:
-        raise ReportError("the power report must name the typical corner and no other")
-
+def power_table(lines):
+    """report_power's table as {group: [internal, switching, leakage, total, share]}, after checking that it
+    adds up."""
     titles = [number for number, line in enumerate(lines) if POWER_TITLE.match(line)]
     if len(titles) != 1:
         raise ReportError("the power report must hold exactly one power table")
@@ -172,7 +168,16 @@ def total_power_mw(text):
     for group in POWER_GROUPS:
         if abs(rows[group][4] - 100 * rows[group][3] / total) > 0.1:
             raise ReportError(f"the share of {group} does not match its power")
-    return 1e3 * total
+    return rows
+
+
+def total_power_mw(text):
+    """Total power (mW) in the typical corner's report_power table, after checking the table adds up."""
+    lines = text.splitlines()
+    corners = [match.group(1) for match in map(CORNER.match, lines) if match]
+    if corners != ["typical"]:
+        raise ReportError("the power report must name the typical corner and no other")
+    return 1e3 * power_table(lines)["Total"][3]
 
 
 # FIGURES

@@ -7,16 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-
-class ReportError(Exception):
-    pass
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: missing")
-    return path.read_text(errors="replace")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from flow_report import ReportError, power_table as checked_table, read  # noqa: E402
 
 
 WORD_NS = 8.0
@@ -68,60 +60,12 @@ CORNER = re.compile(r"^corner (\S+)\s*$")
 FLOPS = re.compile(r"^flops (\d+) quiet (\d+)\s*$")
 BLOCK = re.compile(r"^block (\S+) flops (\d+) quiet (\d+)\s*$")
 ORIGIN = re.compile(r"^(vcd|saif|user|unannotated)\s+(\d+)\s*$")
-POWER_TITLE = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$")
-POWER_UNITS = re.compile(r"^\s*Power\s+Power\s+Power\s+Power\s+\((\S+)\)\s*$")
-POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%\s*$")
-POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
 COLUMNS = ("internal", "switching", "leakage", "total")
 
 
-def close(value, reference, tolerance=1e-3):
-    return abs(value - reference) <= tolerance * abs(reference) + 1e-12
-
-
 def power_table(lines):
-    """report_power's table as {group: {column: watts}}, after checking that it adds up."""
-    titles = [number for number, line in enumerate(lines) if POWER_TITLE.match(line)]
-    if len(titles) != 1:
-        raise ReportError("a power report must hold exactly one power table")
-    start = titles[0]
-    units = POWER_UNITS.match(lines[start + 1]) if start + 1 < len(lines) else None
-    if not units or units.group(1) != "Watts":
-        raise ReportError("the power table is not in watts")
-
-    # Rows, each group once and Total last
-    rows = {}
-    for line in lines[start + 2:]:
-        if not line.strip() or set(line.strip()) == {"-"}:
-            continue
-        match = POWER_ROW.match(line)
-        if not match or match.group(1) not in POWER_GROUPS or match.group(1) in rows:
-            raise ReportError(f"power table line not understood: {line.strip()[:80]!r}")
-        try:
-            values = [float(field) for field in match.group(2, 3, 4, 5, 6)]
-        except ValueError:
-            raise ReportError(f"power table line not understood: {line.strip()[:80]!r}") from None
-        if not all(math.isfinite(value) and value >= 0 for value in values):
-            raise ReportError(f"power of {match.group(1)} is not a number of watts: {line.strip()[:80]!r}")
-        rows[match.group(1)] = values
-        if match.group(1) == "Total":
-            break
-    if set(rows) != set(POWER_GROUPS):
-        raise ReportError(f"the power table lacks {sorted(set(POWER_GROUPS) - set(rows))}")
-
-    # Consistency
-    total = rows["Total"][3]
-    if total <= 0:
-        raise ReportError("the power table's total is not positive")
-    for group in POWER_GROUPS:
-        if not close(sum(rows[group][:3]), rows[group][3]):
-            raise ReportError(f"the power of {group} is not the sum of its columns")
-        if abs(rows[group][4] - 100 * rows[group][3] / total) > 0.1:
-            raise ReportError(f"the share of {group} does not match its power")
-    for column in range(4):
-        if not close(sum(rows[group][column] for group in POWER_GROUPS[:-1]), rows["Total"][column]):
-            raise ReportError("the power table's total is not the sum of its groups")
-    return {group: dict(zip(COLUMNS, rows[group])) for group in POWER_GROUPS}
+    """report_power's table as {group: {column: watts}}."""
+    return {group: dict(zip(COLUMNS, values)) for group, values in checked_table(lines).items()}
 
 
 def power_report(text, kind):
