@@ -38,7 +38,7 @@ grep -q '^module rx_logic_routed (' "$run/routed/rx_logic_routed.v" || fail "the
 # tree's depth can never race a flop's data.
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 model=$(ls "$root"/model/*.sv | grep -v '_tb\.sv$')
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s logic_power_tb -I "$root/model" -o "$run/logic_power_tb.vvp" \
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s logic_power_tb -I "$root/model" -I "$root/tests/logic" -o "$run/logic_power_tb.vvp" \
   "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$run/routed/rx_logic_routed.v" $model "$root"/rtl/*.sv \
   "$root/flow/logic_power_tb.sv" > "$run/build.log" 2>&1 || { tail -n 20 "$run/build.log" >&2; fail "build failed"; }
 vvp -n "$run/logic_power_tb.vvp" "${scenario[@]}" +window_words="$window_words" +vcd="$run/window.vcd" \

@@ -88,7 +88,7 @@ def build(folder):
         if not shutil.which(tool):
             raise RuntimeError(f"{tool} is not installed")
     image = folder / "logic_tb.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-I", str(ROOT / "model"), "-o", str(image),
+    done = subprocess.run(["iverilog", "-g2012", "-s", "logic_tb", "-I", str(ROOT / "model"), "-I", str(ROOT / "tests" / "logic"), "-o", str(image),
                            *map(str, sources())], capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError("build failed\n" + done.stdout + done.stderr)
