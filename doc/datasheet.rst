@@ -360,11 +360,17 @@ removes like any slow offset. That current is the step times the worst LA output
 500 MHz over the midband transimpedance, measured by the front-end block deck at the corner, and its sign is
 taken against the photocurrent's response at 1 MHz.
 
-The error counts prove a rate of no lower than about 3e-6. The sensitivity is therefore estimated at the
-hand-off code and trims: the model's noise-free sample voltages over two PRBS7 periods, with the samplers'
-thresholds, are given Gaussian noise of the front end and the sampler and the stated jitter through the
-waveform's local slope, and the bit error rate is the mean of Q(margin/sigma) over the bits. The sensitivity
-is the photocurrent at which that estimate reaches 1e-12.
+The error counts prove a rate of no lower than about 3e-6. The sensitivity is therefore estimated by the lane
+bench at the code and trims that the lane runs, at every corner and at -40 and 85 C: the model's noise-free
+sample voltages over two PRBS7 periods, with the samplers' thresholds, are given Gaussian noise of the front
+end and the sampler and the stated jitter through the waveform's local slope, and the bit error rate is the
+mean of Q(margin/sigma) over the bits. Three deterministic terms are added. A residual offset after trim of
+12 mV (the sampler_offset row's limit) moves every threshold to the worse side, the rate is averaged over the
+codes from -2 to +2 about the lane's code for the CDR's dither, and the supply and ground interference comes
+off every margin. The interference is the lane's own: its six supply and ground pin waveforms over the
+compared window, each through the LA output per volt on that pin from an .ac of the same deck, summed and
+taken at its largest over the data-sampling instants. The sensitivity is the photocurrent at which the
+estimate reaches 1e-12.
 
 Results
 -------
