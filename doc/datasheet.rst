@@ -512,9 +512,14 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - model
    * - Sensitivity at an estimated 1e-12 (sensitivity, project)
      - at most 20 uApp
-     - 14.64 uApp (13.70 slow, 14.61 fast), Q 9.55 at 20 uApp
+     - missed: 22.12 uApp at fast, 85 C (18.19 from noise alone); 13.42 to 17.44 uApp at the other five points
+     - every corner, -40 and 85 C
+     - model estimate on the lane with offset, dither and interference; pending
+   * - Model eye height against the lane at 10 uApp (model_agreement_10ua, project)
+     - at most 20 %
+     - 3.19 %
      - tt
-     - model estimate at the hand-off code
+     - model eye bench against the lane
    * - Reset to lock, stretch (lock_time)
      - at most 20 us
      - 6.64 us
@@ -522,7 +527,7 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - model with the training code
    * - Logic bench failures (logic_bench)
      - 0
-     - 0 in 199 checks
+     - 0 in 241 checks
      - RTL
      - Icarus and Verilator, logic around the model at tt
    * - Outputs unknown after reset (logic_reset)
@@ -537,12 +542,12 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - OpenROAD flow on sky130hd
    * - Worst setup slack, 5 % derate (flow_setup)
      - at least 0 ns
-     - 0.087 ns
+     - 0.231 ns
      - slow library
      - OpenSTA on the routed block
    * - Worst hold slack, 5 % derate (flow_hold)
      - at least 0 ns
-     - 0.106 ns
+     - 0.120 ns
      - fast library
      - OpenSTA on the routed block
    * - TIA alone, -3 dB bandwidth (tia_bandwidth)
@@ -646,12 +651,12 @@ bench (``power_mw``), a vectorless estimate by OpenSTA at the kit's typical Libe
      - 11.71 pJ/bit
      - lane bench on its supply network
    * - rx_logic, routed (tt Liberty)
-     - 25.04 mW
-     - 12.52 pJ/bit
+     - 25.95 mW
+     - 12.98 pJ/bit
      - flow bench, vectorless
    * - Sum
-     - 48.5 mW
-     - 24.2 pJ/bit
+     - 49.4 mW
+     - 24.7 pJ/bit
      -
 
 The logic's estimate assumes rxd and rxe toggle half a word each (0.125 transitions per ns, duty 0.5), APB is
@@ -666,13 +671,12 @@ Logic power in TRACK
 ~~~~~~~~~~~~~~~~~~~~
 
 We also take the logic's power from a simulation of the routed netlist. The routed result of the clean-clone CI
-run of 885189c (netlist, database and SPEF) runs in Icarus on the kit's functional cell models, driven by the
+run of 1df5167 (netlist, database and SPEF) runs in Icarus on the kit's functional cell models, driven by the
 real-number model as the logic bench drives rx_logic in its bring-up at 20 uApp and +300 ppm (seed 11, drawn
 offsets). After lock and 5000 error-free bits, 4000 words of TRACK (31.99 us) with APB idle are dumped, and
 OpenSTA reads the dump into the flow's own typical session (tt Liberty, the run's SPEF and SDC), which gives
 the flow bench's vectorless figure unchanged. The RTL runs beside the netlist on the same inputs, and no output
-differed in the run. ``make logic-power`` repeats it in
-about 2 minutes. It is not part of ``make test``.
+differed in the run. ``make logic-power`` repeats it in about 2 minutes. It is not part of ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -683,52 +687,53 @@ about 2 minutes. It is not part of ``make test``.
      - Simulated flops, propagated gates
      - Vectorless (flow bench)
    * - Total
-     - 12.13 mW
-     - 18.41 mW
-     - 25.04 mW
+     - 12.79 mW
+     - 18.97 mW
+     - 25.95 mW
    * - Energy
-     - 6.06 pJ/bit
-     - 9.21 pJ/bit
-     - 12.52 pJ/bit
+     - 6.39 pJ/bit
+     - 9.49 pJ/bit
+     - 12.98 pJ/bit
    * - Clock tree (share)
-     - 5.03 mW (41.5 %)
-     - 5.03 mW (27.3 %)
-     - 5.03 mW (20.1 %)
+     - 5.37 mW (42.0 %)
+     - 5.37 mW (28.3 %)
+     - 5.37 mW (20.7 %)
    * - Flops
-     - 5.36 mW
-     - 5.48 mW
-     - 5.89 mW
+     - 5.41 mW
+     - 5.53 mW
+     - 5.97 mW
    * - Gates
-     - 1.74 mW
-     - 7.90 mW
-     - 14.12 mW
+     - 2.01 mW
+     - 8.08 mW
+     - 14.61 mW
    * - Internal, switching, leakage
-     - 8.69 mW, 3.44 mW, 32 nW
-     - 11.74 mW, 6.67 mW, 32 nW
-     - 14.68 mW, 10.36 mW, 32 nW
-   * - Quiet flops of 909
-     - 596
-     - 596
-     - 699
+     - 9.15 mW, 3.64 mW, 35 nW
+     - 12.22 mW, 6.75 mW, 35 nW
+     - 15.42 mW, 10.53 mW, 34 nW
+   * - Quiet flops of 919
+     - 606
+     - 606
+     - 708
 
 The clock tree is the same in all three, because OpenSTA takes the clock nets' activity from the SDC. The flops
 differ little, since their clock pins carry most of their power. Nearly all of the difference is in the gates.
 The vectorless estimate starts rxd and rxe at random and carries that activity through the adder and XOR trees
 of the ones counts and the PRBS checker as if every input were independent, and it leaves other flops quiet than
-the simulation does. In TRACK the CDR's loop filter, mean and vote totals run (101 of 258 recovery flops quiet,
-against 209 vectorless) and the phase decoder follows the code (none of its 24 flops quiet, against all of
-them), while the PRBS checker's error count stays at zero (80 of 107 quiet, against 42). Calibration (108 flops)
+the simulation does. In TRACK the CDR's loop filter, mean and vote totals run (111 of 268 recovery flops quiet,
+against 219 vectorless) and the phase decoder follows the code (none of its 24 flops quiet, against all of
+them), while the PRBS checker's error count stays at zero (80 of 107 quiet, against 41). Calibration (108 flops)
 and the registers (184) are quiet in both, and the gearbox (64) is busy in both.
 
 The functional models switch a gate at most once an edge, so the simulated figure holds no glitches. Keeping
 the simulated flops and ports and letting OpenSTA propagate every gate pin gives the middle column, which
-counts each gate's inputs as independent. We take the two as the range of the logic's power in TRACK, 12.1 to
-18.4 mW (6.1 to 9.2 pJ/bit). The same run at -300 ppm gave 12.08 mW and 18.31 mW.
+counts each gate's inputs as independent. We take the two as the range of the logic's power in TRACK, 12.8 to
+19.0 mW (6.4 to 9.5 pJ/bit). On the routed result of 885189c the same run gave 12.13 and 18.41 mW at +300 ppm
+and 12.08 and 18.31 mW at -300 ppm.
 
 Area by block
 -------------
 
-The slice's blocks take 0.521 mm2 and the logic's core 0.150 mm2. The decoupling is 83 % of the slice. The
+The slice's blocks take 0.521 mm2 and the logic's core 0.152 mm2. The decoupling is 83 % of the slice. The
 figures are printed by ``make area`` (``tools/area.py``), which reads the netlists of 05fdfe8 and flattens every
 instance with its multiplier.
 
@@ -852,16 +857,16 @@ A block's area is found in one of three ways.
    * - rx_logic, routed
      - 1
      -
-     - 149,954
+     - 152,083
      - flow core
    * - Sum
      -
      -
-     - 671,224
+     - 673,353
      -
 
-The logic's figure is the core area in the final report of the flow bench (``signoff sim signoff/klarit.toml
-flow``, with rtl/ and flow/ as of b9c0527), floorplanned at 40 % utilisation and 47 % once routed. The sum leaves
+The logic's figure is the core area in the final report of the flow bench in the clean-clone run of 1df5167
+(``make area AREA_FLOW=`` that run's flow folder), floorplanned at 40 % utilisation and 49 % once routed. The sum leaves
 out the bond pads, the wiring between blocks and the space around them.
 
 The TIA is a matched cell with a guard ring and dummy devices, so its ratio likely overstates the blocks that

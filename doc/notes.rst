@@ -2745,3 +2745,16 @@ keeps the density and layer adjustment as they were. The two-diode second pass (
 CPU-minutes in the base run) would go if the global route's antenna repair left a margin, which the flow has no
 setting for. Padding together with the kit's density, a222oi_1 as a don't-use cell and a larger adjustment on
 met1 alone were not run.
+
+CI's time
+~~~~~~~~~
+
+The clean-clone ``make test`` of 1df5167, with nothing else on the machine, took 169.6 CPU-minutes and 24.7
+minutes on 8 cores, against 180 CPU-minutes and about 30 minutes, with the sensitivity on the lane at ten points
+(six .ac runs of about 1.5 CPU-seconds each before every lane transient), the logic bench's three new cases and
+the front-end deck's supply sweep added. The flow with padding took its routed block to 0 violations, 0.231 ns
+of setup slack and 0.120 ns of hold slack, and the vectorless power of the routed block rose from 25.04 to
+25.95 mW with the padding and the lock detector's new counters. The lane's logic current model keeps the
+figures of the routed block of 497d81d (8.84 mW of clock floor and 16.2 mW of data), and the ground_bounce row's
+4.995 mV at fast leaves 5 uV of margin, so a new figure there would need the ground bounce looked at first.
+ci_time left the pending list.

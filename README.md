@@ -41,10 +41,10 @@ and draws the logic's supply current on its pins.
 ## Results
 
 Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
-clean-clone `make test` of commit 3a0c257, and the run of 885189c, whose ESD bench holds the slice's new
-supply network, gave the same figures. The TIA's configuration ended in `SIGNOFF PASS`. The slice's ended
+clean-clone `make test` of commit 1df5167. The TIA's configuration ended in `SIGNOFF PASS`. The slice's ended
 in `SIGNOFF OPEN`, because its open items are all in `signoff/pending`: the VCSEL driver slice's rows, which
-are not built yet, and supply_rejection, which the package ground's case misses after recorded attempts (below).
+are not built yet, supply_rejection, which the package ground's case misses, and sensitivity, which the fast
+corner at 85 C misses, each after recorded attempts (below).
 No release run (`--release`) was made of this version. The TIA is simulated from the netlist that Magic
 extracts from its layout, with wiring capacitance, in every bench of both runs. The other blocks are schematic
 netlists with junction areas and estimated wire loads, so signoff marks the rows of the lane and front end "met
@@ -64,6 +64,7 @@ and the energy by block.
 | Energy per bit (energy) | at most 40 pJ/bit | 24.58 pJ/bit: 11.71 the slice's transistors, 12.87 the logic | tt | lane, extracted TIA, the logic's current from the routed block's power |
 | PRBS7 errors at 10 uApp, stretch (prbs_10ua) | 0 | 0 in 272 bits | tt | lane, extracted TIA |
 | Model eye height against the lane (model_agreement) | at most 20 % | 3.18 % worst (0.73 tt, 0.89 slow) | fast | model eye bench against the lane, extracted TIA |
+| Model eye height against the lane at 10 uApp, project row (model_agreement_10ua) | at most 20 % | 3.19 % (model 160.6 mV, lane 155.7 mV) | tt | model eye bench against the lane at 10 uApp, extracted TIA |
 | Zero crossings against ck_i, model against the lane, project row (model_timing) | at most 20 ps | 7.52 ps worst, from 3.19 | tt | model eye bench against the lane, extracted TIA |
 | Mean LA output over the lead, project row (lead_offset) | at most 5 mV | 0.153 mV worst | slow | lane, extracted TIA |
 | Ripple of each analog rail, project row (supply_ripple) | at most 10 mV | 3.022 mV worst (vdd_ck; vdd_fe 0.33 to 0.55 mV), from 2.337 | fast, 85 C | lane at every corner, -40 and 85 C, extracted TIA |
@@ -72,14 +73,14 @@ and the energy by block.
 | Peak on a thin-oxide gate in a 2 kV HBM zap, project row (esd_gate) | at most 4 V | 3.81 V worst, from 3.74 | slow | esd bench, extracted TIA, the kit's ESD-diode resistance |
 | Model errors at +-300 ppm, supply step and -40 to 85 C drift inside the count (model_errors) | 0 | 0 in 2,000,448 bits | every corner | model estimate, assumed jitter and noise below |
 | Bits checked in each of the model's two runs (model_bits) | at least 10^6 | 1,000,224 | every corner | model |
-| Photocurrent at an estimated 1e-12, project row (sensitivity) | at most 20 uApp | 14.64 uApp worst (13.70 slow, 14.61 fast); Q 9.55 at 20 uApp | tt | model estimate at the hand-off code |
+| Photocurrent at an estimated 1e-12, project row (sensitivity) | at most 20 uApp | missed: 22.12 uApp (18.19 from noise alone) at fast, 85 C; 13.42 to 17.44 at the other five points | every corner, -40 and 85 C | model estimate on the lane with offset, dither and interference; pending with its attempts |
 | Reset to lock, stretch (lock_time) | at most 20 us | 6.64 us | every corner | model with the training code |
 | Scanned eye width at +-300 ppm, project row (scan_width) | at least 16 codes | 23 codes (24 tt and fast) | slow | model with the training code's eye scan |
-| Logic bench failures (logic_bench) | 0 | 0 in 199 checks | RTL | Icarus and Verilator, logic around the model at tt |
+| Logic bench failures (logic_bench) | 0 | 0 in 241 checks | RTL | Icarus and Verilator, logic around the model at tt |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | RTL | Icarus |
 | Flow violations, routing DRC and antenna (flow_violations) | 0 | 0 | routed block | OpenROAD flow on sky130hd |
-| Worst setup slack, slow and fast, 5 % derate on cells and nets (flow_setup) | at least 0 ns | 0.087 ns | slow library | OpenSTA on the routed block |
-| Worst hold slack, slow and fast, 5 % derate on cells and nets (flow_hold) | at least 0 ns | 0.106 ns | fast library | OpenSTA on the routed block |
+| Worst setup slack, slow and fast, 5 % derate on cells and nets (flow_setup) | at least 0 ns | 0.231 ns | slow library | OpenSTA on the routed block |
+| Worst hold slack, slow and fast, 5 % derate on cells and nets (flow_hold) | at least 0 ns | 0.120 ns | fast library | OpenSTA on the routed block |
 | Package trace loss at 1 GHz (channel_loss) | 1.95 to 2.05 dB | 2.00 dB | tt | channel model |
 | Photodiode to sampler input (transimpedance) | at least 72 dBOhm | 82.09 dBOhm worst, up to 90.86 | fast, 85 C | frontend, extracted TIA |
 | -3 dB bandwidth (bandwidth) | at least 1.3 GHz | 1.379 GHz worst, up to 2.428 | slow, 85 C | frontend, extracted TIA |
@@ -103,7 +104,7 @@ The model handed codes 14, 13 and 15 to the lane at tt, slow and fast, with trim
 codes of margin on the smaller side at each, where the lane's own zero crossings left 15.78, 15.20 and 14.96
 codes. The lane's crossings sat 0.5 to 7.5 ps later against ck_i than the model's (model_timing). The lane's
 eye at the sampler input was 276.2, 354.1 and 321.7 mV (model 274.2, 351.0 and 331.9 mV), and at 10 uApp
-155.7 mV against the model's 160.6 mV (3.2 %, printed and not judged). On the supply network the analog rails
+155.7 mV against the model's 160.6 mV (3.19 %, row model_agreement_10ua). On the supply network the analog rails
 rippled 0.33 to 0.55 mV (vdd_fe) and 2.3 to 3.0 mV (vdd_ck) over the corners and temperatures, and vss_fe and
 vss_ck moved 4.4 to 5.0 mV against the bench's reference. The logic's own rails, which feed no analog circuit,
 rippled 75 to 125 mV and its ground moved 46 to 70 mV, because its 14 mA is drawn in pulses at the word clock
@@ -118,10 +119,18 @@ source matches the photodiode and trace at 1 MHz within 1 % at tt, but the kit's
 attempts are in `doc/notes.rst` ("Photodiode return and the dummy's source", "Supply bench") and the row is
 pending.
 
-The model's error counts prove a rate of no lower than about 3e-6, so the sensitivity is an estimate. At the
-hand-off code and trims the model's noise-free samples over two PRBS7 periods are given Gaussian noise (the
-front end's output noise over 4.9 to 7.5 GHz and 0.5 mV at the sampler) and the stated jitter through the
-waveform's slope, and the bit error rate reaches 1e-12 at 13.70 to 14.64 uApp. The sampler_time bench times the
+The model's error counts prove a rate of no lower than about 3e-6, so the sensitivity is an estimate, made by
+the lane at every corner and at -40 and 85 C. At the lane's code and trims the model's noise-free samples over
+two PRBS7 periods are given Gaussian noise (the front end's output noise over its band, 4.9 to 7.5 GHz, and
+0.5 mV at the sampler) and the stated jitter through the waveform's slope. The rate is averaged over +-2 codes
+of CDR dither, every threshold moves by 12 mV of residual offset after trim (the sampler_offset row's limit) to
+the worse side, and the interference that the lane's own supply and ground pins put on the LA output at the
+sampling instants comes off every margin (0.29 to 1.15 uA referred to the input, nearly all through vss_fe).
+The rate reaches 1e-12 at 13.42 to 17.44 uApp at five of the six points and at 22.12 uApp at fast, 85 C, where
+noise alone gives 18.19 uApp: the fast corner's output noise reaches 7.2 GHz, 1.31 uA in the band that the
+sampler sees against 0.98 uA to 2 GHz. Three attempts at the interference did not bring it under 20 uApp, and
+a fixed pole that narrows the fast corner's band costs the slow corner its bandwidth row, so the row is pending
+(`doc/notes.rst`, "Sensitivity over temperature"). The sampler_time bench times the
 sampler from 20 down to 0.2 mV, and the model counts a decision that comes after its deadline as a wrong bit or
 vote. No data decision came late in the model runs, with an estimated rate below 2e-24, and 0 to 498 edge
 decisions in 2 x 10^6 bits did, worst at slow.
@@ -148,25 +157,23 @@ Budgets of the plan that stay unmet, after three recorded attempts each or shown
 loop amplifier's offset (3.24 mV sigma against 0.5), the noise design target (0.88 to 0.98 uA against 0.9 at
 85 C), the offset loop's settle time at 500 uApp (9.8 to 16.6 us against 2), the pad capacitance over the
 corners (169 to 220 fF against 200 fF +-10 %), the sampler trim's reach and step (+46.9 to -50.0 mV in 1.62 to
-1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear 6-bit trim cannot both meet) and CI's time. The
-attempts are in `doc/notes.rst`.
+1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear 6-bit trim cannot both meet). The attempts are
+in `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The clean-clone run of 885189c, with nothing else on the
-machine, took 189.5 CPU-minutes and 28.1 minutes on 8 cores (3a0c257: 192.1 and 28.5, with the same figures), against the 180 CPU-minutes and about 30 minutes
-that the project allows, so the CPU budget stays open in `signoff/pending` (ci_time) with its attempts in
-`doc/notes.rst`. The lane now runs at ten points (the three corners, each also at -40 and 85 C for the ripple
-row, and 10 uApp at tt), about 103 minutes of run time together, and signoff runs it twice at slow, 85 C and at
-fast, -40 C, once for the corner and once for the ripple row's temperature. Every bench simulates its own block
-decks, the supply bench takes about 17 minutes of run time over its nine points, and the flow 15.5 minutes on
-its 4 threads. The clean-clone run of 77afc27 before it took 216.3 CPU-minutes and 38.9 minutes, because its
-lane at tt, 85 C started its transient only by source stepping (fixed in 3a0c257, same figures). pytest runs
-beside the sign-off.
+`make test` prints its own CPU time at its end. The clean-clone run of 1df5167, with nothing else on the
+machine, took 169.6 CPU-minutes and 24.7 minutes on 8 cores, within the 180 CPU-minutes and about 30 minutes
+that the project allows. The lane runs at ten points (the three corners, each also at -40 and 85 C for the
+ripple and sensitivity rows, and 10 uApp at tt), and signoff runs it twice at slow, 85 C and at fast, -40 C,
+once for the corner and once for those rows' temperatures. Every bench simulates its own block decks. The flow
+places one free site beside every cell, which took it from 35.1 to 22.9 CPU-minutes in the runs of the notes
+("Flow run time"). The clean-clone run of 885189c before this work took 189.5 CPU-minutes and 28.1 minutes.
+pytest runs beside the sign-off.
 
 The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
 `la_eye.png`, `lane_eye.png`, `training.png` (the model's bring-up at tt and +300 ppm), `eye_scan.png` (the
-training code's scanned bathtub at tt), `bathtub.png` (the scan's bursts and the error estimate at tt),
+training code's scanned bathtub at tt), `bathtub.png` (the scan's bursts and the lane's error estimate at tt),
 `jtol.png` (the model's jitter tolerance from `make jtol`) and `tia_layout.png` (the GDS that `make layout`
-writes). `make plots` made them from the clean-clone run of 3a0c257, except `jtol.png`, which `make jtol`
+writes). `make plots` made them from the clean-clone run of 1df5167, except `jtol.png`, which `make jtol`
 made at 497d81d, before the work on the photodiode's return, the protection and the logic's rails, and which
 was not made again.
 
@@ -205,12 +212,13 @@ installs the Python packages and, where missing, ngspice, Icarus, Verilator, gcc
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run whose only failures are listed in
 `signoff/pending` ends in `SIGNOFF OPEN`. `make test` prints `signoff/pending`, which holds the plan's
-unmet budgets, the supply_rejection row and the parts not built yet (the VCSEL driver slice and the drawn LA and
+unmet budgets, the supply_rejection and sensitivity rows and the parts not built yet (the VCSEL driver slice and the drawn LA and
 sampler), before the sign-off run, and its own CPU time at the end. `make layout` writes the TIA's GDS, and `make extract`
 its extracted netlist for the block measurements that `make params` runs outside signoff. Longer sweeps are
 make targets outside CI: `make crossed` runs each block's shortest bench at the crossed corners, `make logic`
-the logic bench alone, `make flow` the logic's OpenROAD flow alone (about 25 minutes on 4 cores), `make
-loop-offset` the offset loop amplifier's mismatch bench, and `make jtol` the model's jitter tolerance at tt.
+the logic bench alone, `make flow` the logic's OpenROAD flow alone (about 23 CPU-minutes on 4 cores), `make
+loop-offset` the offset loop amplifier's mismatch bench, `make jtol` the model's jitter tolerance at tt, `make
+area` the slice's area by block and `make logic-power` the routed logic's power from a gate-level run in TRACK.
 
 ## Logic
 
