@@ -2453,6 +2453,9 @@ The model bench no longer prints an estimate, and the bathtub plot takes the lan
   own peak at fast, 85 C). The chip's grounds move 5.5 mV against the package at fast, 85 C, and the input and
   dummy sides differ in their capacitance to the package by about 50 fF at 2.5 GHz (about 750 uA/V on vss_fe's
   node from 2 to 3 GHz), the mismatch that keeps supply_rejection pending.
+- **Five of the six points hold.** In the clean-clone run of 1df5167 the estimate read 15.08 and 17.44 uApp at
+  tt, 13.42 and 15.55 at slow and 15.67 and 22.12 at fast (-40 and 85 C each), with 0.29 to 1.15 uA of
+  interference, and 16.77 uApp at tt, 27 C.
 - **At tt the row holds.** The lane at 10 uApp (scratch run ``s21_tt10``) estimates 16.79, 15.09 and 17.48 uApp
   at 27, -40 and 85 C, with 0.47, 0.66 and 0.34 uA of interference. The model's eye at 10 uApp is 160.66 mV
   against the lane's 155.74 mV, 3.16 %, which the new row model_agreement_10ua holds to 20 %.
