@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf", "dff", "dff_sync", "div2", "bias", "decap", "supply_filter", "rail_clamp", "pd_match", "pd_filter", "ground_tie", "pin_esd", "word_buffer"]
+LEAVES = ["pad_esd", "tia", "offset_loop", "la_stage", "sampler", "pi", "clkbuf", "dff", "dff_sync", "div2", "bias", "decap", "supply_filter", "rail_clamp", "pd_match", "pd_filter", "ground_tie", "pin_esd", "word_buffer", "tx_bias", "tx_dac"]
 PARENTS = ["spice/la.sp", "spice/deser.sp", "spice/rx_slice.sp"]
 BENCH_MODELS = ["spice/channel.sp", "benches/lib/quad_clock.sp", "benches/lib/logic_load.sp"]
 STANDIN = ROOT / "benches/standin/blocks.sp"

@@ -1,0 +1,158 @@
+tx_dac bench, bias and modulation DAC steps at 0.7 V and their sum through a VCSEL from vddh
+.include spice/tx_bias.sp
+.include spice/tx_dac.sp
+.param vdd=1.8
+.param vddh=3.3
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+* The slice's reference is a PMOS copy, so it gives out as iref nears vdd.
+biref vdd iref i=50u*min(1, max(0, (v(vdd) - v(iref))/0.3))
+xref iref vbn vdd 0 tx_bias
+
+* CODES
+* Each code source steps an integer, and each bit is its binary digit at vdd. Half an LSB is added ahead of
+* floor() so that the integer steps never land on an edge.
+vbias_code bias_code 0 30
+vmod_code mod_code 0 70
+bbias6 bias6 0 v={vdd}*(floor((v(bias_code)+0.5)/64) - 2*floor((v(bias_code)+0.5)/128))
+bbias5 bias5 0 v={vdd}*(floor((v(bias_code)+0.5)/32) - 2*floor((v(bias_code)+0.5)/64))
+bbias4 bias4 0 v={vdd}*(floor((v(bias_code)+0.5)/16) - 2*floor((v(bias_code)+0.5)/32))
+bbias3 bias3 0 v={vdd}*(floor((v(bias_code)+0.5)/8) - 2*floor((v(bias_code)+0.5)/16))
+bbias2 bias2 0 v={vdd}*(floor((v(bias_code)+0.5)/4) - 2*floor((v(bias_code)+0.5)/8))
+bbias1 bias1 0 v={vdd}*(floor((v(bias_code)+0.5)/2) - 2*floor((v(bias_code)+0.5)/4))
+bbias0 bias0 0 v={vdd}*(floor(v(bias_code)+0.5) - 2*floor((v(bias_code)+0.5)/2))
+bmod6 mod6 0 v={vdd}*(floor((v(mod_code)+0.5)/64) - 2*floor((v(mod_code)+0.5)/128))
+bmod5 mod5 0 v={vdd}*(floor((v(mod_code)+0.5)/32) - 2*floor((v(mod_code)+0.5)/64))
+bmod4 mod4 0 v={vdd}*(floor((v(mod_code)+0.5)/16) - 2*floor((v(mod_code)+0.5)/32))
+bmod3 mod3 0 v={vdd}*(floor((v(mod_code)+0.5)/8) - 2*floor((v(mod_code)+0.5)/16))
+bmod2 mod2 0 v={vdd}*(floor((v(mod_code)+0.5)/4) - 2*floor((v(mod_code)+0.5)/8))
+bmod1 mod1 0 v={vdd}*(floor((v(mod_code)+0.5)/2) - 2*floor((v(mod_code)+0.5)/4))
+bmod0 mod0 0 v={vdd}*(floor(v(mod_code)+0.5) - 2*floor((v(mod_code)+0.5)/2))
+
+* DACS AT 0.7 V
+vhold_bias hold_bias 0 0.7
+vhold_mod hold_mod 0 0.7
+xbias bias6 bias5 bias4 bias3 bias2 bias1 bias0 hold_bias vbn vdd 0 tx_dac
+xmod mod6 mod5 mod4 mod3 mod2 mod1 mod0 hold_mod vbn vdd 0 tx_dac
+
+* VCSEL STAND-IN
+* A junction of 1.5 V at 14 mA (ideality 2) behind 60 ohm and the 0.5 nH bond wire, with 0.5 mW/mA of light
+* above 0.7 mA. It stands in for the rate-equation model until that lands in the bench library.
+.subckt vcsel_standin anode cathode light
+lbond anode junction_top 0.5n
+djunction junction_top junction vcsel_standin_junction
+rseries junction sense 60
+vsense sense cathode 0
+blight light 0 v=500*max(i(vsense) - 0.7m, 0)
+.model vcsel_standin_junction d is=3.6e-15 n=2 eg=1.42 xti=3
+.ends vcsel_standin
+
+* DACS ON THE CATHODE
+* Step n sets the bias DAC to ceil(n/2) and the modulation DAC to floor(n/2), 0.1 mA of sum a step.
+vsum_code sum_code 0 0
+bsum_bias sum_bias 0 v=floor((v(sum_code)+1.5)/2)
+bsum_mod sum_mod 0 v=floor((v(sum_code)+0.5)/2)
+bsum_bias6 sum_bias6 0 v={vdd}*(floor((v(sum_bias)+0.5)/64) - 2*floor((v(sum_bias)+0.5)/128))
+bsum_bias5 sum_bias5 0 v={vdd}*(floor((v(sum_bias)+0.5)/32) - 2*floor((v(sum_bias)+0.5)/64))
+bsum_bias4 sum_bias4 0 v={vdd}*(floor((v(sum_bias)+0.5)/16) - 2*floor((v(sum_bias)+0.5)/32))
+bsum_bias3 sum_bias3 0 v={vdd}*(floor((v(sum_bias)+0.5)/8) - 2*floor((v(sum_bias)+0.5)/16))
+bsum_bias2 sum_bias2 0 v={vdd}*(floor((v(sum_bias)+0.5)/4) - 2*floor((v(sum_bias)+0.5)/8))
+bsum_bias1 sum_bias1 0 v={vdd}*(floor((v(sum_bias)+0.5)/2) - 2*floor((v(sum_bias)+0.5)/4))
+bsum_bias0 sum_bias0 0 v={vdd}*(floor(v(sum_bias)+0.5) - 2*floor((v(sum_bias)+0.5)/2))
+bsum_mod6 sum_mod6 0 v={vdd}*(floor((v(sum_mod)+0.5)/64) - 2*floor((v(sum_mod)+0.5)/128))
+bsum_mod5 sum_mod5 0 v={vdd}*(floor((v(sum_mod)+0.5)/32) - 2*floor((v(sum_mod)+0.5)/64))
+bsum_mod4 sum_mod4 0 v={vdd}*(floor((v(sum_mod)+0.5)/16) - 2*floor((v(sum_mod)+0.5)/32))
+bsum_mod3 sum_mod3 0 v={vdd}*(floor((v(sum_mod)+0.5)/8) - 2*floor((v(sum_mod)+0.5)/16))
+bsum_mod2 sum_mod2 0 v={vdd}*(floor((v(sum_mod)+0.5)/4) - 2*floor((v(sum_mod)+0.5)/8))
+bsum_mod1 sum_mod1 0 v={vdd}*(floor((v(sum_mod)+0.5)/2) - 2*floor((v(sum_mod)+0.5)/4))
+bsum_mod0 sum_mod0 0 v={vdd}*(floor(v(sum_mod)+0.5) - 2*floor((v(sum_mod)+0.5)/2))
+xv vddh cathode light vcsel_standin
+vprobe_bias cathode cathode_bias 0
+vprobe_mod cathode cathode_mod 0
+xbias_cathode sum_bias6 sum_bias5 sum_bias4 sum_bias3 sum_bias2 sum_bias1 sum_bias0 cathode_bias vbn vdd 0 tx_dac
+xmod_cathode sum_mod6 sum_mod5 sum_mod4 sum_mod3 sum_mod2 sum_mod1 sum_mod0 cathode_mod vbn vdd 0 tx_dac
+
+.options itl1=500 itl2=500
+
+.control
+set num_threads=1
+set backward = 0
+set inl = 0
+set error_pct = 0
+
+* STEPS AT 0.7 V
+* Each DAC steps its 128 codes with the other at its nominal code (bias 30, modulation 70).
+foreach dac bias mod
+  dc v{$dac}_code 0 127 1
+  let current = -i(vhold_{$dac})
+  if length(current) < 128
+    echo "tx_dac: the $dac sweep stopped short of code 127"
+    quit 1
+  end
+  let code = v({$dac}_code)
+  let step = current[1,127] - current[0,126]
+  let own = length(step)*mean(step lt 0)
+  let count = $backward + own
+  set backward = "$&count"
+  let lsb = (current[127] - current[0])/127
+  let line = current[0] + lsb*code
+  let worst = vecmax(abs(current - line))/lsb
+  if worst > $inl
+    set inl = "$&worst"
+  end
+  let error = vecmax(abs(current[1,127]/(1e-4*code[1,127]) - 1))*100
+  if error > $error_pct
+    set error_pct = "$&error"
+  end
+  let full_scale = current[127]*1e3
+  echo "{$dac}_full_scale_ma = $&full_scale"
+  echo "{$dac}_inl_lsb = $&worst"
+  echo "{$dac}_backward_steps = $&own"
+end
+
+* SUM THROUGH THE VCSEL
+* The sum steps to 16 mA, the top of the VCSEL model's range, and the last step before the first that strays
+* more than 5 % from its codes (either DAC or their sum) is the compliance.
+dc vsum_code 1 160 1
+let bias = i(vprobe_bias)
+let modulation = i(vprobe_mod)
+if length(bias) < 160
+  echo "tx_dac: the cathode sweep stopped short of 16 mA"
+  quit 1
+end
+let bias_target = 1e-4*v(sum_bias)
+let mod_target = 1e-4*v(sum_mod)
+let compliance = 0
+let cathode_v = 0
+let held = 1
+let k = 0
+while k < 160
+  if abs((bias[k] + modulation[k])/(bias_target[k] + mod_target[k]) - 1) > 0.05
+    let held = 0
+  end
+  if abs(bias[k]/bias_target[k] - 1) > 0.05
+    let held = 0
+  end
+  if mod_target[k] > 0
+    if abs(modulation[k]/mod_target[k] - 1) > 0.05
+      let held = 0
+    end
+  end
+  if held = 0
+    break
+  end
+  let compliance = (bias_target[k] + mod_target[k])*1e3
+  let cathode_v = v(cathode)[k]
+  let k = k + 1
+end
+
+* FIGURES
+echo "backward_steps = $backward"
+echo "inl_lsb = $inl"
+echo "code_error_pct = $error_pct"
+echo "compliance_ma = $&compliance"
+echo "cathode_at_compliance_v = $&cathode_v"
+.endc
+.end
