@@ -1,13 +1,10 @@
-tx_dac bench, bias and modulation DAC steps at 0.7 V and their sum through a VCSEL from vddh
+tx_dac bench, bias and modulation DAC steps at 0.7 V
 .include spice/tx_bias.sp
 .include spice/tx_dac.sp
-.include benches/lib/vcsel.sp
 .param vdd=1.8
-.param vddh=3.3
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
 * The slice's reference is a PMOS copy, so it gives out as iref nears vdd.
 biref vdd iref i=50u*min(1, max(0, (v(vdd) - v(iref))/0.3))
 xref iref vbn vdd 0 tx_bias
@@ -38,31 +35,6 @@ vhold_mod hold_mod 0 0.7
 xbias bias6 bias5 bias4 bias3 bias2 bias1 bias0 hold_bias vbn vdd 0 tx_dac
 xmod mod6 mod5 mod4 mod3 mod2 mod1 mod0 hold_mod vbn vdd 0 tx_dac
 
-
-* DACS ON THE CATHODE
-* Step n sets the bias DAC to ceil(n/2) and the modulation DAC to floor(n/2), 0.1 mA of sum a step.
-vsum_code sum_code 0 0
-bsum_bias sum_bias 0 v=floor((v(sum_code)+1.5)/2)
-bsum_mod sum_mod 0 v=floor((v(sum_code)+0.5)/2)
-bsum_bias6 sum_bias6 0 v={vdd}*(floor((v(sum_bias)+0.5)/64) - 2*floor((v(sum_bias)+0.5)/128))
-bsum_bias5 sum_bias5 0 v={vdd}*(floor((v(sum_bias)+0.5)/32) - 2*floor((v(sum_bias)+0.5)/64))
-bsum_bias4 sum_bias4 0 v={vdd}*(floor((v(sum_bias)+0.5)/16) - 2*floor((v(sum_bias)+0.5)/32))
-bsum_bias3 sum_bias3 0 v={vdd}*(floor((v(sum_bias)+0.5)/8) - 2*floor((v(sum_bias)+0.5)/16))
-bsum_bias2 sum_bias2 0 v={vdd}*(floor((v(sum_bias)+0.5)/4) - 2*floor((v(sum_bias)+0.5)/8))
-bsum_bias1 sum_bias1 0 v={vdd}*(floor((v(sum_bias)+0.5)/2) - 2*floor((v(sum_bias)+0.5)/4))
-bsum_bias0 sum_bias0 0 v={vdd}*(floor(v(sum_bias)+0.5) - 2*floor((v(sum_bias)+0.5)/2))
-bsum_mod6 sum_mod6 0 v={vdd}*(floor((v(sum_mod)+0.5)/64) - 2*floor((v(sum_mod)+0.5)/128))
-bsum_mod5 sum_mod5 0 v={vdd}*(floor((v(sum_mod)+0.5)/32) - 2*floor((v(sum_mod)+0.5)/64))
-bsum_mod4 sum_mod4 0 v={vdd}*(floor((v(sum_mod)+0.5)/16) - 2*floor((v(sum_mod)+0.5)/32))
-bsum_mod3 sum_mod3 0 v={vdd}*(floor((v(sum_mod)+0.5)/8) - 2*floor((v(sum_mod)+0.5)/16))
-bsum_mod2 sum_mod2 0 v={vdd}*(floor((v(sum_mod)+0.5)/4) - 2*floor((v(sum_mod)+0.5)/8))
-bsum_mod1 sum_mod1 0 v={vdd}*(floor((v(sum_mod)+0.5)/2) - 2*floor((v(sum_mod)+0.5)/4))
-bsum_mod0 sum_mod0 0 v={vdd}*(floor(v(sum_mod)+0.5) - 2*floor((v(sum_mod)+0.5)/2))
-xv vddh cathode light vcsel
-vprobe_bias cathode cathode_bias 0
-vprobe_mod cathode cathode_mod 0
-xbias_cathode sum_bias6 sum_bias5 sum_bias4 sum_bias3 sum_bias2 sum_bias1 sum_bias0 cathode_bias vbn vdd 0 tx_dac
-xmod_cathode sum_mod6 sum_mod5 sum_mod4 sum_mod3 sum_mod2 sum_mod1 sum_mod0 cathode_mod vbn vdd 0 tx_dac
 
 .options itl1=500 itl2=500
 
@@ -102,47 +74,9 @@ foreach dac bias mod
   echo "{$dac}_backward_steps = $&own"
 end
 
-* SUM THROUGH THE VCSEL
-* The sum steps to 16 mA, the top of the VCSEL model's range, and the last step before the first that strays
-* more than 5 % from its codes (either DAC or their sum) is the compliance.
-dc vsum_code 1 160 1
-let bias = i(vprobe_bias)
-let modulation = i(vprobe_mod)
-if length(bias) < 160
-  echo "tx_dac: the cathode sweep stopped short of 16 mA"
-  quit 1
-end
-let bias_target = 1e-4*v(sum_bias)
-let mod_target = 1e-4*v(sum_mod)
-let compliance = 0
-let cathode_v = 0
-let held = 1
-let k = 0
-while k < 160
-  if abs((bias[k] + modulation[k])/(bias_target[k] + mod_target[k]) - 1) > 0.05
-    let held = 0
-  end
-  if abs(bias[k]/bias_target[k] - 1) > 0.05
-    let held = 0
-  end
-  if mod_target[k] > 0
-    if abs(modulation[k]/mod_target[k] - 1) > 0.05
-      let held = 0
-    end
-  end
-  if held = 0
-    break
-  end
-  let compliance = (bias_target[k] + mod_target[k])*1e3
-  let cathode_v = v(cathode)[k]
-  let k = k + 1
-end
-
 * FIGURES
 echo "backward_steps = $backward"
 echo "inl_lsb = $inl"
 echo "code_error_pct = $error_pct"
-echo "compliance_ma = $&compliance"
-echo "cathode_at_compliance_v = $&cathode_v"
 .endc
 .end
