@@ -875,6 +875,24 @@ are built like logic. The deserialiser's 41 flops with their clock buffers and l
 supply filter's and the damping resistors of the decoupling) are counted as if they took their own area, and
 every pw2nd diode carries its sidewall as area, about 14 % above its drawing.
 
+VCSEL driver slice, built so far
+--------------------------------
+
+The bias and modulation DACs are two instances of ``spice/tx_dac.sp``, a 7-bit binary-weighted current sink of
+0.1 mA a code (0 to 12.7 mA) whose thick-oxide cascodes alone touch the cathode pad, biased by
+``spice/tx_bias.sp`` from the slice's 50 uA reference. The tx_dac bench steps each over its 128 codes with its
+output held at 0.7 V. In the clean-clone run of 3fec643 (schematic) neither DAC stepped back at any corner at
+-40 or 85 C, the worst INL against the end-point line was 0.030 LSB (slow, 85 C), full scale was 12.62 to
+12.67 mA, and no code was more than 0.61 % from its nominal current. Each DAC adds 0.55 to 0.88 pF to the
+cathode pad (scratch .ac at tt, 85 C), most of the 0.8 pF that the output stage may take, which tx_out will have
+to account for.
+
+The VCSEL is a bench model (``benches/lib/vcsel.sp``) from the single-mode rate equations with gain
+compression, behind 0.5 nH from the cathode pad. The vcsel bench, outside CI, reads a threshold of 0.703,
+0.944 and 0.908 mA, a slope efficiency of 0.495, 0.379 and 0.558 W/A, and an OMA of 3.47, 2.65 and 3.91 mW with
+extinction ratios of 6.07, 6.44 and 6.38 dB at Ibias 3 mA and Imod 7 mA, at 27, 85 and -40 C (model at
+d9a05ca).
+
 Plots
 -----
 
@@ -888,15 +906,19 @@ Each plot is made by ``make plots`` from the last sign-off run.
 - ``doc/img/eye_scan.png``: the training code's scanned bathtub at tt, errors per 2048 bits against the code
   offset, with the model's noise-free eye edges.
 - ``doc/img/bathtub.png``: the model's bit error rate against the code offset at tt, the scan's bursts at
-  +-300 ppm and the estimate at the hand-off code.
+  +-300 ppm and the lane's estimate at its code with the residual offset and the interference.
 - ``doc/img/jtol.png``: the model's jitter tolerance at tt and +300 ppm from ``make jtol``, outside CI.
 - ``doc/img/tia_layout.png``: the TIA's GDS from ``make layout``.
 
 Open items
 ----------
 
-Every row of the specification is met. Six budgets of the plan are not, each after three recorded design
-attempts or shown out of reach, and they stay in ``signoff/pending`` with their best figures:
+Every row of the receiver's specification is met. Two project rows are not, each after recorded design
+attempts: supply_rejection (the package ground's case, 339 to 1013 uA/V against 200) and sensitivity (22.12
+uApp at fast, 85 C against 20, 13.42 to 17.44 uApp at the other points). Of the VCSEL driver slice only the
+bias and modulation DACs and the VCSEL's bench model are built, so its rows but tx_dac_monotonic and
+tx_dac_inl stand open. Six budgets of the plan are not met, each after three recorded design attempts or shown
+out of reach, and they stay in ``signoff/pending`` with their best figures:
 
 - The clock buffer takes 275 ps from the interpolator to ck at slow against 150 ps, loaded with the samplers
   and flops it drives. An FO4 inverter takes 88 ps at slow here. The interpolator's INL is measured after the

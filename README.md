@@ -93,9 +93,19 @@ and the energy by block.
 | Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
 | Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
 | Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.9 ps worst | fast, -40 C | schematic pi, clkbuf loaded with the samplers and flops it drives |
+| TX DAC codes whose current falls back, output at 0.7 V (tx_dac_monotonic) | 0 | 0 | every corner, -40 and 85 C | tx_dac bench, schematic (run of 3fec643) |
+| TX DAC integral nonlinearity, output at 0.7 V (tx_dac_inl) | at most 1 LSB | 0.030 LSB worst | slow, 85 C | tx_dac bench, schematic (run of 3fec643) |
 
-The VCSEL driver slice's nine rows (tx_prbs to tx_compliance) are in the locked limits and stand in
-`signoff/pending` until it is built, as do the drawn limiting amplifier's and sampler's own configurations.
+Of the VCSEL driver slice, the bias and modulation DACs (`spice/tx_dac.sp`, 7 bits of 0.1 mA, thick-oxide
+cascodes on the cathode, with `spice/tx_bias.sp`) and the VCSEL's rate-equation bench model
+(`benches/lib/vcsel.sp`) are built. In the clean-clone run of 3fec643 the tx_dac bench read no backward step
+and at most 0.030 LSB of INL over both DACs' 128 codes at 0.7 V (slow, 85 C) at every corner and at -40 and
+85 C (rows tx_dac_monotonic and tx_dac_inl, met on the schematic). The vcsel bench (`signoff sim
+signoff/klarit.toml vcsel`, no row, outside CI) reads the plan's threshold, slope, relaxation frequency,
+K-factor, OMA and extinction ratio within 1.5 %, and `tests/test_vcsel.py` runs the model in CI. The DACs'
+sum through the VCSEL model (tx_compliance) does not reach an operating point at -40 C yet, so that row, the
+six rows of the transistor TX and its lane, and the drawn limiting amplifier's and sampler's own
+configurations stand in `signoff/pending`.
 
 The deserialiser bench passes its streams with 0 errors at every corner (deser_words), with a flip-flop clock
 to q of 144.2 ps and a divider clock to q of 170.9 ps at slow, against 200 ps (dff_clock_to_q,
