@@ -346,8 +346,9 @@ row names the pending item that holds it open.
      - Minor
      - CI's time is measured on a clean clone with nothing else on the machine and quoted with its commit in
        the README.
-     - ``make test`` prints its CPU time at its end: the clean-clone run of 1df5167 took 169.6 CPU-minutes and
-       24.7 minutes on 8 cores, with one site of padding in the flow's placement
+     - ``make test`` prints its CPU time at its end: the clean-clone runs of 1df5167 and 3fec643 took 169.6 and
+       170.0 CPU-minutes in 24.7 and 25.4 minutes on 8 cores, with one site of padding in the flow's placement
+       (another run of 3fec643 on a slower machine state took 199.6)
    * - R minor 2
      - A quiet limit of 0 removed the exit from TRACK, lock was held through any freeze, the model's supply
        step left the front end's input current out, the plots named a run folder, and the datasheet had no

@@ -41,7 +41,8 @@ and draws the logic's supply current on its pins.
 ## Results
 
 Every figure below comes from `signoff run signoff/klarit.toml` and `signoff run signoff/tia.toml` in the
-clean-clone `make test` of commit 1df5167. The TIA's configuration ended in `SIGNOFF PASS`. The slice's ended
+clean-clone `make test` of commit 1df5167, and the runs of 3fec643, which add the TX's DACs, gave the same
+figures. The TIA's configuration ended in `SIGNOFF PASS`. The slice's ended
 in `SIGNOFF OPEN`, because its open items are all in `signoff/pending`: the VCSEL driver slice's rows, which
 are not built yet, supply_rejection, which the package ground's case misses, and sensitivity, which the fast
 corner at 85 C misses, each after recorded attempts (below).
@@ -170,9 +171,11 @@ corners (169 to 220 fF against 200 fF +-10 %), the sampler trim's reach and step
 1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear 6-bit trim cannot both meet). The attempts are
 in `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The clean-clone run of 1df5167, with nothing else on the
-machine, took 169.6 CPU-minutes and 24.7 minutes on 8 cores, within the 180 CPU-minutes and about 30 minutes
-that the project allows. The lane runs at ten points (the three corners, each also at -40 and 85 C for the
+`make test` prints its own CPU time at its end. The last clean-clone run of 3fec643, with nothing else on the
+machine, took 170.0 CPU-minutes and 25.4 minutes on 8 cores, within the 180 CPU-minutes and about 30 minutes
+that the project allows, and the run of 1df5167 took 169.6 and 24.7. An earlier run of 3fec643 took 199.6
+CPU-minutes and 28 minutes with the same benches and figures, its unchanged supply bench 15 % slower than in
+the other runs, so the machine's own speed moves the figure by more than the budget's margin. The lane runs at ten points (the three corners, each also at -40 and 85 C for the
 ripple and sensitivity rows, and 10 uApp at tt), and signoff runs it twice at slow, 85 C and at fast, -40 C,
 once for the corner and once for those rows' temperatures. Every bench simulates its own block decks. The flow
 places one free site beside every cell, which took it from 35.1 to 22.9 CPU-minutes in the runs of the notes
