@@ -2765,8 +2765,8 @@ ci_time left the pending list.
 - **The machine's speed moves the figure by 17 %.** Two clean-clone runs of 3fec643, which adds the TX's DAC
   bench (about 0.2 CPU-minutes over six points) and the VCSEL model, took 199.6 CPU-minutes in 28 minutes and
   170.0 CPU-minutes in 25.4 minutes, each with nothing else on the machine and the same figures. In the first,
-  the supply bench, which no change touched, took 18.1 minutes of run time against 15.7 in the run of 885189c,
-  and the lane 112.8 against 105.7, so every bench ran slower together. The budget holds with about 6 % to
+  the supply bench, which no change touched, took 18.1 minutes of run time against 15.2 in the second and 15.7
+  in the run of 885189c, and the lane 112.8 against 93.1 in the second, so every bench ran slower together. The budget holds with about 6 % to
   spare on a run at the machine's usual speed, which is less than that spread.
 
 VCSEL bench model

@@ -174,7 +174,7 @@ in `doc/notes.rst`.
 `make test` prints its own CPU time at its end. The last clean-clone run of 3fec643, with nothing else on the
 machine, took 170.0 CPU-minutes and 25.4 minutes on 8 cores, within the 180 CPU-minutes and about 30 minutes
 that the project allows, and the run of 1df5167 took 169.6 and 24.7. An earlier run of 3fec643 took 199.6
-CPU-minutes and 28 minutes with the same benches and figures, its unchanged supply bench 15 % slower than in
+CPU-minutes and 28 minutes with the same benches and figures, its unchanged supply bench 15 to 19 % slower than in
 the other runs, so the machine's own speed moves the figure by more than the budget's margin. The lane runs at ten points (the three corners, each also at -40 and 85 C for the
 ripple and sensitivity rows, and 10 uApp at tt), and signoff runs it twice at slow, 85 C and at fast, -40 C,
 once for the corner and once for those rows' temperatures. Every bench simulates its own block decks. The flow
