@@ -1,7 +1,11 @@
 """Supply and ground interference at the LA output, from the lane's pin waveforms and its own .ac of each pin."""
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import numeric_table  # noqa: E402
 
 PINS = ("vdd_fe", "vss_fe", "vdd_ck", "vss_ck", "vdd_dig", "vss_dig")
 
@@ -14,12 +18,7 @@ def read_complex(path, count):
         raise ValueError(f"cannot read {path}: {error}") from None
     if not rows or any(len(row) != 3 * count for row in rows):
         raise ValueError(f"{path} does not hold {count} complex vectors a row")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path} holds a value that is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} holds NaN or infinite values")
+    table = numeric_table(rows, path)
     frequency = table[:, 0]
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path} has no rising frequency column")

@@ -211,6 +211,17 @@ def energy_pj(t, current, vdd, bit_rate, start, stop):
 
 
 # NGSPICE DATA
+def numeric_table(rows, path):
+    """Rows of text fields as a float array, failing on a field that is not a finite number."""
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds NaN or infinite values")
+    return table
+
+
 def read_wrdata(path):
     """Read an ngspice wrdata file as (x, [y1, y2, ...])."""
     try:
@@ -223,10 +234,5 @@ def read_wrdata(path):
     width = len(rows[0])
     if width < 2 or width % 2 or any(len(row) != width for row in rows):
         raise ValueError(f"{path} does not hold whole x, y column pairs")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path} holds a value that is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} holds NaN or infinite values")
+    table = numeric_table(rows, path)
     return table[:, 0], [table[:, k] for k in range(1, width, 2)]

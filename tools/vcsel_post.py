@@ -5,6 +5,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from measure import numeric_table  # noqa: E402
+
 BIAS_MA = 3.0
 MODULATION_MA = 7.0
 SECOND_BIAS_MA = 8.0  # the other small-signal point, for the K-factor
@@ -53,12 +56,7 @@ def read_columns(path, count):
         raise ValueError(f"{path} holds {len(rows)} rows")
     if any(len(row) != count for row in rows):
         raise ValueError(f"{path} does not hold {count} columns in every row")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path} holds a value that is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} holds NaN or infinite values")
+    table = numeric_table(rows, path)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path} does not rise in its first column")
     return table.T
