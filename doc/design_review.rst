@@ -348,7 +348,8 @@ row names the pending item that holds it open.
        the README.
      - ``make test`` prints its CPU time at its end: the clean-clone runs of 1df5167 and 3fec643 took 169.6 and
        170.0 CPU-minutes in 24.7 and 25.4 minutes on 8 cores, with one site of padding in the flow's placement
-       (another run of 3fec643 on a slower machine state took 199.6)
+       (another run of 3fec643 on a slower machine state took 199.6), and that of 06bffba 174.0 CPU-minutes in
+       25.2 minutes
    * - R minor 2
      - A quiet limit of 0 removed the exit from TRACK, lock was held through any freeze, the model's supply
        step left the front end's input current out, the plots named a run folder, and the datasheet had no

@@ -171,9 +171,9 @@ corners (169 to 220 fF against 200 fF +-10 %), the sampler trim's reach and step
 1.68 mV steps against +-50 mV in 1.6 mV steps, which a linear 6-bit trim cannot both meet). The attempts are
 in `doc/notes.rst`.
 
-`make test` prints its own CPU time at its end. The last clean-clone run of 3fec643, with nothing else on the
-machine, took 170.0 CPU-minutes and 25.4 minutes on 8 cores, within the 180 CPU-minutes and about 30 minutes
-that the project allows, and the run of 1df5167 took 169.6 and 24.7. An earlier run of 3fec643 took 199.6
+`make test` prints its own CPU time at its end. The clean-clone run of 06bffba, with nothing else on the
+machine, took 174.0 CPU-minutes and 25.2 minutes on 8 cores, within the 180 CPU-minutes and about 30 minutes
+that the project allows; the second run of 3fec643 took 170.0 and 25.4, and the run of 1df5167 169.6 and 24.7. An earlier run of 3fec643 took 199.6
 CPU-minutes and 28 minutes with the same benches and figures, its unchanged supply bench 15 to 19 % slower than in
 the other runs, so the machine's own speed moves the figure by more than the budget's margin. The lane runs at ten points (the three corners, each also at -40 and 85 C for the
 ripple and sensitivity rows, and 10 uApp at tt), and signoff runs it twice at slow, 85 C and at fast, -40 C,
