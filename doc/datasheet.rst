@@ -63,8 +63,9 @@ Operating conditions
      - 0.7 A/W, 0.25 pF with 20 ohm
      - through 1 nH of bond wire and a 50 ohm, 25 ps package trace with 2 dB of loss at 1 GHz
    * - Reference clock
-     - 1 GHz, I and Q
-     - quadrature phases, Q lagging I by 250 ps
+     - 1 GHz sine, I and Q, 0.15 V peak a side (0.6 V differential peak to peak) on a 1.3 V common mode,
+       through 50 ohm
+     - quadrature phases, Q lagging I by 250 ps; the interpolator's INL figures hold for this reference
    * - Reference current iref
      - 50 uA
      - starts the constant-gm cell and sets the other tails
@@ -89,7 +90,8 @@ The analog slice is the subcircuit ``rx_slice`` (``spice/rx_slice.sp``).
      - photodiode input, behind the two stages of pad_esd
    * - ckip, ckin, ckqp, ckqn
      - in
-     - 1 GHz quadrature reference clock, CML levels
+     - 1 GHz quadrature reference clock, a sine of 0.15 V peak a side on a 1.3 V common mode through 50 ohm
+       (see Operating conditions, row Reference clock)
    * - iref
      - in
      - 50 uA reference current into the bias block
@@ -498,7 +500,7 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
    * - Interpolator INL after the clock buffer (pi_inl)
      - at most 40 ps
      - 24.9 ps
-     - fast, -40 C
+     - fast, -40 C, sine reference as in Operating conditions
      - pi, schematic
    * - Model errors at +-300 ppm with the supply step and drift (model_errors)
      - 0
@@ -555,6 +557,10 @@ ngspice's devices are silent in transient. Rows on the model are estimates under
      - 1.891 GHz worst, up to 3.433
      - slow, 85 C
      - tia bench, extracted TIA (signoff/tia.toml)
+
+The interpolator's INL holds for the sine reference of Operating conditions: a square reference of twice
+that amplitude takes it over the 40 ps limit at the fast corner, while at the slow corner, where the
+specification sets the limit, it stays within it.
 
 The project adds rows of its own, all met in the same run: no edge sample between two equal data bits differs
 from them (edge_samples), the mean LA output over the lead stays within 0.153 mV of zero

@@ -361,3 +361,9 @@ row names the pending item that holds it open.
        TRACK.
      - logic bench (cases quiet_zero, freeze_dark, freeze_limit), model bench (step_input_ua),
        tests/test_block_params.py, tests/test_area.py, tests/test_logic_power.py
+   * - R minor 3
+     - The reference clock read "CML levels"; INL holds for the benches' sine, and a square clock of twice its
+       amplitude misses 40 ps at fast.
+     - Minor
+     - Conditions, ports and INL rows name the sine.
+     - pi bench (pi_inl)

@@ -93,9 +93,14 @@ and the energy by block.
 | Sampler decision time at 1 mV, stretch (sampler_decide_1mv) | at most 500 ps | 326 ps worst, from 184 | slow, 85 C | sampler_time, schematic |
 | Interpolator codes per period (pi_codes) | 64 | 64 | every corner and temperature | schematic pi |
 | Backward interpolator steps (pi_monotonic) | 0 | 0 | every corner and temperature | schematic pi |
-| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.9 ps worst | fast, -40 C | schematic pi, clkbuf loaded with the samplers and flops it drives |
+| Interpolator INL at the clkbuf output (pi_inl) | at most 40 ps | 24.9 ps worst | fast, -40 C, sine reference as in the datasheet's Operating conditions | schematic pi, clkbuf loaded with the samplers and flops it drives |
 | TX DAC codes whose current falls back, output at 0.7 V (tx_dac_monotonic) | 0 | 0 | every corner, -40 and 85 C | tx_dac bench, schematic (run of 3fec643) |
 | TX DAC integral nonlinearity, output at 0.7 V (tx_dac_inl) | at most 1 LSB | 0.030 LSB worst | slow, 85 C | tx_dac bench, schematic (run of 3fec643) |
+
+The interpolator's INL holds for the sine reference of the datasheet's Operating conditions (1 GHz, 0.15 V
+peak a side on a 1.3 V common mode, through 50 ohm): a square reference of twice that amplitude takes it over
+the 40 ps limit at the fast corner, while at the slow corner, where the specification sets the limit, it stays
+within it.
 
 Of the VCSEL driver slice, the bias and modulation DACs (`spice/tx_dac.sp`, 7 bits of 0.1 mA, thick-oxide
 cascodes on the cathode, with `spice/tx_bias.sp`) and the VCSEL's rate-equation bench model
