@@ -2768,6 +2768,14 @@ ci_time left the pending list.
   the supply bench, which no change touched, took 18.1 minutes of run time against 15.2 in the second and 15.7
   in the run of 885189c, and the lane 112.8 against 93.1 in the second, so every bench ran slower together. The budget holds with about 6 % to
   spare on a run at the machine's usual speed, which is less than that spread.
+- **A run at half the machine's speed.** The clean-clone run of 8273b98, whose tree differs from 06bffba's in
+  documents alone, took 323.7 CPU-minutes and 47.7 minutes on 8 cores with nothing else on the machine (an
+  idle 2.0 GHz Xeon with 18 s of steal time since boot), against 174.0 and 25.2 for 06bffba, with rc 0. The
+  flow made the same routed block (0 violations, 0.231 ns setup and 0.120 ns hold slack, 25.95 mW) in 47.6
+  CPU-minutes against 22.9 (2.1 times); the supply bench's six points took 26.1 minutes of run time against
+  15.2 and 15.7 (1.7 times), and the lane's ten points 168.6 against 93.1 in the faster run of 3fec643 (1.8
+  times), each from its run folder's command file to its last written file. Every bench ran slower together,
+  so the machine and not the tree set that figure, and the budget cannot be judged on such a run.
 
 VCSEL bench model
 -----------------

@@ -185,6 +185,10 @@ ripple and sensitivity rows, and 10 uApp at tt), and signoff runs it twice at sl
 once for the corner and once for those rows' temperatures. Every bench simulates its own block decks. The flow
 places one free site beside every cell, which took it from 35.1 to 22.9 CPU-minutes in the runs of the notes
 ("Flow run time"). The clean-clone run of 885189c before this work took 189.5 CPU-minutes and 28.1 minutes.
+The clean-clone run of 8273b98, whose tree differs from 06bffba's in documents alone, took 323.7 CPU-minutes
+and 47.7 minutes with nothing else on the machine: its flow made the same routed block in 47.6 CPU-minutes
+against 22.9, and the supply bench and the lane ran 1.7 and 1.8 times as long as in the earlier runs, so that
+run measured a slower machine and is over the budget (notes, "CI's time").
 pytest runs beside the sign-off.
 
 The plots in `doc/img/`: `channel_loss.png`, `frontend.png`,
