@@ -569,7 +569,8 @@ flip-flop and divider take 144.2 and 170.9 ps from clock to q at slow (at most 2
 eye scan finds at least 23 error-free codes about the lock point at +-300 ppm (scan_width, at least 16 codes;
 24 at tt and fast). The sampler resolves 1 mV in 184 to 326 ps at the three corners at -40 and 85 C, worst
 at slow, 85 C (sampler_decide_1mv, stretch, at most 500 ps), and 0.2 mV in 215 to 386 ps. The TIA's own run has no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match,
-on a cell of 3,795 um2.
+on a cell of 3,795 um2; tests/test_layout.py checks licon.15 (the nitride cut round poly contacts), which
+the sign-off's DRC does not catch.
 
 The model handed codes 14, 13 and 15 to the lane at tt, slow and fast with trims of 0 or -1, and predicted 15
 codes of margin on the smaller side at each, where the lane's own crossings left 15.78, 15.20 and 14.96 codes.

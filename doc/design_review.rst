@@ -367,3 +367,9 @@ row names the pending item that holds it open.
      - Minor
      - Conditions, ports and INL rows name the sine.
      - pi bench (pi_inl)
+   * - R6
+     - Each of the TIA's gate bars had its nitride cut drawn as the bar, 0.08 or 0.09 um round its contacts
+       against licon.15's 0.1 um (30 places), and the sign-off's DRC does not apply that rule.
+     - Serious
+     - The nitride cut reaches 0.1 um past each bar's contacts.
+     - tests/test_layout.py (test_nitride_cut_encloses_poly_contacts), signoff's drc and lvs of the tia

@@ -247,6 +247,15 @@ the ends of M1, MB, the loads, both rows of sink legs, the sink transistors and 
   via3 of the vss straps as unrelated met3 within 1.34 um of the capm. The sink line now lands on CR's top
   plate on met4, the straps merge with CR's bottom plate, and their via3 keep 1.34 um from its capm.
 - **A lone via stack was under the met3 minimum area.** Stacks through met3 are grown to 0.25 um2.
+- **npc enclosure of gate-bar contacts (licon.15).** A gate bar's nitride cut was the bar itself, and the
+  contacts centred in a bar stand 0.08 or 0.09 um from its ends against 0.1 um (30 places). The sign-off's
+  KLayout deck and Magic's rules both passed it. The nitride cut now reaches 0.1 um past each bar's contacts,
+  tests/test_layout.py checks the rule, and the extracted netlist is unchanged. The kit's KLayout deck with its
+  front-end rules switched on (run with ``klayout -b`` on the GDS of ``make layout``) now finds no licon.15.
+  The same run lists licon.7 at the 120 res_high_po contacts (a tap rule that the deck applies to every
+  contact), licon.12 on three wide diffusions (it measures the whole diffusion, and each strip holds its own
+  contact column), and nine m2.3ab, m3.3ab and m4.5ab pairs, each two collinear edges of one shape. The
+  sign-off's decks report none of these.
 - **LVS found the dummy side's M1 sources open.** The dummy spine ended below the M1 row's dummy bus. Both
   spines now reach the top bus, and LVS matches.
 - **The first TIA bench read 1.39 GHz at slow, 85 C.** It held ctlp and ctln at vbn_tia, which runs 400 uA a

@@ -84,7 +84,7 @@ class Drawing:
         return box
 
     def cuts(self, layer, box, size, space):
-        """Fills box, in drawn coordinates, with as many centred cuts as fit."""
+        """Fills box, in drawn coordinates, with as many centred cuts as fit, and returns their extent."""
         nx = int((box.x2 - box.x1 + space + 1e-6) // (size + space))
         ny = int((box.y2 - box.y1 + space + 1e-6) // (size + space))
         if nx < 1 or ny < 1:
@@ -96,6 +96,7 @@ class Drawing:
             for j in range(ny):
                 x, y = x0 + i * pitch, y0 + j * pitch
                 self.put(layer, Box(x, y, x + size, y + size))
+        return Box(x0, y0, x0 + nx * pitch - space, y0 + ny * pitch - space)
 
     def via(self, lower, upper, box):
         """Joins two metals over box (drawn coordinates) with cut arrays and pads on every layer."""
@@ -169,8 +170,12 @@ def mos(d, x0, y0, w, l, sd, gates, kind="n", lvt=False, bars="above"):
             if (low and not below) or (not low and not above):
                 continue
             d.rect("poly", xa, ybar, xb, ybar + BAR)
-            d.cuts("licon", Box(d.x(xa + 0.08), ybar + 0.1, d.x(xb - 0.08), ybar + 0.27), LICON, LICON)
-            d.rect("npc", xa, ybar, xb, ybar + BAR)
+            cut = d.cuts("licon", Box(d.x(xa + 0.08), ybar + 0.1, d.x(xb - 0.08), ybar + 0.27), LICON, LICON)
+            # Nitride cut over the bar and 0.1 round its contacts (licon.15), which end 0.08 to 0.09
+            # inside a bar's ends.
+            bar = Box(d.x(xa), ybar, d.x(xb), ybar + BAR)
+            d.put("npc", Box(min(bar.x1, cut.x1 - 0.1), min(bar.y1, cut.y1 - 0.1),
+                             max(bar.x2, cut.x2 + 0.1), max(bar.y2, cut.y2 + 0.1)))
             d.rect("li", xa, ybar + 0.02, xb, ybar + 0.35)
             d.cuts("mcon", Box(d.x(xa + 0.06), ybar + 0.1, d.x(xb - 0.06), ybar + 0.27), 0.17, 0.19)
             # A narrow bar's met1 grows away from the diffusion to the minimum area.

@@ -110,3 +110,13 @@ def test_cell_ring_encloses_everything(layout):
     for name in ("diff", "tap", "poly", "li", "met1", "met2", "met3", "met4", "capm"):
         outside = region(drawn, name, script) - inside - outer_loop
         assert outside.is_empty(), name
+
+
+def test_nitride_cut_encloses_poly_contacts(layout):
+    # licon.15 of the kit's rules: 0.1 um of npc round every poly contact. signoff's DRC deck leaves it out.
+    drawn, script = layout
+    contacts = region(drawn, "licon", script) & region(drawn, "poly", script)
+    npc = region(drawn, "npc", script)
+    assert contacts.count() > 0
+    assert (contacts - npc).is_empty()
+    assert npc.enclosing_check(contacts, int(round(0.1 / drawn.dbu))).is_empty()

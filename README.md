@@ -153,8 +153,9 @@ decisions in 2 x 10^6 bits did, worst at slow.
 
 ![Bathtub](doc/img/bathtub.png)
 
-The TIA's run has no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match by Magic and
-Netgen, and the row tia_bandwidth on the extracted netlist at every corner and at -40 and 85 C, on a cell of
+The TIA's run has no DRC error in the kit's KLayout deck or in Magic's full rules (the sign-off's DRC does not
+catch licon.15, the nitride cut round poly contacts, which tests/test_layout.py checks), an LVS match by Magic
+and Netgen, and the row tia_bandwidth on the extracted netlist at every corner and at -40 and 85 C, on a cell of
 3,795 um2 now that the dummy's matching capacitance lives in pd_match. Four faults are planted, and the
 sign-off requires each to fail its own check: the layout fault `tests/faults/tia_leg_via.patch` LVS, the logic
 fault `tests/faults/cdr_vote_sense.patch` the logic bench, a crossed LA stage
