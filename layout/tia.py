@@ -169,11 +169,10 @@ def mos(d, x0, y0, w, l, sd, gates, kind="n", lvt=False, bars="above"):
         for ybar, low in ((y0 + w + GATE_GAP, False), (y0 - GATE_GAP - BAR, True)):
             if (low and not below) or (not low and not above):
                 continue
-            d.rect("poly", xa, ybar, xb, ybar + BAR)
+            bar = d.rect("poly", xa, ybar, xb, ybar + BAR)
             cut = d.cuts("licon", Box(d.x(xa + 0.08), ybar + 0.1, d.x(xb - 0.08), ybar + 0.27), LICON, LICON)
-            # Nitride cut over the bar and 0.1 round its contacts (licon.15), which end 0.08 to 0.09
-            # inside a bar's ends.
-            bar = Box(d.x(xa), ybar, d.x(xb), ybar + BAR)
+            # Nitride cut over the bar and 0.1 past its contacts (licon.15), which stand 0.08 to 0.09
+            # from the bar's ends.
             d.put("npc", Box(min(bar.x1, cut.x1 - 0.1), min(bar.y1, cut.y1 - 0.1),
                              max(bar.x2, cut.x2 + 0.1), max(bar.y2, cut.y2 + 0.1)))
             d.rect("li", xa, ybar + 0.02, xb, ybar + 0.35)
